@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was broken against concrete cases before any design work. Each row below is a fault that held, with its fix. Rows R1 to R8 come from the first review of the plan, S1 and S2 from a second one. A row whose part is not built yet names the step that will cover it and stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The transimpedance stage inverts (Vout = VDD/2 - R1 I into iout). With b3 = 1 sourcing current, a target 3.3 steps above Vout loads b3 = 1, every count lowers Vout further, and the search ends at 1111 with 10.3 LSB error.
+     - high
+     - b3 = 1 selects the sign mirror, which sinks current from iout and raises Vout. The divider current is defined as the current sunk from iout.
+     - Loop bench at tt with offset_lsb = 3.3 (must end at 0100) and a loop-model test with the inverting sense. Not built yet (step 5).
+   * - R2
+     - ``out`` comes from an SR latch that keeps the last decision, so a delay transient that starts with ``out`` already at the final rail measures nothing and voids the run.
+     - medium
+     - Each delay polarity is timed on the second of two decisions in one transient. The first decision has the opposite input, so ``out`` always leaves the other rail.
+     - The offset bench (delay_ns) in every sign-off run, and a one-off run of each polarity with ``out`` started at each rail, recorded in ``doc/comparator.md``.
+   * - R3
+     - The -0 and +0 codes both carry only leakage, so their difference has no reliable sign and a result of -4e-7 LSB fails the monotonic rows.
+     - high
+     - min_step_lsb is taken over the 14 pairs whose ideal step is one LSB. The -0/+0 pair stays in dnl_lsb with an ideal step of 0.
+     - dac bench at ss with 40 samples. Not built yet (step 4).
+   * - R4
+     - The trip-point search resolves 0.0122 mV, so a good comparator's ripple error is a few steps, which the sign-off command takes for a misprinted unit against a 2 mV limit.
+     - medium
+     - ripple_error_mv is listed under ``as_printed`` in the offset bench.
+     - The offset bench entry of ``signoff/trim_sky130.toml``.
+   * - R5
+     - Halving one unit of the termination leg stays inside every row (DNL 0.18 LSB), so a half_2m_width fault planted there is caught by nothing.
+     - medium
+     - The fault halves the upper unit of the MSB's 2M leg (DNL 1.41 LSB).
+     - Fault half_2m_width. Not built yet (step 4).
+   * - R6
+     - Counting both clock edges from the release of start gives 10 clocks for offset_lsb = 3.3 and 16 at the ends of the range.
+     - medium
+     - ``clocks`` counts falling edges from the release of start to the edge that asserts done, that edge included.
+     - Loop bench at tt with offset_lsb = 6.2 (must give 9) and the counter's Icarus testbench. Not built yet (step 5).
+   * - R7
+     - A shared cascode gate leaves the output and dump buses 87 to 199 mV apart at the ends of the range, giving DNL up to 1.69 LSB at SG13G2 ss, 1.08 V.
+     - high
+     - A small amplifier drives the dump bus's cascode gate so that the dump terminal follows the output terminal.
+     - dac bench on SG13G2 at ss without mismatch, printing both bus voltages. Not built yet (step 4).
+   * - R8
+     - At about 110 transients per offset run the benches of both kits and the faults pass 60 minutes of CI on 2 cores.
+     - high
+     - Each search step simulates from reset to the decision only, psrr and ripple searches run in a window of 4 mV around the run's own trip point, and the budget counts every bench, both kits and all faults.
+     - Timed ``.ci/run`` stages on two cores, in the budget table of ``doc/budget.md``.
+   * - S1
+     - A start pulse shorter than a clock period, or a clock that idles high at power-up, leaves ``out`` holding a decision made at the old word. The first falling edge then loads a stale sign into b3 and the search ends on a wrong word with 3.3 LSB error.
+     - high
+     - start_n must stay low for a full period of the running clock, including a rising edge after the word 0000 has settled. The counter testbench must show a short pulse and a restart after done.
+     - Counter testbench. Not built yet (step 5); listed as ``haultrim:counter-start-pulse``.
+   * - S2
+     - The ripple bench applies the supply edge only 2 ns before, at and 2 ns after the clock edge, while the latch is still nearly balanced several nanoseconds later, which is where clock-buffer bounce arrives.
+     - medium
+     - The ripple search also applies the step at 0.25, 0.5 and 0.75 of the run's own measured delay after the clock edge, both senses, and reports the largest shift.
+     - The offset bench (ripple_error_mv) in every sign-off run.
