@@ -1,0 +1,208 @@
+from dataclasses import dataclass, field
+from itertools import count
+
+# RULES AND PITCHES (nm)
+GAP = 700  # diffusion to diffusion between devices of a row, so that the implants clear 0.38 um
+TRACK = 280  # metal2 track width, also the via2 landing
+PITCH = 560
+CLEAR = 400  # device extent to the nearest track edge
+STUB = 260  # metal1 from a contact to its track
+SPINE = 380  # metal3
+SPINE_PITCH = 800
+TRACK_END = 300  # metal2 beyond the last via centre
+TAP = 600  # width of a tap strip and of a guard ring side
+RING_CLEAR = 1500  # content to the inner edge of the guard ring
+WELL_MARGIN = 400  # nwell beyond what it holds
+WELL_GAP = 2000  # NMOS item to nwell
+
+
+@dataclass
+class Segment:
+    variant: object
+    contacts: list  # net of every source or drain contact, left to right
+    gates: list  # net of every finger
+    label: str
+
+
+@dataclass
+class MosRow:
+    name: str
+    kind: str
+    segments: list
+    y: int = 0  # diffusion centre line
+    origins: list = field(default_factory=list)  # x of every segment's cell
+
+
+@dataclass
+class TapRow:
+    name: str
+    kind: str  # region it sits in: n draws a substrate tap, p a well tap inside the nwell
+    net: str
+    y: int = 0
+
+
+@dataclass
+class Track:
+    net: str
+    channel: int
+    y: int
+    pins: list = field(default_factory=list)  # x of every via1
+    left: int = 0
+    right: int = 0
+
+
+@dataclass
+class Stub:
+    x: int
+    bottom: int
+    top: int
+
+
+@dataclass
+class Plan:
+    rows: list  # bottom to top
+    shapes: dict  # Variant to devices.Shape
+    pairs: list = field(default_factory=list)  # nets routed as mirror images
+    centre: list = field(default_factory=list)  # nets whose spines go nearest the axis
+    ring_net: str = "vss"
+    tracks: list = field(default_factory=list)
+    stubs: list = field(default_factory=list)
+    spines: dict = field(default_factory=dict)  # net to x
+    wells: list = field(default_factory=list)  # (bottom, top)
+    half: int = 0  # half width of the content
+    top: int = 0  # inner edge of the ring's top side; the bottom side's is at 0
+
+    def origin(self, row, index):
+        shape = self.shapes[row.segments[index].variant]
+        return row.origins[index], row.y - shape.middle
+
+    @property
+    def ring_x(self):
+        return self.half + RING_CLEAR + TAP // 2
+
+
+def place(plan):
+    """Place rows, tracks and spines in nm, centred on x = 0, with the ring's inner bottom edge at y = 0."""
+    mos = [row for row in plan.rows if isinstance(row, MosRow)]
+
+    # ROWS ACROSS
+    widest = 0
+    for row in mos:
+        widths = [plan.shapes[segment.variant].width for segment in row.segments]
+        total = sum(widths) + GAP * (len(widths) - 1)
+        left, row.origins = -_grid(total // 2, 5), []
+        for segment, width in zip(row.segments, widths):
+            shape = plan.shapes[segment.variant]
+            row.origins.append(left - shape.diff[0])
+            left += width + GAP
+        widest = max(widest, total // 2)
+
+    # SPINES
+    channels = []
+    for row in mos:
+        channels.append(_ordered(net for segment in row.segments for net in segment.contacts))
+        channels.append(_ordered(net for segment in row.segments for net in segment.gates))
+    channels += [[row.net] for row in plan.rows if isinstance(row, TapRow)]
+    uses = [net for channel in channels for net in channel]
+    plan.spines = _spines(_ordered(net for net in uses if uses.count(net) > 1), plan.pairs, plan.centre)
+    reach = max((abs(x) + SPINE // 2 for x in plan.spines.values()), default=0)
+    plan.half = _grid(max(widest, reach) + GAP)
+
+    # ROWS UP
+    cursor, kind, start, channel = RING_CLEAR, "n", 0, count()
+    plan.tracks, plan.stubs, plan.wells = [], [], []
+    for row in plan.rows:
+        if row.kind != kind:
+            if row.kind == "p":
+                cursor += WELL_GAP
+                start = cursor - WELL_MARGIN
+            else:
+                plan.wells.append((start, cursor - CLEAR + WELL_MARGIN))
+                cursor += WELL_GAP
+            kind = row.kind
+        if isinstance(row, TapRow):
+            row.y = cursor + TAP // 2
+            cursor += TAP + CLEAR
+            continue
+        below = _tracks(row.segments, "contacts", cursor, next(channel))
+        cursor = below[-1].y + TRACK // 2 + CLEAR
+        row.y = cursor - min(plan.shapes[each.variant].low - plan.shapes[each.variant].middle for each in row.segments)
+        cursor = row.y + max(plan.shapes[each.variant].high - plan.shapes[each.variant].middle for each in row.segments) + CLEAR
+        above = _tracks(row.segments, "gates", cursor, next(channel))
+        cursor = above[-1].y + TRACK // 2 + CLEAR
+        _pins(plan, row, below, above)
+        plan.tracks += below + above
+    if kind == "p":
+        plan.wells.append((start, cursor - CLEAR + WELL_MARGIN))
+    plan.top = cursor - CLEAR + RING_CLEAR
+
+    # TRACK SPANS
+    for track in plan.tracks:
+        xs = list(track.pins)
+        if track.net in plan.spines:
+            xs.append(plan.spines[track.net])
+        if track.net == plan.ring_net:
+            xs += [-plan.ring_x, plan.ring_x]
+        track.left, track.right = min(xs) - TRACK_END, max(xs) + TRACK_END
+
+    # Both nets of a pair get the same span in a channel that holds both, so that their wires match.
+    for first, second in plan.pairs:
+        for track in plan.tracks:
+            if track.net != first:
+                continue
+            for twin in plan.tracks:
+                if twin.net == second and twin.channel == track.channel:
+                    span = max(abs(track.left), track.right, abs(twin.left), twin.right)
+                    track.left, track.right = twin.left, twin.right = -span, span
+    return plan
+
+
+def _spines(nets, pairs, centre):
+    """x of every spine: centre nets on and next to the axis, pairs mirrored, the rest alternating outwards."""
+    slots = [0] + [side * step * SPINE_PITCH for step in range(1, 2 * len(nets) + 2) for side in (-1, 1)]
+    taken = {}
+    for net in centre:
+        if net in nets and net not in taken:
+            taken[net] = next(x for x in slots if x not in taken.values())
+    for first, second in pairs:
+        if first in nets and second in nets:
+            x = next(x for x in slots if x > 0 and x not in taken.values() and -x not in taken.values())
+            taken[first], taken[second] = -x, x
+    for net in nets:
+        if net not in taken:
+            taken[net] = next(x for x in slots if x not in taken.values())
+    return taken
+
+
+def _tracks(segments, side, cursor, channel):
+    nets = _ordered(net for segment in segments for net in getattr(segment, side))
+    return [Track(net, channel, cursor + TRACK // 2 + index * PITCH) for index, net in enumerate(nets)]
+
+
+def _pins(plan, row, below, above):
+    """Contacts reach down to their tracks and gates up to theirs, each on its own metal1 stub."""
+    under = {track.net: track for track in below}
+    over = {track.net: track for track in above}
+    for index, segment in enumerate(row.segments):
+        shape = plan.shapes[segment.variant]
+        x0, y0 = plan.origin(row, index)
+        for net, strip in zip(segment.contacts, shape.strips):
+            track, x = under[net], x0 + (strip[0] + strip[2]) // 2
+            track.pins.append(x)
+            plan.stubs.append(Stub(x, track.y - TRACK // 2 - 40, y0 + strip[1] + 100))
+        for net, pad in zip(segment.gates, shape.pads):
+            track, x = over[net], x0 + (pad[0] + pad[2]) // 2
+            track.pins.append(x)
+            plan.stubs.append(Stub(x, y0 + (pad[1] + pad[3]) // 2, track.y + TRACK // 2 + 40))
+
+
+def _ordered(nets):
+    seen = []
+    for net in nets:
+        if net not in seen:
+            seen.append(net)
+    return seen
+
+
+def _grid(value, step=10):
+    return -(-value // step) * step
