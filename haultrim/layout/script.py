@@ -51,6 +51,11 @@ proc tapstrip {diff contact x1 y1 x2 y2 inset} {
     }
 }
 
+proc tag {name layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer
@@ -132,6 +137,12 @@ def text(cell, plan, variants, ports):
         if track is None:
             raise RuntimeError(f"port {name} has no track to carry its label")
         lines.append(f"pin {name} metal2 {um(track.left)} {um(track.y - TRACK // 2)} {um(track.left + LABEL)} {um(track.y + TRACK // 2)}")
+
+    # Inner nets are labelled too, so that a testbench can probe them on any extraction of the cell.
+    lines += ["", "# NET LABELS"]
+    for name in sorted({track.net for track in plan.tracks} - set(ports)):
+        track = next(track for track in plan.tracks if track.net == name)
+        lines.append(f"tag {name} metal2 {um(track.left)} {um(track.y - TRACK // 2)} {um(track.left + LABEL)} {um(track.y + TRACK // 2)}")
 
     # The device cells are written with the top cell, so that its record of their timestamps holds.
     lines += ["", "# OUTPUT", "writeall force", f"gds write {cell}.gds", ""]
