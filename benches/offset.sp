@@ -7,7 +7,7 @@ vrip vdd vnom pulse(0 0 0 100p 100p 1u 2u)
 
 * CLOCK
 * The high level follows vdd, as it would from a clock buffer on the same rail.
-vphase phase vss pulse(0 1 0.3n 100p 100p 3n 6n)
+vphase phase vss pulse(0 1 0.3n 100p 100p 10n 20n)
 bclk clk vss v = v(phase, vss) * v(vdd, vss)
 
 * INPUTS
@@ -34,7 +34,10 @@ let vnom = @vsup[dc]
 let vhalf = vnom/2
 let early = 0.35n
 let late = 2.35n
-let after = 2.5n
+let after = 6n
+let step = 20p
+let width = 10n
+let period = 20n
 let res = 20u
 let window = 4m
 let transients = 0
@@ -46,7 +49,7 @@ let hi = 25m
 while hi - lo > res
   let probe = (lo + hi)/2
   alter vdiff dc = $&probe
-  tran 10p $&tstop
+  tran $&step $&tstop
   if v(xdut.q)[0] > vhalf
     echo "Error: the SR latch did not start reset"
   end
@@ -68,7 +71,8 @@ let trip = (lo + hi)/2
 * Each polarity is timed on the second of two decisions, the first one taken
 * with the opposite input, because the SR latch holds the decision before.
 let delays = vector(2)
-let second = early + 6n
+let second = early + period
+let swap = early + width + 1n
 let dstop = second + after
 let index = 0
 while index < 2
@@ -76,7 +80,7 @@ while index < 2
   let level = trip + sense*10m
   let before = -2*sense*10m
   alter vdiff dc = $&level
-  alter @vjump[pulse] = [ $&before 0 4.2n 100p 100p 1u 2u ]
+  alter @vjump[pulse] = [ $&before 0 $&swap 100p 100p 1u 2u ]
   tran 10p $&dstop
   meas tran clock_time when v(clk)=$&vhalf rise=2
   if sense > 0
@@ -155,7 +159,7 @@ while case < 14
     let reach = res
   end
   let clock = edge - 50p
-  alter @vphase[pulse] = [ 0 1 $&clock 100p 100p 3n 6n ]
+  alter @vphase[pulse] = [ 0 1 $&clock 100p 100p $&width $&period ]
   let tstop = edge + after
 
 * The reach from the first probe doubles until the decision turns, and the
@@ -185,7 +189,7 @@ while case < 14
       let probe = trip - window
     end
     alter vdiff dc = $&probe
-    tran 10p $&tstop
+    tran $&step $&tstop
     set up = 0
     if v(out)[length(v(out)) - 1] > vhalf
       set up = 1
@@ -237,7 +241,7 @@ while case < 14
 end
 alter vsup dc = $&vnom
 alter @vrip[pulse] = [ 0 0 0 100p 100p 1u 2u ]
-alter @vphase[pulse] = [ 0 1 0.3n 100p 100p 3n 6n ]
+alter @vphase[pulse] = [ 0 1 0.3n 100p 100p $&width $&period ]
 
 * FIGURES
 let supply_shift = vecmax(abs(shifts[0,1]))

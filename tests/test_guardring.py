@@ -195,3 +195,24 @@ def test_drawn_comparator_passes(tmp_path):
     assert streams, f"no ht_comparator.gds among {written}"
     result = guardring.check(streams[0])
     assert result.passed, result.report()
+
+
+def test_planted_open_ring_fails(tmp_path):
+    import shutil
+    import subprocess
+    import sys
+
+    from haultrim import ROOT
+
+    copy = tmp_path / "copy"
+    for folder in ("haultrim", "sizing", "tests/faults"):
+        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    patch = copy / "tests/faults/guard_ring_open_top.patch"
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
+    assert ";# ring top" not in (copy / "haultrim/layout/script.py").read_text()
+
+    subprocess.run([sys.executable, "-m", "haultrim.cli", "layout", "ht_comparator", "--out", str(copy / "build/layout")],
+                   cwd=copy, check=True, capture_output=True)
+    result = guardring.check(copy / "build/layout/ht_comparator.gds")
+    assert not result.passed
+    assert "open" in result.report()

@@ -1,8 +1,6 @@
 from haultrim import netlist
 from haultrim.layout import devices
-from haultrim.layout.routing import MosRow, Segment, TapRow
-
-RAILS = {"n": "vss", "p": "vdd"}
+from haultrim.layout.routing import RAILS, MosRow, Segment, TapRow
 
 # FLOORPLAN OF HT_COMPARATOR, bottom to top
 # A logic row places its devices side by side. A pair row interleaves two devices finger by finger in one
@@ -64,7 +62,9 @@ def rows(cell, sizes):
 
 
 def _plain(label, size, drain, gate, source, mirrored=False):
-    contacts = [drain if index % 2 == 0 else source for index in range(size.nf + 1)]
+    # With an even finger count the sources take both ends, so that every drain sees the same neighbours.
+    ends, middle = (source, drain) if size.nf % 2 == 0 else (drain, source)
+    contacts = [ends if index % 2 == 0 else middle for index in range(size.nf + 1)]
     if mirrored:
         contacts.reverse()
     return Segment(devices.variant(size), contacts, [gate] * size.nf, label)
@@ -100,12 +100,21 @@ def _pair(name, members):
     if source != source_b:
         raise RuntimeError(f"row {name}: {first} and {second} have different sources ({source}, {source_b})")
     fingers = 2 * size.nf * size.units
-    contacts, gates = [], []
-    for index in range(fingers + 1):
-        contacts.append(source if index % 2 else (drain_a, drain_b)[(index // 2) % 2])
-    for index in range(fingers):
-        drain_index = index if index % 2 == 0 else index + 1
-        gates.append((gate_a, gate_b)[(drain_index // 2) % 2])
+    if fingers % 4 == 0:
+        # Sources at both ends and between every two drains, drains in ABBA order, so that every drain
+        # has a source on each side and the two devices see mirrored neighbours.
+        drains = [(0, 1, 1, 0)[index % 4] for index in range(fingers // 2)]
+        contacts = [source]
+        for which in drains:
+            contacts += [(drain_a, drain_b)[which], source]
+        gates = [(gate_a, gate_b)[which] for which in drains for _ in range(2)]
+    else:
+        contacts, gates = [], []
+        for index in range(fingers + 1):
+            contacts.append(source if index % 2 else (drain_a, drain_b)[(index // 2) % 2])
+        for index in range(fingers):
+            drain_index = index if index % 2 == 0 else index + 1
+            gates.append((gate_a, gate_b)[(drain_index // 2) % 2])
     variant = devices.variant(size, nf=fingers)
     return _framed(name, [Segment(variant, contacts, gates, f"{first}_{second}")])
 

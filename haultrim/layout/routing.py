@@ -1,6 +1,8 @@
 from dataclasses import dataclass, field
 from itertools import count
 
+RAILS = {"n": "vss", "p": "vdd"}
+
 # RULES AND PITCHES (nm)
 GAP = 700  # diffusion to diffusion between devices of a row, so that the implants clear 0.38 um
 TRACK = 280  # metal2 track width, also the via2 landing
@@ -49,6 +51,7 @@ class Track:
     pins: list = field(default_factory=list)  # x of every via1
     left: int = 0
     right: int = 0
+    shield: bool = False
 
 
 @dataclass
@@ -124,11 +127,11 @@ def place(plan):
             row.y = cursor + TAP // 2
             cursor += TAP + CLEAR
             continue
-        below = _tracks(row.segments, "contacts", cursor, next(channel))
+        below = _tracks(row, "contacts", cursor, next(channel), plan.pairs)
         cursor = below[-1].y + TRACK // 2 + CLEAR
         row.y = cursor - min(plan.shapes[each.variant].low - plan.shapes[each.variant].middle for each in row.segments)
         cursor = row.y + max(plan.shapes[each.variant].high - plan.shapes[each.variant].middle for each in row.segments) + CLEAR
-        above = _tracks(row.segments, "gates", cursor, next(channel))
+        above = _tracks(row, "gates", cursor, next(channel), plan.pairs)
         cursor = above[-1].y + TRACK // 2 + CLEAR
         _pins(plan, row, below, above)
         plan.tracks += below + above
@@ -141,19 +144,16 @@ def place(plan):
         xs = list(track.pins)
         if track.net in plan.spines:
             xs.append(plan.spines[track.net])
-        if track.net == plan.ring_net:
+        if track.net == plan.ring_net and not track.shield:
             xs += [-plan.ring_x, plan.ring_x]
         track.left, track.right = min(xs) - TRACK_END, max(xs) + TRACK_END
 
-    # Both nets of a pair get the same span in a channel that holds both, so that their wires match.
-    for first, second in plan.pairs:
-        for track in plan.tracks:
-            if track.net != first:
-                continue
-            for twin in plan.tracks:
-                if twin.net == second and twin.channel == track.channel:
-                    span = max(abs(track.left), track.right, abs(twin.left), twin.right)
-                    track.left, track.right = twin.left, twin.right = -span, span
+    # The pairs of a channel and the shields between them share one span, so that their wires match.
+    for channel in {track.channel for track in plan.tracks if track.shield}:
+        group = [track for track in plan.tracks if track.channel == channel and (track.shield or any(track.net in pair for pair in plan.pairs))]
+        span = max(max(abs(track.left), track.right) for track in group)
+        for track in group:
+            track.left, track.right = -span, span
     return plan
 
 
@@ -174,15 +174,31 @@ def _spines(nets, pairs, centre):
     return taken
 
 
-def _tracks(segments, side, cursor, channel):
-    nets = _ordered(net for segment in segments for net in getattr(segment, side))
-    return [Track(net, channel, cursor + TRACK // 2 + index * PITCH) for index, net in enumerate(nets)]
+def _tracks(row, side, cursor, channel, pairs):
+    """Tracks of one channel. Both nets of a pair lie side by side between two shields on the row's rail,
+    so that each sees the same neighbours. Other nets lie on the side away from the row."""
+    nets = _ordered(net for segment in row.segments for net in getattr(segment, side))
+    rail = RAILS[row.kind]
+    paired = [pair for pair in pairs if pair[0] in nets and pair[1] in nets]
+    if paired:
+        members = {net for pair in paired for net in pair}
+        others = [net for net in nets if net not in members and net != rail]
+        shielded = [(rail, True)]
+        for first, second in paired:
+            shielded += [(first, False), (second, False), (rail, True)]
+        order = [(net, False) for net in others] + shielded
+        if side == "gates":
+            order.reverse()
+    else:
+        order = [(net, False) for net in nets]
+    return [Track(net, channel, cursor + TRACK // 2 + index * PITCH, shield=shield) for index, (net, shield) in enumerate(order)]
 
 
 def _pins(plan, row, below, above):
     """Contacts reach down to their tracks and gates up to theirs, each on its own metal1 stub."""
+    # a net with two tracks, a rail between shields, takes the one nearest the row
     under = {track.net: track for track in below}
-    over = {track.net: track for track in above}
+    over = {track.net: track for track in reversed(above)}
     for index, segment in enumerate(row.segments):
         shape = plan.shapes[segment.variant]
         x0, y0 = plan.origin(row, index)

@@ -98,7 +98,7 @@ def text(cell, plan, variants, ports):
     for track in plan.tracks:
         lines.append(f"rect m2 {um(track.left)} {um(track.y - TRACK // 2)} {um(track.right)} {um(track.y + TRACK // 2)}  ;# {track.net}")
         lines += [f"via1 {um(x)} {um(track.y)}" for x in sorted(set(track.pins))]
-        if track.net == plan.ring_net:
+        if track.net == plan.ring_net and not track.shield:
             lines += [f"via1 {um(-plan.ring_x)} {um(track.y)}", f"via1 {um(plan.ring_x)} {um(track.y)}"]
 
     lines += ["", "# SPINES"]

@@ -8,12 +8,12 @@ xminn_1 fp inn tail vss sky130_fd_pr__nfet_01v8 W=8 L=0.7 nf=4
 xmrp1 fn clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 xmrp2 fp clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 xmtl ltail clkb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2
-xmlp1 outn outp ltail vdd sky130_fd_pr__pfet_01v8 W=2 L=0.3 nf=2
-xmlp2 outp outn ltail vdd sky130_fd_pr__pfet_01v8 W=2 L=0.3 nf=2
-xmln1 outn outp vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 nf=2
-xmln2 outp outn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 nf=2
-xmrl1 outp fn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=2
-xmrl2 outn fp vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=2
+xmlp1 outn outp ltail vdd sky130_fd_pr__pfet_01v8 W=2 L=0.3 nf=4
+xmlp2 outp outn ltail vdd sky130_fd_pr__pfet_01v8 W=2 L=0.3 nf=4
+xmln1 outn outp vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 nf=4
+xmln2 outp outn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 nf=4
+xmrl1 outp fn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=4
+xmrl2 outn fp vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=4
 xmcip clkb clk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1
 xmcin clkb clk vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 xmsp1a sr1 outn vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1
