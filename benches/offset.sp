@@ -254,12 +254,14 @@ let delay_fall_ns = delays[1]*1e9
 let delay_ns = delay*1e9
 let psrr_db = 20*log10(0.05*vnom/supply_shift)
 let ripple_error_mv = vecmax(abs(shifts[2,13]))*1e3
+let ripple_late_mv = vecmax(abs(shifts[8,13]))*1e3
 echo "offset_mv = $&offset_mv"
 echo "delay_rise_ns = $&delay_rise_ns"
 echo "delay_fall_ns = $&delay_fall_ns"
 echo "delay_ns = $&delay_ns"
 echo "psrr_db = $&psrr_db"
 echo "ripple_error_mv = $&ripple_error_mv"
+echo "ripple_late_mv = $&ripple_late_mv"
 echo "transients = $&transients"
 .endc
 .end

@@ -25,23 +25,48 @@ def run(deck):
 
 
 # OPERATING POINTS AT TT
+# The tail is taken in saturation with clk high. One input unit then carries a quarter of its current,
+# forced by a current source on its source, with the gate at the common mode.
 def operating_points():
-    deck = f"""* operating points
+    tail = run(f"""* tail
+.lib {LIB} tt
+.temp 27
+vclk clk 0 1.8
+vd d 0 0.3
+xtail d clk 0 0 {NFET} W=1 L=0.5 nf=1
+.control
+op
+let xtail_id = @m.xtail.m{NFET}[id]
+print xtail_id
+.endc
+.end
+""")
+    quarter = tail["xtail_id"] / 4
+    unit = run(f"""* input unit and latch reset device
 .lib {LIB} tt
 .temp 27
 vdd vdd 0 1.8
-vmid mid 0 0.9
-vin in 0 0.75
-xin mid in 0 0 {NFET} W=8 L=0.7 nf=4
-xtail mid vdd 0 0 {NFET} W=8 L=0.15 nf=4
-xrl mid in 0 0 {NFET} W=2 L=0.5 nf=2
+vcm cm 0 0.9
+vdrain mid 0 1.2
+xin mid cm source 0 {NFET} W=8 L=0.7 nf=4
+isource source 0 {quarter:.6g}
+vrl drl 0 0.9
+vgrl grl 0 0.9
+xrl drl grl 0 0 {NFET} W=2 L=0.5 nf=4
 .control
 op
-"""
-    for name in ("xin", "xtail", "xrl"):
-        for quantity in ("id", "gm", "cgg", "vth"):
-            deck += f"let {name}_{quantity} = @m.{name}.m{NFET}[{quantity}]\nprint {name}_{quantity}\n"
-    return run(deck + ".endc\n.end\n")
+let xin_id = @m.xin.m{NFET}[id]
+let xin_gm = @m.xin.m{NFET}[gm]
+let xin_cgg = @m.xin.m{NFET}[cgg]
+let xin_vth = @m.xin.m{NFET}[vth]
+let xin_gm_id = xin_gm / xin_id
+let source_v = v(source)
+let xrl_vth = @m.xrl.m{NFET}[vth]
+print xin_id xin_gm xin_cgg xin_vth xin_gm_id source_v xrl_vth
+.endc
+.end
+""")
+    return tail | unit
 
 
 # INPUT PAIR MISMATCH AT TT
