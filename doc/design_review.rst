@@ -61,4 +61,4 @@ The plan was broken against concrete cases before any design work. Each row belo
      - The ripple bench applies the supply edge only 2 ns before, at and 2 ns after the clock edge, while the latch is still nearly balanced several nanoseconds later, which is where clock-buffer bounce arrives.
      - medium
      - The ripple search also applies the step at 0.25, 0.5 and 0.75 of the run's own measured delay after the clock edge, both senses, and reports the largest shift.
-     - The offset bench (ripple_error_mv) in every sign-off run.
+     - The offset bench in every sign-off run, through ripple_error_mv and the project's own row ripple_error_late (``ripple_late_mv``, the largest shift at the three late timings). Met with 0.37 mV at ss on the extracted netlist.

@@ -8,10 +8,18 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from haultrim import record
+
 LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 NFET = "sky130_fd_pr__nfet_01v8"
 PAIRS = 100
 SEED = 11
+SIZES = record.load("sky130", "ht_comparator")
+
+
+def size(role):
+    device = SIZES[role]
+    return f"W={device.total_width:g} L={device.l:g} nf={device.nf}"
 
 
 def run(deck):
@@ -33,7 +41,7 @@ def operating_points():
 .temp 27
 vclk clk 0 1.8
 vd d 0 0.3
-xtail d clk 0 0 {NFET} W=1 L=0.5 nf=1
+xtail d clk 0 0 {NFET} {size('tail_pre')}
 .control
 op
 let xtail_id = @m.xtail.m{NFET}[id]
@@ -41,18 +49,18 @@ print xtail_id
 .endc
 .end
 """)
-    quarter = tail["xtail_id"] / 4
+    quarter = tail["xtail_id"] / (2 * SIZES['in_p'].units)
     unit = run(f"""* input unit and latch reset device
 .lib {LIB} tt
 .temp 27
 vdd vdd 0 1.8
 vcm cm 0 0.9
 vdrain mid 0 1.2
-xin mid cm source 0 {NFET} W=8 L=0.7 nf=4
+xin mid cm source 0 {NFET} {size('in_p')}
 isource source 0 {quarter:.6g}
 vrl drl 0 0.9
 vgrl grl 0 0.9
-xrl drl grl 0 0 {NFET} W=2 L=0.5 nf=4
+xrl drl grl 0 0 {NFET} {size('reset_latch')}
 .control
 op
 let xin_id = @m.xin.m{NFET}[id]
@@ -75,7 +83,7 @@ def pair_sigma():
     for pair in range(PAIRS):
         for side in "ab":
             lines.append(f"v{side}{pair} d d{side}{pair} 0")
-            lines += [f"x{side}{pair}_{unit} d{side}{pair} g 0 0 {NFET} W=8 L=0.7 nf=4" for unit in range(2)]
+            lines += [f"x{side}{pair}_{unit} d{side}{pair} g 0 0 {NFET} {size('in_p')}" for unit in range(SIZES["in_p"].units)]
     lines += [".control", "op"] + [f"print i(va{pair}) i(vb{pair})" for pair in range(PAIRS)]
     lines += [f"let gm = @m.xa0_0.m{NFET}[gm]", f"let id = @m.xa0_0.m{NFET}[id]", "print gm id", ".endc", ".end", ""]
     values = run("\n".join(lines))

@@ -21,16 +21,49 @@ The offset is set by the input pair, with the latch reset pair and the latch div
 
 ## Hand sizing
 
-The sizes are in `sizing/sky130/ht_comparator.toml`. They come from a short hand calculation on operating points of the kit's models at tt, 27 C, made by `doc/handcalc/comparator_devices.py`.
+The sizes are in `sizing/sky130/ht_comparator.toml`. They come from a short hand calculation on operating points of the kit's models at tt, 27 C, made by `doc/handcalc/comparator_devices.py`, and from the sign-off runs below. Sizing from equations on our own gm/ID tables will replace this record in a later step.
 
 | Device | W/L (um) | Why |
 |---|---|---|
-| input pair (in_p, in_n) | 2 x 8/0.7 a side, 4 fingers a unit | pair mismatch below 2 mV sigma |
-| preamplifier tail (tail_pre) | 8/0.15 | carries the pair's current with little drop |
-| latch reset pair (reset_latch) | 2/0.5 | second-stage input, its mismatch is divided by the preamplifier gain |
-| latch pairs (latch_n, latch_p) | 2/0.3 | regeneration well under a nanosecond |
-| preamplifier reset, clock inverter, NOR latch, output inverter | minimum length | digital |
+| input pair (in_p, in_n) | 2 units of 16/0.7 a side, 4 fingers of 4 um | pair mismatch near 1 mV sigma, gm/ID above 15 1/V |
+| preamplifier tail (tail_pre) | 1/0.5 | limits the current, so the pair integrates in moderate inversion |
+| latch reset pair (reset_latch) | 2/0.5, 4 fingers | second-stage input |
+| latch pairs (latch_n, latch_p) | 2/0.3, 4 fingers | regeneration well under a nanosecond |
+| latch tail (tail_latch) | 4/0.15 | |
+| preamplifier reset, clock inverter, NOR latch, output inverter | 0.15 um long | digital |
 
-Offset. At a gate voltage of 0.75 V, where the input pair sits once the tail node has risen, one unit of 8/0.7 carries 35.9 uA with gm/ID of 11.7 1/V. A Monte Carlo of 100 pairs of two such units a side (seed 11, the kit's tt_mm section) gives sigma(dI/I) of 1.88 percent, which is 1.60 mV of gate voltage. The latch reset pair (2/0.5) has an area 11 times smaller, so its own mismatch is about 5 mV. The preamplifier's integrating gain, about gm/ID times the threshold of the reset pair over two (11.7 x 0.64 / 2, so 3.7), divides it to 1.4 mV. The budget of 2 mV sigma is therefore met only loosely on paper, and the Monte Carlo of the bench decides.
+Offset. With clk high the tail carries 114 uA in saturation, so one input unit carries 28.4 uA. At that current, with its gate at the common mode of 0.9 V, the unit's source sits at 0.18 V and its gm/ID is 16.3 1/V. A Monte Carlo of 100 pairs of two such units a side (seed 11, the kit's tt_mm section, gate at 0.75 V) gives sigma(dI/I) of 1.29 percent at gm/ID of 11.7 1/V, which is 1.11 mV of gate voltage. The preamplifier integrates until fn and fp have fallen from VDD to the reset pair's threshold (0.65 V), so its gain is about gm/ID times that drop, 16.3 x 1.15, or 19. The reset pair has 22 times less area than the input pair, so its own mismatch of about 5 mV is divided to 0.3 mV. On paper the comparator lands near 1.2 mV sigma.
 
-Delay. Each side of the preamplifier carries about 72 uA into roughly 40 fF on fn or fp, so the node falls the 1.2 V to the reset pair's threshold in about 0.7 ns. The latch devices give gm of about 0.3 mS into 15 fF, a time constant of 50 ps, so regeneration from a few millivolts to the rail takes well under 1 ns. With the NOR latch and buffer the decision should take 1 to 2 ns at tt, far below the 20 ns limit, and a few times that at ss, 1.62 V, 125 C.
+The extracted netlists give 1.9 to 2.6 mV, so the hand calculation is optimistic by a factor of about two at ss. The extracted wiring puts 21 fF on each of fn and fp and 34 fF on each of outp and outn. The pair's own mismatch is the same on both netlists, so the extra spread comes from the latch side, which is likely seen through a lower preamplifier gain once the outputs regenerate later. We have not separated the contributions device by device. The first hand sizing had an 8/0.15 tail, which left the pair in strong inversion, and gave 5 to 7 mV sigma on the schematic. A 1/0.5 tail with 8 um input units then and 8 um input units met every row on the schematic (1.7 to 1.8 mV sigma) but gave 3.09 mV at ss after extraction. Tails of 1/1 and 2/0.5 were worse (3.28 and 4.65 mV at ss), longer latch devices met the sigma (2.80 mV) but left 2.9 mV of systematic offset, and doubling the input units gave the figures below.
+
+Delay. Each side of the preamplifier carries 57 uA into roughly 40 fF on fn or fp (devices and wiring), so the node falls the 1.15 V to the reset pair's threshold in about 0.8 ns at tt. Regeneration, the NOR latch and the buffer add about the same, so the decision was expected near 2 ns at tt. The extracted netlist gives 2.8 ns at tt and 4.2 ns at ss.
+
+## Layout
+
+The layout is drawn by `haultrim/layout/`, which writes a Magic script that calls the kit's device generators and paints the wiring. Rows run from the NMOS logic row at the bottom, through the latch, reset and input rows, to the PMOS rows in one nwell at the top. The four input units are placed in ABBA order, and the latch and reset pairs are interleaved finger by finger in ABBA order with sources at both ends. Every matched row has a dummy at each end, tied to its rail. Substrate tap rows sit between the NMOS rows, well tap rows inside the nwell, and a closed p+ guard ring surrounds the cell.
+
+The two nets of each pair (fn and fp, outp and outn, inp and inn, q and qb) share a horizontal channel between two shield tracks on the row's rail, with equal spans, and their vertical spines are mirror images about the cell's axis. Before the shields and the source-ended fingers were added, fn carried 2.4 fF more than fp and the systematic offset was 5.3 mV at tt after extraction.
+
+The bounding box is 2070 um2. Every port is labelled on metal2 in the top cell, and the inner nets are labelled too, so that testbenches can probe them on any extraction. `haultrim guardring` checks the ring on the GDS.
+
+## Results
+
+Figures from `signoff run signoff/trim_sky130.toml` on two cores (`taskset -c 0,1`), on the extracted netlist, with 40 mismatch samples at each corner. The same run found drc, lvs and pex clean and caught the fault skewed_input_pair (systematic offset -8.95 mV at ss).
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| offset_sigma (mV) | at most 3 | 2.04 | 2.62 | 1.86 |
+| offset_systematic (mV) | within 1 | 0.067 | 0.079 | 0.104 |
+| delay, worst sample (ns) | at most 20 | 2.79 | 4.24 | 1.96 |
+| psrr, worst sample (dB) | at least 40 | 44.7 | 41.1 | 44.9 |
+| ripple_error, worst sample (mV) | at most 2 | 0.25 | 0.38 | 0.23 |
+| ripple_error_late, worst sample (mV) | at most 2 | 0.25 | 0.37 | 0.23 |
+
+The psrr row at ss has the least margin (1.1 dB over 40 samples). Its shift tracks the sample's offset, so it will move with any change that moves the offset sigma.
+
+## Checks of the offset bench
+
+- The delay is timed on the second of two decisions in one transient, with the first decision taken at the opposite input. During bench development, on the schematic at tt with an earlier sizing, `out` was forced to each rail before that transient with an .ic on q. Both starts gave the same rising and falling delays (0.603 and 0.631 ns), and a single decision from reset gave no crossing when `out` already sat at the final rail. That run was not repeated on the present sizing.
+- The delay of one ss sample of that earlier sizing was also read off the written waveform outside ngspice, interpolating the VDD/2 crossings. It gave 0.7764 and 0.8743 ns against the bench's 0.776387 and 0.874267 ns.
+- Search transients use a 20 ps maximum step and delay transients 10 ps. At tt and ff the trip point without mismatch was the same to the last digit with 10 ps, and at ss it moved by one search step (12 uV).
+- The SR latch's state moves the trip point by about 40 uV through its load on outp and outn, so every transient starts with q reset by an .ic, and the run is voided if it is not.
