@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from haultrim import ROOT, netlist, record
+from haultrim import ROOT, netlist, record, spice
 
 
 def main(argv=None):
@@ -18,6 +18,14 @@ def main(argv=None):
     draw.add_argument("--kit", default="sky130")
     draw.add_argument("--out", default=str(ROOT / "build" / "layout"))
 
+    tables = commands.add_parser("characterise", help="gm/ID tables of a kit's devices at every corner")
+    tables.add_argument("--kit", default="sky130")
+    tables.add_argument("--out", default=str(ROOT / "build" / "tables"))
+
+    pairs = commands.add_parser("matching", help="A_VT and A_beta from a Monte Carlo of pairs")
+    pairs.add_argument("--kit", default="sky130")
+    pairs.add_argument("--out", default=str(ROOT / "build" / "matching"))
+
     ring = commands.add_parser("guardring", help="check the substrate guard ring of a GDS")
     ring.add_argument("gds")
     ring.add_argument("--cell", default="ht_comparator")
@@ -31,12 +39,19 @@ def main(argv=None):
             from haultrim import layout
             for path in layout.build(arguments.cell, arguments.kit, arguments.out):
                 print(f"haultrim: wrote {path}")
+        elif arguments.command == "characterise":
+            from haultrim import characterise
+            for path in characterise.build(arguments.kit, arguments.out):
+                print(f"haultrim: wrote {path}")
+        elif arguments.command == "matching":
+            from haultrim import matching
+            print(f"haultrim: wrote {matching.build(arguments.kit, arguments.out)}")
         elif arguments.command == "guardring":
             from haultrim import guardring
             result = guardring.check(arguments.gds, arguments.cell)
             print(result.report())
             return 0 if result.passed else 1
-    except (record.RecordError, RuntimeError, OSError) as error:
+    except (record.RecordError, spice.SpiceError, RuntimeError, OSError) as error:
         print(f"haultrim: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,0 +1,308 @@
+import argparse
+import io
+import math
+import os
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from haultrim import ROOT, spice
+
+WIDTH = 5.0  # um, every length
+STEP = 0.01  # V, upper limit of the VGS step
+MAXIMUM_LENGTH = 4.0  # um
+LENGTHS = {
+    "sky130": (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0),
+    "sg13g2": (0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0),
+}
+QUANTITIES = ("id_w", "gm_id", "gm_gds", "cgg_w", "cgd_w", "vt", "ft")
+UNITS = {"vgs": "V", "lengths": "um", "id_w": "A/um", "gm_id": "S/A", "gm_gds": "1", "cgg_w": "F/um", "cgd_w": "F/um", "vt": "V", "ft": "Hz"}
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+MAXIMUM_JOBS = 3
+
+
+class TableError(RuntimeError):
+    pass
+
+
+def thermal_voltage(temp):
+    return BOLTZMANN * (temp + 273.15) / CHARGE
+
+
+def jobs():
+    """Parallel ngspice runs, 2 unless HAULTRIM_JOBS asks for more (at most 3)."""
+    text = os.environ.get("HAULTRIM_JOBS", "2")
+    try:
+        count = int(text)
+    except ValueError:
+        raise TableError(f"HAULTRIM_JOBS={text!r} is not a whole number") from None
+    return max(1, min(count, MAXIMUM_JOBS))
+
+
+def sweep(vdd, step=STEP):
+    count = math.ceil(vdd / step - 1e-9)
+    return np.linspace(0.0, vdd, count + 1)
+
+
+# DECK
+
+def probes(kit, model, index):
+    """Name of the device's operating-point vectors, and their subcircuit instance line."""
+    if kit == "sky130":
+        return f"@m.xm{index}.m{model}", "W={w:g} L={l:g} nf=1"
+    return f"@n.xm{index}.n{model}", "w={w:g}u l={l:g}u ng=1"
+
+
+def overlap_names(kit):
+    # BSIM4 gives cgd as dQg/dVd (negative), PSP as its magnitude, and neither includes the overlap
+    if kit == "sky130":
+        return ("cgdo", "cgso", "cgbo"), -1.0
+    return ("cgdol", "cgsol"), 1.0
+
+
+def deck(kit, device, corner, lengths, width=WIDTH, step=STEP):
+    polarity, model = spice.DEVICES[kit][device]
+    sign = 1 if polarity == "n" else -1
+    vgs = sweep(corner.vdd, step)
+    overlaps, _ = overlap_names(kit)
+    lines = [f"* gm/ID sweep {kit} {device} {corner.name}"]
+    lines += spice.models(kit, corner.process)
+    lines += [f".temp {corner.temp:g}", "vg g 0 0"]
+    saved = []
+    for index, length in enumerate(lengths, 1):
+        prefix, sizes = probes(kit, model, index)
+        lines.append(f"xm{index} d{index} g 0 0 {model} " + sizes.format(w=width, l=length))
+        lines.append(f"vd{index} d{index} 0 {sign * corner.vdd / 2:g}")
+        saved.append(f"vd{index}#branch")
+        saved += [f"{prefix}[{name}]" for name in ("gm", "gds", "cgg", "cgd", "vth") + overlaps]
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=8",
+        "save " + " ".join(saved),
+        f"dc vg 0 {sign * vgs[-1]:.6g} {sign * (vgs[1] - vgs[0]):.9g}",
+        "wrdata sweep.txt " + " ".join(saved),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", saved
+
+
+def read_sweep(path, saved):
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise TableError(f"ngspice wrote no sweep: {error}") from None
+    rows = text.splitlines()
+    if not rows:
+        raise TableError(f"{path} is empty")
+    header = rows[0].split()
+    try:
+        data = np.loadtxt(io.StringIO("\n".join(rows[1:])), ndmin=2)
+    except ValueError as error:
+        raise TableError(f"unparsed sweep from ngspice: {error}") from None
+    columns = {name.lower(): index for index, name in enumerate(header)}
+    missing = [name for name in saved if name.lower() not in columns]
+    if missing or data.shape[1] != len(header):
+        raise TableError(f"ngspice sweep lacks {', '.join(missing) or 'columns'}")
+    return data[:, 0], {name: data[:, columns[name.lower()]] for name in saved}
+
+
+# TABLE
+
+def measure(kit, device, corner, lengths=None, width=WIDTH, step=STEP):
+    """One ngspice run for every length of a device at a corner; returns the checked table."""
+    lengths = tuple(lengths or LENGTHS[kit])
+    text, saved = deck(kit, device, corner, lengths, width, step)
+    with tempfile.TemporaryDirectory() as scratch:
+        spice.run(kit, text, folder=scratch)
+        scale, vectors = read_sweep(Path(scratch) / "sweep.txt", saved)
+    vgs = sweep(corner.vdd, step)
+    if scale.shape != vgs.shape or np.max(np.abs(np.abs(scale) - vgs)) > 1e-6:
+        raise TableError(f"{kit} {device} {corner.name}: ngspice swept {scale.size} points, expected {vgs.size}")
+
+    overlaps, cgd_sign = overlap_names(kit)
+    columns = {name: [] for name in QUANTITIES}
+    for index in range(1, len(lengths) + 1):
+        prefix, _ = probes(kit, spice.DEVICES[kit][device][1], index)
+        value = lambda name: vectors[f"{prefix}[{name}]"]
+        drain = np.abs(vectors[f"vd{index}#branch"])
+        gm = np.abs(value("gm"))
+        gds = np.abs(value("gds"))
+        cgg = value("cgg") + sum(value(name) for name in overlaps)
+        cgd = cgd_sign * value("cgd") + value(overlaps[0])
+        with np.errstate(divide="ignore", invalid="ignore"):
+            columns["id_w"].append(drain / width)
+            columns["gm_id"].append(gm / drain)
+            columns["gm_gds"].append(gm / gds)
+            columns["cgg_w"].append(cgg / width)
+            columns["cgd_w"].append(cgd / width)
+            columns["vt"].append(np.abs(value("vth")))
+            columns["ft"].append(gm / (2 * math.pi * cgg))
+
+    table = {name: np.array(rows) for name, rows in columns.items()}
+    table.update(
+        kit=np.array(kit), device=np.array(device), polarity=np.array(spice.DEVICES[kit][device][0]),
+        corner=np.array(corner.name), process=np.array(corner.process), vdd=np.array(corner.vdd),
+        temp=np.array(corner.temp), w=np.array(width), vds=np.array(corner.vdd / 2), vsb=np.array(0.0),
+        lengths=np.array(lengths), vgs=vgs,
+    )
+    check(table)
+    return table
+
+
+def check(table):
+    """Reject a table with a missing, misshapen, undefined or unphysical quantity."""
+    label = " ".join(str(table.get(key, "?")) for key in ("kit", "device", "corner"))
+    for key in QUANTITIES + ("vgs", "lengths", "vdd", "temp", "w"):
+        if key not in table:
+            raise TableError(f"table {label}: {key} is missing")
+    vgs = np.asarray(table["vgs"], dtype=float)
+    lengths = np.asarray(table["lengths"], dtype=float)
+    vdd = float(table["vdd"])
+    shape = (lengths.size, vgs.size)
+    if vgs.ndim != 1 or vgs.size < 3 or np.any(np.diff(vgs) <= 0) or lengths.ndim != 1 or np.any(np.diff(lengths) <= 0):
+        raise TableError(f"table {label}: vgs and lengths must rise along one axis")
+    for key in QUANTITIES:
+        values = np.asarray(table[key], dtype=float)
+        if values.shape != shape:
+            raise TableError(f"table {label}: {key} has shape {values.shape}, expected {shape}")
+        if not np.all(np.isfinite(values)):
+            raise TableError(f"table {label}: {key} has NaN or infinite values")
+
+    # physical bounds
+    # The total Cgd of the shortest SKY130 PMOS in saturation at ff dips just below zero in
+    # BSIM4 (about -2e-19 F/um), so a small negative Cgd is accepted.
+    limit = 1 / thermal_voltage(float(table["temp"]))
+    gm_id = np.asarray(table["gm_id"])
+    vt = np.asarray(table["vt"])
+    id_w = np.asarray(table["id_w"])
+    bounds = (
+        ("id_w", id_w <= 0, "ID/W must be positive"),
+        ("gm_id", gm_id <= 0, "gm/ID must be positive"),
+        ("gm_id", gm_id > limit, f"gm/ID above 1/UT = {limit:.2f} S/A"),
+        ("gm_gds", np.asarray(table["gm_gds"]) <= 0, "gm/gds must be positive"),
+        ("cgg_w", np.asarray(table["cgg_w"]) <= 0, "Cgg/W must be positive"),
+        ("cgd_w", np.asarray(table["cgd_w"]) < -0.05 * np.asarray(table["cgg_w"]), "Cgd/W below -0.05 Cgg/W"),
+        ("cgd_w", np.asarray(table["cgd_w"]) > np.asarray(table["cgg_w"]), "Cgd/W above Cgg/W"),
+        ("ft", np.asarray(table["ft"]) <= 0, "fT must be positive"),
+        ("vt", (vt <= 0) | (vt >= vdd), f"VT outside 0 to {vdd:g} V"),
+    )
+    for key, bad, reason in bounds:
+        if np.any(bad):
+            row, column = np.argwhere(bad)[0]
+            raise TableError(f"table {label}: {reason} at L = {lengths[row]:g} um, VGS = {vgs[column]:.3f} V ({key} = {table[key][row, column]:.4g})")
+
+    above = vgs[None, :] > vt[:, :1] + 0.05
+    rising = np.diff(id_w, axis=1) > 0
+    falling = above[:, 1:] & ~rising
+    if np.any(falling):
+        row, column = np.argwhere(falling)[0]
+        raise TableError(f"table {label}: ID does not rise with VGS above threshold at L = {lengths[row]:g} um, VGS = {vgs[column + 1]:.3f} V")
+
+
+def write(table, path):
+    """Write a checked table; nothing is left at path if the check or the write fails."""
+    check(table)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, scratch = tempfile.mkstemp(dir=path.parent, suffix=".npz.part")
+    try:
+        with os.fdopen(handle, "wb") as stream:
+            np.savez(stream, **table)
+        os.chmod(scratch, 0o644)
+        os.replace(scratch, path)
+    except BaseException:
+        Path(scratch).unlink(missing_ok=True)
+        raise
+    return path
+
+
+def build(kit, out):
+    """Tables of every device of a kit at every locked corner, under out/KIT."""
+    corners = spice.corners(kit)
+    work = [(device, corner) for device in spice.DEVICES[kit] for corner in corners]
+    folder = Path(out) / kit
+
+    def one(number, device, corner):
+        # Each progress line goes out in one write, so parallel runs do not interleave.
+        sys.stderr.write(f"characterise: {kit} {device} {corner.name}: run {number} of {len(work)}\n")
+        sys.stderr.flush()
+        table = measure(kit, device, corner)
+        return write(table, folder / f"{device}_{corner.name}.npz")
+
+    with ThreadPoolExecutor(max_workers=jobs()) as pool:
+        futures = [pool.submit(one, number, device, corner) for number, (device, corner) in enumerate(work, 1)]
+        return [future.result() for future in futures]
+
+
+# PLOTS
+
+def plots(tables=ROOT / "build" / "tables", out=ROOT / "doc" / "plots", corner="tt"):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    from haultrim.lookup import Table
+
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for kit in spice.DEVICES:
+        for device in spice.DEVICES[kit]:
+            path = Path(tables) / kit / f"{device}_{corner}.npz"
+            table = Table.load(path)
+            shown = [length for length in table.lengths if length in (table.lengths[0], 0.25, 0.5, 1.0, 2.0, table.lengths[-1])]
+            figure, axes = pyplot.subplots(1, 3, figsize=(10.5, 3.2), dpi=80)
+            for length in shown:
+                row = list(table.lengths).index(length)
+                peak = int(np.argmax(table.data["gm_id"][row]))
+                strong = slice(peak, None)
+                axes[0].plot(table.vgs, table.data["gm_id"][row], label=f"L = {length:g} um", linewidth=1)
+                axes[1].semilogy(table.data["gm_id"][row][strong], table.data["id_w"][row][strong], linewidth=1)
+                axes[2].semilogy(table.data["gm_id"][row][strong], table.data["gm_gds"][row][strong], linewidth=1)
+            gate = "VSG" if table.polarity == "p" else "VGS"
+            axes[0].set(xlabel=f"{gate} (V)", ylabel="gm/ID (S/A)")
+            axes[1].set(xlabel="gm/ID (S/A)", ylabel="|ID|/W (A/um)")
+            axes[2].set(xlabel="gm/ID (S/A)", ylabel="gm/gds")
+            for axis in axes:
+                axis.grid(True, which="major", linewidth=0.3)
+                axis.tick_params(labelsize=7)
+                axis.xaxis.label.set_size(8)
+                axis.yaxis.label.set_size(8)
+            axes[0].legend(fontsize=6)
+            figure.suptitle(f"{kit} {device} {corner}, VDS = {table.vds:g} V, {table.temp:g} C, W = {table.w:g} um", fontsize=9)
+            figure.tight_layout()
+            target = out / f"{kit}_{device}_{corner}.png"
+            figure.savefig(target, dpi=80)
+            pyplot.close(figure)
+            written.append(target)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m haultrim.characterise")
+    parser.add_argument("--kit", action="append", help="kit to characterise (repeatable); default both")
+    parser.add_argument("--out", default=str(ROOT / "build" / "tables"))
+    parser.add_argument("--plots", action="store_true", help="draw doc/plots from the tt tables under --out")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.plots:
+            written = plots(arguments.out)
+        else:
+            written = [path for kit in arguments.kit or list(spice.DEVICES) for path in build(kit, arguments.out)]
+    except (spice.SpiceError, TableError, OSError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 2
+    for path in written:
+        print(f"characterise: wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,95 @@
+# Device characterisation
+
+The sizing reads every transistor quantity from gm/ID tables made by batch ngspice on the kits' own models. One table is made for each device of a kit and each corner of the locked specification (process, VDD and temperature as locked). A table is a sweep of VGS from 0 to VDD at VDS = VDD/2 and VSB = 0, over a grid of lengths at a fixed width of 5 um.
+
+| Kit | Devices | Lengths (um) | VGS step |
+|---|---|---|---|
+| sky130 | nfet_01v8, pfet_01v8 | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 | 10 mV |
+| sg13g2 | sg13_lv_nmos, sg13_lv_pmos | 0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 | 10 mV |
+
+All lengths of one device and corner are placed side by side in one deck, each with its own drain source and a shared gate source, so the models load once per device and corner. A kit takes six runs, and at most three run at the same time (two by default, `HAULTRIM_JOBS=3` for three).
+
+```
+make tables                               # build/tables/KIT/DEVICE_CORNER.npz for both kits
+python3 -m haultrim.characterise --plots  # doc/plots from the tt tables
+```
+
+`make tables` took 45 s on two cores (`time taskset -c 0,1 make tables`, 12 runs). Almost all of it is sky130, where the model library alone takes about 4 s to load in every run.
+
+## Quantities
+
+Every quantity is read from the device's operating point in the DC sweep. ID is the current of the drain source. PMOS quantities are stored as magnitudes against VSG, so NMOS and PMOS tables read the same way.
+
+| Key | Quantity | Unit |
+|---|---|---|
+| `id_w` | ID/W | A/um |
+| `gm_id` | gm/ID | S/A |
+| `gm_gds` | gm/gds | 1 |
+| `cgg_w` | Cgg/W, intrinsic plus overlap | F/um |
+| `cgd_w` | Cgd/W, intrinsic plus overlap | F/um |
+| `vt` | VT as reported by the model | V |
+| `ft` | gm/(2 pi Cgg) | Hz |
+
+Neither BSIM4 nor PSP includes the overlap in its reported cgg and cgd, so the overlap terms (cgdo, cgso and cgbo, or cgdol and cgsol) are added. BSIM4 reports cgd as dQg/dVd, which is negative, while PSP reports its magnitude. Both sums were compared with the gate current of a 1 MHz AC analysis at VGS = VDS = VDD/2 (W = 5 um, L = 0.5 um, tt), and they agree to better than 1 percent (Cgg 16.5 fF for the SKY130 nfet and 23.4 fF for the SG13G2 NMOS).
+
+## Table format
+
+A table is a NumPy `.npz` archive. Each quantity is an array of shape (lengths, VGS points). The archive also holds `kit`, `device`, `polarity`, `corner`, `process`, `vdd`, `temp` (C), `w` (um), `vds`, `vsb`, `lengths` (um) and `vgs` (V).
+
+A table is checked before it is written, and the same check runs when `haultrim.lookup.Table.load` reads one. It is rejected, and no file is left behind, if any of these holds:
+
+- a quantity is missing, has a NaN or has the wrong shape
+- ID/W, gm/ID, gm/gds, Cgg/W or fT is zero or negative
+- gm/ID lies above 1/UT at the corner's temperature
+- Cgd/W lies above Cgg/W or below -0.05 Cgg/W
+- VT lies outside 0 to VDD
+- ID does not rise with VGS wherever VGS is more than 50 mV above VT
+
+The lower limit on Cgd is not zero because the total Cgd of the shortest SKY130 pfet in saturation at ff dips to about -2e-19 F/um in BSIM4.
+
+## Lookup
+
+`haultrim.lookup` reads the tables in the manner of the gm/ID starter kit:
+
+```
+from haultrim.lookup import Table
+pfet = Table.load("build/tables/sky130/pfet_01v8_tt.npz")
+pfet.at_vgs("gm_id", 0.5, 0.9)      # gm/ID at L = 0.5 um, VSG = 0.9 V
+pfet.at_gm_id("id_w", 0.5, 12.0)    # ID/W at L = 0.5 um, gm/ID = 12 S/A
+```
+
+Along VGS the curves are interpolated by PCHIP, and between two grid lengths linearly. A lookup at a gm/ID uses the strong-inversion side of the curve, from the gm/ID peak towards VDD. A length, VGS or gm/ID outside the table raises `TableError`, and so does a gm/ID that the curve passes more than once on that side (see below).
+
+## SKY130 pfet
+
+The figures below come from the tt runs of `make tables` (sky130 run 1 and 4 of 6, sg13g2 run 1 and 4 of 6), drawn by `python3 -m haultrim.characterise --plots`.
+
+![sky130 nfet_01v8 at tt](plots/sky130_nfet_01v8_tt.png)
+![sky130 pfet_01v8 at tt](plots/sky130_pfet_01v8_tt.png)
+![sg13g2 sg13_lv_nmos at tt](plots/sg13g2_sg13_lv_nmos_tt.png)
+![sg13g2 sg13_lv_pmos at tt](plots/sg13g2_sg13_lv_pmos_tt.png)
+
+The nfet and both SG13G2 devices give the usual single-peaked gm/ID that falls steadily towards strong inversion. The SKY130 pfet does not. Its gm/ID peaks at VSG = 0.51 V (29.0 S/A at L = 0.5 um, tt), about 0.47 V below the VT that BSIM4 reports for the same device (0.98 V). Near that VT, a second turn-on appears as a shoulder in gm/ID, and at some lengths gm/ID rises again with VSG before it falls.
+
+| Corner | L (um) | Peak gm/ID (S/A) at VSG (V) | VT (V) | gm/ID rises again between (S/A) |
+|---|---|---|---|---|
+| tt | 0.15 | 24.6 at 0 | 0.71 | 14.2 and 15.3 (VSG 0.41 to 0.63 V) |
+| tt | 0.5 | 29.0 at 0.51 | 0.98 | none, plateau of 18.1 to 15.7 from VSG 0.8 to 1.0 V |
+| tt | 2 | 28.8 at 0.59 | 1.04 | 17.5 and 17.6 (VSG 0.91 to 0.96 V) |
+| ff | 0.5 | 35.3 at 0.65 | 1.08 | 20.8 and 21.6 (VSG 0.92 to 1.03 V) |
+| ff | 2 | 32.9 at 0.72 | 1.13 | 21.2 and 22.3 (VSG 0.96 to 1.08 V) |
+| ss | 0.5 | 22.4 at 0.30 | 0.84 | none |
+
+On the ID/W against gm/ID plot the shoulder shows as a steep step. At L = 0.5 um and tt, ID/W rises by a factor of 35 (from 1.6e-8 to 5.4e-7 A/um) while gm/ID only falls from 18 to 15 S/A. In that band a small error in gm/ID moves the predicted current by a large factor, and where gm/ID is not monotonic the current is not even defined by gm/ID alone.
+
+For sizing we therefore:
+
+- bias SKY130 pfets at gm/ID of 14 S/A or less at tt (VSG above about 1.05 V at L = 0.5 um), and check the ff table too, where the band moves up to 17.5 to 22.3 S/A
+- never take the SKY130 pfet VT from the tables as the edge of inversion, because the current is already in weak inversion 0.4 V below it
+- read pfet quantities with `at_gm_id`, which raises inside a band where gm/ID rises again, rather than through a VSG found by hand
+
+The tables are still to be compared with a hand calculation before any sizing rests on them.
+
+## Tests
+
+`tests/test_characterise.py` and `tests/test_lookup.py` run in about 16 s on two cores. The SKY130 and SG13G2 comparisons against a direct `.op` of one device hold ID and gm within 2 percent. The table-check and lookup tests use the small table in `tests/fixtures`, whose README gives the command that made it.
