@@ -1,6 +1,5 @@
 import json
 import math
-import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -29,7 +28,6 @@ OPEN = 1e12  # ohm, the gate link while the current sources bias the devices
 SHORT = 1e-3  # ohm, the gate link while the gate source biases them
 
 PHASES = ("moderate", "moderate_step", "strong", "strong_step")
-LINE = re.compile(r"^\s*([\w.()\[\]@#:-]+)\s*=\s*(\S+)\s*$")
 
 
 class MatchingError(RuntimeError):
@@ -120,7 +118,7 @@ def parse(output, count):
             continue
         if phase is None or not text:
             continue
-        match = LINE.match(text)
+        match = spice.VALUE.match(text)
         if not match:
             raise MatchingError(f"unparsed ngspice line in phase {phase}: {text!r}")
         try:

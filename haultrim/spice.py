@@ -16,6 +16,7 @@ DEVICES = {
 }
 MINIMUM_LENGTH = {"sky130": 0.15, "sg13g2": 0.13}
 TIMEOUT = 1800
+VALUE = re.compile(r"^\s*([\w.()\[\]@#:-]+)\s*=\s*(\S+)\s*$")  # a name = number line of print or echo
 ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|unable to open")
 
 
@@ -98,7 +99,7 @@ def run(kit, deck, folder=None, timeout=TIMEOUT):
 def values(output):
     """name = number lines of ngspice's print and echo."""
     found = {}
-    for match in re.finditer(r"(?m)^\s*([\w.()\[\]@#:-]+)\s*=\s*(\S+)\s*$", output):
+    for match in filter(None, map(VALUE.match, output.splitlines())):
         try:
             value = float(match[2])
         except ValueError:
