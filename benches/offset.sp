@@ -1,14 +1,6 @@
 ht_comparator offset, decision delay and supply rejection
 
-* SUPPLY
-vgnd vss 0 0
-vsup vnom vss {vdd}
-vrip vdd vnom pulse(0 0 0 100p 100p 1u 2u)
-
-* CLOCK
-* The high level follows vdd, as it would from a clock buffer on the same rail.
-vphase phase vss pulse(0 1 0.3n 100p 100p 10n 20n)
-bclk clk vss v = v(phase, vss) * v(vdd, vss)
+.include comparator.inc
 
 * INPUTS
 vcm cm vss {vdd/2}
@@ -17,82 +9,66 @@ vjump jump vss pulse(0 0 0 100p 100p 1u 2u)
 einp inp cm dp vss 0.5
 einn inn cm dp vss -0.5
 
-* COMPARATOR
-xdut vdd vss clk inp inn out ht_comparator
-cload out vss 10f
-
-* Every transient starts with the SR latch reset (out low). The load of the
-* latch on outp and outn depends on its state, and moves the trip point by
-* about 40 uV, so a state left to the operating point would add that much noise.
-.ic v(xdut.q)=0
-
 .control
-save v(out) v(clk) v(xdut.q)
-
-* SETTINGS
-let vnom = @vsup[dc]
-let vhalf = vnom/2
-let early = 0.35n
-let late = 2.35n
-let after = 6n
-let step = 20p
-let width = 10n
-let period = 20n
-let res = 20u
-let window = 4m
-let transients = 0
-
-* TRIP POINT
-let tstop = early + after
-let lo = -25m
-let hi = 25m
-while hi - lo > res
-  let probe = (lo + hi)/2
-  alter vdiff dc = $&probe
-  tran $&step $&tstop
-  if v(xdut.q)[0] > vhalf
-    echo "Error: the SR latch did not start reset"
-  end
-  set up = 0
-  if v(out)[length(v(out)) - 1] > vhalf
-    set up = 1
-  end
-  destroy all
-  let transients = transients + 1
-  if $up
-    let hi = probe
-  else
-    let lo = probe
-  end
-end
-let trip = (lo + hi)/2
+.include setup.inc
+.include trip.inc
 
 * DELAY
 * Each polarity is timed on the second of two decisions, the first one taken
 * with the opposite input, because the SR latch holds the decision before.
+* A transient whose out has not left the other rail at the second edge, or
+* not crossed VDD/2 by the window's end, is run again with the long window.
+* A delay beyond the long window is reported as the window and counted in
+* edges, so the row fails rather than the run.
 let delays = vector(2)
-let second = early + period
-let swap = early + width + 1n
-let dstop = second + after
 let index = 0
 while index < 2
   let sense = 1 - 2*index
   let level = trip + sense*10m
   let before = -2*sense*10m
   alter vdiff dc = $&level
-  alter @vjump[pulse] = [ $&before 0 $&swap 100p 100p 1u 2u ]
-  tran 10p $&dstop
-  meas tran clock_time when v(clk)=$&vhalf rise=2
-  if sense > 0
-    meas tran out_time when v(out)=$&vhalf rise=1 td=$&second
-  else
-    meas tran out_time when v(out)=$&vhalf fall=1 td=$&second
+  let tries = 0
+  while tries < 2
+    let horizon = short_window
+    if tries = 1
+      let horizon = long_window
+    end
+    let width = horizon + 4n
+    let cycle = 2*width
+    let second = early + cycle
+    let swap = early + width + 1n
+    let dstop = second + 50p + horizon
+    let clock = early - 50p
+    alter @vjump[pulse] = [ $&before 0 $&swap 100p 100p 1u 2u ]
+    alter @vphase[pulse] = [ 0 1 $&clock 100p 100p $&width $&cycle ]
+    tran 10p $&dstop
+    meas tran start_level find v(out) at=$&second
+    let last = length(v(out)) - 1
+    set timed = 0
+    if sense*(v(out)[last] - vhalf) > 0 & sense*(start_level - vhalf) < 0
+      set timed = 1
+      meas tran clock_time when v(clk)=$&vhalf rise=2
+      if sense > 0
+        meas tran out_time when v(out)=$&vhalf rise=1 td=$&second
+      else
+        meas tran out_time when v(out)=$&vhalf fall=1 td=$&second
+      end
+      let taken = out_time - clock_time
+      set taken = "$&taken"
+    end
+    destroy all
+    let transients = transients + 1
+    if $timed
+      let delays[index] = $taken
+      let tries = 2
+    else
+      if tries = 1
+        let delays[index] = horizon
+        let edges = edges + 1
+      end
+      let tries = tries + 1
+    end
   end
-  let taken = out_time - clock_time
-  set taken = "$&taken"
-  destroy all
-  let transients = transients + 1
-  let delays[index] = $taken
   let index = index + 1
 end
 alter @vjump[pulse] = [ 0 0 0 100p 100p 1u 2u ]
@@ -121,6 +97,7 @@ let lean[3] = 0.5
 let lean[4] = 0
 let lean[5] = 0
 
+let window = 4m
 let shifts = vector(14)
 let case = 0
 while case < 14
@@ -158,13 +135,10 @@ while case < 14
   if reach < res
     let reach = res
   end
-  let clock = edge - 50p
-  alter @vphase[pulse] = [ 0 1 $&clock 100p 100p $&width $&period ]
-  let tstop = edge + after
 
 * The reach from the first probe doubles until the decision turns, and the
 * bracket is then halved down to the resolution. A trip point beyond the
-* window is reported at its edge.
+* window is reported at its edge and counted in edges.
   let count = 0
   let searching = 1
   let bracketed = 0
@@ -188,36 +162,39 @@ while case < 14
     if probe < trip - window
       let probe = trip - window
     end
-    alter vdiff dc = $&probe
-    tran $&step $&tstop
-    set up = 0
-    if v(out)[length(v(out)) - 1] > vhalf
-      set up = 1
-    end
-    destroy all
-    let transients = transients + 1
-    let up = $up
-    if count = 0
-      let first = up
-      let toward = 1 - 2*up
+    .include probe.inc
+    if verdict = 2 | verdict < 0
       let near = probe
-    else
-      if up = first
-        let near = probe
-        if bracketed = 0
-          if abs(probe - trip - toward*window) < 1n
-            let searching = 0
-          end
-          let reach = 2*reach
-        end
-      else
-        let far = probe
-        let bracketed = 1
+      let far = probe
+      let bracketed = 1
+      let searching = 0
+      if verdict < 0
+        let failed = failed + 1
       end
-    end
-    if bracketed
-      if abs(far - near) < 1.001*res
-        let searching = 0
+    else
+      if count = 0
+        let first = verdict
+        let toward = 1 - 2*verdict
+        let near = probe
+      else
+        if verdict = first
+          let near = probe
+          if bracketed = 0
+            if abs(probe - trip - toward*window) < 1n
+              let searching = 0
+              let edges = edges + 1
+            end
+            let reach = 2*reach
+          end
+        else
+          let far = probe
+          let bracketed = 1
+        end
+      end
+      if bracketed
+        if abs(far - near) < 1.001*res
+          let searching = 0
+        end
       end
     end
     let count = count + 1
@@ -239,29 +216,33 @@ while case < 14
   end
   let case = case + 1
 end
-alter vsup dc = $&vnom
-alter @vrip[pulse] = [ 0 0 0 100p 100p 1u 2u ]
-alter @vphase[pulse] = [ 0 1 0.3n 100p 100p $&width $&period ]
 
 * FIGURES
-let supply_shift = vecmax(abs(shifts[0,1]))
-if supply_shift < res
-  let supply_shift = res
+* A run with a failed search prints no figure, so every row that reads it fails.
+if failed > 0
+  echo "Error: $&failed searches ended on an undecided probe without a bracket"
+else
+  let supply_shift = vecmax(abs(shifts[0,1]))
+  if supply_shift < res
+    let supply_shift = res
+  end
+  let offset_mv = trip*1e3
+  let delay_rise_ns = delays[0]*1e9
+  let delay_fall_ns = delays[1]*1e9
+  let delay_ns = delay*1e9
+  let psrr_db = 20*log10(0.05*vnom/supply_shift)
+  let ripple_error_mv = vecmax(abs(shifts[2,13]))*1e3
+  let ripple_late_mv = vecmax(abs(shifts[8,13]))*1e3
+  echo "offset_mv = $&offset_mv"
+  echo "delay_rise_ns = $&delay_rise_ns"
+  echo "delay_fall_ns = $&delay_fall_ns"
+  echo "delay_ns = $&delay_ns"
+  echo "psrr_db = $&psrr_db"
+  echo "ripple_error_mv = $&ripple_error_mv"
+  echo "ripple_late_mv = $&ripple_late_mv"
 end
-let offset_mv = trip*1e3
-let delay_rise_ns = delays[0]*1e9
-let delay_fall_ns = delays[1]*1e9
-let delay_ns = delay*1e9
-let psrr_db = 20*log10(0.05*vnom/supply_shift)
-let ripple_error_mv = vecmax(abs(shifts[2,13]))*1e3
-let ripple_late_mv = vecmax(abs(shifts[8,13]))*1e3
-echo "offset_mv = $&offset_mv"
-echo "delay_rise_ns = $&delay_rise_ns"
-echo "delay_fall_ns = $&delay_fall_ns"
-echo "delay_ns = $&delay_ns"
-echo "psrr_db = $&psrr_db"
-echo "ripple_error_mv = $&ripple_error_mv"
-echo "ripple_late_mv = $&ripple_late_mv"
 echo "transients = $&transients"
+echo "long_probes = $&long_probes"
+echo "window_edges = $&edges"
 .endc
 .end

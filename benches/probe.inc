@@ -1,0 +1,70 @@
+* ONE PROBE
+* The decision at vdiff = probe is the sign of v(outp) - v(outn) once the two
+* are spread apart, first in the short window and then in the long one, each
+* inside a clock high phase 4 ns longer than the window. A regenerating latch
+* that far apart no longer turns back. verdict is 1 when inp wins and 0 when
+* inn wins. A probe still undecided in the long window gives verdict 2 (the
+* trip point lies at the probe) when the probes two steps below and above it
+* decide 0 and 1, and verdict -1 otherwise, which fails the run.
+* Each window ends a whole number of 20 ps steps after the clock's rise ends,
+* because a stop 24 ns after the edge's midpoint left ngspice a last step too
+* small to take on some samples.
+let points = vector(3)
+let points[0] = probe
+let points[1] = probe - 2*res
+let points[2] = probe + 2*res
+let seen = vector(3)
+let seen[0] = -1
+let seen[1] = -1
+let seen[2] = -1
+let verdict = -1
+let clock = edge - 50p
+let spot = 0
+while spot < 3
+  let level = points[spot]
+  alter vdiff dc = $&level
+  let tries = 0
+  while tries < 2
+    if tries = 0
+      let tstop = edge + 50p + short_window
+      let width = short_window + 4n
+    else
+      let tstop = edge + 50p + long_window
+      let width = long_window + 4n
+      let long_probes = long_probes + 1
+    end
+    let cycle = 2*width
+    alter @vphase[pulse] = [ 0 1 $&clock 100p 100p $&width $&cycle ]
+    tran $&step $&tstop
+    if v(xdut.q)[0] > vhalf
+      echo "Error: the SR latch did not start reset"
+    end
+    let last = length(v(xdut.outp)) - 1
+    let gap = v(xdut.outp)[last] - v(xdut.outn)[last]
+    set gap = "$&gap"
+    destroy all
+    let transients = transients + 1
+    let gap = $gap
+    if abs(gap) > spread
+      let seen[spot] = 0
+      if gap > 0
+        let seen[spot] = 1
+      end
+      let tries = 2
+    else
+      let tries = tries + 1
+    end
+  end
+  if spot = 0
+    if seen[0] >= 0
+      let verdict = seen[0]
+      let spot = 3
+    end
+  end
+  if spot = 2
+    if seen[1] = 0 & seen[2] = 1
+      let verdict = 2
+    end
+  end
+  let spot = spot + 1
+end
