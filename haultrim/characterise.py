@@ -9,15 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
-from haultrim import ROOT, spice
+from haultrim import ROOT, kits, spice
 
 WIDTH = 5.0  # um, every length
 STEP = 0.01  # V, upper limit of the VGS step
 MAXIMUM_LENGTH = 4.0  # um
-LENGTHS = {
-    "sky130": (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0),
-    "sg13g2": (0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0),
-}
 QUANTITIES = ("id_w", "gm_id", "gm_gds", "cgg_w", "cgd_w", "vt", "ft")
 UNITS = {"vgs": "V", "lengths": "um", "id_w": "A/um", "gm_id": "S/A", "gm_gds": "1", "cgg_w": "F/um", "cgd_w": "F/um", "vt": "V", "ft": "Hz"}
 BOLTZMANN = 1.380649e-23
@@ -50,35 +46,26 @@ def sweep(vdd, step=STEP):
 
 # DECK
 
-def probes(kit, model, index):
-    """Name of the device's operating-point vectors, and their subcircuit instance line."""
-    if kit == "sky130":
-        return f"@m.xm{index}.m{model}", "W={w:g} L={l:g} nf=1"
-    return f"@n.xm{index}.n{model}", "w={w:g}u l={l:g}u ng=1"
-
-
-def overlap_names(kit):
-    # BSIM4 gives cgd as dQg/dVd (negative), PSP as its magnitude, and neither includes the overlap
-    if kit == "sky130":
-        return ("cgdo", "cgso", "cgbo"), -1.0
-    return ("cgdol", "cgsol"), 1.0
+def probe(kit, device, index):
+    """Name of the operating-point vectors of the device on length number index."""
+    entry = kits.get(kit)
+    return entry.probe.format(instance=f"xm{index}", model=entry.device(device).model)
 
 
 def deck(kit, device, corner, lengths, width=WIDTH, step=STEP):
-    polarity, model = spice.DEVICES[kit][device]
-    sign = 1 if polarity == "n" else -1
+    entry = kits.get(kit)
+    model = entry.device(device).model
+    sign = 1 if entry.device(device).polarity == "n" else -1
     vgs = sweep(corner.vdd, step)
-    overlaps, _ = overlap_names(kit)
     lines = [f"* gm/ID sweep {kit} {device} {corner.name}"]
-    lines += spice.models(kit, corner.process)
+    lines += entry.models(corner.process)
     lines += [f".temp {corner.temp:g}", "vg g 0 0"]
     saved = []
     for index, length in enumerate(lengths, 1):
-        prefix, sizes = probes(kit, model, index)
-        lines.append(f"xm{index} d{index} g 0 0 {model} " + sizes.format(w=width, l=length))
+        lines.append(f"xm{index} d{index} g 0 0 {model} {entry.size(width, length)}")
         lines.append(f"vd{index} d{index} 0 {sign * corner.vdd / 2:g}")
         saved.append(f"vd{index}#branch")
-        saved += [f"{prefix}[{name}]" for name in ("gm", "gds", "cgg", "cgd", "vth") + overlaps]
+        saved += [f"{probe(kit, device, index)}[{name}]" for name in ("gm", "gds", "cgg", "cgd", "vth") + entry.overlaps]
     lines += [
         ".control",
         "set wr_singlescale",
@@ -117,7 +104,8 @@ def read_sweep(path, saved):
 
 def measure(kit, device, corner, lengths=None, width=WIDTH, step=STEP):
     """One ngspice run for every length of a device at a corner; returns the checked table."""
-    lengths = tuple(lengths or LENGTHS[kit])
+    entry = kits.get(kit)
+    lengths = tuple(lengths or entry.lengths)
     text, saved = deck(kit, device, corner, lengths, width, step)
     with tempfile.TemporaryDirectory() as scratch:
         spice.run(kit, text, folder=scratch)
@@ -126,16 +114,17 @@ def measure(kit, device, corner, lengths=None, width=WIDTH, step=STEP):
     if scale.shape != vgs.shape or np.max(np.abs(np.abs(scale) - vgs)) > 1e-6:
         raise TableError(f"{kit} {device} {corner.name}: ngspice swept {scale.size} points, expected {vgs.size}")
 
-    overlaps, cgd_sign = overlap_names(kit)
     columns = {name: [] for name in QUANTITIES}
     for index in range(1, len(lengths) + 1):
-        prefix, _ = probes(kit, spice.DEVICES[kit][device][1], index)
+        prefix = probe(kit, device, index)
         value = lambda name: vectors[f"{prefix}[{name}]"]
         drain = np.abs(vectors[f"vd{index}#branch"])
         gm = np.abs(value("gm"))
         gds = np.abs(value("gds"))
-        cgg = value("cgg") + sum(value(name) for name in overlaps)
-        cgd = cgd_sign * value("cgd") + value(overlaps[0])
+
+        # The models leave the overlap capacitances out of cgg and cgd.
+        cgg = value("cgg") + sum(value(name) for name in entry.overlaps)
+        cgd = entry.cgd_sign * value("cgd") + value(entry.overlaps[0])
         with np.errstate(divide="ignore", invalid="ignore"):
             columns["id_w"].append(drain / width)
             columns["gm_id"].append(gm / drain)
@@ -147,7 +136,7 @@ def measure(kit, device, corner, lengths=None, width=WIDTH, step=STEP):
 
     table = {name: np.array(rows) for name, rows in columns.items()}
     table.update(
-        kit=np.array(kit), device=np.array(device), polarity=np.array(spice.DEVICES[kit][device][0]),
+        kit=np.array(kit), device=np.array(device), polarity=np.array(entry.device(device).polarity),
         corner=np.array(corner.name), process=np.array(corner.process), vdd=np.array(corner.vdd),
         temp=np.array(corner.temp), w=np.array(width), vds=np.array(corner.vdd / 2), vsb=np.array(0.0),
         lengths=np.array(lengths), vgs=vgs,
@@ -225,8 +214,9 @@ def write(table, path):
 
 def build(kit, out):
     """Tables of every device of a kit at every locked corner, under out/KIT."""
-    corners = spice.corners(kit)
-    work = [(device, corner) for device in spice.DEVICES[kit] for corner in corners]
+    entry = kits.get(kit)
+    entry.path()  # before any run starts
+    work = [(device, corner) for device in entry.devices for corner in entry.corners()]
     folder = Path(out) / kit
 
     def one(number, device, corner):
@@ -253,8 +243,8 @@ def plots(tables=ROOT / "build" / "tables", out=ROOT / "doc" / "plots", corner="
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     written = []
-    for kit in spice.DEVICES:
-        for device in spice.DEVICES[kit]:
+    for kit in kits.names():
+        for device in kits.get(kit).devices:
             path = Path(tables) / kit / f"{device}_{corner}.npz"
             table = Table.load(path)
             shown = [length for length in table.lengths if length in (table.lengths[0], 0.25, 0.5, 1.0, 2.0, table.lengths[-1])]
@@ -287,7 +277,7 @@ def plots(tables=ROOT / "build" / "tables", out=ROOT / "doc" / "plots", corner="
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m haultrim.characterise")
-    parser.add_argument("--kit", action="append", help="kit to characterise (repeatable); default both")
+    parser.add_argument("--kit", action="append", choices=kits.names(), help="kit to characterise (repeatable); default every kit")
     parser.add_argument("--out", default=str(ROOT / "build" / "tables"))
     parser.add_argument("--plots", action="store_true", help="draw doc/plots from the tt tables under --out")
     arguments = parser.parse_args(argv)
@@ -295,8 +285,8 @@ def main(argv=None):
         if arguments.plots:
             written = plots(arguments.out)
         else:
-            written = [path for kit in arguments.kit or list(spice.DEVICES) for path in build(kit, arguments.out)]
-    except (spice.SpiceError, TableError, OSError) as error:
+            written = [path for kit in arguments.kit or kits.names() for path in build(kit, arguments.out)]
+    except (kits.KitError, spice.SpiceError, TableError, OSError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 2
     for path in written:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy
 
-from haultrim import spice
+from haultrim import kits, spice
 
 PAIRS = 200
 SEED = 11
@@ -14,14 +14,7 @@ WORKERS = 3
 RESIDUAL_BOUND = 0.30  # rms of (sigma - fit) / fit over the geometries
 GEOMETRIES = ((1.0, 0.5), (1.0, 1.0), (2.0, 1.0), (2.0, 2.0), (4.0, 4.0))  # W, L in um
 
-# BIAS POINTS
-# Moderate inversion is set by the drain current per square (A), strong inversion by |VGS| (V).
-BIAS = {
-    "nfet_01v8": (1.0e-6, 1.2),
-    "pfet_01v8": (0.2e-6, 1.6),
-    "sg13_lv_nmos": (2.0e-6, 0.9),
-    "sg13_lv_pmos": (0.5e-6, 1.0),
-}
+# BIAS STEPS
 CURRENT_STEP = 1.1  # ratio of the second moderate-inversion current
 VOLTAGE_STEP = 0.01  # V, second strong-inversion gate voltage
 OPEN = 1e12  # ohm, the gate link while the current sources bias the devices
@@ -48,15 +41,10 @@ class Geometry:
 
 
 # DECK
-def instance(kit, model, w, l):
-    if kit == "sky130":
-        return f"{model} W={w:g} L={l:g} nf=1"
-    return f"{model} w={w:g}u l={l:g}u ng=1"
-
-
 def deck(kit, device, geometries, pairs, seed, corner):
-    polarity, model = spice.DEVICES[kit][device]
-    current_per_square, strong = BIAS[device]
+    entry = kits.get(kit)
+    transistor = entry.device(device)
+    polarity, current_per_square, strong = transistor.polarity, transistor.current, transistor.vgs
     count = 2 * pairs * len(geometries)
     vdd = corner.vdd
 
@@ -65,7 +53,7 @@ def deck(kit, device, geometries, pairs, seed, corner):
 
     shapes = ", ".join(geometry.label() for geometry in geometries)
     lines = [f"* pair matching, {kit} {device} at {shapes}, {pairs} pairs each, seed {seed}"]
-    lines += spice.models(kit, corner.process, mismatch=True)
+    lines += entry.models(corner.process, mismatch=True)
     lines += [f".option seed={seed}", f".temp {corner.temp:g}", f"vdd vdd 0 {vdd:g}", f"vg g 0 {gate(strong):g}"]
 
     # DIODE-CONNECTED DEVICES
@@ -78,7 +66,7 @@ def deck(kit, device, geometries, pairs, seed, corner):
         for k in range(2 * pairs * index, 2 * pairs * (index + 1)):
             feed = f"i{k} vdd d{k} {current:.6g}" if polarity == "n" else f"i{k} d{k} 0 {current:.6g}"
             lines += [feed, f"vs{k} g s{k} 0", f"r{k} s{k} d{k} {OPEN:g}",
-                      f"xm{k} d{k} d{k} {source} {bulk} {instance(kit, model, geometry.w, geometry.l)}"]
+                      f"xm{k} d{k} d{k} {source} {bulk} {transistor.model} {entry.size(geometry.w, geometry.l)}"]
             currents.append(current)
 
     # CONTROL
@@ -194,17 +182,10 @@ def fit(inverse_root_areas, sigmas, bound=RESIDUAL_BOUND, what="sigma"):
 
 
 # MONTE CARLO
-def typical(kit):
-    for corner in spice.corners(kit):
-        if corner.name == "tt":
-            return corner
-    raise MatchingError(f"the specification of {kit} has no tt corner")
-
-
 def simulate(kit, device, geometries, pairs=PAIRS, seed=SEED, corner=None):
     """Per-geometry sigmas of one device from a single ngspice run."""
-    corner = corner or typical(kit)
-    polarity = spice.DEVICES[kit][device][0]
+    corner = corner or kits.get(kit).nominal()
+    polarity = kits.get(kit).device(device).polarity
     output = spice.run(kit, deck(kit, device, geometries, pairs, seed, corner))
     arrays = parse(output, 2 * pairs * len(geometries))
     rows = []
@@ -218,11 +199,12 @@ def simulate(kit, device, geometries, pairs=PAIRS, seed=SEED, corner=None):
 def characterise(kit, pairs=PAIRS, seed=SEED, geometries=GEOMETRIES, bound=RESIDUAL_BOUND, workers=WORKERS, progress=print):
     if pairs < 2:
         raise MatchingError(f"{pairs} pairs give no sigma")
-    corner = typical(kit)
+    entry = kits.get(kit)
+    corner = entry.nominal()
     shapes = [Geometry(*shape) for shape in geometries]
 
     # One run a device and geometry, because SKY130 expands a few hundred instances far faster than thousands.
-    jobs = [(device, shape) for device in spice.DEVICES[kit] for shape in shapes]
+    jobs = [(device, shape) for device in entry.devices for shape in shapes]
     rows = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(simulate, kit, device, [shape], pairs, seed + number, corner) for number, (device, shape) in enumerate(jobs)]
@@ -231,20 +213,20 @@ def characterise(kit, pairs=PAIRS, seed=SEED, geometries=GEOMETRIES, bound=RESID
             progress(f"matching {kit} {device} {shape.label()}: {pairs} pairs, run {number + 1} of {len(jobs)}", flush=True)
 
     devices = {}
-    for device in spice.DEVICES[kit]:
+    for device, transistor in entry.devices.items():
         table = [rows[device, shape] for shape in shapes]
         x = [shape.inverse_root_area for shape in shapes]
         a_vt, vt_residual = fit(x, [row["sigma_dvgs_mv"] for row in table], bound, f"{kit} {device} A_VT")
         a_beta, beta_residual = fit(x, [row["sigma_dbeta_percent"] for row in table], bound, f"{kit} {device} A_beta")
         devices[device] = {"a_vt_mv_um": a_vt, "a_vt_residual": vt_residual,
                            "a_beta_percent_um": a_beta, "a_beta_residual": beta_residual,
-                           "current_per_square_a": BIAS[device][0], "strong_vgs_v": BIAS[device][1], "geometries": table}
+                           "current_per_square_a": transistor.current, "strong_vgs_v": transistor.vgs, "geometries": table}
     return {"kit": kit, "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
             "pairs": pairs, "seed": seed, "residual_bound": bound, "devices": devices}
 
 
 def build(kit, out_folder, **options):
-    spice.check_kit(kit)
+    kits.get(kit).path()
     path = Path(out_folder) / f"{kit}.json"
     path.unlink(missing_ok=True)
     table = characterise(kit, **options)

@@ -1,8 +1,6 @@
 from pathlib import Path
 
-from haultrim import ROOT, record
-
-MODELS = {"sky130": {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}}
+from haultrim import kits, record
 
 PORTS = {"ht_comparator": ["vdd", "vss", "clk", "inp", "inn", "out"]}
 
@@ -50,11 +48,12 @@ def instances(cell, devices):
 
 
 def spice(kit, cell, devices):
+    entry = kits.get(kit)
     lines = [f"* {cell} ({kit}), written by haultrim.netlist from sizing/{kit}/{cell}.toml; do not edit",
              f".subckt {cell} {' '.join(PORTS[cell])}"]
     for name, device, drain, gate, source, bulk in instances(cell, devices):
-        model = MODELS[kit][device.kind]
-        lines.append(f"x{name} {drain} {gate} {source} {bulk} {model} W={device.total_width:g} L={device.l:g} nf={device.nf}")
+        size = entry.size(device.total_width, device.l, device.nf)
+        lines.append(f"x{name} {drain} {gate} {source} {bulk} {entry.model(device.kind)} {size}")
     lines += [".ends", ""]
     return "\n".join(lines)
 

@@ -2,9 +2,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from haultrim import ROOT
-
-KITS = ("sky130",)
+from haultrim import ROOT, kits
 
 
 class RecordError(ValueError):
@@ -30,8 +28,7 @@ def record_path(kit, cell):
 
 
 def load(kit, cell, path=None):
-    if kit not in KITS:
-        raise RecordError(f"unknown kit {kit!r}; haultrim knows {', '.join(KITS)}")
+    kits.get(kit)
     path = Path(path) if path else record_path(kit, cell)
     if not path.is_file():
         raise RecordError(f"no sizing record for {cell} on {kit}: {path} is missing")

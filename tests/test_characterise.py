@@ -1,9 +1,10 @@
+import dataclasses
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from haultrim import spice
+from haultrim import kits, spice
 from haultrim.characterise import TableError, build, check, measure, thermal_voltage, write
 
 FIXTURE = Path(__file__).parent / "fixtures" / "sky130_nfet_01v8_tt_coarse.npz"
@@ -15,21 +16,20 @@ def fixture_table():
 
 
 def corner(kit, name="tt"):
-    return next(entry for entry in spice.corners(kit) if entry.name == name)
+    return next(entry for entry in kits.get(kit).corners() if entry.name == name)
 
 
 def direct_op(kit, device, vgs, vds, length, width=5.0):
     """ID and gm of one device at one bias, from its own .op."""
-    polarity, model = spice.DEVICES[kit][device]
-    sign = 1 if polarity == "n" else -1
+    entry = kits.get(kit)
+    model = entry.device(device).model
+    sign = 1 if entry.device(device).polarity == "n" else -1
     tt = corner(kit)
-    if kit == "sky130":
-        line, probe = f"xm1 d g 0 0 {model} W={width:g} L={length:g} nf=1", f"@m.xm1.m{model}[gm]"
-    else:
-        line, probe = f"xm1 d g 0 0 {model} w={width:g}u l={length:g}u ng=1", f"@n.xm1.n{model}[gm]"
+    line = f"xm1 d g 0 0 {model} {entry.size(width, length)}"
+    probe = entry.probe.format(instance="xm1", model=model) + "[gm]"
     deck = "\n".join([
         "* one device at one bias",
-        *spice.models(kit, tt.process),
+        *entry.models(tt.process),
         f".temp {tt.temp:g}",
         line,
         f"vg g 0 {sign * vgs:g}",
@@ -68,12 +68,12 @@ def test_gm_id_peak_lies_between_half_and_full_inverse_thermal_voltage():
 def test_build_writes_every_table_with_its_conditions(tmp_path, capsys):
     written = build("sg13g2", tmp_path)
     assert sorted(path.name for path in written) == sorted(
-        f"{device}_{entry.name}.npz" for device in spice.DEVICES["sg13g2"] for entry in spice.corners("sg13g2"))
+        f"{device}_{entry.name}.npz" for device in kits.get("sg13g2").devices for entry in kits.get("sg13g2").corners())
     assert "run 6 of 6" in capsys.readouterr().err
     with np.load(tmp_path / "sg13g2" / "sg13_lv_pmos_ss.npz") as table:
         assert (str(table["kit"]), str(table["device"]), str(table["corner"])) == ("sg13g2", "sg13_lv_pmos", "ss")
         assert float(table["vdd"]) == 1.08 and float(table["temp"]) == 125 and float(table["w"]) == 5.0
-        assert table["lengths"][0] == spice.MINIMUM_LENGTH["sg13g2"] and table["lengths"][-1] == 4.0
+        assert table["lengths"][0] == kits.get("sg13g2").minimum_length and table["lengths"][-1] == 4.0
         assert len(table["lengths"]) >= 8 and np.max(np.diff(table["vgs"])) <= 0.01 + 1e-12
 
 
@@ -147,17 +147,18 @@ def test_rejected_table_leaves_no_file(tmp_path):
 
 def test_missing_pdk_root(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(spice.SpiceError, match="PDK_ROOT is not set"):
+    with pytest.raises(kits.KitError, match="PDK_ROOT is not set"):
         build("sky130", tmp_path)
 
 
 def test_unknown_kit(tmp_path):
-    with pytest.raises(spice.SpiceError, match="unknown kit 'nokit'"):
+    with pytest.raises(kits.KitError, match="unknown kit 'nokit'"):
         build("nokit", tmp_path)
 
 
 def test_ngspice_failure_stops_the_build(monkeypatch, tmp_path):
-    monkeypatch.setitem(spice.DEVICES, "sg13g2", {"sg13_lv_nmos": ("n", "sg13_lv_nofet")})
+    broken = {"sg13_lv_nmos": kits.Device("n", "sg13_lv_nofet", 2.0e-6, 0.9)}
+    monkeypatch.setitem(kits.KITS, "sg13g2", dataclasses.replace(kits.get("sg13g2"), devices=broken))
     with pytest.raises(spice.SpiceError, match="ngspice failed"):
         build("sg13g2", tmp_path)
     assert not list(tmp_path.rglob("*.npz"))

@@ -4,9 +4,9 @@ import math
 import numpy
 import pytest
 
-from haultrim import ROOT, matching, spice
+from haultrim import ROOT, kits, matching, spice
 
-DEVICES = [(kit, device) for kit in spice.DEVICES for device in spice.DEVICES[kit]]
+DEVICES = [(kit, device) for kit in kits.names() for device in kits.get(kit).devices]
 CHECK_GEOMETRY = matching.Geometry(3.0, 0.75)  # not one of the fitted geometries
 
 
@@ -48,7 +48,7 @@ def test_a_vt_predicts_a_pair_outside_the_fit(kit, device):
 
 
 def test_identical_instances_draw_their_own_mismatch_with_a_fixed_seed():
-    corner = matching.typical("sg13g2")
+    corner = kits.get("sg13g2").nominal()
     geometry = [matching.Geometry(1.0, 1.0)]
     first, again, other = (matching.parse(spice.run("sg13g2", matching.deck("sg13g2", "sg13_lv_nmos", geometry, 5, seed, corner)), 10)
                            for seed in (3, 3, 4))
@@ -118,13 +118,13 @@ def test_missing_phase_fails():
 # BUILD
 def test_missing_pdk_root_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(spice.SpiceError, match="PDK_ROOT"):
+    with pytest.raises(kits.KitError, match="PDK_ROOT is not set"):
         matching.build("sg13g2", tmp_path)
     assert not list(tmp_path.iterdir())
 
 
 def test_unknown_kit_fails(tmp_path):
-    with pytest.raises(spice.SpiceError, match="unknown kit 'nokit'"):
+    with pytest.raises(kits.KitError, match="unknown kit 'nokit'"):
         matching.build("nokit", tmp_path)
 
 

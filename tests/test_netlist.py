@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from haultrim import ROOT, netlist, record
+from haultrim import ROOT, kits, netlist, record
 
 
 def test_committed_netlist_is_current(tmp_path):
@@ -29,7 +29,7 @@ def test_input_pair_is_balanced():
 
 
 def test_unknown_kit_fails():
-    with pytest.raises(record.RecordError, match="unknown kit 'nokit'"):
+    with pytest.raises(kits.KitError, match="unknown kit 'nokit'"):
         record.load("nokit", "ht_comparator")
 
 

@@ -1,0 +1,39 @@
+import pytest
+
+from haultrim import kits
+
+
+# REGISTRY
+def test_unknown_kit_fails():
+    with pytest.raises(kits.KitError, match="unknown kit 'nokit'; haultrim knows sky130, sg13g2"):
+        kits.get("nokit")
+
+
+def test_every_kit_has_an_n_and_a_p_device_and_starts_its_lengths_at_the_minimum():
+    for name in kits.names():
+        kit = kits.get(name)
+        assert sorted(device.polarity for device in kit.devices.values()) == ["n", "p"]
+        assert kit.lengths[0] == kit.minimum_length and list(kit.lengths) == sorted(kit.lengths)
+
+
+def test_instance_syntax_of_each_kit():
+    assert kits.get("sky130").size(2, 0.5) == "W=2 L=0.5 nf=1"
+    assert kits.get("sg13g2").size(2, 0.5) == "w=2u l=0.5u ng=1"
+
+
+def test_nominal_supply_is_the_locked_tt_corner():
+    assert (kits.get("sky130").nominal().vdd, kits.get("sg13g2").nominal().vdd) == (1.8, 1.2)
+
+
+# PDK_ROOT
+def test_missing_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kits.KitError, match="PDK_ROOT is not set"):
+        kits.get("sky130").path()
+
+
+def test_pdk_root_without_the_kit_folder_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kits.KitError, match="holds no ihp-sg13g2 for kit sg13g2"):
+        kits.get("sg13g2").models("tt")
+
