@@ -3,15 +3,18 @@ from pathlib import Path
 
 import klayout.db as db
 
+from haultrim import kits
+
 # SKY130 GDS LAYERS
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-NWELL = (64, 20)
-PSDM = (94, 20)
-NSDM = (93, 44)
-LICON = (66, 44)
-LI = (67, 20)
+LAYERS = kits.get("sky130").drawn().layers
+DIFF = LAYERS["diff"]
+TAP = LAYERS["tap"]
+POLY = LAYERS["poly"]
+NWELL = LAYERS["nwell"]
+PSDM = LAYERS["psdm"]
+NSDM = LAYERS["nsdm"]
+LICON = LAYERS["licon"]
+LI = LAYERS["li"]
 
 GDS_HEADER = b"\x00\x06\x00\x02"  # HEADER record, length 6, two-byte integer
 SIDES = ("left", "right", "bottom", "top")

@@ -1,6 +1,7 @@
 import pytest
 
-from haultrim import kits
+from haultrim import kits, layout
+from haultrim.layout import magic
 
 
 # REGISTRY
@@ -37,3 +38,18 @@ def test_pdk_root_without_the_kit_folder_fails(monkeypatch, tmp_path):
     with pytest.raises(kits.KitError, match="holds no ihp-sg13g2 for kit sg13g2"):
         kits.get("sg13g2").models("tt")
 
+
+def test_magic_without_pdk_root_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    script = tmp_path / "empty.tcl"
+    script.write_text(magic.wrap(""))
+    with pytest.raises(kits.KitError, match="PDK_ROOT is not set"):
+        magic.run("sky130", script, tmp_path)
+    assert not (tmp_path / "empty.log").exists()
+
+
+# LAYOUT
+def test_kit_without_a_generator_is_not_drawn(tmp_path):
+    with pytest.raises(kits.KitError, match="no layout generator for kit 'sg13g2'"):
+        layout.build("ht_comparator", "sg13g2", tmp_path)
+    assert not list(tmp_path.iterdir())

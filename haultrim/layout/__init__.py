@@ -1,14 +1,13 @@
 from pathlib import Path
 
-from haultrim import netlist, record
+from haultrim import kits, netlist, record
 from haultrim.layout import comparator, devices, magic, script
 from haultrim.layout.routing import MosRow, Plan, place
 
 
 def build(cell, kit, out_folder):
     """Write CELL.tcl, run it in Magic and leave CELL.mag and CELL.gds in out_folder. Returns the files written."""
-    if kit != "sky130":
-        raise RuntimeError(f"no layout generator for kit {kit!r}; only sky130 is drawn")
+    setup = kits.get(kit).drawn()
     sizes = record.load(kit, cell)
     rows = comparator.rows(cell, sizes)
     folder = Path(out_folder)
@@ -20,15 +19,16 @@ def build(cell, kit, out_folder):
 
     # MEASURE THE DEVICES
     variants = {segment.variant for row in rows if isinstance(row, MosRow) for segment in row.segments}
+    drawn = [devices.Drawn(variant, setup) for variant in variants]
     probe = folder / f"{cell}_devices.tcl"
-    probe.write_text(magic.wrap(script.devices_only(cell, variants)))
+    probe.write_text(magic.wrap(script.devices_only(cell, drawn)))
     magic.run(kit, probe, folder)
-    shapes = devices.measure(folder / f"{cell}_devices.gds", cell, variants)
+    shapes = devices.measure(folder / f"{cell}_devices.gds", cell, variants, setup.layers)
 
     # PLACE, ROUTE AND DRAW
     plan = place(Plan(rows, shapes, comparator.PAIRS, comparator.CENTRE, comparator.RAILS["n"]))
     tcl = folder / f"{cell}.tcl"
-    tcl.write_text(magic.wrap(script.text(cell, plan, variants, netlist.PORTS[cell])))
+    tcl.write_text(magic.wrap(script.text(cell, plan, drawn, netlist.PORTS[cell])))
     magic.run(kit, tcl, folder)
 
     written = [tcl, folder / f"{cell}.mag", folder / f"{cell}.gds"]

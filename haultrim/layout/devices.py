@@ -2,18 +2,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-GENERATORS = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
-
-# SKY130 GDS LAYERS
-DIFF = (65, 20)
-POLY = (66, 20)
-LI = (67, 20)
-MET1 = (68, 20)
-
-# Gate contacts go on top only, and every finger gets one. min_effl stretches the finger pitch of short
-# devices to 0.54 um so that neighbouring poly pads keep their 0.21 um spacing (the generator would
-# otherwise alternate pads top and bottom). min_allc 0 stops that alternation.
-OPTIONS = "guard 0 topc 1 botc 0 doverlap 1 poverlap 0 viasrc 100 viadrn 100 viagate 100 min_effl 0.25 min_allc 0"
+from haultrim import kits
 
 
 def snap(value_um, step=0.01):
@@ -34,14 +23,25 @@ class Variant:
             return f"{value:g}".replace(".", "p")
         return f"{self.kind}fet_w{text(self.w)}_l{text(self.l)}_nf{self.nf}"
 
+
+@dataclass(frozen=True)
+class Drawn:
+    """A variant with the kit's device generator that draws it."""
+    variant: Variant
+    setup: kits.Layout
+
+    @property
+    def name(self):
+        return self.variant.name
+
     def tcl(self, prefix):
-        generator = GENERATORS[self.kind]
+        space, generator = self.setup.namespace, self.setup.generators[self.variant.kind]
         cell = f"{prefix}_{self.name}"
         return [
             f"load {cell} -silent",
             "box values 0 0 0 0",
-            f"sky130::{generator}_draw [dict merge [sky130::{generator}_defaults] "
-            f"{{w {self.w} l {self.l} nf {self.nf} {OPTIONS}}}]",
+            f"{space}::{generator}_draw [dict merge [{space}::{generator}_defaults] "
+            f"{{w {self.variant.w} l {self.variant.l} nf {self.variant.nf} {self.setup.options}}}]",
         ]
 
 
@@ -68,7 +68,7 @@ class Shape:
         return self.diff[2] - self.diff[0]
 
 
-def measure(gds, prefix, variants):
+def measure(gds, prefix, variants, layers):
     """Read each drawn device back from Magic's GDS: {Variant: Shape}."""
     layout = db.Layout()
     layout.read(str(gds))
@@ -88,16 +88,16 @@ def measure(gds, prefix, variants):
             return [tuple(round(value * scale) for value in (box.left, box.bottom, box.right, box.top))
                     for box in (polygon.bbox() for polygon in region.each())]
 
-        diffusion = boxes(DIFF)
+        diffusion = boxes(layers["diff"])
         if len(diffusion) != 1:
             raise RuntimeError(f"{prefix}_{each.name}: expected one diffusion, found {len(diffusion)}")
         diff = diffusion[0]
-        metal = sorted(boxes(MET1))
+        metal = sorted(boxes(layers["met1"]))
         strips = [box for box in metal if box[3] <= diff[3]]
         pads = [box for box in metal if box[1] > diff[3]]
         if len(strips) != each.nf + 1 or len(pads) != each.nf:
             raise RuntimeError(f"{prefix}_{each.name}: found {len(strips)} contact strips and {len(pads)} gate pads "
                                f"for {each.nf} fingers")
-        drawn = [box for layer in (DIFF, POLY, LI, MET1) for box in boxes(layer)]
+        drawn = [box for name in ("diff", "poly", "li", "met1") for box in boxes(layers[name])]
         shapes[each] = Shape(diff, min(box[1] for box in drawn), max(box[3] for box in drawn), strips, pads)
     return shapes

@@ -1,6 +1,7 @@
-import os
 import subprocess
 from pathlib import Path
+
+from haultrim import kits
 
 FINISHED = "HAULTRIM MAGIC FINISHED"
 TAIL = 25  # log lines quoted on failure
@@ -9,17 +10,11 @@ TAIL = 25  # log lines quoted on failure
 COMPLAINTS = ("Unrecognized layer", "Magic error", "must be at least", "Error while reading")
 
 
-PDK_ROOT = "/opt/pdk"  # where signoff looks when PDK_ROOT is unset
-
-
-def pdk_root():
-    return os.environ.get("PDK_ROOT") or PDK_ROOT
-
-
 def rcfile(kit):
-    path = Path(pdk_root()) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if kit != "sky130" or not path.is_file():
-        raise RuntimeError(f"no Magic setup for kit {kit!r} under {pdk_root()}")
+    entry = kits.get(kit)
+    path = entry.path() / entry.drawn().rcfile
+    if not path.is_file():
+        raise kits.KitError(f"{path} is missing, so Magic has no setup for kit {kit}")
     return path
 
 
@@ -42,9 +37,9 @@ def run(kit, script, folder, minutes=5):
     log = folder / (Path(script).stem + ".log")
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile(kit)), str(Path(script).resolve())]
     try:
-        # The kit's magicrc finds its technology file through PDK_ROOT.
-        done = subprocess.run(command, cwd=folder, env=os.environ | {"PDK_ROOT": pdk_root()}, stdin=subprocess.DEVNULL,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=minutes * 60)
+        # The kit's magicrc finds its technology file through PDK_ROOT, which rcfile has checked.
+        done = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              text=True, timeout=minutes * 60)
     except FileNotFoundError:
         raise RuntimeError("magic is not on PATH") from None
     except subprocess.TimeoutExpired as timeout:
