@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from haultrim import ROOT, netlist, record, spice
+from haultrim import ROOT, kits, netlist, record, spice
 
 
 def main(argv=None):
@@ -10,20 +10,21 @@ def main(argv=None):
 
     write = commands.add_parser("netlist", help="write a cell's SPICE netlist from its sizing record")
     write.add_argument("cell")
-    write.add_argument("--kit", default="sky130")
-    write.add_argument("--out", default=str(ROOT / "build" / "netlists"))
+    write.add_argument("--kit", default="sky130", choices=kits.names())
+    write.add_argument("--out", default=str(ROOT / "build" / "netlists"), help="the netlist goes to OUT/KIT/CELL.spice")
 
     draw = commands.add_parser("layout", help="draw a cell with Magic's device generators")
     draw.add_argument("cell")
-    draw.add_argument("--kit", default="sky130")
+    draw.add_argument("--kit", default="sky130", choices=kits.names())
     draw.add_argument("--out", default=str(ROOT / "build" / "layout"))
 
     tables = commands.add_parser("characterise", help="gm/ID tables of a kit's devices at every corner")
-    tables.add_argument("--kit", default="sky130")
-    tables.add_argument("--out", default=str(ROOT / "build" / "tables"))
+    tables.add_argument("--kit", default="sky130", choices=kits.names())
+    tables.add_argument("--out", default=str(ROOT / "build" / "tables"), help="the tables go to OUT/KIT/")
+    tables.add_argument("--plots", action="store_true", help="draw doc/plots from the tt tables of every kit under --out")
 
     pairs = commands.add_parser("matching", help="A_VT and A_beta from a Monte Carlo of pairs")
-    pairs.add_argument("--kit", default="sky130")
+    pairs.add_argument("--kit", default="sky130", choices=kits.names())
     pairs.add_argument("--out", default=str(ROOT / "build" / "matching"))
 
     ring = commands.add_parser("guardring", help="check the substrate guard ring of a GDS")
@@ -41,7 +42,8 @@ def main(argv=None):
                 print(f"haultrim: wrote {path}")
         elif arguments.command == "characterise":
             from haultrim import characterise
-            for path in characterise.build(arguments.kit, arguments.out):
+            written = characterise.plots(arguments.out) if arguments.plots else characterise.build(arguments.kit, arguments.out)
+            for path in written:
                 print(f"haultrim: wrote {path}")
         elif arguments.command == "matching":
             from haultrim import matching
@@ -51,7 +53,7 @@ def main(argv=None):
             result = guardring.check(arguments.gds, arguments.cell)
             print(result.report())
             return 0 if result.passed else 1
-    except (record.RecordError, spice.SpiceError, RuntimeError, OSError) as error:
+    except (kits.KitError, record.RecordError, spice.SpiceError, RuntimeError, OSError) as error:
         print(f"haultrim: {error}", file=sys.stderr)
         return 2
     return 0

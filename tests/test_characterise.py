@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from haultrim import kits, spice
+from haultrim import cli, kits, spice
 from haultrim.characterise import TableError, build, check, measure, thermal_voltage, write
 
 FIXTURE = Path(__file__).parent / "fixtures" / "sky130_nfet_01v8_tt_coarse.npz"
@@ -162,3 +162,10 @@ def test_ngspice_failure_stops_the_build(monkeypatch, tmp_path):
     with pytest.raises(spice.SpiceError, match="ngspice failed"):
         build("sg13g2", tmp_path)
     assert not list(tmp_path.rglob("*.npz"))
+
+
+# COMMAND LINE
+
+def test_plots_without_tables_fail(tmp_path, capsys):
+    assert cli.main(["characterise", "--plots", "--out", str(tmp_path)]) == 2
+    assert "nfet_01v8_tt.npz: not a readable table" in capsys.readouterr().err

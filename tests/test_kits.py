@@ -1,6 +1,6 @@
 import pytest
 
-from haultrim import kits, layout
+from haultrim import characterise, cli, kits, layout
 from haultrim.layout import magic
 
 
@@ -53,3 +53,31 @@ def test_kit_without_a_generator_is_not_drawn(tmp_path):
     with pytest.raises(kits.KitError, match="no layout generator for kit 'sg13g2'"):
         layout.build("ht_comparator", "sg13g2", tmp_path)
     assert not list(tmp_path.iterdir())
+
+
+def test_command_line_names_the_kit_without_a_generator(tmp_path, capsys):
+    assert cli.main(["layout", "ht_comparator", "--kit", "sg13g2", "--out", str(tmp_path)]) == 2
+    assert "no layout generator for kit 'sg13g2'" in capsys.readouterr().err
+
+
+# COMMAND LINE
+@pytest.mark.parametrize("command", [["netlist", "ht_comparator"], ["layout", "ht_comparator"], ["characterise"], ["matching"]])
+def test_unknown_kit_is_refused_by_the_command_line(command, capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main([*command, "--kit", "nokit"])
+    assert stop.value.code == 2
+    assert "invalid choice: 'nokit'" in capsys.readouterr().err
+
+
+def test_unknown_kit_is_refused_by_the_table_command(capsys):
+    with pytest.raises(SystemExit) as stop:
+        characterise.main(["--kit", "nokit"])
+    assert stop.value.code == 2
+    assert "invalid choice: 'nokit'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("command", ["netlist", "layout", "characterise", "matching"])
+def test_help_lists_the_kits(command, capsys):
+    with pytest.raises(SystemExit):
+        cli.main([command, "--help"])
+    assert "{sky130,sg13g2}" in capsys.readouterr().out
