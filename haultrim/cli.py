@@ -16,7 +16,7 @@ def main(argv=None):
     draw = commands.add_parser("layout", help="draw a cell with Magic's device generators")
     draw.add_argument("cell")
     draw.add_argument("--kit", default="sky130", choices=kits.names())
-    draw.add_argument("--out", default=str(ROOT / "build" / "layout"))
+    draw.add_argument("--out", default=str(ROOT / "build" / "layout"), help="the layout goes to OUT/KIT/CELL.gds")
 
     tables = commands.add_parser("characterise", help="gm/ID tables of a kit's devices at every corner")
     tables.add_argument("--kit", default="sky130", choices=kits.names())
@@ -38,7 +38,7 @@ def main(argv=None):
             print(f"haultrim: wrote {path}")
         elif arguments.command == "layout":
             from haultrim import layout
-            for path in layout.build(arguments.cell, arguments.kit, arguments.out):
+            for path in layout.build(arguments.cell, arguments.kit, f"{arguments.out}/{arguments.kit}"):
                 print(f"haultrim: wrote {path}")
         elif arguments.command == "characterise":
             from haultrim import characterise

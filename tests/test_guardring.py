@@ -213,6 +213,6 @@ def test_planted_open_ring_fails(tmp_path):
 
     subprocess.run([sys.executable, "-m", "haultrim.cli", "layout", "ht_comparator", "--out", str(copy / "build/layout")],
                    cwd=copy, check=True, capture_output=True)
-    result = guardring.check(copy / "build/layout/ht_comparator.gds")
+    result = guardring.check(copy / "build/layout/sky130/ht_comparator.gds")
     assert not result.passed
     assert "open" in result.report()

@@ -1,6 +1,9 @@
+import re
+import subprocess
+
 import pytest
 
-from haultrim import characterise, cli, kits, layout
+from haultrim import ROOT, characterise, cli, kits, layout
 from haultrim.layout import magic
 
 
@@ -81,3 +84,17 @@ def test_help_lists_the_kits(command, capsys):
     with pytest.raises(SystemExit):
         cli.main([command, "--help"])
     assert "{sky130,sg13g2}" in capsys.readouterr().out
+
+
+# MAKEFILE
+def test_makefile_builds_every_sized_cell_and_draws_only_kits_with_a_generator():
+    done = subprocess.run(["make", "-n", "-B", "-p", "netlists", "layout"], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    targets = set(re.findall(r"(?m)^(build/(?:netlists|layout)/[^%:\s]+):", done.stdout))
+    records = sorted(ROOT.glob("sizing/*/*.toml"))
+    assert records
+    expected = {f"build/netlists/{path.parent.name}/{path.stem}.spice" for path in records}
+    expected |= {f"build/layout/{path.parent.name}/{path.stem}.gds" for path in records if path.parent.name in kits.drawn_names()}
+    assert targets == expected
+    assert "build/netlists/sky130/ht_comparator.spice" in targets and "build/layout/sky130/ht_comparator.gds" in targets
+    assert "haultrim.cli layout ht_comparator --kit sky130 --out build/layout" in done.stdout
