@@ -13,9 +13,7 @@ from haultrim import ROOT, kits, spice
 
 WIDTH = 5.0  # um, every length
 STEP = 0.01  # V, upper limit of the VGS step
-MAXIMUM_LENGTH = 4.0  # um
 QUANTITIES = ("id_w", "gm_id", "gm_gds", "cgg_w", "cgd_w", "vt", "ft")
-UNITS = {"vgs": "V", "lengths": "um", "id_w": "A/um", "gm_id": "S/A", "gm_gds": "1", "cgg_w": "F/um", "cgd_w": "F/um", "vt": "V", "ft": "Hz"}
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 MAXIMUM_JOBS = 3
