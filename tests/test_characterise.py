@@ -7,7 +7,7 @@ import pytest
 from haultrim import cli, kits, spice
 from haultrim.characterise import TableError, build, check, measure, thermal_voltage, write
 
-FIXTURE = Path(__file__).parent / "fixtures" / "sky130_nfet_01v8_tt_coarse.npz"
+FIXTURE = Path(__file__).parent / "cases" / "sky130_nfet_01v8_tt_coarse.npz"
 
 
 def fixture_table():

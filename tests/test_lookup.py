@@ -6,7 +6,7 @@ import pytest
 from haultrim.characterise import TableError
 from haultrim.lookup import Table
 
-FIXTURE = Path(__file__).parent / "fixtures" / "sky130_nfet_01v8_tt_coarse.npz"
+FIXTURE = Path(__file__).parent / "cases" / "sky130_nfet_01v8_tt_coarse.npz"
 
 
 @pytest.fixture

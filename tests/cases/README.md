@@ -1,0 +1,7 @@
+# Cases
+
+`sky130_nfet_01v8_tt_coarse.npz` is a gm/ID table of the SKY130 nfet_01v8 at the tt corner (1.8 V, 27 C), with L = 0.15 and 0.5 um and VGS in 50 mV steps, from ngspice-45 and the sky130A models under PDK_ROOT. It was made in the repository root by:
+
+```
+python3 -c "from haultrim import kits, characterise as c; c.write(c.measure('sky130', 'nfet_01v8', kits.get('sky130').nominal(), lengths=(0.15, 0.5), step=0.05), 'tests/cases/sky130_nfet_01v8_tt_coarse.npz')"
+```
