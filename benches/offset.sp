@@ -3,7 +3,10 @@ ht_comparator offset, decision delay and supply rejection
 .include comparator.inc
 
 * INPUTS
-vcm cm vss {vdd/2}
+* The common mode is held at the corner's nominal VDD/2. With cm_follows=1 it
+* follows the DC supply instead, as both inputs do in the loop.
+.param cm_follows=0
+bcm cm vss v = {cm_follows}*v(vnom, vss)/2 + {(1 - cm_follows)*vdd/2}
 vdiff dp jump 0
 vjump jump vss pulse(0 0 0 100p 100p 1u 2u)
 einp inp cm dp vss 0.5
