@@ -1,17 +1,17 @@
 #!/usr/bin/env python3
 """Operating points and pair mismatch behind the hand sizing of ht_comparator: python3 doc/handcalc/comparator_devices.py"""
 
-import os
 import re
 import statistics
 import subprocess
 import tempfile
 from pathlib import Path
 
-from haultrim import record
+from haultrim import kits, record
 
-LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-NFET = "sky130_fd_pr__nfet_01v8"
+KIT = kits.get("sky130")
+LIB = KIT.path() / KIT.library
+NFET = KIT.model("n")
 PAIRS = 100
 SEED = 11
 SIZES = record.load("sky130", "ht_comparator")

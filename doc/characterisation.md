@@ -92,4 +92,4 @@ The tables are still to be compared with a hand calculation before any sizing re
 
 ## Tests
 
-`tests/test_characterise.py` and `tests/test_lookup.py` run in about 16 s on two cores. The SKY130 and SG13G2 comparisons against a direct `.op` of one device hold ID and gm within 2 percent. The table-check and lookup tests use the small table in `tests/fixtures`, whose README gives the command that made it.
+`tests/test_characterise.py` and `tests/test_lookup.py` run in about 16 s on two cores. The SKY130 and SG13G2 comparisons against a direct `.op` of one device hold ID and gm within 2 percent. The table-check and lookup tests use the small table in `tests/cases`, whose README gives the command that made it.
