@@ -62,3 +62,68 @@ The plan was broken against concrete cases before any design work. Each row belo
      - medium
      - The ripple search also applies the step at 0.25, 0.5 and 0.75 of the run's own measured delay after the clock edge, both senses, and reports the largest shift.
      - The offset bench in every sign-off run, through ripple_error_mv and the project's own row ripple_error_late (``ripple_late_mv``, the largest shift at the three late timings). Met with 0.37 mV at ss on the extracted netlist.
+
+Review of the first signed-off cell
+-----------------------------------
+
+Rows T1 to T5 come from a review of ht_comparator on SKY130 after its first sign-off, with a new mismatch draw (seed 7301) and one extraction with wire resistance. Rows U1 to U5 come from a review of the fixes for T1 to T3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A search probe still undecided when its 6 ns window ended left ``out`` at its reset level, which read as inp below inn. Seed 7301 sample 5 at ss gave 5.670 mV and psrr 39.77 dB, against 5.560 mV and 46.80 dB with a 16 ns window. A comparator that decides in 6 to 20 ns voided the run, so the delay limit was never judged.
+     - high
+     - A probe's decision is the sign of v(outp) - v(outn) once the two are VDD/8 apart. An undecided probe runs again with a 24 ns window inside a 28 ns clock high phase, and the delay transients get the same reach.
+     - ``signoff sim signoff/trim_sky130.toml offset --corner ss --seed 7301 --samples 5``, which gives 5.5603 mV and 46.80 dB on sample 5, the same as with ``--at window_ns=16``. ``tests/test_offset_bench.py`` runs a copy slowed to an 11 ns delay against a long-window run.
+   * - T2
+     - Ideal input sources hide kickback. With inn behind 10 kOhm and 1 pF and inp ideal, the trip point moves by -19.3 mV at ss, most of one loop step.
+     - high
+     - Both inputs are driven through 10 kOhm and 1 pF in the kickback bench, and the target must be given the transimpedance stage's impedance in the loop. The project's row ``sourced_offset`` holds the trip point behind that source within plus and minus 1 mV.
+     - ``benches/kickback.sp`` at tt, ss and ff in every sign-off run (rows sourced_offset, kickback and kickback_one_sided).
+   * - T3
+     - Extracted with wire resistance, the trip point without mismatch is 1.18, 1.19 and 1.31 mV at tt, ss and ff, outside the 1 mV limit.
+     - high
+     - The layout is mended at the cause (see ``doc/comparator.md``), and a second configuration holds the systematic offset with resistance extraction.
+     - ``signoff/trim_sky130_rc.toml`` at tt, ss and ff in CI.
+   * - T4
+     - The supply rows hold the input common mode at nominal, while in the loop both inputs move with VDD. Skewed schematic copies at ss showed the fixed common mode as the harder case, but the extracted cell and mismatch samples had not been compared.
+     - low
+     - None in CI. The offset bench takes ``cm_follows=1`` to let the common mode follow the DC supply, and both were compared once at every corner.
+     - The comparison recorded in ``doc/comparator.md``.
+   * - T5
+     - The hand calculation took the preamplifier tail as saturated. With clk high its drain sits near 0.2 V with its gate at VDD, so it is in triode.
+     - low
+     - The hand calculation solves the tail and the four input units together, and the notes give the triode operating point.
+     - ``doc/handcalc/comparator_devices.py`` and ``doc/comparator.md``.
+   * - U1
+     - The resistance configuration was costed at 4 minutes while it also held kickback and every drawn cell, about 11 minutes in all.
+     - high
+     - It holds only the comparator's systematic offset, from a trip-only deck (``benches/trip.sp``).
+     - The stage time in ``doc/budget.md``.
+   * - U2
+     - Own rows of a kit without a layout would fail and stand on no allowed pending row, so CI would go red.
+     - high
+     - The locked pending list allows the project's own rows of either kit to stand open while they are not met. No SG13G2 resistance configuration exists before its layout.
+     - ``signoff run`` ending in SIGNOFF OPEN with every open row listed.
+   * - U3
+     - Taking a probe that stays undecided in the long window as the trip point would print 0 mV for a comparator that never decides.
+     - medium
+     - A search ends on such a probe only if the probes two steps either side decide with opposite signs. Otherwise the run prints no figure and fails.
+     - ``tests/test_offset_bench.py``, where a copy whose latch tail is off must fail the run.
+   * - U4
+     - Reruns of undecided probes could cost up to 2.8 times an ss run when the decision is read from ``out`` at full swing.
+     - medium
+     - The decision is read from the latch outputs once they are VDD/8 apart, which leaves few probes to rerun.
+     - The bench prints ``long_probes``; on seed 7301 at ss it was 2 to 7 a run, and the run took 41 s against 43 s before.
+   * - U5
+     - Holding offset_systematic and the kickback shift each within 1 mV lets a comparator at 0.9 mV with 0.9 mV of kickback pass both.
+     - medium
+     - The own row holds the trip point behind the loop's source impedance within plus and minus 1 mV, written with min and max so that a one-step value is not taken for a misprint.
+     - Row sourced_offset in ``signoff/trim_sky130.toml``.

@@ -33,48 +33,36 @@ def run(deck):
 
 
 # OPERATING POINTS AT TT
-# The tail is taken in saturation with clk high. One input unit then carries a quarter of its current,
-# forced by a current source on its source, with the gate at the common mode.
+# With clk high the tail's gate is at VDD and its drain at the sources of the four input units, all
+# with their gates at the common mode and their drains still near VDD, so the tail sits in triode.
 def operating_points():
-    tail = run(f"""* tail
+    units = "\n".join(f"xin{unit} mid cm tail 0 {NFET} {size('in_p')}" for unit in range(2 * SIZES["in_p"].units))
+    found = run(f"""* tail and input units at the start of a decision
 .lib {LIB} tt
 .temp 27
 vclk clk 0 1.8
-vd d 0 0.3
-xtail d clk 0 0 {NFET} {size('tail_pre')}
+vcm cm 0 0.9
+vdrain mid 0 1.2
+xtail tail clk 0 0 {NFET} {size('tail_pre')}
+{units}
+vgrl grl 0 0.9
+xrl grl grl 0 0 {NFET} {size('reset_latch')}
 .control
 op
 let xtail_id = @m.xtail.m{NFET}[id]
-print xtail_id
-.endc
-.end
-""")
-    quarter = tail["xtail_id"] / (2 * SIZES['in_p'].units)
-    unit = run(f"""* input unit and latch reset device
-.lib {LIB} tt
-.temp 27
-vdd vdd 0 1.8
-vcm cm 0 0.9
-vdrain mid 0 1.2
-xin mid cm source 0 {NFET} {size('in_p')}
-isource source 0 {quarter:.6g}
-vrl drl 0 0.9
-vgrl grl 0 0.9
-xrl drl grl 0 0 {NFET} {size('reset_latch')}
-.control
-op
-let xin_id = @m.xin.m{NFET}[id]
-let xin_gm = @m.xin.m{NFET}[gm]
-let xin_cgg = @m.xin.m{NFET}[cgg]
-let xin_vth = @m.xin.m{NFET}[vth]
+let xtail_vds = v(tail)
+let xtail_vdsat = @m.xtail.m{NFET}[vdsat]
+let xin_id = @m.xin0.m{NFET}[id]
+let xin_gm = @m.xin0.m{NFET}[gm]
+let xin_cgg = @m.xin0.m{NFET}[cgg]
+let xin_vth = @m.xin0.m{NFET}[vth]
 let xin_gm_id = xin_gm / xin_id
-let source_v = v(source)
 let xrl_vth = @m.xrl.m{NFET}[vth]
-print xin_id xin_gm xin_cgg xin_vth xin_gm_id source_v xrl_vth
+print xtail_id xtail_vds xtail_vdsat xin_id xin_gm xin_cgg xin_vth xin_gm_id xrl_vth
 .endc
 .end
 """)
-    return tail | unit
+    return found
 
 
 # INPUT PAIR MISMATCH AT TT
