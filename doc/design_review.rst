@@ -121,7 +121,7 @@ Rows T1 to T5 come from a review of ht_comparator on SKY130 after its first sign
      - Reruns of undecided probes could cost up to 2.8 times an ss run when the decision is read from ``out`` at full swing.
      - medium
      - The decision is read from the latch outputs once they are VDD/8 apart, which leaves few probes to rerun.
-     - The bench prints ``long_probes``; on seed 7301 at ss it was 2 to 7 a run, and the run took 41 s against 43 s before.
+     - The bench prints ``long_probes``; on seed 7301 at ss it was 2 to 7 a run. The run times before and after are in ``doc/budget.md``.
    * - U5
      - Holding offset_systematic and the kickback shift each within 1 mV lets a comparator at 0.9 mV with 0.9 mV of kickback pass both.
      - medium

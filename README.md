@@ -1,28 +1,49 @@
 # haultrim
 
-haultrim sizes, draws and checks the comparator and trim loop that cancel a sensor readout's offset at power-up. The loop follows the offset calibration scheme of "Offset and gain calibration circuit for MIM-ISFET devices" (Sect. 5.1 and Sect. 6): a 3-bit PMOS M-2M divider with a sign circuit trims the readout current, a clocked comparator compares the result with a target, and a 4-bit counter searches for the trim word. One design is carried through SKY130 and SG13G2.
+haultrim sizes, draws and checks the comparator and trim loop that cancel a sensor readout's offset at power-up. The loop follows the offset calibration scheme of "Offset and gain calibration circuit for MIM-ISFET devices" (Sect. 5.1 and Sect. 6). A 3-bit PMOS M-2M divider with a sign circuit trims the readout current, a clocked comparator compares the result with a target, and a 4-bit counter searches for the trim word. One design is carried through SKY130 and SG13G2.
 
 The first cell through the whole flow is ht_comparator on SKY130, a double-tail comparator with an SR latch and output buffer. Its sizes are in `sizing/sky130/ht_comparator.toml`, and the hand calculation behind them, its layout and its signed-off figures in `doc/comparator.md`. The review of the plan is kept in `doc/design_review.rst` and the CI time budget in `doc/budget.md`.
+
+## Setup
+
+haultrim needs Python 3.11 or newer. These tools must be on PATH: ngspice, Magic, Netgen, KLayout, Icarus Verilog, Verilator, and `signoff`, the sign-off command, which runs DRC, LVS, extraction and our testbenches on the extracted netlists at every corner of the specification. `PDK_ROOT` must name the folder that holds sky130A and ihp-sg13g2. Every command stops with an error when it is unset.
 
 ## Commands
 
 ```
-make        # install the package, build every netlist and layout into build/
-make test   # run the tests
+make        # install the package, then build tables, matching, netlists and layouts into build/
+make test   # run the tests (needs make first)
 ```
 
-`make` installs the Python package (numpy, scipy, spicelib, pytest, klayout and matplotlib come from PyPI) and writes:
+`make` installs the Python package with the dependencies that `pyproject.toml` lists (numpy, scipy, spicelib, pytest, klayout and matplotlib, from PyPI) and writes the files below. The times were measured on two cores.
 
-| File | What |
-|---|---|
-| build/netlists/sky130/ht_comparator.spice | schematic netlist, equal to the committed `netlists/sky130/` copy |
-| build/layout/ht_comparator.tcl | Magic script that calls the kit's device generators |
-| build/layout/ht_comparator.mag, .gds | the layout |
+| Target | Files | Time |
+|---|---|---|
+| tables | build/tables/KIT/DEVICE_CORNER.npz, gm/ID tables of four devices at three corners | 15 s |
+| matching | build/matching/KIT.json, A_VT and A_beta from 200 pairs a geometry | 40 s |
+| netlists | build/netlists/KIT/CELL.spice for every sizing record, equal to the committed `netlists/` copies | 1 s |
+| layout | build/layout/KIT/CELL.tcl, .mag and .gds for every kit with a layout generator (SKY130 today) | 2 s |
 
-`haultrim guardring build/layout/ht_comparator.gds` checks the substrate guard ring of the comparator.
+`haultrim characterise --plots` redraws `doc/plots` from the tt tables. `haultrim --help` lists the other commands, and each `--kit` option lists the kits it knows.
 
-## Tools
+`haultrim guardring build/layout/sky130/ht_comparator.gds` checks the substrate guard ring of the comparator. It exits with 0 when the ring is closed and contacted on every side around every gate, 1 when it is not, and 2 when the file or cell can't be read.
 
-These must be on PATH: ngspice, Magic, Netgen, KLayout, Icarus Verilog, Verilator, and `signoff`, the sign-off command, which runs DRC, LVS, extraction and our testbenches on the extracted netlists at every corner of the specification. `PDK_ROOT` must hold sky130A and ihp-sg13g2.
+## Sign-off
 
-Sign-off is run as `signoff run signoff/trim_sky130.toml`. Only a run whose last line is SIGNOFF PASS is signed off. What is not met yet is listed, with its reason, in `signoff/pending`, which CI prints.
+Sign-off is run from the repository root, after `make`:
+
+```
+signoff run signoff/trim_sky130.toml      # DRC, LVS, extraction, every row, the faults
+signoff run signoff/trim_sky130_rc.toml   # systematic offset with wire resistance extracted
+```
+
+Only a run whose last line is SIGNOFF PASS is signed off. What is not met yet is listed, with its reason, in `signoff/pending`, which CI prints. Each run writes its reports to `build/signoff/NAME/`, with `report.json`, and each bench run's deck and log under `spec/BENCH/CORNER/`. The whole of CI takes about 20 minutes on two cores, most of it in the offset bench (see `doc/budget.md`).
+
+One bench can be run by hand on the extracted netlist, for example at the slow corner:
+
+```
+signoff sim signoff/trim_sky130.toml offset --corner ss
+signoff sim signoff/trim_sky130.toml offset --corner ss --seed 7301 --samples 5
+```
+
+`--schematic` runs it on the schematic netlist instead, and `--at window_ns=16` or `--at cm_follows=1` changes a parameter of the offset bench.

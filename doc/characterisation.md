@@ -14,7 +14,7 @@ make tables                               # build/tables/KIT/DEVICE_CORNER.npz f
 python3 -m haultrim.characterise --plots  # doc/plots from the tt tables
 ```
 
-`make tables` took 45 s on two cores (`time taskset -c 0,1 make tables`, 12 runs). Almost all of it is sky130, where the model library alone takes about 4 s to load in every run.
+`make tables` makes 12 runs, and its time is given in `doc/budget.md`. Almost all of it is sky130, where the model library takes several seconds to load in every run.
 
 ## Quantities
 
@@ -92,4 +92,4 @@ The tables are still to be compared with a hand calculation before any sizing re
 
 ## Tests
 
-`tests/test_characterise.py` and `tests/test_lookup.py` run in about 16 s on two cores. The SKY130 and SG13G2 comparisons against a direct `.op` of one device hold ID and gm within 2 percent. The table-check and lookup tests use the small table in `tests/cases`, whose README gives the command that made it.
+The SKY130 and SG13G2 comparisons against a direct `.op` of one device hold ID and gm within 2 percent. The table-check and lookup tests use the small table in `tests/cases`, whose README gives the command that made it.

@@ -32,11 +32,22 @@ The sizes are in `sizing/sky130/ht_comparator.toml`. They come from a short hand
 | latch tail (tail_latch) | 4/0.15 | |
 | preamplifier reset, clock inverter, NOR latch, output inverter | 0.15 um long | digital |
 
-Offset. With clk high the tail carries 114 uA in saturation, so one input unit carries 28.4 uA. At that current, with its gate at the common mode of 0.9 V, the unit's source sits at 0.18 V and its gm/ID is 16.3 1/V. A Monte Carlo of 100 pairs of two such units a side (seed 11, the kit's tt_mm section, gate at 0.75 V) gives sigma(dI/I) of 1.29 percent at gm/ID of 11.7 1/V, which is 1.11 mV of gate voltage. The preamplifier integrates until fn and fp have fallen from VDD to the reset pair's threshold (0.65 V), so its gain is about gm/ID times that drop, 16.3 x 1.15, or 19. The reset pair has 22 times less area than the input pair, so its own mismatch of about 5 mV is divided to 0.3 mV. On paper the comparator lands near 1.2 mV sigma.
+Offset. With clk high the tail's gate is at VDD and its drain at the sources of the input units, near 0.20 V, so the tail works in triode. Solved together with the four input units at the common mode of 0.9 V, it carries 80 uA, so one input unit carries 20.1 uA at gm/ID of 17.7 1/V. A Monte Carlo of 100 pairs of two such units a side (seed 11, the kit's tt_mm section, gate at 0.75 V) gives sigma(dI/I) of 1.29 percent at gm/ID of 11.7 1/V, which is 1.11 mV of gate voltage. The preamplifier integrates until fn and fp have fallen from VDD to the reset pair's threshold (0.65 V), so its gain is about gm/ID times that drop, 17.7 x 1.15, or 20. The reset pair has 22 times less area than the input pair, so its own mismatch of about 5 mV is divided to 0.3 mV. On paper the comparator lands near 1.2 mV sigma.
 
-The extracted netlists give 1.9 to 2.6 mV, so the hand calculation is optimistic by a factor of about two at ss. The extracted wiring puts 21 fF on each of fn and fp and 34 fF on each of outp and outn. The pair's own mismatch is the same on both netlists, so the extra spread comes from the latch side, which is likely seen through a lower preamplifier gain once the outputs regenerate later. We have not separated the contributions device by device. The first hand sizing had an 8/0.15 tail, which left the pair in strong inversion, and gave 5 to 7 mV sigma on the schematic. A 1/0.5 tail with 8 um input units then and 8 um input units met every row on the schematic (1.7 to 1.8 mV sigma) but gave 3.09 mV at ss after extraction. Tails of 1/1 and 2/0.5 were worse (3.28 and 4.65 mV at ss), longer latch devices met the sigma (2.80 mV) but left 2.9 mV of systematic offset, and doubling the input units gave the figures below.
+The extracted netlists give 1.9 to 2.6 mV, so the hand calculation is optimistic by a factor of about two at ss. The extracted wiring puts 21 fF on each of fn and fp and 34 fF on each of outp and outn. The pair's own mismatch is the same on both netlists, so the extra spread comes from the latch side, which is likely seen through a lower preamplifier gain once the outputs regenerate later. We have not separated the contributions device by device.
 
-Delay. Each side of the preamplifier carries 57 uA into roughly 40 fF on fn or fp (devices and wiring), so the node falls the 1.15 V to the reset pair's threshold in about 0.8 ns at tt. Regeneration, the NOR latch and the buffer add about the same, so the decision was expected near 2 ns at tt. The extracted netlist gives 2.8 ns at tt and 4.2 ns at ss.
+The input pair and the tail took four attempts:
+
+- An 8/0.15 tail left the pair in strong inversion and gave 5 to 7 mV sigma on the schematic.
+- A 1/0.5 tail with two 8/0.7 input units a side (fingers of 2 um) met every row on the schematic (1.7 to 1.8 mV sigma), but gave 3.09 mV at ss after extraction.
+- Tails of 1/1 and 2/0.5 were worse after extraction (3.28 and 4.65 mV at ss). Longer latch devices met the sigma (2.80 mV) but left 2.9 mV of systematic offset.
+- Input units of twice that width (16/0.7, fingers of 4 um) with the 1/0.5 tail gave the figures below.
+
+Delay. Each side of the preamplifier carries 40 uA into roughly 40 fF on fn or fp (devices and wiring), so the node falls the 1.15 V to the reset pair's threshold in about 1.2 ns at tt. Regeneration, the NOR latch and the buffer add about the same, so the decision was expected near 2.4 ns at tt. The extracted netlist gives 2.7 ns at tt and 4.1 ns at ss.
+
+## Driving the inputs
+
+In the loop inn is driven by the transimpedance stage, whose output reaches the pin through 10 kOhm with 1 pF to vss. When the preamplifier discharges fn and fp, the input devices' gate-drain capacitance kicks charge back into both inputs. A source with that impedance on inn alone moves the trip point by -19 to -23 mV (see the kickback rows below), most of one loop step of 25 mV. The kickback on the two inputs is nearly equal, so the target on inp must be driven through the same impedance, 10 kOhm and 1 pF, and the shift then falls to about -0.2 mV. Any circuit that drives the target must keep this match. The kickback bench holds the trip point with both inputs behind that source within the systematic offset's limit of plus and minus 1 mV.
 
 ## Layout
 
@@ -61,9 +72,34 @@ Figures from `signoff run signoff/trim_sky130.toml` on two cores (`taskset -c 0,
 
 The psrr row at ss has the least margin (1.1 dB over 40 samples). Its shift tracks the sample's offset, so it will move with any change that moves the offset sigma.
 
+## The offset bench
+
+`benches/offset.sp` finds the trip point by bisection from -25 to +25 mV down to 20 uV, each probe a transient from the reset phase to the decision. The shared parts are included from `benches/comparator.inc` (supply, clock and the comparator), `setup.inc`, `probe.inc` (one probe) and `trip.inc` (the bisection), which the kickback and trip-only decks use too.
+
+- A probe's decision is the sign of v(outp) - v(outn) at the end of its window, counted once the two are more than VDD/8 apart.
+- The window is 6 ns after the clock edge (`window_ns`). A probe that has not decided by then runs again with a 24 ns window (`long_window_ns`). Each window lies inside a clock high phase 4 ns longer, so no second decision falls into it.
+- A probe still undecided in the long window ends its search only if the probes two steps below and above it decide low and high. Otherwise the run prints an error and no figure, so every row that reads it fails.
+- Each delay polarity is timed on the second of two decisions in one transient, the first one taken with the opposite input, because the SR latch holds the decision before. A transient whose `out` has not crossed VDD/2 by the end of the short window runs again with the long one, so a delay between 6 and 20 ns is measured. A delay beyond the long window is printed as 24 ns.
+- The psrr and ripple searches start from the run's own trip point and stay within 4 mV of it. A trip point beyond that window is printed at its edge.
+- Every run prints `transients`, `long_probes` (reruns in the long window) and `window_edges` (searches or delays that ended on an edge of their range).
+
+Every transient starts with q reset by an .ic, because the SR latch's state moves the trip point by about 40 uV through its load on outp and outn. The run is voided if it is not reset. Search transients use a 20 ps maximum step and delay transients 10 ps. Each window ends a whole number of 20 ps steps after the clock's rise has ended, because a stop exactly 24 ns after the edge's midpoint left ngspice a last step too small to take on one ss sample.
+
 ## Checks of the offset bench
 
-- The delay is timed on the second of two decisions in one transient, with the first decision taken at the opposite input. During bench development, on the schematic at tt with an earlier sizing, `out` was forced to each rail before that transient with an .ic on q. Both starts gave the same rising and falling delays (0.603 and 0.631 ns), and a single decision from reset gave no crossing when `out` already sat at the final rail. That run was not repeated on the present sizing.
-- The delay of one ss sample of that earlier sizing was also read off the written waveform outside ngspice, interpolating the VDD/2 crossings. It gave 0.7764 and 0.8743 ns against the bench's 0.776387 and 0.874267 ns.
-- Search transients use a 20 ps maximum step and delay transients 10 ps. At tt and ff the trip point without mismatch was the same to the last digit with 10 ps, and at ss it moved by one search step (12 uV).
-- The SR latch's state moves the trip point by about 40 uV through its load on outp and outn, so every transient starts with q reset by an .ic, and the run is voided if it is not.
+- On seed 7301 at ss, sample 5 gives a trip point of 5.5603 mV and psrr of 46.80 dB, the same to the last digit as the bench with a 16 ns window (`--at window_ns=16`), where the earlier bench, which read `out` at the end of a 6 ns window, gave 5.670 mV and 39.77 dB. The other four samples agree too.
+- `tests/test_offset_bench.py` runs the bench on copies of the schematic through `signoff sim`. A copy with 600 and 640 fF on fn and fp decides in 11.3 ns at tt and has an offset of -3.53 mV. Its trip point and psrr must equal those of a run with a 24 ns window within two search steps and 1 dB, and its delay must be measured between 8 and 15 ns. A copy whose latch tail is held off never decides, and its run must fail.
+- The kickback bench's ideal case takes each source resistor to 1 mOhm. Its trip point without mismatch equals the offset bench's at every corner (0.067, 0.018 and 0.104 mV at tt, ss and ff).
+- The delay was checked once on an earlier sizing. On the schematic at tt, `out` was forced to each rail before the delay transient with an .ic on q. Both starts gave the same rising and falling delays (0.603 and 0.631 ns), and a single decision from reset gave no crossing when `out` already sat at the final rail. The delay of one ss sample was also read off the written waveform outside ngspice, interpolating the VDD/2 crossings, which gave 0.7764 and 0.8743 ns against the bench's 0.776387 and 0.874267 ns. Neither check was repeated on the present sizing.
+
+## Common mode in the supply rows
+
+The supply rows hold the input common mode at the corner's nominal VDD/2, while in the loop both inputs move with VDD. With `--at cm_follows=1` the offset bench lets the common mode follow the DC supply. Both were compared once on the extracted cell with 10 mismatch samples a corner (`signoff sim signoff/trim_sky130.toml offset --corner tt,ss,ff --samples 10 --at cm_follows=0,1`).
+
+| Corner | psrr, worst of 10, fixed (dB) | psrr, worst of 10, following (dB) |
+|---|---|---|
+| tt | 47.8 | 62.1 |
+| ss | 47.3 | 56.3 |
+| ff | 48.4 | 61.8 |
+
+The fixed common mode is the harder case at every corner, so the bench keeps it. Without mismatch both give the figure's floor of the search resolution (72 to 74 dB).
