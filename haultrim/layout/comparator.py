@@ -93,16 +93,30 @@ def _logic(name, members):
 
 
 def _pair(name, members):
-    """One diffusion with the drains of the two devices taking turns, so that fingers run A B B A."""
+    """The fingers of two devices with one source, drains in common-centroid order."""
     (first, size, drain_a, gate_a, source), (second, other, drain_b, gate_b, source_b) = members
     if devices.variant(size) != devices.variant(other) or size.units != other.units:
         raise RuntimeError(f"row {name}: {first} and {second} differ in size, so they can't share a diffusion")
     if source != source_b:
         raise RuntimeError(f"row {name}: {first} and {second} have different sources ({source}, {source_b})")
     fingers = 2 * size.nf * size.units
+    if fingers % 8 == 0:
+        # Split the row into two diffusions, the right one mirroring the left, with drains taking turns from
+        # the outer end (A B | B A). An end contact carries one finger's current and an inner one two, and
+        # one ABBA diffusion gives both ends to A, which put about 1 mV of offset on the rc extraction.
+        drains = [index % 2 for index in range(fingers // 4)]
+        variant = devices.variant(size, nf=fingers // 2)
+        halves = []
+        for side, order in (("left", drains), ("right", drains[::-1])):
+            contacts = [source]
+            for which in order:
+                contacts += [(drain_a, drain_b)[which], source]
+            gates = [(gate_a, gate_b)[which] for which in order for _ in range(2)]
+            halves.append(Segment(variant, contacts, gates, f"{first}_{second}_{side}"))
+        return _framed(name, halves)
     if fingers % 4 == 0:
         # Sources at both ends and between every two drains, drains in ABBA order, so that every drain
-        # has a source on each side and the two devices see mirrored neighbours.
+        # has a source on each side. With this drain count the two end fingers belong to different devices.
         drains = [(0, 1, 1, 0)[index % 4] for index in range(fingers // 2)]
         contacts = [source]
         for which in drains:
