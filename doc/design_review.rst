@@ -90,8 +90,8 @@ Rows T1 to T5 come from a review of ht_comparator on SKY130 after its first sign
    * - T3
      - Extracted with wire resistance, the trip point without mismatch is 1.18, 1.19 and 1.31 mV at tt, ss and ff, outside the 1 mV limit.
      - high
-     - The layout is mended at the cause (see ``doc/comparator.md``), and a second configuration holds the systematic offset with resistance extraction.
-     - ``signoff/trim_sky130_rc.toml`` at tt, ss and ff in CI.
+     - The cause was the source contacts of the latch and reset pair rows, where the first device of each pair owned both end fingers. Each row is now two mirrored diffusions (see ``doc/comparator.md``), and a second configuration holds the systematic offset with resistance extraction.
+     - ``signoff/trim_sky130_rc.toml`` at tt, ss and ff in CI, which gave -0.128, -0.214 and -0.055 mV after the pair rows were split into mirrored diffusions.
    * - T4
      - The supply rows hold the input common mode at nominal, while in the loop both inputs move with VDD. Skewed schematic copies at ss showed the fixed common mode as the harder case, but the extracted cell and mismatch samples had not been compared.
      - low

@@ -37,7 +37,7 @@ signoff run signoff/trim_sky130.toml      # DRC, LVS, extraction, every row, the
 signoff run signoff/trim_sky130_rc.toml   # systematic offset with wire resistance extracted
 ```
 
-Only a run whose last line is SIGNOFF PASS is signed off. What is not met yet is listed, with its reason, in `signoff/pending`, which CI prints. Each run writes its reports to `build/signoff/NAME/`, with `report.json`, and each bench run's deck and log under `spec/BENCH/CORNER/`. The whole of CI takes about 20 minutes on two cores, most of it in the offset bench (see `doc/budget.md`).
+Only a run whose last line is SIGNOFF PASS is signed off. What is not met yet is listed, with its reason, in `signoff/pending`, which CI prints. Each run writes its reports to `build/signoff/NAME/`, with `report.json`, and each bench run's deck and log under `spec/BENCH/CORNER/`. The whole of CI takes about 16 minutes on two cores, most of it in the offset bench (see `doc/budget.md`).
 
 One bench can be run by hand on the extracted netlist, for example at the slow corner:
 

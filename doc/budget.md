@@ -1,30 +1,44 @@
 # CI budget
 
-CI must finish within 60 minutes on 2 cores, and we plan for 45. The stage times below were measured by the CI run named under each table, pinned to two cores with `taskset -c 0,1`.
+CI must finish within 60 minutes on 2 cores, and we plan for 45. Every time below was measured pinned to two cores with `taskset -c 0,1`. Other notes point here rather than give run times of their own.
 
-## Step 1: ht_comparator on SKY130
+## Whole CI
 
-| Stage | Runs | Measured on 2 cores | Planned |
+Measured by `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of commit 1271df7, while other simulations used three of the machine's other cores.
+
+| Stage | Runs | Measured | Planned |
 |---|---|---|---|
-| setup and build (netlist, layout) | 1 | 7 s | 4 min |
-| pytest | 36 tests | 3 s | 4 min |
-| signoff run: drc, lvs, pex, lock, rebuilt | 1 cell | 6 s | 4 min |
-| signoff run: offset bench on the extracted netlist | 123 | 1050 s | 8 min |
-| signoff run: fault skewed_input_pair | 3 | 31 s | 5 min |
-| total, whole `.ci/run` | | 18 min 13 s | 25 min |
+| `make`: install, tables, matching, netlists, layout | 12 + 20 ngspice, 1 Magic | 63 s | 4 min |
+| `make test` | 122 tests | 71 s | 4 min |
+| `signoff run signoff/trim_sky130.toml`: drc, lvs, pex, lock, rebuilt | 1 cell | 7 s | 4 min |
+| the same: offset and kickback benches on the extracted netlist | 123 + 3 | 12 min 8 s | 8 min and 4 min |
+| the same: fault skewed_input_pair | 3 | 22 s | 5 min |
+| `signoff run signoff/trim_sky130_rc.toml`: extraction with resistance and the trip-only deck | 3 | 69 s | 4 min (with kickback) |
+| total | | 15 min 57 s | |
 
-The offset bench is over its plan of 8 minutes. A run takes about 11 s on one core, most of it in 64 to 100 transients of 6 ns on the extracted netlist (model loading is well under a second). The decision window had to grow from 2.5 to 6 ns after the edge, because the extracted comparator at ss decides 4.2 ns after the clock edge at 10 mV overdrive, and longer still near its trip point. The search transients run with a 20 ps maximum step, which left the trip points without mismatch unchanged at tt and ff and moved the one at ss by one search step. The remaining levers are the ones the plan names, in its order.
+A kickback run makes three trip searches of about 12 transients each and took 6 s on the extracted netlist on its own, so nearly all of the stage is the offset bench. Within the tests, `tests/test_offset_bench.py` runs the offset bench three times on schematic copies through `signoff sim` and takes about 30 s.
 
-Measured by `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of the commit that added these notes, while other simulations shared the machine, so the signoff stages ran slower than the 11 min 49 s of an earlier run on a quieter machine (spec 687 s, faults 22 s, drc 4 s, lvs and pex 1 s each).
+The tables and matching were measured alone in a worktree after removing their outputs: `make tables` took 11 to 15 s and `make matching` 39 s.
 
-## Step 2: tables and matching
+## Offset bench
 
-| Stage | Runs | Measured on 2 cores | Planned |
-|---|---|---|---|
-| gm/ID tables, both kits (`make tables`) | 12 | 45 s | |
-| pair matching, both kits (`make matching`) | 20 | 1 min 52 s | |
-| pytest, all tests of steps 1 and 2 | 96 tests | 35 s | 4 min |
+A run takes about 11 s on one core, most of it in 60 to 90 transients of 6 ns on the extracted netlist. Since its decision was moved to the latch outputs, a probe counts once v(outp) and v(outn) are VDD/8 apart, and the few probes still undecided after 6 ns are run again with a 24 ns window. In the CI run above, 82 of 123 runs needed no rerun and the others needed 2 to 9.
 
-The tables and matching times were measured alone with `time taskset -c 0,1 make tables` and `make matching`, the matching one with other jobs on the machine, so it is an upper figure.
+| Run (seed 7301, ss, nominal and samples 1 to 5, 6 runs) | Measured |
+|---|---|
+| earlier bench, decision read from `out` at 6 ns | 42.5 s |
+| present bench | 40.7 s |
+| present bench with a 16 ns window (`--at window_ns=16`) | 67.1 s |
 
-Whole `.ci/run` with both steps: `make` 87 s, `make test` 35 s, `signoff run` 848 s (spec 820 s, faults 28 s), 16 min 12 s in all. Measured by `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of the commit that added the tables and matching, on an otherwise quiet machine.
+The resistance configuration extracts ht_comparator in about 3 s and runs a 12-transient trip search at each corner. One such run at ss took 39 s through `signoff sim`.
+
+## Levers
+
+If a later step pushes CI past its plan, these are pulled in this order until a measured run fits:
+
+- a decision window set from the run's own delay at 10 mV, measured first, since the rerun in the long window catches every probe that it leaves undecided;
+- a ripple resolution of 50 uV in place of 20 uV, keeping 20 uV for the trip point and psrr;
+- searches that converge in fewer steps, with secant steps from the first bracket;
+- fewer transients per ripple timing.
+
+Samples, corners, rows and ripple timings are never reduced.

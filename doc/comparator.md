@@ -43,7 +43,7 @@ The input pair and the tail took four attempts:
 - Tails of 1/1 and 2/0.5 were worse after extraction (3.28 and 4.65 mV at ss). Longer latch devices met the sigma (2.80 mV) but left 2.9 mV of systematic offset.
 - Input units of twice that width (16/0.7, fingers of 4 um) with the 1/0.5 tail gave the figures below.
 
-Delay. Each side of the preamplifier carries 40 uA into roughly 40 fF on fn or fp (devices and wiring), so the node falls the 1.15 V to the reset pair's threshold in about 1.2 ns at tt. Regeneration, the NOR latch and the buffer add about the same, so the decision was expected near 2.4 ns at tt. The extracted netlist gives 2.7 ns at tt and 4.1 ns at ss.
+Delay. Each side of the preamplifier carries 40 uA into roughly 40 fF on fn or fp (devices and wiring), so the node falls the 1.15 V to the reset pair's threshold in about 1.2 ns at tt. Regeneration, the NOR latch and the buffer add about the same, so the decision was expected near 2.4 ns at tt. The extracted netlist gives 2.8 ns at tt and 4.3 ns at ss, the worst of 40 samples in the results below.
 
 ## Driving the inputs
 
@@ -51,26 +51,48 @@ In the loop inn is driven by the transimpedance stage, whose output reaches the 
 
 ## Layout
 
-The layout is drawn by `haultrim/layout/`, which writes a Magic script that calls the kit's device generators and paints the wiring. Rows run from the NMOS logic row at the bottom, through the latch, reset and input rows, to the PMOS rows in one nwell at the top. The four input units are placed in ABBA order, and the latch and reset pairs are interleaved finger by finger in ABBA order with sources at both ends. Every matched row has a dummy at each end, tied to its rail. Substrate tap rows sit between the NMOS rows, well tap rows inside the nwell, and a closed p+ guard ring surrounds the cell.
+The layout is drawn by `haultrim/layout/`, which writes a Magic script that calls the kit's device generators and paints the wiring. Rows run from the NMOS logic row at the bottom, through the latch, reset and input rows, to the PMOS rows in one nwell at the top. The four input units are placed in ABBA order. Each latch and reset pair row is split into two diffusions, the right one mirroring the left, each with sources at both ends and drains taking turns from its outer end (A B, B A), so the order is common-centroid and each device owns two end fingers. Every matched row has a dummy at each end, tied to its rail. Substrate tap rows sit between the NMOS rows, well tap rows inside the nwell, and a closed p+ guard ring surrounds the cell.
 
 The two nets of each pair (fn and fp, outp and outn, inp and inn, q and qb) share a horizontal channel between two shield tracks on the row's rail, with equal spans, and their vertical spines are mirror images about the cell's axis. Before the shields and the source-ended fingers were added, fn carried 2.4 fF more than fp and the systematic offset was 5.3 mV at tt after extraction.
 
 The bounding box is 2070 um2. Every port is labelled on metal2 in the top cell, and the inner nets are labelled too, so that testbenches can probe them on any extraction. `haultrim guardring` checks the ring on the GDS.
 
+## Wire resistance
+
+The rows of the specification run on capacitance-only extraction. `signoff/trim_sky130_rc.toml` extracts the comparator with wire resistance too (`parasitics = "rc"`) and holds its trip point without mismatch within the systematic offset's limit of plus and minus 1 mV, from the trip-only deck `benches/trip.sp`.
+
+The first layout drew each latch and reset pair row as one diffusion with sources at both ends and drains in ABBA order, so both end fingers belonged to the first device of the pair (mlp1, mln1, mrl1). An end source contact carries one finger's current and an inner one carries two. The 0.5 um fingers hold a single contact each, which Magic rates at 585 Ohm on p diffusion and 185 Ohm on n diffusion, so the first device saw about half the source drop on two of its four fingers. With resistance extracted the trip point was 1.17, 1.34 and 1.31 mV at tt, ss and ff. Merging the pieces of one net at a time into a single node located the cause:
+
+| Net without resistance | Trip point at tt (mV) | at ss (mV) |
+|---|---|---|
+| none | 1.166 | 1.337 |
+| clk, clkb, fn and fp, q and qb | 1.166 | 1.337 |
+| tail | 1.141 | 1.300 |
+| outp and outn | 1.141 | 1.312 |
+| vss | 0.897 | 0.995 |
+| ltail | 0.397 | 0.482 |
+| ltail and vss | 0.092 | 0.116 |
+
+These runs used the trip search of the earlier bench, which read `out` at the end of a 6 ns window. Splitting the rows into two mirrored diffusions gave each device the same end fingers, and the bounding box did not change. Two other mends were tried at tt and dropped: an off dummy finger in the middle of one diffusion (-0.37 mV with resistance) and the split with the second device at the outer ends (-0.48 mV).
+
 ## Results
 
-Figures from `signoff run signoff/trim_sky130.toml` on two cores (`taskset -c 0,1`), on the extracted netlist, with 40 mismatch samples at each corner. The same run found drc, lvs and pex clean and caught the fault skewed_input_pair (systematic offset -8.95 mV at ss).
+Figures from `.ci/run` on a fresh clone of commit 1271df7, pinned to two cores (`taskset -c 0,1`), on the extracted netlist, with 40 mismatch samples at each corner where the row asks. The same run found drc, lvs and pex clean and caught the fault skewed_input_pair.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| offset_sigma (mV) | at most 3 | 2.04 | 2.62 | 1.86 |
-| offset_systematic (mV) | within 1 | 0.067 | 0.079 | 0.104 |
-| delay, worst sample (ns) | at most 20 | 2.79 | 4.24 | 1.96 |
-| psrr, worst sample (dB) | at least 40 | 44.7 | 41.1 | 44.9 |
-| ripple_error, worst sample (mV) | at most 2 | 0.25 | 0.38 | 0.23 |
-| ripple_error_late, worst sample (mV) | at most 2 | 0.25 | 0.37 | 0.23 |
+| offset_sigma (mV) | at most 3 | 1.90 | 2.42 | 1.72 |
+| offset_systematic (mV) | within 1 | -0.177 | -0.250 | -0.128 |
+| offset_systematic with wire resistance (mV) | within 1 | -0.128 | -0.214 | -0.055 |
+| delay, worst sample (ns) | at most 20 | 2.81 | 4.26 | 1.97 |
+| psrr, worst sample (dB) | at least 40 | 47.7 | 46.0 | 48.0 |
+| ripple_error, worst sample (mV) | at most 2 | 0.27 | 0.41 | 0.22 |
+| ripple_error_late, worst sample (mV) | at most 2 | 0.27 | 0.39 | 0.22 |
+| sourced_offset (mV) | within 1 | -0.385 | -0.421 | -0.385 |
+| kickback, stretch (mV) | within 1 | -0.208 | -0.171 | -0.256 |
+| kickback_one_sided, stretch (mV) | within 1 | -21.9 | -19.3 | -23.5 |
 
-The psrr row at ss has the least margin (1.1 dB over 40 samples). Its shift tracks the sample's offset, so it will move with any change that moves the offset sigma.
+The one-sided kickback row is a stretch row and misses by design. It shows the shift that an unmatched target would add (see Driving the inputs).
 
 ## The offset bench
 
@@ -89,7 +111,7 @@ Every transient starts with q reset by an .ic, because the SR latch's state move
 
 - On seed 7301 at ss, sample 5 gives a trip point of 5.5603 mV and psrr of 46.80 dB, the same to the last digit as the bench with a 16 ns window (`--at window_ns=16`), where the earlier bench, which read `out` at the end of a 6 ns window, gave 5.670 mV and 39.77 dB. The other four samples agree too.
 - `tests/test_offset_bench.py` runs the bench on copies of the schematic through `signoff sim`. A copy with 600 and 640 fF on fn and fp decides in 11.3 ns at tt and has an offset of -3.53 mV. Its trip point and psrr must equal those of a run with a 24 ns window within two search steps and 1 dB, and its delay must be measured between 8 and 15 ns. A copy whose latch tail is held off never decides, and its run must fail.
-- The kickback bench's ideal case takes each source resistor to 1 mOhm. Its trip point without mismatch equals the offset bench's at every corner (0.067, 0.018 and 0.104 mV at tt, ss and ff).
+- The kickback bench's ideal case takes each source resistor to 1 mOhm. Its trip point without mismatch equals the offset bench's at every corner, to the last digit (-0.177, -0.250 and -0.128 mV at tt, ss and ff in the run of the results table).
 - The delay was checked once on an earlier sizing. On the schematic at tt, `out` was forced to each rail before the delay transient with an .ic on q. Both starts gave the same rising and falling delays (0.603 and 0.631 ns), and a single decision from reset gave no crossing when `out` already sat at the final rail. The delay of one ss sample was also read off the written waveform outside ngspice, interpolating the VDD/2 crossings, which gave 0.7764 and 0.8743 ns against the bench's 0.776387 and 0.874267 ns. Neither check was repeated on the present sizing.
 
 ## Common mode in the supply rows
