@@ -27,6 +27,24 @@ def main(argv=None):
     pairs.add_argument("--kit", default="sky130", choices=kits.names())
     pairs.add_argument("--out", default=str(ROOT / "build" / "matching"))
 
+    sizing = commands.add_parser("size", help="size a cell from equations on the gm/ID tables, or predict a given sizing")
+    cells = sizing.add_subparsers(dest="cell", required=True)
+    comparator = cells.add_parser("comparator", help="the double-tail comparator, ht_comparator")
+    comparator.add_argument("--kit", default="sky130", choices=kits.names())
+    comparator.add_argument("--predict", metavar="RECORD", help="predict this sizing record instead of sizing")
+    comparator.add_argument("--out", help="the sizing record (default build/size/KIT/ht_comparator.toml)")
+    comparator.add_argument("--report", help="the report, JSON with a markdown copy beside it (default beside the record, or build/size/KIT/ht_comparator_prediction.json)")
+    comparator.add_argument("--parasitics", default="layout", choices=["layout", "schematic"],
+                            help="layout adds the wiring capacitance of the extracted SKY130 layout; schematic adds none")
+    comparator.add_argument("--sigma", type=float, default=2.0, help="offset sigma budget at the worst corner, mV")
+    comparator.add_argument("--delay", type=float, default=5.0, help="delay budget at the worst corner, ns")
+    comparator.add_argument("--tables", default=str(ROOT / "build" / "tables"))
+    comparator.add_argument("--matching", help="matching coefficients (default build/matching/KIT.json)")
+    versus = cells.add_parser("compare", help="compare a report's offset sigma and delay with a signoff values.csv")
+    versus.add_argument("report")
+    versus.add_argument("values")
+    versus.add_argument("--factor", type=float, default=2.0)
+
     ring = commands.add_parser("guardring", help="check the substrate guard ring of a GDS")
     ring.add_argument("gds")
     ring.add_argument("--cell", default="ht_comparator")
@@ -48,6 +66,9 @@ def main(argv=None):
         elif arguments.command == "matching":
             from haultrim import matching
             print(f"haultrim: wrote {matching.build(arguments.kit, arguments.out)}")
+        elif arguments.command == "size":
+            from haultrim.size import cli as size_cli
+            return size_cli.run(arguments)
         elif arguments.command == "guardring":
             from haultrim import guardring
             result = guardring.check(arguments.gds, arguments.cell)

@@ -1,0 +1,54 @@
+import sys
+from pathlib import Path
+
+from haultrim import record
+from haultrim.characterise import TableError
+from haultrim.size import BudgetError, PredictionError, SizeError, Technology, compare, load_report, simulated
+from haultrim.size import comparator
+
+
+def run(arguments):
+    """Exit status 0 when sized or within the factor, 1 when the budget or the factor is missed, 2 on an error."""
+    try:
+        if arguments.cell == "compare":
+            return _compare(arguments)
+        return _comparator(arguments)
+    except BudgetError as error:
+        print(f"haultrim: {error} (binding: {error.binding})", file=sys.stderr)
+        return 1
+    except (SizeError, TableError, PredictionError, record.RecordError) as error:
+        print(f"haultrim: {error}", file=sys.stderr)
+        return 2
+
+
+def _comparator(arguments):
+    kit = arguments.kit
+    technology = Technology(kit, arguments.tables, arguments.matching)
+    folder = comparator.default_folder(kit)
+    if arguments.predict:
+        devices = record.load(kit, comparator.CELL, arguments.predict)
+        comparator.check_sizes(kit, devices)
+        summary = comparator.report(technology, devices, arguments.parasitics, mode="predict", source=str(arguments.predict))
+        written = comparator.write_report(arguments.report or folder / f"{comparator.CELL}_prediction.json", summary)
+    else:
+        budget = comparator.Budget(arguments.sigma * 1e-3, arguments.delay * 1e-9)
+        devices = comparator.size(technology, budget, arguments.parasitics)
+        comparator.check_sizes(kit, devices)
+        out = Path(arguments.out) if arguments.out else folder / f"{comparator.CELL}.toml"
+        origin = f"from haultrim size comparator ({arguments.parasitics} parasitics, sigma {arguments.sigma:g} mV, delay {arguments.delay:g} ns)"
+        written = [comparator.write_record(out, kit, devices, origin)]
+        summary = comparator.report(technology, devices, arguments.parasitics, budget, source=str(out))
+        written += comparator.write_report(arguments.report or out.with_suffix(".json"), summary)
+    print(comparator.markdown(summary), end="")
+    for path in written:
+        print(f"haultrim: wrote {path}")
+    return 0
+
+
+def _compare(arguments):
+    rows = compare(load_report(arguments.report), simulated(arguments.values), arguments.factor)
+    print("| Corner | Figure | Predicted | Simulated | Ratio | Within a factor of "f"{arguments.factor:g} |")
+    print("|---|---|---|---|---|---|")
+    for corner, figure, predicted, measured, ratio, inside in rows:
+        print(f"| {corner} | {figure} | {predicted:.3g} | {measured:.3g} | {ratio:.2f} | {'yes' if inside else 'no'} |")
+    return 0 if all(row[-1] for row in rows) else 1

@@ -1,0 +1,198 @@
+import json
+import math
+import re
+
+import pytest
+
+from haultrim import ROOT, cli, kits, netlist, record
+from haultrim.size import BudgetError, PredictionError, Technology, compare, load_report, simulated, within_factor
+from haultrim.size import comparator
+
+
+@pytest.fixture(scope="module")
+def sky130():
+    return Technology("sky130")
+
+
+@pytest.fixture(scope="module")
+def hand_prediction(sky130):
+    return comparator.predict(sky130, record.load("sky130", "ht_comparator"), "schematic")
+
+
+# FACTOR OF TWO
+@pytest.mark.parametrize("predicted, measured", [(1.0, 1.0), (1.99, 1.0), (1.0, 1.99), (0.501, 1.0), (1.0, 0.501), (2.0, 1.0), (1.0, 2.0)])
+def test_ratios_inside_a_factor_of_two_pass(predicted, measured):
+    assert within_factor(predicted, measured)
+
+
+@pytest.mark.parametrize("predicted, measured", [(2.001, 1.0), (1.0, 2.001), (0.4999, 1.0), (1.0, 0.4999), (10.0, 1.0)])
+def test_ratios_past_a_factor_of_two_fail(predicted, measured):
+    assert not within_factor(predicted, measured)
+
+
+@pytest.mark.parametrize("value", [None, math.nan, math.inf, 0.0, -1.0, "1.2", True])
+def test_unusable_figures_are_errors(value):
+    with pytest.raises(PredictionError):
+        within_factor(value, 1.0)
+    with pytest.raises(PredictionError):
+        within_factor(1.0, value)
+
+
+def test_garbled_report_is_an_error(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text('{"corners": {"tt": {"offset_sigma_mv": 1.2,')
+    with pytest.raises(PredictionError, match="not a readable report"):
+        load_report(path)
+    path.write_text('{"kit": "sky130"}')
+    with pytest.raises(PredictionError, match="no per-corner predictions"):
+        load_report(path)
+
+
+def test_missing_or_bad_prediction_is_an_error():
+    measured = {"tt": {"offset_sigma_mv": 1.2, "delay_ns": 1.1}}
+    with pytest.raises(PredictionError, match="no prediction at corner tt"):
+        compare({"corners": {"ss": {}}}, measured)
+    with pytest.raises(PredictionError, match="missing"):
+        compare({"corners": {"tt": {"offset_sigma_mv": 1.2}}}, measured)
+    with pytest.raises(PredictionError, match="finite positive"):
+        compare({"corners": {"tt": {"offset_sigma_mv": math.nan, "delay_ns": 1.0}}}, measured)
+
+
+VALUES = """row,where,value,unit,netlist
+offset_sigma,"tt, sigma of 40 samples",1.24,mV,schematic
+offset_systematic,tt,-0.006,mV,schematic
+delay,tt sample 1,1.10,ns,schematic
+delay,tt sample 2,1.17,ns,schematic
+"""
+
+
+def test_simulated_figures_take_the_worst_delay(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES)
+    assert simulated(path) == {"tt": {"offset_sigma_mv": 1.24, "delay_ns": 1.17}}
+    rows = compare({"corners": {"tt": {"offset_sigma_mv": 2.6, "delay_ns": 1.0}}}, simulated(path))
+    assert [(row[1], row[-1]) for row in rows] == [("offset_sigma_mv", False), ("delay_ns", True)]
+
+
+def test_garbled_values_are_an_error(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value\noffset_sigma,tt,many\n")
+    with pytest.raises(PredictionError, match="unreadable row"):
+        simulated(path)
+
+
+def test_compare_command_fails_outside_the_factor(tmp_path, capsys):
+    values = tmp_path / "values.csv"
+    values.write_text(VALUES)
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"corners": {"tt": {"offset_sigma_mv": 1.3, "delay_ns": 2.5}}}))
+    assert cli.main(["size", "compare", str(report), str(values)]) == 1
+    assert "| tt | delay_ns | 2.5 | 1.17 | 2.14 | no |" in capsys.readouterr().out
+    report.write_text(json.dumps({"corners": {"tt": {"offset_sigma_mv": 1.3, "delay_ns": 1.4}}}))
+    assert cli.main(["size", "compare", str(report), str(values)]) == 0
+
+
+# PREDICTION OF THE HAND SIZING
+def test_input_pair_term_follows_pelgrom(sky130, hand_prediction):
+    pair = record.load("sky130", "ht_comparator")["in_p"]
+    area = pair.w * pair.nf * pair.units * pair.l  # 32 um x 0.7 um a side
+    by_hand = sky130.mismatch["n"].a_vt / math.sqrt(area) * 1e3
+    assert hand_prediction["tt"]["offset_terms_mv"]["pair"] == pytest.approx(by_hand, rel=0.02)
+    assert 1.1 < by_hand < 1.4
+
+
+def test_reset_pair_term_is_divided_by_the_preamplifier_gain(sky130, hand_prediction):
+    tt = hand_prediction["tt"]
+    reset = record.load("sky130", "ht_comparator")["reset_latch"]
+    own = sky130.mismatch["n"].a_vt / math.sqrt(reset.w * reset.nf * reset.l) * 1e3
+    assert tt["gain"] == pytest.approx(tt["pair_gm_id"] * (1.8 - tt["reset_vt_v"]), rel=1e-6)
+    assert 15 < tt["gain"] < 25
+    assert tt["offset_terms_mv"]["reset_latch"] == pytest.approx(own / tt["gain"], rel=0.05)
+
+
+def test_hand_sizing_predictions_are_in_range(hand_prediction):
+    for corner in ("tt", "ss", "ff"):
+        entry = hand_prediction[corner]
+        assert 1.0 < entry["offset_sigma_mv"] < 2.0
+        assert 0.4 < entry["delay_ns"] < 3.0
+        assert entry["psrr_db"] > 40
+    assert hand_prediction["ss"]["delay_ns"] > hand_prediction["tt"]["delay_ns"] > hand_prediction["ff"]["delay_ns"]
+
+
+def test_wiring_slows_the_decision(sky130, hand_prediction):
+    layout = comparator.predict(sky130, record.load("sky130", "ht_comparator"), "layout")
+    assert layout["tt"]["delay_ns"] > 1.5 * hand_prediction["tt"]["delay_ns"]
+
+
+# SIZING
+def test_impossible_budget_names_offset_sigma(sky130):
+    with pytest.raises(BudgetError, match="offset sigma binds") as caught:
+        comparator.size(sky130, comparator.Budget(sigma=0.01e-3))
+    assert caught.value.binding == "offset_sigma"
+
+
+def test_impossible_budget_fails_the_command(tmp_path, capsys):
+    out = tmp_path / "sized.toml"
+    assert cli.main(["size", "comparator", "--kit", "sky130", "--sigma", "0.01", "--out", str(out)]) == 1
+    assert "offset sigma binds" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("kit", kits.names())
+def test_written_record_loads_and_netlists(tmp_path, kit):
+    out = tmp_path / kit / "ht_comparator.toml"
+    assert cli.main(["size", "comparator", "--kit", kit, "--out", str(out)]) == 0
+    devices = record.load(kit, "ht_comparator", out)
+    assert set(devices) == {row[1] for row in netlist.COMPARATOR}
+    comparator.check_sizes(kit, devices)
+    text = netlist.spice(kit, "ht_comparator", devices)
+    assert not re.search(r"(?im)^x.*\bm\s*=", text)
+    assert len(re.findall(r"(?m)^xminp_\d+ fn inp tail vss ", text)) == devices["in_p"].units
+    pair = devices["in_p"]
+    assert (2 * pair.nf * pair.units) % 8 == 0
+
+    summary = json.loads(out.with_suffix(".json").read_text())
+    for corner in ("tt", "ss", "ff"):
+        assert summary["corners"][corner]["offset_sigma_mv"] <= 2.0
+        assert summary["corners"][corner]["delay_ns"] <= 5.0
+    assert out.with_suffix(".md").read_text().startswith("# ht_comparator on")
+
+
+def test_sg13g2_netlist_uses_the_kit_syntax():
+    text = netlist.spice("sg13g2", "ht_comparator", record.load("sg13g2", "ht_comparator"))
+    assert re.search(r"(?m)^xminp_0 fn inp tail vss sg13_lv_nmos w=\S+u l=\S+u ng=\d+$", text)
+    assert "nf=" not in text and " m=" not in text
+
+
+def test_committed_sg13g2_record_meets_the_budget():
+    technology = Technology("sg13g2")
+    predictions = comparator.predict(technology, record.load("sg13g2", "ht_comparator"))
+    assert max(entry["offset_sigma_mv"] for entry in predictions.values()) <= 2.0
+    assert max(entry["delay_ns"] for entry in predictions.values()) <= 5.0
+
+
+def test_off_grid_size_is_refused():
+    devices = comparator.defaults("sky130")
+    devices["in_p"] = record.Device("in_p", "n", 1.005, 0.5, 4, 2)
+    devices["in_n"] = record.Device("in_n", "n", 1.005, 0.5, 4, 2)
+    with pytest.raises(comparator.SizeError, match="grid"):
+        comparator.check_sizes("sky130", devices)
+
+
+# KITS
+def test_unknown_kit_fails():
+    with pytest.raises(kits.KitError, match="unknown kit 'nokit'"):
+        Technology("nokit")
+    with pytest.raises(SystemExit) as caught:
+        cli.main(["size", "comparator", "--kit", "nokit"])
+    assert caught.value.code == 2
+
+
+def test_missing_tables_fail(tmp_path):
+    technology = Technology("sky130", tables=tmp_path)
+    with pytest.raises(comparator.SizeError, match="make tables"):
+        comparator.predict(technology, record.load("sky130", "ht_comparator"))
+
+
+def test_record_of_the_size_command_is_not_under_sizing():
+    assert comparator.default_folder("sky130") == ROOT / "build" / "size" / "sky130"
