@@ -5,13 +5,15 @@ import pytest
 from haultrim import ROOT, kits, netlist, record
 
 
-def test_committed_netlist_is_current(tmp_path):
-    built = netlist.write("sky130", "ht_comparator", tmp_path)
-    assert built.read_text() == (ROOT / "netlists/sky130/ht_comparator.spice").read_text()
+@pytest.mark.parametrize("kit", kits.names())
+def test_committed_netlist_is_current(tmp_path, kit):
+    built = netlist.write(kit, "ht_comparator", tmp_path)
+    assert built.read_text() == (ROOT / f"netlists/{kit}/ht_comparator.spice").read_text()
 
 
-def test_every_topology_role_is_sized():
-    devices = record.load("sky130", "ht_comparator")
+@pytest.mark.parametrize("kit", kits.names())
+def test_every_topology_role_is_sized(kit):
+    devices = record.load(kit, "ht_comparator")
     roles = {row[1] for row in netlist.COMPARATOR}
     assert roles == set(devices)
 
