@@ -21,7 +21,7 @@ The offset is set by the input pair, with the latch reset pair and the latch div
 
 ## Hand sizing
 
-The sizes are in `sizing/sky130/ht_comparator.toml`. They come from a short hand calculation on operating points of the kit's models at tt, 27 C, made by `doc/handcalc/comparator_devices.py`, and from the sign-off runs below. Sizing from equations on our own gm/ID tables will replace this record in a later step.
+The sizes are in `sizing/sky130/ht_comparator.toml`. They come from a short hand calculation on operating points of the kit's models at tt, 27 C, made by `doc/handcalc/comparator_devices.py`, and from the sign-off runs below. `haultrim size comparator` predicts this record within 15 percent of the schematic's offset sigma and within 20 percent of its delay (`doc/sizing.md`). Sized from its own equations, the tool would pick a pair of half this area, so the hand record is kept until that sizing has been laid out and signed off.
 
 | Device | W/L (um) | Why |
 |---|---|---|
