@@ -19,7 +19,7 @@ LAYOUTS := $(patsubst sizing/%.toml,build/layout/%.gds,$(call records,$(DRAWN_KI
 kit = $(patsubst %/,%,$(dir $*))
 cell = $(notdir $*)
 
-.PHONY: all install tables matching netlists layout test clean
+.PHONY: all install tables matching netlists layout test predictions clean
 
 all: install tables matching netlists layout
 
@@ -51,6 +51,20 @@ build/layout/%.gds: sizing/%.toml haultrim/netlist.py haultrim/record.py haultri
 
 test:
 	$(PYTHON) -m pytest -q
+
+# PREDICTIONS AGAINST NGSPICE
+# The sizer's offset sigma and delay are held within a factor of two of the offset bench with 40 samples on
+# the schematic. The SG13G2 sign-off run is that bench, because the kit has no layout yet, so its figures are
+# read from build/signoff/trim_sg13g2 and that run must come first.
+PREDICTED := $(PYTHON) -m haultrim.cli size comparator --parasitics schematic
+
+predictions:
+	mkdir -p build/predictions
+	signoff sim signoff/trim_sky130.toml offset --schematic --corner tt,ss,ff --out build/predictions/sky130
+	$(PREDICTED) --kit sky130 --predict sizing/sky130/ht_comparator.toml --report build/predictions/sky130.json
+	$(PYTHON) -m haultrim.cli size compare build/predictions/sky130.json build/predictions/sky130/spec/values.csv
+	$(PREDICTED) --kit sg13g2 --predict sizing/sg13g2/ht_comparator.toml --report build/predictions/sg13g2.json
+	$(PYTHON) -m haultrim.cli size compare build/predictions/sg13g2.json build/signoff/trim_sg13g2/spec/values.csv
 
 clean:
 	rm -rf build

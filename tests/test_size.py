@@ -81,6 +81,24 @@ def test_garbled_values_are_an_error(tmp_path):
         simulated(path)
 
 
+def test_values_off_the_schematic_or_without_a_corner_are_an_error(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES.replace("1.10,ns,schematic", "1.10,ns,layout"))
+    with pytest.raises(PredictionError, match="against the schematic"):
+        simulated(path)
+    path.write_text(VALUES.replace("delay,tt sample 1", 'delay," sample 1"'))
+    with pytest.raises(PredictionError, match="no corner"):
+        simulated(path)
+
+
+def test_a_corner_missing_from_the_simulation_is_an_error(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES)
+    both = {"tt": {"offset_sigma_mv": 1.3, "delay_ns": 1.2}, "ss": {"offset_sigma_mv": 1.5, "delay_ns": 1.8}}
+    with pytest.raises(PredictionError, match="no figures at ss"):
+        compare({"corners": both}, simulated(path))
+
+
 def test_compare_command_fails_outside_the_factor(tmp_path, capsys):
     values = tmp_path / "values.csv"
     values.write_text(VALUES)

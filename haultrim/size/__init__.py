@@ -213,9 +213,13 @@ def simulated(values_csv):
             name, where, value = row["row"], row["where"], float(row["value"])
         except (KeyError, TypeError, ValueError):
             raise PredictionError(f"{path}: unreadable row {row}") from None
-        corner = re.match(r"\s*(\w+)", where or "")
-        if not corner:
+        if name not in ("offset_sigma", "delay"):
             continue
+        corner = re.fullmatch(r"(\w+)(, .*| sample \d+)?", where or "")
+        if not corner:
+            raise PredictionError(f"{path}: no corner in row {row}")
+        if row.get("netlist") != "schematic":
+            raise PredictionError(f"{path}: {name} at {where} is from the {row.get('netlist')!r} netlist, and predictions are held against the schematic")
         entry = found.setdefault(corner[1], {})
         if name == "offset_sigma":
             entry["offset_sigma_mv"] = value
@@ -239,4 +243,7 @@ def compare(report, measured, factor=2.0, figures=("offset_sigma_mv", "delay_ns"
             where = f"{figure} at {corner}"
             inside = within_factor(_positive(predicted, f"predicted {where}"), _positive(entry[figure], f"simulated {where}"), factor)
             rows.append((corner, figure, float(predicted), float(entry[figure]), float(predicted) / float(entry[figure]), inside))
+    missing = sorted(set(report["corners"]) - set(measured))
+    if missing:
+        raise PredictionError(f"the simulation has no figures at {', '.join(missing)}, where the report predicts")
     return rows
