@@ -94,6 +94,25 @@ Figures from `.ci/run` on a fresh clone of commit 1271df7, pinned to two cores (
 
 The one-sided kickback row is a stretch row and misses by design. It shows the shift that an unmatched target would add (see Driving the inputs).
 
+## SG13G2
+
+The SG13G2 comparator has the same topology, sized by `haultrim size comparator --kit sg13g2` (`sizing/sg13g2/ht_comparator.toml`, see `doc/sizing.md`): four units a side of four 1/0.5 um fingers, a 0.5/0.5 um tail, and the latch and logic scaled to the kit's 0.13 um minimum length. It has no layout yet, so `signoff/trim_sg13g2.toml` holds every row on the schematic, through the row's /schematic item, and each row stands open on `signoff/pending` for the missing layout. The fault skewed_input_pair is caught there too (`spec:offset_systematic/schematic`).
+
+Figures from `signoff run signoff/trim_sg13g2.toml` on commit c160194, pinned to three cores, on the schematic, with 40 mismatch samples at each corner where the row asks. The predictions are those of `haultrim size comparator --predict` without wiring, which `make predictions` holds within a factor of two of the same runs.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| offset_sigma (mV) | at most 3 | 2.22 (predicted 1.94) | 2.42 (1.99) | 2.16 (1.92) |
+| offset_systematic (mV) | within 1 | -0.018 | -0.006 | -0.018 |
+| delay, worst sample (ns) | at most 20 | 0.92 (predicted 0.79) | 1.47 (1.23) | 0.63 (0.55) |
+| psrr, worst sample (dB) | at least 40 | 53.9 (predicted 59.9) | 50.7 (57.1) | 57.2 (62.7) |
+| ripple_error, worst sample (mV) | at most 2 | 0.13 | 0.23 | 0.11 |
+| ripple_error_late, worst sample (mV) | at most 2 | 0.11 | 0.23 | 0.08 |
+| sourced_offset (mV) | within 1 | -0.018 | -0.006 | -0.018 |
+| kickback_one_sided, stretch (mV) | within 1 | -5.26 | -4.17 | -6.35 |
+
+The matched kickback is exactly zero on the schematic, where both halves are identical. The psrr prediction is for the median worst of 40 samples and is not held to a factor.
+
 ## The offset bench
 
 `benches/offset.sp` finds the trip point by bisection from -25 to +25 mV down to 20 uV, each probe a transient from the reset phase to the decision. The shared parts are included from `benches/comparator.inc` (supply, clock and the comparator), `setup.inc`, `probe.inc` (one probe) and `trip.inc` (the bisection), which the kickback and trip-only decks use too.
