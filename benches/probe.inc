@@ -8,7 +8,7 @@
 * decide 0 and 1, and verdict -1 otherwise, which fails the run.
 * Each window ends a whole number of 20 ps steps after the clock's rise ends,
 * because a stop 24 ns after the edge's midpoint left ngspice a last step too
-* small to take on some samples.
+* small to take on one sample. Other stop times can still hit that error.
 let points = vector(3)
 let points[0] = probe
 let points[1] = probe - 2*res

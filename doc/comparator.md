@@ -124,7 +124,7 @@ The matched kickback is exactly zero on the schematic, where both halves are ide
 - The psrr and ripple searches start from the run's own trip point and stay within 4 mV of it. A trip point beyond that window is printed at its edge.
 - Every run prints `transients`, `long_probes` (reruns in the long window) and `window_edges` (searches or delays that ended on an edge of their range).
 
-Every transient starts with q reset by an .ic, because the SR latch's state moves the trip point by about 40 uV through its load on outp and outn. The run is voided if it is not reset. Search transients use a 20 ps maximum step and delay transients 10 ps. Each window ends a whole number of 20 ps steps after the clock's rise has ended, because a stop exactly 24 ns after the edge's midpoint left ngspice a last step too small to take on one ss sample.
+Every transient starts with q reset by an .ic, because the SR latch's state moves the trip point by about 40 uV through its load on outp and outn. The run is voided if it is not reset. Search transients use a 20 ps maximum step and delay transients 10 ps. Each window ends a whole number of 20 ps steps after the clock's rise has ended, because a stop exactly 24 ns after the edge's midpoint left ngspice a last step too small to take on one ss sample. That only moves the hazard. A trial sizing hit the same error at the new stop time on one ss sample, so it stays open on `signoff/pending` as haultrim:bench-final-step.
 
 ## Checks of the offset bench
 
