@@ -37,7 +37,7 @@ def main(argv=None):
     comparator.add_argument("--parasitics", default="layout", choices=["layout", "schematic"],
                             help="layout adds the wiring capacitance of the extracted SKY130 layout; schematic adds none")
     comparator.add_argument("--sigma", type=float, default=2.0, help="offset sigma budget at the worst corner, mV")
-    comparator.add_argument("--delay", type=float, default=5.0, help="delay budget at the worst corner, ns")
+    comparator.add_argument("--delay", type=float, default=4.5, help="delay budget at the worst corner, ns")
     comparator.add_argument("--tables", default=str(ROOT / "build" / "tables"))
     comparator.add_argument("--matching", help="matching coefficients (default build/matching/KIT.json)")
     versus = cells.add_parser("compare", help="compare a report's offset sigma and delay with a signoff values.csv")

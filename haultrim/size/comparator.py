@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+import numpy as np
 from scipy.optimize import brentq
 from scipy.stats import norm
 
@@ -20,14 +21,28 @@ OUTPUT_LOAD = 10e-15  # F on out
 SUPPLY_STEP = 0.05    # of VDD
 SAMPLES = 40          # mismatch samples of a psrr row
 
+# RELEASE INTEGRAL
+RELEASE_GRID = 361       # points of the VGS grid
+RELEASE_STEP = 10e-12    # s, longest step
+RELEASE_EXPONENT = 0.1   # largest change of the weight's exponent in one step
+RELEASE_DECAY = 10.0     # e-folds of the weight after its peak
+RELEASE_LONGEST = 50e-9  # s
+
 # WIRING
-# Capacitance per net from the extracted SKY130 layout of the hand sizing (doc/comparator.md). SG13G2 has no
-# layout yet, so it takes the same figures.
-WIRING = {"layout": {"fn": 21e-15, "out": 34e-15}, "schematic": {"fn": 0.0, "out": 0.0}}
+# Capacitance per net from the extracted SKY130 layout of the hand sizing (doc/comparator.md), in F: fn and out to
+# nets that hold still, fn to the tail node, and the couplings fn to fp and outp to outn. SG13G2 has no layout yet,
+# so it takes the same figures.
+WIRING = {
+    "layout": {"fn": 11.9e-15, "fn_tail": 4.0e-15, "fn_fp": 5.4e-15, "out": 25.8e-15, "out_out": 9.0e-15},
+    "schematic": {"fn": 0.0, "fn_tail": 0.0, "fn_fp": 0.0, "out": 0.0, "out_out": 0.0},
+}
 
 # BUDGET
-SIGMA_BUDGET = 2e-3  # V at the worst corner
-DELAY_BUDGET = 5e-9  # s at the worst corner
+# A probe of the offset bench, like a late comparison of the loop, decides far below 10 mV of overdrive, and the
+# regeneration adds its time to the delay at 10 mV. A first SKY130 sizing at 5 ns sent most of its ss probes past
+# the bench's 6 ns window, so the delay keeps half a nanosecond more margin.
+SIGMA_BUDGET = 2e-3    # V at the worst corner
+DELAY_BUDGET = 4.5e-9  # s at the worst corner
 
 # DEFAULT SIZES
 # type, width of one finger (um), length in minimum lengths of the kit, fingers, units
@@ -235,8 +250,8 @@ class Comparator:
         # mrl's gate charge is taken over the fall of fn from VDD to its threshold
         steps = [latch["reset_vt_v"] + (vdd - latch["reset_vt_v"]) * index / 8 for index in range(9)]
         reset_gate = sum(cgg(nmos, "reset_latch", vgs) for vgs in steps) / len(steps)
-        fn = (cgd(nmos, "in_p", preamplifier["pair_vgs_v"])
-              + cgd(pmos, "reset_pre", 0.0) + reset_gate + self.wiring["fn"])
+        fn = (cgd(nmos, "in_p", preamplifier["pair_vgs_v"]) + cgd(pmos, "reset_pre", 0.0) + reset_gate
+              + self.wiring["fn"] + self.wiring["fn_tail"])
 
         # the cross-coupled gate-drain capacitance counts three times for a differential swing
         low = latch["regeneration_v"]
@@ -248,7 +263,10 @@ class Comparator:
         q = 2 * cgd(nmos, "sr_n", middle) + cgd(pmos, "sr_p", middle) + cgg(nmos, "sr_n", middle) + cgg(pmos, "sr_p", middle)
         qb = q + cgg(nmos, "buf_n", middle) + cgg(pmos, "buf_p", middle)
         output = cgd(nmos, "buf_n", middle) + cgd(pmos, "buf_p", middle) + OUTPUT_LOAD
-        return {"fn": fn, "out": out, "q": q, "qb": qb, "output": output}
+        # A coupling between the two sides of a pair carries no charge while both move together, and twice its
+        # value when they move apart.
+        return {"fn": fn, "fn_diff": fn + 2 * self.wiring["fn_fp"], "out": out, "out_diff": out + 2 * self.wiring["out_out"],
+                "reset_overlap": cgd(pmos, "reset_pre", 0.0), "q": q, "qb": qb, "output": output}
 
     # SR LATCH AND BUFFER
     # Each stage moves its node by VDD/2 with the driver's saturation current. out falls through three stages,
@@ -310,8 +328,94 @@ class Comparator:
         pulled = sum(self.switch_current(nmos, tail, vdd, level) for level in levels) / len(levels)
         return {"reset_node_v": reset_node, "t_settle": 2 * (0.6 * inversion + overlap) / pulled, "drain_charge": 0.4 * inversion}
 
+    # RELEASE
+    # The outputs' difference obeys C_diff dV/dt = (gm_lp + gm_ln - gds_mrl) V + i, and the decision weighs a current
+    # i injected at some moment by exp(-integral of that rate) from then on (doc/sizing.md). The latch PMOS
+    # transconductance is taken at its bias before the release, where its table may be read.
+    def release_tables(self, corner, vdd):
+        key = ("release", corner.name, vdd)
+        if key not in self.shared:
+            nmos = self.nmos(corner)
+            reset, lower = self.devices["reset_latch"], self.devices["latch_n"]
+            grid = np.linspace(0.0, nmos.vdd, RELEASE_GRID)
+            lower_current = np.array([nmos.at("id_w", lower.l, value) for value in grid]) * width(lower)
+            self.shared[key] = {
+                "pitch": grid[1],
+                "reset_current": [float(value) for value in np.array([nmos.at("id_w", reset.l, value) for value in grid]) * width(reset)],
+                "reset_vt": nmos.at("vt", reset.l, nmos.vdd / 2),
+                "reset_slope": 1 / nmos.peak_gm_id(reset.l),  # n UT
+                "table_vds": nmos.vdd / 2,
+                "lower_current": [float(value) for value in lower_current],
+                "lower_gm": [float(value) for value in np.array([nmos.at("gm_id", lower.l, value) for value in grid]) * lower_current],
+            }
+        return self.shared[key]
+
+    def release(self, corner, vdd, latch, caps, peak, slew, floor):
+        tables = self.release_tables(corner, vdd)
+        pitch, last = tables["pitch"], len(tables["reset_current"]) - 1
+        vt, slope, reference = tables["reset_vt"], tables["reset_slope"], tables["table_vds"]
+
+        def read(values, at):
+            position = min(max(at / pitch, 0.0), last - 1e-9)
+            index = int(position)
+            return values[index] + (values[index + 1] - values[index]) * (position - index)
+
+        # mrl from the table's saturation current and the square-law triode factor, with an overdrive that stays
+        # smooth through weak inversion
+        def reset_current(gate, drain):
+            saturated = read(tables["reset_current"], gate)
+            rise = math.exp(min((gate - vt) / (2 * slope), 50.0))
+            overdrive = 2 * slope * math.log1p(rise)
+            x, ratio = drain / overdrive, reference / overdrive
+            shape = x * (2 - x) if x < 1 else 1.0
+            shape_reference = ratio * (2 - ratio) if ratio < 1 else 1.0
+            current = saturated * shape / shape_reference
+            gds = saturated * (2 - 2 * x) / overdrive / shape_reference if x < 1 else 0.0
+            return current, gds
+
+        def reset_gm(gate, drain):
+            delta = 1e-3
+            return (reset_current(gate + delta, drain)[0] - reset_current(gate - delta, drain)[0]) / (2 * delta)
+
+        upper = latch["latch_current"]
+        gm_upper = latch["latch_gm_id"] * upper
+        common, differential = caps["out"], caps["out_diff"]
+        gate = vdd
+        if reset_current(gate, vdd / 2)[0] + read(tables["lower_current"], vdd / 2) <= upper:
+            raise ModelError(f"{corner.name}: mrl does not hold the outputs against the latch PMOS with fn at VDD")
+        level = brentq(lambda value: reset_current(gate, value)[0] + read(tables["lower_current"], value) - upper, 1e-6, vdd / 2, xtol=1e-6)
+
+        # The common mode takes linearised backward Euler steps, which stay stable where mrl's gds is large.
+        time = exponent = 0.0
+        lowest = (0.0, gate)
+        rows = []
+        while exponent - lowest[0] < RELEASE_DECAY:
+            if time > RELEASE_LONGEST:
+                raise ModelError(f"{corner.name}: the latch does not regenerate within {RELEASE_LONGEST * 1e9:g} ns of the release")
+            current, gds = reset_current(gate, level)
+            gm = reset_gm(gate, level)
+            gm_lower = read(tables["lower_gm"], level)
+            growth = (gm_upper + gm_lower - gds) / differential
+            rows.append((time, gate, gm, gm_lower, exponent))
+            if exponent < lowest[0]:
+                lowest = (exponent, gate)
+            step = min(RELEASE_STEP, RELEASE_EXPONENT / max(abs(growth), 1e-3))
+            level += step * (upper - current - read(tables["lower_current"], level)) / (common + step * (gds + gm_lower))
+            exponent += growth * step
+            gate = max(gate - slew * step, floor)
+            time += step
+
+        times, gates, gm, gm_lower, exponents = np.array(rows).T
+        weight = np.exp(lowest[0] - exponents)
+
+        def integral(values):
+            return float(np.trapezoid(weight * values, times))
+
+        return {"conversion": integral(gm), "signal": integral(gm * (peak - gates)), "span": integral(np.ones_like(times)),
+                "latch_n": integral(gm_lower), "turn_v": lowest[1]}
+
     # ONE CORNER
-    def evaluate(self, corner, vdd=None):
+    def evaluate(self, corner, vdd=None, with_loads=True):
         vdd = corner.vdd if vdd is None else vdd
         mismatch = self.technology.mismatch
         d = self.devices
@@ -325,22 +429,21 @@ class Comparator:
             self.shared[("logic",) + key] = self.logic(corner, vdd, caps)
         side = pre["tail_current"] / 2
 
-        # preamplifier integration to the reset pair's threshold, from above VDD
+        # preamplifier peak and gain
         begin = self.start(corner, vdd, pre)
-        swing = vdd - lat["reset_vt_v"]
-        gain = pre["pair_gm_id"] * swing
-        integration = (caps["fn"] * swing + begin["drain_charge"]) / side
+        lift = begin["drain_charge"] + caps["reset_overlap"] * vdd - self.wiring["fn_tail"] * (begin["reset_node_v"] - pre["tail_node_v"])
+        peak = vdd + lift / caps["fn"]
+        share = caps["fn"] / caps["fn_diff"]
+        release = self.release(corner, vdd, lat, caps, peak, side / caps["fn"], pre["tail_node_v"])
+        gain = pre["pair_gm_id"] * share * release["signal"] / release["conversion"]
 
-        # release: once mrl carries less than the latch PMOS, the outputs rise to the latch NMOS threshold.
-        # Until fn reaches the reset pair's threshold, a latch PMOS mismatch charges the outputs apart, while
-        # mrl turns the difference of fn and fp into charge on them.
+        # delay
+        swing = peak - lat["reset_vt_v"]
+        integration = caps["fn"] * swing / side
         release_time = caps["out"] * lat["regeneration_v"] / lat["latch_current"]
-        window = lat["release_v"] - lat["reset_vt_v"]
-        transfer = lat["latch_current"] * caps["fn"] / (side * caps["out"])
-
-        # regeneration from the imbalance left by the release
-        tau = caps["out"] / lat["gm_latch"]
-        imbalance = transfer * gain * OVERDRIVE
+        transfer = lat["latch_current"] * caps["fn_diff"] / (side * caps["out_diff"])
+        tau = caps["out_diff"] / lat["gm_latch"]
+        imbalance = transfer * pre["pair_gm_id"] * share * swing * OVERDRIVE
         regeneration = tau * math.log(vdd / 2 / imbalance) if imbalance < vdd / 2 else 0.0
         logic = self.shared[("logic",) + key]
 
@@ -351,15 +454,17 @@ class Comparator:
             return width(d[role]) * d[role].l
 
         pair = rss(n.sigma_vt(area("in_p")), n.sigma_beta(area("in_p")) / pre["pair_gm_id"])
-        loads = p.sigma_vt(area("reset_pre")) * self.held_current(corner, vdd) / caps["fn"] * CLOCK_EDGE / vdd / gain
+        held = self.held_current(corner, vdd) if with_loads else 0.0
+        loads = p.sigma_vt(area("reset_pre")) * held / caps["fn_diff"] * CLOCK_EDGE / vdd / gain
         reset = rss(n.sigma_vt(area("reset_latch")), n.sigma_beta(area("reset_latch")) / lat["reset_gm_id"]) / gain
-        latch_p = rss(lat["latch_gm_id"] * p.sigma_vt(area("latch_p")), p.sigma_beta(area("latch_p"))) * window / gain
-        latch_n = rss(n.sigma_vt(area("latch_n")), n.sigma_beta(area("latch_n")) / lat["latch_n_gm_id"]) / transfer / gain
+        upper = rss(lat["latch_gm_id"] * p.sigma_vt(area("latch_p")), p.sigma_beta(area("latch_p"))) * lat["latch_current"]
+        latch_p = upper * release["span"] / release["conversion"] / gain
+        latch_n = rss(n.sigma_vt(area("latch_n")), n.sigma_beta(area("latch_n")) / lat["latch_n_gm_id"]) * release["latch_n"] / release["conversion"] / gain
         terms = {"pair": pair, "loads": loads, "reset_latch": reset, "latch_p": latch_p, "latch_n": latch_n}
 
         return {
             "vdd": vdd, "cm": corner.vdd / 2, **pre, **lat, "gain": gain,
-            "c_fn": caps["fn"], "c_out": caps["out"], "tau": tau, "transfer": transfer, "window_v": window,
+            "c_fn": caps["fn"], "c_out": caps["out"], "tau": tau, "peak_v": peak, "share": share, "turn_v": release["turn_v"],
             "reset_node_v": begin["reset_node_v"], "t_settle": begin["t_settle"],
             "t_integration": integration, "t_release": release_time, "t_regeneration": regeneration, "t_logic": logic,
             "delay": begin["t_settle"] + integration + release_time + regeneration + logic,
@@ -389,6 +494,9 @@ class Comparator:
             "tail_node_v": nominal["tail_node_v"],
             "pair_gm_id": nominal["pair_gm_id"],
             "gain": nominal["gain"],
+            "peak_v": nominal["peak_v"],
+            "share": nominal["share"],
+            "turn_v": nominal["turn_v"],
             "c_fn_ff": nominal["c_fn"] * 1e15,
             "c_out_ff": nominal["c_out"] * 1e15,
             "latch_current_ua": nominal["latch_current"] * 1e6,
@@ -463,7 +571,10 @@ def size(technology, budget=Budget(), parasitics="layout", base=None):
         current = None
         try:
             for corner in order:
-                figures = model.evaluate(corner)
+                # The loads term is small and slow to solve, so it is added only where the rest meets the budget.
+                figures = model.evaluate(corner, with_loads=False)
+                if figures["sigma"] <= budget.sigma:
+                    figures = model.evaluate(corner)
                 worst_sigma = max(worst_sigma, figures["sigma"])
                 worst_delay = max(worst_delay, figures["delay"])
                 if corner.name == "tt":
@@ -552,7 +663,8 @@ def markdown(summary):
     else:
         lines += [f"Record {summary['source']}. Gate area {summary['gate_area_um2']:.1f} um2.", ""]
     wiring = summary["wiring_ff"]
-    lines += [f"Parasitics: {summary['parasitics']} (wiring {wiring['fn']:g} fF on fn and fp, {wiring['out']:g} fF on outp and outn).", ""]
+    lines += [f"Parasitics: {summary['parasitics']} (wiring on fn and fp {wiring['fn']:g} fF to still nets, {wiring['fn_tail']:g} fF to the tail node and "
+              f"{wiring['fn_fp']:g} fF between them; on outp and outn {wiring['out']:g} fF to still nets and {wiring['out_out']:g} fF between them).", ""]
     lines += ["| Device | Type | W (um) | L (um) | nf | units |", "|---|---|---|---|---|---|"]
     for role in ("in_p", "tail_pre", "reset_latch", "latch_p", "latch_n"):
         device = summary["devices"][role]

@@ -12,31 +12,52 @@ python3 -m haultrim.cli size compare REPORT.json RUN/spec/values.csv      # exit
 
 The preamplifier tail has clk (VDD) on its gate and its drain near 0.2 V, so it works in triode. We take its current from the table's saturation current at VGS = VDD, scaled by the square-law triode factor f(x) = 2x - x², x = VDS/(VDD - VT), relative to the table's own VDS of VDD/2. The input devices have their sources at the tail node and their bulk at vss. Their threshold rises by (n - 1) times the tail voltage, with n = 1/(UT (gm/ID)max) from the table. The tail node is solved so that the tail and the pair carry the same current. For the hand sizing at tt this gives 64 uA and gm/ID of 18.1, against 80 uA and 17.7 from ngspice.
 
-The preamplifier integrates until fn and fp fall to the reset pair's threshold, so its gain is A = (gm/ID)pair (VDD - VT,mrl).
+The preamplifier starts from a peak above VDD. When the pair's channel forms, the drain supplies 40 percent of its charge (Ward and Dutton partition in saturation) and lifts fn and fp, and mrp's gate-drain capacitance adds the clock's feedthrough. Wiring between fn and the tail node takes away its share of the tail node's fall. The pair's differential current then builds a difference of fn and fp that grows with their common fall from that peak. A capacitance C_fp between fn and fp carries no charge while the two fall together, and twice its value when they move apart, so the difference is divided by 1 + 2 C_fp / C_fn, with C_fn the capacitance of one side to every other net.
+
+While fn and fp fall, mrl1 and mrl2 hold outp and outn against the latch PMOS, at first in triode. The model follows the outputs' common mode in time, with mrl's current from the table's saturation current scaled by the square-law triode factor (the overdrive taken smoothly through weak inversion) and the latch NMOS from its table. Along that path the difference of the outputs obeys
+
+```
+C_out,diff dV/dt = (gm_lp + gm_ln - gds_mrl) V + i(t)
+```
+
+where i(t) is the current difference that one mismatch injects and C_out,diff counts the coupling between outp and outn twice. An injection at time t grows until the decision by the exponential of the integral of (gm_lp + gm_ln - gds_mrl) / C_out,diff from t on, so the decision weighs it by w(t) = exp(-Φ(t)), with Φ(t) that integral from the moment fn leaves VDD, and w scaled to 1 at its peak. While gds of mrl exceeds the latch's transconductance, a later injection counts more, and once the latch regenerates an earlier one does. The pair's difference reaches the outputs through gm of mrl, and three integrals of the weight give the gain and the latch terms:
+
+- conversion K = integral of w gm_mrl dt
+- signal S = integral of w gm_mrl (V_peak - V_fn) dt
+- span T = integral of w dt
+
+The gain is A = (gm/ID)pair S / K / (1 + 2 C_fp / C_fn). The latch PMOS transconductance is taken at its bias before the release, where its table may be read.
 
 The input-referred offset sigma is the root sum of squares of these terms, each for one sigma of a pair's mismatch (A_VT and A_beta are for the difference of a pair):
 
 | Term | Input-referred sigma |
 |---|---|
 | input pair | sqrt(A_VT² + (A_beta/(gm/ID))²) / sqrt(WL) |
-| preamplifier loads (mrp) | σVT,mrp · I_hold · t_edge / (C_fn VDD) / A |
+| preamplifier loads (mrp) | σVT,mrp · I_hold · t_edge / (C_fn,diff VDD) / A |
 | reset pair (mrl) | sqrt(σVT² + (σβ/(gm/ID)rel)²) / A |
-| latch PMOS | sqrt(((gm/ID)lp σVT)² + σβ²) · (V_rel - VT,mrl) / A |
-| latch NMOS | σVT / G_rel / A, G_rel = I_lp C_fn / (I_side C_out) |
+| latch PMOS | sqrt(((gm/ID)lp σVT)² + σβ²) · I_lp T / K / A |
+| latch NMOS | sqrt(σVT² + (σβ/(gm/ID)ln)²) · (integral of w gm_ln dt) / K / A |
 
 - mrp is off while the preamplifier integrates. Its mismatch only moves the moment at which it stops holding fn against the pair during the clock edge (t_edge = 100 ps in the bench), while the pair draws I_hold.
-- The latch PMOS conducts I_lp with its gate near vss, in series with the latch tail in triode. The release level V_rel is where mrl carries I_lp. From there until fn reaches the reset pair's threshold, a PMOS current mismatch charges outp and outn apart, while mrl turns the difference of fn and fp into charge on them. So the PMOS term is referred to fn through the fall V_rel - VT,mrl.
-- The latch NMOS turns on only when the outputs reach its threshold. Its term is referred through the release's transfer G_rel and is an upper bound (see the checks below).
+- The latch PMOS conducts I_lp with its gate near vss, in series with the latch tail in triode. Its current difference is injected for the whole span of the weight, while mrl converts the difference of fn and fp only as long as fn keeps it conducting. Wiring on outp and outn lengthens the weight's span and so raises this term, and wiring on fn lengthens the conversion.
+- The latch NMOS conducts only once the outputs reach its threshold, late in the weight, so its term is small.
 
 The decision delay at 10 mV overdrive is the sum of:
 
-- the settling of the tail node, which floats up to about VCM/n during reset. The tail removes the source's 60 percent of the pair's channel charge (Ward and Dutton partition in saturation) and the overlap charge, at the tail's average current over that swing.
-- the integration C_fn (VDD - VT,mrl) / I_side, plus the drain's 40 percent of the channel charge, which first pushes fn and fp above VDD (0.34 V at tt on the SKY130 schematic).
+- the settling of the tail node, which floats up to about VCM/n during reset. The tail removes the source's 60 percent of the pair's channel charge and the overlap charge, at the tail's average current over that swing.
+- the integration C_fn (V_peak - VT,mrl) / I_side.
 - the release C_out VT,mln / I_lp, while the outputs rise to the latch NMOS threshold.
-- the regeneration τ ln((VDD/2) / (G_rel A · 10 mV)), τ = C_out / gm of the latch NMOS. The latch PMOS sits near VSG = 1 V then, inside the SKY130 pfet's irregular band at some corners, so its transconductance is left out on both kits and τ is an upper bound.
+- the regeneration τ ln((VDD/2) / (G_rel A_d · 10 mV)), τ = C_out,diff / gm of the latch NMOS, G_rel = I_lp C_fn,diff / (I_side C_out,diff), A_d = (gm/ID)pair (V_peak - VT,mrl) / (1 + 2 C_fp / C_fn). The latch PMOS sits near VSG = 1 V then, inside the SKY130 pfet's irregular band at some corners, so its transconductance is left out on both kits and τ is an upper bound. The offset terms use the small-signal weight above instead.
 - the SR latch and buffer, each stage moving its node by VDD/2 at its driver's saturation current, the two series PMOS at half of one.
 
-Capacitances come from the tables' Cgg/W and Cgd/W, mrl's gate averaged over the fall of fn. With `--parasitics layout` (the default) each of fn and fp gets 21 fF of wiring and each of outp and outn 34 fF, the figures of the extracted SKY130 layout of the hand sizing. SG13G2 has no layout yet and takes the same. `--parasitics schematic` adds none and is the one to hold against a schematic simulation.
+Capacitances come from the tables' Cgg/W and Cgd/W, mrl's gate averaged over the fall of fn. `--parasitics schematic` adds no wiring and is the one to hold against a schematic simulation. `--parasitics layout` (the default) adds the wiring of the extracted SKY130 layout of the hand sizing, one side of each pair:
+
+| Net | To nets that hold still (fF) | To the tail node (fF) | To the other side (fF) |
+|---|---|---|---|
+| fn, fp | 11.9 | 4.0 | 5.4 |
+| outp, outn | 25.8 | | 9.0 |
+
+The coupling from fn to outn (1.7 fF) counts with the still nets, because outn stays near vss while fn falls. SG13G2 has no layout yet and takes the same wiring.
 
 The supply rejection is 20 log10(0.05 VDD / dVos), with dVos the root sum of squares of each term's shift for one sigma of its mismatch. The tables end at the corner's VDD, so the shift is taken at VDD 5 percent low and assumed to mirror at 5 percent high. The report gives it for one sigma and for the median worst of 40 samples (2.38 sigma), which is what the psrr row reads.
 
@@ -44,7 +65,9 @@ PMOS currents and transconductances are read only on the strong-inversion side o
 
 ## Search
 
-The sizer tries input pairs of L from the shortest length of the matching fit (0.5 um) to 2 um, fingers of 1 to 8 um, and 1 to 8 fingers in 2 to 4 units a side, with the pair's fingers a multiple of 8 in all. Tails are a single finger of 0.5 to 4 um, L up to 1 um. The candidates are taken in order of the cell's gate area. One whose pair threshold mismatch alone exceeds the sigma budget is skipped, the others are evaluated at ss first. The first area that meets the budget at every corner is kept, and among equal areas the least tail current at tt. The budget is 2 mV of offset sigma and 5 ns of delay at the worst corner, with the layout wiring. When no candidate meets it, the command exits with 1 and names the binding constraint.
+The sizer tries input pairs of L from the shortest length of the matching fit (0.5 um) to 2 um, fingers of 1 to 8 um, and 1 to 8 fingers in 2 to 4 units a side, with the pair's fingers a multiple of 8 in all. Tails are a single finger of 0.5 to 4 um, L up to 1 um. The candidates are taken in order of the cell's gate area. One whose pair threshold mismatch alone exceeds the sigma budget is skipped, the others are evaluated at ss first. The first area that meets the budget at every corner is kept, and among equal areas the least tail current at tt. The loads term needs a nested solve, so a candidate is first judged without it, and the term is added only where the rest meets the budget. The budget is 2 mV of offset sigma and 4.5 ns of delay at the worst corner, with the layout wiring. When no candidate meets it, the command exits with 1 and names the binding constraint.
+
+The delay budget was 5 ns until the first SKY130 trial from the present model. A probe of the offset bench decides far below 10 mV of overdrive, where the regeneration adds to the delay at 10 mV, and that trial (4.80 ns predicted at ss) sent most of its ss probes past the bench's 6 ns window. Its sign-off was voided on one of those reruns by an ngspice step error (haultrim:bench-final-step on `signoff/pending`), so the delay keeps half a nanosecond more margin. With the layout wiring no pair and tail of the grid meets 2 mV and 4.3 ns together.
 
 The pair is kept within the lengths of the matching fit because shorter SKY130 nfets match worse than A_VT says (doc/matching.md).
 
@@ -52,40 +75,87 @@ The pair is kept within the lengths of the matching fit because shorter SKY130 n
 
 | Kit | Input pair, a side | Preamplifier tail | Gate area (um2) |
 |---|---|---|---|
-| sky130, hand | 2 units of 4 fingers of 4/0.7 | 1/0.5 | 53.0 |
-| sky130, sized | 4 units of 4 fingers of 1/0.75 | 0.5/0.15 | 31.8 |
-| sg13g2, sized | 4 units of 4 fingers of 1/0.5 | 0.5/0.5 | 22.9 |
+| sky130, hand (the record) | 2 units of 4 fingers of 4/0.7 | 1/0.5 | 53.0 |
+| sky130, sized by the present model (trial) | 4 units of 4 fingers of 5/0.75 | 0.5/0.15 | 127.8 |
+| sky130, sized by the first model | 4 units of 4 fingers of 1/0.75 | 0.5/0.15 | 31.8 |
+| sg13g2, sized by the first model | 4 units of 4 fingers of 1/0.5 | 0.5/0.5 | 22.9 |
 
-The SG13G2 record in `sizing/sg13g2/` is the sizer's. The SKY130 record stays the hand sizing. The sized SKY130 pair has half the hand pair's area and meets the budget on paper, but on the extracted hand sizing the offset sigma grew by a factor of 1.6 to 1.9 and the psrr lost 12 to 16 dB against its schematic, which the layout wiring of the model does not capture. The sized SKY130 pair would not keep its margin after extraction until that difference is understood.
+The SKY130 record is still the hand sizing. `haultrim size comparator --kit sky130` with the present model chooses the trial above. It was laid out and run through `signoff run` for both SKY130 configurations in a separate worktree, pinned to three cores, and met every comparator row (figures below), but we have not adopted it yet. Its bounding box is 3660 um2 against 2070 um2, its systematic offset 0.40 to 0.47 mV against -0.13 to -0.25 mV, its sourced offset 0.80 mV at ff against a 1 mV limit, and about 1800 of its ss probes needed the long window, so its spec stage took 928 s on three cores against about 500 s for the hand sizing. With the wiring terms the latch PMOS term alone takes 1.75 mV of the 2 mV budget at ss, so the pair had to grow to 2.4 times the hand pair's area. The pair chosen by the first model would give 3.6 mV at ss and a worst psrr near 41 dB on the same wiring.
+
+The SG13G2 record was sized with the first model and has not been sized again. The present model predicts 2.05 to 2.31 mV for its schematic, close to its simulation, and 2.12 to 2.76 mV with the borrowed SKY130 wiring, above the 2 mV budget but below the 3 mV row. It should be sized again once it has a layout of its own.
 
 ## Checks against ngspice
 
-Offset bench on the schematic, `signoff sim ... offset --schematic --corner tt,ss,ff -j 3`, 40 mismatch samples a corner, against `--parasitics schematic` predictions. The delay is the worst of the 40 samples.
+Offset bench on the schematic, `signoff sim ... offset --schematic --corner tt,ss,ff -j 3`, 40 mismatch samples a corner, against `--parasitics schematic` predictions. The delay is the worst of the 40 samples. The simulated figures of the earlier sizings are those of their first runs, and the predictions are the present model's.
 
 | Sizing | Corner | Sigma predicted (mV) | Sigma simulated (mV) | Delay predicted (ns) | Delay simulated (ns) |
 |---|---|---|---|---|---|
-| sky130 hand | tt | 1.39 | 1.24 | 1.05 | 1.17 |
-| sky130 hand | ss | 1.52 | 1.41 | 1.52 | 1.87 |
-| sky130 hand | ff | 1.34 | 1.18 | 0.77 | 0.79 |
-| sky130 sized | tt | 1.85 | 2.09 | 0.93 | 1.02 |
-| sky130 sized | ss | 1.96 | 2.31 | 1.32 | 1.58 |
-| sky130 sized | ff | 1.80 | 1.98 | 0.69 | 0.71 |
-| sg13g2 sized | tt | 1.94 | 2.22 | 0.79 | 0.92 |
-| sg13g2 sized | ss | 1.99 | 2.42 | 1.23 | 1.47 |
-| sg13g2 sized | ff | 1.92 | 2.16 | 0.55 | 0.63 |
+| sky130 hand | tt | 1.51 | 1.24 | 1.01 | 1.17 |
+| sky130 hand | ss | 1.80 | 1.41 | 1.52 | 1.87 |
+| sky130 hand | ff | 1.41 | 1.18 | 0.73 | 0.79 |
+| sky130 first sized | tt | 2.00 | 2.09 | 0.87 | 1.02 |
+| sky130 first sized | ss | 2.27 | 2.31 | 1.19 | 1.58 |
+| sky130 first sized | ff | 1.90 | 1.98 | 0.65 | 0.71 |
+| sg13g2 | tt | 2.05 | 2.22 | 0.81 | 0.92 |
+| sg13g2 | ss | 2.31 | 2.42 | 1.25 | 1.47 |
+| sg13g2 | ff | 1.98 | 2.16 | 0.56 | 0.63 |
 
-Every ratio lies between 0.82 and 1.13. With the layout wiring the model predicts 2.61, 3.91 and 1.87 ns for the extracted hand sizing, which measured 2.79, 4.24 and 1.96 ns. Its offset sigma on the extracted netlist (2.04, 2.62 and 1.86 mV) is 1.4 to 1.7 times the prediction of 1.34 to 1.53 mV.
+Forty samples give a sigma to about 11 percent (one standard error), and 200 samples of the hand sizing with the trip-only deck gave 1.37, 1.56 and 1.30 mV, so the model's excess on the hand schematic is 10 to 16 percent.
 
-We checked the referral of each latch device on the hand sizing's schematic with the trip-only deck (`benches/trip.sp`), a 10 mV source in series with the gate of one device and no mismatch:
+Extracted netlists against `--parasitics layout` predictions. The sign-off figures are those of 40 samples at each corner, the worst sample for delay and psrr. The 200-sample sigmas are from the trip-only deck on the same extracted netlist (`benches/trip.sp` with a sigma row added in a scratch configuration), whose first 40 samples repeat the sign-off's to the last digit.
 
-| Device | tt (mV) | ss (mV) | ff (mV) | Model, tt (mV) |
+| Sizing | Corner | Sigma predicted (mV) | Sigma, 40 samples (mV) | Sigma, 200 samples (mV) | Delay predicted (ns) | Delay simulated (ns) | psrr predicted (dB) | psrr simulated (dB) |
+|---|---|---|---|---|---|---|---|---|
+| sky130 hand | tt | 2.08 | 1.90 | 2.12 | 2.77 | 2.81 | 46.3 | 47.7 |
+| sky130 hand | ss | 2.77 | 2.42 | 2.70 | 4.30 | 4.26 | 44.3 | 46.0 |
+| sky130 hand | ff | 1.82 | 1.72 | 1.93 | 1.96 | 1.97 | 47.8 | 48.0 |
+| sky130 trial | tt | 1.42 | 1.63 | not run | 2.85 | 3.51 | 49.7 | 48.6 |
+| sky130 trial | ss | 1.99 | 2.29 | 2.23 | 4.37 | 5.44 | 47.2 | 47.2 |
+| sky130 trial | ff | 1.19 | 1.37 | not run | 2.03 | 2.44 | 51.3 | 49.8 |
+
+The first model predicted 1.34 to 1.53 mV and 51.6 to 57.4 dB for the extracted hand sizing. The present one lies within 10 percent of the 200-sample sigmas of the hand sizing and within 2 dB of its psrr. On the trial the prediction uses the hand sizing's wiring, while the trial's own layout has more on fn (17.4 fF to still nets, 8.5 fF to the tail node and 7.5 fF to fp, against 11.9, 4.0 and 5.4 fF). With its own wiring the model gives 1.50, 2.22 and 1.23 mV, against 2.23 mV from 200 samples at ss. The trial's delay at ss is 25 percent above the prediction.
+
+## What the layout adds
+
+The extracted hand sizing spread 1.4 to 1.7 times as much as its prediction, and we looked for the cause on its schematic. Every capacitor of the extracted netlist was added to a copy of the schematic, one group at a time, and each copy ran the trip-only deck with 200 mismatch samples at ss. Capacitors draw no random numbers, so every copy sees the same device mismatch as the schematic. The shifts are the trip point's move for a 10 mV source in series with the gate of one device, without mismatch, at tt.
+
+| Wiring added to the schematic | Total (fF) | Sigma at ss (mV) | mrl1 shift (mV) | mlp1 shift (mV) |
 |---|---|---|---|---|
-| mrl1 | 0.543 | 0.702 | 0.458 | 0.47 |
-| mlp1 | -0.714 | -1.044 | -0.568 | 0.54 |
-| mln1 | below 0.02 | below 0.02 | -0.012 | 0.13 |
-| mrp1 | below 0.02 | 0.037 | below 0.02 | 0.02 |
+| none | | 1.56 | 0.549 | -0.708 |
+| fn to fp | 5.4 | 2.00 | 0.818 | -1.086 |
+| fn and fp to the tail node | 7.9 | 1.72 | 0.635 | -0.818 |
+| fn and fp to every still net | 19.6 | 1.67 | 0.598 | -0.745 |
+| fn and fp to outp and outn | 4.2 | 1.60 | 0.537 | -0.745 |
+| outp to outn | 9.0 | 1.60 | 0.549 | -0.818 |
+| outp and outn to every still net | 43.3 | 1.73 | 0.549 | -1.025 |
+| outp and outn to the tail node or ltail | 4.4 | 1.56 | 0.549 | -0.720 |
+| the tail node, ltail, clock and logic nets | 202 | 1.55 | 0.549 | -0.708 |
+| every capacitor | 322 | 2.40 | 0.854 | -1.526 |
 
-The first model referred the latch PMOS through the time the outputs take to rise, which gave a third of the measured shift. The fall of fn from the release level to the reset pair's threshold brought it to within 30 percent. The latch NMOS term stays an upper bound, small beside the pair.
+- The groups' increments of variance add up to that of every capacitor (3.34 against 3.35 mV²).
+- The coupling between fn and fp is the largest single cause. It raises the shifts of mrl1 and mlp1 by the same factor, 1.5 at every corner, which is a loss of preamplifier gain. A transient with 1 mV of input showed the difference of fn and fp at 0.68 of the schematic's at the same level of fn, and 10 fF added to vss on fn and fp showed that a side of the schematic holds 21 fF. So 1 + 2 × 5.4 / 21 accounts for it.
+- Capacitance from fn to still nets or to the tail node lowers the peak from which fn falls (2.16 V on the schematic at tt, 1.95 V with every capacitor), and with it the gain. The tail node falls about 0.5 V at the clock edge and pulls fn down through its wiring, so 4 fF to the tail node weighs as much as 10 fF to vss.
+- Wiring on outp and outn raises the latch PMOS shift alone. The time constant of the outputs' difference grew from 74 to 328 ps at tt, so the PMOS current difference is integrated for longer, while mrl's conversion fades as fn falls.
+- The pair's own mismatch is untouched by all of this. The latch terms divided by the preamplifier gain grow from 0.9 to 2.5 mV at ss.
+
+With every capacitor the schematic still spread less than the extracted netlist (2.40 against 2.70 mV at ss). Magic extracts every finger as a device of its own, and the kit's nfet_01v8 scales its threshold shift, mismatch included, by (1 + 0.245/w)(1 + 0.056/(w l)) for each device. The 0.5 um fingers of mrl and the latch NMOS spread about 1.5 times as much as the schematic's devices of four such fingers. Splitting the schematic's fingers alone raised its sigma from 1.56 to 1.66 mV at ss, and the extracted netlist without its capacitors gave 1.83 mV. The model leaves this out, and its excess on the schematic happens to cover it.
+
+We repeated the referral check with the present model, on the schematic and on the schematic with every extracted capacitor:
+
+| Device | Netlist | tt (mV) | ss (mV) | ff (mV) | Model, tt (mV) | Model, ss (mV) | Model, ff (mV) |
+|---|---|---|---|---|---|---|---|
+| mrl1 | schematic | 0.549 | 0.708 | 0.464 | 0.53 | 0.73 | 0.44 |
+| mlp1 | schematic | -0.708 | -1.038 | -0.562 | 0.75 | 1.15 | 0.58 |
+| mln1 | schematic | below 0.02 | below 0.02 | -0.012 | 0.02 | 0.02 | 0.02 |
+| mrp1 | schematic | below 0.02 | 0.037 | below 0.02 | 0.02 | 0.02 | 0.02 |
+| mrl1 | with wiring | 0.854 | 1.160 | 0.732 | 0.91 | 1.33 | 0.73 |
+| mlp1 | with wiring | -1.526 | -2.063 | -1.331 | 1.47 | 2.17 | 1.17 |
+| mln1 | with wiring | -0.073 | -0.073 | -0.085 | 0.10 | 0.11 | 0.10 |
+| mrp1 | with wiring | below 0.02 | below 0.02 | below 0.02 | 0.01 | 0.01 | 0.01 |
+
+The model gives magnitudes. "With wiring" is the schematic with every extracted capacitor for the simulation, and `--parasitics layout` for the model. The trip search moves in steps of about 12 uV.
+
+The first model referred the latch PMOS through the fall of fn from the release level to the reset pair's threshold, which gave the schematic's shift within 30 percent but no growth with wiring. Its gain (gm/ID)pair (VDD - VT,mrl) had neither the peak nor the coupling.
 
 The first delay model left out the tail node's settling and the channel charge that lifts fn and fp above VDD, and predicted 0.53 to 0.70 of the schematic's delay. Both were seen in a transient of the hand sizing at tt (the tail node falls from 0.74 V, fn rises to 2.14 V before it falls) and are now terms of the model.
 
@@ -101,6 +171,9 @@ The SG13G2 schematic run (5 min 22 s on three cores) met every row:
 
 ## Caveats
 
-- The predicted psrr of the worst of 40 samples lies within 6 dB of the schematic's on all three runs, higher on the sized ones and mostly lower on the hand sizing. It is not held to a factor.
+- The schematic's psrr was not held against the present model. On the extracted netlists it lies within 2 dB, lower on the hand sizing and at most 1.1 dB higher on the trial.
+- The wiring of the prediction is the hand sizing's. The trial's own layout carries about 40 percent more on fn, and its sigma at ss lies 12 percent above the prediction with the hand sizing's wiring.
+- The extracted fingers' extra threshold spread (above) is not a term of the model.
 - The wiring of the SG13G2 prediction is borrowed from the SKY130 layout.
 - The matching coefficients are from tt, and are used at every corner.
+- The sizer now takes about 30 s for SKY130 and 14 s for SG13G2 on one core, against 5 s before, most of it in the release integral.
