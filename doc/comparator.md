@@ -21,7 +21,7 @@ The offset is set by the input pair, with the latch reset pair and the latch div
 
 ## Hand sizing
 
-The sizes are in `sizing/sky130/ht_comparator.toml`. They come from a short hand calculation on operating points of the kit's models at tt, 27 C, made by `doc/handcalc/comparator_devices.py`, and from the sign-off runs below. `haultrim size comparator` predicts this record within 15 percent of the schematic's offset sigma and within 20 percent of its delay (`doc/sizing.md`). Sized from its own equations, the tool would pick a pair of half this area, so the hand record is kept until that sizing has been laid out and signed off.
+The sizes are in `sizing/sky130/ht_comparator.toml`. They come from a short hand calculation on operating points of the kit's models at tt, 27 C, made by `doc/handcalc/comparator_devices.py`, and from the sign-off runs below. `haultrim size comparator` predicts this record within 30 percent of the schematic's offset sigma and within 20 percent of its delay, and within 10 percent of the extracted netlist's offset sigma over 200 samples (`doc/sizing.md`). Its own choice for SKY130 has 2.4 times this pair's gate area. A trial layout of it met every comparator row, but it is not adopted yet, for the reasons given in `doc/sizing.md`, so this record stays the hand sizing.
 
 | Device | W/L (um) | Why |
 |---|---|---|
