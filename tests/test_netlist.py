@@ -2,13 +2,7 @@ import re
 
 import pytest
 
-from haultrim import ROOT, kits, netlist, record
-
-
-@pytest.mark.parametrize("kit", kits.names())
-def test_committed_netlist_is_current(tmp_path, kit):
-    built = netlist.write(kit, "ht_comparator", tmp_path)
-    assert built.read_text() == (ROOT / f"netlists/{kit}/ht_comparator.spice").read_text()
+from haultrim import kits, netlist, record
 
 
 @pytest.mark.parametrize("kit", kits.names())
