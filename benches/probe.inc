@@ -6,9 +6,13 @@
 * inn wins. A probe still undecided in the long window gives verdict 2 (the
 * trip point lies at the probe) when the probes two steps below and above it
 * decide 0 and 1, and verdict -1 otherwise, which fails the run.
-* Each window ends a whole number of 20 ps steps after the clock's rise ends,
-* because a stop 24 ns after the edge's midpoint left ngspice a last step too
-* small to take on one sample. Other stop times can still hit that error.
+* Each window ends a whole number of 20 ps steps after the clock's rise ends.
+* ngspice cuts the step to 2 ps at that breakpoint and doubles it up to the
+* 20 ps maximum, so a quiet circuit steps on 10 ps + k 20 ps from there. A stop
+* on that grid leaves a last step of a few ULP, below ngspice's minimum step,
+* and the run fails with 'Timestep too small'; this stop lies halfway between
+* two grid points. An event that moves the grid can still bring the error
+* back (haultrim:bench-final-step).
 let points = vector(3)
 let points[0] = probe
 let points[1] = probe - 2*res

@@ -16,7 +16,7 @@ def test_units_are_repeated_instances_without_m():
     text = netlist.spice("sky130", "ht_comparator", record.load("sky130", "ht_comparator"))
     assert not re.search(r"(?im)^x.*\bm\s*=", text)
     inputs = re.findall(r"(?m)^xminp_\d+ fn inp tail vss", text)
-    assert len(inputs) == record.load("sky130", "ht_comparator")["in_p"].units == 2
+    assert len(inputs) == record.load("sky130", "ht_comparator")["in_p"].units == 4
 
 
 def test_input_pair_is_balanced():

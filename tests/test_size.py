@@ -14,8 +14,8 @@ def sky130():
     return Technology("sky130")
 
 
-# The SKY130 hand sizing that preceded the sized record, with its simulated figures (doc/sizing.md)
-HAND = ROOT / "sizing" / "sky130" / "ht_comparator.toml"
+# The SKY130 hand sizing that preceded the sized record, with its simulated figures (doc/sizing.md, "Checks against ngspice")
+HAND = ROOT / "tests" / "cases" / "sky130_hand_comparator.toml"
 HAND_SCHEMATIC_SIGMA_MV = {"tt": 1.37, "ss": 1.56, "ff": 1.30}  # 200 samples of the trip-only deck
 HAND_EXTRACTED_SIGMA_MV = {"tt": 2.12, "ss": 2.70, "ff": 1.93}
 HAND_EXTRACTED_PSRR_DB = {"tt": 47.7, "ss": 46.0, "ff": 48.0}  # worst of 40 samples, offset bench

@@ -1,10 +1,14 @@
 * ht_comparator (sky130), written by haultrim.netlist from sizing/sky130/ht_comparator.toml; do not edit
 .subckt ht_comparator vdd vss clk inp inn out
-xmtp tail clk vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1
-xminp_0 fn inp tail vss sky130_fd_pr__nfet_01v8 W=16 L=0.7 nf=4
-xminp_1 fn inp tail vss sky130_fd_pr__nfet_01v8 W=16 L=0.7 nf=4
-xminn_0 fp inn tail vss sky130_fd_pr__nfet_01v8 W=16 L=0.7 nf=4
-xminn_1 fp inn tail vss sky130_fd_pr__nfet_01v8 W=16 L=0.7 nf=4
+xmtp tail clk vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1
+xminp_0 fn inp tail vss sky130_fd_pr__nfet_01v8 W=20 L=0.75 nf=4
+xminp_1 fn inp tail vss sky130_fd_pr__nfet_01v8 W=20 L=0.75 nf=4
+xminp_2 fn inp tail vss sky130_fd_pr__nfet_01v8 W=20 L=0.75 nf=4
+xminp_3 fn inp tail vss sky130_fd_pr__nfet_01v8 W=20 L=0.75 nf=4
+xminn_0 fp inn tail vss sky130_fd_pr__nfet_01v8 W=20 L=0.75 nf=4
+xminn_1 fp inn tail vss sky130_fd_pr__nfet_01v8 W=20 L=0.75 nf=4
+xminn_2 fp inn tail vss sky130_fd_pr__nfet_01v8 W=20 L=0.75 nf=4
+xminn_3 fp inn tail vss sky130_fd_pr__nfet_01v8 W=20 L=0.75 nf=4
 xmrp1 fn clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 xmrp2 fp clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 xmtl ltail clkb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2

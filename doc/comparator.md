@@ -19,9 +19,21 @@ When clk rises the clocked tail (mtp) turns on and the input pair discharges fn 
 
 The offset is set by the input pair, with the latch reset pair and the latch divided by the preamplifier's integrating gain. So the input pair carries most of the area.
 
-## Hand sizing
+## Sizing
 
-The sizes are in `sizing/sky130/ht_comparator.toml`. They come from a short hand calculation on operating points of the kit's models at tt, 27 C, made by `doc/handcalc/comparator_devices.py`, and from the sign-off runs below. `haultrim size comparator` predicts this record within 30 percent of the schematic's offset sigma and within 20 percent of its delay, and within 10 percent of the extracted netlist's offset sigma over 200 samples (`doc/sizing.md`). Its own choice for SKY130 has 2.4 times this pair's gate area. A trial layout of it met every comparator row, but it is not adopted yet, for the reasons given in `doc/sizing.md`, so this record stays the hand sizing.
+The sizes are in `sizing/sky130/ht_comparator.toml`, written by `haultrim size comparator --kit sky130` (`doc/sizing.md`). The sizer chose the input pair and the preamplifier tail to meet its budget of 2 mV offset sigma and 4.5 ns delay at the worst corner with the layout's wiring, and took the other devices from its default table:
+
+| Device | W/L (um) | Set by |
+|---|---|---|
+| input pair (in_p, in_n) | 4 units of 20/0.75 a side, 4 fingers of 5 um | the sizer: least gate area that meets the budget |
+| preamplifier tail (tail_pre) | 0.5/0.15 | the sizer: least tail current among equal areas |
+| latch reset pair, latch pairs, latch tail, logic | as in the hand sizing below | the sizer's default table |
+
+The sized pair has 2.4 times the gate area of the hand sizing below. The hand sizing met every row of the specification, but its offset sigma of 2.42 mV at ss (2.70 mV over 200 samples) was above the design budget of 2 mV, and the sizer's model puts it at 2.77 mV. The hand sizing is kept as a test case of the sizer (`tests/cases/sky130_hand_comparator.toml`).
+
+### The hand sizing of step 1
+
+The first record came from a short hand calculation on operating points of the kit's models at tt, 27 C, made by `doc/handcalc/comparator_devices.py`, and from sign-off runs:
 
 | Device | W/L (um) | Why |
 |---|---|---|
@@ -34,7 +46,7 @@ The sizes are in `sizing/sky130/ht_comparator.toml`. They come from a short hand
 
 Offset. With clk high the tail's gate is at VDD and its drain at the sources of the input units, near 0.20 V, so the tail works in triode. Solved together with the four input units at the common mode of 0.9 V, it carries 80 uA, so one input unit carries 20.1 uA at gm/ID of 17.7 1/V. A Monte Carlo of 100 pairs of two such units a side (seed 11, the kit's tt_mm section, gate at 0.75 V) gives sigma(dI/I) of 1.29 percent at gm/ID of 11.7 1/V, which is 1.11 mV of gate voltage. The preamplifier integrates until fn and fp have fallen from VDD to the reset pair's threshold (0.65 V), so its gain is about gm/ID times that drop, 17.7 x 1.15, or 20. The reset pair has 22 times less area than the input pair, so its own mismatch of about 5 mV is divided to 0.3 mV. On paper the comparator lands near 1.2 mV sigma.
 
-The extracted netlists give 1.9 to 2.6 mV, so the hand calculation is optimistic by a factor of about two at ss. The extracted wiring puts 21 fF on each of fn and fp and 34 fF on each of outp and outn. The pair's own mismatch is the same on both netlists, so the extra spread comes from the latch side, which is likely seen through a lower preamplifier gain once the outputs regenerate later. We have not separated the contributions device by device.
+Its extracted netlists gave 1.9 to 2.6 mV, so the hand calculation is optimistic by a factor of about two at ss. The extracted wiring puts 21 fF on each of fn and fp and 34 fF on each of outp and outn. The pair's own mismatch is the same on both netlists, so the extra spread comes from the latch side, which is likely seen through a lower preamplifier gain once the outputs regenerate later. We have not separated the contributions device by device.
 
 The input pair and the tail took four attempts:
 
@@ -43,7 +55,7 @@ The input pair and the tail took four attempts:
 - Tails of 1/1 and 2/0.5 were worse after extraction (3.28 and 4.65 mV at ss). Longer latch devices met the sigma (2.80 mV) but left 2.9 mV of systematic offset.
 - Input units of twice that width (16/0.7, fingers of 4 um) with the 1/0.5 tail gave the figures below.
 
-Delay. Each side of the preamplifier carries 40 uA into roughly 40 fF on fn or fp (devices and wiring), so the node falls the 1.15 V to the reset pair's threshold in about 1.2 ns at tt. Regeneration, the NOR latch and the buffer add about the same, so the decision was expected near 2.4 ns at tt. The extracted netlist gives 2.8 ns at tt and 4.3 ns at ss, the worst of 40 samples in the results below.
+Delay. Each side of the preamplifier carries 40 uA into roughly 40 fF on fn or fp (devices and wiring), so the node falls the 1.15 V to the reset pair's threshold in about 1.2 ns at tt. Regeneration, the NOR latch and the buffer add about the same, so the decision was expected near 2.4 ns at tt. The extracted hand sizing gave 2.8 ns at tt and 4.3 ns at ss, the worst of 40 samples.
 
 ## Driving the inputs
 
@@ -55,7 +67,7 @@ The layout is drawn by `haultrim/layout/`, which writes a Magic script that call
 
 The two nets of each pair (fn and fp, outp and outn, inp and inn, q and qb) share a horizontal channel between two shield tracks on the row's rail, with equal spans, and their vertical spines are mirror images about the cell's axis. Before the shields and the source-ended fingers were added, fn carried 2.4 fF more than fp and the systematic offset was 5.3 mV at tt after extraction.
 
-The bounding box is 2070 um2. Every port is labelled on metal2 in the top cell, and the inner nets are labelled too, so that testbenches can probe them on any extraction. `haultrim guardring` checks the ring on the GDS.
+The bounding box is 3660 um2 (the hand sizing's was 2070 um2), inside the design budget of 4000 um2 for the comparator. Every port is labelled on metal2 in the top cell, and the inner nets are labelled too, so that testbenches can probe them on any extraction. `haultrim guardring` checks the ring on the GDS.
 
 ## Wire resistance
 
@@ -77,22 +89,26 @@ These runs used the trip search of the earlier bench, which read `out` at the en
 
 ## Results
 
-Figures from `.ci/run` on a fresh clone of commit 1271df7, pinned to two cores (`taskset -c 0,1`), on the extracted netlist, with 40 mismatch samples at each corner where the row asks. The same run found drc, lvs and pex clean and caught the fault skewed_input_pair.
+Figures from `signoff run signoff/trim_sky130.toml` and `signoff run signoff/trim_sky130_rc.toml` on the tree of commit ADOPT, unpinned on eight cores, on the extracted netlist, with 40 mismatch samples at each corner where the row asks. The same run found drc, lvs and pex clean and caught the fault skewed_input_pair. The predictions in brackets are those of `haultrim size comparator --kit sky130` with the layout's wiring (the report beside the record in `build/size/sky130/`), which takes the wiring of the hand sizing's layout. The psrr prediction is for the median worst of 40 samples.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| offset_sigma (mV) | at most 3 | 1.90 | 2.42 | 1.72 |
-| offset_systematic (mV) | within 1 | -0.177 | -0.250 | -0.128 |
-| offset_systematic with wire resistance (mV) | within 1 | -0.128 | -0.214 | -0.055 |
-| delay, worst sample (ns) | at most 20 | 2.81 | 4.26 | 1.97 |
-| psrr, worst sample (dB) | at least 40 | 47.7 | 46.0 | 48.0 |
-| ripple_error, worst sample (mV) | at most 2 | 0.27 | 0.41 | 0.22 |
-| ripple_error_late, worst sample (mV) | at most 2 | 0.27 | 0.39 | 0.22 |
-| sourced_offset (mV) | within 1 | -0.385 | -0.421 | -0.385 |
-| kickback, stretch (mV) | within 1 | -0.208 | -0.171 | -0.256 |
-| kickback_one_sided, stretch (mV) | within 1 | -21.9 | -19.3 | -23.5 |
+| offset_sigma (mV) | at most 3 | 1.63 (predicted 1.42) | 2.29 (1.99) | 1.37 (1.19) |
+| offset_systematic (mV) | within 1 | 0.421 | 0.385 | 0.470 |
+| offset_systematic with wire resistance (mV) | within 1 | 0.397 | 0.385 | 0.409 |
+| delay, worst sample (ns) | at most 20 | 3.51 (predicted 2.85) | 5.44 (4.37) | 2.44 (2.03) |
+| psrr, worst sample (dB) | at least 40 | 48.6 (predicted 49.7) | 47.2 (47.2) | 49.8 (51.3) |
+| ripple_error, worst sample (mV) | at most 2 | 0.20 | 0.35 | 0.13 |
+| ripple_error_late, worst sample (mV) | at most 2 | 0.16 | 0.35 | 0.13 |
+| sourced_offset (mV) | within 1 | 0.690 | 0.580 | 0.800 |
+| kickback, stretch (mV) | within 1 | 0.269 | 0.195 | 0.330 |
+| kickback_one_sided, stretch (mV) | within 1 | -25.4 | -25.4 | -25.5 |
 
-The one-sided kickback row is a stretch row and misses by design. It shows the shift that an unmatched target would add (see Driving the inputs).
+The one-sided kickback row is a stretch row and misses by design. It shows the shift that an unmatched target would add (see Driving the inputs). The larger input pair kicks back more than the hand sizing's (-19 to -24 mV), and the matched source leaves 0.58 to 0.80 mV of the systematic offset's 1 mV.
+
+The hand sizing gave, on the same benches (`.ci/run` on a fresh clone of commit 1271df7, two cores): offset sigma 1.90, 2.42 and 1.72 mV; systematic offset -0.177, -0.250 and -0.128 mV (-0.128, -0.214 and -0.055 mV with wire resistance); worst delay 2.81, 4.26 and 1.97 ns; worst psrr 47.7, 46.0 and 48.0 dB; sourced offset -0.385, -0.421 and -0.385 mV.
+
+Of the offset bench's 4663 transients at ss, 1786 were probes run again in the long window, against 4 of 2625 at tt and none at ff. The sized comparator decides 10 mV beyond its trip point in up to 5.4 ns at ss, and the probes near the trip point decide later than the 6 ns window.
 
 ## SG13G2
 
@@ -124,7 +140,7 @@ The matched kickback is exactly zero on the schematic, where both halves are ide
 - The psrr and ripple searches start from the run's own trip point and stay within 4 mV of it. A trip point beyond that window is printed at its edge.
 - Every run prints `transients`, `long_probes` (reruns in the long window) and `window_edges` (searches or delays that ended on an edge of their range).
 
-Every transient starts with q reset by an .ic, because the SR latch's state moves the trip point by about 40 uV through its load on outp and outn. The run is voided if it is not reset. Search transients use a 20 ps maximum step and delay transients 10 ps. Each window ends a whole number of 20 ps steps after the clock's rise has ended, because a stop exactly 24 ns after the edge's midpoint left ngspice a last step too small to take on one ss sample. That only moves the hazard. A trial sizing hit the same error at the new stop time on one ss sample, so it stays open on `signoff/pending` as haultrim:bench-final-step.
+Every transient starts with q reset by an .ic, because the SR latch's state moves the trip point by about 40 uV through its load on outp and outn. The run is voided if it is not reset. Search transients use a 20 ps maximum step and delay transients 10 ps. Each window ends a whole number of 20 ps steps after the clock's rise has ended. The reason is ngspice's minimum step, 1e-11 of the maximum step (2e-22 s here). At the breakpoint where the rise ends, ngspice cuts the step to a tenth and doubles it back to the maximum, so a quiet circuit then steps on 10 ps + k 20 ps after that point. A stop time on that grid is reached a few ULP short, and the last step of about 2.5e-23 s fails with "Timestep too small", which voids the run. On seed 7301 at ss (`signoff sim signoff/trim_sky130.toml offset --corner ss --seed 7301 --samples 5 --at long_window_ns=23.95`), every run failed so, and a direct ngspice loop over stop times from 24.300 to 24.3975 ns in 2.5 ps steps failed at exactly 24.31, 24.33, 24.35, 24.37 and 24.39 ns. With `--samples 0`, long_window_ns of 23.953, 23.96 and 24 passed and 23.97 failed. The bench's stops lie halfway between grid points. An event that moves the grid late in a window can still bring the error back: a trial sizing hit it once at 24.4 ns. So it stays open on `signoff/pending` as haultrim:bench-final-step.
 
 ## Checks of the offset bench
 

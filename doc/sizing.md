@@ -75,21 +75,24 @@ The pair is kept within the lengths of the matching fit because shorter SKY130 n
 
 | Kit | Input pair, a side | Preamplifier tail | Gate area (um2) |
 |---|---|---|---|
-| sky130, hand (the record) | 2 units of 4 fingers of 4/0.7 | 1/0.5 | 53.0 |
-| sky130, sized by the present model (trial) | 4 units of 4 fingers of 5/0.75 | 0.5/0.15 | 127.8 |
+| sky130, sized by the present model (the record) | 4 units of 4 fingers of 5/0.75 | 0.5/0.15 | 127.8 |
+| sky130, hand (step 1, now `tests/cases/sky130_hand_comparator.toml`) | 2 units of 4 fingers of 4/0.7 | 1/0.5 | 53.0 |
 | sky130, sized by the first model | 4 units of 4 fingers of 1/0.75 | 0.5/0.15 | 31.8 |
 | sg13g2, sized by the first model | 4 units of 4 fingers of 1/0.5 | 0.5/0.5 | 22.9 |
 
-The SKY130 record is still the hand sizing. `haultrim size comparator --kit sky130` with the present model chooses the trial above. It was laid out and run through `signoff run` for both SKY130 configurations in a separate worktree, pinned to three cores, and met every comparator row (figures below), but we have not adopted it yet. Its bounding box is 3660 um2 against 2070 um2, its systematic offset 0.40 to 0.47 mV against -0.13 to -0.25 mV, its sourced offset 0.80 mV at ff against a 1 mV limit, and about 1800 of its ss probes needed the long window, so its spec stage took 928 s on three cores against about 500 s for the hand sizing. With the wiring terms the latch PMOS term alone takes 1.75 mV of the 2 mV budget at ss, so the pair had to grow to 2.4 times the hand pair's area. The pair chosen by the first model would give 3.6 mV at ss and a worst psrr near 41 dB on the same wiring.
+The SKY130 record is the sizer's choice, `haultrim size comparator --kit sky130` copied to `sizing/sky130/ht_comparator.toml`. It was first laid out and signed off as a trial in a separate worktree and then adopted, and its sign-off figures are in `doc/comparator.md` (Results). Against the hand sizing its bounding box is 3660 um2 against 2070 um2, inside the comparator's design budget of 4000 um2. Its systematic offset is 0.38 to 0.47 mV against -0.13 to -0.25 mV, and its sourced offset 0.58 to 0.80 mV against a 1 mV limit. About 1800 of its ss probes need the long window, so its spec stage takes longer (406 s unpinned on eight cores, against 928 s for the trial on three). With the wiring terms the latch PMOS term alone takes 1.75 mV of the 2 mV budget at ss, so the pair had to grow to 2.4 times the hand pair's area. The pair chosen by the first model would give 3.6 mV at ss and a worst psrr near 41 dB on the same wiring.
 
 The SG13G2 record was sized with the first model and has not been sized again. The present model predicts 2.05 to 2.31 mV for its schematic, close to its simulation, and 2.12 to 2.76 mV with the borrowed SKY130 wiring, above the 2 mV budget but below the 3 mV row. It should be sized again once it has a layout of its own.
 
 ## Checks against ngspice
 
-Offset bench on the schematic, `signoff sim ... offset --schematic --corner tt,ss,ff -j 3`, 40 mismatch samples a corner, against `--parasitics schematic` predictions. The delay is the worst of the 40 samples. The simulated figures of the earlier sizings are those of their first runs, and the predictions are the present model's.
+Offset bench on the schematic, `signoff sim ... offset --schematic --corner tt,ss,ff -j 3`, 40 mismatch samples a corner, against `--parasitics schematic` predictions. The delay is the worst of the 40 samples. The simulated figures of the earlier sizings are those of their first runs, and the predictions are the present model's. The record's row is from the `make predictions` run on the tree of commit ADOPT.
 
 | Sizing | Corner | Sigma predicted (mV) | Sigma simulated (mV) | Delay predicted (ns) | Delay simulated (ns) |
 |---|---|---|---|---|---|
+| sky130 sized (the record) | tt | 1.04 | 1.02 | 1.58 | 1.78 |
+| sky130 sized (the record) | ss | 1.37 | 1.35 | 2.18 | 2.83 |
+| sky130 sized (the record) | ff | 0.93 | 0.90 | 1.15 | 1.22 |
 | sky130 hand | tt | 1.51 | 1.24 | 1.01 | 1.17 |
 | sky130 hand | ss | 1.80 | 1.41 | 1.52 | 1.87 |
 | sky130 hand | ff | 1.41 | 1.18 | 0.73 | 0.79 |
@@ -109,11 +112,11 @@ Extracted netlists against `--parasitics layout` predictions. The sign-off figur
 | sky130 hand | tt | 2.08 | 1.90 | 2.12 | 2.77 | 2.81 | 46.3 | 47.7 |
 | sky130 hand | ss | 2.77 | 2.42 | 2.70 | 4.30 | 4.26 | 44.3 | 46.0 |
 | sky130 hand | ff | 1.82 | 1.72 | 1.93 | 1.96 | 1.97 | 47.8 | 48.0 |
-| sky130 trial | tt | 1.42 | 1.63 | not run | 2.85 | 3.51 | 49.7 | 48.6 |
-| sky130 trial | ss | 1.99 | 2.29 | 2.23 | 4.37 | 5.44 | 47.2 | 47.2 |
-| sky130 trial | ff | 1.19 | 1.37 | not run | 2.03 | 2.44 | 51.3 | 49.8 |
+| sky130 sized (the record) | tt | 1.42 | 1.63 | not run | 2.85 | 3.51 | 49.7 | 48.6 |
+| sky130 sized (the record) | ss | 1.99 | 2.29 | 2.23 | 4.37 | 5.44 | 47.2 | 47.2 |
+| sky130 sized (the record) | ff | 1.19 | 1.37 | not run | 2.03 | 2.44 | 51.3 | 49.8 |
 
-The first model predicted 1.34 to 1.53 mV and 51.6 to 57.4 dB for the extracted hand sizing. The present one lies within 10 percent of the 200-sample sigmas of the hand sizing and within 2 dB of its psrr. On the trial the prediction uses the hand sizing's wiring, while the trial's own layout has more on fn (17.4 fF to still nets, 8.5 fF to the tail node and 7.5 fF to fp, against 11.9, 4.0 and 5.4 fF). With its own wiring the model gives 1.50, 2.22 and 1.23 mV, against 2.23 mV from 200 samples at ss. The trial's delay at ss is 25 percent above the prediction.
+The first model predicted 1.34 to 1.53 mV and 51.6 to 57.4 dB for the extracted hand sizing. The present one lies within 10 percent of the 200-sample sigmas of the hand sizing and within 2 dB of its psrr. The record's figures are those of the trial, which the sign-off of the adopted record repeats at the precision of this table. Its prediction uses the hand sizing's wiring, while its own layout has more on fn (17.4 fF to still nets, 8.5 fF to the tail node and 7.5 fF to fp, against 11.9, 4.0 and 5.4 fF). With its own wiring the model gives 1.50, 2.22 and 1.23 mV, against 2.23 mV from 200 samples at ss. Its delay at ss is 25 percent above the prediction.
 
 ## What the layout adds
 
