@@ -89,7 +89,7 @@ These runs used the trip search of the earlier bench, which read `out` at the en
 
 ## Results
 
-Figures from `signoff run signoff/trim_sky130.toml` and `signoff run signoff/trim_sky130_rc.toml` on the tree of commit 5a42e21 (whose only later change to the benches is a comment), unpinned on eight cores, on the extracted netlist, with 40 mismatch samples at each corner where the row asks. The same run found drc, lvs and pex clean and caught the fault skewed_input_pair. The predictions in brackets are those of `haultrim size comparator --kit sky130` with the layout's wiring (the report beside the record in `build/size/sky130/`), which takes the wiring of the hand sizing's layout. The psrr prediction is for the median worst of 40 samples.
+Figures from `signoff run signoff/trim_sky130.toml` and `signoff run signoff/trim_sky130_rc.toml` on the working tree that became commit 5a42e21 (it differed only in the docs and in a comment of `benches/probe.inc`), unpinned on eight cores, on the extracted netlist, with 40 mismatch samples at each corner where the row asks. The same run found drc, lvs and pex clean and caught the fault skewed_input_pair. The predictions in brackets are those of `haultrim size comparator --kit sky130` with the layout's wiring (the report beside the record in `build/size/sky130/`), which takes the wiring of the hand sizing's layout. The psrr prediction is for the median worst of 40 samples.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|

@@ -86,7 +86,7 @@ The SG13G2 record was sized with the first model and has not been sized again. T
 
 ## Checks against ngspice
 
-Offset bench on the schematic, `signoff sim ... offset --schematic --corner tt,ss,ff -j 3`, 40 mismatch samples a corner, against `--parasitics schematic` predictions. The delay is the worst of the 40 samples. The simulated figures of the earlier sizings are those of their first runs, and the predictions are the present model's. The record's row is from the `make predictions` run on the tree of commit 5a42e21.
+Offset bench on the schematic, `signoff sim ... offset --schematic --corner tt,ss,ff -j 3`, 40 mismatch samples a corner, against `--parasitics schematic` predictions. The delay is the worst of the 40 samples. The simulated figures of the earlier sizings are those of their first runs, and the predictions are the present model's. The record's row is from the steps of `make predictions` run on the working tree that became commit 5a42e21.
 
 | Sizing | Corner | Sigma predicted (mV) | Sigma simulated (mV) | Delay predicted (ns) | Delay simulated (ns) |
 |---|---|---|---|---|---|
