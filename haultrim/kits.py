@@ -55,6 +55,8 @@ class Kit:
     ngbehavior: str
     osdi: str | None  # folder of compiled models under the PDK folder
     layout: Layout | None
+    capacitor: str  # MIM capacitor subcircuit of the kit
+    capacitor_instance: str  # its size parameters, w and l in um
 
     def path(self):
         """The kit's PDK folder under PDK_ROOT."""
@@ -77,6 +79,9 @@ class Kit:
 
     def size(self, w, l, nf=1):
         return self.instance.format(w=w, l=l, nf=nf)
+
+    def capacitor_size(self, w, l):
+        return self.capacitor_instance.format(w=w, l=l)
 
     def models(self, process, mismatch=False):
         """The lines that load the transistor models for a process corner."""
@@ -153,6 +158,8 @@ KITS = {
                 "met1": (68, 20), "nwell": (64, 20), "psdm": (94, 20), "nsdm": (93, 44),
             },
         ),
+        capacitor="sky130_fd_pr__cap_mim_m3_1",
+        capacitor_instance="W={w:g} L={l:g}",
     ),
     "sg13g2": Kit(
         name="sg13g2",
@@ -175,6 +182,8 @@ KITS = {
         ngbehavior="hs",
         osdi="libs.tech/ngspice/osdi",
         layout=None,
+        capacitor="cap_cmim",
+        capacitor_instance="w={w:g}u l={l:g}u",
     ),
 }
 

@@ -2,7 +2,8 @@ from pathlib import Path
 
 from haultrim import kits, record
 
-PORTS = {"ht_comparator": ["vdd", "vss", "clk", "inp", "inn", "out"]}
+PORTS = {"ht_comparator": ["vdd", "vss", "clk", "inp", "inn", "out"],
+         "ht_dac": ["vdd", "vss", "b3", "b2", "b1", "b0", "iref", "iout"]}
 
 # COMPARATOR TOPOLOGY
 # (instance, role, drain, gate, source, bulk); a role of several units gets one instance a unit
@@ -33,7 +34,67 @@ COMPARATOR = [
     ("mbn", "buf_n", "out", "qb", "vss", "vss"),
 ]
 
-TOPOLOGY = {"ht_comparator": COMPARATOR}
+# DIVIDER TOPOLOGY
+# A PMOS M-2M ladder after Bult and Geelen. Every ladder device is one unit, with its gate at vss and its bulk
+# at vdd; n0 (iref) is the input node. A switched 2M leg is its upper unit and the pair of switch units under
+# it, which steer the leg's current to the output bus (obus) or the dump bus (dbus). A switch is on with its
+# gate at vss, as a ladder gate, and off at vdd. The termination leg goes to the dump bus. Each bus leaves
+# through a PMOS common-gate device. The amplifier drives the dump device's gate (damp) so that dbus follows
+# obus. Its first stage is an NMOS pair with a PMOS mirror load, and its second a PMOS common-source stage
+# with an NMOS sink, so damp reaches within a saturation voltage of vss. A MIM capacitor between the two
+# stages' outputs (cac, top plate on damp) splits their poles; a MOS capacitor there would sit near its
+# threshold, because the two nodes lie within a threshold of each other. Two equal long PMOS with their gates at vss
+# set the bias currents: one feeds the NMOS diode whose gate voltage (vbn) sets the amplifier's tail and sink,
+# the other an NMOS in triode with its gate at vdd, whose drain gives the output device's gate (vcas). With
+# b3 = 0 the output current goes to iout. With b3 = 1 it goes to the diode of the NMOS mirror, whose output
+# sinks as much from iout. Each code input is buffered by two inverters: bNx = not bN, bNy = bN.
+DAC = [
+    ("mu2", "leg2_upper", "m2", "vss", "iref", "vdd"),
+    ("mo2", "leg2_out", "obus", "b2x", "m2", "vdd"),
+    ("md2", "leg2_dump", "dbus", "b2y", "m2", "vdd"),
+    ("ms1", "series_1", "n1", "vss", "iref", "vdd"),
+    ("mu1", "leg1_upper", "m1", "vss", "n1", "vdd"),
+    ("mo1", "leg1_out", "obus", "b1x", "m1", "vdd"),
+    ("md1", "leg1_dump", "dbus", "b1y", "m1", "vdd"),
+    ("ms0", "series_0", "n2", "vss", "n1", "vdd"),
+    ("mu0", "leg0_upper", "m0", "vss", "n2", "vdd"),
+    ("mo0", "leg0_out", "obus", "b0x", "m0", "vdd"),
+    ("md0", "leg0_dump", "dbus", "b0y", "m0", "vdd"),
+    ("mut", "term_upper", "mt", "vss", "n2", "vdd"),
+    ("mlt", "term_lower", "dbus", "vss", "mt", "vdd"),
+    ("mxl", "ladder_dummy", "vdd", "vdd", "vdd", "vdd"),
+    ("mco", "cg_out", "ocas", "vcas", "obus", "vdd"),
+    ("mcd", "cg_dump", "vss", "damp", "dbus", "vdd"),
+    ("mai1", "amp_in", "aload", "dbus", "atail", "vss"),
+    ("mai2", "amp_in", "afirst", "obus", "atail", "vss"),
+    ("mal1", "amp_load", "aload", "aload", "vdd", "vdd"),
+    ("mal2", "amp_load", "afirst", "aload", "vdd", "vdd"),
+    ("mat", "amp_tail", "atail", "vbn", "vss", "vss"),
+    ("mao", "amp_out", "damp", "afirst", "vdd", "vdd"),
+    ("mak", "amp_sink", "damp", "vbn", "vss", "vss"),
+    ("cac", "amp_comp", "damp", "afirst", None, None),
+    ("mbs1", "bias_set", "vbn", "vss", "vdd", "vdd"),
+    ("mbn", "bias_n", "vbn", "vbn", "vss", "vss"),
+    ("mbs2", "bias_set", "vcas", "vss", "vdd", "vdd"),
+    ("mbc", "bias_cas", "vcas", "vdd", "vss", "vss"),
+    ("mspo", "sign_p", "iout", "b3y", "ocas", "vdd"),
+    ("msno", "sign_n", "iout", "b3x", "ocas", "vss"),
+    ("mspm", "sign_p", "mdio", "b3x", "ocas", "vdd"),
+    ("msnm", "sign_n", "mdio", "b3y", "ocas", "vss"),
+    ("mmoff", "mirror_off", "mdio", "b3x", "vss", "vss"),
+    ("mmi", "mirror_in", "mdio", "mdio", "vss", "vss"),
+    ("mmo", "mirror_out", "iout", "mdio", "vss", "vss"),
+    ("mxm", "mirror_dummy", "vss", "vss", "vss", "vss"),
+]
+for _bit in "3210":
+    DAC += [
+        (f"mb{_bit}pa", "buf_p", f"b{_bit}x", f"b{_bit}", "vdd", "vdd"),
+        (f"mb{_bit}na", "buf_n", f"b{_bit}x", f"b{_bit}", "vss", "vss"),
+        (f"mb{_bit}pb", "buf_p", f"b{_bit}y", f"b{_bit}x", "vdd", "vdd"),
+        (f"mb{_bit}nb", "buf_n", f"b{_bit}y", f"b{_bit}x", "vss", "vss"),
+    ]
+
+TOPOLOGY = {"ht_comparator": COMPARATOR, "ht_dac": DAC}
 
 
 def instances(cell, devices):
@@ -52,6 +113,9 @@ def spice(kit, cell, devices):
     lines = [f"* {cell} ({kit}), written by haultrim.netlist from sizing/{kit}/{cell}.toml; do not edit",
              f".subckt {cell} {' '.join(PORTS[cell])}"]
     for name, device, drain, gate, source, bulk in instances(cell, devices):
+        if device.kind == "c":  # a capacitor: drain is its top plate, gate its bottom plate
+            lines.append(f"x{name} {drain} {gate} {entry.capacitor} {entry.capacitor_size(device.w, device.l)}")
+            continue
         size = entry.size(device.total_width, device.l, device.nf)
         lines.append(f"x{name} {drain} {gate} {source} {bulk} {entry.model(device.kind)} {size}")
     lines += [".ends", ""]

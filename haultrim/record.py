@@ -12,7 +12,7 @@ class RecordError(ValueError):
 @dataclass(frozen=True)
 class Device:
     role: str
-    kind: str        # n or p
+    kind: str        # n or p, or c for a capacitor (w and l its plate, um)
     w: float         # one finger, um
     l: float         # um
     nf: int
@@ -45,7 +45,7 @@ def load(kit, cell, path=None):
             device = Device(role, entry["type"], float(entry["w"]), float(entry["l"]), int(entry.get("nf", 1)), int(entry.get("units", 1)))
         except (KeyError, TypeError, ValueError) as error:
             raise RecordError(f"{path}: device {role}: {error!r}") from None
-        if device.kind not in ("n", "p") or device.w <= 0 or device.l <= 0 or device.nf < 1 or device.units < 1:
+        if device.kind not in ("n", "p", "c") or device.w <= 0 or device.l <= 0 or device.nf < 1 or device.units < 1:
             raise RecordError(f"{path}: device {role} has an impossible size or type: {entry}")
         devices[role] = device
     return devices
