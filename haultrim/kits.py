@@ -32,8 +32,8 @@ class Device:
 class Layout:
     rcfile: str  # Magic startup file, under the PDK folder
     namespace: str  # Tcl namespace of the device generators
-    generators: dict  # n or p to generator
-    options: str  # generator parameters besides w, l and nf
+    generators: dict  # n, p or c to generator
+    options: str  # transistor generator parameters besides w, l and nf
     layers: dict  # GDS layer and datatype
 
 
@@ -148,14 +148,15 @@ KITS = {
         layout=Layout(
             rcfile="libs.tech/magic/sky130A.magicrc",
             namespace="sky130",
-            generators={"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"},
+            generators={"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8", "c": "sky130_fd_pr__cap_mim_m3_1"},
             # Gate contacts go on top only, and every finger gets one. min_effl stretches the finger pitch of short
             # devices to 0.54 um so that neighbouring poly pads keep their 0.21 um spacing (the generator would
             # otherwise alternate pads top and bottom). min_allc 0 stops that alternation.
             options="guard 0 topc 1 botc 0 doverlap 1 poverlap 0 viasrc 100 viadrn 100 viagate 100 min_effl 0.25 min_allc 0",
             layers={
                 "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20),
-                "met1": (68, 20), "nwell": (64, 20), "psdm": (94, 20), "nsdm": (93, 44),
+                "met1": (68, 20), "met3": (70, 20), "met4": (71, 20), "capm": (89, 44), "nwell": (64, 20),
+                "psdm": (94, 20), "nsdm": (93, 44),
             },
         ),
         capacitor="sky130_fd_pr__cap_mim_m3_1",

@@ -1,15 +1,27 @@
 from pathlib import Path
 
 from haultrim import kits, netlist, record
-from haultrim.layout import comparator, devices, magic, script
-from haultrim.layout.routing import MosRow, Plan, place
+from haultrim.layout import comparator, dac, devices, floorplan, magic, script
+from haultrim.layout.routing import RAILS, MosRow, Plan, place
+
+FLOORPLANS = {"ht_comparator": comparator, "ht_dac": dac}
+
+
+def floorplan_of(cell):
+    if cell not in FLOORPLANS:
+        raise RuntimeError(f"no layout floorplan for cell {cell}")
+    return FLOORPLANS[cell]
+
+
+def rows(cell, sizes):
+    return floorplan.rows(cell, sizes, floorplan_of(cell).FLOORPLAN)
 
 
 def build(cell, kit, out_folder):
     """Write CELL.tcl, run it in Magic and leave CELL.mag and CELL.gds in out_folder. Returns the files written."""
     setup = kits.get(kit).drawn()
     sizes = record.load(kit, cell)
-    rows = comparator.rows(cell, sizes)
+    built = rows(cell, sizes)
     folder = Path(out_folder)
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -18,7 +30,7 @@ def build(cell, kit, out_folder):
         stale.unlink()
 
     # MEASURE THE DEVICES
-    variants = {segment.variant for row in rows if isinstance(row, MosRow) for segment in row.segments}
+    variants = {item.variant for row in built if isinstance(row, MosRow) for item in [*row.segments, *row.aside]}
     drawn = [devices.Drawn(variant, setup) for variant in variants]
     probe = folder / f"{cell}_devices.tcl"
     probe.write_text(magic.wrap(script.devices_only(cell, drawn)))
@@ -26,7 +38,8 @@ def build(cell, kit, out_folder):
     shapes = devices.measure(folder / f"{cell}_devices.gds", cell, variants, setup.layers)
 
     # PLACE, ROUTE AND DRAW
-    plan = place(Plan(rows, shapes, comparator.PAIRS, comparator.CENTRE, comparator.RAILS["n"]))
+    nets = floorplan_of(cell)
+    plan = place(Plan(built, shapes, nets.PAIRS, nets.CENTRE, RAILS["n"]))
     tcl = folder / f"{cell}.tcl"
     tcl.write_text(magic.wrap(script.text(cell, plan, drawn, netlist.PORTS[cell])))
     magic.run(kit, tcl, folder)

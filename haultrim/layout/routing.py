@@ -16,6 +16,9 @@ TAP = 600  # width of a tap strip and of a guard ring side
 RING_CLEAR = 1500  # content to the inner edge of the guard ring
 WELL_MARGIN = 400  # nwell beyond what it holds
 WELL_GAP = 2000  # NMOS item to nwell
+MIM_CLEAR = 1500  # capacitor to unrelated metal3, over Magic's 1.34 um
+STRAP = 400  # metal4 from a capacitor plate to its spine
+STRAP_CLEAR = 500  # metal4 strap to the other plate's metal4
 
 
 @dataclass
@@ -27,12 +30,23 @@ class Segment:
 
 
 @dataclass
+class Plate:
+    variant: object  # devices.Capacitor
+    top: str  # net of the top plate
+    bottom: str
+    label: str
+    x: int = 0  # of its cell, whose origin is on the row's centre line
+
+
+@dataclass
 class MosRow:
     name: str
     kind: str
     segments: list
     y: int = 0  # diffusion centre line
     origins: list = field(default_factory=list)  # x of every segment's cell
+    pitch: bool = False  # every segment centred in a slot of the widest one's width
+    aside: list = field(default_factory=list)  # capacitors left of the row and of every spine
 
 
 @dataclass
@@ -62,6 +76,14 @@ class Stub:
 
 
 @dataclass
+class Strap:
+    net: str
+    x: int  # spine, where the via3 sits
+    y: int
+    rects: list  # metal4 (left, bottom, right, top)
+
+
+@dataclass
 class Plan:
     rows: list  # bottom to top
     shapes: dict  # Variant to devices.Shape
@@ -70,6 +92,7 @@ class Plan:
     ring_net: str = "vss"
     tracks: list = field(default_factory=list)
     stubs: list = field(default_factory=list)
+    straps: list = field(default_factory=list)
     spines: dict = field(default_factory=dict)  # net to x
     wells: list = field(default_factory=list)  # (bottom, top)
     half: int = 0  # half width of the content
@@ -88,32 +111,45 @@ def place(plan):
     """Place rows, tracks and spines in nm, centred on x = 0, with the ring's inner bottom edge at y = 0."""
     mos = [row for row in plan.rows if isinstance(row, MosRow)]
 
-    # ROWS ACROSS
-    widest = 0
-    for row in mos:
-        widths = [plan.shapes[segment.variant].width for segment in row.segments]
-        total = sum(widths) + GAP * (len(widths) - 1)
-        left, row.origins = -_grid(total // 2, 5), []
-        for segment, width in zip(row.segments, widths):
-            shape = plan.shapes[segment.variant]
-            row.origins.append(left - shape.diff[0])
-            left += width + GAP
-        widest = max(widest, total // 2)
-
     # SPINES
     channels = []
     for row in mos:
         channels.append(_ordered(net for segment in row.segments for net in segment.contacts))
         channels.append(_ordered(net for segment in row.segments for net in segment.gates))
+        channels += [[net] for plate in row.aside for net in (plate.top, plate.bottom)]
     channels += [[row.net] for row in plan.rows if isinstance(row, TapRow)]
     uses = [net for channel in channels for net in channel]
     plan.spines = _spines(_ordered(net for net in uses if uses.count(net) > 1), plan.pairs, plan.centre)
     reach = max((abs(x) + SPINE // 2 for x in plan.spines.values()), default=0)
-    plan.half = _grid(max(widest, reach) + GAP)
+
+    # ROWS ACROSS
+    widest = reach
+    for row in mos:
+        widths = [plan.shapes[segment.variant].width for segment in row.segments]
+        slot = max(widths)
+        total = (slot * len(widths) if row.pitch else sum(widths)) + GAP * (len(widths) - 1)
+        left, row.origins = -_grid(total // 2, 5), []
+        for segment, width in zip(row.segments, widths):
+            shape = plan.shapes[segment.variant]
+            if row.pitch:
+                row.origins.append(left + 5 * round((slot - shape.diff[0] - shape.diff[2]) / 10))
+                left += slot + GAP
+            else:
+                row.origins.append(left - shape.diff[0])
+                left += width + GAP
+        widest = max(widest, total // 2)
+        edge = -_grid(total // 2, 5)
+        for plate in row.aside:
+            shape = plan.shapes[plate.variant]
+            right = min(edge - GAP - shape.box[2], -reach - MIM_CLEAR - shape.capm[2], -reach - GAP - shape.box[2])
+            plate.x = -_grid(-right, 5)
+            edge = plate.x + shape.box[0]
+            widest = max(widest, -edge)
+    plan.half = _grid(widest + GAP)
 
     # ROWS UP
     cursor, kind, start, channel = RING_CLEAR, "n", 0, count()
-    plan.tracks, plan.stubs, plan.wells = [], [], []
+    plan.tracks, plan.stubs, plan.straps, plan.wells = [], [], [], []
     for row in plan.rows:
         if row.kind != kind:
             if row.kind == "p":
@@ -129,11 +165,18 @@ def place(plan):
             continue
         below = _tracks(row, "contacts", cursor, next(channel), plan.pairs)
         cursor = below[-1].y + TRACK // 2 + CLEAR
-        row.y = cursor - min(plan.shapes[each.variant].low - plan.shapes[each.variant].middle for each in row.segments)
-        cursor = row.y + max(plan.shapes[each.variant].high - plan.shapes[each.variant].middle for each in row.segments) + CLEAR
+        lows = [plan.shapes[each.variant].low - plan.shapes[each.variant].middle for each in row.segments]
+        highs = [plan.shapes[each.variant].high - plan.shapes[each.variant].middle for each in row.segments]
+        for plate in row.aside:
+            lows.append(plan.shapes[plate.variant].box[1])
+            highs.append(_plate_reach(plan.shapes[plate.variant])[1] + STRAP // 2)
+        row.y = cursor - min(lows)
+        cursor = row.y + max(highs) + CLEAR
         above = _tracks(row, "gates", cursor, next(channel), plan.pairs)
         cursor = above[-1].y + TRACK // 2 + CLEAR
         _pins(plan, row, below, above)
+        for plate in row.aside:
+            plan.straps += _straps(plan, row, plate)
         plan.tracks += below + above
     if kind == "p":
         plan.wells.append((start, cursor - CLEAR + WELL_MARGIN))
@@ -155,6 +198,31 @@ def place(plan):
         for track in group:
             track.left, track.right = -span, span
     return plan
+
+
+def _plate_reach(shape):
+    """Heights of the two straps from a capacitor's origin, and the metal4 that lifts the top plate to its strap.
+    The bottom plate's strap leaves its contact strip at mid-height; the top plate's rises past the strip's top."""
+    strip, top = shape.bottom, shape.top
+    low = 5 * round((strip[1] + strip[3]) / 10)
+    high = max(strip[3], top[3]) + STRAP_CLEAR + STRAP // 2
+    rise = (top[2] - STRAP, top[3] - STRAP, top[2], high + STRAP // 2)
+    return low, high, rise
+
+
+def _straps(plan, row, plate):
+    """Metal4 from each plate of a capacitor to its net's spine, which lies to the right."""
+    shape = plan.shapes[plate.variant]
+    low, high, rise = _plate_reach(shape)
+    straps = []
+    for net, y, start, lift in ((plate.bottom, low, shape.bottom[0], []), (plate.top, high, rise[0], [rise])):
+        x = plan.spines[net]
+        if x - SPINE < plate.x + shape.box[2]:
+            raise RuntimeError(f"spine of {net} lies under capacitor {plate.label}")
+        rects = [(plate.x + start, row.y + y - STRAP // 2, x + STRAP // 2, row.y + y + STRAP // 2)]
+        rects += [(plate.x + left, row.y + bottom, plate.x + right, row.y + top) for left, bottom, right, top in lift]
+        straps.append(Strap(net, x, row.y + y, rects))
+    return straps
 
 
 def _spines(nets, pairs, centre):

@@ -29,6 +29,12 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 # A tap strip with a row of licon, li, mcon and metal1 along it. inset keeps the contact row
 # away from the ends, so that the rows of two sides of a ring never meet in a corner.
 proc tapstrip {diff contact x1 y1 x2 y2 inset} {
@@ -89,6 +95,8 @@ def text(cell, plan, variants, ports):
             for index, segment in enumerate(row.segments):
                 x, y = plan.origin(row, index)
                 lines.append(f"place {cell}_{segment.variant.name} {segment.label} {um(x)} {um(y)}")
+            for plate in row.aside:
+                lines.append(f"place {cell}_{plate.variant.name} {plate.label} {um(plate.x)} {um(row.y)}")
 
     # WIRING
     lines += ["", "# CONTACT AND GATE STUBS"]
@@ -101,10 +109,16 @@ def text(cell, plan, variants, ports):
         if track.net == plan.ring_net and not track.shield:
             lines += [f"via1 {um(-plan.ring_x)} {um(track.y)}", f"via1 {um(plan.ring_x)} {um(track.y)}"]
 
+    if plan.straps:
+        lines += ["", "# CAPACITOR STRAPS"]
+    for strap in plan.straps:
+        lines += [f"rect m4 {um(left)} {um(bottom)} {um(right)} {um(top)}  ;# {strap.net}" for left, bottom, right, top in strap.rects]
+
     lines += ["", "# SPINES"]
     taps = [row for row in plan.rows if isinstance(row, TapRow)]
     for net, x in sorted(plan.spines.items(), key=lambda item: item[1]):
         heights = [track.y for track in plan.tracks if track.net == net] + [row.y for row in taps if row.net == net]
+        heights += [strap.y for strap in plan.straps if strap.net == net]
         lines.append(f"rect m3 {um(x - SPINE // 2)} {um(min(heights) - 190)} {um(x + SPINE // 2)} {um(max(heights) + 190)}  ;# {net}")
         lines += [f"via2 {um(x)} {um(track.y)}" for track in plan.tracks if track.net == net]
         for row in taps:
@@ -112,6 +126,7 @@ def text(cell, plan, variants, ports):
                 # The via1 sits beside the via2 rather than under it, to avoid stacking cuts.
                 lines += [f"rect m2 {um(x - 600)} {um(row.y - 140)} {um(x + 190)} {um(row.y + 140)}",
                           f"via1 {um(x - 400)} {um(row.y)}", f"via2 {um(x)} {um(row.y)}"]
+        lines += [f"via3 {um(x)} {um(strap.y)}" for strap in plan.straps if strap.net == net]
 
     # TAPS AND WELLS
     lines += ["", "# TAP ROWS AND WELLS"]
