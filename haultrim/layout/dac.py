@@ -1,8 +1,9 @@
 # LADDER ORDER, left to right
 # The MSB leg takes the three middle slots with its upper unit in the centre, so its centroid and that of the
-# other ten units both lie on the row's centre. Of the orders that meet both, this one has the smallest
-# first-order division error at the three ladder nodes under a linear gradient along the row.
-LADDER = ["mu0", "mut", "mo1", "md1", "ms1", "mo2", "mu2", "md2", "mlt", "mo0", "md0", "ms0", "mu1"]
+# other ten units lie on the row's centre. The other ten are in the order with the smallest worst step error
+# under a linear gradient of unit strength along the row, to first order: 0.33 LSB per unit of relative
+# gradient per slot, which tests/test_dac_layout.py computes.
+LADDER = ["mut", "md1", "mo1", "ms0", "ms1", "mo2", "mu2", "md2", "mu0", "mo0", "mlt", "md0", "mu1"]
 MSB_LEG = ["mu2", "mo2", "md2"]
 LADDER_DUMMY = "mxl"
 

@@ -156,7 +156,7 @@ def units(name, members):
     segments = []
     for position, (which, unit) in enumerate(order):
         label, size, nets = ((first, size_a, nets_a), (second, size_b, nets_b))[which]
-        segments.append(plain(f"{label}_{unit}", size, *nets, mirrored=position >= len(order) / 2))
+        segments.append(plain(_unit_label(label, size, unit), size, *nets, mirrored=position >= len(order) / 2))
     return framed(name, segments)
 
 
