@@ -32,3 +32,30 @@ SG13G2 at ss (1.08 V, 125 C) sets the headroom. iout sits at 0.54 V, the sg13_lv
 - The two stages' outputs lie within a threshold of each other on both kits, so a MOS capacitor between them stays near depletion. A PMOS capacitor compensated the SG13G2 amplifier, but the SKY130 amplifier oscillated rail to rail at about 20 MHz with it. A 10 by 10 um MIM capacitor settles both kits to under 1 mV of bus difference within 450 ns of a code change, except at the two zero codes, where no current reaches the output bus and the amplifier rests at its rail. This is the only passive device in the cell.
 - The mirror is long (L = 10 um) so that its gain depends little on the difference between its diode's VDS and the output's VDS at VDD/2.
 - The SG13G2 ladder (PSP model) divides exactly once the buses are equal, within 0.1 percent. The SKY130 ladder (BSIM4 model) shows an error of 1 to 2 percent of a leg's current that depends on the unit's W/L and on the corner, so the SKY130 unit is wide (W/L = 32).
+
+## Layout
+
+The SKY130 layout is drawn by `haultrim/layout/` from Magic's device generators, with the floorplan in `haultrim/layout/dac.py`. Rows run from the NMOS logic row at the bottom (code buffers, NMOS halves of the sign switches, the mirror's off switch, amplifier tail and sink, bias NMOS), through the amplifier's input pair and the sign mirror, to the PMOS rows in one nwell: logic (code buffers, PMOS halves of the sign switches, bias PMOS), the amplifier's load and second stage with both bus devices and the MIM capacitor to their left, and the ladder at the top. Tap rows lie between the device rows, and a closed p+ guard ring surrounds the cell.
+
+- **Ladder.** The 13 units take one row of equal slots between two off dummies (mxl). The MSB leg takes the three middle slots with its upper unit (mu2) in the centre, so its centroid and that of the other ten units lie on the row's centre. The other ten are placed in the order with the smallest worst step error under a linear gradient along the row. To first order that error is 0.33 LSB per unit of relative gradient per slot, and `tests/test_dac_layout.py` computes it from a nodal model of the ladder and checks that no exchange of two units lowers it.
+- **Sign mirror.** The two units of mirror_in and of mirror_out are placed in ABBA order between the two units of mirror_dummy, in equal slots, with the right half mirrored.
+- **Amplifier input pair.** Its two devices are placed side by side with a dummy at each end, the second one mirrored.
+
+Every port is labelled on metal2 in the top cell. The inner nets are labelled too, so that the dac bench can probe obus and dbus on the extracted netlist. The bounding box is 7148 um2, inside the design budget of 8000 um2 for the divider and sign circuit, and the extracted wiring adds 1061 fF. `haultrim guardring build/layout/sky130/ht_dac.gds --cell ht_dac` finds every gate inside the ring.
+
+## Results
+
+Figures from the dac bench on the extracted netlist of commit 7a491b6, pinned on two cores: `signoff sim signoff/trim_sky130.toml dac --corner tt,ss,ff --samples 40 -j 2`. The same tree gave no violation in drc and matched 66 devices and 8 ports in lvs (`signoff run signoff/trim_sky130.toml --only drc,lvs,pex`). The mismatch columns give the worst of 40 samples at each corner.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| dnl (LSB) | at most 0.25 | 0.025 | 0.030 | 0.071 |
+| dnl_mc, worst sample (LSB) | at most 0.25 | 0.143 | 0.203 | 0.212 |
+| monotonic (LSB) | at least 0 | 0.975 | 0.970 | 0.982 |
+| monotonic_mc, worst sample (LSB) | at least 0 | 0.868 | 0.860 | 0.876 |
+| step (uA) | 2.375 to 2.625 | 2.498 | 2.499 | 2.503 |
+| fullscale_pos (uA) | 16.625 to 18.375 | 17.49 | 17.46 | 17.53 |
+| fullscale_neg (uA) | 16.625 to 18.375 | 17.48 | 17.52 | 17.52 |
+| bus_match (mV) | at most 5 | 0.009 | 0.050 | 0.007 |
+
+The schematic gives the same figures at tt without mismatch to four digits, because the bench is a set of operating points and wiring capacitance does not enter it. With mismatch the bus gap reaches 14.6 to 17.6 mV (sigma 3.4 to 4.1 mV), and at ss one sample's positive full scale is 18.82 uA. Neither is judged by a row, and both come from device mismatch, because the bench has no wiring resistance. Of the rows above, dnl_mc has the smallest margin.
