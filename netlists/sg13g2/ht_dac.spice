@@ -17,19 +17,19 @@ xmxl_0 vdd vdd vdd vdd sg13_lv_pmos w=4u l=0.8u ng=1
 xmxl_1 vdd vdd vdd vdd sg13_lv_pmos w=4u l=0.8u ng=1
 xmco ocas vcas obus vdd sg13_lv_pmos w=40u l=0.13u ng=4
 xmcd vss damp dbus vdd sg13_lv_pmos w=80u l=0.13u ng=8
-xmai1 aload dbus atail vss sg13_lv_nmos w=1u l=4u ng=1
-xmai2 afirst obus atail vss sg13_lv_nmos w=1u l=4u ng=1
-xmal1 aload aload vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-xmal2 afirst aload vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+xmai1 aload dbus atail vss sg13_lv_nmos w=4u l=4u ng=1
+xmai2 afirst obus atail vss sg13_lv_nmos w=4u l=4u ng=1
+xmal1 aload aload vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+xmal2 afirst aload vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 xmat atail vbn vss vss sg13_lv_nmos w=2u l=2u ng=1
-xmao_0 damp afirst vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-xmao_1 damp afirst vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-xmao_2 damp afirst vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-xmao_3 damp afirst vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-xmao_4 damp afirst vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-xmao_5 damp afirst vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-xmao_6 damp afirst vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-xmao_7 damp afirst vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+xmao_0 damp afirst vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+xmao_1 damp afirst vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+xmao_2 damp afirst vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+xmao_3 damp afirst vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+xmao_4 damp afirst vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+xmao_5 damp afirst vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+xmao_6 damp afirst vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+xmao_7 damp afirst vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 xmak_0 damp vbn vss vss sg13_lv_nmos w=2u l=2u ng=1
 xmak_1 damp vbn vss vss sg13_lv_nmos w=2u l=2u ng=1
 xmak_2 damp vbn vss vss sg13_lv_nmos w=2u l=2u ng=1

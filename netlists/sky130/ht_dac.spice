@@ -17,19 +17,19 @@ xmxl_0 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=4
 xmxl_1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=4
 xmco ocas vcas obus vdd sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4
 xmcd vss damp dbus vdd sky130_fd_pr__pfet_01v8 W=80 L=0.15 nf=8
-xmai1 aload dbus atail vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1
-xmai2 afirst obus atail vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1
-xmal1 aload aload vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1
-xmal2 afirst aload vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1
+xmai1 aload dbus atail vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1
+xmai2 afirst obus atail vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1
+xmal1 aload aload vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
+xmal2 afirst aload vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
 xmat atail vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
-xmao_0 damp afirst vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1
-xmao_1 damp afirst vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1
-xmao_2 damp afirst vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1
-xmao_3 damp afirst vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1
-xmao_4 damp afirst vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1
-xmao_5 damp afirst vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1
-xmao_6 damp afirst vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1
-xmao_7 damp afirst vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1
+xmao_0 damp afirst vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
+xmao_1 damp afirst vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
+xmao_2 damp afirst vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
+xmao_3 damp afirst vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
+xmao_4 damp afirst vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
+xmao_5 damp afirst vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
+xmao_6 damp afirst vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
+xmao_7 damp afirst vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
 xmak_0 damp vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
 xmak_1 damp vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
 xmak_2 damp vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
