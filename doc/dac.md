@@ -23,13 +23,14 @@ The topology is written in `haultrim/netlist.py` and the sizes in `sizing/KIT/ht
 
 ## Design choices
 
-The choices below were made on earlier versions of the cell, with ngspice DC operating points of all 16 codes and 4 us transients of eight code changes at tt, ss and ff without mismatch. Those scripts were not kept in the repository, and the figures of the present cell come from the dac bench.
+Most choices below were made on earlier versions of the cell, with ngspice DC operating points of all 16 codes and 4 us transients of eight code changes at tt, ss and ff without mismatch. Those scripts were not kept in the repository. The figures of the present cell come from the dac and dac_settle benches.
 
 SG13G2 at ss (1.08 V, 125 C) sets the headroom. iout sits at 0.54 V, the sg13_lv_pmos needs 0.58 to 0.68 V of VSG between 2.5 and 17.5 uA even when wide, and the reference must keep about 0.15 V below vdd. So obus must lie between about 0.64 and 0.8 V, and the ladder may drop only about 0.15 V.
 
 - The ladder gates sit at vss, which gives the ladder the most overdrive there is, and needs no bias of its own. The output device's gate needs a small positive voltage instead, because with its gate at vss the dump device would need its gate below vss at the ends of the range. Both biases come from a branch of their own rather than from iref, because every microampere taken from iref would leave the divider and lower full scale.
 - A shared gate bias for both bus devices is not enough (design review R7), because the two carry 17.5 and 2.5 uA at the ends of the range. The amplifier's output must reach down to about 0.1 V to drive the dump device. A one-stage current-mirror amplifier reaches that far, but its gain of 50 to 100 left the buses 2 to 9 mV apart and the DNL at 0.07 to 0.18 LSB. So the amplifier has two stages.
-- The two stages' outputs lie within a threshold of each other on both kits, so a MOS capacitor between them stays near depletion. A PMOS capacitor compensated the SG13G2 amplifier, but the SKY130 amplifier oscillated rail to rail at about 20 MHz with it. A 10 by 10 um MIM capacitor settles both kits to under 1 mV of bus difference within 450 ns of a code change, except at the two zero codes, where no current reaches the output bus and the amplifier rests at its rail. This is the only passive device in the cell.
+- The two stages' outputs lie within a threshold of each other on both kits, so a MOS capacitor between them stays near depletion. A PMOS capacitor compensated the SG13G2 amplifier, but the SKY130 amplifier oscillated rail to rail at about 20 MHz with it. A 10 by 10 um MIM capacitor is used instead, the only passive device in the cell. The settling bench below holds it, and with a 2 by 2 um capacitor (the fault small_miller_cap) the amplifier rings and the output current is 2.4 to 3.7 LSB off 450 ns after a word change on the SKY130 schematic.
+- The amplifier's offset moves dbus away from obus in every mismatch sample, so its input pair is 4/4 um and its mirror load and second stage are 4/2 um. With a 1/4 um pair and a 2/1 um load, the dac bench with 40 samples at each corner on the schematic put the buses up to 31.6 mV apart on SKY130 and 11.9 mV on SG13G2. The present sizes give 9.7 and 4.5 mV (`signoff sim signoff/trim_KIT.toml dac --schematic --corner tt,ss,ff --samples 40`, the sizing of commit e7624d8 against that of 71fa54e).
 - The mirror is long (L = 10 um) so that its gain depends little on the difference between its diode's VDS and the output's VDS at VDD/2.
 - The SG13G2 ladder (PSP model) divides exactly once the buses are equal, within 0.1 percent. The SKY130 ladder (BSIM4 model) shows an error of 1 to 2 percent of a leg's current that depends on the unit's W/L and on the corner, so the SKY130 unit is wide (W/L = 32).
 
@@ -41,21 +42,33 @@ The SKY130 layout is drawn by `haultrim/layout/` from Magic's device generators,
 - **Sign mirror.** The two units of mirror_in and of mirror_out are placed in ABBA order between the two units of mirror_dummy, in equal slots, with the right half mirrored.
 - **Amplifier input pair.** Its two devices are placed side by side with a dummy at each end, the second one mirrored.
 
-Every port is labelled on metal2 in the top cell. The inner nets are labelled too, so that the dac bench can probe obus and dbus on the extracted netlist. The bounding box is 7148 um2, inside the design budget of 8000 um2 for the divider and sign circuit, and the extracted wiring adds 1061 fF. `haultrim guardring build/layout/sky130/ht_dac.gds --cell ht_dac` finds every gate inside the ring.
+Every port is labelled on metal2 in the top cell. The inner nets are labelled too, so that the dac bench can probe obus and dbus on the extracted netlist. The bounding box is 7367 um2, inside the design budget of 8000 um2 for the divider and sign circuit, and the extracted wiring adds 1081 fF (`signoff run signoff/trim_sky130.toml`, commit 5c1bcfa). `haultrim guardring build/layout/sky130/ht_dac.gds --cell ht_dac` finds every gate inside the ring.
 
 ## Results
 
-Figures from the dac bench on the extracted netlist of commit 7a491b6, pinned on two cores: `signoff sim signoff/trim_sky130.toml dac --corner tt,ss,ff --samples 40 -j 2`. The same tree gave no violation in drc and matched 66 devices and 8 ports in lvs (`signoff run signoff/trim_sky130.toml --only drc,lvs,pex`). The mismatch columns give the worst of 40 samples at each corner.
+The SKY130 figures come from `signoff run signoff/trim_sky130.toml` on the extracted netlist (capacitance only), and the SG13G2 figures from `signoff run signoff/trim_sg13g2.toml` on the schematic, both on the tree of commit 5c1bcfa and each pinned to two cores. drc and lvs passed on the SKY130 layout in the same run. The mismatch rows give the worst of 40 samples at each corner.
 
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| dnl (LSB) | at most 0.25 | 0.025 | 0.030 | 0.071 |
-| dnl_mc, worst sample (LSB) | at most 0.25 | 0.143 | 0.203 | 0.212 |
-| monotonic (LSB) | at least 0 | 0.975 | 0.970 | 0.982 |
-| monotonic_mc, worst sample (LSB) | at least 0 | 0.868 | 0.860 | 0.876 |
-| step (uA) | 2.375 to 2.625 | 2.498 | 2.499 | 2.503 |
-| fullscale_pos (uA) | 16.625 to 18.375 | 17.49 | 17.46 | 17.53 |
-| fullscale_neg (uA) | 16.625 to 18.375 | 17.48 | 17.52 | 17.52 |
-| bus_match (mV) | at most 5 | 0.009 | 0.050 | 0.007 |
+| Row | Limit | SKY130 tt | ss | ff | SG13G2 tt | ss | ff |
+|---|---|---|---|---|---|---|---|
+| dnl (LSB) | at most 0.25 | 0.025 | 0.030 | 0.071 | 0.067 | 0.048 | 0.086 |
+| dnl_mc (LSB) | at most 0.25 | 0.224 | 0.187 | 0.223 | 0.085 | 0.061 | 0.109 |
+| monotonic (LSB) | at least 0 | 0.975 | 0.970 | 0.982 | 0.984 | 0.978 | 0.987 |
+| monotonic_mc (LSB) | at least 0 | 0.776 | 0.813 | 0.777 | 0.953 | 0.950 | 0.942 |
+| step (uA) | 2.375 to 2.625 | 2.498 | 2.499 | 2.503 | 2.507 | 2.491 | 2.526 |
+| fullscale_pos (uA) | 16.625 to 18.375 | 17.49 | 17.46 | 17.53 | 17.60 | 17.37 | 17.86 |
+| fullscale_neg (uA) | 16.625 to 18.375 | 17.48 | 17.52 | 17.52 | 17.50 | 17.49 | 17.50 |
+| bus_match (mV) | at most 5 | 0.012 | 0.016 | 0.006 | 0.32 | 0.61 | 0.21 |
+| settle (LSB) | at most 0.1 | 0.017 | 0.021 | 0.0003 | 0.004 | 0.007 | 0.003 |
 
-The schematic gives the same figures at tt without mismatch to four digits, because the bench is a set of operating points and wiring capacitance does not enter it. With mismatch the bus gap reaches 14.6 to 17.6 mV (sigma 3.4 to 4.1 mV), and at ss one sample's positive full scale is 18.82 uA. Neither is judged by a row, and both come from device mismatch, because the bench has no wiring resistance. Of the rows above, dnl_mc has the smallest margin.
+- **Step and full scale.** By hand the step is Iref/8 = 2.5 uA and full scale 7 Iref/8 = 17.5 uA. Every step and full-scale figure above lies within 2.1 percent of that, and `tests/test_dac_bench.py` holds the SG13G2 schematic at tt to it within 3 percent. The largest departure is the SG13G2 positive full scale at ff, where the mirror's gain, the ratio of the two full scales, is 1.021.
+- **Bus terminals (R7).** The bench prints both terminals at codes -7, -1, +1 and +7, and bus_match is the largest difference among them.
+- **DNL with mismatch.** dnl_mc has the least margin of the rows. On SKY130 the worst sample lies at 0.224 LSB. The plan's budget expects 120 samples to stay under 0.25 LSB with a unit sigma of 1 percent, so this is about what it allows. The schematic with the same sizing (commit e7624d8) gave 0.133, 0.098 and 0.203 LSB at tt, ss and ff, because the extracted netlist numbers its devices in another order and draws other samples.
+- **Bus gap and full scale with mismatch.** These rows hold the cell without mismatch. Under mismatch the amplifier's offset leaves the buses up to 6.8 mV apart on SKY130 (sigma 1.4 mV) and 4.5 mV on SG13G2 (sigma 0.9 mV). The SKY130 case lies over the 5 mV of the DNL budget and is listed in `signoff/pending`. Full scale stays between 17.12 and 18.07 uA in every sample on both kits.
+- **Wire resistance.** `signoff sim signoff/trim_sky130_rc.toml dac --corner tt,ss,ff` on the same layout gave a DNL of 0.027, 0.032 and 0.075 LSB with wire resistance extracted, against 0.025, 0.030 and 0.071 LSB with capacitance only. The resistance configuration holds the ff corner alone, for its run time (`doc/budget.md`).
+- **Faults.** half_2m_width, sign_mirror_size and small_miller_cap were caught in both runs, failing dnl, fullscale_pos and settle respectively.
+
+## Settling
+
+The counter changes the word at the falling edge of the 1 MHz loop clock and the comparator decides at the next rising edge, so the divider has 450 ns of the half period in the plan's budget. `benches/dac_settle.sp` steps the word once a microsecond through a search with b3 = 1 from the reset word 0000, a restart and a search with b3 = 0, and reads the output current 450 ns after each change against its value 20 ns before the next. The restart counts one period later, because the counter's start pulse holds for a whole period. The figure is the largest error in LSB.
+
+The transient integrates with Gear's method. With the trapezoidal rule, the current of the source that holds iout changed sign from one time point to the next after the restart word, by up to 9.5 uA either way, while every node stood still, and the figure read up to 7.5 LSB on SG13G2 at ff.
