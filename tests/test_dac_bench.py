@@ -1,8 +1,7 @@
 import math
-import shutil
-import subprocess
 
 import pytest
+from benchrun import run_at_tt
 
 from haultrim import ROOT, spice
 
@@ -31,16 +30,7 @@ def departures(found, hand=HAND_UA, tolerance=TOLERANCE):
 
 def dac_run(folder, config, *options):
     """Run the dac bench at tt without mismatch through signoff sim; returns (exit code, log text)."""
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    out = folder / "run"
-    command = ["signoff", "sim", config, "dac", "--corner", "tt", "--samples", "0", "-j", "1",
-               "--out", str(out), *options]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
-    logs = list((out / "spec" / "dac").glob("tt*/run.log"))
-    if len(logs) != 1:
-        pytest.fail(f"expected one run log under {out}, found {len(logs)}:\n{done.stdout}{done.stderr}")
-    return done.returncode, logs[0].read_text()
+    return run_at_tt(folder / "run", config, "dac", options, timeout=300)
 
 
 # THE BENCH AGAINST THE HAND CALCULATION

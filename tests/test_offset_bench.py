@@ -1,7 +1,5 @@
-import shutil
-import subprocess
-
 import pytest
+from benchrun import run_at_tt
 
 from haultrim import ROOT, spice
 
@@ -38,18 +36,8 @@ def without_latch_tail(text):
 
 def offset_run(folder, schematic, window_ns=None):
     """Run the offset bench at tt without mismatch through signoff sim; returns (exit code, log text)."""
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    out = folder / f"run_{window_ns or 'default'}"
-    command = ["signoff", "sim", CONFIG, "offset", "--corner", "tt", "--samples", "0", "-j", "1",
-               "-D", f"schematic={schematic}", "--out", str(out)]
-    if window_ns:
-        command += ["--at", f"window_ns={window_ns}"]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
-    logs = list((out / "spec" / "offset").glob("tt*/run.log"))
-    if len(logs) != 1:
-        pytest.fail(f"expected one run log under {out}, found {len(logs)}:\n{done.stdout}{done.stderr}")
-    return done.returncode, logs[0].read_text()
+    options = ["-D", f"schematic={schematic}"] + (["--at", f"window_ns={window_ns}"] if window_ns else [])
+    return run_at_tt(folder / f"run_{window_ns or 'default'}", CONFIG, "offset", options, timeout=600)
 
 
 def figures(log):
