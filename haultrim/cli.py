@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from haultrim import ROOT, kits, netlist, record, spice
+from haultrim import ROOT, kits, loop, netlist, record, spice
 
 
 def main(argv=None):
@@ -49,6 +49,11 @@ def main(argv=None):
     ring.add_argument("gds")
     ring.add_argument("--cell", default="ht_comparator")
 
+    search = commands.add_parser("loop", help="the trim search clock by clock, from the loop model")
+    search.add_argument("offset_lsb", type=float, nargs="+", help="Vout above the target at word 0000, in steps of 25 mV")
+    search.add_argument("--transfer", help="divider transfer, lines of WORD CURRENT_UA (default ideal steps of Iref/8)")
+    search.add_argument("--comparator-offset-mv", type=float, default=0.0, help="trip point of inp - inn")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "netlist":
@@ -74,7 +79,11 @@ def main(argv=None):
             result = guardring.check(arguments.gds, arguments.cell)
             print(result.report())
             return 0 if result.passed else 1
-    except (kits.KitError, record.RecordError, spice.SpiceError, RuntimeError, OSError) as error:
+        elif arguments.command == "loop":
+            transfer = loop.read_transfer(arguments.transfer) if arguments.transfer else None
+            results = [loop.search(offset, transfer, arguments.comparator_offset_mv) for offset in arguments.offset_lsb]
+            print("\n\n".join(loop.table(offset, result) for offset, result in zip(arguments.offset_lsb, results)))
+    except (kits.KitError, record.RecordError, spice.SpiceError, RuntimeError, OSError, loop.LoopError) as error:
         print(f"haultrim: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,0 +1,102 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+R1 = 10e3  # bench transimpedance, Ohm
+IREF = 20e-6
+STEP_V = R1 * IREF / 8  # 25 mV of Vout a step
+WORDS = range(16)
+
+
+class LoopError(ValueError):
+    pass
+
+
+@dataclass
+class Search:
+    words: list  # word after every falling edge from the release of start, the edge that asserts done last
+    vout_mv: list  # Vout - target at the decision before each of those edges
+    decisions: list  # cmp at the same decisions
+    word: int
+    clocks: int
+    error_lsb: float
+
+
+def ideal_transfer(iref=IREF):
+    """Current sunk from iout by every word, in A. b3 = 1 sinks the magnitude and b3 = 0 sources it."""
+    return {word: (1 if word & 8 else -1) * (word & 7) * iref / 8 for word in WORDS}
+
+
+def parse_transfer(text, source="transfer"):
+    """A divider transfer from lines of WORD CURRENT_UA, with WORD as b3..b0 and the current sunk from iout.
+
+    Text after # is a comment. Every one of the 16 words must be given once.
+    """
+    transfer = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split("#")[0].split()
+        if not fields:
+            continue
+        where = f"{source} line {number}"
+        if len(fields) != 2 or len(fields[0]) != 4 or set(fields[0]) - {"0", "1"}:
+            raise LoopError(f"{where}: expected a 4-bit word and a current in uA, got {line.strip()!r}")
+        word = int(fields[0], 2)
+        try:
+            current_ua = float(fields[1])
+        except ValueError:
+            raise LoopError(f"{where}: {fields[1]!r} is not a number") from None
+        if not math.isfinite(current_ua):
+            raise LoopError(f"{where}: the current is {current_ua}")
+        if word in transfer:
+            raise LoopError(f"{where}: word {fields[0]} is given twice")
+        transfer[word] = current_ua * 1e-6
+    missing = [f"{word:04b}" for word in WORDS if word not in transfer]
+    if missing:
+        raise LoopError(f"{source}: no current for {', '.join(missing)}")
+    return transfer
+
+
+def read_transfer(path):
+    return parse_transfer(Path(path).read_text(), str(path))
+
+
+def search(offset_lsb, transfer=None, comparator_offset_mv=0.0):
+    """The search clock by clock, with Vout offset_lsb steps above the target at word 0000.
+
+    The comparator gives cmp = 1 when target - Vout lies above its trip point, comparator_offset_mv.
+    """
+    transfer = ideal_transfer() if transfer is None else transfer
+    if sorted(transfer) != list(WORDS) or not all(math.isfinite(current) for current in transfer.values()):
+        raise LoopError("a transfer needs a finite current for each of the 16 words")
+    if not (math.isfinite(offset_lsb) and math.isfinite(comparator_offset_mv)):
+        raise LoopError(f"offsets must be finite, got {offset_lsb} LSB and {comparator_offset_mv} mV")
+
+    # Vout = VDD/2 - R1 I(into iout), so every ampere sunk by the divider raises Vout by R1 volts.
+    def vout(word):
+        return offset_lsb * STEP_V + R1 * (transfer[word] - transfer[0])
+
+    trip = comparator_offset_mv * 1e-3
+    word, loaded, done = 0, False, False
+    words, vout_mv, decisions = [], [], []
+    while not done:
+        cmp = -vout(word) > trip
+        vout_mv.append(vout(word) * 1e3)
+        decisions.append(int(cmp))
+
+        if not loaded:
+            word, loaded = 8 * cmp, True
+        elif cmp != bool(word & 8) or word & 7 == 7:
+            done = True
+        else:
+            word += 1
+        words.append(word)
+
+    return Search(words, vout_mv, decisions, word, len(words), abs(vout(word)) / STEP_V)
+
+
+def table(offset_lsb, result):
+    lines = [f"offset_lsb = {offset_lsb:g}", "edge  vout_mv  cmp  word  done"]
+    for edge, (vout_mv, cmp, word) in enumerate(zip(result.vout_mv, result.decisions, result.words), 1):
+        lines.append(f"{edge:4d}  {vout_mv:7.2f}  {cmp:3d}  {word:04b}  {int(edge == result.clocks):4d}")
+    lines += [f"clocks = {result.clocks}", f"code = {result.word:04b}", f"error_lsb = {result.error_lsb:.4f}"]
+    return "\n".join(lines)

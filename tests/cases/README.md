@@ -11,3 +11,5 @@ python3 -c "from haultrim import kits, characterise as c; c.write(c.measure('sky
 `offset_bench.toml` is the configuration that `tests/test_offset_bench.py` runs the offset bench with on copies of the schematic.
 
 `dac_bench.toml` is the configuration that `tests/test_dac_bench.py` runs the dac bench with on a broken copy of the SG13G2 schematic, whose operating points cannot be solved.
+
+`wide_step_transfer.txt` is a divider transfer written for `tests/test_loop.py`, not measured. It holds the current sunk from iout for each word (b3..b0, in uA), at ideal steps of 2.5 uA except that magnitudes 4 to 7 carry 1.25 uA more, so the step from magnitude 3 to 4 is 1.5 LSB on both signs.
