@@ -19,9 +19,9 @@ LAYOUTS := $(patsubst sizing/%.toml,build/layout/%.gds,$(call records,$(DRAWN_KI
 kit = $(patsubst %/,%,$(dir $*))
 cell = $(notdir $*)
 
-.PHONY: all install tables matching netlists layout test predictions clean
+.PHONY: all install tables matching netlists layout cosim test predictions clean
 
-all: install tables matching netlists layout
+all: install tables matching netlists layout cosim
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
@@ -48,6 +48,18 @@ build/netlists/%.spice: sizing/%.toml haultrim/netlist.py haultrim/record.py hau
 
 build/layout/%.gds: sizing/%.toml haultrim/netlist.py haultrim/record.py haultrim/kits.py $(wildcard haultrim/layout/*.py)
 	$(PYTHON) -m haultrim.cli layout $(cell) --kit $(kit) --out build/layout
+
+# COUNTER FOR THE LOOP BENCH
+# ngspice's d_cosim loads the counter as a library that Verilator builds through ngspice's own script.
+VLNGGEN := $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
+
+cosim: build/cosim/trim_counter.so
+
+build/cosim/trim_counter.so: rtl/trim_counter.v
+	@test -f $(VLNGGEN) || { echo "missing $(VLNGGEN)"; exit 1; }
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice -- $(VLNGGEN) $(CURDIR)/rtl/trim_counter.v
+	test -f $@
 
 test:
 	$(PYTHON) -m pytest -q

@@ -100,3 +100,29 @@ def table(offset_lsb, result):
         lines.append(f"{edge:4d}  {vout_mv:7.2f}  {cmp:3d}  {word:04b}  {int(edge == result.clocks):4d}")
     lines += [f"clocks = {result.clocks}", f"code = {result.word:04b}", f"error_lsb = {result.error_lsb:.4f}"]
     return "\n".join(lines)
+
+
+# CO-SIMULATION
+def disagreements(result, figures, edges=9):
+    """Where a loop bench run's printed figures differ from the model's search.
+
+    figures holds word_1 to word_<edges>, clocks and code as the bench prints them. After done the
+    bench's word must hold at the model's final word.
+    """
+    found = []
+    for name in [f"word_{edge}" for edge in range(1, edges + 1)] + ["clocks", "code"]:
+        if name not in figures:
+            found.append(f"{name} missing")
+        elif not (math.isfinite(figures[name]) and figures[name] == int(figures[name])):
+            found.append(f"{name} = {figures[name]} is not a whole number")
+    if found:
+        return found
+    for edge in range(1, edges + 1):
+        expected = result.words[edge - 1] if edge <= result.clocks else result.word
+        if int(figures[f"word_{edge}"]) != expected:
+            found.append(f"after edge {edge} the bench has {int(figures[f'word_{edge}']):04b}, the model {expected:04b}")
+    if int(figures["clocks"]) != result.clocks:
+        found.append(f"the bench takes {int(figures['clocks'])} clocks, the model {result.clocks}")
+    if int(figures["code"]) != result.word:
+        found.append(f"the bench ends at {int(figures['code']):04b}, the model at {result.word:04b}")
+    return found
