@@ -11,9 +11,18 @@ ifneq ($(.SHELLSTATUS),0)
 $(error $(PYTHON) -m haultrim.kits --drawn failed, so the kits with a layout generator are unknown)
 endif
 
+# A block is built from other cells and has no record; haultrim/netlist.py lists the blocks.
+BLOCKS := $(shell $(PYTHON) -m haultrim.netlist)
+ifneq ($(.SHELLSTATUS),0)
+$(error $(PYTHON) -m haultrim.netlist failed, so the blocks are unknown)
+endif
+
 records = $(wildcard $(1:%=sizing/%/*.toml))
+blocks = $(foreach kit,$(1),$(BLOCKS:%=$(2)/$(kit)/%.$(3)))
 NETLISTS := $(patsubst sizing/%.toml,build/netlists/%.spice,$(call records,$(KITS)))
 LAYOUTS := $(patsubst sizing/%.toml,build/layout/%.gds,$(call records,$(DRAWN_KITS)))
+BLOCK_NETLISTS := $(call blocks,$(KITS),build/netlists,spice)
+BLOCK_LAYOUTS := $(call blocks,$(DRAWN_KITS),build/layout,gds)
 
 # The stem of a netlist or layout target is KIT/CELL.
 kit = $(patsubst %/,%,$(dir $*))
@@ -39,14 +48,21 @@ matching: $(KITS:%=build/matching/%.json)
 build/matching/%.json: haultrim/matching.py haultrim/spice.py haultrim/kits.py signoff/trim_%.limits.toml
 	$(PYTHON) -m haultrim.cli matching --kit $* --out build/matching
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(BLOCK_NETLISTS)
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(BLOCK_LAYOUTS)
 
 build/netlists/%.spice: sizing/%.toml haultrim/netlist.py haultrim/record.py haultrim/kits.py
 	$(PYTHON) -m haultrim.cli netlist $(cell) --kit $(kit) --out build/netlists
 
 build/layout/%.gds: sizing/%.toml haultrim/netlist.py haultrim/record.py haultrim/kits.py $(wildcard haultrim/layout/*.py)
+	$(PYTHON) -m haultrim.cli layout $(cell) --kit $(kit) --out build/layout
+
+# A block takes its leaves from their records and their layouts (Magic writes each leaf's .mag with its .gds).
+$(BLOCK_NETLISTS): build/netlists/%.spice: $(wildcard sizing/*/*.toml) haultrim/netlist.py haultrim/record.py haultrim/kits.py
+	$(PYTHON) -m haultrim.cli netlist $(cell) --kit $(kit) --out build/netlists
+
+$(BLOCK_LAYOUTS): build/layout/%.gds: $(LAYOUTS) haultrim/netlist.py haultrim/kits.py $(wildcard haultrim/layout/*.py)
 	$(PYTHON) -m haultrim.cli layout $(cell) --kit $(kit) --out build/layout
 
 test:

@@ -155,7 +155,7 @@ KITS = {
             options="guard 0 topc 1 botc 0 doverlap 1 poverlap 0 viasrc 100 viadrn 100 viagate 100 min_effl 0.25 min_allc 0",
             layers={
                 "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20),
-                "met1": (68, 20), "met3": (70, 20), "met4": (71, 20), "capm": (89, 44), "nwell": (64, 20),
+                "met1": (68, 20), "met2": (69, 20), "met2_pin": (69, 16), "met2_label": (69, 5), "via2": (69, 44), "met3": (70, 20), "met4": (71, 20), "capm": (89, 44), "nwell": (64, 20),
                 "psdm": (94, 20), "nsdm": (93, 44),
             },
         ),

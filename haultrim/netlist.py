@@ -1,9 +1,12 @@
+import argparse
+import sys
 from pathlib import Path
 
 from haultrim import kits, record
 
 PORTS = {"ht_comparator": ["vdd", "vss", "clk", "inp", "inn", "out"],
-         "ht_dac": ["vdd", "vss", "b3", "b2", "b1", "b0", "iref", "iout"]}
+         "ht_dac": ["vdd", "vss", "b3", "b2", "b1", "b0", "iref", "iout"],
+         "ht_trim": ["vdd", "vss", "clk", "inp", "inn", "out", "b3", "b2", "b1", "b0", "iref", "iout"]}
 
 # COMPARATOR TOPOLOGY
 # (instance, role, drain, gate, source, bulk); a role of several units gets one instance a unit
@@ -96,6 +99,10 @@ for _bit in "3210":
 
 TOPOLOGY = {"ht_comparator": COMPARATOR, "ht_dac": DAC}
 
+# CELLS BUILT FROM CELLS
+# (instance, cell); each port of a leaf takes the net of its own name
+BLOCKS = {"ht_trim": [("xcomparator", "ht_comparator"), ("xdac", "ht_dac")]}
+
 
 def instances(cell, devices):
     """(name, device, drain, gate, source, bulk) for every transistor of the cell, units written out."""
@@ -122,9 +129,39 @@ def spice(kit, cell, devices):
     return "\n".join(lines)
 
 
+def block(kit, cell):
+    """The block's subcircuit, followed by those of its leaves, so that the file stands alone."""
+    leaves = [leaf for _, leaf in BLOCKS[cell]]
+    sources = " and ".join(f"sizing/{kit}/{leaf}.toml" for leaf in leaves)
+    lines = [f"* {cell} ({kit}), written by haultrim.netlist from {sources}; do not edit",
+             f".subckt {cell} {' '.join(PORTS[cell])}"]
+    for name, leaf in BLOCKS[cell]:
+        stray = [port for port in PORTS[leaf] if port not in PORTS[cell]]
+        if stray:
+            raise RuntimeError(f"{cell}: ports {', '.join(stray)} of {leaf} are no ports of {cell}")
+        lines.append(f"{name} {' '.join(PORTS[leaf])} {leaf}")
+    lines += [".ends", ""]
+    return "\n".join(lines + [spice(kit, leaf, record.load(kit, leaf)) for leaf in leaves])
+
+
 def write(kit, cell, folder, record_file=None):
-    devices = record.load(kit, cell, record_file)
+    if cell in BLOCKS:
+        text = block(kit, cell)
+    else:
+        text = spice(kit, cell, record.load(kit, cell, record_file))
     path = Path(folder) / f"{cell}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(spice(kit, cell, devices))
+    path.write_text(text)
     return path
+
+
+# BLOCK LIST FOR THE MAKEFILE
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m haultrim.netlist", description="print the names of the cells built from other cells")
+    parser.parse_args(argv)
+    print(" ".join(BLOCKS))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -3,7 +3,7 @@ import subprocess
 
 import pytest
 
-from haultrim import ROOT, characterise, cli, kits, layout
+from haultrim import ROOT, characterise, cli, kits, layout, netlist
 from haultrim.layout import magic
 
 
@@ -95,6 +95,8 @@ def test_makefile_builds_every_sized_cell_and_draws_only_kits_with_a_generator()
     assert records
     expected = {f"build/netlists/{path.parent.name}/{path.stem}.spice" for path in records}
     expected |= {f"build/layout/{path.parent.name}/{path.stem}.gds" for path in records if path.parent.name in kits.drawn_names()}
+    expected |= {f"build/netlists/{kit}/{block}.spice" for kit in kits.names() for block in netlist.BLOCKS}
+    expected |= {f"build/layout/{kit}/{block}.gds" for kit in kits.drawn_names() for block in netlist.BLOCKS}
     assert targets == expected
     assert "build/netlists/sky130/ht_comparator.spice" in targets and "build/layout/sky130/ht_comparator.gds" in targets
     assert "haultrim.cli layout ht_comparator --kit sky130 --out build/layout" in done.stdout

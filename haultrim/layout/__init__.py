@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from haultrim import kits, netlist, record
-from haultrim.layout import comparator, dac, devices, floorplan, magic, script
+from haultrim.layout import comparator, dac, devices, floorplan, magic, script, trim
 from haultrim.layout.routing import RAILS, MosRow, Plan, place
 
 FLOORPLANS = {"ht_comparator": comparator, "ht_dac": dac}
@@ -19,6 +19,8 @@ def rows(cell, sizes):
 
 def build(cell, kit, out_folder):
     """Write CELL.tcl, run it in Magic and leave CELL.mag and CELL.gds in out_folder. Returns the files written."""
+    if cell in netlist.BLOCKS:
+        return trim.build(cell, kit, out_folder)
     setup = kits.get(kit).drawn()
     sizes = record.load(kit, cell)
     built = rows(cell, sizes)
