@@ -68,6 +68,14 @@ def test_leaves_keep_their_distance_and_straps_reach_both():
         assert any(box[2] >= leaves[1].moved(leaves[1].ports[net])[2] for box in metal2)
 
 
+def test_leaves_closer_than_the_nwell_spacing_fail(monkeypatch):
+    monkeypatch.setattr(trim, "COLUMN", 100)
+    monkeypatch.setattr(trim, "COLUMN_SPACE", 300)
+    leaves = [leaf("ht_comparator", 20000, netlist.PORTS["ht_comparator"]), leaf("ht_dac", 30000, netlist.PORTS["ht_dac"])]
+    with pytest.raises(RuntimeError, match="ht_comparator and ht_dac come within 1270 nm"):
+        trim.arrange(leaves)
+
+
 def test_strap_over_other_metal2_fails():
     blocking = [(0, 1000, 280, 1280)]  # across the vdd track of the comparator, on its way to the channel
     leaves = [leaf("ht_comparator", 20000, netlist.PORTS["ht_comparator"], blocking), leaf("ht_dac", 30000, netlist.PORTS["ht_dac"])]

@@ -77,12 +77,13 @@ def read(folder, name, instance, layers):
 def arrange(leaves):
     """Leaves in a row, left to right, bottoms level, with a channel for the supply columns between neighbours."""
     channel = COLUMN_SPACE + len(SUPPLIES) * (COLUMN + COLUMN_SPACE)
-    if channel < LEAF_CLEAR:
-        raise RuntimeError(f"a channel of {channel} nm leaves the leaves closer than {LEAF_CLEAR} nm")
     cursor = 0
     for leaf in leaves:
         leaf.x, leaf.y = cursor - leaf.box[0], -leaf.box[1]
         cursor = leaf.placed[2] + channel
+    for first, second in zip(leaves, leaves[1:]):
+        if _near(first.placed, second.placed, LEAF_CLEAR):
+            raise RuntimeError(f"{first.name} and {second.name} come within {LEAF_CLEAR} nm of each other")
 
 
 def straps(leaves):
