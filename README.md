@@ -2,7 +2,7 @@
 
 haultrim sizes, draws and checks the comparator and trim loop that cancel a sensor readout's offset at power-up. The loop follows the offset calibration scheme of "Offset and gain calibration circuit for MIM-ISFET devices" (Sect. 5.1 and Sect. 6). A 3-bit PMOS M-2M divider with a sign circuit trims the readout current, a clocked comparator compares the result with a target, and a 4-bit counter searches for the trim word. One design is carried through SKY130 and SG13G2.
 
-The first cell through the whole flow is ht_comparator on SKY130, a double-tail comparator with an SR latch and output buffer. Its sizes are in `sizing/sky130/ht_comparator.toml`, and the hand calculation behind them, its layout and its signed-off figures in `doc/comparator.md`. The SG13G2 comparator (`sizing/sg13g2/ht_comparator.toml`) was sized by `haultrim size` and has been simulated on its schematic only. ht_dac, the divider with its sign circuit, bus amplifier and bias, is drawn on SKY130 as well, and `doc/dac.md` holds its circuit, layout and figures on the extracted netlist. The review of the plan is kept in `doc/design_review.rst` and the CI time budget in `doc/budget.md`.
+The first cell through the whole flow is ht_comparator on SKY130, a double-tail comparator with an SR latch and output buffer. Its sizes are in `sizing/sky130/ht_comparator.toml`, and the hand calculation behind them, its layout and its signed-off figures in `doc/comparator.md`. The SG13G2 comparator (`sizing/sg13g2/ht_comparator.toml`) was sized by `haultrim size` and has been simulated on its schematic only. ht_dac, the divider with its sign circuit, bus amplifier and bias, is drawn on SKY130 as well, and `doc/dac.md` holds its circuit, layout and figures on the extracted netlist. ht_trim, the central block, joins the two leaves. It has a netlist on both kits and a SKY130 layout made of the two leaf layouts, described in `doc/trim.md`. The review of the plan is kept in `doc/design_review.rst` and the CI time budget in `doc/budget.md`.
 
 ## Setup
 
@@ -21,7 +21,7 @@ make test   # run the tests (needs make first)
 |---|---|---|
 | tables | build/tables/KIT/DEVICE_CORNER.npz, gm/ID tables of four devices at three corners | 15 s |
 | matching | build/matching/KIT.json, A_VT and A_beta from 200 pairs a geometry | 40 s |
-| netlists | build/netlists/KIT/CELL.spice for every sizing record, equal to the committed `netlists/` copies | 1 s |
+| netlists | build/netlists/KIT/CELL.spice for every sizing record and for ht_trim, equal to the committed `netlists/` copies | 1 s |
 | layout | build/layout/KIT/CELL.tcl, .mag and .gds for every kit with a layout generator (SKY130 today) | 2 s |
 
 `haultrim size comparator --kit KIT` sizes ht_comparator from equations on the tables and the matching coefficients, and writes the record, with a report of its predicted offset, delay and supply rejection at every corner, to `build/size/KIT/`. With `--predict RECORD` it predicts a given record instead. `haultrim size compare REPORT VALUES` holds a report against the `spec/values.csv` of a `signoff sim` run. The model and its checks against ngspice are in `doc/sizing.md`.
