@@ -73,12 +73,12 @@ def test_model_agrees_with_the_extracted_loop_at_tt(tmp_path):
     done = subprocess.run(["signoff", "sim", CONFIG, "loop", "--corner", "tt", "--samples", "0", "-j", "2",
                            "--at", f"offset_lsb={targets}", "--out", str(out)],
                           cwd=ROOT, capture_output=True, text=True, timeout=900)
+    logs = {float(path.parent.name.removeprefix("tt_offset_lsb_")): path for path in (out / "spec" / "loop").glob("tt_offset_lsb_*/run.log")}
     found = {}
     for target in TARGETS:
-        logs = list((out / "spec" / "loop").glob(f"tt_offset_lsb_{target:g}/run.log"))
-        if len(logs) != 1:
+        if target not in logs:
             pytest.fail(f"no run log for offset_lsb = {target:g}:\n{done.stdout}{done.stderr}")
-        wrong = loop.disagreements(loop.search(target), spice.values(logs[0].read_text()))
+        wrong = loop.disagreements(loop.search(target), spice.values(logs[target].read_text()))
         if wrong:
             found[target] = wrong
     assert found == {}
