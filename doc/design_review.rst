@@ -16,7 +16,7 @@ The plan was broken against concrete cases before any design work. Each row belo
      - The transimpedance stage inverts (Vout = VDD/2 - R1 I into iout). With b3 = 1 sourcing current, a target 3.3 steps above Vout loads b3 = 1, every count lowers Vout further, and the search ends at 1111 with 10.3 LSB error.
      - high
      - b3 = 1 selects the sign mirror, which sinks current from iout and raises Vout. The divider current is defined as the current sunk from iout.
-     - Loop bench at tt with offset_lsb = 3.3 (must end at 0100) and a loop-model test with the inverting sense. Not built yet (step 5).
+     - The loop bench, where offset_lsb = 3.3 ends at 0100 with 0.71 LSB on the extracted SKY130 block at tt, and the loop-model tests with the inverting sense (``doc/loop.md``).
    * - R2
      - ``out`` comes from an SR latch that keeps the last decision, so a delay transient that starts with ``out`` already at the final rail measures nothing and voids the run.
      - medium
@@ -41,7 +41,7 @@ The plan was broken against concrete cases before any design work. Each row belo
      - Counting both clock edges from the release of start gives 10 clocks for offset_lsb = 3.3 and 16 at the ends of the range.
      - medium
      - ``clocks`` counts falling edges from the release of start to the edge that asserts done, that edge included.
-     - Loop bench at tt with offset_lsb = 6.2 (must give 9) and the counter's Icarus testbench. Not built yet (step 5).
+     - The loop bench, where offset_lsb = 6.2 takes 9 clocks at every corner of both kits, and the counter's Icarus testbench (``tests/test_counter.py``).
    * - R7
      - A shared cascode gate leaves the output and dump buses 87 to 199 mV apart at the ends of the range, giving DNL up to 1.69 LSB at SG13G2 ss, 1.08 V.
      - high
@@ -56,7 +56,7 @@ The plan was broken against concrete cases before any design work. Each row belo
      - A start pulse shorter than a clock period, or a clock that idles high at power-up, leaves ``out`` holding a decision made at the old word. The first falling edge then loads a stale sign into b3 and the search ends on a wrong word with 3.3 LSB error.
      - high
      - start_n must stay low for a full period of the running clock, including a rising edge after the word 0000 has settled. The counter testbench must show a short pulse and a restart after done.
-     - Counter testbench. Not built yet (step 5); listed as ``haultrim:counter-start-pulse``.
+     - The counter's Icarus testbench shows the stale load of a 50 ns pulse and a correct restart after done with a full-period pulse (``tests/test_counter.py``). The loop bench holds start_n low over the rising edge at 0.5 us.
    * - S2
      - The ripple bench applies the supply edge only 2 ns before, at and 2 ns after the clock edge, while the latch is still nearly balanced several nanoseconds later, which is where clock-buffer bounce arrives.
      - medium

@@ -64,4 +64,29 @@ The five targets inside the range meet the loop rows (9 clocks, 1 LSB). The two 
 
 `taskset -c 0 python3 -m pytest -q tests/test_counter.py tests/test_loop.py` passed all 72 tests on the tree of commit c8b883d, with Icarus Verilog 13.0, and the table above is the output of `python3 -m haultrim.cli loop -9 -6.7 -2.4 0.6 3.3 6.2 9` on the same tree.
 
-The model has not yet been compared with the co-simulated loop on ht_trim, which does not exist yet.
+## Loop bench
+
+`benches/loop.sp` closes the loop at transistor level on ht_trim. The counter runs in ngspice through d_cosim, from `build/cosim/trim_counter.so`, which `make` builds from `rtl/trim_counter.v` with Verilator through ngspice's `vlnggen` script. The bench holds:
+
+- a transimpedance stage of the bench (an ideal amplifier holding iout at VDD/2 through R1 = 10 kOhm), whose output reaches inn through 10 kOhm and 1 pF, with the target at VDD/2 reaching inp through the same
+- a sensor current that sinks offset_lsb steps of 2.5 uA from iout, which puts Vout offset_lsb steps above the target at word 0000
+- one supply source feeding vdd through 10 Ohm, with the counter's clock and word drivers (two kit inverters each), an inverter on the comparator's output and the clock inverters of four flip-flops with 10 fF each, all drawn from the far side of that resistor beside the block
+- Iref from the source side, so that idd_ua, the average current into the block's vdd from the release of start_n to done, leaves it out.
+
+start_n is released at 1.2 us, after a rising edge at 0.5 us at word 0000, so the first falling edge of the search comes at 2 us. The bench prints the word 0.3 us after each falling edge (word_1 to word_9), clocks, code, error_lsb (|Vout - target| at the end in steps of 25 mV) and idd_ua.
+
+Figures from `signoff run signoff/trim_sky130.toml` (extracted ht_trim) and `signoff run signoff/trim_sg13g2.toml` (schematic), both on the tree of commit 27f7020, pinned to two cores each:
+
+| offset_lsb | Final word | clocks | error_lsb SKY130 tt / ss / ff | error_lsb SG13G2 tt / ss / ff |
+|---|---|---|---|---|
+| -6.7 | 1111 | 9 | 0.290 / 0.274 / 0.318 | 0.344 / 0.243 / 0.443 |
+| -2.4 | 1011 | 5 | 0.584 / 0.596 / 0.576 | 0.681 / 0.634 / 0.741 |
+| 0.6 | 0001 | 3 | 0.409 / 0.415 / 0.395 | 0.398 / 0.404 / 0.404 |
+| 3.3 | 0100 | 6 | 0.711 / 0.707 / 0.740 | 0.698 / 0.699 / 0.703 |
+| 6.2 | 0111 | 9 | 0.800 / 0.811 / 0.809 | 0.796 / 0.801 / 0.803 |
+
+Every search ends on the same word and takes the same number of clocks at every corner of both kits, and loop_clocks and loop_error are met everywhere. offset_lsb = 3.3 ends at 0100 with 0.71 LSB on SKY130 at tt (R1), and 6.2 takes 9 clocks (R6). The stretch row supply_current gave 6.9 to 18.4 uA on SKY130 and 6.9 to 23.5 uA on SG13G2, against 100 uA. The fault counter_ignores_flip was caught on both kits by loop_error, in the same runs.
+
+## Model against the co-simulation
+
+`tests/test_loop_cosim.py` runs the loop bench on the extracted SKY130 ht_trim at tt for the five targets and at -9 and +9 steps, and compares every run with the model's search on the ideal divider without comparator offset: the word after each of the nine falling edges (held at the final word after done), the clock count and the final word. All seven agree code for code (`python3 -m pytest tests/test_loop_cosim.py` on commit 27f7020). The comparison itself is tested with a word changed after one edge, after done, unequal clock counts in both orders, a changed final word and missing or garbled figures.
