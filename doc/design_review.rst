@@ -26,7 +26,7 @@ The plan was broken against concrete cases before any design work. Each row belo
      - The -0 and +0 codes both carry only leakage, so their difference has no reliable sign and a result of -4e-7 LSB fails the monotonic rows.
      - high
      - min_step_lsb is taken over the 14 pairs whose ideal step is one LSB. The -0/+0 pair stays in dnl_lsb with an ideal step of 0.
-     - dac bench at ss with 40 samples. Not built yet (step 4).
+     - The dac bench, which prints the -0/+0 step on its own (``zero_step_lsb``). monotonic_mc was met with 0.813 LSB at ss over 40 samples on the extracted SKY130 cell (``doc/dac.md``).
    * - R4
      - The trip-point search resolves 0.0122 mV, so a good comparator's ripple error is a few steps, which the sign-off command takes for a misprinted unit against a 2 mV limit.
      - medium
@@ -36,7 +36,7 @@ The plan was broken against concrete cases before any design work. Each row belo
      - Halving one unit of the termination leg stays inside every row (DNL 0.18 LSB), so a half_2m_width fault planted there is caught by nothing.
      - medium
      - The fault halves the upper unit of the MSB's 2M leg (DNL 1.41 LSB).
-     - Fault half_2m_width. Not built yet (step 4).
+     - Fault half_2m_width on both configurations, caught by dnl in the sign-off runs, and the sizing tests in ``tests/test_size_dac.py``, where the ladder model gives 1.41 LSB with the MSB's upper unit halved and 0.18 LSB with a termination unit halved.
    * - R6
      - Counting both clock edges from the release of start gives 10 clocks for offset_lsb = 3.3 and 16 at the ends of the range.
      - medium
@@ -46,7 +46,7 @@ The plan was broken against concrete cases before any design work. Each row belo
      - A shared cascode gate leaves the output and dump buses 87 to 199 mV apart at the ends of the range, giving DNL up to 1.69 LSB at SG13G2 ss, 1.08 V.
      - high
      - A small amplifier drives the dump bus's cascode gate so that the dump terminal follows the output terminal.
-     - dac bench on SG13G2 at ss without mismatch, printing both bus voltages. Not built yet (step 4).
+     - The dac bench prints both bus voltages at codes -7, -1, +1 and +7, and the project's row bus_match holds them within 5 mV at every corner. SG13G2 at ss gave 0.61 mV on the schematic (``doc/dac.md``).
    * - R8
      - At about 110 transients per offset run the benches of both kits and the faults pass 60 minutes of CI on 2 cores.
      - high
