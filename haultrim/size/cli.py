@@ -4,7 +4,7 @@ from pathlib import Path
 from haultrim import record
 from haultrim.characterise import TableError
 from haultrim.size import BudgetError, PredictionError, SizeError, Technology, compare, load_report, simulated
-from haultrim.size import comparator
+from haultrim.size import comparator, dac
 
 
 def run(arguments):
@@ -12,6 +12,8 @@ def run(arguments):
     try:
         if arguments.cell == "compare":
             return _compare(arguments)
+        if arguments.cell == "dac":
+            return _dac(arguments)
         return _comparator(arguments)
     except BudgetError as error:
         print(f"haultrim: {error} (binding: {error.binding})", file=sys.stderr)
@@ -40,6 +42,30 @@ def _comparator(arguments):
         summary = comparator.report(technology, devices, arguments.parasitics, budget, source=str(out))
         written += comparator.write_report(arguments.report or out.with_suffix(".json"), summary)
     print(comparator.markdown(summary), end="")
+    for path in written:
+        print(f"haultrim: wrote {path}")
+    return 0
+
+
+def _dac(arguments):
+    kit = arguments.kit
+    technology = Technology(kit, arguments.tables, arguments.matching)
+    folder = dac.default_folder(kit)
+    if arguments.predict:
+        devices = record.load(kit, dac.CELL, arguments.predict)
+        dac.check_sizes(kit, devices)
+        summary = dac.report(technology, devices, mode="predict", source=str(arguments.predict))
+        written = dac.write_report(arguments.report or folder / f"{dac.CELL}_prediction.json", summary)
+    else:
+        budget = dac.Budget(unit_sigma=arguments.sigma * 1e-2)
+        devices = dac.size(technology, budget)
+        dac.check_sizes(kit, devices)
+        out = Path(arguments.out) if arguments.out else folder / f"{dac.CELL}.toml"
+        origin = f"from haultrim size dac (unit sigma {arguments.sigma:g} percent)"
+        written = [dac.write_record(out, kit, devices, origin)]
+        summary = dac.report(technology, devices, budget, source=str(out))
+        written += dac.write_report(arguments.report or out.with_suffix(".json"), summary)
+    print(dac.markdown(summary), end="")
     for path in written:
         print(f"haultrim: wrote {path}")
     return 0

@@ -1,0 +1,951 @@
+import itertools
+import json
+import math
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from haultrim import ROOT, kits, netlist, record, spice
+from haultrim.characterise import TableError, thermal_voltage
+from haultrim.size import BudgetError, SizeError
+from haultrim.size.comparator import rules, snap
+
+CELL = "ht_dac"
+
+# BENCH CONDITIONS
+IREF = 20e-6         # A into n0
+STEP = IREF / 8
+FULL_SCALE = 7 * STEP
+SAMPLES = 120        # 40 mismatch samples at each of three corners
+
+# BUDGET
+UNIT_SIGMA = 0.01       # relative current sigma of one ladder unit
+MIRROR_SIGMA = 0.005    # relative gain sigma of the sign mirror
+# The model gave half of the prototype's simulated mirror gain error at ff (doc/sizing.md), and the full-scale
+# rows allow 5 percent.
+MIRROR_ERROR = 0.015    # systematic gain error of the sign mirror
+HEADROOM = 0.2          # V from n0 up to VDD, left to the reference source
+DAMP_FLOOR = 0.1        # V, lowest output of the bus amplifier
+BUS_OFFSET = 5e-3       # V between the bus terminals
+BUS_DNL = 0.05          # LSB from that offset
+# The layout adds to the gate area, so the gate area alone must fit the divider's area budget.
+AREA = 8000.0           # um2
+
+# A unit is taken from those within this share of the largest bus difference that any unit tolerates.
+TOLERANCE_SHARE = 0.9
+
+# CASCODE BIAS
+# vcas comes from the default bias, whose devices are longer than the tables reach. The prototype's simulations
+# put it between these values, and every check takes the end that is worse for it.
+VCAS = (0.13, 0.16)     # V
+
+# KIT LIMITS
+# BSIM4 divides the SKY130 ladder with an error of 1 to 2 percent of a leg's current that the pseudo-voltage model
+# can't see, and the error falls as the unit widens. The prototype's W/L of 32 is the narrowest with a simulated
+# DNL (0.03, 0.025 and 0.07 LSB at ss, tt and ff), so no unit goes below it.
+LEAST_ASPECT = {"sky130": 32.0, "sg13g2": 0.0}
+
+# MONTE CARLO
+DRAWS = 20000
+SEED = 8101
+
+# DEFAULT SIZES
+# type, width of one finger (um), length (um, None for the kit's minimum), fingers, units
+DEFAULTS = {
+    "amp_in": ("n", 1.0, 4.0, 1, 1),
+    "amp_load": ("p", 2.0, 1.0, 1, 1),
+    "amp_tail": ("n", 2.0, 2.0, 1, 1),
+    "amp_out": ("p", 2.0, 1.0, 1, 8),
+    "amp_sink": ("n", 2.0, 2.0, 1, 4),
+    "amp_comp": ("c", 10.0, 10.0, 1, 1),
+    "bias_set": ("p", 0.5, 8.0, 1, 1),
+    "bias_n": ("n", 2.0, 2.0, 1, 1),
+    "bias_cas": ("n", 0.5, 10.0, 1, 1),
+    "sign_p": ("p", 4.0, None, 1, 1),
+    "sign_n": ("n", 2.0, None, 1, 1),
+    "mirror_off": ("n", 0.5, None, 1, 1),
+    "buf_p": ("p", 1.0, None, 1, 1),
+    "buf_n": ("n", 0.5, None, 1, 1),
+}
+
+NOTES = {
+    "leg2_upper": "MSB 2M leg, upper unit",
+    "leg2_out": "MSB 2M leg, switch to the output bus",
+    "leg2_dump": "MSB 2M leg, switch to the dump bus",
+    "series_1": "series unit from iref to n1",
+    "leg1_upper": "b1 2M leg, upper unit",
+    "leg1_out": "b1 2M leg, switch to the output bus",
+    "leg1_dump": "b1 2M leg, switch to the dump bus",
+    "series_0": "series unit from n1 to n2",
+    "leg0_upper": "LSB 2M leg, upper unit",
+    "leg0_out": "LSB 2M leg, switch to the output bus",
+    "leg0_dump": "LSB 2M leg, switch to the dump bus",
+    "term_upper": "termination leg, upper unit",
+    "term_lower": "termination leg, lower unit to the dump bus",
+    "ladder_dummy": "off dummies at the ends of the ladder row",
+    "amp_in": "amplifier input pair",
+    "amp_load": "amplifier mirror load",
+    "amp_tail": "amplifier tail, from vbn",
+    "amp_out": "amplifier second stage",
+    "amp_sink": "amplifier second-stage sink, from vbn",
+    "amp_comp": "Miller capacitor (MIM), w and l of its plate",
+    "bias_set": "long PMOS with its gate at vss, one for each bias branch",
+    "bias_n": "NMOS diode of vbn",
+    "bias_cas": "NMOS in triode giving vcas",
+    "mirror_in": "mirror diode",
+    "mirror_out": "mirror output",
+    "mirror_dummy": "off dummies of the mirror",
+    "cg_out": "common-gate device of the output bus, gate at vcas",
+    "cg_dump": "common-gate device of the dump bus, gate driven by the amplifier",
+    "sign_p": "sign switches, PMOS half of each transmission gate",
+    "sign_n": "sign switches, NMOS half",
+    "mirror_off": "holds the mirror off while b3 = 0",
+    "buf_p": "code buffers, PMOS",
+    "buf_n": "code buffers, NMOS",
+}
+ROLES = list(NOTES)
+
+# SIGN SWITCHES
+# The tables can't give a short switch whose source sits 0.5 to 1 V from its bulk (they put the drop at 1.2 to 14
+# times ngspice's), so the drop of one transmission gate of sign_p 4 um and sign_n 2 um at the kit's minimum
+# length is taken from ngspice operating points with iout at VDD/2, and scaled by width (doc/sizing.md).
+SWITCH_DROPS = {  # V at 2.5 and 17.5 uA
+    "sky130": {"ss": (0.0176, 0.1089), "tt": (0.0104, 0.0847), "ff": (0.0042, 0.0327)},
+    "sg13g2": {"ss": (0.0127, 0.0805), "tt": (0.0059, 0.0415), "ff": (0.0027, 0.0189)},
+}
+SWITCH_REFERENCE = (4.0, 2.0)  # um, sign_p and sign_n of the measured gate
+SWITCH_DROP = 0.02             # V at full scale
+SWITCH_SCALES = (1, 2, 3, 4, 6, 8)  # fingers of the measured widths
+
+# SEARCH GRID
+UNIT_WIDTHS = (0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)  # um, one finger
+UNIT_FINGERS = (1, 2, 4, 8, 16)
+UNIT_LONGEST = 4.0
+# SG13G2 pfets with fingers wider than about 15 um carry far less current per um than the 5 um fingers of the
+# tables (a 40 um finger needs 0.18 V more VSG than four of 10 um), so no finger is wider than 10 um.
+CASCODE_WIDTHS = (1.0, 2.0, 4.0, 6.0, 8.0, 10.0)
+CASCODE_FINGERS = (1, 2, 4, 8, 16)
+# The tables hold VDS = VDD/2, and cg_out works at 0.1 to 0.3 V, where DIBL makes a short device need far more
+# VSG than its table says. From 0.5 um on the difference is small. cg_dump drains to vss and may be short.
+CASCODE_LENGTHS = {"cg_out": 0.5, "cg_dump": 0.0}  # shortest, um
+CASCODE_LONGEST = 1.0
+MIRROR_WIDTHS = (1.0, 2.0, 4.0, 6.0, 8.0, 10.0)
+MIRROR_FINGERS = (1, 2, 4)
+MIRROR_LENGTHS = (2.0, 3.0, 4.0, 6.0, 8.0, 10.0)  # beyond the tables' 4 um, read as a long channel
+MIRROR_UNITS = 2  # common centroid
+
+# LADDER
+# (role, upper node, lower node); obus and dbus are the bus terminals
+UNITS = [
+    ("leg2_upper", "iref", "m2"), ("leg2_out", "m2", "obus"), ("leg2_dump", "m2", "dbus"),
+    ("series_1", "iref", "n1"), ("leg1_upper", "n1", "m1"), ("leg1_out", "m1", "obus"), ("leg1_dump", "m1", "dbus"),
+    ("series_0", "n1", "n2"), ("leg0_upper", "n2", "m0"), ("leg0_out", "m0", "obus"), ("leg0_dump", "m0", "dbus"),
+    ("term_upper", "n2", "mt"), ("term_lower", "mt", "dbus"),
+]
+LADDER = [role for role, *_ in UNITS]
+NODES = ["iref", "n1", "n2", "m2", "m1", "m0", "mt"]
+SWITCHES = {"leg2_out": 2, "leg1_out": 1, "leg0_out": 0, "leg2_dump": 2, "leg1_dump": 1, "leg0_dump": 0}
+CODES = [(0, magnitude) for magnitude in range(7, -1, -1)] + [(1, magnitude) for magnitude in range(8)]  # -7 to +7
+
+
+class ModelError(SizeError):
+    pass
+
+
+# BODY EFFECT
+# The square-root law, with its coefficient from the slope factor n at VSB = 0. Taking (n - 1) VSB instead puts
+# the common-gate devices' VSG 20 to 80 mV higher than ngspice does at 0.5 V of VSB.
+SURFACE = 0.8  # V, twice the Fermi potential
+
+
+def body_effect(slope, vsb):
+    """Rise of the threshold with the source vsb from the bulk (V), for slope factor n."""
+    if vsb <= 0:
+        return (slope - 1) * vsb
+    return 2 * (slope - 1) * math.sqrt(SURFACE) * (math.sqrt(SURFACE + vsb) - math.sqrt(SURFACE))
+
+
+# SIZES
+def width(device):
+    """Total width of one role, every unit."""
+    return device.w * device.nf * device.units
+
+
+def gate_area(devices, roles=None):
+    """Gate area in um2, every instance of the topology counted, the capacitor left out."""
+    return sum(width(devices[role]) * devices[role].l for _, role, *_ in netlist.DAC
+               if devices[role].kind != "c" and (roles is None or role in roles))
+
+
+def defaults(kit):
+    entry = kits.get(kit)
+    return {role: record.Device(role, kind, w, entry.minimum_length if l is None else l, nf, units)
+            for role, (kind, w, l, nf, units) in DEFAULTS.items()}
+
+
+def with_unit(devices, unit):
+    sized = dict(devices)
+    for role in LADDER:
+        sized[role] = replace(unit, role=role, units=1)
+    sized["ladder_dummy"] = replace(unit, role="ladder_dummy", units=2)
+    return sized
+
+
+def with_mirror(devices, mirror):
+    return {**devices, **{role: replace(mirror, role=role) for role in ("mirror_in", "mirror_out", "mirror_dummy")}}
+
+
+def check_sizes(kit, devices):
+    """Every role of the topology present, on the kit's grid and within its minimum width and length, and the ladder uniform."""
+    entry = kits.get(kit)
+    least, grid = rules(kit)
+    missing = sorted(set(ROLES) - set(devices))
+    if missing:
+        raise SizeError(f"the sizing has no {', '.join(missing)}")
+    for role, device in devices.items():
+        if device.kind == "c":
+            continue
+        for name, value in (("w", device.w), ("l", device.l)):
+            if abs(value / grid - round(value / grid)) > 1e-6:
+                raise SizeError(f"{role}: {name} = {value:g} um is off the {grid:g} um grid of {kit}")
+        if device.w < least - 1e-9:
+            raise SizeError(f"{role}: w = {device.w:g} um is below the {least:g} um minimum of {kit}")
+        if device.l < entry.minimum_length - 1e-9:
+            raise SizeError(f"{role}: l = {device.l:g} um is below the {entry.minimum_length:g} um minimum of {kit}")
+    unit = replace(devices["leg2_upper"], role="", units=1)
+    for role in LADDER + ["ladder_dummy"]:
+        if devices[role].kind != "p" or replace(devices[role], role="", units=1) != unit:
+            raise SizeError(f"{role} differs from leg2_upper; every ladder role is one unit of the same size")
+
+
+# LADDER MODEL
+# With a common gate and bulk, a PMOS carries F(source) - F(drain), where F is its forward current at a terminal
+# potential (Bult and Geelen). F is linear in W, so the ladder is a linear network of unit conductances in F, and
+# it divides exactly for any potentials as long as both bus terminals sit at one F. A unit's mismatch is a change
+# of its conductance. Conductances are relative, 1 for a nominal unit.
+def bus_currents(conductances, iref=IREF, out_level=0.0, dump_level=0.0):
+    """Output and dump bus currents of the codes 0 to 7, shape (..., 8), for conductances of shape (..., 13) in LADDER order.
+    out_level and dump_level are the buses' F in A, relative to any common level."""
+    g = np.asarray(conductances, dtype=float)
+    if g.shape[-1] != len(LADDER):
+        raise ModelError(f"the ladder has {len(LADDER)} units, not {g.shape[-1]}")
+    if not np.all(np.isfinite(g)) or np.any(g <= 0):
+        raise ModelError("unit conductances must be finite and positive")
+    index = {node: position for position, node in enumerate(NODES)}
+    level = {"obus": out_level, "dbus": dump_level}
+    outputs, dumps = [], []
+    for code in range(8):
+        matrix = np.zeros(g.shape[:-1] + (len(NODES), len(NODES)))
+        source = np.zeros(g.shape[:-1] + (len(NODES),))
+        source[..., index["iref"]] = iref
+        conducting = []
+        for position, (role, upper, lower) in enumerate(UNITS):
+            if role in SWITCHES and ((code >> SWITCHES[role]) & 1) != role.endswith("_out"):
+                continue
+            conducting.append((position, upper, lower))
+            value = g[..., position]
+            matrix[..., index[upper], index[upper]] += value
+            if lower in index:
+                matrix[..., index[lower], index[lower]] += value
+                matrix[..., index[upper], index[lower]] -= value
+                matrix[..., index[lower], index[upper]] -= value
+            else:
+                source[..., index[upper]] += value * level[lower]
+        nodes = np.linalg.solve(matrix, source[..., None])[..., 0]
+        totals = {"obus": 0.0, "dbus": 0.0}
+        for position, upper, lower in conducting:
+            if lower in level:
+                totals[lower] = totals[lower] + g[..., position] * (nodes[..., index[upper]] - level[lower])
+        outputs.append(totals["obus"])
+        dumps.append(totals["dbus"])
+    return np.stack(np.broadcast_arrays(*outputs), axis=-1), np.stack(np.broadcast_arrays(*dumps), axis=-1)
+
+
+def signed_currents(outputs, gain=1.0):
+    """The current sunk from iout at the 16 signed codes, -7 to +7, from the output bus currents of codes 0 to 7.
+    b3 = 0 sources the bus current into iout, b3 = 1 sinks it through the mirror of this gain."""
+    outputs = np.asarray(outputs, dtype=float)
+    gain = np.asarray(gain, dtype=float)[..., None]
+    negative = -outputs[..., ::-1]
+    positive = gain * outputs
+    return np.concatenate([negative, positive], axis=-1)
+
+
+def linearity(currents):
+    """lsb, DNL, smallest step and both full scales of signed currents, as the dac bench takes them."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.shape[-1] != len(CODES):
+        raise ModelError(f"a transfer has {len(CODES)} signed codes, not {currents.shape[-1]}")
+    lsb = (currents[..., -1] - currents[..., 0]) / 14
+    steps = np.diff(currents, axis=-1) / lsb[..., None]
+    ideal = np.ones(15)
+    ideal[7] = 0.0  # -0 to +0
+    errors = steps - ideal
+    return {"lsb": lsb, "errors": errors, "dnl": np.max(np.abs(errors), axis=-1),
+            "min_step": np.min(np.delete(steps, 7, axis=-1), axis=-1),
+            "fullscale_pos": np.abs(currents[..., -1]), "fullscale_neg": np.abs(currents[..., 0])}
+
+
+def ladder_linearity(conductances, gain=1.0):
+    outputs, _ = bus_currents(conductances)
+    return linearity(signed_currents(outputs, gain))
+
+
+def nominal_conductances(changes=None):
+    """Unit conductances with some roles scaled, as a planted width."""
+    changes = changes or {}
+    unknown = sorted(set(changes) - set(LADDER))
+    if unknown:
+        raise ModelError(f"{', '.join(unknown)} is not a ladder unit")
+    return np.array([float(changes.get(role, 1.0)) for role in LADDER])
+
+
+def monte_carlo(sigmas, gain=1.0, gain_sigma=0.0, draws=DRAWS, seed=SEED):
+    """DNL of the ladder with a relative conductance sigma for each unit (LADDER order) and a mirror gain sigma,
+    from a fixed seed. Gives the DNL's mean, the sigma of each step's error and the median of the worst of SAMPLES."""
+    sigmas = np.asarray(sigmas, dtype=float)
+    if sigmas.shape not in ((), (len(LADDER),)) or not np.all(np.isfinite(sigmas)) or np.any(sigmas < 0):
+        raise ModelError("unit sigmas must be one finite value or one for each of the 13 units, none negative")
+    if not (math.isfinite(gain_sigma) and gain_sigma >= 0) or draws < SAMPLES:
+        raise ModelError(f"the gain sigma must be finite and not negative, and draws at least {SAMPLES}")
+    generator = np.random.default_rng(seed)
+    conductances = 1 + np.broadcast_to(sigmas, (len(LADDER),)) * generator.standard_normal((draws, len(LADDER)))
+    gains = gain * (1 + gain_sigma * generator.standard_normal(draws))
+    if np.any(conductances <= 0):
+        raise ModelError("a unit sigma this large draws conductances below zero")
+    figures = linearity(signed_currents(bus_currents(conductances)[0], gains))
+    dnl = figures["dnl"]
+    step_sigma = np.std(figures["errors"], axis=0)
+    return {"draws": draws, "seed": seed, "dnl_mean": float(np.mean(dnl)),
+            "dnl_worst_of_samples": float(np.quantile(dnl, 0.5 ** (1 / SAMPLES))),
+            "step_sigma": [float(value) for value in step_sigma], "dnl_sigma": float(np.max(step_sigma)),
+            "monotonic_fraction": float(np.mean(figures["min_step"] >= 0))}
+
+
+# DEVICE MODEL
+class Divider:
+    """Operating points, headroom and mismatch of ht_dac from the gm/ID tables."""
+
+    def __init__(self, technology, devices, vcas=VCAS):
+        self.technology = technology
+        self.devices = devices
+        self.vcas = vcas
+        missing = sorted(set(ROLES) - set(devices))
+        if missing:
+            raise SizeError(f"the sizing has no {', '.join(missing)}")
+
+    def curves(self, polarity, corner):
+        return self.technology.curves(polarity, corner.name)
+
+    # LONG DEVICES
+    # The tables end at 4 um. A longer device is read at the longest length, with its current and gds/ID scaled
+    # by that length over its own, as for a long channel. Only a given record's mirror needs this.
+    def read(self, curves, name, length, vgs, check=True):
+        longest = float(curves.table.lengths[-1])
+        scale = 1.0 if length <= longest else longest / length
+        value = curves.at(name, min(length, longest), vgs, check=check)
+        if name == "id_w":
+            return value * scale
+        if name == "gm_gds":
+            return value / scale
+        return value
+
+    # FORWARD CURRENT
+    # Bulk at vdd for a PMOS, vss for an NMOS. The tables hold VSB = 0, so a source away from the bulk is read at
+    # the VGS less the threshold's rise. Currents are read without the PMOS check.
+    def forward(self, corner, device, source, gate, shift=0.0):
+        curves = self.curves(device.kind, corner)
+        vgs = self.equivalent_vgs(corner, device, source, gate)
+        vgs = min(max(vgs - shift, float(curves.table.vgs[0])), corner.vdd)
+        return self.read(curves, "id_w", device.l, vgs, check=False) * width(device)
+
+    def equivalent_vgs(self, corner, device, source, gate):
+        curves = self.curves(device.kind, corner)
+        slope = curves.slope_factor(min(device.l, float(curves.table.lengths[-1])))
+        if device.kind == "p":
+            return source - gate - body_effect(slope, corner.vdd - source)
+        return gate - source - body_effect(slope, source)
+
+    def pmos_source(self, corner, device, gate, current):
+        """The source potential at which a PMOS with its gate at gate and its drain well below carries current."""
+        top = corner.vdd
+        if self.forward(corner, device, top, gate) <= current:
+            raise ModelError(f"{corner.name}: {device.role} can't carry {current * 1e6:.3g} uA with its gate at {gate:.3f} V")
+        return brentq(lambda source: self.forward(corner, device, source, gate) - current, gate, top, xtol=1e-7)
+
+    def pmos_gate(self, corner, device, source, current):
+        """The gate potential at which a PMOS with its source at source carries current."""
+        if self.forward(corner, device, source, 0.0) <= current:
+            raise ModelError(f"{corner.name}: {device.role} can't carry {current * 1e6:.3g} uA from {source:.3f} V even with its gate at vss")
+        return brentq(lambda gate: self.forward(corner, device, source, gate) - current, 0.0, source, xtol=1e-7)
+
+    def saturation(self, corner, device, source, gate):
+        """VDS at saturation, 2/(gm/ID) and never below 4 UT."""
+        curves = self.curves(device.kind, corner)
+        vgs = min(max(self.equivalent_vgs(corner, device, source, gate), float(curves.table.vgs[1])), corner.vdd)
+        gm_id = self.read(curves, "gm_id", device.l, vgs, check=False)
+        return max(2 / gm_id, 4 * thermal_voltage(corner.temp))
+
+    # LADDER
+    def ladder(self, corner, bus):
+        """Node potentials and unit operating points with both buses at bus."""
+        unit = self.devices["leg2_upper"]
+        floor = self.forward(corner, unit, bus, 0.0)
+        outputs = np.linalg.solve(self.ladder_matrix(), np.eye(len(NODES))[0] * IREF)
+        levels = {node: floor + value for node, value in zip(NODES, outputs)}
+        potentials = {"obus": bus, "dbus": bus}
+        for node, level in levels.items():
+            if self.forward(corner, unit, corner.vdd, 0.0) <= level:
+                raise ModelError(f"{corner.name}: the ladder can't carry {IREF * 1e6:g} uA below VDD with the buses at {bus:.3f} V")
+            potentials[node] = brentq(lambda source: self.forward(corner, unit, source, 0.0) - level, bus, corner.vdd, xtol=1e-7)
+        return potentials
+
+    @staticmethod
+    def ladder_matrix():
+        # with both buses at one level every code has the same network, so code 0 stands for all
+        matrix = np.zeros((len(NODES), len(NODES)))
+        index = {node: position for position, node in enumerate(NODES)}
+        for role, upper, lower in UNITS:
+            if role in SWITCHES and role.endswith("_out"):
+                continue
+            matrix[index[upper], index[upper]] += 1
+            if lower in index:
+                matrix[index[lower], index[lower]] += 1
+                matrix[index[upper], index[lower]] -= 1
+                matrix[index[lower], index[upper]] -= 1
+        return matrix
+
+    def unit_sigmas(self, corner, bus):
+        """Relative current sigma of every unit (LADDER order) with both buses at bus.
+        A threshold shift moves F at both terminals, so the sensitivity is taken from the currents at both."""
+        unit = self.devices["leg2_upper"]
+        mismatch = self.technology.mismatch["p"]
+        area = width(unit) * unit.l
+        sigma_vt = mismatch.sigma_vt(area) / math.sqrt(2)   # one device, from the pair's coefficient
+        sigma_beta = mismatch.sigma_beta(area) / math.sqrt(2)
+        potentials = self.ladder(corner, bus)
+        curves = self.curves("p", corner)
+        delta = 1e-3
+        sigmas, sensitivities = [], []
+        for role, upper, lower in UNITS:
+            high, low = potentials[upper], potentials[lower]
+
+            def current(shift):
+                return self.forward(corner, unit, high, 0.0, shift) - self.forward(corner, unit, low, 0.0, shift)
+
+            nominal = current(0.0)
+            sensitivity = (current(-delta) - current(delta)) / (2 * delta) / nominal
+            sensitivities.append(sensitivity)
+            sigmas.append(math.hypot(sigma_beta, sensitivity * sigma_vt))
+        return np.array(sigmas), np.array(sensitivities), potentials
+
+    def bus_offset_dnl(self, corner, bus, offset=BUS_OFFSET):
+        """DNL with the dump terminal offset from the output terminal, either way."""
+        unit = self.devices["leg2_upper"]
+        level = self.forward(corner, unit, bus, 0.0)
+        worst = 0.0
+        for sign in (1, -1):
+            dump = self.forward(corner, unit, bus + sign * offset, 0.0) - level
+            outputs, _ = bus_currents(nominal_conductances(), out_level=0.0, dump_level=dump)
+            worst = max(worst, float(linearity(signed_currents(outputs))["dnl"]))
+        return worst
+
+    def bus_tolerance(self, corner, bus, limit=BUS_DNL):
+        """The difference between the buses that gives limit of DNL, at the worse of the bus's two levels.
+        The DNL grows in proportion to a small difference, so it is scaled from the one at BUS_OFFSET."""
+        worst = max(self.bus_offset_dnl(corner, bus["obus_low"]), self.bus_offset_dnl(corner, bus["obus_high"]))
+        return BUS_OFFSET * limit / worst if worst > 0 else math.inf
+
+    def amplifier_offset(self):
+        """Input offset sigma of the bus amplifier from its pair alone (V)."""
+        device = self.devices["amp_in"]
+        return self.technology.mismatch["n"].sigma_vt(width(device) * device.l)
+
+    # SIGN CIRCUIT
+    def switch_drop(self, corner, current):
+        """Drop across the conducting transmission gate, from the measured gate scaled by width."""
+        kit = self.technology.name
+        entry = kits.get(kit)
+        upper, lower = self.devices["sign_p"], self.devices["sign_n"]
+        if abs(upper.l - entry.minimum_length) > 1e-9 or abs(lower.l - entry.minimum_length) > 1e-9:
+            raise ModelError("the sign switches' drop is known only at the kit's minimum length")
+        if kit not in SWITCH_DROPS or corner.name not in SWITCH_DROPS[kit]:
+            raise ModelError(f"no measured sign switch drop for {kit} {corner.name}")
+        low, high = SWITCH_DROPS[kit][corner.name]
+        drop = low + (high - low) * (current - STEP) / (FULL_SCALE - STEP)
+        scale = min(width(upper) / SWITCH_REFERENCE[0], width(lower) / SWITCH_REFERENCE[1])
+        return drop / scale
+
+    def mirror(self, corner, current=FULL_SCALE):
+        """Diode VGS, systematic gain error and gain sigma of the sign mirror at a current."""
+        curves = self.curves("n", corner)
+        device = self.devices["mirror_in"]
+        if replace(self.devices["mirror_out"], role="") != replace(device, role=""):
+            raise ModelError("mirror_out must match mirror_in")
+        floor = self.read(curves, "id_w", device.l, corner.vdd, check=False) * width(device)
+        if floor <= current:
+            raise ModelError(f"{corner.name}: the mirror can't carry {current * 1e6:.3g} uA below VDD")
+        vgs = brentq(lambda value: self.read(curves, "id_w", device.l, value, check=False) * width(device) - current,
+                     float(curves.table.vgs[1]), corner.vdd, xtol=1e-7)
+        gm_id = self.read(curves, "gm_id", device.l, vgs)
+        gds_id = gm_id / self.read(curves, "gm_gds", device.l, vgs)
+        # the output sits at iout, VDD/2, and the diode at its own VGS
+        error = gds_id * (corner.vdd / 2 - vgs)
+        mismatch = self.technology.mismatch["n"]
+        area = width(device) * device.l
+        sigma = math.hypot(mismatch.sigma_beta(area), gm_id * mismatch.sigma_vt(area))
+        return {"vgs": vgs, "gain": 1 + error, "gain_error": error, "gain_sigma": sigma, "gm_id": gm_id}
+
+    # COMMON-GATE DEVICES
+    def output_bus(self, corner, mirror=None):
+        """The output bus at its lowest (2.5 uA, low vcas) and highest (17.5 uA, high vcas), and the saturation
+        margin of cg_out at full scale on the worse side of the sign circuit. A cg_out that leaves saturation
+        holds the bus at most a saturation voltage above its drain, so the bus is bounded by that as well."""
+        mirror = self.mirror(corner) if mirror is None else mirror
+        device = self.devices["cg_out"]
+        low_vcas, high_vcas = self.vcas
+        half = corner.vdd / 2
+        below = max(half, mirror["vgs"]) + self.switch_drop(corner, FULL_SCALE)
+        full = self.pmos_source(corner, device, low_vcas, FULL_SCALE)
+        margin = full - self.saturation(corner, device, full, low_vcas) - below
+        highest = self.pmos_source(corner, device, high_vcas, FULL_SCALE)
+        highest = max(highest, below + self.saturation(corner, device, highest, high_vcas))
+        low = self.pmos_source(corner, device, low_vcas, STEP)
+        low_below = half + self.switch_drop(corner, STEP)
+        low_margin = low - self.saturation(corner, device, low, low_vcas) - low_below
+        return {"obus_low": max(low, low_below), "obus_high": highest, "cascode_margin": margin,
+                "cascode_margin_low_code": low_margin, "ocas_full": below}
+
+    def dump_gate(self, corner, bus, current=IREF):
+        return self.pmos_gate(corner, self.devices["cg_dump"], bus, current)
+
+    # ONE CORNER
+    def evaluate(self, corner, draws=DRAWS, seed=SEED):
+        mirror = self.mirror(corner)
+        bus = self.output_bus(corner, mirror)
+        high = self.ladder(corner, bus["obus_high"])
+        low_sigmas, low_sensitivities, low_potentials = self.unit_sigmas(corner, bus["obus_low"])
+        high_sigmas, high_sensitivities, _ = self.unit_sigmas(corner, bus["obus_high"])
+        sigmas = np.maximum(low_sigmas, high_sigmas)
+        damp = self.dump_gate(corner, bus["obus_low"])
+        nominal = ladder_linearity(nominal_conductances(), mirror["gain"])
+        spread = monte_carlo(sigmas, mirror["gain"], mirror["gain_sigma"], draws, seed)
+        offset = max(self.bus_offset_dnl(corner, bus["obus_low"]), self.bus_offset_dnl(corner, bus["obus_high"]))
+        tolerance = BUS_OFFSET * BUS_DNL / offset if offset > 0 else math.inf
+        worst = int(np.argmax(sigmas))
+        return {
+            "vdd": corner.vdd, "temp": corner.temp,
+            "n0_v": high["iref"], "n0_low_v": low_potentials["iref"], "headroom_v": corner.vdd - high["iref"],
+            "ladder_drop_v": high["iref"] - bus["obus_high"],
+            "obus_low_v": bus["obus_low"], "obus_high_v": bus["obus_high"],
+            "cascode_margin_v": bus["cascode_margin"], "cascode_margin_low_code_v": bus["cascode_margin_low_code"],
+            "damp_v": damp,
+            "unit_sigma_percent": float(sigmas[worst]) * 100, "unit_sigma_role": LADDER[worst],
+            "unit_sigmas_percent": {role: float(value) * 100 for role, value in zip(LADDER, sigmas)},
+            "unit_vt_sensitivity": float(max(np.max(np.abs(low_sensitivities)), np.max(np.abs(high_sensitivities)))),
+            "mirror_vgs_v": mirror["vgs"], "mirror_gain_error_percent": mirror["gain_error"] * 100,
+            "mirror_sigma_percent": mirror["gain_sigma"] * 100,
+            "switch_drop_v": self.switch_drop(corner, FULL_SCALE),
+            "lsb_ua": float(nominal["lsb"]) * 1e6,
+            "fullscale_pos_ua": float(nominal["fullscale_pos"]) * 1e6,
+            "fullscale_neg_ua": float(nominal["fullscale_neg"]) * 1e6,
+            "dnl_lsb": float(nominal["dnl"]),
+            "bus_offset_dnl_lsb": offset, "bus_tolerance_mv": tolerance * 1e3,
+            "amplifier_offset_sigma_mv": self.amplifier_offset() * 1e3,
+            "dnl_mean_lsb": spread["dnl_mean"], "dnl_sigma_lsb": spread["dnl_sigma"],
+            "dnl_worst_of_samples_lsb": spread["dnl_worst_of_samples"],
+            "monotonic_fraction": spread["monotonic_fraction"],
+        }
+
+
+def corners(technology):
+    return technology.kit.corners()
+
+
+def predict(technology, devices, vcas=VCAS, draws=DRAWS, seed=SEED):
+    model = Divider(technology, devices, vcas)
+    return {corner.name: model.evaluate(corner, draws, seed) for corner in corners(technology)}
+
+
+# LIMITS
+@dataclass(frozen=True)
+class Budget:
+    unit_sigma: float = UNIT_SIGMA
+    mirror_sigma: float = MIRROR_SIGMA
+    headroom: float = HEADROOM
+    damp_floor: float = DAMP_FLOOR
+    bus_dnl: float = BUS_DNL
+    mirror_error: float = MIRROR_ERROR
+    switch_drop: float = SWITCH_DROP
+    area: float = AREA
+
+
+def least_aspect(kit):
+    if kit not in LEAST_ASPECT:
+        raise SizeError(f"no least unit W/L for kit {kit}; haultrim size dac knows {', '.join(LEAST_ASPECT)}")
+    return LEAST_ASPECT[kit]
+
+
+def violations(kit, figures, budget=Budget()):
+    """Limits that one corner's figures miss, by name. figures needs only the keys of the limits it is held to."""
+    checks = {
+        "unit_sigma": lambda: figures["unit_sigma_percent"] / 100 <= budget.unit_sigma,
+        "mirror_sigma": lambda: figures["mirror_sigma_percent"] / 100 <= budget.mirror_sigma,
+        "mirror_error": lambda: abs(figures["mirror_gain_error_percent"]) / 100 <= budget.mirror_error,
+        "switch_drop": lambda: figures["switch_drop_v"] <= budget.switch_drop,
+        "headroom": lambda: figures["vdd"] - figures["n0_v"] >= budget.headroom,
+        "damp": lambda: figures["damp_v"] >= budget.damp_floor,
+        "bus_offset": lambda: figures["bus_offset_dnl_lsb"] <= budget.bus_dnl,
+        "aspect": lambda: figures["unit_aspect"] >= least_aspect(kit) - 1e-9,
+        "area": lambda: figures["gate_area_um2"] <= budget.area,
+    }
+    missed = []
+    for name, check in checks.items():
+        try:
+            passed = check()
+        except KeyError:
+            continue
+        if not isinstance(passed, (bool, np.bool_)) or not passed:
+            missed.append(name)
+    return missed
+
+
+# SEARCH
+def unit_candidates(kit, shortest):
+    entry = kits.get(kit)
+    least, grid = rules(kit)
+    lengths = [length for length in entry.lengths if shortest - 1e-9 <= length <= UNIT_LONGEST]
+    widths = sorted({max(snap(value, grid), least) for value in UNIT_WIDTHS})
+    units = [record.Device("leg2_upper", "p", w, l, nf, 1) for l, w, nf in itertools.product(lengths, widths, UNIT_FINGERS)]
+    return sorted(units, key=lambda unit: (width(unit) * unit.l, width(unit) / unit.l))
+
+
+def cascode_candidates(kit, role):
+    least, grid = rules(kit)
+    widths = sorted({max(snap(value, grid), least) for value in CASCODE_WIDTHS})
+    lengths = [length for length in kits.get(kit).lengths if CASCODE_LENGTHS[role] - 1e-9 <= length <= CASCODE_LONGEST]
+    devices = [record.Device(role, "p", w, l, nf, 1) for l, w, nf in itertools.product(lengths, widths, CASCODE_FINGERS)]
+    return sorted(devices, key=lambda device: width(device) * device.l)
+
+
+def mirror_candidates(kit):
+    least, grid = rules(kit)
+    widths = sorted({max(snap(value, grid), least) for value in MIRROR_WIDTHS})
+    devices = [record.Device("mirror_in", "n", w, l, nf, MIRROR_UNITS) for l, w, nf in itertools.product(MIRROR_LENGTHS, widths, MIRROR_FINGERS)]
+    return sorted(devices, key=lambda device: (width(device) * device.l, device.l))
+
+
+def starting_sizes(kit):
+    """The default table with the prototype's searched roles, so that each step can be evaluated before the next."""
+    devices = defaults(kit)
+    devices = with_unit(devices, record.Device("leg2_upper", "p", 4.0, 1.0, 1, 1))
+    devices = with_mirror(devices, record.Device("mirror_in", "n", 4.0, 4.0, 1, 2))
+    for role in ("cg_out", "cg_dump"):
+        devices[role] = record.Device(role, "p", 10.0, 0.5, 4, 1)
+    return devices
+
+
+def choose_mirror(technology, devices, budget, order):
+    """The mirror of least VGS at full scale at ss, then least area, within the gain sigma and error at every corner."""
+    chosen, chosen_vgs = None, math.inf
+    failures = {}
+    for candidate in mirror_candidates(technology.name):
+        trial = with_mirror(devices, candidate)
+        model = Divider(technology, trial)
+        missed = []
+        try:
+            for corner in order:
+                figures = model.mirror(corner)
+                missed = violations(technology.name, {"mirror_sigma_percent": figures["gain_sigma"] * 100,
+                                                      "mirror_gain_error_percent": figures["gain_error"] * 100}, budget)
+                if missed:
+                    break
+                if corner is order[0]:
+                    vgs = figures["vgs"]
+        except (SizeError, TableError) as error:
+            failures.setdefault("model", str(error))
+            continue
+        for name in missed:
+            failures.setdefault(name, candidate)
+        if not missed and vgs < chosen_vgs - 1e-3:
+            chosen, chosen_vgs = trial, vgs
+    if chosen is None:
+        raise BudgetError(f"no sign mirror of {technology.name} meets a gain sigma of {budget.mirror_sigma * 100:g} percent and a gain error "
+                          f"of {budget.mirror_error * 100:g} percent (missed: {', '.join(failures)})", _binding(failures, ("mirror_error", "mirror_sigma")))
+    return chosen
+
+
+def choose_switches(technology, devices, budget, order):
+    entry = kits.get(technology.name)
+    for scale in SWITCH_SCALES:
+        trial = {**devices,
+                 "sign_p": record.Device("sign_p", "p", SWITCH_REFERENCE[0], entry.minimum_length, scale, 1),
+                 "sign_n": record.Device("sign_n", "n", SWITCH_REFERENCE[1], entry.minimum_length, scale, 1)}
+        model = Divider(technology, trial)
+        if all(model.switch_drop(corner, FULL_SCALE) <= budget.switch_drop for corner in order):
+            return trial
+    raise BudgetError(f"no sign switch of {technology.name} drops less than {budget.switch_drop * 1e3:g} mV at full scale", "switch_drop")
+
+
+def choose_output_cascode(technology, devices, budget, order):
+    """cg_out giving the lowest output bus at full scale at ss, then the least area. A wider device lowers the bus
+    until cg_out leaves saturation, where the bus is held above the sign switch by its drain."""
+    best, best_bus = None, math.inf
+    failures = {}
+    for candidate in cascode_candidates(technology.name, "cg_out"):
+        trial = {**devices, "cg_out": candidate}
+        try:
+            bus = Divider(technology, trial).output_bus(order[0])["obus_high"]
+        except (SizeError, TableError) as error:
+            failures.setdefault("model", str(error))
+            continue
+        if bus < best_bus - 1e-3:
+            best, best_bus = trial, bus
+    if best is None:
+        raise BudgetError(f"no cg_out of {technology.name} could be evaluated; the last error was: {failures.get('model')}", "model")
+    return best
+
+
+def choose_unit(technology, devices, budget, order):
+    """The ladder unit of least gate area, then least ladder drop at ss, among those that meet the unit sigma, the
+    headroom and the least W/L at every corner and tolerate at least TOLERANCE_SHARE of the largest bus difference
+    that any of them tolerates. A wider unit drops less and so leaves headroom, but its bus end conducts more, so a
+    difference between the buses moves more current."""
+    kit = technology.name
+    mismatch = technology.mismatch["p"]
+    buses = {corner.name: Divider(technology, devices).output_bus(corner) for corner in order}
+    feasible = []
+    failures = {}
+    for unit in unit_candidates(kit, mismatch.shortest):
+        area = width(unit) * unit.l
+        aspect = width(unit) / unit.l
+        # the unit's own beta mismatch is a floor under its current sigma
+        cell = gate_area(with_unit(devices, unit))
+        missed = violations(kit, {"unit_aspect": aspect, "unit_sigma_percent": 100 * mismatch.sigma_beta(area) / math.sqrt(2),
+                                  "gate_area_um2": cell}, budget)
+        if missed:
+            failures.setdefault(missed[0], unit)
+            continue
+        model = Divider(technology, with_unit(devices, unit))
+        tolerance, drop = math.inf, None
+        try:
+            for corner in order:
+                bus = buses[corner.name]
+                top = model.ladder(corner, bus["obus_high"])["iref"]
+                missed = violations(kit, {"vdd": corner.vdd, "n0_v": top}, budget)
+                if missed:
+                    break
+                sigma = max(float(np.max(model.unit_sigmas(corner, bus[level])[0])) for level in ("obus_low", "obus_high"))
+                missed = violations(kit, {"unit_sigma_percent": sigma * 100}, budget)
+                if missed:
+                    failures.setdefault("closest", []).append((sigma, corner.name, unit))
+                    break
+                tolerance = min(tolerance, model.bus_tolerance(corner, bus, budget.bus_dnl))
+                if drop is None:
+                    drop = top - bus["obus_high"]
+        except (SizeError, TableError) as error:
+            failures.setdefault("model", str(error))
+            continue
+        if missed:
+            failures.setdefault(missed[0], unit)
+            continue
+        feasible.append((tolerance, area, drop, unit))
+    if not feasible:
+        closest = min(failures.get("closest", [(math.inf, None, None)]), key=lambda entry: entry[0])
+        raise BudgetError(f"no ladder unit of {kit} meets the unit sigma of {budget.unit_sigma * 100:g} percent with {budget.headroom:g} V of headroom "
+                          f"and a W/L of at least {least_aspect(kit):g} (missed: {', '.join(name for name in failures if name != 'closest')}; "
+                          f"the least unit sigma was {closest[0] * 100:.2f} percent at {closest[1]} for {closest[2]})",
+                          _binding(failures, ("headroom", "unit_sigma", "aspect", "area")))
+    best = max(entry[0] for entry in feasible)
+    tolerant = [entry for entry in feasible if entry[0] >= TOLERANCE_SHARE * best]
+    return with_unit(devices, min(tolerant, key=lambda entry: (entry[1], entry[2]))[3])
+
+
+def choose_dump_cascode(technology, devices, budget, order):
+    failures = {}
+    for candidate in cascode_candidates(technology.name, "cg_dump"):
+        trial = {**devices, "cg_dump": candidate}
+        model = Divider(technology, trial)
+        try:
+            missed = [name for corner in order
+                      for name in violations(technology.name, {"damp_v": model.dump_gate(corner, model.output_bus(corner)["obus_low"])}, budget)]
+        except (SizeError, TableError) as error:
+            failures.setdefault("model", str(error))
+            continue
+        if not missed:
+            return trial
+        failures.setdefault("damp", candidate)
+    raise BudgetError(f"no cg_dump of {technology.name} keeps the amplifier's output above {budget.damp_floor:g} V at {IREF * 1e6:g} uA",
+                      _binding(failures, ("damp",)))
+
+
+def _binding(failures, names):
+    for name in names:
+        if name in failures:
+            return name
+    return "model"
+
+
+def size(technology, budget=Budget()):
+    """Mirror, output cascode, ladder unit and dump cascode, in that order, each the least that meets its limits."""
+    order = sorted(corners(technology), key=lambda corner: {"ss": 0, "tt": 1}.get(corner.name, 2))
+    devices = starting_sizes(technology.name)
+    devices = choose_mirror(technology, devices, budget, order)
+    devices = choose_switches(technology, devices, budget, order)
+    devices = choose_output_cascode(technology, devices, budget, order)
+    devices = choose_unit(technology, devices, budget, order)
+    devices = choose_dump_cascode(technology, devices, budget, order)
+    return devices
+
+
+# RECORD
+def record_text(kit, devices, origin):
+    lines = [f"# Sizing of ht_dac on {kit}, {origin}.",
+             "# W is the width of one finger in um, L in um. A device of \"units\" > 1 is drawn as that many equal instances.",
+             "# Every ladder role is one unit of the same size, and the record keeps them apart so that a fault can plant one.",
+             f'kit = "{kit}"']
+    for role in ROLES:
+        device = devices[role]
+        header = f"[device.{role}]"
+        lines += ["", f"{header:<22}# {NOTES[role]}", f'type = "{device.kind}"', f"w = {device.w:g}", f"l = {device.l:g}", f"nf = {device.nf}"]
+        if device.units > 1:
+            lines.append(f"units = {device.units}")
+    return "\n".join(lines) + "\n"
+
+
+def write_record(path, kit, devices, origin):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(record_text(kit, devices, origin))
+    loaded = record.load(kit, CELL, path)
+    if loaded != {role: replace(devices[role], role=role) for role in ROLES}:
+        raise SizeError(f"{path} does not read back as written")
+    return path
+
+
+# REPORT
+LIMITS_OF_THE_MODEL = [
+    "The ladder is exact in the pseudo-voltage model, so the nominal DNL comes from the mirror gain alone. "
+    "BSIM4 (SKY130) divides with an error of 1 to 2 percent of a leg's current that the model does not hold.",
+    "The body effect takes the table's weak-inversion slope factor, which overstates it for the common-gate devices "
+    "by 15 to 40 mV of VSG at ss and about 60 to 80 mV at ff.",
+    "vcas is taken as 0.13 to 0.16 V at every corner, not from the bias devices.",
+    "The amplifier is not modelled. Its offset adds to the bus difference, which is judged at a fixed 5 mV.",
+]
+
+
+def report(technology, devices, budget=None, mode="size", source=None, draws=DRAWS, seed=SEED):
+    predictions = predict(technology, devices, draws=draws, seed=seed)
+    unit = devices["leg2_upper"]
+    kit = technology.name
+    for figures in predictions.values():
+        figures["missed"] = violations(kit, {**figures, "unit_aspect": width(unit) / unit.l, "gate_area_um2": gate_area(devices)}, budget or Budget())
+    worst = {
+        "unit_sigma_percent": max(entry["unit_sigma_percent"] for entry in predictions.values()),
+        "headroom_v": min(entry["headroom_v"] for entry in predictions.values()),
+        "dnl_worst_of_samples_lsb": max(entry["dnl_worst_of_samples_lsb"] for entry in predictions.values()),
+        "bus_offset_dnl_lsb": max(entry["bus_offset_dnl_lsb"] for entry in predictions.values()),
+    }
+    budget_entry = None
+    if budget is not None:
+        budget_entry = {"unit_sigma_percent": budget.unit_sigma * 100, "mirror_sigma_percent": budget.mirror_sigma * 100,
+                        "headroom_v": budget.headroom, "damp_floor_v": budget.damp_floor, "bus_offset_mv": BUS_OFFSET * 1e3,
+                        "bus_dnl_lsb": budget.bus_dnl, "mirror_error_percent": budget.mirror_error * 100,
+                        "switch_drop_mv": budget.switch_drop * 1e3, "least_aspect": least_aspect(kit), "gate_area_um2": budget.area}
+    return {
+        "kit": kit, "cell": CELL, "mode": mode, "source": source, "vcas_v": list(VCAS),
+        "monte_carlo": {"draws": draws, "seed": seed, "samples": SAMPLES},
+        "budget": budget_entry,
+        "devices": {role: {"type": device.kind, "w": device.w, "l": device.l, "nf": device.nf, "units": device.units}
+                    for role, device in devices.items()},
+        "unit_aspect": width(unit) / unit.l,
+        "gate_area_um2": {"ladder": gate_area(devices, set(LADDER) | {"ladder_dummy"}),
+                          "sign": gate_area(devices, {"mirror_in", "mirror_out", "mirror_dummy", "sign_p", "sign_n", "mirror_off", "cg_out", "cg_dump"}),
+                          "cell": gate_area(devices)},
+        "worst": worst,
+        "corners": predictions,
+        "limits_of_the_model": LIMITS_OF_THE_MODEL,
+    }
+
+
+def markdown(summary):
+    title = "sized" if summary["mode"] == "size" else "predicted"
+    lines = [f"# {summary['cell']} on {summary['kit']}, {title}", ""]
+    areas = summary["gate_area_um2"]
+    if summary["budget"]:
+        budget = summary["budget"]
+        lines += [f"Budget: unit current sigma at most {budget['unit_sigma_percent']:g} percent, n0 at least {budget['headroom_v']:g} V below VDD, "
+                  f"damp at least {budget['damp_floor_v']:g} V, at most {budget['bus_dnl_lsb']:g} LSB for {budget['bus_offset_mv']:g} mV between "
+                  f"the buses, unit W/L at least {budget['least_aspect']:g}, mirror gain sigma at most {budget['mirror_sigma_percent']:g} percent "
+                  f"and gain error at most {budget['mirror_error_percent']:g} percent, sign switch drop at most {budget['switch_drop_mv']:g} mV at full scale, "
+                  f"gate area at most {budget['gate_area_um2']:g} um2.", ""]
+    else:
+        lines += [f"Record {summary['source']}.", ""]
+    lines += [f"Gate area {areas['cell']:.0f} um2 ({areas['ladder']:.0f} um2 in the ladder and its dummies, {areas['sign']:.0f} um2 in the "
+              f"common-gate devices and the sign circuit). vcas {summary['vcas_v'][0]:g} to {summary['vcas_v'][1]:g} V. "
+              f"Monte Carlo of {summary['monte_carlo']['draws']} draws, seed {summary['monte_carlo']['seed']}.", ""]
+    lines += ["| Device | Type | W (um) | L (um) | nf | units |", "|---|---|---|---|---|---|"]
+    for role in ("leg2_upper", "cg_out", "cg_dump", "mirror_in", "sign_p", "sign_n"):
+        device = summary["devices"][role]
+        lines.append(f"| {role} | {device['type']} | {device['w']:g} | {device['l']:g} | {device['nf']} | {device['units']} |")
+    lines += ["", "| Corner | VDD (V) | obus (V) | n0 (V) | damp (V) | cg_out saturation margin at full scale (mV) | Switch drop (mV) | Unit sigma (%) | "
+              "Mirror VGS (V) | Mirror gain error (%) | Mirror sigma (%) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name, entry in summary["corners"].items():
+        lines.append(f"| {name} | {entry['vdd']:g} | {entry['obus_low_v']:.3f} to {entry['obus_high_v']:.3f} | {entry['n0_low_v']:.3f} to {entry['n0_v']:.3f} | "
+                     f"{entry['damp_v']:.3f} | {entry['cascode_margin_v'] * 1e3:.0f} | {entry['switch_drop_v'] * 1e3:.0f} | {entry['unit_sigma_percent']:.2f} | {entry['mirror_vgs_v']:.3f} | "
+                     f"{entry['mirror_gain_error_percent']:+.2f} | {entry['mirror_sigma_percent']:.2f} |")
+    lines += ["", "| Corner | Step (uA) | Full scale + (uA) | Full scale - (uA) | DNL, nominal (LSB) | DNL, 5 mV between buses (LSB) | "
+              "Bus difference for 0.05 LSB (mV) | Amplifier offset sigma (mV) | DNL mean (LSB) | Step sigma, largest (LSB) | "
+              "DNL, median worst of 120 (LSB) | Missed |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name, entry in summary["corners"].items():
+        lines.append(f"| {name} | {entry['lsb_ua']:.3f} | {entry['fullscale_pos_ua']:.2f} | {entry['fullscale_neg_ua']:.2f} | {entry['dnl_lsb']:.3f} | "
+                     f"{entry['bus_offset_dnl_lsb']:.3f} | {entry['bus_tolerance_mv']:.1f} | {entry['amplifier_offset_sigma_mv']:.1f} | "
+                     f"{entry['dnl_mean_lsb']:.3f} | {entry['dnl_sigma_lsb']:.3f} | "
+                     f"{entry['dnl_worst_of_samples_lsb']:.3f} | {', '.join(entry['missed']) or 'none'} |")
+    lines += ["", "Limits of the model:", ""] + [f"- {text}" for text in summary["limits_of_the_model"]]
+    return "\n".join(lines) + "\n"
+
+
+def write_report(path, summary):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(summary, indent=2) + "\n")
+    written = [path, path.with_suffix(".md")]
+    written[1].write_text(markdown(summary))
+    return written
+
+
+def default_folder(kit):
+    return ROOT / "build" / "size" / kit
+
+
+# CHECK AGAINST NGSPICE
+# The ladder alone, with both buses held at one potential by ideal sources, for a DC operating point.
+def ladder_deck(kit, corner, devices, bus, code):
+    entry = kits.get(kit)
+    lines = [f"* ht_dac ladder, {kit} {corner.name}, buses at {bus:g} V, code {code}", *entry.models(corner.process),
+             f".temp {corner.temp:g}", f"vdd vdd 0 {corner.vdd:g}", f"iref vdd iref {IREF:g}",
+             f"vobus obus 0 {bus:g}", f"vdbus dbus 0 {bus:g}"]
+    for bit in range(3):
+        on = (code >> bit) & 1
+        lines += [f"vb{bit}x b{bit}x 0 {0 if on else corner.vdd:g}", f"vb{bit}y b{bit}y 0 {corner.vdd if on else 0:g}"]
+    for name, role, drain, gate, source, bulk in netlist.DAC:
+        if role in LADDER:
+            device = devices[role]
+            gate = "0" if gate == "vss" else gate
+            lines.append(f"x{name} {drain} {gate} {source} {bulk} {entry.model('p')} {entry.size(device.total_width, device.l, device.nf)}")
+    lines += [".op", ".control", "op", "print v(iref) i(vobus) i(vdbus)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate_ladder(kit, corner, devices, bus, code):
+    """n0 and the output and dump bus currents (A, out of the ladder) from ngspice."""
+    found = spice.values(spice.run(kit, ladder_deck(kit, corner, devices, bus, code)))
+    try:
+        return found["v(iref)"], -found["i(vobus)"], -found["i(vdbus)"]
+    except KeyError as error:
+        raise SizeError(f"the ladder deck printed no {error}") from None
