@@ -53,17 +53,17 @@ def _dac(arguments):
     folder = dac.default_folder(kit)
     if arguments.predict:
         devices = record.load(kit, dac.CELL, arguments.predict)
-        dac.check_sizes(kit, devices)
-        summary = dac.report(technology, devices, mode="predict", source=str(arguments.predict))
+        dac.check_sizes(kit, devices, uniform=False)
+        summary = dac.report(technology, devices, mode="predict", source=str(arguments.predict), draws=arguments.draws)
         written = dac.write_report(arguments.report or folder / f"{dac.CELL}_prediction.json", summary)
     else:
         budget = dac.Budget(unit_sigma=arguments.sigma * 1e-2)
-        devices = dac.size(technology, budget)
+        devices = dac.size(technology, budget, arguments.draws)
         dac.check_sizes(kit, devices)
         out = Path(arguments.out) if arguments.out else folder / f"{dac.CELL}.toml"
         origin = f"from haultrim size dac (unit sigma {arguments.sigma:g} percent)"
         written = [dac.write_record(out, kit, devices, origin)]
-        summary = dac.report(technology, devices, budget, source=str(out))
+        summary = dac.report(technology, devices, budget, source=str(out), draws=arguments.draws)
         written += dac.write_report(arguments.report or out.with_suffix(".json"), summary)
     print(dac.markdown(summary), end="")
     for path in written:

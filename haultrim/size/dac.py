@@ -1,5 +1,6 @@
 import itertools
 import json
+from collections import Counter
 import math
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -22,14 +23,13 @@ SAMPLES = 120        # 40 mismatch samples at each of three corners
 
 # BUDGET
 UNIT_SIGMA = 0.01       # relative current sigma of one ladder unit
-MIRROR_SIGMA = 0.005    # relative gain sigma of the sign mirror
-# The model gave half of the prototype's simulated mirror gain error at ff (doc/sizing.md), and the full-scale
-# rows allow 5 percent.
-MIRROR_ERROR = 0.015    # systematic gain error of the sign mirror
+MIRROR_SIGMA = 0.005    # relative gain sigma of the sign mirror at full scale
+MIRROR_ERROR = 0.015    # systematic gain error of the sign mirror at full scale
 HEADROOM = 0.2          # V from n0 up to VDD, left to the reference source
 DAMP_FLOOR = 0.1        # V, lowest output of the bus amplifier
-BUS_OFFSET = 5e-3       # V between the bus terminals
-BUS_DNL = 0.05          # LSB from that offset
+BUS_OFFSET = 5e-3       # V between the bus terminals, reported only
+SYSTEMATIC_DNL = 0.05   # LSB, systematic part of the DNL
+DNL_SAMPLES = 0.20      # LSB, median worst of SAMPLES, the rest of the 0.25 LSB row
 # The layout adds to the gate area, so the gate area alone must fit the divider's area budget.
 AREA = 8000.0           # um2
 
@@ -43,8 +43,8 @@ VCAS = (0.13, 0.16)     # V
 
 # KIT LIMITS
 # BSIM4 divides the SKY130 ladder with an error of 1 to 2 percent of a leg's current that the pseudo-voltage model
-# can't see, and the error falls as the unit widens. The prototype's W/L of 32 is the narrowest with a simulated
-# DNL (0.03, 0.025 and 0.07 LSB at ss, tt and ff), so no unit goes below it.
+# can't see, and the error falls as the unit widens (doc/dac.md). No SKY130 unit is narrower than the hand
+# sizing's W/L of 32, whose dac bench DNL is given in doc/sizing.md.
 LEAST_ASPECT = {"sky130": 32.0, "sg13g2": 0.0}
 
 # MONTE CARLO
@@ -108,9 +108,9 @@ NOTES = {
 ROLES = list(NOTES)
 
 # SIGN SWITCHES
-# The tables can't give a short switch whose source sits 0.5 to 1 V from its bulk (they put the drop at 1.2 to 14
-# times ngspice's), so the drop of one transmission gate of sign_p 4 um and sign_n 2 um at the kit's minimum
-# length is taken from ngspice operating points with iout at VDD/2, and scaled by width (doc/sizing.md).
+# The tables hold VSB = 0 and can't give a short switch whose source sits 0.5 to 1 V from its bulk. The drop of
+# one transmission gate of sign_p 4 um and sign_n 2 um at the kit's minimum length (the hand sizing's) is taken
+# from ngspice as v(ocas) - v(iout) at codes -1 and -7 of the dac bench deck (doc/sizing.md), and scaled by width.
 SWITCH_DROPS = {  # V at 2.5 and 17.5 uA
     "sky130": {"ss": (0.0176, 0.1089), "tt": (0.0104, 0.0847), "ff": (0.0042, 0.0327)},
     "sg13g2": {"ss": (0.0127, 0.0805), "tt": (0.0059, 0.0415), "ff": (0.0027, 0.0189)},
@@ -123,12 +123,11 @@ SWITCH_SCALES = (1, 2, 3, 4, 6, 8)  # fingers of the measured widths
 UNIT_WIDTHS = (0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)  # um, one finger
 UNIT_FINGERS = (1, 2, 4, 8, 16)
 UNIT_LONGEST = 4.0
-# SG13G2 pfets with fingers wider than about 15 um carry far less current per um than the 5 um fingers of the
-# tables (a 40 um finger needs 0.18 V more VSG than four of 10 um), so no finger is wider than 10 um.
+# fingers of at most 10 um, as in the hand sizing
 CASCODE_WIDTHS = (1.0, 2.0, 4.0, 6.0, 8.0, 10.0)
 CASCODE_FINGERS = (1, 2, 4, 8, 16)
-# The tables hold VDS = VDD/2, and cg_out works at 0.1 to 0.3 V, where DIBL makes a short device need far more
-# VSG than its table says. From 0.5 um on the difference is small. cg_dump drains to vss and may be short.
+# The tables hold VDS = VDD/2, while cg_out works at 0.1 to 0.3 V, where a short device's DIBL is far from its
+# table's, so cg_out is at least 0.5 um long. cg_dump drains to vss and may be short.
 CASCODE_LENGTHS = {"cg_out": 0.5, "cg_dump": 0.0}  # shortest, um
 CASCODE_LONGEST = 1.0
 MIRROR_WIDTHS = (1.0, 2.0, 4.0, 6.0, 8.0, 10.0)
@@ -155,8 +154,7 @@ class ModelError(SizeError):
 
 
 # BODY EFFECT
-# The square-root law, with its coefficient from the slope factor n at VSB = 0. Taking (n - 1) VSB instead puts
-# the common-gate devices' VSG 20 to 80 mV higher than ngspice does at 0.5 V of VSB.
+# The square-root law, with its coefficient from the slope factor n at VSB = 0.
 SURFACE = 0.8  # V, twice the Fermi potential
 
 
@@ -197,8 +195,9 @@ def with_mirror(devices, mirror):
     return {**devices, **{role: replace(mirror, role=role) for role in ("mirror_in", "mirror_out", "mirror_dummy")}}
 
 
-def check_sizes(kit, devices):
-    """Every role of the topology present, on the kit's grid and within its minimum width and length, and the ladder uniform."""
+def check_sizes(kit, devices, uniform=True):
+    """Every role of the topology present, on the kit's grid and within its minimum width and length, and the
+    ladder uniform unless uniform is false."""
     entry = kits.get(kit)
     least, grid = rules(kit)
     missing = sorted(set(ROLES) - set(devices))
@@ -214,10 +213,13 @@ def check_sizes(kit, devices):
             raise SizeError(f"{role}: w = {device.w:g} um is below the {least:g} um minimum of {kit}")
         if device.l < entry.minimum_length - 1e-9:
             raise SizeError(f"{role}: l = {device.l:g} um is below the {entry.minimum_length:g} um minimum of {kit}")
-    unit = replace(devices["leg2_upper"], role="", units=1)
+    if not uniform:
+        ladder_conductances(devices)
+        return
+    unit = replace(ladder_unit(devices), role="", units=1)
     for role in LADDER + ["ladder_dummy"]:
         if devices[role].kind != "p" or replace(devices[role], role="", units=1) != unit:
-            raise SizeError(f"{role} differs from leg2_upper; every ladder role is one unit of the same size")
+            raise SizeError(f"{role} differs from the other ladder roles; every ladder role is one unit of the same size")
 
 
 # LADDER MODEL
@@ -265,9 +267,14 @@ def bus_currents(conductances, iref=IREF, out_level=0.0, dump_level=0.0):
 
 def signed_currents(outputs, gain=1.0):
     """The current sunk from iout at the 16 signed codes, -7 to +7, from the output bus currents of codes 0 to 7.
-    b3 = 0 sources the bus current into iout, b3 = 1 sinks it through the mirror of this gain."""
+    b3 = 0 sources the bus current into iout, b3 = 1 sinks it through the mirror, whose gain is one value or one
+    for each of the codes 0 to 7 (last axis)."""
     outputs = np.asarray(outputs, dtype=float)
-    gain = np.asarray(gain, dtype=float)[..., None]
+    gain = np.asarray(gain, dtype=float)
+    if gain.ndim == 0:
+        gain = gain[..., None]
+    elif gain.shape[-1] != 8:
+        raise ModelError(f"a mirror gain is one value or one for each of 8 codes, not {gain.shape[-1]}")
     negative = -outputs[..., ::-1]
     positive = gain * outputs
     return np.concatenate([negative, positive], axis=-1)
@@ -302,20 +309,52 @@ def nominal_conductances(changes=None):
     return np.array([float(changes.get(role, 1.0)) for role in LADDER])
 
 
-def monte_carlo(sigmas, gain=1.0, gain_sigma=0.0, draws=DRAWS, seed=SEED):
-    """DNL of the ladder with a relative conductance sigma for each unit (LADDER order) and a mirror gain sigma,
-    from a fixed seed. Gives the DNL's mean, the sigma of each step's error and the median of the worst of SAMPLES."""
+def ladder_conductances(devices):
+    """Relative conductances of the ladder roles of a record (LADDER order). F grows with W at one L, so every
+    ladder role must share the unit's type and length, while its width may differ, as in a planted fault."""
+    missing = [role for role in LADDER if role not in devices]
+    if missing:
+        raise ModelError(f"the sizing has no {', '.join(missing)}")
+    unit = ladder_unit(devices)
+    values = []
+    for role in LADDER:
+        device = devices[role]
+        if device.kind != "p" or abs(device.l - unit.l) > 1e-9:
+            raise ModelError(f"{role} is a {device.kind} device of L = {device.l:g} um, and the ladder model needs p devices of one length")
+        values.append(width(device) / width(unit))
+    return np.array(values)
+
+
+def ladder_unit(devices):
+    """The size that most ladder roles share, as one unit."""
+    sizes = [replace(devices[role], role="leg2_upper", units=1) for role in LADDER if role in devices]
+    if not sizes:
+        raise ModelError("the sizing has no ladder roles")
+    return max(sizes, key=sizes.count)
+
+
+def monte_carlo(sigmas, conductances=None, mirror=None, dump_sigma=0.0, draws=DRAWS, seed=SEED):
+    """DNL of the ladder with a relative conductance sigma for each unit (LADDER order), the sign mirror's
+    mismatch and a random difference of the bus terminals, from a fixed seed. mirror holds the gain and gm/ID of
+    each code 0 to 7 and the mirror's threshold and beta sigma. dump_sigma is the sigma of the dump bus's F, in A
+    of one unit. Gives the DNL's mean, the sigma of each step's error and the median of the worst of SAMPLES."""
     sigmas = np.asarray(sigmas, dtype=float)
     if sigmas.shape not in ((), (len(LADDER),)) or not np.all(np.isfinite(sigmas)) or np.any(sigmas < 0):
         raise ModelError("unit sigmas must be one finite value or one for each of the 13 units, none negative")
-    if not (math.isfinite(gain_sigma) and gain_sigma >= 0) or draws < SAMPLES:
-        raise ModelError(f"the gain sigma must be finite and not negative, and draws at least {SAMPLES}")
+    if not (math.isfinite(dump_sigma) and dump_sigma >= 0) or draws < SAMPLES:
+        raise ModelError(f"the bus sigma must be finite and not negative, and draws at least {SAMPLES}")
+    mirror = mirror or {"gains": np.ones(8), "gm_id": np.zeros(8), "sigma_vt": 0.0, "sigma_beta": 0.0}
+    if not all(math.isfinite(mirror[name]) and mirror[name] >= 0 for name in ("sigma_vt", "sigma_beta")):
+        raise ModelError("the mirror sigmas must be finite and not negative")
+    nominal = nominal_conductances() if conductances is None else np.asarray(conductances, dtype=float)
     generator = np.random.default_rng(seed)
-    conductances = 1 + np.broadcast_to(sigmas, (len(LADDER),)) * generator.standard_normal((draws, len(LADDER)))
-    gains = gain * (1 + gain_sigma * generator.standard_normal(draws))
+    conductances = nominal * (1 + np.broadcast_to(sigmas, (len(LADDER),)) * generator.standard_normal((draws, len(LADDER))))
+    beta, threshold = generator.standard_normal((2, draws, 1))
+    gains = np.asarray(mirror["gains"]) * (1 + mirror["sigma_beta"] * beta + np.asarray(mirror["gm_id"]) * mirror["sigma_vt"] * threshold)
+    dump = dump_sigma * generator.standard_normal(draws)
     if np.any(conductances <= 0):
         raise ModelError("a unit sigma this large draws conductances below zero")
-    figures = linearity(signed_currents(bus_currents(conductances)[0], gains))
+    figures = linearity(signed_currents(bus_currents(conductances, dump_level=dump)[0], gains))
     dnl = figures["dnl"]
     step_sigma = np.std(figures["errors"], axis=0)
     return {"draws": draws, "seed": seed, "dnl_mean": float(np.mean(dnl)),
@@ -391,7 +430,7 @@ class Divider:
     # LADDER
     def ladder(self, corner, bus):
         """Node potentials and unit operating points with both buses at bus."""
-        unit = self.devices["leg2_upper"]
+        unit = ladder_unit(self.devices)
         floor = self.forward(corner, unit, bus, 0.0)
         outputs = np.linalg.solve(self.ladder_matrix(), np.eye(len(NODES))[0] * IREF)
         levels = {node: floor + value for node, value in zip(NODES, outputs)}
@@ -420,7 +459,7 @@ class Divider:
     def unit_sigmas(self, corner, bus):
         """Relative current sigma of every unit (LADDER order) with both buses at bus.
         A threshold shift moves F at both terminals, so the sensitivity is taken from the currents at both."""
-        unit = self.devices["leg2_upper"]
+        unit = ladder_unit(self.devices)
         mismatch = self.technology.mismatch["p"]
         area = width(unit) * unit.l
         sigma_vt = mismatch.sigma_vt(area) / math.sqrt(2)   # one device, from the pair's coefficient
@@ -441,9 +480,14 @@ class Divider:
             sigmas.append(math.hypot(sigma_beta, sensitivity * sigma_vt))
         return np.array(sigmas), np.array(sensitivities), potentials
 
+    def bus_slope(self, corner, bus, delta=1e-3):
+        """dF/dV of one unit at a bus terminal, in A/V."""
+        unit = ladder_unit(self.devices)
+        return (self.forward(corner, unit, bus + delta, 0.0) - self.forward(corner, unit, bus - delta, 0.0)) / (2 * delta)
+
     def bus_offset_dnl(self, corner, bus, offset=BUS_OFFSET):
         """DNL with the dump terminal offset from the output terminal, either way."""
-        unit = self.devices["leg2_upper"]
+        unit = ladder_unit(self.devices)
         level = self.forward(corner, unit, bus, 0.0)
         worst = 0.0
         for sign in (1, -1):
@@ -452,7 +496,7 @@ class Divider:
             worst = max(worst, float(linearity(signed_currents(outputs))["dnl"]))
         return worst
 
-    def bus_tolerance(self, corner, bus, limit=BUS_DNL):
+    def bus_tolerance(self, corner, bus, limit=SYSTEMATIC_DNL):
         """The difference between the buses that gives limit of DNL, at the worse of the bus's two levels.
         The DNL grows in proportion to a small difference, so it is scaled from the one at BUS_OFFSET."""
         worst = max(self.bus_offset_dnl(corner, bus["obus_low"]), self.bus_offset_dnl(corner, bus["obus_high"]))
@@ -496,7 +540,15 @@ class Divider:
         mismatch = self.technology.mismatch["n"]
         area = width(device) * device.l
         sigma = math.hypot(mismatch.sigma_beta(area), gm_id * mismatch.sigma_vt(area))
-        return {"vgs": vgs, "gain": 1 + error, "gain_error": error, "gain_sigma": sigma, "gm_id": gm_id}
+        return {"vgs": vgs, "gain": 1 + error, "gain_error": error, "gain_sigma": sigma, "gm_id": gm_id,
+                "sigma_vt": mismatch.sigma_vt(area), "sigma_beta": mismatch.sigma_beta(area)}
+
+    def mirror_codes(self, corner):
+        """Gain and gm/ID of the mirror at the currents of codes 0 to 7, code 0 taken at code 1's."""
+        points = [self.mirror(corner, max(code, 1) * STEP) for code in range(8)]
+        return {"gains": np.array([point["gain"] for point in points]), "gm_id": np.array([point["gm_id"] for point in points]),
+                "sigma_vt": points[-1]["sigma_vt"], "sigma_beta": points[-1]["sigma_beta"],
+                "dnl": float(ladder_linearity(nominal_conductances(), [point["gain"] for point in points])["dnl"])}
 
     # COMMON-GATE DEVICES
     def output_bus(self, corner, mirror=None):
@@ -530,10 +582,13 @@ class Divider:
         high_sigmas, high_sensitivities, _ = self.unit_sigmas(corner, bus["obus_high"])
         sigmas = np.maximum(low_sigmas, high_sigmas)
         damp = self.dump_gate(corner, bus["obus_low"])
-        nominal = ladder_linearity(nominal_conductances(), mirror["gain"])
-        spread = monte_carlo(sigmas, mirror["gain"], mirror["gain_sigma"], draws, seed)
+        codes = self.mirror_codes(corner)
+        conductances = ladder_conductances(self.devices)
+        nominal = ladder_linearity(conductances, codes["gains"])
+        dump_sigma = max(self.bus_slope(corner, bus[level]) for level in ("obus_low", "obus_high")) * self.amplifier_offset()
+        spread = monte_carlo(sigmas, conductances, codes, dump_sigma, draws, seed)
         offset = max(self.bus_offset_dnl(corner, bus["obus_low"]), self.bus_offset_dnl(corner, bus["obus_high"]))
-        tolerance = BUS_OFFSET * BUS_DNL / offset if offset > 0 else math.inf
+        tolerance = BUS_OFFSET * SYSTEMATIC_DNL / offset if offset > 0 else math.inf
         worst = int(np.argmax(sigmas))
         return {
             "vdd": corner.vdd, "temp": corner.temp,
@@ -545,7 +600,8 @@ class Divider:
             "unit_sigma_percent": float(sigmas[worst]) * 100, "unit_sigma_role": LADDER[worst],
             "unit_sigmas_percent": {role: float(value) * 100 for role, value in zip(LADDER, sigmas)},
             "unit_vt_sensitivity": float(max(np.max(np.abs(low_sensitivities)), np.max(np.abs(high_sensitivities)))),
-            "mirror_vgs_v": mirror["vgs"], "mirror_gain_error_percent": mirror["gain_error"] * 100,
+            "mirror_vgs_v": mirror["vgs"], "mirror_gain_error_percent": mirror["gain_error"] * 100, "mirror_dnl_lsb": codes["dnl"],
+            "mirror_gains": [float(value) for value in codes["gains"]],
             "mirror_sigma_percent": mirror["gain_sigma"] * 100,
             "switch_drop_v": self.switch_drop(corner, FULL_SCALE),
             "lsb_ua": float(nominal["lsb"]) * 1e6,
@@ -576,7 +632,8 @@ class Budget:
     mirror_sigma: float = MIRROR_SIGMA
     headroom: float = HEADROOM
     damp_floor: float = DAMP_FLOOR
-    bus_dnl: float = BUS_DNL
+    systematic_dnl: float = SYSTEMATIC_DNL
+    dnl_samples: float = DNL_SAMPLES
     mirror_error: float = MIRROR_ERROR
     switch_drop: float = SWITCH_DROP
     area: float = AREA
@@ -594,10 +651,11 @@ def violations(kit, figures, budget=Budget()):
         "unit_sigma": lambda: figures["unit_sigma_percent"] / 100 <= budget.unit_sigma,
         "mirror_sigma": lambda: figures["mirror_sigma_percent"] / 100 <= budget.mirror_sigma,
         "mirror_error": lambda: abs(figures["mirror_gain_error_percent"]) / 100 <= budget.mirror_error,
+        "mirror_dnl": lambda: figures["mirror_dnl_lsb"] <= budget.systematic_dnl,
         "switch_drop": lambda: figures["switch_drop_v"] <= budget.switch_drop,
         "headroom": lambda: figures["vdd"] - figures["n0_v"] >= budget.headroom,
         "damp": lambda: figures["damp_v"] >= budget.damp_floor,
-        "bus_offset": lambda: figures["bus_offset_dnl_lsb"] <= budget.bus_dnl,
+        "dnl_samples": lambda: figures["dnl_worst_of_samples_lsb"] <= budget.dnl_samples,
         "aspect": lambda: figures["unit_aspect"] >= least_aspect(kit) - 1e-9,
         "area": lambda: figures["gate_area_um2"] <= budget.area,
     }
@@ -650,7 +708,7 @@ def starting_sizes(kit):
 def choose_mirror(technology, devices, budget, order):
     """The mirror of least VGS at full scale at ss, then least area, within the gain sigma and error at every corner."""
     chosen, chosen_vgs = None, math.inf
-    failures = {}
+    failures = Counter()
     for candidate in mirror_candidates(technology.name):
         trial = with_mirror(devices, candidate)
         model = Divider(technology, trial)
@@ -659,21 +717,23 @@ def choose_mirror(technology, devices, budget, order):
             for corner in order:
                 figures = model.mirror(corner)
                 missed = violations(technology.name, {"mirror_sigma_percent": figures["gain_sigma"] * 100,
-                                                      "mirror_gain_error_percent": figures["gain_error"] * 100}, budget)
+                                                      "mirror_gain_error_percent": figures["gain_error"] * 100,
+                                                      "mirror_dnl_lsb": model.mirror_codes(corner)["dnl"]}, budget)
                 if missed:
                     break
                 if corner is order[0]:
                     vgs = figures["vgs"]
-        except (SizeError, TableError) as error:
-            failures.setdefault("model", str(error))
+        except (SizeError, TableError):
+            failures.update(["model"])
             continue
-        for name in missed:
-            failures.setdefault(name, candidate)
+        failures.update(missed)
         if not missed and vgs < chosen_vgs - 1e-3:
             chosen, chosen_vgs = trial, vgs
     if chosen is None:
         raise BudgetError(f"no sign mirror of {technology.name} meets a gain sigma of {budget.mirror_sigma * 100:g} percent and a gain error "
-                          f"of {budget.mirror_error * 100:g} percent (missed: {', '.join(failures)})", _binding(failures, ("mirror_error", "mirror_sigma")))
+                          f"of {budget.mirror_error * 100:g} percent at full scale with at most {budget.systematic_dnl:g} LSB of DNL from its gain at each code "
+                          f"(candidates missed {', '.join(f'{name} by {count}' for name, count in failures.most_common())})",
+                          failures.most_common(1)[0][0] if failures else "model")
     return chosen
 
 
@@ -717,16 +777,17 @@ def choose_unit(technology, devices, budget, order):
     mismatch = technology.mismatch["p"]
     buses = {corner.name: Divider(technology, devices).output_bus(corner) for corner in order}
     feasible = []
-    failures = {}
+    failures = Counter()
+    least_sigma = (math.inf, None, None)
     for unit in unit_candidates(kit, mismatch.shortest):
         area = width(unit) * unit.l
-        aspect = width(unit) / unit.l
+        if violations(kit, {"unit_aspect": width(unit) / unit.l}, budget):
+            continue
         # the unit's own beta mismatch is a floor under its current sigma
         cell = gate_area(with_unit(devices, unit))
-        missed = violations(kit, {"unit_aspect": aspect, "unit_sigma_percent": 100 * mismatch.sigma_beta(area) / math.sqrt(2),
-                                  "gate_area_um2": cell}, budget)
+        missed = violations(kit, {"unit_sigma_percent": 100 * mismatch.sigma_beta(area) / math.sqrt(2), "gate_area_um2": cell}, budget)
         if missed:
-            failures.setdefault(missed[0], unit)
+            failures.update(missed)
             continue
         model = Divider(technology, with_unit(devices, unit))
         tolerance, drop = math.inf, None
@@ -740,27 +801,35 @@ def choose_unit(technology, devices, budget, order):
                 sigma = max(float(np.max(model.unit_sigmas(corner, bus[level])[0])) for level in ("obus_low", "obus_high"))
                 missed = violations(kit, {"unit_sigma_percent": sigma * 100}, budget)
                 if missed:
-                    failures.setdefault("closest", []).append((sigma, corner.name, unit))
+                    least_sigma = min(least_sigma, (sigma, corner.name, unit), key=lambda entry: entry[0])
                     break
-                tolerance = min(tolerance, model.bus_tolerance(corner, bus, budget.bus_dnl))
+                tolerance = min(tolerance, model.bus_tolerance(corner, bus, budget.systematic_dnl))
                 if drop is None:
                     drop = top - bus["obus_high"]
-        except (SizeError, TableError) as error:
-            failures.setdefault("model", str(error))
+        except (SizeError, TableError):
+            failures.update(["model"])
             continue
         if missed:
-            failures.setdefault(missed[0], unit)
+            failures.update(missed)
             continue
         feasible.append((tolerance, area, drop, unit))
     if not feasible:
-        closest = min(failures.get("closest", [(math.inf, None, None)]), key=lambda entry: entry[0])
+        binding = failures.most_common(1)[0][0] if failures else "model"
+        closest = ""
+        if least_sigma[2] is not None:
+            closest = f"; the least unit sigma at a corner was {least_sigma[0] * 100:.2f} percent, at {least_sigma[1]}"
+        missed = ", ".join(f"{name} by {count}" for name, count in failures.most_common())
         raise BudgetError(f"no ladder unit of {kit} meets the unit sigma of {budget.unit_sigma * 100:g} percent with {budget.headroom:g} V of headroom "
-                          f"and a W/L of at least {least_aspect(kit):g} (missed: {', '.join(name for name in failures if name != 'closest')}; "
-                          f"the least unit sigma was {closest[0] * 100:.2f} percent at {closest[1]} for {closest[2]})",
-                          _binding(failures, ("headroom", "unit_sigma", "aspect", "area")))
+                          f"and a W/L of at least {least_aspect(kit):g} (candidates missed {missed}{closest})", binding)
+    return with_unit(devices, pick_unit(feasible))
+
+
+def pick_unit(feasible, share=TOLERANCE_SHARE):
+    """The unit of least area, then least drop, among entries (tolerance, area, drop, unit) whose tolerance is at
+    least share of the largest."""
     best = max(entry[0] for entry in feasible)
-    tolerant = [entry for entry in feasible if entry[0] >= TOLERANCE_SHARE * best]
-    return with_unit(devices, min(tolerant, key=lambda entry: (entry[1], entry[2]))[3])
+    tolerant = [entry for entry in feasible if entry[0] >= share * best]
+    return min(tolerant, key=lambda entry: (entry[1], entry[2]))[3]
 
 
 def choose_dump_cascode(technology, devices, budget, order):
@@ -788,7 +857,7 @@ def _binding(failures, names):
     return "model"
 
 
-def size(technology, budget=Budget()):
+def size(technology, budget=Budget(), draws=DRAWS):
     """Mirror, output cascode, ladder unit and dump cascode, in that order, each the least that meets its limits."""
     order = sorted(corners(technology), key=lambda corner: {"ss": 0, "tt": 1}.get(corner.name, 2))
     devices = starting_sizes(technology.name)
@@ -797,6 +866,10 @@ def size(technology, budget=Budget()):
     devices = choose_output_cascode(technology, devices, budget, order)
     devices = choose_unit(technology, devices, budget, order)
     devices = choose_dump_cascode(technology, devices, budget, order)
+    for name, figures in predict(technology, devices, draws=draws).items():
+        if figures["dnl_worst_of_samples_lsb"] > budget.dnl_samples:
+            raise BudgetError(f"the sizing of {technology.name} gives a median worst DNL of {figures['dnl_worst_of_samples_lsb']:.3f} LSB "
+                              f"over {SAMPLES} samples at {name}, above {budget.dnl_samples:g} LSB", "dnl_samples")
     return devices
 
 
@@ -827,18 +900,18 @@ def write_record(path, kit, devices, origin):
 
 # REPORT
 LIMITS_OF_THE_MODEL = [
-    "The ladder is exact in the pseudo-voltage model, so the nominal DNL comes from the mirror gain alone. "
+    "The ladder is exact in the pseudo-voltage model, so the nominal DNL comes from the mirror's gain at each code alone. "
     "BSIM4 (SKY130) divides with an error of 1 to 2 percent of a leg's current that the model does not hold.",
-    "The body effect takes the table's weak-inversion slope factor, which overstates it for the common-gate devices "
-    "by 15 to 40 mV of VSG at ss and about 60 to 80 mV at ff.",
+    "The mirror's gain error at low current comes from the tables' gds at VDS = VDD/2, scaled by length beyond 4 um.",
     "vcas is taken as 0.13 to 0.16 V at every corner, not from the bias devices.",
-    "The amplifier is not modelled. Its offset adds to the bus difference, which is judged at a fixed 5 mV.",
+    "The amplifier enters only through its input pair's threshold mismatch, as a random difference of the bus terminals. "
+    "Its gain and settling are not modelled.",
 ]
 
 
 def report(technology, devices, budget=None, mode="size", source=None, draws=DRAWS, seed=SEED):
     predictions = predict(technology, devices, draws=draws, seed=seed)
-    unit = devices["leg2_upper"]
+    unit = ladder_unit(devices)
     kit = technology.name
     for figures in predictions.values():
         figures["missed"] = violations(kit, {**figures, "unit_aspect": width(unit) / unit.l, "gate_area_um2": gate_area(devices)}, budget or Budget())
@@ -851,8 +924,7 @@ def report(technology, devices, budget=None, mode="size", source=None, draws=DRA
     budget_entry = None
     if budget is not None:
         budget_entry = {"unit_sigma_percent": budget.unit_sigma * 100, "mirror_sigma_percent": budget.mirror_sigma * 100,
-                        "headroom_v": budget.headroom, "damp_floor_v": budget.damp_floor, "bus_offset_mv": BUS_OFFSET * 1e3,
-                        "bus_dnl_lsb": budget.bus_dnl, "mirror_error_percent": budget.mirror_error * 100,
+                        "headroom_v": budget.headroom, "damp_floor_v": budget.damp_floor, "dnl_samples_lsb": budget.dnl_samples, "mirror_error_percent": budget.mirror_error * 100,
                         "switch_drop_mv": budget.switch_drop * 1e3, "least_aspect": least_aspect(kit), "gate_area_um2": budget.area}
     return {
         "kit": kit, "cell": CELL, "mode": mode, "source": source, "vcas_v": list(VCAS),
@@ -877,8 +949,8 @@ def markdown(summary):
     if summary["budget"]:
         budget = summary["budget"]
         lines += [f"Budget: unit current sigma at most {budget['unit_sigma_percent']:g} percent, n0 at least {budget['headroom_v']:g} V below VDD, "
-                  f"damp at least {budget['damp_floor_v']:g} V, at most {budget['bus_dnl_lsb']:g} LSB for {budget['bus_offset_mv']:g} mV between "
-                  f"the buses, unit W/L at least {budget['least_aspect']:g}, mirror gain sigma at most {budget['mirror_sigma_percent']:g} percent "
+                  f"damp at least {budget['damp_floor_v']:g} V, median worst DNL of {summary['monte_carlo']['samples']} samples at most "
+                  f"{budget['dnl_samples_lsb']:g} LSB, unit W/L at least {budget['least_aspect']:g}, mirror gain sigma at most {budget['mirror_sigma_percent']:g} percent "
                   f"and gain error at most {budget['mirror_error_percent']:g} percent, sign switch drop at most {budget['switch_drop_mv']:g} mV at full scale, "
                   f"gate area at most {budget['gate_area_um2']:g} um2.", ""]
     else:
