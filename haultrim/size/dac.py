@@ -860,6 +860,14 @@ def _binding(failures, names):
 def size(technology, budget=Budget(), draws=DRAWS):
     """Mirror, output cascode, ladder unit and dump cascode, in that order, each the least that meets its limits."""
     order = sorted(corners(technology), key=lambda corner: {"ss": 0, "tt": 1}.get(corner.name, 2))
+
+    # INPUTS
+    # The search takes a candidate's SizeError as a miss, so a missing or garbled input is read here first.
+    technology.mismatch
+    for corner in order:
+        for polarity in ("n", "p"):
+            technology.curves(polarity, corner.name)
+
     devices = starting_sizes(technology.name)
     devices = choose_mirror(technology, devices, budget, order)
     devices = choose_switches(technology, devices, budget, order)

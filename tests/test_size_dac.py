@@ -1,0 +1,356 @@
+import json
+import math
+import re
+import subprocess
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from haultrim import ROOT, cli, netlist, record
+from haultrim.size import BudgetError, SizeError, Technology
+from haultrim.size import dac
+
+DRAWS = 400  # the command's default of 20000 takes seconds a corner
+FAULT = ROOT / "tests" / "faults" / "half_2m_width.patch"
+DNL_ROW = 0.25
+STEP_ROW = (2.375e-6, 2.625e-6)
+FULL_SCALE_ROW = (16.625e-6, 18.375e-6)
+
+
+@pytest.fixture(scope="module")
+def sky130():
+    return Technology("sky130")
+
+
+@pytest.fixture(scope="module")
+def sg13g2():
+    return Technology("sg13g2")
+
+
+@pytest.fixture(scope="module")
+def hand_predictions(sky130, sg13g2):
+    return {technology.name: dac.predict(technology, record.load(technology.name, dac.CELL), draws=DRAWS)
+            for technology in (sky130, sg13g2)}
+
+
+def widened(devices, role, factor):
+    device = devices[role]
+    return {**devices, role: replace(device, w=device.w * factor)}
+
+
+# LADDER BY HAND
+def test_nominal_ladder_divides_in_eighths():
+    outputs, dumps = dac.bus_currents(dac.nominal_conductances())
+    for code in range(8):
+        assert outputs[code] == pytest.approx(code * 20e-6 / 8, abs=1e-15)
+        assert dumps[code] == pytest.approx(20e-6 - code * 20e-6 / 8, abs=1e-15)
+
+
+def test_nominal_transfer_has_the_bench_signs():
+    currents = dac.signed_currents(dac.bus_currents(dac.nominal_conductances())[0])
+    # -7 sources 17.5 uA into iout, so the current sunk from it is negative; +7 sinks it
+    assert currents[0] == pytest.approx(-17.5e-6, rel=1e-12)
+    assert currents[-1] == pytest.approx(17.5e-6, rel=1e-12)
+    assert currents[7] == currents[8] == 0
+    figures = dac.linearity(currents)
+    assert figures["lsb"] == pytest.approx(2.5e-6, rel=1e-12)
+    assert figures["fullscale_pos"] == pytest.approx(17.5e-6, rel=1e-12)
+    assert figures["fullscale_neg"] == pytest.approx(17.5e-6, rel=1e-12)
+    assert figures["dnl"] == pytest.approx(0, abs=1e-12)
+    assert figures["min_step"] == pytest.approx(1, rel=1e-12)
+
+
+def test_mirror_gain_scales_the_positive_half_only():
+    currents = dac.signed_currents(dac.bus_currents(dac.nominal_conductances())[0], 1.02)
+    assert currents[-1] == pytest.approx(1.02 * 17.5e-6, rel=1e-12)
+    assert currents[0] == pytest.approx(-17.5e-6, rel=1e-12)
+    assert dac.linearity(currents)["lsb"] == pytest.approx(2.02 * 17.5e-6 / 14, rel=1e-12)
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_predicted_step_and_full_scale_are_iref_over_8_and_7_iref_over_8(hand_predictions, kit, corner):
+    # Only the mirror's gain error of a few percent separates these from the ideal figures.
+    entry = hand_predictions[kit][corner]
+    assert entry["lsb_ua"] == pytest.approx(20 / 8, rel=0.02)
+    assert entry["fullscale_neg_ua"] == pytest.approx(7 * 20 / 8, rel=1e-6)
+    assert entry["fullscale_pos_ua"] == pytest.approx(7 * 20 / 8, rel=0.03)
+
+
+# DESIGN REVIEW R5
+def patched_record(tmp_path):
+    target = tmp_path / "ht_dac.toml"
+    done = subprocess.run(["patch", "-s", "-o", str(target), str(ROOT / "sizing" / "sky130" / "ht_dac.toml"), str(FAULT)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return target
+
+
+def test_half_2m_width_fault_fails_the_dnl_row(tmp_path):
+    devices = record.load("sky130", dac.CELL, patched_record(tmp_path))
+    assert devices["leg2_upper"].w == record.load("sky130", dac.CELL)["leg2_upper"].w / 2
+    figures = dac.ladder_linearity(dac.ladder_conductances(devices))
+    assert figures["dnl"] > DNL_ROW
+    assert figures["dnl"] == pytest.approx(1.41, abs=0.01)
+
+
+@pytest.mark.parametrize("role", ["term_upper", "term_lower"])
+def test_halved_termination_unit_passes_every_dac_row(role):
+    devices = widened(record.load("sky130", dac.CELL), role, 0.5)
+    figures = dac.ladder_linearity(dac.ladder_conductances(devices))
+    assert 0.1 < figures["dnl"] < DNL_ROW
+    assert figures["min_step"] >= 0
+    assert STEP_ROW[0] <= figures["lsb"] <= STEP_ROW[1]
+    assert FULL_SCALE_ROW[0] <= figures["fullscale_pos"] <= FULL_SCALE_ROW[1]
+
+
+def test_prediction_of_the_fault_record_fails_the_dnl_row(tmp_path, capsys):
+    report = tmp_path / "fault.json"
+    assert cli.main(["size", "dac", "--kit", "sky130", "--predict", str(patched_record(tmp_path)), "--report", str(report),
+                     "--draws", str(DRAWS)]) == 0
+    for entry in json.loads(report.read_text())["corners"].values():
+        assert entry["dnl_lsb"] > DNL_ROW
+
+
+def test_sizing_refuses_a_ladder_of_unequal_units(tmp_path):
+    with pytest.raises(SizeError, match="leg2_upper differs"):
+        dac.check_sizes("sky130", record.load("sky130", dac.CELL, patched_record(tmp_path)))
+
+
+def test_ladder_of_two_lengths_is_refused():
+    devices = record.load("sky130", dac.CELL)
+    devices["series_0"] = replace(devices["series_0"], l=1.0)
+    with pytest.raises(dac.ModelError, match="series_0"):
+        dac.ladder_conductances(devices)
+
+
+# LIMITS
+JUST_INSIDE = {
+    "unit_sigma": {"unit_sigma_percent": 0.999},
+    "mirror_sigma": {"mirror_sigma_percent": 0.499},
+    "mirror_error": {"mirror_gain_error_percent": -1.499},
+    "mirror_dnl": {"mirror_dnl_lsb": 0.0499},
+    "switch_drop": {"switch_drop_v": 0.0199},
+    "headroom": {"vdd": 1.08, "n0_v": 0.8799},
+    "damp": {"damp_v": 0.1001},
+    "dnl_samples": {"dnl_worst_of_samples_lsb": 0.1999},
+    "aspect": {"unit_aspect": 32.0},
+    "area": {"gate_area_um2": 7999.0},
+}
+JUST_PAST = {
+    "unit_sigma": {"unit_sigma_percent": 1.001},
+    "mirror_sigma": {"mirror_sigma_percent": 0.501},
+    "mirror_error": {"mirror_gain_error_percent": -1.501},
+    "mirror_dnl": {"mirror_dnl_lsb": 0.0501},
+    "switch_drop": {"switch_drop_v": 0.0201},
+    "headroom": {"vdd": 1.08, "n0_v": 0.8801},
+    "damp": {"damp_v": 0.0999},
+    "dnl_samples": {"dnl_worst_of_samples_lsb": 0.2001},
+    "aspect": {"unit_aspect": 31.99},
+    "area": {"gate_area_um2": 8001.0},
+}
+
+
+@pytest.mark.parametrize("name", sorted(JUST_INSIDE))
+def test_a_figure_just_inside_its_limit_passes(name):
+    assert dac.violations("sky130", JUST_INSIDE[name]) == []
+
+
+@pytest.mark.parametrize("name", sorted(JUST_PAST))
+def test_a_figure_just_past_its_limit_fails(name):
+    assert dac.violations("sky130", JUST_PAST[name]) == [name]
+
+
+def test_a_figure_that_is_not_a_number_fails():
+    assert dac.violations("sky130", {"unit_sigma_percent": math.nan}) == ["unit_sigma"]
+
+
+def test_unknown_kit_has_no_least_aspect():
+    with pytest.raises(SizeError, match="no least unit W/L"):
+        dac.violations("nokit", {"unit_aspect": 40})
+
+
+# PICKS IN BOTH ORDERS
+def unit(width):
+    return record.Device("leg2_upper", "p", width, 1.0, 1, 1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_unit_of_least_area_among_the_tolerant(order):
+    feasible = [(5e-3, 4.0, 0.1, unit(4.0)), (5.1e-3, 2.0, 0.1, unit(2.0)), (1e-3, 1.0, 0.1, unit(1.0))][::order]
+    assert dac.pick_unit(feasible).w == 2.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_unit_of_least_drop_among_equal_areas(order):
+    feasible = [(5e-3, 2.0, 0.12, unit(4.0)), (5e-3, 2.0, 0.10, unit(2.0))][::order]
+    assert dac.pick_unit(feasible).w == 2.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_output_cascode_of_the_lowest_bus(monkeypatch, sky130, order):
+    candidates = [record.Device("cg_out", "p", 2.0, 0.5, 1, 1), record.Device("cg_out", "p", 4.0, 0.5, 1, 1)][::order]
+    monkeypatch.setattr(dac, "cascode_candidates", lambda kit, role: candidates)
+    monkeypatch.setattr(dac.Divider, "output_bus", lambda self, corner: {"obus_high": 1.0 if self.devices["cg_out"].w == 2.0 else 0.9})
+    chosen = dac.choose_output_cascode(sky130, dac.starting_sizes("sky130"), dac.Budget(), dac.corners(sky130))
+    assert chosen["cg_out"].w == 4.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mirror_of_the_least_gate_voltage(monkeypatch, sky130, order):
+    candidates = [record.Device("mirror_in", "n", 2.0, 4.0, 1, 2), record.Device("mirror_in", "n", 4.0, 4.0, 1, 2)][::order]
+    monkeypatch.setattr(dac, "mirror_candidates", lambda kit: candidates)
+    monkeypatch.setattr(dac.Divider, "mirror", lambda self, corner, current=dac.FULL_SCALE: {
+        "vgs": 0.7 if self.devices["mirror_in"].w == 2.0 else 0.6, "gain_sigma": 0.003, "gain_error": 0.001})
+    monkeypatch.setattr(dac.Divider, "mirror_codes", lambda self, corner: {"dnl": 0.01})
+    chosen = dac.choose_mirror(sky130, dac.starting_sizes("sky130"), dac.Budget(), dac.corners(sky130))
+    assert chosen["mirror_in"].w == chosen["mirror_out"].w == 4.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_report_takes_the_worst_corner(monkeypatch, sky130, order):
+    devices = record.load("sky130", dac.CELL)
+    base = dac.predict(sky130, devices, draws=DRAWS)["tt"]
+    better = {**base, "unit_sigma_percent": 0.5, "headroom_v": 0.5, "dnl_worst_of_samples_lsb": 0.1, "bus_offset_dnl_lsb": 0.05}
+    worse = {**base, "unit_sigma_percent": 0.9, "headroom_v": 0.3, "dnl_worst_of_samples_lsb": 0.2, "bus_offset_dnl_lsb": 0.08}
+    pair = [("tt", better), ("ss", worse)][::order]
+    monkeypatch.setattr(dac, "predict", lambda *args, **keywords: {name: dict(entry) for name, entry in pair})
+    worst = dac.report(sky130, devices)["worst"]
+    assert worst == {"unit_sigma_percent": 0.9, "headroom_v": 0.3, "dnl_worst_of_samples_lsb": 0.2, "bus_offset_dnl_lsb": 0.08}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ladder_unit_is_the_size_most_roles_share(order):
+    devices = record.load("sky130", dac.CELL)
+    changed = dac.LADDER[::order][0]
+    devices = widened(devices, changed, 0.5)
+    assert dac.ladder_unit(devices).w == 4.0
+
+
+# MONTE CARLO
+def test_monte_carlo_is_fixed_by_its_seed():
+    first = dac.monte_carlo(0.01, draws=DRAWS, seed=3)
+    assert first == dac.monte_carlo(0.01, draws=DRAWS, seed=3)
+    assert first != dac.monte_carlo(0.01, draws=DRAWS, seed=4)
+
+
+def test_step_sigma_follows_the_unit_sigma():
+    # The MSB step (-4 to -3 and +3 to +4) swaps every leg, so its error is the largest, a few unit sigmas.
+    small = dac.monte_carlo(0.005, draws=4000)["dnl_sigma"]
+    large = dac.monte_carlo(0.01, draws=4000)["dnl_sigma"]
+    assert large == pytest.approx(2 * small, rel=0.1)
+    assert 0.02 < large < 0.1
+
+
+def test_bus_difference_adds_to_the_spread():
+    quiet = dac.monte_carlo(0.005, draws=DRAWS)["dnl_worst_of_samples"]
+    assert dac.monte_carlo(0.005, dump_sigma=1e-6, draws=DRAWS)["dnl_worst_of_samples"] > quiet
+
+
+@pytest.mark.parametrize("sigmas, message", [(-0.01, "none negative"), (math.nan, "none negative"), ([0.01] * 12, "one for each")])
+def test_bad_unit_sigmas_are_refused(sigmas, message):
+    with pytest.raises(dac.ModelError, match=message):
+        dac.monte_carlo(sigmas, draws=DRAWS)
+
+
+def test_too_few_draws_are_refused():
+    with pytest.raises(dac.ModelError, match="draws at least"):
+        dac.monte_carlo(0.01, draws=dac.SAMPLES - 1)
+
+
+@pytest.mark.parametrize("conductances", [np.ones(12), np.r_[np.ones(12), 0.0], np.r_[np.ones(12), math.inf]])
+def test_bad_conductances_are_refused(conductances):
+    with pytest.raises(dac.ModelError):
+        dac.bus_currents(conductances)
+
+
+def test_transfer_of_the_wrong_length_is_refused():
+    with pytest.raises(dac.ModelError, match="16 signed codes"):
+        dac.linearity(np.zeros(15))
+    with pytest.raises(dac.ModelError, match="8 codes"):
+        dac.signed_currents(np.zeros(8), np.ones(7))
+
+
+# INPUTS
+def test_record_without_a_role_is_refused():
+    devices = record.load("sky130", dac.CELL)
+    del devices["cg_dump"]
+    with pytest.raises(SizeError, match="no cg_dump"):
+        dac.check_sizes("sky130", devices)
+
+
+def test_garbled_record_fails_the_command(tmp_path, capsys):
+    path = tmp_path / "ht_dac.toml"
+    path.write_text('kit = "sky130"\n[device.leg2_upper\ntype = "p"\n')
+    assert cli.main(["size", "dac", "--kit", "sky130", "--predict", str(path), "--report", str(tmp_path / "r.json")]) == 2
+    assert "not TOML" in capsys.readouterr().err
+    assert not (tmp_path / "r.json").exists()
+
+
+def test_missing_matching_fails_the_command(tmp_path, capsys):
+    assert cli.main(["size", "dac", "--kit", "sg13g2", "--matching", str(tmp_path / "none.json"), "--out", str(tmp_path / "x.toml")]) == 2
+    assert "make matching" in capsys.readouterr().err
+
+
+def test_garbled_matching_fails(tmp_path):
+    path = tmp_path / "sg13g2.json"
+    path.write_text('{"kit": "sg13g2", "devices": {"sg13_lv_pmos": {"a_vt_mv_um": "many"}}}')
+    with pytest.raises(SizeError, match="unreadable matching"):
+        dac.size(Technology("sg13g2", matching=path), draws=DRAWS)
+
+
+def test_missing_tables_fail(tmp_path):
+    with pytest.raises(SizeError, match="make tables"):
+        dac.predict(Technology("sg13g2", tables=tmp_path), record.load("sg13g2", dac.CELL), draws=DRAWS)
+
+
+def test_switch_drop_is_unknown_off_the_minimum_length(sky130):
+    devices = record.load("sky130", dac.CELL)
+    devices["sign_n"] = replace(devices["sign_n"], l=0.5)
+    with pytest.raises(dac.ModelError, match="minimum length"):
+        dac.Divider(sky130, devices).switch_drop(dac.corners(sky130)[0], dac.FULL_SCALE)
+
+
+# SIZING
+@pytest.mark.parametrize("budget, binding", [
+    (dac.Budget(unit_sigma=0.0005), "unit_sigma"),
+    (dac.Budget(headroom=0.6), "headroom"),
+    (dac.Budget(switch_drop=0.001), "switch_drop"),
+    (dac.Budget(mirror_sigma=0.001), "mirror_sigma"),
+    (dac.Budget(mirror_error=0.0001), "mirror_error"),
+    (dac.Budget(damp_floor=0.5), "damp"),
+    (dac.Budget(dnl_samples=0.05), "dnl_samples"),
+])
+def test_impossible_budget_names_its_binding_limit(sg13g2, budget, binding):
+    with pytest.raises(BudgetError) as caught:
+        dac.size(sg13g2, budget, draws=DRAWS)
+    assert caught.value.binding == binding
+
+
+def test_impossible_budget_fails_the_command(tmp_path, capsys):
+    out = tmp_path / "ht_dac.toml"
+    assert cli.main(["size", "dac", "--kit", "sg13g2", "--sigma", "0.05", "--out", str(out), "--draws", str(DRAWS)]) == 1
+    assert "binding: unit_sigma" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_written_record_loads_and_netlists(tmp_path, kit):
+    out = tmp_path / kit / "ht_dac.toml"
+    assert cli.main(["size", "dac", "--kit", kit, "--out", str(out), "--draws", str(DRAWS)]) == 0
+    devices = record.load(kit, dac.CELL, out)
+    assert set(devices) == {row[1] for row in netlist.DAC}
+    dac.check_sizes(kit, devices)
+    text = netlist.spice(kit, dac.CELL, devices)
+    assert not re.search(r"(?im)^x.*\bm\s*=", text)
+    summary = json.loads(out.with_suffix(".json").read_text())
+    for name, entry in summary["corners"].items():
+        assert entry["missed"] == [], name
+        assert entry["unit_sigma_percent"] <= 1.0
+        assert entry["headroom_v"] >= dac.HEADROOM
+    assert out.with_suffix(".md").read_text().startswith("# ht_dac on")
+
+
+def test_record_of_the_size_command_is_not_under_sizing():
+    assert dac.default_folder("sky130") == ROOT / "build" / "size" / "sky130"
