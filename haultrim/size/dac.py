@@ -37,9 +37,9 @@ AREA = 8000.0           # um2
 TOLERANCE_SHARE = 0.9
 
 # CASCODE BIAS
-# vcas comes from the default bias, whose devices are longer than the tables reach. The prototype's simulations
-# put it between these values, and every check takes the end that is worse for it.
-VCAS = (0.13, 0.16)     # V
+# vcas comes from the default bias, whose devices are longer than the tables reach. doc/dac.md gives its range
+# over the corners of both kits, and every check takes the end that is worse for it.
+VCAS = (0.12, 0.17)     # V
 
 # KIT LIMITS
 # BSIM4 divides the SKY130 ladder with an error of 1 to 2 percent of a leg's current that the pseudo-voltage model
@@ -911,7 +911,7 @@ LIMITS_OF_THE_MODEL = [
     "The ladder is exact in the pseudo-voltage model, so the nominal DNL comes from the mirror's gain at each code alone. "
     "BSIM4 (SKY130) divides with an error of 1 to 2 percent of a leg's current that the model does not hold.",
     "The mirror's gain error at low current comes from the tables' gds at VDS = VDD/2, scaled by length beyond 4 um.",
-    "vcas is taken as 0.13 to 0.16 V at every corner, not from the bias devices.",
+    "vcas is taken as 0.12 to 0.17 V at every corner, not from the bias devices.",
     "The amplifier enters only through its input pair's threshold mismatch, as a random difference of the bus terminals. "
     "Its gain and settling are not modelled.",
 ]
