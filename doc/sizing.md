@@ -196,7 +196,7 @@ The ladder is solved in the pseudo-voltage form of Bult and Geelen. A unit with 
 
 - Mismatch. A unit's current sigma is the root sum of squares of its beta sigma and its threshold sigma times the sensitivity of F(source) - F(drain) to a common shift, taken at the potentials of the unit's own terminals. The Monte Carlo draws every unit's conductance, the mirror's beta and threshold and a difference of the bus terminals from the amplifier's input pair (A_VT over the pair's area), 20000 draws from seed 8101. The DNL figure is the median of the worst of 120 samples, the 40 samples at three corners of the dnl_mc row.
 - Sign mirror. The gain at each code's current is 1 + (gds/ID)(VDD/2 - VGS) from the NMOS table, read at 4 um with the current and gds scaled by length for a longer device. The nominal DNL is that of an exact ladder with these gains on the positive half.
-- Output bus. cg_out carries 2.5 uA with vcas at 0.13 V and 17.5 uA with vcas at 0.16 V, the two ends of the bias branch's vcas over the corners. A cg_out that leaves saturation holds the bus a saturation voltage above the switch's far end, and the bus is taken at the higher of the two.
+- Output bus. cg_out carries 2.5 uA with vcas at 0.12 V and 17.5 uA with vcas at 0.17 V, the ends of the bias branch's vcas over the corners of both kits (doc/dac.md). A cg_out that leaves saturation holds the bus a saturation voltage above the switch's far end, and the bus is taken at the higher of the two.
 - Sign switches. The drop of one transmission gate of the hand sizing (sign_p 4 um, sign_n 2 um, minimum length) is a table of ngspice figures, scaled by width. We read it back as v(ocas) - v(iout) at codes -1 and -7 from the dac bench's deck at every corner of both kits, and it agrees within 0.3 mV.
 - Dump cascode. cg_dump must carry all of Iref from the output bus's lowest level with its gate at or above 0.1 V, the lowest output of the bus amplifier.
 
@@ -221,20 +221,20 @@ The 0.20 LSB leaves 0.05 LSB of the 0.25 LSB row to systematic errors. The SKY13
 
 The mirror is the one of least VGS at full scale at ss that meets its limits, with L from 2 to 10 um in two units. The switches are the hand sizing's transmission gate repeated until the drop is met. cg_out is the one that gives the lowest output bus at full scale at ss, at least 0.5 um long because the tables hold VDS = VDD/2 and cg_out works at 0.1 to 0.3 V. The unit is the one of least gate area, then least drop, among those that meet the sigma, headroom and W/L at every corner and tolerate at least 90 percent of the largest bus difference that any of them tolerates. cg_dump is the smallest that keeps its gate above 0.1 V. Finally the DNL of the Monte Carlo is checked at every corner. When a step finds nothing, the command exits with 1 and names the limit that most candidates missed.
 
-The plan's design budget holds the bus terminals within 5 mV for 0.05 LSB. No unit with 0.2 V of headroom tolerates that on either kit: the sized units reach 0.05 LSB at 2.3 to 4.8 mV, and the hand sizing of SKY130 at 0.5 mV at ss. A difference of 5 mV is therefore reported (DNL at 5 mV, and the difference that gives 0.05 LSB) and is not a limit. The random part of the difference enters the Monte Carlo through the amplifier's offset.
+The plan's design budget holds the bus terminals within 5 mV for 0.05 LSB. No unit with 0.2 V of headroom tolerates that on either kit: the sized units reach 0.05 LSB at 2.3 to 4.5 mV, and the hand sizing of SKY130 at 0.5 mV at ss. A difference of 5 mV is therefore reported (DNL at 5 mV, and the difference that gives 0.05 LSB) and is not a limit. The random part of the difference enters the Monte Carlo through the amplifier's offset.
 
 ## Sizes
 
-Both runs are from commit 5a718ac, `taskset -c 2,3 python3 -m haultrim.cli size dac --kit KIT`. The committed records are the hand sizing and were not changed.
+Both runs are from commit dc51022, `taskset -c 2,3 python3 -m haultrim.cli size dac --kit KIT`. The committed records are the hand sizing and were not changed.
 
 | Kit | Device | Committed record | Sized |
 |---|---|---|---|
 | sky130 | ladder unit | 4 fingers of 4/0.5 | 16 fingers of 6/3 |
 | sky130 | mirror_in, mirror_out | 2 units of 4/10 | 2 units of 4 fingers of 10/8 |
 | sky130 | cg_out | 4 fingers of 10/0.15 | 16 fingers of 10/0.5 |
-| sky130 | cg_dump | 8 fingers of 10/0.15 | 16 fingers of 10/0.18 |
+| sky130 | cg_dump | 8 fingers of 10/0.15 | 16 fingers of 10/0.25 |
 | sky130 | sign_p, sign_n | 4/0.15, 2/0.15 | 6 fingers of each |
-| sky130 | gate area (um2) | 447 | 6426 |
+| sky130 | gate area (um2) | 447 | 6438 |
 | sg13g2 | ladder unit | 4/0.8 | 8 fingers of 0.5/0.75 |
 | sg13g2 | mirror_in, mirror_out | 2 units of 4/10 | 2 units of 6/10 |
 | sg13g2 | cg_out | 4 fingers of 10/0.13 | 4 fingers of 10/0.5 |
@@ -246,14 +246,14 @@ Against its own limits, the prediction of each committed record misses:
 
 | Kit | Misses | Worst figure |
 |---|---|---|
-| sky130 | unit_sigma, switch_drop, damp, dnl_samples | unit sigma 3.5 percent (tt), damp 13 mV (ss), DNL median worst of 120 samples 0.73 LSB (ss) |
-| sg13g2 | switch_drop, headroom (ss), damp | switch drop 80 mV and n0 0.11 V below VDD (ss), damp 65 mV (ss) |
+| sky130 | unit_sigma, switch_drop, damp, dnl_samples | unit sigma 3.5 percent (tt), damp 3 mV (ss), DNL median worst of 120 samples 0.73 LSB (ss) |
+| sg13g2 | switch_drop, headroom (ss), damp, dnl_samples (ff) | switch drop 80 mV and n0 0.11 V below VDD (ss), damp 55 mV (ss), DNL median worst of 120 samples 0.20 LSB (ff) |
 
-The SKY130 unit grows 36 times in gate area for the sigma and the least W/L together. Its prediction of 0.73 LSB at ss for the hand sizing comes mostly from the amplifier's offset sigma (2.9 mV) against a ladder that moves 0.05 LSB for 0.5 mV between the buses. Neither figure has been held against a Monte Carlo of the bench yet. On SG13G2 the sized cg_out leaves saturation at full scale by 58 to 87 mV in the model, which the bus level allows for, and which is not a limit.
+The SKY130 unit grows 36 times in gate area for the sigma and the least W/L together. Its prediction of 0.73 LSB at ss for the hand sizing comes mostly from the amplifier's offset sigma (2.9 mV) against a ladder that moves 0.05 LSB for 0.5 mV between the buses. Neither figure has been held against a Monte Carlo of the bench yet. On SG13G2 the sized cg_out leaves saturation at full scale by 66 to 95 mV in the model, which the bus level allows for, and which is not a limit.
 
 ## Checks against the dac bench
 
-The bench ran on the schematic of the committed records without mismatch, `taskset -c 2 signoff sim signoff/trim_KIT.toml dac --schematic --corner C --samples 0 -j 1 --out build/dacsim_KIT_C`, on the netlists of commit 71fa54e (the worktree at 7f946ee, whose changes touch neither netlists nor benches). The predictions are those of `--predict sizing/KIT/ht_dac.toml` at commit 5a718ac.
+The bench ran on the schematic of the committed records without mismatch, `taskset -c 2 signoff sim signoff/trim_KIT.toml dac --schematic --corner C --samples 0 -j 1 --out build/dacsim_KIT_C`, on the netlists of commit 71fa54e (the worktree at 7f946ee, whose changes touch neither netlists nor benches). The predictions are those of `--predict sizing/KIT/ht_dac.toml` at commit dc51022.
 
 | Kit | Corner | Step predicted (uA) | Step simulated (uA) | Full scale + predicted (uA) | Full scale + simulated (uA) | Full scale - predicted (uA) | Full scale - simulated (uA) | DNL predicted (LSB) | DNL simulated (LSB) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -266,15 +266,15 @@ The bench ran on the schematic of the committed records without mismatch, `tasks
 
 - Step and full scale are within 0.6 percent and 1.2 percent on both kits. Every simulated figure meets its row.
 - The SKY130 DNL comes from the ladder itself. The per-code currents of the tt deck step by 2.44 to 2.55 uA on the negative half, where the mirror plays no part, which is the BSIM4 division error that the model does not hold.
-- The SG13G2 DNL comes from the mirror. The negative half steps by 2.500 plus or minus 0.005 uA at tt, while the first positive step is 2.676 uA, a gain of 1.07 at 2.5 uA against 1.006 at 17.5 uA. The model's gain at 2.5 uA is 1.028, so it predicts 0.4 of the simulated DNL. Its error grows with gds at low current, so it is the longer mirror that the sizer chooses which should narrow it.
-- The model puts the output bus 0.05 to 0.3 V above the bench's (at tt 1.03 to 1.19 V against 0.90 to 1.08 V on SKY130, 0.65 to 0.75 V against 0.54 to 0.66 V on SG13G2), so its headroom and switch checks err on the safe side.
+- The SG13G2 DNL comes from the mirror. The negative half steps by 2.493 to 2.504 uA at tt, while the first positive step is 2.676 uA, a gain of 1.07 at 2.5 uA against 1.006 at 17.5 uA. The model's gain at 2.5 uA is 1.028, so it predicts 0.4 of the simulated DNL.
+- The model's output bus at 2.5 uA lies between 14 mV below and 0.30 V above the bench's at code -1, and at 17.5 uA 0.08 to 0.30 V above the bench's highest at -7 and +7, so its headroom checks err on the safe side at full scale.
 - The largest bus difference was 0.27, 0.46 and 0.20 mV on SG13G2 and under 0.06 mV on SKY130.
 
 The per-code currents and switch drops come from a copy of each run's deck with the sunk currents, v(ocas) - v(iout) and the bus voltages echoed.
 
 ## Caveats
 
-- The sized records have not been simulated. Their predictions rest on the model above, whose DNL on the hand sizing lies 2.5 to 14 times below the bench's without mismatch.
+- The sized records have not been simulated. Their predictions rest on the model above, whose DNL on the hand sizing lies 2.2 to 14 times below the bench's without mismatch.
 - No figure of the Monte Carlo has been held against the bench with mismatch.
 - The amplifier's gain and settling are not modelled, and its input pair is not sized.
 - The matching coefficients are from tt, and are used at every corner.
