@@ -14,6 +14,8 @@ from haultrim import ROOT, kits, spice
 WIDTH = 5.0  # um, every length
 STEP = 0.01  # V, upper limit of the VGS step
 QUANTITIES = ("id_w", "gm_id", "gm_gds", "cgg_w", "cgd_w", "vt", "ft")
+# Reverse source-bulk bias of the body sweep, as shares of VDD. The first row of id_w_body is VSB = 0.
+BODY_SHARES = (0.0, 0.125, 0.25, 0.375, 0.5, 0.625, 0.75)
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 MAXIMUM_JOBS = 3
@@ -50,6 +52,10 @@ def probe(kit, device, index):
     return entry.probe.format(instance=f"xm{index}", model=entry.device(device).model)
 
 
+def body_biases(vdd):
+    return [share * vdd for share in BODY_SHARES]
+
+
 def deck(kit, device, corner, lengths, width=WIDTH, step=STEP):
     entry = kits.get(kit)
     model = entry.device(device).model
@@ -64,6 +70,15 @@ def deck(kit, device, corner, lengths, width=WIDTH, step=STEP):
         lines.append(f"vd{index} d{index} 0 {sign * corner.vdd / 2:g}")
         saved.append(f"vd{index}#branch")
         saved += [f"{probe(kit, device, index)}[{name}]" for name in ("gm", "gds", "cgg", "cgd", "vth") + entry.overlaps]
+
+    # BODY SWEEP
+    # The same devices with the bulk reverse biased from the source, drain current only
+    for row, vsb in enumerate(body_biases(corner.vdd)[1:], 1):
+        lines.append(f"vb{row} b{row} 0 {-sign * vsb:g}")
+        for index, length in enumerate(lengths, 1):
+            lines.append(f"xb{row}m{index} e{row}m{index} g 0 b{row} {model} {entry.size(width, length)}")
+            lines.append(f"ve{row}m{index} e{row}m{index} 0 {sign * corner.vdd / 2:g}")
+            saved.append(f"ve{row}m{index}#branch")
     lines += [
         ".control",
         "set wr_singlescale",
@@ -132,8 +147,13 @@ def measure(kit, device, corner, lengths=None, width=WIDTH, step=STEP):
             columns["vt"].append(np.abs(value("vth")))
             columns["ft"].append(gm / (2 * math.pi * cgg))
 
+    body = [[np.abs(vectors[f"vd{index}#branch"]) for index in range(1, len(lengths) + 1)]]
+    for row in range(1, len(BODY_SHARES)):
+        body.append([np.abs(vectors[f"ve{row}m{index}#branch"]) for index in range(1, len(lengths) + 1)])
+
     table = {name: np.array(rows) for name, rows in columns.items()}
     table.update(
+        id_w_body=np.array(body) / width, vsb_body=np.array(body_biases(corner.vdd)),
         kit=np.array(kit), device=np.array(device), polarity=np.array(entry.device(device).polarity),
         corner=np.array(corner.name), process=np.array(corner.process), vdd=np.array(corner.vdd),
         temp=np.array(corner.temp), w=np.array(width), vds=np.array(corner.vdd / 2), vsb=np.array(0.0),
@@ -184,6 +204,15 @@ def check(table):
         if np.any(bad):
             row, column = np.argwhere(bad)[0]
             raise TableError(f"table {label}: {reason} at L = {lengths[row]:g} um, VGS = {vgs[column]:.3f} V ({key} = {table[key][row, column]:.4g})")
+
+    # The body sweep is optional, so that a table written before it still loads.
+    if "id_w_body" in table:
+        body = np.asarray(table["id_w_body"], dtype=float)
+        biases = np.asarray(table.get("vsb_body", []), dtype=float)
+        if biases.ndim != 1 or biases.size < 2 or biases[0] != 0 or np.any(np.diff(biases) <= 0) or body.shape != (biases.size,) + shape:
+            raise TableError(f"table {label}: id_w_body must have one row of shape {shape} for each rising vsb_body from 0")
+        if not np.all(np.isfinite(body)) or np.any(body <= 0):
+            raise TableError(f"table {label}: id_w_body must be finite and positive")
 
     above = vgs[None, :] > vt[:, :1] + 0.05
     rising = np.diff(id_w, axis=1) > 0

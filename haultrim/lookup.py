@@ -1,5 +1,5 @@
 import zipfile
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +21,9 @@ class Table:
     lengths: np.ndarray
     vgs: np.ndarray
     data: dict
+    vsb_body: np.ndarray | None = None  # V, rows of id_w_body
+    id_w_body: np.ndarray | None = None  # A/um at (VSB, L, VGS)
+    _body_splines: dict = field(default_factory=dict, repr=False, compare=False)
 
     @classmethod
     def load(cls, path):
@@ -40,6 +43,8 @@ class Table:
             w=float(table["w"]), vds=float(table["vds"]),
             lengths=np.asarray(table["lengths"], dtype=float), vgs=np.asarray(table["vgs"], dtype=float),
             data={key: np.asarray(table[key], dtype=float) for key in QUANTITIES},
+            vsb_body=np.asarray(table["vsb_body"], dtype=float) if "id_w_body" in table else None,
+            id_w_body=np.asarray(table["id_w_body"], dtype=float) if "id_w_body" in table else None,
         )
 
     def _quantity(self, name):
@@ -67,6 +72,23 @@ class Table:
         values = self._quantity(name)
         self._inside("VGS", vgs, self.vgs)
         return sum(share * float(PchipInterpolator(self.vgs, values[row])(vgs)) for row, share in self._neighbours(length))
+
+    def at_body(self, length, vgs, vsb):
+        """ID/W at a length, a VGS and a reverse source-bulk bias VSB, from the body sweep. The logarithm of the
+        current is interpolated along VSB, where it changes as smoothly as the threshold does."""
+        if self.id_w_body is None:
+            raise TableError(f"{self.kit} {self.device} {self.corner}: the table has no body sweep; make tables writes it")
+        self._inside("VGS", vgs, self.vgs)
+        self._inside("VSB", vsb, self.vsb_body)
+        rows = []
+        for bias in range(self.vsb_body.size):
+            total = 0.0
+            for row, share in self._neighbours(length):
+                if (bias, row) not in self._body_splines:
+                    self._body_splines[bias, row] = PchipInterpolator(self.vgs, np.log(self.id_w_body[bias, row]))
+                total += share * float(self._body_splines[bias, row](vgs))
+            rows.append(total)
+        return float(np.exp(PchipInterpolator(self.vsb_body, rows)(vsb)))
 
     def strong_branch(self, row):
         """Indices from the gm/ID peak upwards in VGS where gm/ID reaches a new low, and the gm/ID bands

@@ -67,3 +67,20 @@ def test_garbled_table_file_raises(tmp_path):
 def test_missing_table_file_raises(tmp_path):
     with pytest.raises(TableError, match="not a readable table"):
         Table.load(tmp_path / "absent.npz")
+
+
+# BODY SWEEP
+def test_table_without_a_body_sweep_refuses_a_body_read(table):
+    assert table.id_w_body is None
+    with pytest.raises(TableError, match="no body sweep"):
+        table.at_body(0.5, 0.9, 0.3)
+
+
+def test_body_read_at_no_bias_is_the_table_current(table):
+    shape = (3,) + table.data["id_w"].shape
+    rises = np.array([1.0, 0.3, 0.1])[:, None, None]
+    body = Table.load(FIXTURE)
+    body.vsb_body, body.id_w_body = np.array([0.0, 0.45, 0.9]), np.broadcast_to(table.data["id_w"], shape) * rises
+    assert body.at_body(0.5, 0.9, 0.0) == pytest.approx(table.at_vgs("id_w", 0.5, 0.9), rel=1e-6)
+    assert body.at_body(0.5, 0.9, 0.45) == pytest.approx(0.3 * table.at_vgs("id_w", 0.5, 0.9), rel=1e-6)
+    assert body.at_body(0.5, 0.9, 0.9) < body.at_body(0.5, 0.9, 0.6) < body.at_body(0.5, 0.9, 0.45)

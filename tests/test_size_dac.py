@@ -12,6 +12,7 @@ from haultrim.size import BudgetError, SizeError, Technology
 from haultrim.size import dac
 
 DRAWS = 400  # the command's default of 20000 takes seconds a corner
+MEASURED = json.loads((ROOT / "tests" / "cases" / "dac_measured.json").read_text())
 FAULT = ROOT / "tests" / "faults" / "half_2m_width.patch"
 DNL_ROW = 0.25
 STEP_ROW = (2.375e-6, 2.625e-6)
@@ -228,7 +229,49 @@ def test_ladder_unit_is_the_size_most_roles_share(order):
     assert dac.ladder_unit(devices).w == 4.0
 
 
+# AGAINST NGSPICE
+# A factor of two was the error of the first model's DNL, so these hold to less.
+@pytest.mark.parametrize("case", MEASURED["units"], ids=lambda case: f"{case['kit']}-{case['role']}")
+def test_unit_sigma_matches_the_measured_unit(case):
+    technology = Technology(case["kit"])
+    corner = next(corner for corner in dac.corners(technology) if corner.name == case["corner"])
+    model = dac.Divider(technology, record.load(case["kit"], dac.CELL))
+    sigma, _ = model.unit_sigma(corner, case["source_v"], case["drain_v"])
+    assert 1 / 1.5 < sigma * 100 / case["sigma_percent"] < 1.5
+
+
+@pytest.mark.parametrize("case", MEASURED["buses"], ids=lambda case: f"{case['kit']}-{case['corner']}")
+def test_output_bus_matches_the_bench(case):
+    technology = Technology(case["kit"])
+    corner = next(corner for corner in dac.corners(technology) if corner.name == case["corner"])
+    levels = dac.Divider(technology, record.load(case["kit"], dac.CELL)).output_bus(corner)["codes"]
+    for code, measured in case["obus_v"].items():
+        assert levels[int(code)]["obus"] == pytest.approx(measured, abs=0.05)
+
+
+def test_record_with_another_bias_has_no_vcas(sky130):
+    devices = widened(record.load("sky130", dac.CELL), "bias_cas", 2)
+    with pytest.raises(dac.ModelError, match="default bias"):
+        dac.Divider(sky130, devices).cascode_bias(dac.corners(sky130)[0])
+
+
+def test_short_cascode_keeps_less_current_at_low_drain_voltage(sky130):
+    corner = dac.corners(sky130)[0]
+    model = dac.Divider(sky130, record.load("sky130", dac.CELL))
+    device = model.devices["cg_out"]
+    assert model.drain_factor(corner, device, 1.0, 0.14, 1.0 - corner.vdd / 2) == pytest.approx(1.0)
+    assert model.drain_factor(corner, device, 1.0, 0.14, 0.8) < 0.5
+
+
 # MONTE CARLO
+def test_bus_difference_of_the_positive_half_moves_its_own_steps():
+    # the negative half moves only through the lsb, which spans both halves
+    slopes = np.zeros((2, 8))
+    slopes[1] = 1e-6
+    moved = dac.monte_carlo(0.005, dump_sigma=slopes, draws=DRAWS)["step_sigma"]
+    assert max(moved[8:]) > 2 * max(moved[:7])
+
+
 def test_monte_carlo_is_fixed_by_its_seed():
     first = dac.monte_carlo(0.01, draws=DRAWS, seed=3)
     assert first == dac.monte_carlo(0.01, draws=DRAWS, seed=3)
@@ -320,7 +363,8 @@ def test_switch_drop_is_unknown_off_the_minimum_length(sky130):
     (dac.Budget(mirror_sigma=0.001), "mirror_sigma"),
     (dac.Budget(mirror_error=0.0001), "mirror_error"),
     (dac.Budget(damp_floor=0.5), "damp"),
-    (dac.Budget(dnl_samples=0.05), "dnl_samples"),
+    # SG13G2 misses the damp floor at ss, on the bench too (doc/sizing.md), so the floor is lowered to reach the DNL check
+    (dac.Budget(dnl_samples=0.05, damp_floor=0.05), "dnl_samples"),
 ])
 def test_impossible_budget_names_its_binding_limit(sg13g2, budget, binding):
     with pytest.raises(BudgetError) as caught:
@@ -335,21 +379,35 @@ def test_impossible_budget_fails_the_command(tmp_path, capsys):
     assert not out.exists()
 
 
+# The default budget has no solution on either kit (doc/sizing.md, "Sizes"), so the record is written under one
+# that the present model can meet.
+REACHABLE = {"sky130": dac.Budget(unit_sigma=0.05, dnl_samples=0.25), "sg13g2": dac.Budget(damp_floor=0.05)}
+
+
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_written_record_loads_and_netlists(tmp_path, kit):
     out = tmp_path / kit / "ht_dac.toml"
-    assert cli.main(["size", "dac", "--kit", kit, "--out", str(out), "--draws", str(DRAWS)]) == 0
+    technology, budget = Technology(kit), REACHABLE[kit]
+    dac.write_record(out, kit, dac.size(technology, budget, draws=DRAWS), "a test")
     devices = record.load(kit, dac.CELL, out)
     assert set(devices) == {row[1] for row in netlist.DAC}
     dac.check_sizes(kit, devices)
     text = netlist.spice(kit, dac.CELL, devices)
     assert not re.search(r"(?im)^x.*\bm\s*=", text)
+    dac.write_report(out.with_suffix(".json"), dac.report(technology, devices, budget, draws=DRAWS))
     summary = json.loads(out.with_suffix(".json").read_text())
     for name, entry in summary["corners"].items():
         assert entry["missed"] == [], name
-        assert entry["unit_sigma_percent"] <= 1.0
+        assert entry["unit_sigma_percent"] <= budget.unit_sigma * 100
         assert entry["headroom_v"] >= dac.HEADROOM
     assert out.with_suffix(".md").read_text().startswith("# ht_dac on")
+
+
+def test_default_budget_has_no_record(tmp_path, capsys):
+    out = tmp_path / "ht_dac.toml"
+    assert cli.main(["size", "dac", "--kit", "sg13g2", "--out", str(out), "--draws", str(DRAWS)]) == 1
+    assert "binding: damp" in capsys.readouterr().err
+    assert not out.exists()
 
 
 def test_record_of_the_size_command_is_not_under_sizing():

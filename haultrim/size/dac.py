@@ -20,6 +20,7 @@ IREF = 20e-6         # A into n0
 STEP = IREF / 8
 FULL_SCALE = 7 * STEP
 SAMPLES = 120        # 40 mismatch samples at each of three corners
+CORNER_SAMPLES = 40  # one corner's share, as the dac bench's worst of a corner
 
 # BUDGET
 UNIT_SIGMA = 0.01       # relative current sigma of one ladder unit
@@ -37,9 +38,13 @@ AREA = 8000.0           # um2
 TOLERANCE_SHARE = 0.9
 
 # CASCODE BIAS
-# vcas comes from the default bias, whose devices are longer than the tables reach. doc/dac.md gives its range
-# over the corners of both kits, and every check takes the end that is worse for it.
-VCAS = (0.12, 0.17)     # V
+# vcas comes from the default bias, which is not sized and whose devices are longer than the tables reach. The
+# tables put it 30 mV low on SKY130, so it is taken from the dac bench's operating point at code -7 instead
+# (doc/sizing.md), and a record with another bias is refused.
+VCAS = {  # V
+    "sky130": {"tt": 0.1380, "ss": 0.1630, "ff": 0.1245},
+    "sg13g2": {"tt": 0.1288, "ss": 0.1338, "ff": 0.1306},
+}
 
 # KIT LIMITS
 # BSIM4 divides the SKY130 ladder with an error of 1 to 2 percent of a leg's current that the pseudo-voltage model
@@ -153,18 +158,6 @@ class ModelError(SizeError):
     pass
 
 
-# BODY EFFECT
-# The square-root law, with its coefficient from the slope factor n at VSB = 0.
-SURFACE = 0.8  # V, twice the Fermi potential
-
-
-def body_effect(slope, vsb):
-    """Rise of the threshold with the source vsb from the bulk (V), for slope factor n."""
-    if vsb <= 0:
-        return (slope - 1) * vsb
-    return 2 * (slope - 1) * math.sqrt(SURFACE) * (math.sqrt(SURFACE + vsb) - math.sqrt(SURFACE))
-
-
 # SIZES
 def width(device):
     """Total width of one role, every unit."""
@@ -227,9 +220,10 @@ def check_sizes(kit, devices, uniform=True):
 # potential (Bult and Geelen). F is linear in W, so the ladder is a linear network of unit conductances in F, and
 # it divides exactly for any potentials as long as both bus terminals sit at one F. A unit's mismatch is a change
 # of its conductance. Conductances are relative, 1 for a nominal unit.
-def bus_currents(conductances, iref=IREF, out_level=0.0, dump_level=0.0):
+def bus_currents(conductances, iref=IREF, out_level=0.0, dump_level=0.0, dump_levels=None):
     """Output and dump bus currents of the codes 0 to 7, shape (..., 8), for conductances of shape (..., 13) in LADDER order.
-    out_level and dump_level are the buses' F in A, relative to any common level."""
+    out_level and dump_level are the buses' F in A, relative to any common level. dump_levels, of shape (..., 8),
+    gives the dump bus's F at each code instead."""
     g = np.asarray(conductances, dtype=float)
     if g.shape[-1] != len(LADDER):
         raise ModelError(f"the ladder has {len(LADDER)} units, not {g.shape[-1]}")
@@ -239,6 +233,8 @@ def bus_currents(conductances, iref=IREF, out_level=0.0, dump_level=0.0):
     level = {"obus": out_level, "dbus": dump_level}
     outputs, dumps = [], []
     for code in range(8):
+        if dump_levels is not None:
+            level["dbus"] = np.asarray(dump_levels, dtype=float)[..., code]
         matrix = np.zeros(g.shape[:-1] + (len(NODES), len(NODES)))
         source = np.zeros(g.shape[:-1] + (len(NODES),))
         source[..., index["iref"]] = iref
@@ -337,11 +333,13 @@ def monte_carlo(sigmas, conductances=None, mirror=None, dump_sigma=0.0, draws=DR
     """DNL of the ladder with a relative conductance sigma for each unit (LADDER order), the sign mirror's
     mismatch and a random difference of the bus terminals, from a fixed seed. mirror holds the gain and gm/ID of
     each code 0 to 7 and the mirror's threshold and beta sigma. dump_sigma is the sigma of the dump bus's F, in A
-    of one unit. Gives the DNL's mean, the sigma of each step's error and the median of the worst of SAMPLES."""
+    of one unit, one value or one for each magnitude 0 to 7 of the negative and the positive half (shape (2, 8)),
+    because the bus moves with the code and the ladder's end conducts more where the bus is high. Gives the DNL's mean, the sigma of each step's error and the median of the worst of SAMPLES."""
     sigmas = np.asarray(sigmas, dtype=float)
     if sigmas.shape not in ((), (len(LADDER),)) or not np.all(np.isfinite(sigmas)) or np.any(sigmas < 0):
         raise ModelError("unit sigmas must be one finite value or one for each of the 13 units, none negative")
-    if not (math.isfinite(dump_sigma) and dump_sigma >= 0) or draws < SAMPLES:
+    dump_sigma = np.asarray(dump_sigma, dtype=float)
+    if dump_sigma.shape not in ((), (2, 8)) or not np.all(np.isfinite(dump_sigma)) or np.any(dump_sigma < 0) or draws < SAMPLES:
         raise ModelError(f"the bus sigma must be finite and not negative, and draws at least {SAMPLES}")
     mirror = mirror or {"gains": np.ones(8), "gm_id": np.zeros(8), "sigma_vt": 0.0, "sigma_beta": 0.0}
     if not all(math.isfinite(mirror[name]) and mirror[name] >= 0 for name in ("sigma_vt", "sigma_beta")):
@@ -351,14 +349,18 @@ def monte_carlo(sigmas, conductances=None, mirror=None, dump_sigma=0.0, draws=DR
     conductances = nominal * (1 + np.broadcast_to(sigmas, (len(LADDER),)) * generator.standard_normal((draws, len(LADDER))))
     beta, threshold = generator.standard_normal((2, draws, 1))
     gains = np.asarray(mirror["gains"]) * (1 + mirror["sigma_beta"] * beta + np.asarray(mirror["gm_id"]) * mirror["sigma_vt"] * threshold)
-    dump = dump_sigma * generator.standard_normal(draws)
+    offset = generator.standard_normal(draws)[:, None] * np.ones(8)
+    halves = np.broadcast_to(dump_sigma, (2, 8))
     if np.any(conductances <= 0):
         raise ModelError("a unit sigma this large draws conductances below zero")
-    figures = linearity(signed_currents(bus_currents(conductances, dump_level=dump)[0], gains))
+    negative = bus_currents(conductances, dump_levels=offset * halves[0])[0]
+    positive = bus_currents(conductances, dump_levels=offset * halves[1])[0]
+    figures = linearity(np.concatenate([signed_currents(negative)[..., :8], signed_currents(positive, gains)[..., 8:]], axis=-1))
     dnl = figures["dnl"]
     step_sigma = np.std(figures["errors"], axis=0)
     return {"draws": draws, "seed": seed, "dnl_mean": float(np.mean(dnl)),
             "dnl_worst_of_samples": float(np.quantile(dnl, 0.5 ** (1 / SAMPLES))),
+            "dnl_worst_of_corner": float(np.quantile(dnl, 0.5 ** (1 / CORNER_SAMPLES))),
             "step_sigma": [float(value) for value in step_sigma], "dnl_sigma": float(np.max(step_sigma)),
             "monotonic_fraction": float(np.mean(figures["min_step"] >= 0))}
 
@@ -367,10 +369,10 @@ def monte_carlo(sigmas, conductances=None, mirror=None, dump_sigma=0.0, draws=DR
 class Divider:
     """Operating points, headroom and mismatch of ht_dac from the gm/ID tables."""
 
-    def __init__(self, technology, devices, vcas=VCAS):
+    def __init__(self, technology, devices, vcas=None):
         self.technology = technology
         self.devices = devices
-        self.vcas = vcas
+        self.vcas_override = vcas
         missing = sorted(set(ROLES) - set(devices))
         if missing:
             raise SizeError(f"the sizing has no {', '.join(missing)}")
@@ -392,20 +394,23 @@ class Divider:
         return value
 
     # FORWARD CURRENT
-    # Bulk at vdd for a PMOS, vss for an NMOS. The tables hold VSB = 0, so a source away from the bulk is read at
-    # the VGS less the threshold's rise. Currents are read without the PMOS check.
+    # Bulk at vdd for a PMOS, vss for an NMOS. A source away from the bulk is read from the tables' body sweep at
+    # its own VSB, because the square-root law with the weak-inversion slope factor put the SKY130 ladder's
+    # current at half of ngspice's and cg_dump's at a hundredth. Currents are read without the PMOS check.
     def forward(self, corner, device, source, gate, shift=0.0):
         curves = self.curves(device.kind, corner)
-        vgs = self.equivalent_vgs(corner, device, source, gate)
-        vgs = min(max(vgs - shift, float(curves.table.vgs[0])), corner.vdd)
-        return self.read(curves, "id_w", device.l, vgs, check=False) * width(device)
-
-    def equivalent_vgs(self, corner, device, source, gate):
-        curves = self.curves(device.kind, corner)
-        slope = curves.slope_factor(min(device.l, float(curves.table.lengths[-1])))
+        table = curves.table
         if device.kind == "p":
-            return source - gate - body_effect(slope, corner.vdd - source)
-        return gate - source - body_effect(slope, source)
+            vgs, vsb = source - gate, corner.vdd - source
+        else:
+            vgs, vsb = gate - source, source
+        vgs = min(max(vgs - shift, float(table.vgs[0])), corner.vdd)
+        if table.vsb_body is None:
+            raise ModelError(f"{table.kit} {table.device} {table.corner}: the table has no body sweep; make tables writes it")
+        vsb = min(max(vsb, 0.0), float(table.vsb_body[-1]))
+        longest = float(table.lengths[-1])
+        scale = 1.0 if device.l <= longest else longest / device.l
+        return table.at_body(min(device.l, longest), vgs, vsb) * scale * width(device)
 
     def pmos_source(self, corner, device, gate, current):
         """The source potential at which a PMOS with its gate at gate and its drain well below carries current."""
@@ -420,11 +425,10 @@ class Divider:
             raise ModelError(f"{corner.name}: {device.role} can't carry {current * 1e6:.3g} uA from {source:.3f} V even with its gate at vss")
         return brentq(lambda gate: self.forward(corner, device, source, gate) - current, 0.0, source, xtol=1e-7)
 
-    def saturation(self, corner, device, source, gate):
-        """VDS at saturation, 2/(gm/ID) and never below 4 UT."""
-        curves = self.curves(device.kind, corner)
-        vgs = min(max(self.equivalent_vgs(corner, device, source, gate), float(curves.table.vgs[1])), corner.vdd)
-        gm_id = self.read(curves, "gm_id", device.l, vgs, check=False)
+    def saturation(self, corner, device, source, gate, delta=1e-3):
+        """VDS at saturation, 2/(gm/ID) and never below 4 UT, with gm/ID taken from the forward current."""
+        current = self.forward(corner, device, source, gate)
+        gm_id = (self.forward(corner, device, source, gate - delta) - self.forward(corner, device, source, gate + delta)) / (2 * delta * current)
         return max(2 / gm_id, 4 * thermal_voltage(corner.temp))
 
     # LADDER
@@ -456,28 +460,25 @@ class Divider:
                 matrix[index[lower], index[upper]] -= 1
         return matrix
 
-    def unit_sigmas(self, corner, bus):
-        """Relative current sigma of every unit (LADDER order) with both buses at bus.
-        A threshold shift moves F at both terminals, so the sensitivity is taken from the currents at both."""
+    def unit_sigma(self, corner, high, low, delta=1e-3):
+        """Relative current sigma of one unit between terminals at high and low, and its sensitivity to a common
+        threshold shift (1/V). A threshold shift moves F at both terminals, so the sensitivity is taken from both."""
         unit = ladder_unit(self.devices)
         mismatch = self.technology.mismatch["p"]
         area = width(unit) * unit.l
         sigma_vt = mismatch.sigma_vt(area) / math.sqrt(2)   # one device, from the pair's coefficient
         sigma_beta = mismatch.sigma_beta(area) / math.sqrt(2)
+
+        def current(shift):
+            return self.forward(corner, unit, high, 0.0, shift) - self.forward(corner, unit, low, 0.0, shift)
+
+        sensitivity = (current(-delta) - current(delta)) / (2 * delta) / current(0.0)
+        return math.hypot(sigma_beta, sensitivity * sigma_vt), sensitivity
+
+    def unit_sigmas(self, corner, bus):
+        """Relative current sigma of every unit (LADDER order) with both buses at bus."""
         potentials = self.ladder(corner, bus)
-        curves = self.curves("p", corner)
-        delta = 1e-3
-        sigmas, sensitivities = [], []
-        for role, upper, lower in UNITS:
-            high, low = potentials[upper], potentials[lower]
-
-            def current(shift):
-                return self.forward(corner, unit, high, 0.0, shift) - self.forward(corner, unit, low, 0.0, shift)
-
-            nominal = current(0.0)
-            sensitivity = (current(-delta) - current(delta)) / (2 * delta) / nominal
-            sensitivities.append(sensitivity)
-            sigmas.append(math.hypot(sigma_beta, sensitivity * sigma_vt))
+        sigmas, sensitivities = zip(*(self.unit_sigma(corner, potentials[upper], potentials[lower]) for _, upper, lower in UNITS))
         return np.array(sigmas), np.array(sensitivities), potentials
 
     def bus_slope(self, corner, bus, delta=1e-3):
@@ -502,14 +503,53 @@ class Divider:
         worst = max(self.bus_offset_dnl(corner, bus["obus_low"]), self.bus_offset_dnl(corner, bus["obus_high"]))
         return BUS_OFFSET * limit / worst if worst > 0 else math.inf
 
-    def amplifier_offset(self):
-        """Input offset sigma of the bus amplifier from its pair alone (V)."""
-        device = self.devices["amp_in"]
-        return self.technology.mismatch["n"].sigma_vt(width(device) * device.l)
+    def gm_id_at(self, corner, device, current):
+        """gm/ID of a device with its source at its bulk carrying current."""
+        curves = self.curves(device.kind, corner)
+        vgs = brentq(lambda value: self.forward(corner, device, corner.vdd if device.kind == "p" else 0.0,
+                                                corner.vdd - value if device.kind == "p" else value) - current,
+                     float(curves.table.vgs[1]), corner.vdd, xtol=1e-7)
+        return self.read(curves, "gm_id", device.l, vgs, check=False)
+
+    def amplifier_offset(self, corner):
+        """Input offset sigma of the bus amplifier from its pair and its mirror load (V). Each side carries half
+        of the bias branch's current, which the tail copies from the NMOS diode."""
+        pair, load = self.devices["amp_in"], self.devices["amp_load"]
+        branch = self.forward(corner, self.devices["bias_set"], corner.vdd, 0.0)
+        tail, diode = self.devices["amp_tail"], self.devices["bias_n"]
+        side = branch * (width(tail) / tail.l) / (width(diode) / diode.l) / 2
+        ratio = self.gm_id_at(corner, load, side) / self.gm_id_at(corner, pair, side)
+        return math.hypot(self.technology.mismatch["n"].sigma_vt(width(pair) * pair.l),
+                          ratio * self.technology.mismatch["p"].sigma_vt(width(load) * load.l))
 
     # SIGN CIRCUIT
-    def switch_drop(self, corner, current):
-        """Drop across the conducting transmission gate, from the measured gate scaled by width."""
+    def cascode_bias(self, corner):
+        """vcas at a corner, measured on the default bias."""
+        if self.vcas_override is not None:
+            return self.vcas_override
+        kit = self.technology.name
+        bias = defaults(kit)
+        for role in ("bias_set", "bias_cas"):
+            if replace(self.devices[role], role="") != replace(bias[role], role=""):
+                raise ModelError(f"{role} differs from the default bias, on which vcas was measured")
+        if kit not in VCAS or corner.name not in VCAS[kit]:
+            raise ModelError(f"no measured vcas for {kit} {corner.name}")
+        return VCAS[kit][corner.name]
+
+    def gate_current(self, corner, high, low):
+        """Current of the sign switch's transmission gate from high to low, in the pseudo-voltage form."""
+        upper, lower = self.devices["sign_p"], self.devices["sign_n"]
+        return (self.forward(corner, upper, high, 0.0) - self.forward(corner, upper, low, 0.0)
+                + self.forward(corner, lower, low, corner.vdd) - self.forward(corner, lower, high, corner.vdd))
+
+    def gate_drop(self, corner, low, current):
+        return brentq(lambda high: self.gate_current(corner, high, low) - current, low, corner.vdd, xtol=1e-7) - low
+
+    def switch_drop(self, corner, current, low=None):
+        """Drop across the conducting transmission gate, from the measured gate scaled by width. The measured gate
+        ends at iout (VDD/2). A gate that ends at low instead, the mirror's diode, is scaled by the ratio of the two
+        drops in the pseudo-voltage form, which reads short switches at about half the measured drop but follows
+        their common mode."""
         kit = self.technology.name
         entry = kits.get(kit)
         upper, lower = self.devices["sign_p"], self.devices["sign_n"]
@@ -520,7 +560,10 @@ class Divider:
         low, high = SWITCH_DROPS[kit][corner.name]
         drop = low + (high - low) * (current - STEP) / (FULL_SCALE - STEP)
         scale = min(width(upper) / SWITCH_REFERENCE[0], width(lower) / SWITCH_REFERENCE[1])
-        return drop / scale
+        drop /= scale
+        if low is not None:
+            drop *= self.gate_drop(corner, low, current) / self.gate_drop(corner, corner.vdd / 2, current)
+        return drop
 
     def mirror(self, corner, current=FULL_SCALE):
         """Diode VGS, systematic gain error and gain sigma of the sign mirror at a current."""
@@ -551,26 +594,47 @@ class Divider:
                 "dnl": float(ladder_linearity(nominal_conductances(), [point["gain"] for point in points])["dnl"])}
 
     # COMMON-GATE DEVICES
-    def output_bus(self, corner, mirror=None):
-        """The output bus at its lowest (2.5 uA, low vcas) and highest (17.5 uA, high vcas), and the saturation
-        margin of cg_out at full scale on the worse side of the sign circuit. A cg_out that leaves saturation
-        holds the bus at most a saturation voltage above its drain, so the bus is bounded by that as well."""
-        mirror = self.mirror(corner) if mirror is None else mirror
-        device = self.devices["cg_out"]
-        low_vcas, high_vcas = self.vcas
-        half = corner.vdd / 2
-        below = max(half, mirror["vgs"]) + self.switch_drop(corner, FULL_SCALE)
-        full = self.pmos_source(corner, device, low_vcas, FULL_SCALE)
-        margin = full - self.saturation(corner, device, full, low_vcas) - below
-        highest = self.pmos_source(corner, device, high_vcas, FULL_SCALE)
-        highest = max(highest, below + self.saturation(corner, device, highest, high_vcas))
-        low = self.pmos_source(corner, device, low_vcas, STEP)
-        low_below = half + self.switch_drop(corner, STEP)
-        low_margin = low - self.saturation(corner, device, low, low_vcas) - low_below
-        return {"obus_low": max(low, low_below), "obus_high": highest, "cascode_margin": margin,
-                "cascode_margin_low_code": low_margin, "ocas_full": below}
+    def drain_factor(self, corner, device, source, gate, drain):
+        """The share of the table's current (VDS = VDD/2) that a device keeps at its own VDS, from gds/ID there.
+        A short cg_out works at 0.03 to 0.3 V, where its current is a fraction of the table's."""
+        curves = self.curves(device.kind, corner)
+        vgs = min(max(source - gate, float(curves.table.vgs[1])), corner.vdd)
+        gds_id = self.read(curves, "gm_id", device.l, vgs, check=False) / self.read(curves, "gm_gds", device.l, vgs, check=False)
+        return math.exp(-gds_id * (corner.vdd / 2 - max(source - drain, 0.0)))
 
-    def dump_gate(self, corner, bus, current=IREF):
+    def cascode_current(self, corner, device, gate, source, drain):
+        return self.forward(corner, device, source, gate) * self.drain_factor(corner, device, source, gate, drain) - self.forward(corner, device, drain, gate)
+
+    def cascode_source(self, corner, device, gate, drain, current):
+        """The source potential of a PMOS that carries current into drain, F(source) - F(drain) in saturation and
+        triode alike, with F(source) taken at the device's own VDS."""
+        if self.cascode_current(corner, device, gate, corner.vdd, drain) <= current:
+            raise ModelError(f"{corner.name}: {device.role} can't carry {current * 1e6:.3g} uA into {drain:.3f} V with its gate at {gate:.3f} V")
+        return brentq(lambda source: self.cascode_current(corner, device, gate, source, drain) - current, drain, corner.vdd, xtol=1e-7)
+
+    def output_bus(self, corner, mirror=None):
+        """The output bus at codes -1, +1, -7 and +7, its lowest and highest, and the saturation margin of cg_out at
+        full scale on the worse side of the sign circuit. A negative code ends the sign switch at iout, a positive
+        one at the mirror's diode."""
+        device = self.devices["cg_out"]
+        vcas = self.cascode_bias(corner)
+        half = corner.vdd / 2
+        levels, margins = {}, {}
+        for magnitude in range(1, 8):
+            current = magnitude * STEP
+            diode = self.mirror(corner, current)["vgs"] if mirror is None or current != FULL_SCALE else mirror["vgs"]
+            for sign, end in ((-1, half), (1, diode)):
+                ocas = end + self.switch_drop(corner, current, None if sign < 0 else end)
+                bus = self.cascode_source(corner, device, vcas, ocas, current)
+                levels[sign * magnitude] = {"obus": bus, "ocas": ocas}
+                margins[sign * magnitude] = bus - self.saturation(corner, device, bus, vcas) - ocas
+        return {"obus_low": min(levels[-1]["obus"], levels[1]["obus"]), "obus_high": max(levels[-7]["obus"], levels[7]["obus"]),
+                "cascode_margin": min(margins[-7], margins[7]), "cascode_margin_low_code": min(margins[-1], margins[1]),
+                "ocas_full": max(levels[-7]["ocas"], levels[7]["ocas"]), "codes": levels, "vcas": vcas}
+
+    # At the zero codes no current reaches the output bus and the amplifier rests at its rail (doc/dac.md), so
+    # the largest dump current that the amplifier must hold is that of codes -1 and +1, at the bus's lowest.
+    def dump_gate(self, corner, bus, current=IREF - STEP):
         return self.pmos_gate(corner, self.devices["cg_dump"], bus, current)
 
     # ONE CORNER
@@ -585,7 +649,8 @@ class Divider:
         codes = self.mirror_codes(corner)
         conductances = ladder_conductances(self.devices)
         nominal = ladder_linearity(conductances, codes["gains"])
-        dump_sigma = max(self.bus_slope(corner, bus[level]) for level in ("obus_low", "obus_high")) * self.amplifier_offset()
+        slopes = [[self.bus_slope(corner, bus["codes"][sign * max(magnitude, 1)]["obus"]) for magnitude in range(8)] for sign in (-1, 1)]
+        dump_sigma = np.array(slopes) * self.amplifier_offset(corner)
         spread = monte_carlo(sigmas, conductances, codes, dump_sigma, draws, seed)
         offset = max(self.bus_offset_dnl(corner, bus["obus_low"]), self.bus_offset_dnl(corner, bus["obus_high"]))
         tolerance = BUS_OFFSET * SYSTEMATIC_DNL / offset if offset > 0 else math.inf
@@ -594,7 +659,8 @@ class Divider:
             "vdd": corner.vdd, "temp": corner.temp,
             "n0_v": high["iref"], "n0_low_v": low_potentials["iref"], "headroom_v": corner.vdd - high["iref"],
             "ladder_drop_v": high["iref"] - bus["obus_high"],
-            "obus_low_v": bus["obus_low"], "obus_high_v": bus["obus_high"],
+            "obus_low_v": bus["obus_low"], "obus_high_v": bus["obus_high"], "vcas_v": bus["vcas"],
+            "obus_codes_v": {f"{code:+d}": bus["codes"][code]["obus"] for code in (-7, -1, 1, 7)},
             "cascode_margin_v": bus["cascode_margin"], "cascode_margin_low_code_v": bus["cascode_margin_low_code"],
             "damp_v": damp,
             "unit_sigma_percent": float(sigmas[worst]) * 100, "unit_sigma_role": LADDER[worst],
@@ -609,9 +675,10 @@ class Divider:
             "fullscale_neg_ua": float(nominal["fullscale_neg"]) * 1e6,
             "dnl_lsb": float(nominal["dnl"]),
             "bus_offset_dnl_lsb": offset, "bus_tolerance_mv": tolerance * 1e3,
-            "amplifier_offset_sigma_mv": self.amplifier_offset() * 1e3,
+            "amplifier_offset_sigma_mv": self.amplifier_offset(corner) * 1e3,
             "dnl_mean_lsb": spread["dnl_mean"], "dnl_sigma_lsb": spread["dnl_sigma"],
             "dnl_worst_of_samples_lsb": spread["dnl_worst_of_samples"],
+            "dnl_worst_of_corner_lsb": spread["dnl_worst_of_corner"],
             "monotonic_fraction": spread["monotonic_fraction"],
         }
 
@@ -620,7 +687,7 @@ def corners(technology):
     return technology.kit.corners()
 
 
-def predict(technology, devices, vcas=VCAS, draws=DRAWS, seed=SEED):
+def predict(technology, devices, vcas=None, draws=DRAWS, seed=SEED):
     model = Divider(technology, devices, vcas)
     return {corner.name: model.evaluate(corner, draws, seed) for corner in corners(technology)}
 
@@ -846,7 +913,7 @@ def choose_dump_cascode(technology, devices, budget, order):
         if not missed:
             return trial
         failures.setdefault("damp", candidate)
-    raise BudgetError(f"no cg_dump of {technology.name} keeps the amplifier's output above {budget.damp_floor:g} V at {IREF * 1e6:g} uA",
+    raise BudgetError(f"no cg_dump of {technology.name} keeps the amplifier's output above {budget.damp_floor:g} V at {(IREF - STEP) * 1e6:g} uA",
                       _binding(failures, ("damp",)))
 
 
@@ -911,9 +978,9 @@ LIMITS_OF_THE_MODEL = [
     "The ladder is exact in the pseudo-voltage model, so the nominal DNL comes from the mirror's gain at each code alone. "
     "BSIM4 (SKY130) divides with an error of 1 to 2 percent of a leg's current that the model does not hold.",
     "The mirror's gain error at low current comes from the tables' gds at VDS = VDD/2, scaled by length beyond 4 um.",
-    "vcas is taken as 0.12 to 0.17 V at every corner, not from the bias devices.",
-    "The amplifier enters only through its input pair's threshold mismatch, as a random difference of the bus terminals. "
-    "Its gain and settling are not modelled.",
+    "vcas is the dac bench's at each corner, not a solution of the bias devices.",
+    "The amplifier enters only through the threshold mismatch of its input pair and mirror load, as a random difference "
+    "of the bus terminals. Its gain and settling are not modelled.",
 ]
 
 
@@ -935,7 +1002,7 @@ def report(technology, devices, budget=None, mode="size", source=None, draws=DRA
                         "headroom_v": budget.headroom, "damp_floor_v": budget.damp_floor, "dnl_samples_lsb": budget.dnl_samples, "mirror_error_percent": budget.mirror_error * 100,
                         "switch_drop_mv": budget.switch_drop * 1e3, "least_aspect": least_aspect(kit), "gate_area_um2": budget.area}
     return {
-        "kit": kit, "cell": CELL, "mode": mode, "source": source, "vcas_v": list(VCAS),
+        "kit": kit, "cell": CELL, "mode": mode, "source": source, "vcas_v": [min(entry["vcas_v"] for entry in predictions.values()), max(entry["vcas_v"] for entry in predictions.values())],
         "monte_carlo": {"draws": draws, "seed": seed, "samples": SAMPLES},
         "budget": budget_entry,
         "devices": {role: {"type": device.kind, "w": device.w, "l": device.l, "nf": device.nf, "units": device.units}
@@ -970,6 +1037,10 @@ def markdown(summary):
     for role in ("leg2_upper", "cg_out", "cg_dump", "mirror_in", "sign_p", "sign_n"):
         device = summary["devices"][role]
         lines.append(f"| {role} | {device['type']} | {device['w']:g} | {device['l']:g} | {device['nf']} | {device['units']} |")
+    lines += ["", "| Corner | vcas (V) | obus at -7 (V) | obus at -1 (V) | obus at +1 (V) | obus at +7 (V) |", "|---|---|---|---|---|---|"]
+    for name, entry in summary["corners"].items():
+        codes = entry["obus_codes_v"]
+        lines.append(f"| {name} | {entry['vcas_v']:.3f} | {codes['-7']:.3f} | {codes['-1']:.3f} | {codes['+1']:.3f} | {codes['+7']:.3f} |")
     lines += ["", "| Corner | VDD (V) | obus (V) | n0 (V) | damp (V) | cg_out saturation margin at full scale (mV) | Switch drop (mV) | Unit sigma (%) | "
               "Mirror VGS (V) | Mirror gain error (%) | Mirror sigma (%) |",
               "|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -979,13 +1050,13 @@ def markdown(summary):
                      f"{entry['mirror_gain_error_percent']:+.2f} | {entry['mirror_sigma_percent']:.2f} |")
     lines += ["", "| Corner | Step (uA) | Full scale + (uA) | Full scale - (uA) | DNL, nominal (LSB) | DNL, 5 mV between buses (LSB) | "
               "Bus difference for 0.05 LSB (mV) | Amplifier offset sigma (mV) | DNL mean (LSB) | Step sigma, largest (LSB) | "
-              "DNL, median worst of 120 (LSB) | Missed |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "DNL, median worst of 40 (LSB) | DNL, median worst of 120 (LSB) | Missed |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, entry in summary["corners"].items():
         lines.append(f"| {name} | {entry['lsb_ua']:.3f} | {entry['fullscale_pos_ua']:.2f} | {entry['fullscale_neg_ua']:.2f} | {entry['dnl_lsb']:.3f} | "
                      f"{entry['bus_offset_dnl_lsb']:.3f} | {entry['bus_tolerance_mv']:.1f} | {entry['amplifier_offset_sigma_mv']:.1f} | "
                      f"{entry['dnl_mean_lsb']:.3f} | {entry['dnl_sigma_lsb']:.3f} | "
-                     f"{entry['dnl_worst_of_samples_lsb']:.3f} | {', '.join(entry['missed']) or 'none'} |")
+                     f"{entry['dnl_worst_of_corner_lsb']:.3f} | {entry['dnl_worst_of_samples_lsb']:.3f} | {', '.join(entry['missed']) or 'none'} |")
     lines += ["", "Limits of the model:", ""] + [f"- {text}" for text in summary["limits_of_the_model"]]
     return "\n".join(lines) + "\n"
 
