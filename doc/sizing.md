@@ -192,13 +192,13 @@ python3 -m haultrim.cli size dac --kit sky130 --predict sizing/sky130/ht_dac.tom
 
 ## Model
 
-The ladder is solved in the pseudo-voltage form of Bult and Geelen. A unit with its gate at vss carries F(source) - F(drain), where F is the table's current at the terminal's VSG, less the body effect of the terminal's distance from vdd. The ladder is then a linear network of equal conductances in F, and with both bus terminals at one F it divides Iref exactly in eighths at any potential. The node potentials follow from F, which gives n0 and the ladder's drop above the output bus.
+The ladder is solved in the pseudo-voltage form of Bult and Geelen. A unit with its gate at vss carries F(source) - F(drain), where F is the table's current at the terminal's VSG and at its VSB, the terminal's distance from vdd. The tables hold a body sweep for this, ID/W at VSB from 0 to 3/4 VDD in eighths of VDD, and F is interpolated in its logarithm along VSB. The ladder is then a linear network of equal conductances in F, and with both bus terminals at one F it divides Iref exactly in eighths at any potential. The node potentials follow from F, which gives n0 and the ladder's drop above the output bus.
 
-- Mismatch. A unit's current sigma is the root sum of squares of its beta sigma and its threshold sigma times the sensitivity of F(source) - F(drain) to a common shift, taken at the potentials of the unit's own terminals. The Monte Carlo draws every unit's conductance, the mirror's beta and threshold and a difference of the bus terminals from the amplifier's input pair (A_VT over the pair's area), 20000 draws from seed 8101. The DNL figure is the median of the worst of 120 samples, the 40 samples at three corners of the dnl_mc row.
+- Mismatch. A unit's current sigma is the root sum of squares of its beta sigma and its threshold sigma times the sensitivity of F(source) - F(drain) to a common shift, taken at the potentials of the unit's own terminals. The Monte Carlo draws every unit's conductance, the mirror's beta and threshold and one offset of the bus amplifier, 20000 draws from seed 8101. The offset sigma is that of the input pair and of the mirror load referred to the input by the ratio of their gm/ID, each side at half of the bias branch's current. The offset moves the dump bus's F by the unit's dF/dV at the bus level of each code and sign, because the bus moves with the code and the ladder's end conducts more where the bus is high. The DNL figure is the median of the worst of 120 samples, the 40 samples at three corners of the dnl_mc row. The report also gives the median worst of 40, which is the one to hold against one corner of the dac bench.
 - Sign mirror. The gain at each code's current is 1 + (gds/ID)(VDD/2 - VGS) from the NMOS table, read at 4 um with the current and gds scaled by length for a longer device. The nominal DNL is that of an exact ladder with these gains on the positive half.
-- Output bus. cg_out carries 2.5 uA with vcas at 0.12 V and 17.5 uA with vcas at 0.17 V, the ends of the bias branch's vcas over the corners of both kits (doc/dac.md). A cg_out that leaves saturation holds the bus a saturation voltage above the switch's far end, and the bus is taken at the higher of the two.
-- Sign switches. The drop of one transmission gate of the hand sizing (sign_p 4 um, sign_n 2 um, minimum length) is a table of ngspice figures, scaled by width. We read it back as v(ocas) - v(iout) at codes -1 and -7 from the dac bench's deck at every corner of both kits, and it agrees within 0.3 mV.
-- Dump cascode. cg_dump must carry all of Iref from the output bus's lowest level with its gate at or above 0.1 V, the lowest output of the bus amplifier.
+- Output bus. cg_out is solved in the same form, F(obus) - F(ocas) with its gate at vcas, at every code of either sign, so it may work in saturation or in triode. ocas lies a switch drop above iout (VDD/2) for a negative code and above the mirror's diode for a positive one. The tables hold VDS = VDD/2, while cg_out works at 0.03 to 0.3 V, so F(obus) is scaled by exp(-(gds/ID)(VDD/2 - VDS)) from the table's gds/ID. Without this the short SKY130 cg_out of the hand sizing put the bus up to 0.12 V low. vcas is the dac bench's at code -7 on each corner, because the bias devices are longer than the tables and their solution lies 30 mV low on SKY130. A record whose bias differs from the default table is refused.
+- Sign switches. The drop of one transmission gate of the hand sizing (sign_p 4 um, sign_n 2 um, minimum length) is a table of ngspice figures, scaled by width. We read it back as v(ocas) - v(iout) at codes -1 and -7 from the dac bench's deck at every corner of both kits, and it agrees within 0.3 mV. The gate that ends at the mirror's diode is scaled by the ratio of the two gates' drops in the pseudo-voltage form. That form gives only 0.3 to 0.7 of the measured drop of these short switches, but it follows the change of common mode.
+- Dump cascode. cg_dump must carry 17.5 uA from the output bus's lowest level (codes -1 and +1) with its gate at or above 0.1 V, the lowest output of the bus amplifier. At the zero codes all of Iref goes to the dump bus, but no current reaches the output bus and the amplifier rests at its rail (doc/dac.md).
 
 The limits are:
 
@@ -206,7 +206,7 @@ The limits are:
 |---|---|---|
 | unit current sigma, every unit at every corner | at most 1 percent | unit_sigma |
 | n0 below VDD, left to the reference | at least 0.2 V | headroom |
-| cg_dump gate at 20 uA | at least 0.1 V | damp |
+| cg_dump gate at 17.5 uA | at least 0.1 V | damp |
 | sign switch drop at full scale | at most 20 mV | switch_drop |
 | mirror gain sigma at full scale | at most 0.5 percent | mirror_sigma |
 | mirror gain error at full scale | at most 1.5 percent | mirror_error |
@@ -221,60 +221,66 @@ The 0.20 LSB leaves 0.05 LSB of the 0.25 LSB row to systematic errors. The SKY13
 
 The mirror is the one of least VGS at full scale at ss that meets its limits, with L from 2 to 10 um in two units. The switches are the hand sizing's transmission gate repeated until the drop is met. cg_out is the one that gives the lowest output bus at full scale at ss, at least 0.5 um long because the tables hold VDS = VDD/2 and cg_out works at 0.1 to 0.3 V. The unit is the one of least gate area, then least drop, among those that meet the sigma, headroom and W/L at every corner and tolerate at least 90 percent of the largest bus difference that any of them tolerates. cg_dump is the smallest that keeps its gate above 0.1 V. Finally the DNL of the Monte Carlo is checked at every corner. When a step finds nothing, the command exits with 1 and names the limit that most candidates missed.
 
-The plan's design budget holds the bus terminals within 5 mV for 0.05 LSB. No unit with 0.2 V of headroom tolerates that on either kit: the sized units reach 0.05 LSB at 2.3 to 4.5 mV, and the hand sizing of SKY130 at 0.5 mV at ss. A difference of 5 mV is therefore reported (DNL at 5 mV, and the difference that gives 0.05 LSB) and is not a limit. The random part of the difference enters the Monte Carlo through the amplifier's offset.
+The plan's design budget holds the bus terminals within 5 mV for 0.05 LSB. Where the bus is high the ladder's end is in triode and few units tolerate that, so a difference of 5 mV is reported at the worse of the bus's lowest and highest level (DNL at 5 mV, and the difference that gives 0.05 LSB) and is not a limit. The random part of the difference enters the Monte Carlo through the amplifier's offset, at each code's own bus level.
+
+## Checks against ngspice
+
+The first model predicted a unit current sigma of 3.5, 2.8 and 3.2 percent (tt, ss, ff) for the SKY130 hand sizing and a median worst DNL of 120 samples of 0.22, 0.73 and 0.51 LSB, while the dac bench with 40 samples a corner gives a worst DNL of 0.132, 0.183 and 0.203 LSB. We measured each part of the model against ngspice, on the netlists of the committed records as `make netlists` wrote them at commit 7b8af71, with the kit's mismatch set up as `signoff sim` does it.
+
+- Unit sigma. One deck holds 100 copies of the unit at each of the 20 conducting positions of codes -7 and +1, each held at the dac bench's potentials of that position (seed 21). The model's sigma at the same potentials lies between 0.94 and 1.38 of the measured one on SKY130 and between 0.86 and 1.08 on SG13G2, at every corner. The largest is 3.7, 3.0 and 5.0 percent on SKY130 and 1.0 percent on SG13G2, so the unit sigma was never the cause.
+- Ladder. 100 ladders with both buses held at 1.037 V (SKY130 tt, seed 31) give leg current sigmas of 1.11, 1.98, 2.34 and 2.43 percent (MSB, b1, LSB, termination), against 1.10, 1.81, 2.35 and 2.37 percent from the model's Monte Carlo with its own unit sigmas. The mapping from unit sigma to leg currents holds.
+- Forward current. The first model took the body effect from the square-root law with the weak-inversion slope factor. It put the SKY130 unit's current at 0.3 to 0.6 of ngspice's between VSG 0.8 and 1.2 V, and that of the short cg_dump at a hundredth. With the body sweep the unit lies within 0.8 to 1.1 and cg_dump within 0.93 to 0.96 (`tt`, gate at vss, drain 0.4 V below the source).
+- Bus levels and damp. The first model put obus up to 0.22 V above the bench (SKY130 +7 at ss) and damp near 0 V. A wide cg_out in triode at full scale holds the bus a few millivolts above ocas, not a saturation voltage above it, and cg_dump's gate followed the body effect's error.
+- Amplifier offset. The bench's bus difference spreads with a sigma of 7.1 to 8.6 mV on SKY130 and 4.3 to 4.6 mV on SG13G2, against 2.9 and 2.6 mV from the input pair alone. With the mirror load the model gives 6.8 to 7.9 mV and 3.7 to 4.0 mV.
+- DNL. The first model applied the amplifier's offset at the steepest bus level to every code. At ss on SKY130 that level is the +7 bus, where the ladder's end is in triode, while most codes sit 0.2 V lower. The offset is now applied at each code's own level.
+
+The measured figures of the hand sizings (`tests/cases/dac_measured.json`) are held by `tests/test_size_dac.py`, the unit sigma within a factor of 1.5 and the bus within 50 mV. The present model (commit 0e90e6b, `size dac --kit KIT --predict sizing/KIT/ht_dac.toml`) against the dac bench with mismatch, `taskset -c 2,3 signoff sim signoff/trim_KIT.toml dac --schematic --corner tt,ss,ff --samples 40 -j 2`:
+
+| Kit | Corner | obus at -7, -1, +1, +7, predicted (V) | obus, bench (V) | damp, predicted at 17.5 uA (V) | damp, bench at +1 (V) | DNL, median worst of 40, predicted (LSB) | DNL, worst of 40, bench (LSB) | DNL, first model (LSB) |
+|---|---|---|---|---|---|---|---|---|
+| sky130 | tt | 1.026, 0.971, 0.880, 1.085 | 1.037, 0.942, 0.897, 1.078 | 0.138 | 0.159 | 0.170 | 0.132 | 0.223 |
+| sky130 | ss | 0.917, 0.864, 0.775, 1.103 | 0.950, 0.843, 0.762, 1.082 | 0.164 | 0.143 | 0.225 | 0.183 | 0.729 |
+| sky130 | ff | 1.103, 1.060, 0.942, 1.069 | 1.104, 1.030, 0.980, 1.094 | 0.156 | 0.205 | 0.200 | 0.203 | 0.509 |
+| sg13g2 | tt | 0.651, 0.623, 0.538, 0.624 | 0.661, 0.613, 0.544, 0.631 | 0.096 | 0.100 | 0.086 | 0.108 | 0.136 |
+| sg13g2 | ss | 0.617, 0.571, 0.508, 0.698 | 0.645, 0.567, 0.512, 0.691 | 0.091 | 0.095 | 0.066 | 0.074 | 0.147 |
+| sg13g2 | ff | 0.698, 0.683, 0.546, 0.606 | 0.689, 0.665, 0.555, 0.620 | 0.104 | 0.108 | 0.140 | 0.145 | 0.203 |
+
+- The bus lies within 38 mV of the bench at every code and corner. The DNL of the first model is its median worst of 120 samples, the others are of 40.
+- n0 lies within 10 mV of the bench on SKY130 at tt (1.213 to 1.219 V against 1.218 to 1.223 V).
+- The median DNL of a sample is 0.054, 0.076 and 0.085 LSB on the SKY130 bench and 0.070, 0.051 and 0.096 LSB on SG13G2. The model's mean is 0.070, 0.093 and 0.083 LSB and 0.040, 0.033 and 0.058 LSB. On SG13G2 the mirror's gain at 2.5 uA is low in the model (below), which the sample DNL carries.
+- SG13G2 misses the damp floor at ss and tt in the model (0.091 and 0.096 V) and at ss on the bench (0.095 V at +1), while the bench holds the buses within 0.46 mV there. The floor is that of the amplifier's sink in saturation, which the bench shows to be soft.
 
 ## Sizes
 
-Both runs are from commit dc51022, `taskset -c 2,3 python3 -m haultrim.cli size dac --kit KIT`. The committed records are the hand sizing and were not changed.
+Both runs are from commit 0e90e6b, `taskset -c 3 python3 -m haultrim.cli size dac --kit KIT`. Neither gives a record now, so the table gives the choice of each step up to cg_dump. The committed records are the hand sizing and were not changed.
 
-| Kit | Device | Committed record | Sized |
+| Kit | Device | Committed record | Chosen |
 |---|---|---|---|
 | sky130 | ladder unit | 4 fingers of 4/0.5 | 16 fingers of 6/3 |
 | sky130 | mirror_in, mirror_out | 2 units of 4/10 | 2 units of 4 fingers of 10/8 |
 | sky130 | cg_out | 4 fingers of 10/0.15 | 16 fingers of 10/0.5 |
-| sky130 | cg_dump | 8 fingers of 10/0.15 | 16 fingers of 10/0.25 |
-| sky130 | sign_p, sign_n | 4/0.15, 2/0.15 | 6 fingers of each |
-| sky130 | gate area (um2) | 447 | 6438 |
-| sg13g2 | ladder unit | 4/0.8 | 8 fingers of 0.5/0.75 |
-| sg13g2 | mirror_in, mirror_out | 2 units of 4/10 | 2 units of 6/10 |
-| sg13g2 | cg_out | 4 fingers of 10/0.13 | 4 fingers of 10/0.5 |
-| sg13g2 | cg_dump | 8 fingers of 10/0.13 | 16 fingers of 10/0.25 |
-| sg13g2 | sign_p, sign_n | 4/0.13, 2/0.13 | 6 fingers of each |
-| sg13g2 | gate area (um2) | 372 | 541 |
+| sky130 | cg_dump | 8 fingers of 10/0.15 | 4 fingers of 1/0.15 |
+| sky130 | sign_p, sign_n | 4/0.15, 2/0.15 | 3 fingers of each |
+| sky130 | gate area (um2) | 447 | 6393 |
+| sg13g2 | cg_dump | 8 fingers of 10/0.13 | none keeps damp at 0.1 V at ss |
 
-Against its own limits, the prediction of each committed record misses:
+- SKY130 exits with dnl_samples: the choice gives a median worst DNL of 120 samples of 0.231 LSB at ff, above 0.20 LSB. The unit is still set by the unit sigma of 1 percent, the plan's design budget. The measurements above show that budget to be far stricter than the DNL row needs, because the hand sizing's unit spreads by 3.7 percent and its worst DNL of 40 samples is 0.203 LSB. With the wide unit the amplifier's offset dominates the DNL.
+- SG13G2 exits with damp at cg_dump, which the bench confirms (above).
 
-| Kit | Misses | Worst figure |
-|---|---|---|
-| sky130 | unit_sigma, switch_drop, damp, dnl_samples | unit sigma 3.5 percent (tt), damp 3 mV (ss), DNL median worst of 120 samples 0.73 LSB (ss) |
-| sg13g2 | switch_drop, headroom (ss), damp, dnl_samples (ff) | switch drop 80 mV and n0 0.11 V below VDD (ss), damp 55 mV (ss), DNL median worst of 120 samples 0.20 LSB (ff) |
+We ran the dac bench with mismatch on the SKY130 choice (written to `build/size/sky130/ht_dac_trial.toml`, netlisted in a scratch worktree, `taskset -c 3 signoff sim signoff/trim_sky130.toml dac --schematic --corner tt,ss,ff --samples 40 -j 1`):
 
-The SKY130 unit grows 36 times in gate area for the sigma and the least W/L together. Its prediction of 0.73 LSB at ss for the hand sizing comes mostly from the amplifier's offset sigma (2.9 mV) against a ladder that moves 0.05 LSB for 0.5 mV between the buses. Neither figure has been held against a Monte Carlo of the bench yet. On SG13G2 the sized cg_out leaves saturation at full scale by 66 to 95 mV in the model, which the bus level allows for, and which is not a limit.
+| Corner | obus at -7, -1, +1, +7, predicted (V) | obus, bench (V) | DNL, median worst of 40, predicted (LSB) | DNL, median worst of 120, predicted (LSB) | DNL, worst of 40, bench (LSB) | Bus difference sigma, predicted (mV) | Bus difference sigma, bench (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.202, 1.112, 1.110, 1.201 | 1.211, 1.122, 1.119, 1.209 | 0.129 | 0.151 | 0.190 | 7.2 | 8.0 |
+| ss | 1.053, 0.953, 0.950, 1.052 | 1.062, 0.962, 0.959, 1.060 | 0.097 | 0.113 | 0.153 | 6.8 | 7.2 |
+| ff | 1.308, 1.236, 1.234, 1.307 | 1.318, 1.245, 1.243, 1.317 | 0.196 | 0.231 | 0.254 | 7.9 | 8.6 |
 
-## Checks against the dac bench
-
-The bench ran on the schematic of the committed records without mismatch, `taskset -c 2 signoff sim signoff/trim_KIT.toml dac --schematic --corner C --samples 0 -j 1 --out build/dacsim_KIT_C`, on the netlists of commit 71fa54e (the worktree at 7f946ee, whose changes touch neither netlists nor benches). The predictions are those of `--predict sizing/KIT/ht_dac.toml` at commit dc51022.
-
-| Kit | Corner | Step predicted (uA) | Step simulated (uA) | Full scale + predicted (uA) | Full scale + simulated (uA) | Full scale - predicted (uA) | Full scale - simulated (uA) | DNL predicted (LSB) | DNL simulated (LSB) |
-|---|---|---|---|---|---|---|---|---|---|
-| sky130 | tt | 2.499 | 2.498 | 17.49 | 17.49 | 17.50 | 17.48 | 0.004 | 0.025 |
-| sky130 | ss | 2.496 | 2.499 | 17.45 | 17.46 | 17.50 | 17.52 | 0.006 | 0.030 |
-| sky130 | ff | 2.500 | 2.503 | 17.51 | 17.53 | 17.50 | 17.52 | 0.005 | 0.071 |
-| sg13g2 | tt | 2.503 | 2.507 | 17.54 | 17.60 | 17.50 | 17.50 | 0.027 | 0.067 |
-| sg13g2 | ss | 2.493 | 2.490 | 17.40 | 17.37 | 17.50 | 17.49 | 0.022 | 0.048 |
-| sg13g2 | ff | 2.512 | 2.526 | 17.66 | 17.86 | 17.50 | 17.50 | 0.034 | 0.086 |
-
-- Step and full scale are within 0.6 percent and 1.2 percent on both kits. Every simulated figure meets its row.
-- The SKY130 DNL comes from the ladder itself. The per-code currents of the tt deck step by 2.44 to 2.55 uA on the negative half, where the mirror plays no part, which is the BSIM4 division error that the model does not hold.
-- The SG13G2 DNL comes from the mirror. The negative half steps by 2.493 to 2.504 uA at tt, while the first positive step is 2.676 uA, a gain of 1.07 at 2.5 uA against 1.006 at 17.5 uA. The model's gain at 2.5 uA is 1.028, so it predicts 0.4 of the simulated DNL.
-- The model's output bus at 2.5 uA lies between 14 mV below and 0.30 V above the bench's at code -1, and at 17.5 uA 0.08 to 0.30 V above the bench's highest at -7 and +7, so its headroom checks err on the safe side at full scale.
-- The largest bus difference was 0.27, 0.46 and 0.20 mV on SG13G2 and under 0.06 mV on SKY130.
-
-The per-code currents and switch drops come from a copy of each run's deck with the sunk currents, v(ocas) - v(iout) and the bus voltages echoed.
+The bus lies within 10 mV of the bench and the DNL within a factor of 1.6. The choice fails the dnl_mc row at ff (0.254 LSB), as the sizer's dnl_samples limit said it would, and its LSB spreads by 1.6 to 2.8 percent against 0.5 to 1.9 percent for the hand sizing. The unit's own sigma is 0.5 to 0.7 percent in the model, so the spread is the amplifier's offset acting on a ladder whose end sits in triode at the bus (n0 0.08 V above the +7 bus at tt in the model).
 
 ## Caveats
 
-- The sized records have not been simulated. Their predictions rest on the model above, whose DNL on the hand sizing lies 2.2 to 14 times below the bench's without mismatch.
-- No figure of the Monte Carlo has been held against the bench with mismatch.
-- The amplifier's gain and settling are not modelled, and its input pair is not sized.
+- The unit deck and the ladder deck were scratch copies and are not in the repository. `tests/cases/README.md` gives how the held figures were made.
+- vcas and the sign switch drop are measured on the hand sizing's bias and switches, and the sizer keeps both.
 - The matching coefficients are from tt, and are used at every corner.
+- The ladder's own division error on SKY130 (BSIM4, doc/dac.md) and the mirror's gain at low current on SG13G2 are not held by the model, so the nominal DNL lies 2 to 14 times below the bench's without mismatch (0.025 to 0.086 LSB).
+- The amplifier's gain and settling are not modelled.

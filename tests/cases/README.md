@@ -12,4 +12,4 @@ python3 -c "from haultrim import kits, characterise as c; c.write(c.measure('sky
 
 `dac_bench.toml` is the configuration that `tests/test_dac_bench.py` runs the dac bench with on a broken copy of the SG13G2 schematic, whose operating points cannot be solved.
 
-`dac_measured.json` holds figures of the committed ht_dac records from ngspice-45, which `tests/test_size_dac.py` holds the divider model against. `units` is the current sigma of one ladder unit, 100 copies of the unit in one deck with their own mismatch, gate at vss, bulk at vdd and their terminals held at the dac bench's potentials of the role at code -7 (tt, seed 21, the kit's mismatch as `signoff sim` sets it up). `buses` is v(xdut.obus) at codes -7, -1, +1 and +7 from the dac bench without mismatch at each corner, `signoff sim signoff/trim_KIT.toml dac --schematic --corner C --samples 0`. Both were run on the netlists of commit 71fa54e. The script that built the unit deck was a scratch copy and is not in the repository (doc/sizing.md, "Checks against ngspice").
+`dac_measured.json` holds figures of the committed ht_dac records from ngspice-45, which `tests/test_size_dac.py` holds the divider model against. `units` is the current sigma of one ladder unit, 100 copies of the unit in one deck with their own mismatch, gate at vss, bulk at vdd and their terminals held at the dac bench's potentials of the role at code -7 (tt, seed 21, the kit's mismatch as `signoff sim` sets it up). `buses` is v(xdut.obus) at codes -7, -1, +1 and +7 from the dac bench without mismatch at each corner, `signoff sim signoff/trim_KIT.toml dac --schematic --corner C --samples 0`. Both were run on the netlists that `make netlists` wrote at commit 7b8af71. The script that built the unit deck was a scratch copy and is not in the repository (doc/sizing.md, "Checks against ngspice").
