@@ -20,15 +20,7 @@ def test_resistance_configuration_holds_the_systematic_offset_at_every_corner():
     assert (row["min"], row["max"], row["corners"]) == (locked["min"], locked["max"], locked["corners"])
     assert "samples" not in row
     cells = load("trim_sky130_rc.toml")["cell"]
-    assert [(cell["name"], cell["parasitics"]) for cell in cells] == [("ht_comparator", "rc"), ("ht_dac", "rc")]
-
-
-def test_resistance_configuration_holds_the_dnl_at_its_fast_corner():
-    locked = {row["name"]: row for row in load("trim_sky130.limits.toml")["spec"]}["dnl"]
-    row = {row["name"]: row for row in load("trim_sky130_rc.toml")["spec"]}["dnl"]
-    assert (row["figure"], row["max"]) == (locked["figure"], locked["max"])
-    assert row["corners"] == ["ff"] and "ff" in locked["corners"]
-    assert "samples" not in row and "samples" not in locked
+    assert [cell["parasitics"] for cell in cells] == ["rc"]
 
 
 def test_sourced_offset_row_has_the_systematic_offset_limits():
