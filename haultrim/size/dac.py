@@ -59,10 +59,10 @@ SEED = 8101
 # DEFAULT SIZES
 # type, width of one finger (um), length (um, None for the kit's minimum), fingers, units
 DEFAULTS = {
-    "amp_in": ("n", 1.0, 4.0, 1, 1),
-    "amp_load": ("p", 2.0, 1.0, 1, 1),
+    "amp_in": ("n", 4.0, 4.0, 1, 1),
+    "amp_load": ("p", 4.0, 2.0, 1, 1),
     "amp_tail": ("n", 2.0, 2.0, 1, 1),
-    "amp_out": ("p", 2.0, 1.0, 1, 8),
+    "amp_out": ("p", 4.0, 2.0, 1, 8),
     "amp_sink": ("n", 2.0, 2.0, 1, 4),
     "amp_comp": ("c", 10.0, 10.0, 1, 1),
     "bias_set": ("p", 0.5, 8.0, 1, 1),

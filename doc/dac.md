@@ -64,7 +64,7 @@ The SKY130 figures come from `signoff run signoff/trim_sky130.toml` on the extra
 - **Bus terminals (R7).** The bench prints both terminals at codes -7, -1, +1 and +7, and bus_match is the largest difference among them.
 - **DNL with mismatch.** dnl_mc has the least margin of the rows. On SKY130 the worst sample lies at 0.224 LSB. The plan's budget expects 120 samples to stay under 0.25 LSB with a unit sigma of 1 percent, so this is about what it allows. The schematic with the same sizing (commit e7624d8) gave 0.133, 0.098 and 0.203 LSB at tt, ss and ff, because the extracted netlist numbers its devices in another order and draws other samples.
 - **Bus gap and full scale with mismatch.** These rows hold the cell without mismatch. Under mismatch the amplifier's offset leaves the buses up to 6.8 mV apart on SKY130 (sigma 1.4 mV) and 4.5 mV on SG13G2 (sigma 0.9 mV). The SKY130 case lies over the 5 mV of the DNL budget and is listed in `signoff/pending`. Full scale stays between 17.12 and 18.07 uA in every sample on both kits.
-- **Wire resistance.** `signoff sim signoff/trim_sky130_rc.toml dac --corner tt,ss,ff` on the same layout gave a DNL of 0.027, 0.032 and 0.075 LSB with wire resistance extracted, against 0.025, 0.030 and 0.071 LSB with capacitance only. The resistance configuration holds the ff corner alone, for its run time (`doc/budget.md`).
+- **Wire resistance.** With ht_dac added to the resistance configuration, `signoff sim signoff/trim_sky130_rc.toml dac --corner tt,ss,ff` on the same layout gave a DNL of 0.027, 0.032 and 0.075 LSB with wire resistance extracted, against 0.025, 0.030 and 0.071 LSB with capacitance only. The 16 operating points of one corner took 5 to 10 minutes on one core, and in a CI run the configuration's stage grew from 197 to 510 s, so ht_dac is not part of the resistance configuration, and this check is a single run that is not repeated in CI.
 - **Faults.** half_2m_width, sign_mirror_size and small_miller_cap were caught in both runs, failing dnl, fullscale_pos and settle respectively.
 
 ## Settling
