@@ -1,3 +1,4 @@
+import bisect
 import zipfile
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -6,6 +7,46 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from haultrim.characterise import QUANTITIES, TableError, check
+
+
+# PCHIP AT ONE POINT
+# The body sweep is read along VSB once a call, where building a PchipInterpolator costs far more than the
+# reading. This gives the same value, with scipy's slopes and end conditions, in plain floats.
+def _sign(value):
+    return (value > 0) - (value < 0)
+
+
+def _end_slope(h0, h1, m0, m1):
+    slope = ((2 * h0 + h1) * m0 - h0 * m1) / (h0 + h1)
+    if _sign(slope) != _sign(m0):
+        return 0.0
+    if _sign(m0) != _sign(m1) and abs(slope) > 3 * abs(m0):
+        return 3 * m0
+    return slope
+
+
+def _slope(h, m, k):
+    if len(h) == 1:
+        return m[0]
+    if k == 0:
+        return _end_slope(h[0], h[1], m[0], m[1])
+    if k == len(h):
+        return _end_slope(h[-1], h[-2], m[-1], m[-2])
+    if _sign(m[k]) != _sign(m[k - 1]) or m[k] == 0 or m[k - 1] == 0:
+        return 0.0
+    w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
+    return (w1 + w2) / (w1 / m[k - 1] + w2 / m[k])
+
+
+def pchip_at(x, y, point):
+    """The PCHIP interpolant of (x, y) at one point inside x."""
+    x, y = [float(value) for value in x], [float(value) for value in y]
+    h = [x[i + 1] - x[i] for i in range(len(x) - 1)]
+    m = [(y[i + 1] - y[i]) / h[i] for i in range(len(h))]
+    k = min(max(bisect.bisect_left(x, point) - 1, 0), len(x) - 2)
+    t = (point - x[k]) / h[k]
+    return ((2 * t**3 - 3 * t**2 + 1) * y[k] + (t**3 - 2 * t**2 + t) * h[k] * _slope(h, m, k)
+            + (-2 * t**3 + 3 * t**2) * y[k + 1] + (t**3 - t**2) * h[k] * _slope(h, m, k + 1))
 
 
 @dataclass
@@ -59,7 +100,7 @@ class Table:
     def _neighbours(self, length):
         """The grid lengths either side of a length, and the weight of the upper one."""
         self._inside("L", length, self.lengths)
-        upper = int(np.clip(np.searchsorted(self.lengths, length), 1, len(self.lengths) - 1))
+        upper = min(max(int(np.searchsorted(self.lengths, length)), 1), len(self.lengths) - 1)
         weight = (length - self.lengths[upper - 1]) / (self.lengths[upper] - self.lengths[upper - 1])
         if weight < 1e-9:
             return [(upper - 1, 1.0)]
@@ -80,15 +121,12 @@ class Table:
             raise TableError(f"{self.kit} {self.device} {self.corner}: the table has no body sweep; make tables writes it")
         self._inside("VGS", vgs, self.vgs)
         self._inside("VSB", vsb, self.vsb_body)
-        rows = []
-        for bias in range(self.vsb_body.size):
-            total = 0.0
-            for row, share in self._neighbours(length):
-                if (bias, row) not in self._body_splines:
-                    self._body_splines[bias, row] = PchipInterpolator(self.vgs, np.log(self.id_w_body[bias, row]))
-                total += share * float(self._body_splines[bias, row](vgs))
-            rows.append(total)
-        return float(np.exp(PchipInterpolator(self.vsb_body, rows)(vsb)))
+        rows = np.zeros(self.vsb_body.size)
+        for row, share in self._neighbours(length):
+            if row not in self._body_splines:
+                self._body_splines[row] = PchipInterpolator(self.vgs, np.log(self.id_w_body[:, row]), axis=1)
+            rows += share * self._body_splines[row](vgs)
+        return float(np.exp(pchip_at(self.vsb_body, rows, vsb)))
 
     def strong_branch(self, row):
         """Indices from the gm/ID peak upwards in VGS where gm/ID reaches a new low, and the gm/ID bands

@@ -2,8 +2,10 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.interpolate import PchipInterpolator
 
 from haultrim.characterise import TableError
+from haultrim import lookup
 from haultrim.lookup import Table
 
 FIXTURE = Path(__file__).parent / "cases" / "sky130_nfet_01v8_tt_coarse.npz"
@@ -84,3 +86,12 @@ def test_body_read_at_no_bias_is_the_table_current(table):
     assert body.at_body(0.5, 0.9, 0.0) == pytest.approx(table.at_vgs("id_w", 0.5, 0.9), rel=1e-6)
     assert body.at_body(0.5, 0.9, 0.45) == pytest.approx(0.3 * table.at_vgs("id_w", 0.5, 0.9), rel=1e-6)
     assert body.at_body(0.5, 0.9, 0.9) < body.at_body(0.5, 0.9, 0.6) < body.at_body(0.5, 0.9, 0.45)
+
+
+# PCHIP AT ONE POINT
+
+@pytest.mark.parametrize("y", [[0.0, 1.0, 3.0, 3.5, 3.6, 3.65, 3.66], [3.0, 1.0, 2.0, -1.0, 0.5, 0.5, 4.0], [1.0, 2.0]])
+def test_pchip_at_one_point_equals_scipy(y):
+    x = np.linspace(0.0, 1.35, len(y))
+    for point in [0.0, 0.01, x[1], 0.5 * (x[0] + x[-1]), x[-1] - 0.01, x[-1]]:
+        assert lookup.pchip_at(x, y, point) == pytest.approx(float(PchipInterpolator(x, y)(point)), abs=1e-12)
