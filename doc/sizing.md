@@ -73,104 +73,24 @@ The pair is kept within the lengths of the matching fit because shorter SKY130 n
 
 ## Sizes
 
-| Kit | Input pair, a side | Preamplifier tail | Gate area (um2) |
+The runs below are from commit 86250ca, `taskset -c 4 python3 -m haultrim.cli size dac --kit KIT` and the same with `--predict sizing/KIT/ht_dac.toml`. The default table now holds the committed bus amplifier (input pair 4/4 um, load and second stage 4/2 um, doc/dac.md), whose offset the model puts at 2.7 mV on SKY130 and 1.6 mV on SG13G2. The figures of the section above were made with the amplifier before it (1/4 um pair, 2/1 um load).
+
+| Kit | Device | Committed record | Chosen |
 |---|---|---|---|
-| sky130, sized by the present model (the record) | 4 units of 4 fingers of 5/0.75 | 0.5/0.15 | 127.8 |
-| sky130, hand (step 1, now `tests/cases/sky130_hand_comparator.toml`) | 2 units of 4 fingers of 4/0.7 | 1/0.5 | 53.0 |
-| sky130, sized by the first model | 4 units of 4 fingers of 1/0.75 | 0.5/0.15 | 31.8 |
-| sg13g2, sized by the first model | 4 units of 4 fingers of 1/0.5 | 0.5/0.5 | 22.9 |
+| sky130 | ladder unit | 4 fingers of 4/0.5 | 16 fingers of 6/3 |
+| sky130 | mirror_in, mirror_out | 2 units of 4/10 | 2 units of 4 fingers of 10/8 |
+| sky130 | cg_out | 4 fingers of 10/0.15 | 16 fingers of 10/0.5 |
+| sky130 | cg_dump | 8 fingers of 10/0.15 | 4 fingers of 1/0.15 |
+| sky130 | sign_p, sign_n | 4/0.15, 2/0.15 | 3 fingers of each |
+| sky130 | gate area (um2) | 531 | 6477, 4320 of it in the ladder |
+| sg13g2 | cg_dump | 8 fingers of 10/0.13 | none keeps damp at 0.1 V at ss |
 
-The SKY130 record is the sizer's choice, `haultrim size comparator --kit sky130` copied to `sizing/sky130/ht_comparator.toml`. It was first laid out and signed off as a trial in a separate worktree and then adopted, and its sign-off figures are in `doc/comparator.md` (Results). Against the hand sizing its bounding box is 3660 um2 against 2070 um2, inside the comparator's design budget of 4000 um2. Its systematic offset is 0.38 to 0.47 mV against -0.13 to -0.25 mV, and its sourced offset 0.58 to 0.80 mV against a 1 mV limit. About 1800 of its ss probes need the long window, so its spec stage takes longer (406 s unpinned on eight cores, against 928 s for the trial on three). With the wiring terms the latch PMOS term alone takes 1.75 mV of the 2 mV budget at ss, so the pair had to grow to 2.4 times the hand pair's area. The pair chosen by the first model would give 3.6 mV at ss and a worst psrr near 41 dB on the same wiring.
+- SKY130 gives a record that meets every limit of the sizer, with a median worst DNL of 120 samples of 0.061, 0.049 and 0.085 LSB at tt, ss and ff. Its unit is set by the unit sigma of 1 percent.
+- For the committed SKY130 record the sizer predicts a unit sigma above 1 percent, a switch drop above 20 mV, and a median worst DNL of 120 samples of 0.196, 0.166 and 0.231 LSB, so it misses dnl_samples at ff. The extracted cell's worst of 40 samples was 0.224, 0.187 and 0.223 LSB (doc/dac.md), inside the 0.25 LSB row.
+- With the earlier amplifier the sizer chose the same SKY130 unit and stopped at dnl_samples (0.231 LSB at ff). The dac bench on a netlist of that choice gave a worst DNL of 40 samples of 0.190, 0.153 and 0.254 LSB against a predicted median worst of 40 of 0.129, 0.097 and 0.196 LSB, and its bus lay within 10 mV of the model (commit 0e90e6b, `signoff sim signoff/trim_sky130.toml dac --schematic --corner tt,ss,ff --samples 40` on a scratch worktree).
+- SG13G2 exits with damp at cg_dump (exit code 1, binding damp). The bench puts damp at 0.095 V at ss with the buses 0.61 mV apart, so the floor is soft there, but it is the sizer's budget and was not moved.
 
-The SG13G2 record was sized with the first model and has not been sized again. The present model predicts 2.05 to 2.31 mV for its schematic, close to its simulation, and 2.12 to 2.76 mV with the borrowed SKY130 wiring, above the 2 mV budget but below the 3 mV row. It should be sized again once it has a layout of its own.
-
-## Checks against ngspice
-
-Offset bench on the schematic, `signoff sim ... offset --schematic --corner tt,ss,ff -j 3`, 40 mismatch samples a corner, against `--parasitics schematic` predictions. The delay is the worst of the 40 samples. The simulated figures of the earlier sizings are those of their first runs, and the predictions are the present model's. The record's row is from the steps of `make predictions` run on the working tree that became commit 5a42e21.
-
-| Sizing | Corner | Sigma predicted (mV) | Sigma simulated (mV) | Delay predicted (ns) | Delay simulated (ns) |
-|---|---|---|---|---|---|
-| sky130 sized (the record) | tt | 1.04 | 1.02 | 1.58 | 1.78 |
-| sky130 sized (the record) | ss | 1.37 | 1.35 | 2.18 | 2.83 |
-| sky130 sized (the record) | ff | 0.93 | 0.90 | 1.15 | 1.22 |
-| sky130 hand | tt | 1.51 | 1.24 | 1.01 | 1.17 |
-| sky130 hand | ss | 1.80 | 1.41 | 1.52 | 1.87 |
-| sky130 hand | ff | 1.41 | 1.18 | 0.73 | 0.79 |
-| sky130 first sized | tt | 2.00 | 2.09 | 0.87 | 1.02 |
-| sky130 first sized | ss | 2.27 | 2.31 | 1.19 | 1.58 |
-| sky130 first sized | ff | 1.90 | 1.98 | 0.65 | 0.71 |
-| sg13g2 | tt | 2.05 | 2.22 | 0.81 | 0.92 |
-| sg13g2 | ss | 2.31 | 2.42 | 1.25 | 1.47 |
-| sg13g2 | ff | 1.98 | 2.16 | 0.56 | 0.63 |
-
-Forty samples give a sigma to about 11 percent (one standard error), and 200 samples of the hand sizing with the trip-only deck gave 1.37, 1.56 and 1.30 mV, so the model's excess on the hand schematic is 10 to 16 percent.
-
-Extracted netlists against `--parasitics layout` predictions. The sign-off figures are those of 40 samples at each corner, the worst sample for delay and psrr. The 200-sample sigmas are from the trip-only deck on the same extracted netlist (`benches/trip.sp` with a sigma row added in a scratch configuration), whose first 40 samples repeat the sign-off's to the last digit.
-
-| Sizing | Corner | Sigma predicted (mV) | Sigma, 40 samples (mV) | Sigma, 200 samples (mV) | Delay predicted (ns) | Delay simulated (ns) | psrr predicted (dB) | psrr simulated (dB) |
-|---|---|---|---|---|---|---|---|---|
-| sky130 hand | tt | 2.08 | 1.90 | 2.12 | 2.77 | 2.81 | 46.3 | 47.7 |
-| sky130 hand | ss | 2.77 | 2.42 | 2.70 | 4.30 | 4.26 | 44.3 | 46.0 |
-| sky130 hand | ff | 1.82 | 1.72 | 1.93 | 1.96 | 1.97 | 47.8 | 48.0 |
-| sky130 sized (the record) | tt | 1.42 | 1.63 | not run | 2.85 | 3.51 | 49.7 | 48.6 |
-| sky130 sized (the record) | ss | 1.99 | 2.29 | 2.23 | 4.37 | 5.44 | 47.2 | 47.2 |
-| sky130 sized (the record) | ff | 1.19 | 1.37 | not run | 2.03 | 2.44 | 51.3 | 49.8 |
-
-The first model predicted 1.34 to 1.53 mV and 51.6 to 57.4 dB for the extracted hand sizing. The present one lies within 10 percent of the 200-sample sigmas of the hand sizing and within 2 dB of its psrr. The record's figures are those of the trial, which the sign-off of the adopted record repeats at the precision of this table. Its prediction uses the hand sizing's wiring, while its own layout has more on fn (17.4 fF to still nets, 8.5 fF to the tail node and 7.5 fF to fp, against 11.9, 4.0 and 5.4 fF). With its own wiring the model gives 1.50, 2.22 and 1.23 mV, against 2.23 mV from 200 samples at ss. Its delay at ss is 25 percent above the prediction.
-
-## What the layout adds
-
-The extracted hand sizing spread 1.4 to 1.7 times as much as its prediction, and we looked for the cause on its schematic. Every capacitor of the extracted netlist was added to a copy of the schematic, one group at a time, and each copy ran the trip-only deck with 200 mismatch samples at ss. Capacitors draw no random numbers, so every copy sees the same device mismatch as the schematic. The shifts are the trip point's move for a 10 mV source in series with the gate of one device, without mismatch, at tt.
-
-| Wiring added to the schematic | Total (fF) | Sigma at ss (mV) | mrl1 shift (mV) | mlp1 shift (mV) |
-|---|---|---|---|---|
-| none | | 1.56 | 0.549 | -0.708 |
-| fn to fp | 5.4 | 2.00 | 0.818 | -1.086 |
-| fn and fp to the tail node | 7.9 | 1.72 | 0.635 | -0.818 |
-| fn and fp to every still net | 19.6 | 1.67 | 0.598 | -0.745 |
-| fn and fp to outp and outn | 4.2 | 1.60 | 0.537 | -0.745 |
-| outp to outn | 9.0 | 1.60 | 0.549 | -0.818 |
-| outp and outn to every still net | 43.3 | 1.73 | 0.549 | -1.025 |
-| outp and outn to the tail node or ltail | 4.4 | 1.56 | 0.549 | -0.720 |
-| the tail node, ltail, clock and logic nets | 202 | 1.55 | 0.549 | -0.708 |
-| every capacitor | 322 | 2.40 | 0.854 | -1.526 |
-
-- The groups' increments of variance add up to that of every capacitor (3.34 against 3.35 mV²).
-- The coupling between fn and fp is the largest single cause. It raises the shifts of mrl1 and mlp1 by the same factor, 1.5 at every corner, which is a loss of preamplifier gain. A transient with 1 mV of input showed the difference of fn and fp at 0.68 of the schematic's at the same level of fn, and 10 fF added to vss on fn and fp showed that a side of the schematic holds 21 fF. So 1 + 2 × 5.4 / 21 accounts for it.
-- Capacitance from fn to still nets or to the tail node lowers the peak from which fn falls (2.16 V on the schematic at tt, 1.95 V with every capacitor), and with it the gain. The tail node falls about 0.5 V at the clock edge and pulls fn down through its wiring, so 4 fF to the tail node weighs as much as 10 fF to vss.
-- Wiring on outp and outn raises the latch PMOS shift alone. The time constant of the outputs' difference grew from 74 to 328 ps at tt, so the PMOS current difference is integrated for longer, while mrl's conversion fades as fn falls.
-- The pair's own mismatch is untouched by all of this. The latch terms divided by the preamplifier gain grow from 0.9 to 2.5 mV at ss.
-
-With every capacitor the schematic still spread less than the extracted netlist (2.40 against 2.70 mV at ss). Magic extracts every finger as a device of its own, and the kit's nfet_01v8 scales its threshold shift, mismatch included, by (1 + 0.245/w)(1 + 0.056/(w l)) for each device. The 0.5 um fingers of mrl and the latch NMOS spread about 1.5 times as much as the schematic's devices of four such fingers. Splitting the schematic's fingers alone raised its sigma from 1.56 to 1.66 mV at ss, and the extracted netlist without its capacitors gave 1.83 mV. The model leaves this out, and its excess on the schematic happens to cover it.
-
-We repeated the referral check with the present model, on the schematic and on the schematic with every extracted capacitor:
-
-| Device | Netlist | tt (mV) | ss (mV) | ff (mV) | Model, tt (mV) | Model, ss (mV) | Model, ff (mV) |
-|---|---|---|---|---|---|---|---|
-| mrl1 | schematic | 0.549 | 0.708 | 0.464 | 0.53 | 0.73 | 0.44 |
-| mlp1 | schematic | -0.708 | -1.038 | -0.562 | 0.75 | 1.15 | 0.58 |
-| mln1 | schematic | below 0.02 | below 0.02 | -0.012 | 0.02 | 0.02 | 0.02 |
-| mrp1 | schematic | below 0.02 | 0.037 | below 0.02 | 0.02 | 0.02 | 0.02 |
-| mrl1 | with wiring | 0.854 | 1.160 | 0.732 | 0.91 | 1.33 | 0.73 |
-| mlp1 | with wiring | -1.526 | -2.063 | -1.331 | 1.47 | 2.17 | 1.17 |
-| mln1 | with wiring | -0.073 | -0.073 | -0.085 | 0.10 | 0.11 | 0.10 |
-| mrp1 | with wiring | below 0.02 | below 0.02 | below 0.02 | 0.01 | 0.01 | 0.01 |
-
-The model gives magnitudes. "With wiring" is the schematic with every extracted capacitor for the simulation, and `--parasitics layout` for the model. The trip search moves in steps of about 12 uV.
-
-The first model referred the latch PMOS through the fall of fn from the release level to the reset pair's threshold, which gave the schematic's shift within 30 percent but no growth with wiring. Its gain (gm/ID)pair (VDD - VT,mrl) had neither the peak nor the coupling.
-
-The first delay model left out the tail node's settling and the channel charge that lifts fn and fp above VDD, and predicted 0.53 to 0.70 of the schematic's delay. Both were seen in a transient of the hand sizing at tt (the tail node falls from 0.74 V, fn rises to 2.14 V before it falls) and are now terms of the model.
-
-The SG13G2 schematic run (5 min 22 s on three cores) met every row:
-
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| offset_sigma (mV) | at most 3 | 2.22 | 2.42 | 2.16 |
-| offset_systematic (mV) | within 1 | -0.018 | -0.006 | -0.018 |
-| delay, worst sample (ns) | at most 20 | 0.92 | 1.47 | 0.63 |
-| psrr, worst sample (dB) | at least 40 | 53.9 | 50.7 | 57.2 |
-| ripple_error, worst sample (mV) | at most 2 | 0.13 | 0.23 | 0.11 |
+The SKY130 records were not replaced by the sizer's choice. Its ladder alone holds 4320 um2 of gate in units of 16 fingers 3 um long, and the layout places the 13 units and two dummies in one row, so the cell could not be drawn inside the plan's budget of 8000 um2 for the divider and sign circuit, against 7367 um2 for the committed cell. The committed records meet every row of both configurations in simulation, and this is listed in `signoff/pending` under `haultrim:size-equations`.
 
 ## Caveats
 
