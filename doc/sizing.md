@@ -73,104 +73,24 @@ The pair is kept within the lengths of the matching fit because shorter SKY130 n
 
 ## Sizes
 
-| Kit | Input pair, a side | Preamplifier tail | Gate area (um2) |
+The runs below are from commit 86250ca, `taskset -c 4 python3 -m haultrim.cli size dac --kit KIT` and the same with `--predict sizing/KIT/ht_dac.toml`. The default table now holds the committed bus amplifier (input pair 4/4 um, load and second stage 4/2 um, doc/dac.md), whose offset the model puts at 2.7 mV on SKY130 and 1.6 mV on SG13G2. The figures of the section above were made with the amplifier before it (1/4 um pair, 2/1 um load).
+
+| Kit | Device | Committed record | Chosen |
 |---|---|---|---|
-| sky130, sized by the present model (the record) | 4 units of 4 fingers of 5/0.75 | 0.5/0.15 | 127.8 |
-| sky130, hand (step 1, now `tests/cases/sky130_hand_comparator.toml`) | 2 units of 4 fingers of 4/0.7 | 1/0.5 | 53.0 |
-| sky130, sized by the first model | 4 units of 4 fingers of 1/0.75 | 0.5/0.15 | 31.8 |
-| sg13g2, sized by the first model | 4 units of 4 fingers of 1/0.5 | 0.5/0.5 | 22.9 |
+| sky130 | ladder unit | 4 fingers of 4/0.5 | 16 fingers of 6/3 |
+| sky130 | mirror_in, mirror_out | 2 units of 4/10 | 2 units of 4 fingers of 10/8 |
+| sky130 | cg_out | 4 fingers of 10/0.15 | 16 fingers of 10/0.5 |
+| sky130 | cg_dump | 8 fingers of 10/0.15 | 4 fingers of 1/0.15 |
+| sky130 | sign_p, sign_n | 4/0.15, 2/0.15 | 3 fingers of each |
+| sky130 | gate area (um2) | 531 | 6477, 4320 of it in the ladder |
+| sg13g2 | cg_dump | 8 fingers of 10/0.13 | none keeps damp at 0.1 V at ss |
 
-The SKY130 record is the sizer's choice, `haultrim size comparator --kit sky130` copied to `sizing/sky130/ht_comparator.toml`. It was first laid out and signed off as a trial in a separate worktree and then adopted, and its sign-off figures are in `doc/comparator.md` (Results). Against the hand sizing its bounding box is 3660 um2 against 2070 um2, inside the comparator's design budget of 4000 um2. Its systematic offset is 0.38 to 0.47 mV against -0.13 to -0.25 mV, and its sourced offset 0.58 to 0.80 mV against a 1 mV limit. About 1800 of its ss probes need the long window, so its spec stage takes longer (406 s unpinned on eight cores, against 928 s for the trial on three). With the wiring terms the latch PMOS term alone takes 1.75 mV of the 2 mV budget at ss, so the pair had to grow to 2.4 times the hand pair's area. The pair chosen by the first model would give 3.6 mV at ss and a worst psrr near 41 dB on the same wiring.
+- SKY130 gives a record that meets every limit of the sizer, with a median worst DNL of 120 samples of 0.061, 0.049 and 0.085 LSB at tt, ss and ff. Its unit is set by the unit sigma of 1 percent.
+- For the committed SKY130 record the sizer predicts a unit sigma above 1 percent, a switch drop above 20 mV, and a median worst DNL of 120 samples of 0.196, 0.166 and 0.231 LSB, so it misses dnl_samples at ff. The extracted cell's worst of 40 samples was 0.224, 0.187 and 0.223 LSB (doc/dac.md), inside the 0.25 LSB row.
+- With the earlier amplifier the sizer chose the same SKY130 unit and stopped at dnl_samples (0.231 LSB at ff). The dac bench on a netlist of that choice gave a worst DNL of 40 samples of 0.190, 0.153 and 0.254 LSB against a predicted median worst of 40 of 0.129, 0.097 and 0.196 LSB, and its bus lay within 10 mV of the model (commit 0e90e6b, `signoff sim signoff/trim_sky130.toml dac --schematic --corner tt,ss,ff --samples 40` on a scratch worktree).
+- SG13G2 exits with damp at cg_dump (exit code 1, binding damp). The bench puts damp at 0.095 V at ss with the buses 0.61 mV apart, so the floor is soft there, but it is the sizer's budget and was not moved.
 
-The SG13G2 record was sized with the first model and has not been sized again. The present model predicts 2.05 to 2.31 mV for its schematic, close to its simulation, and 2.12 to 2.76 mV with the borrowed SKY130 wiring, above the 2 mV budget but below the 3 mV row. It should be sized again once it has a layout of its own.
-
-## Checks against ngspice
-
-Offset bench on the schematic, `signoff sim ... offset --schematic --corner tt,ss,ff -j 3`, 40 mismatch samples a corner, against `--parasitics schematic` predictions. The delay is the worst of the 40 samples. The simulated figures of the earlier sizings are those of their first runs, and the predictions are the present model's. The record's row is from the steps of `make predictions` run on the working tree that became commit 5a42e21.
-
-| Sizing | Corner | Sigma predicted (mV) | Sigma simulated (mV) | Delay predicted (ns) | Delay simulated (ns) |
-|---|---|---|---|---|---|
-| sky130 sized (the record) | tt | 1.04 | 1.02 | 1.58 | 1.78 |
-| sky130 sized (the record) | ss | 1.37 | 1.35 | 2.18 | 2.83 |
-| sky130 sized (the record) | ff | 0.93 | 0.90 | 1.15 | 1.22 |
-| sky130 hand | tt | 1.51 | 1.24 | 1.01 | 1.17 |
-| sky130 hand | ss | 1.80 | 1.41 | 1.52 | 1.87 |
-| sky130 hand | ff | 1.41 | 1.18 | 0.73 | 0.79 |
-| sky130 first sized | tt | 2.00 | 2.09 | 0.87 | 1.02 |
-| sky130 first sized | ss | 2.27 | 2.31 | 1.19 | 1.58 |
-| sky130 first sized | ff | 1.90 | 1.98 | 0.65 | 0.71 |
-| sg13g2 | tt | 2.05 | 2.22 | 0.81 | 0.92 |
-| sg13g2 | ss | 2.31 | 2.42 | 1.25 | 1.47 |
-| sg13g2 | ff | 1.98 | 2.16 | 0.56 | 0.63 |
-
-Forty samples give a sigma to about 11 percent (one standard error), and 200 samples of the hand sizing with the trip-only deck gave 1.37, 1.56 and 1.30 mV, so the model's excess on the hand schematic is 10 to 16 percent.
-
-Extracted netlists against `--parasitics layout` predictions. The sign-off figures are those of 40 samples at each corner, the worst sample for delay and psrr. The 200-sample sigmas are from the trip-only deck on the same extracted netlist (`benches/trip.sp` with a sigma row added in a scratch configuration), whose first 40 samples repeat the sign-off's to the last digit.
-
-| Sizing | Corner | Sigma predicted (mV) | Sigma, 40 samples (mV) | Sigma, 200 samples (mV) | Delay predicted (ns) | Delay simulated (ns) | psrr predicted (dB) | psrr simulated (dB) |
-|---|---|---|---|---|---|---|---|---|
-| sky130 hand | tt | 2.08 | 1.90 | 2.12 | 2.77 | 2.81 | 46.3 | 47.7 |
-| sky130 hand | ss | 2.77 | 2.42 | 2.70 | 4.30 | 4.26 | 44.3 | 46.0 |
-| sky130 hand | ff | 1.82 | 1.72 | 1.93 | 1.96 | 1.97 | 47.8 | 48.0 |
-| sky130 sized (the record) | tt | 1.42 | 1.63 | not run | 2.85 | 3.51 | 49.7 | 48.6 |
-| sky130 sized (the record) | ss | 1.99 | 2.29 | 2.23 | 4.37 | 5.44 | 47.2 | 47.2 |
-| sky130 sized (the record) | ff | 1.19 | 1.37 | not run | 2.03 | 2.44 | 51.3 | 49.8 |
-
-The first model predicted 1.34 to 1.53 mV and 51.6 to 57.4 dB for the extracted hand sizing. The present one lies within 10 percent of the 200-sample sigmas of the hand sizing and within 2 dB of its psrr. The record's figures are those of the trial, which the sign-off of the adopted record repeats at the precision of this table. Its prediction uses the hand sizing's wiring, while its own layout has more on fn (17.4 fF to still nets, 8.5 fF to the tail node and 7.5 fF to fp, against 11.9, 4.0 and 5.4 fF). With its own wiring the model gives 1.50, 2.22 and 1.23 mV, against 2.23 mV from 200 samples at ss. Its delay at ss is 25 percent above the prediction.
-
-## What the layout adds
-
-The extracted hand sizing spread 1.4 to 1.7 times as much as its prediction, and we looked for the cause on its schematic. Every capacitor of the extracted netlist was added to a copy of the schematic, one group at a time, and each copy ran the trip-only deck with 200 mismatch samples at ss. Capacitors draw no random numbers, so every copy sees the same device mismatch as the schematic. The shifts are the trip point's move for a 10 mV source in series with the gate of one device, without mismatch, at tt.
-
-| Wiring added to the schematic | Total (fF) | Sigma at ss (mV) | mrl1 shift (mV) | mlp1 shift (mV) |
-|---|---|---|---|---|
-| none | | 1.56 | 0.549 | -0.708 |
-| fn to fp | 5.4 | 2.00 | 0.818 | -1.086 |
-| fn and fp to the tail node | 7.9 | 1.72 | 0.635 | -0.818 |
-| fn and fp to every still net | 19.6 | 1.67 | 0.598 | -0.745 |
-| fn and fp to outp and outn | 4.2 | 1.60 | 0.537 | -0.745 |
-| outp to outn | 9.0 | 1.60 | 0.549 | -0.818 |
-| outp and outn to every still net | 43.3 | 1.73 | 0.549 | -1.025 |
-| outp and outn to the tail node or ltail | 4.4 | 1.56 | 0.549 | -0.720 |
-| the tail node, ltail, clock and logic nets | 202 | 1.55 | 0.549 | -0.708 |
-| every capacitor | 322 | 2.40 | 0.854 | -1.526 |
-
-- The groups' increments of variance add up to that of every capacitor (3.34 against 3.35 mV²).
-- The coupling between fn and fp is the largest single cause. It raises the shifts of mrl1 and mlp1 by the same factor, 1.5 at every corner, which is a loss of preamplifier gain. A transient with 1 mV of input showed the difference of fn and fp at 0.68 of the schematic's at the same level of fn, and 10 fF added to vss on fn and fp showed that a side of the schematic holds 21 fF. So 1 + 2 × 5.4 / 21 accounts for it.
-- Capacitance from fn to still nets or to the tail node lowers the peak from which fn falls (2.16 V on the schematic at tt, 1.95 V with every capacitor), and with it the gain. The tail node falls about 0.5 V at the clock edge and pulls fn down through its wiring, so 4 fF to the tail node weighs as much as 10 fF to vss.
-- Wiring on outp and outn raises the latch PMOS shift alone. The time constant of the outputs' difference grew from 74 to 328 ps at tt, so the PMOS current difference is integrated for longer, while mrl's conversion fades as fn falls.
-- The pair's own mismatch is untouched by all of this. The latch terms divided by the preamplifier gain grow from 0.9 to 2.5 mV at ss.
-
-With every capacitor the schematic still spread less than the extracted netlist (2.40 against 2.70 mV at ss). Magic extracts every finger as a device of its own, and the kit's nfet_01v8 scales its threshold shift, mismatch included, by (1 + 0.245/w)(1 + 0.056/(w l)) for each device. The 0.5 um fingers of mrl and the latch NMOS spread about 1.5 times as much as the schematic's devices of four such fingers. Splitting the schematic's fingers alone raised its sigma from 1.56 to 1.66 mV at ss, and the extracted netlist without its capacitors gave 1.83 mV. The model leaves this out, and its excess on the schematic happens to cover it.
-
-We repeated the referral check with the present model, on the schematic and on the schematic with every extracted capacitor:
-
-| Device | Netlist | tt (mV) | ss (mV) | ff (mV) | Model, tt (mV) | Model, ss (mV) | Model, ff (mV) |
-|---|---|---|---|---|---|---|---|
-| mrl1 | schematic | 0.549 | 0.708 | 0.464 | 0.53 | 0.73 | 0.44 |
-| mlp1 | schematic | -0.708 | -1.038 | -0.562 | 0.75 | 1.15 | 0.58 |
-| mln1 | schematic | below 0.02 | below 0.02 | -0.012 | 0.02 | 0.02 | 0.02 |
-| mrp1 | schematic | below 0.02 | 0.037 | below 0.02 | 0.02 | 0.02 | 0.02 |
-| mrl1 | with wiring | 0.854 | 1.160 | 0.732 | 0.91 | 1.33 | 0.73 |
-| mlp1 | with wiring | -1.526 | -2.063 | -1.331 | 1.47 | 2.17 | 1.17 |
-| mln1 | with wiring | -0.073 | -0.073 | -0.085 | 0.10 | 0.11 | 0.10 |
-| mrp1 | with wiring | below 0.02 | below 0.02 | below 0.02 | 0.01 | 0.01 | 0.01 |
-
-The model gives magnitudes. "With wiring" is the schematic with every extracted capacitor for the simulation, and `--parasitics layout` for the model. The trip search moves in steps of about 12 uV.
-
-The first model referred the latch PMOS through the fall of fn from the release level to the reset pair's threshold, which gave the schematic's shift within 30 percent but no growth with wiring. Its gain (gm/ID)pair (VDD - VT,mrl) had neither the peak nor the coupling.
-
-The first delay model left out the tail node's settling and the channel charge that lifts fn and fp above VDD, and predicted 0.53 to 0.70 of the schematic's delay. Both were seen in a transient of the hand sizing at tt (the tail node falls from 0.74 V, fn rises to 2.14 V before it falls) and are now terms of the model.
-
-The SG13G2 schematic run (5 min 22 s on three cores) met every row:
-
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| offset_sigma (mV) | at most 3 | 2.22 | 2.42 | 2.16 |
-| offset_systematic (mV) | within 1 | -0.018 | -0.006 | -0.018 |
-| delay, worst sample (ns) | at most 20 | 0.92 | 1.47 | 0.63 |
-| psrr, worst sample (dB) | at least 40 | 53.9 | 50.7 | 57.2 |
-| ripple_error, worst sample (mV) | at most 2 | 0.13 | 0.23 | 0.11 |
+The SKY130 records were not replaced by the sizer's choice. Its ladder alone holds 4320 um2 of gate in units of 16 fingers 3 um long, and the layout places the 13 units and two dummies in one row, so the cell could not be drawn inside the plan's budget of 8000 um2 for the divider and sign circuit, against 7367 um2 for the committed cell. The committed records meet every row of both configurations in simulation, and this is listed in `signoff/pending` under `haultrim:size-equations`.
 
 ## Caveats
 
@@ -180,3 +100,107 @@ The SG13G2 schematic run (5 min 22 s on three cores) met every row:
 - The wiring of the SG13G2 prediction is borrowed from the SKY130 layout.
 - The matching coefficients are from tt, and are used at every corner.
 - The sizer now takes about 30 s for SKY130 and 14 s for SG13G2 on one core, against 5 s before, most of it in the release integral.
+
+# Divider sizing
+
+`haultrim size dac` sizes ht_dac from the same tables and matching coefficients. It chooses the sign mirror, the sign switches, the output cascode (cg_out), the ladder unit and the dump cascode (cg_dump), in that order, and takes the bus amplifier, the bias and the code buffers from the default table in `haultrim/size/dac.py`. Every figure is predicted at the corners of the kit's locked specification, with Iref at 20 uA and iout at VDD/2 as in the dac bench.
+
+```
+python3 -m haultrim.cli size dac --kit sg13g2                                        # build/size/sg13g2/ht_dac.toml, .json, .md
+python3 -m haultrim.cli size dac --kit sky130 --predict sizing/sky130/ht_dac.toml    # build/size/sky130/ht_dac_prediction.json, .md
+```
+
+## Model
+
+The ladder is solved in the pseudo-voltage form of Bult and Geelen. A unit with its gate at vss carries F(source) - F(drain), where F is the table's current at the terminal's VSG and at its VSB, the terminal's distance from vdd. The tables hold a body sweep for this, ID/W at VSB from 0 to 3/4 VDD in eighths of VDD, and F is interpolated in its logarithm along VSB. The ladder is then a linear network of equal conductances in F, and with both bus terminals at one F it divides Iref exactly in eighths at any potential. The node potentials follow from F, which gives n0 and the ladder's drop above the output bus.
+
+- Mismatch. A unit's current sigma is the root sum of squares of its beta sigma and its threshold sigma times the sensitivity of F(source) - F(drain) to a common shift, taken at the potentials of the unit's own terminals. The Monte Carlo draws every unit's conductance, the mirror's beta and threshold and one offset of the bus amplifier, 20000 draws from seed 8101. The offset sigma is that of the input pair and of the mirror load referred to the input by the ratio of their gm/ID, each side at half of the bias branch's current. The offset moves the dump bus's F by the unit's dF/dV at the bus level of each code and sign, because the bus moves with the code and the ladder's end conducts more where the bus is high. The DNL figure is the median of the worst of 120 samples, the 40 samples at three corners of the dnl_mc row. The report also gives the median worst of 40, which is the one to hold against one corner of the dac bench.
+- Sign mirror. The gain at each code's current is 1 + (gds/ID)(VDD/2 - VGS) from the NMOS table, read at 4 um with the current and gds scaled by length for a longer device. The nominal DNL is that of an exact ladder with these gains on the positive half.
+- Output bus. cg_out is solved in the same form, F(obus) - F(ocas) with its gate at vcas, at every code of either sign, so it may work in saturation or in triode. ocas lies a switch drop above iout (VDD/2) for a negative code and above the mirror's diode for a positive one. The tables hold VDS = VDD/2, while cg_out works at 0.03 to 0.3 V, so F(obus) is scaled by exp(-(gds/ID)(VDD/2 - VDS)) from the table's gds/ID. Without this the short SKY130 cg_out of the hand sizing put the bus up to 0.12 V low. vcas is the dac bench's at code -7 on each corner, because the bias devices are longer than the tables and their solution lies 30 mV low on SKY130. A record whose bias differs from the default table is refused.
+- Sign switches. The drop of one transmission gate of the hand sizing (sign_p 4 um, sign_n 2 um, minimum length) is a table of ngspice figures, scaled by width. We read it back as v(ocas) - v(iout) at codes -1 and -7 from the dac bench's deck at every corner of both kits, and it agrees within 0.3 mV. The gate that ends at the mirror's diode is scaled by the ratio of the two gates' drops in the pseudo-voltage form. That form gives only 0.3 to 0.7 of the measured drop of these short switches, but it follows the change of common mode.
+- Dump cascode. cg_dump must carry 17.5 uA from the output bus's lowest level (codes -1 and +1) with its gate at or above 0.1 V, the lowest output of the bus amplifier. At the zero codes all of Iref goes to the dump bus, but no current reaches the output bus and the amplifier rests at its rail (doc/dac.md).
+
+The limits are:
+
+| Limit | Value | Binding name |
+|---|---|---|
+| unit current sigma, every unit at every corner | at most 1 percent | unit_sigma |
+| n0 below VDD, left to the reference | at least 0.2 V | headroom |
+| cg_dump gate at 17.5 uA | at least 0.1 V | damp |
+| sign switch drop at full scale | at most 20 mV | switch_drop |
+| mirror gain sigma at full scale | at most 0.5 percent | mirror_sigma |
+| mirror gain error at full scale | at most 1.5 percent | mirror_error |
+| DNL from the mirror's gain at each code | at most 0.05 LSB | mirror_dnl |
+| DNL, median worst of 120 samples | at most 0.20 LSB | dnl_samples |
+| unit W/L on SKY130 | at least 32 | aspect |
+| gate area of the cell | at most 8000 um2 | area |
+
+The 0.20 LSB leaves 0.05 LSB of the 0.25 LSB row to systematic errors. The SKY130 least W/L is the hand sizing's, because BSIM4 divides the SKY130 ladder with an error that falls as the unit widens (doc/dac.md), which the pseudo-voltage model does not hold.
+
+## Search
+
+The mirror is the one of least VGS at full scale at ss that meets its limits, with L from 2 to 10 um in two units. The switches are the hand sizing's transmission gate repeated until the drop is met. cg_out is the one that gives the lowest output bus at full scale at ss, at least 0.5 um long because the tables hold VDS = VDD/2 and cg_out works at 0.1 to 0.3 V. The unit is the one of least gate area, then least drop, among those that meet the sigma, headroom and W/L at every corner and tolerate at least 90 percent of the largest bus difference that any of them tolerates. cg_dump is the smallest that keeps its gate above 0.1 V. Finally the DNL of the Monte Carlo is checked at every corner. When a step finds nothing, the command exits with 1 and names the limit that most candidates missed.
+
+The plan's design budget holds the bus terminals within 5 mV for 0.05 LSB. Where the bus is high the ladder's end is in triode and few units tolerate that, so a difference of 5 mV is reported at the worse of the bus's lowest and highest level (DNL at 5 mV, and the difference that gives 0.05 LSB) and is not a limit. The random part of the difference enters the Monte Carlo through the amplifier's offset, at each code's own bus level.
+
+## Checks against ngspice
+
+The first model predicted a unit current sigma of 3.5, 2.8 and 3.2 percent (tt, ss, ff) for the SKY130 hand sizing and a median worst DNL of 120 samples of 0.22, 0.73 and 0.51 LSB, while the dac bench with 40 samples a corner gives a worst DNL of 0.132, 0.183 and 0.203 LSB. We measured each part of the model against ngspice, on the netlists of the committed records as `make netlists` wrote them at commit 7b8af71, with the kit's mismatch set up as `signoff sim` does it.
+
+- Unit sigma. One deck holds 100 copies of the unit at each of the 20 conducting positions of codes -7 and +1, each held at the dac bench's potentials of that position (seed 21). The model's sigma at the same potentials lies between 0.94 and 1.38 of the measured one on SKY130 and between 0.86 and 1.08 on SG13G2, at every corner. The largest is 3.7, 3.0 and 5.0 percent on SKY130 and 1.0 percent on SG13G2, so the unit sigma was never the cause.
+- Ladder. 100 ladders with both buses held at 1.037 V (SKY130 tt, seed 31) give leg current sigmas of 1.11, 1.98, 2.34 and 2.43 percent (MSB, b1, LSB, termination), against 1.10, 1.81, 2.35 and 2.37 percent from the model's Monte Carlo with its own unit sigmas. The mapping from unit sigma to leg currents holds.
+- Forward current. The first model took the body effect from the square-root law with the weak-inversion slope factor. It put the SKY130 unit's current at 0.3 to 0.6 of ngspice's between VSG 0.8 and 1.2 V, and that of the short cg_dump at a hundredth. With the body sweep the unit lies within 0.8 to 1.1 and cg_dump within 0.93 to 0.96 (`tt`, gate at vss, drain 0.4 V below the source).
+- Bus levels and damp. The first model put obus up to 0.22 V above the bench (SKY130 +7 at ss) and damp near 0 V. A wide cg_out in triode at full scale holds the bus a few millivolts above ocas, not a saturation voltage above it, and cg_dump's gate followed the body effect's error.
+- Amplifier offset. The bench's bus difference spreads with a sigma of 7.1 to 8.6 mV on SKY130 and 4.3 to 4.6 mV on SG13G2, against 2.9 and 2.6 mV from the input pair alone. With the mirror load the model gives 6.8 to 7.9 mV and 3.7 to 4.0 mV.
+- DNL. The first model applied the amplifier's offset at the steepest bus level to every code. At ss on SKY130 that level is the +7 bus, where the ladder's end is in triode, while most codes sit 0.2 V lower. The offset is now applied at each code's own level.
+
+The measured figures of the hand sizings (`tests/cases/dac_measured.json`) are held by `tests/test_size_dac.py`, the unit sigma within a factor of 1.5 and the bus within 50 mV. The present model (commit 0e90e6b, `size dac --kit KIT --predict sizing/KIT/ht_dac.toml`) against the dac bench with mismatch, `taskset -c 2,3 signoff sim signoff/trim_KIT.toml dac --schematic --corner tt,ss,ff --samples 40 -j 2`:
+
+| Kit | Corner | obus at -7, -1, +1, +7, predicted (V) | obus, bench (V) | damp, predicted at 17.5 uA (V) | damp, bench at +1 (V) | DNL, median worst of 40, predicted (LSB) | DNL, worst of 40, bench (LSB) | DNL, first model (LSB) |
+|---|---|---|---|---|---|---|---|---|
+| sky130 | tt | 1.026, 0.971, 0.880, 1.085 | 1.037, 0.942, 0.897, 1.078 | 0.138 | 0.159 | 0.170 | 0.132 | 0.223 |
+| sky130 | ss | 0.917, 0.864, 0.775, 1.103 | 0.950, 0.843, 0.762, 1.082 | 0.164 | 0.143 | 0.225 | 0.183 | 0.729 |
+| sky130 | ff | 1.103, 1.060, 0.942, 1.069 | 1.104, 1.030, 0.980, 1.094 | 0.156 | 0.205 | 0.200 | 0.203 | 0.509 |
+| sg13g2 | tt | 0.651, 0.623, 0.538, 0.624 | 0.661, 0.613, 0.544, 0.631 | 0.096 | 0.100 | 0.086 | 0.108 | 0.136 |
+| sg13g2 | ss | 0.617, 0.571, 0.508, 0.698 | 0.645, 0.567, 0.512, 0.691 | 0.091 | 0.095 | 0.066 | 0.074 | 0.147 |
+| sg13g2 | ff | 0.698, 0.683, 0.546, 0.606 | 0.689, 0.665, 0.555, 0.620 | 0.104 | 0.108 | 0.140 | 0.145 | 0.203 |
+
+- The bus lies within 38 mV of the bench at every code and corner. The DNL of the first model is its median worst of 120 samples, the others are of 40.
+- n0 lies within 10 mV of the bench on SKY130 at tt (1.213 to 1.219 V against 1.218 to 1.223 V).
+- The median DNL of a sample is 0.054, 0.076 and 0.085 LSB on the SKY130 bench and 0.070, 0.051 and 0.096 LSB on SG13G2. The model's mean is 0.070, 0.093 and 0.083 LSB and 0.040, 0.033 and 0.058 LSB. On SG13G2 the mirror's gain at 2.5 uA is low in the model (below), which the sample DNL carries.
+- SG13G2 misses the damp floor at ss and tt in the model (0.091 and 0.096 V) and at ss on the bench (0.095 V at +1), while the bench holds the buses within 0.46 mV there. The floor is that of the amplifier's sink in saturation, which the bench shows to be soft.
+
+## Sizes
+
+Both runs are from commit 0e90e6b, `taskset -c 3 python3 -m haultrim.cli size dac --kit KIT`. Neither gives a record now, so the table gives the choice of each step up to cg_dump. The committed records are the hand sizing and were not changed.
+
+| Kit | Device | Committed record | Chosen |
+|---|---|---|---|
+| sky130 | ladder unit | 4 fingers of 4/0.5 | 16 fingers of 6/3 |
+| sky130 | mirror_in, mirror_out | 2 units of 4/10 | 2 units of 4 fingers of 10/8 |
+| sky130 | cg_out | 4 fingers of 10/0.15 | 16 fingers of 10/0.5 |
+| sky130 | cg_dump | 8 fingers of 10/0.15 | 4 fingers of 1/0.15 |
+| sky130 | sign_p, sign_n | 4/0.15, 2/0.15 | 3 fingers of each |
+| sky130 | gate area (um2) | 447 | 6393 |
+| sg13g2 | cg_dump | 8 fingers of 10/0.13 | none keeps damp at 0.1 V at ss |
+
+- SKY130 exits with dnl_samples: the choice gives a median worst DNL of 120 samples of 0.231 LSB at ff, above 0.20 LSB. The unit is still set by the unit sigma of 1 percent, the plan's design budget. The measurements above show that budget to be far stricter than the DNL row needs, because the hand sizing's unit spreads by 3.7 percent and its worst DNL of 40 samples is 0.203 LSB. With the wide unit the amplifier's offset dominates the DNL.
+- SG13G2 exits with damp at cg_dump, which the bench confirms (above).
+
+We ran the dac bench with mismatch on the SKY130 choice (written to `build/size/sky130/ht_dac_trial.toml`, netlisted in a scratch worktree, `taskset -c 3 signoff sim signoff/trim_sky130.toml dac --schematic --corner tt,ss,ff --samples 40 -j 1`):
+
+| Corner | obus at -7, -1, +1, +7, predicted (V) | obus, bench (V) | DNL, median worst of 40, predicted (LSB) | DNL, median worst of 120, predicted (LSB) | DNL, worst of 40, bench (LSB) | Bus difference sigma, predicted (mV) | Bus difference sigma, bench (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.202, 1.112, 1.110, 1.201 | 1.211, 1.122, 1.119, 1.209 | 0.129 | 0.151 | 0.190 | 7.2 | 8.0 |
+| ss | 1.053, 0.953, 0.950, 1.052 | 1.062, 0.962, 0.959, 1.060 | 0.097 | 0.113 | 0.153 | 6.8 | 7.2 |
+| ff | 1.308, 1.236, 1.234, 1.307 | 1.318, 1.245, 1.243, 1.317 | 0.196 | 0.231 | 0.254 | 7.9 | 8.6 |
+
+The bus lies within 10 mV of the bench and the DNL within a factor of 1.6. The choice fails the dnl_mc row at ff (0.254 LSB), as the sizer's dnl_samples limit said it would, and its LSB spreads by 1.6 to 2.8 percent against 0.5 to 1.9 percent for the hand sizing. The unit's own sigma is 0.5 to 0.7 percent in the model, so the spread is the amplifier's offset acting on a ladder whose end sits in triode at the bus (n0 0.08 V above the +7 bus at tt in the model).
+
+## Caveats
+
+- The unit deck and the ladder deck were scratch copies and are not in the repository. `tests/cases/README.md` gives how the held figures were made.
+- vcas and the sign switch drop are measured on the hand sizing's bias and switches, and the sizer keeps both.
+- The matching coefficients are from tt, and are used at every corner.
+- The ladder's own division error on SKY130 (BSIM4, doc/dac.md) and the mirror's gain at low current on SG13G2 are not held by the model, so the nominal DNL lies 2 to 14 times below the bench's without mismatch (0.025 to 0.086 LSB).
+- The amplifier's gain and settling are not modelled.
