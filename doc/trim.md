@@ -27,7 +27,7 @@ The SKY130 layout is drawn by `haultrim/layout/trim.py`. It reads the two leaf l
 - **Straps.** The metal2 track that carries a leaf's vdd or vss label is continued into the channel. There it meets a metal3 column of 1 um for that supply, through a via2 bar at each end. The vdd column is nearer the comparator, so the comparator's vss strap and the divider's vdd strap pass in metal2 under the other supply's column. Before Magic runs, the build checks that no strap comes within 0.14 um of other metal2 in a leaf or of the other supply's strap.
 - **Ports.** Every port is labelled on metal2 in the top cell, over the leaf's own pin, with vdd and vss at the comparator's pins. The extraction reads net labels from the top cell only, so a label left in a leaf would not name the block's net.
 
-The narrowest part of a strap is the 0.28 um metal2 of the leaf track that it follows. SkyWater gives no current density limit, and the estimate commonly used for this kit's metal1 and metal2 is 0.65 mA/um. A strap can then carry about 0.18 mA, more than the 100 uA that the supply_current row allows the whole block, and the 1 um metal3 columns carry more.
+The narrowest part of a strap is the 0.28 um metal2 of the leaf track that it follows. The kit's files on this machine give no current density limit. At 0.65 mA/um, a figure quoted for the kit's metal1 and metal2 outside its files and not checked here, a strap carries about 0.18 mA. The block drew at most 18.4 uA during a search in the loop bench (SKY130 at ff, `doc/loop.md`), and the supply_current row allows it 100 uA.
 
 Both leaves tie vss to the substrate, so LVS would join their vss even with an open strap. To avoid an open strap going unseen, `tests/test_trim.py` follows both straps through metal2, via2 and metal3 on a freshly built GDS, from the comparator's pin to the divider's.
 
