@@ -11,7 +11,7 @@ haultrim needs Python 3.11 or newer. These tools must be on PATH: ngspice, Magic
 ## Commands
 
 ```
-make        # install the package, then build tables, matching, netlists and layouts into build/
+make        # install the package, then build tables, matching, netlists, layouts and the co-simulated counter into build/
 make test   # run the tests (needs make first)
 ```
 
@@ -22,9 +22,12 @@ make test   # run the tests (needs make first)
 | tables | build/tables/KIT/DEVICE_CORNER.npz, gm/ID tables of four devices at three corners | 15 s |
 | matching | build/matching/KIT.json, A_VT and A_beta from 200 pairs a geometry | 40 s |
 | netlists | build/netlists/KIT/CELL.spice for every sizing record and for ht_trim, equal to the committed `netlists/` copies | 1 s |
-| layout | build/layout/KIT/CELL.tcl, .mag and .gds for every kit with a layout generator (SKY130 today) | 2 s |
+| layout | build/layout/KIT/CELL.tcl, .mag and .gds of every cell and of ht_trim for every kit with a layout generator (SKY130 today) | 4 s |
+| cosim | build/cosim/trim_counter.so, the counter for ngspice's d_cosim, built by Verilator through ngspice's vlnggen script | 9 s |
 
 `haultrim size comparator --kit KIT` sizes ht_comparator from equations on the tables and the matching coefficients, and writes the record, with a report of its predicted offset, delay and supply rejection at every corner, to `build/size/KIT/`. With `--predict RECORD` it predicts a given record instead. `haultrim size compare REPORT VALUES` holds a report against the `spec/values.csv` of a `signoff sim` run. The model and its checks against ngspice are in `doc/sizing.md`.
+
+`haultrim size dac --kit KIT` sizes ht_dac the same way, with `--predict RECORD` for a given record, and reports the predicted step, full scale, bus levels and DNL of the mismatch samples. Its model, its checks against ngspice and why the committed records are still the hand sizings are in `doc/sizing.md` (Divider sizing).
 
 `haultrim characterise --plots` redraws `doc/plots` from the tt tables. `haultrim --help` lists the other commands, and each `--kit` option lists the kits it knows.
 
