@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from haultrim import ROOT, cli, kits, netlist, record
+from haultrim import ROOT, cli, kits, netlist, record, size
 from haultrim.size import BudgetError, PredictionError, Technology, compare, load_report, simulated, within_factor
 from haultrim.size import comparator
 
@@ -264,4 +264,4 @@ def test_missing_tables_fail(tmp_path):
 
 
 def test_record_of_the_size_command_is_not_under_sizing():
-    assert comparator.default_folder("sky130") == ROOT / "build" / "size" / "sky130"
+    assert size.default_folder("sky130") == ROOT / "build" / "size" / "sky130"

@@ -7,7 +7,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from haultrim import ROOT, cli, netlist, record
+from haultrim import ROOT, cli, netlist, record, size
 from haultrim.size import BudgetError, SizeError, Technology
 from haultrim.size import dac
 
@@ -394,7 +394,7 @@ def test_written_record_loads_and_netlists(tmp_path, kit):
     dac.check_sizes(kit, devices)
     text = netlist.spice(kit, dac.CELL, devices)
     assert not re.search(r"(?im)^x.*\bm\s*=", text)
-    dac.write_report(out.with_suffix(".json"), dac.report(technology, devices, budget, draws=DRAWS))
+    size.write_report(out.with_suffix(".json"), dac.report(technology, devices, budget, draws=DRAWS), dac.markdown)
     summary = json.loads(out.with_suffix(".json").read_text())
     for name, entry in summary["corners"].items():
         assert entry["missed"] == [], name
@@ -411,4 +411,4 @@ def test_default_budget_has_no_record(tmp_path, capsys):
 
 
 def test_record_of_the_size_command_is_not_under_sizing():
-    assert dac.default_folder("sky130") == ROOT / "build" / "size" / "sky130"
+    assert size.default_folder("sky130") == ROOT / "build" / "size" / "sky130"

@@ -2,7 +2,7 @@ import csv
 import json
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import cached_property
 from pathlib import Path
 
@@ -10,7 +10,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-from haultrim import ROOT, kits
+from haultrim import ROOT, kits, record
 from haultrim.characterise import TableError, thermal_voltage
 from haultrim.lookup import Table
 
@@ -29,6 +29,46 @@ class BudgetError(SizeError):
 
 class PredictionError(ValueError):
     pass
+
+
+# RECORDS
+def record_text(kit, devices, roles, header, notes):
+    """A sizing record: the header's comment lines, the kit, then every role in order with its note."""
+    lines = [*header, f'kit = "{kit}"']
+    for role in roles:
+        device = devices[role]
+        title = f"[device.{role}]"
+        if role in notes:
+            title = f"{title:<22}# {notes[role]}"
+        lines += ["", title, f'type = "{device.kind}"', f"w = {device.w:g}", f"l = {device.l:g}", f"nf = {device.nf}"]
+        if device.units > 1:
+            lines.append(f"units = {device.units}")
+    return "\n".join(lines) + "\n"
+
+
+def write_record(path, kit, cell, devices, roles, text):
+    """Write a record and read it back, which must give the same devices."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    if record.load(kit, cell, path) != {role: replace(devices[role], role=role) for role in roles}:
+        raise SizeError(f"{path} does not read back as written")
+    return path
+
+
+# REPORTS
+def write_report(path, summary, markdown):
+    """The report as JSON at path, with its markdown beside it. Returns both paths."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(summary, indent=2) + "\n")
+    written = [path, path.with_suffix(".md")]
+    written[1].write_text(markdown(summary))
+    return written
+
+
+def default_folder(kit):
+    return ROOT / "build" / "size" / kit
 
 
 # DEVICE CURVES

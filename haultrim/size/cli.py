@@ -3,7 +3,7 @@ from pathlib import Path
 
 from haultrim import record
 from haultrim.characterise import TableError
-from haultrim.size import BudgetError, PredictionError, SizeError, Technology, compare, load_report, simulated
+from haultrim.size import BudgetError, PredictionError, SizeError, Technology, compare, default_folder, load_report, simulated, write_report
 from haultrim.size import comparator, dac
 
 
@@ -26,12 +26,12 @@ def run(arguments):
 def _comparator(arguments):
     kit = arguments.kit
     technology = Technology(kit, arguments.tables, arguments.matching)
-    folder = comparator.default_folder(kit)
+    folder = default_folder(kit)
     if arguments.predict:
         devices = record.load(kit, comparator.CELL, arguments.predict)
         comparator.check_sizes(kit, devices)
         summary = comparator.report(technology, devices, arguments.parasitics, mode="predict", source=str(arguments.predict))
-        written = comparator.write_report(arguments.report or folder / f"{comparator.CELL}_prediction.json", summary)
+        written = write_report(arguments.report or folder / f"{comparator.CELL}_prediction.json", summary, comparator.markdown)
     else:
         budget = comparator.Budget(arguments.sigma * 1e-3, arguments.delay * 1e-9)
         devices = comparator.size(technology, budget, arguments.parasitics)
@@ -40,7 +40,7 @@ def _comparator(arguments):
         origin = f"from haultrim size comparator ({arguments.parasitics} parasitics, sigma {arguments.sigma:g} mV, delay {arguments.delay:g} ns)"
         written = [comparator.write_record(out, kit, devices, origin)]
         summary = comparator.report(technology, devices, arguments.parasitics, budget, source=str(out))
-        written += comparator.write_report(arguments.report or out.with_suffix(".json"), summary)
+        written += write_report(arguments.report or out.with_suffix(".json"), summary, comparator.markdown)
     print(comparator.markdown(summary), end="")
     for path in written:
         print(f"haultrim: wrote {path}")
@@ -50,12 +50,12 @@ def _comparator(arguments):
 def _dac(arguments):
     kit = arguments.kit
     technology = Technology(kit, arguments.tables, arguments.matching)
-    folder = dac.default_folder(kit)
+    folder = default_folder(kit)
     if arguments.predict:
         devices = record.load(kit, dac.CELL, arguments.predict)
         dac.check_sizes(kit, devices, uniform=False)
         summary = dac.report(technology, devices, mode="predict", source=str(arguments.predict), draws=arguments.draws)
-        written = dac.write_report(arguments.report or folder / f"{dac.CELL}_prediction.json", summary)
+        written = write_report(arguments.report or folder / f"{dac.CELL}_prediction.json", summary, dac.markdown)
     else:
         budget = dac.Budget(unit_sigma=arguments.sigma * 1e-2)
         devices = dac.size(technology, budget, arguments.draws)
@@ -64,7 +64,7 @@ def _dac(arguments):
         origin = f"from haultrim size dac (unit sigma {arguments.sigma:g} percent)"
         written = [dac.write_record(out, kit, devices, origin)]
         summary = dac.report(technology, devices, budget, source=str(out), draws=arguments.draws)
-        written += dac.write_report(arguments.report or out.with_suffix(".json"), summary)
+        written += write_report(arguments.report or out.with_suffix(".json"), summary, dac.markdown)
     print(dac.markdown(summary), end="")
     for path in written:
         print(f"haultrim: wrote {path}")

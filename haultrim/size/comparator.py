@@ -1,16 +1,15 @@
 import itertools
-import json
 import math
 from dataclasses import dataclass, replace
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 from scipy.stats import norm
 
-from haultrim import ROOT, kits, netlist, record
+from haultrim import kits, netlist, record
 from haultrim.characterise import TableError
 from haultrim.size import BudgetError, SizeError
+from haultrim.size import record_text as shared_record_text, write_record as shared_write_record
 
 CELL = "ht_comparator"
 
@@ -611,28 +610,13 @@ def size(technology, budget=Budget(), parasitics="layout", base=None):
 
 # RECORD
 def record_text(kit, devices, origin):
-    lines = [f"# Sizing of the double-tail comparator on {kit}, {origin}.",
-             "# W is the width of one finger in um, L in um. A device of \"units\" > 1 is drawn as that many equal instances.",
-             f'kit = "{kit}"']
-    for role in DEFAULTS:
-        device = devices[role]
-        header = f"[device.{role}]"
-        if role in NOTES:
-            header = f"{header:<22}# {NOTES[role]}"
-        lines += ["", header, f'type = "{device.kind}"', f"w = {device.w:g}", f"l = {device.l:g}", f"nf = {device.nf}"]
-        if device.units > 1:
-            lines.append(f"units = {device.units}")
-    return "\n".join(lines) + "\n"
+    header = [f"# Sizing of the double-tail comparator on {kit}, {origin}.",
+              "# W is the width of one finger in um, L in um. A device of \"units\" > 1 is drawn as that many equal instances."]
+    return shared_record_text(kit, devices, list(DEFAULTS), header, NOTES)
 
 
 def write_record(path, kit, devices, origin):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(record_text(kit, devices, origin))
-    loaded = record.load(kit, CELL, path)
-    if loaded != {role: replace(device, role=role) for role, device in devices.items()}:
-        raise SizeError(f"{path} does not read back as written")
-    return path
+    return shared_write_record(path, kit, CELL, devices, list(devices), record_text(kit, devices, origin))
 
 
 # REPORT
@@ -679,16 +663,3 @@ def markdown(summary):
         terms = entry["offset_terms_mv"]
         lines.append(f"| {name} | " + " | ".join(f"{terms[key]:.3f}" for key in ("pair", "loads", "reset_latch", "latch_p", "latch_n")) + " |")
     return "\n".join(lines) + "\n"
-
-
-def write_report(path, summary):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(summary, indent=2) + "\n")
-    written = [path, path.with_suffix(".md")]
-    written[1].write_text(markdown(summary))
-    return written
-
-
-def default_folder(kit):
-    return ROOT / "build" / "size" / kit

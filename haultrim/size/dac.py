@@ -1,16 +1,15 @@
 import itertools
-import json
 from collections import Counter
 import math
 from dataclasses import dataclass, replace
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
-from haultrim import ROOT, kits, netlist, record, spice
+from haultrim import kits, netlist, record
 from haultrim.characterise import TableError, thermal_voltage
 from haultrim.size import BudgetError, SizeError
+from haultrim.size import record_text as shared_record_text, write_record as shared_write_record
 from haultrim.size.comparator import rules, snap
 
 CELL = "ht_dac"
@@ -950,27 +949,14 @@ def size(technology, budget=Budget(), draws=DRAWS):
 
 # RECORD
 def record_text(kit, devices, origin):
-    lines = [f"# Sizing of ht_dac on {kit}, {origin}.",
-             "# W is the width of one finger in um, L in um. A device of \"units\" > 1 is drawn as that many equal instances.",
-             "# Every ladder role is one unit of the same size, and the record keeps them apart so that a fault can plant one.",
-             f'kit = "{kit}"']
-    for role in ROLES:
-        device = devices[role]
-        header = f"[device.{role}]"
-        lines += ["", f"{header:<22}# {NOTES[role]}", f'type = "{device.kind}"', f"w = {device.w:g}", f"l = {device.l:g}", f"nf = {device.nf}"]
-        if device.units > 1:
-            lines.append(f"units = {device.units}")
-    return "\n".join(lines) + "\n"
+    header = [f"# Sizing of ht_dac on {kit}, {origin}.",
+              "# W is the width of one finger in um, L in um. A device of \"units\" > 1 is drawn as that many equal instances.",
+              "# Every ladder role is one unit of the same size, and the record keeps them apart so that a fault can plant one."]
+    return shared_record_text(kit, devices, ROLES, header, NOTES)
 
 
 def write_record(path, kit, devices, origin):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(record_text(kit, devices, origin))
-    loaded = record.load(kit, CELL, path)
-    if loaded != {role: replace(devices[role], role=role) for role in ROLES}:
-        raise SizeError(f"{path} does not read back as written")
-    return path
+    return shared_write_record(path, kit, CELL, devices, ROLES, record_text(kit, devices, origin))
 
 
 # REPORT
@@ -1059,44 +1045,3 @@ def markdown(summary):
                      f"{entry['dnl_worst_of_corner_lsb']:.3f} | {entry['dnl_worst_of_samples_lsb']:.3f} | {', '.join(entry['missed']) or 'none'} |")
     lines += ["", "Limits of the model:", ""] + [f"- {text}" for text in summary["limits_of_the_model"]]
     return "\n".join(lines) + "\n"
-
-
-def write_report(path, summary):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(summary, indent=2) + "\n")
-    written = [path, path.with_suffix(".md")]
-    written[1].write_text(markdown(summary))
-    return written
-
-
-def default_folder(kit):
-    return ROOT / "build" / "size" / kit
-
-
-# CHECK AGAINST NGSPICE
-# The ladder alone, with both buses held at one potential by ideal sources, for a DC operating point.
-def ladder_deck(kit, corner, devices, bus, code):
-    entry = kits.get(kit)
-    lines = [f"* ht_dac ladder, {kit} {corner.name}, buses at {bus:g} V, code {code}", *entry.models(corner.process),
-             f".temp {corner.temp:g}", f"vdd vdd 0 {corner.vdd:g}", f"iref vdd iref {IREF:g}",
-             f"vobus obus 0 {bus:g}", f"vdbus dbus 0 {bus:g}"]
-    for bit in range(3):
-        on = (code >> bit) & 1
-        lines += [f"vb{bit}x b{bit}x 0 {0 if on else corner.vdd:g}", f"vb{bit}y b{bit}y 0 {corner.vdd if on else 0:g}"]
-    for name, role, drain, gate, source, bulk in netlist.DAC:
-        if role in LADDER:
-            device = devices[role]
-            gate = "0" if gate == "vss" else gate
-            lines.append(f"x{name} {drain} {gate} {source} {bulk} {entry.model('p')} {entry.size(device.total_width, device.l, device.nf)}")
-    lines += [".op", ".control", "op", "print v(iref) i(vobus) i(vdbus)", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def simulate_ladder(kit, corner, devices, bus, code):
-    """n0 and the output and dump bus currents (A, out of the ladder) from ngspice."""
-    found = spice.values(spice.run(kit, ladder_deck(kit, corner, devices, bus, code)))
-    try:
-        return found["v(iref)"], -found["i(vobus)"], -found["i(vdbus)"]
-    except KeyError as error:
-        raise SizeError(f"the ladder deck printed no {error}") from None
