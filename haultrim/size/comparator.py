@@ -110,18 +110,23 @@ def defaults(kit):
             for role, (kind, w, l, nf, units) in DEFAULTS.items()}
 
 
+def check_device(kit, role, device):
+    """A device on the kit's grid and within its minimum width and length."""
+    least, grid = rules(kit)
+    for name, value in (("w", device.w), ("l", device.l)):
+        if abs(value / grid - round(value / grid)) > 1e-6:
+            raise SizeError(f"{role}: {name} = {value:g} um is off the {grid:g} um grid of {kit}")
+    if device.w < least - 1e-9:
+        raise SizeError(f"{role}: w = {device.w:g} um is below the {least:g} um minimum of {kit}")
+    minimum = kits.get(kit).minimum_length
+    if device.l < minimum - 1e-9:
+        raise SizeError(f"{role}: l = {device.l:g} um is below the {minimum:g} um minimum of {kit}")
+
+
 def check_sizes(kit, devices):
     """Every device on the kit's grid and within its minimum width and length."""
-    entry = kits.get(kit)
-    least, grid = rules(kit)
     for role, device in devices.items():
-        for name, value in (("w", device.w), ("l", device.l)):
-            if abs(value / grid - round(value / grid)) > 1e-6:
-                raise SizeError(f"{role}: {name} = {value:g} um is off the {grid:g} um grid of {kit}")
-        if device.w < least - 1e-9:
-            raise SizeError(f"{role}: w = {device.w:g} um is below the {least:g} um minimum of {kit}")
-        if device.l < entry.minimum_length - 1e-9:
-            raise SizeError(f"{role}: l = {device.l:g} um is below the {entry.minimum_length:g} um minimum of {kit}")
+        check_device(kit, role, device)
         if device.nf < 1 or device.units < 1:
             raise SizeError(f"{role}: nf and units must be at least 1")
     if replace(devices["in_p"], role="") != replace(devices["in_n"], role=""):

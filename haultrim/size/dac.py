@@ -10,7 +10,7 @@ from haultrim import kits, netlist, record
 from haultrim.characterise import TableError, thermal_voltage
 from haultrim.size import BudgetError, SizeError
 from haultrim.size import record_text as shared_record_text, write_record as shared_write_record
-from haultrim.size.comparator import rules, snap
+from haultrim.size.comparator import check_device, rules, snap
 
 CELL = "ht_dac"
 
@@ -190,21 +190,12 @@ def with_mirror(devices, mirror):
 def check_sizes(kit, devices, uniform=True):
     """Every role of the topology present, on the kit's grid and within its minimum width and length, and the
     ladder uniform unless uniform is false."""
-    entry = kits.get(kit)
-    least, grid = rules(kit)
     missing = sorted(set(ROLES) - set(devices))
     if missing:
         raise SizeError(f"the sizing has no {', '.join(missing)}")
     for role, device in devices.items():
-        if device.kind == "c":
-            continue
-        for name, value in (("w", device.w), ("l", device.l)):
-            if abs(value / grid - round(value / grid)) > 1e-6:
-                raise SizeError(f"{role}: {name} = {value:g} um is off the {grid:g} um grid of {kit}")
-        if device.w < least - 1e-9:
-            raise SizeError(f"{role}: w = {device.w:g} um is below the {least:g} um minimum of {kit}")
-        if device.l < entry.minimum_length - 1e-9:
-            raise SizeError(f"{role}: l = {device.l:g} um is below the {entry.minimum_length:g} um minimum of {kit}")
+        if device.kind != "c":
+            check_device(kit, role, device)
     if not uniform:
         ladder_conductances(devices)
         return
