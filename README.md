@@ -48,7 +48,7 @@ make predictions                          # the sizer's offset sigma and delay a
 
 `make predictions` runs the SKY130 offset bench on the schematic and reads the SG13G2 figures from the last `signoff run signoff/trim_sg13g2.toml`, so that run must come first. It fails when a predicted offset sigma or delay lies outside a factor of two of the simulation.
 
-Only a run whose last line is SIGNOFF PASS is signed off. What is not met yet is listed, with its reason, in `signoff/pending`, which CI prints. Each run writes its reports to `build/signoff/NAME/`, with `report.json`, and each bench run's deck and log under `spec/BENCH/CORNER/`. The whole of CI takes about 30 minutes on two cores, most of it in the offset benches of both kits (see `doc/budget.md`).
+Only a run whose last line is SIGNOFF PASS is signed off. What is not met yet is listed, with its reason, in `signoff/pending`, which CI prints. Each run writes its reports to `build/signoff/NAME/`, with `report.json`, and each bench run's deck and log under `spec/BENCH/CORNER/`. The whole of CI took 52 minutes on two cores in its last measured run, most of it in the offset benches of both kits (see `doc/budget.md`).
 
 One bench can be run by hand on the extracted netlist, for example at the slow corner:
 

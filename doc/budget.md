@@ -4,28 +4,28 @@ CI must finish within 60 minutes on 2 cores, and we plan for 45. Every time belo
 
 ## Whole CI
 
-Measured by `HOME=$(mktemp -d) CI=true taskset -c 6,7 bash .ci/run` on a fresh clone of commit 1a091c7, while other simulations used four of the machine's other cores. The run before it (commit eb9fe0f, the hand-sized SKY130 comparator) and the SKY130 stages of the step before that (commit 1271df7) are given beside it.
+Measured by `HOME=$(mktemp -d) CI=true taskset -c 6,7 bash .ci/run` on a fresh clone of commit a10e5d0 (ht_dac, ht_trim, the counter and the loop bench), while other tests and builds ran on two of the machine's other cores at times. The run of commit 1a091c7 (the comparator alone) is given beside it, measured the same way under heavier load on the other cores.
 
-| Stage | Runs | Measured | eb9fe0f | 1271df7 | Planned |
-|---|---|---|---|---|---|
-| `make`: install, tables, matching, netlists, layout | 12 + 20 ngspice, 1 Magic | 45 s | 81 s | 63 s | 4 min |
-| `make test` | 167 tests | 80 s | 69 s | 71 s | 4 min |
-| SKY130 `signoff run`: drc, lvs, pex, lock, rebuilt | 1 cell | 5 s | 6 s | 7 s | 4 min |
-| the same: offset and kickback benches on the extracted netlist | 123 + 3 | 995 s | 734 s | 728 s | 12 min |
-| the same: fault skewed_input_pair | 3 | 38 s | 24 s | 22 s | 5 min |
-| SKY130 resistance configuration: extraction and the trip-only deck | 3 | 197 s | 65 s | 69 s | 4 min |
-| SG13G2 `signoff run`: offset and kickback benches on the schematic | 123 + 3 | 425 s | 518 s | | 8 min |
-| the same: fault skewed_input_pair | 3 | 16 s | 20 s | | 3 min |
-| `make predictions`: SKY130 offset bench on the schematic, and both comparisons | 123 | 227 s | 238 s | | |
-| total | | 33 min 57 s | 29 min 17 s | 15 min 57 s | 45 min |
+| Stage | Runs | a10e5d0 | 1a091c7 | Planned |
+|---|---|---|---|---|
+| `make`: install, tables, matching, netlists, layouts, the co-simulated counter | 12 + 20 ngspice, 3 Magic, 1 Verilator | 73 s | 45 s | 4 min |
+| `make test` | 390 tests | 235 s | 80 s | 4 min |
+| SKY130 `signoff run`: drc, lvs, pex, lock, rebuilt | 3 cells | 28 s | 5 s | 4 min |
+| the same: offset, kickback, dac, dac_settle and loop benches on the extracted netlists | 123 + 3 + 123 + 3 + 15 | 1354 s | 995 s | 17 min |
+| the same: faults skewed_input_pair, half_2m_width, sign_mirror_size, small_miller_cap, counter_ignores_flip | 3 + 3 + 3 + 3 + 15 | 228 s | 38 s | 5 min |
+| SKY130 resistance configuration: extraction and the trip-only deck | 3 | 182 s | 197 s | 4 min |
+| SG13G2 `signoff run`: the same benches on the schematic | 123 + 3 + 123 + 3 + 15 | 649 s | 425 s | 12 min |
+| the same: the five faults | 27 | 183 s | 16 s | 3 min |
+| `make predictions`: SKY130 offset bench on the schematic, and both comparisons | 123 | 198 s | 227 s | |
+| total | | 51 min 50 s | 33 min 57 s | 45 min |
 
-The SKY130 offset bench and the resistance configuration took longer than on eb9fe0f. The adopted SKY130 comparator (`doc/comparator.md`) has an input pair of four units of 5/0.75 um a side, against two of 4/0.7 um in the hand sizing, so its extracted netlists hold more devices and wiring. The two runs were not made under the same load on the machine's other cores, so how much of the difference each cause takes was not measured.
+The run is green and ends within the 60 minutes that CI allows, but 7 minutes over the plan of 45. Within the tests, the divider sizer's searches take about 60 s (`tests/test_size_dac.py`) and the loop co-simulation about 50 s (`tests/test_loop_cosim.py`, seven loop bench runs on two cores). The dac bench was also tried with ht_dac in the resistance configuration, where one corner's 16 operating points took 5 to 10 minutes on one core and the stage grew from 197 to 510 s, so it was left out (`doc/dac.md`).
 
 A kickback run makes three trip searches of about 12 transients each and took 6 s on the extracted netlist on its own, so nearly all of each spec stage is the offset bench. Within the tests, `tests/test_offset_bench.py` runs the offset bench three times on schematic copies through `signoff sim` and takes about 30 s. The SG13G2 prediction reads the figures of its sign-off run rather than simulating the schematic again.
 
 The tables and matching were measured alone in a worktree after removing their outputs: `make tables` took 11 to 15 s and `make matching` 39 s.
 
-The steps still to come add the divider, loop and dac5 benches of both kits and three more faults a kit. On this measure about 11 minutes remain within the plan of 45, so the levers below will be needed once the SG13G2 layout moves its rows onto an extracted netlist.
+The steps still to come add the dac5 benches and the SG13G2 layout, which moves the SG13G2 rows onto an extracted netlist. The run above is already over the plan of 45 minutes, so the levers below are pulled, in their order, before either lands.
 
 ## Offset bench
 
