@@ -23,6 +23,10 @@ def main(argv=None):
     tables.add_argument("--out", default=str(ROOT / "build" / "tables"), help="the tables go to OUT/KIT/")
     tables.add_argument("--plots", action="store_true", help="draw doc/plots from the tt tables of every kit under --out")
 
+    hand = commands.add_parser("handcheck", help="hold the tt gm/ID tables against a hand calculation on a direct .op")
+    hand.add_argument("--kit", action="append", choices=kits.names(), help="kit to check (repeatable); default every kit")
+    hand.add_argument("--tables", default=str(ROOT / "build" / "tables"))
+
     pairs = commands.add_parser("matching", help="A_VT and A_beta from a Monte Carlo of pairs")
     pairs.add_argument("--kit", default="sky130", choices=kits.names())
     pairs.add_argument("--out", default=str(ROOT / "build" / "matching"))
@@ -77,6 +81,15 @@ def main(argv=None):
             written = characterise.plots(arguments.out) if arguments.plots else characterise.build(arguments.kit, arguments.out)
             for path in written:
                 print(f"haultrim: wrote {path}")
+        elif arguments.command == "handcheck":
+            from haultrim import handcheck
+            points, figures = [], []
+            for kit in arguments.kit or kits.names():
+                found = handcheck.check(kit, arguments.tables)
+                points += found[0]
+                figures += found[1]
+            print(handcheck.report(points, figures))
+            return 0 if handcheck.passed(points) else 1
         elif arguments.command == "matching":
             from haultrim import matching
             print(f"haultrim: wrote {matching.build(arguments.kit, arguments.out)}")

@@ -29,6 +29,8 @@ make test   # run the tests (needs make first)
 
 `haultrim size dac --kit KIT` sizes ht_dac the same way, with `--predict RECORD` for a given record, and reports the predicted step, full scale, bus levels and DNL of the mismatch samples. Its model, its checks against ngspice and why the committed records are still the hand sizings are in `doc/sizing.md` (Divider sizing).
 
+`haultrim handcheck` holds the tt tables of every kit against a square-law and weak-inversion hand calculation on a direct `.op` (Device characterisation, "Hand check of the tables"), and exits with 1 when a figure leaves its band.
+
 `haultrim characterise --plots` redraws `doc/plots` from the tt tables. `haultrim --help` lists the other commands, and each `--kit` option lists the kits it knows.
 
 `haultrim loop 3.3` prints the trim search clock by clock from the loop model, for a sensor offset of 3.3 steps above the target. `--transfer FILE` replaces the ideal divider by a table of the current of each word, and `--comparator-offset-mv` sets the comparator's trip point.
