@@ -10,6 +10,9 @@ bclk clk vss v = v(phase, vss) * v(vdd, vss)
 
 * COMPARATOR
 xdut vdd vss clk inp inn out ht_comparator
+* The latch's differential output as one node, because ngspice's stop
+* condition takes a single vector. The source draws no current from the cell.
+edecision decision vss xdut.outp xdut.outn 1
 cload out vss 10f
 
 * Every transient starts with the SR latch reset (out low). The load of the

@@ -1,12 +1,14 @@
 * ONE PROBE
 * The decision at vdiff = probe is the sign of v(outp) - v(outn) once the two
-* are spread apart, first in the short window and then in the long one, each
-* inside a clock high phase 4 ns longer than the window. A regenerating latch
-* that far apart no longer turns back. verdict is 1 when inp wins and 0 when
-* inn wins. A probe still undecided in the long window gives verdict 2 (the
-* trip point lies at the probe) when the probes two steps below and above it
-* decide 0 and 1, and verdict -1 otherwise, which fails the run.
-* Each window ends a whole number of 20 ps steps after the clock's rise ends.
+* are spread apart. A regenerating latch that far apart no longer turns back,
+* so the transient is stopped there. It may run for the whole long window,
+* inside a clock high phase 4 ns longer, and a probe costs only the time that
+* the latch takes to decide. verdict is 1 when inp wins and 0 when inn wins. A
+* probe still undecided at the window's end gives verdict 2 (the trip point
+* lies at the probe) when the probes two steps below and above it decide 0
+* and 1, and verdict -1 otherwise, which fails the run. A probe that decides
+* later than the short window is counted in long_probes.
+* The window ends a whole number of 20 ps steps after the clock's rise ends.
 * ngspice cuts the step to 2 ps at that breakpoint and doubles it up to the
 * 20 ps maximum, so a quiet circuit steps on 10 ps + k 20 ps from there. A stop
 * on that grid leaves a last step of a few ULP, below ngspice's minimum step,
@@ -27,36 +29,32 @@ let spot = 0
 while spot < 3
   let level = points[spot]
   alter vdiff dc = $&level
-  let tries = 0
-  while tries < 2
-    if tries = 0
-      let tstop = edge + 50p + short_window
-      let width = short_window + 4n
-    else
-      let tstop = edge + 50p + long_window
-      let width = long_window + 4n
+  let tstop = edge + 50p + long_window
+  let width = long_window + 4n
+  let cycle = 2*width
+  alter @vphase[pulse] = [ 0 1 $&clock 100p 100p $&width $&cycle ]
+  stop when v(decision) > $&spread
+  stop when v(decision) < -$&spread
+  tran $&step $&tstop
+  delete all
+  if v(xdut.q)[0] > vhalf
+    echo "Error: the SR latch did not start reset"
+  end
+  let last = length(v(decision)) - 1
+  let gap = v(decision)[last]
+  let taken = time[last] - edge
+  set gap = "$&gap"
+  set taken = "$&taken"
+  destroy all
+  let transients = transients + 1
+  let gap = $gap
+  if abs(gap) > spread
+    let seen[spot] = 0
+    if gap > 0
+      let seen[spot] = 1
+    end
+    if $taken > short_window
       let long_probes = long_probes + 1
-    end
-    let cycle = 2*width
-    alter @vphase[pulse] = [ 0 1 $&clock 100p 100p $&width $&cycle ]
-    tran $&step $&tstop
-    if v(xdut.q)[0] > vhalf
-      echo "Error: the SR latch did not start reset"
-    end
-    let last = length(v(xdut.outp)) - 1
-    let gap = v(xdut.outp)[last] - v(xdut.outn)[last]
-    set gap = "$&gap"
-    destroy all
-    let transients = transients + 1
-    let gap = $gap
-    if abs(gap) > spread
-      let seen[spot] = 0
-      if gap > 0
-        let seen[spot] = 1
-      end
-      let tries = 2
-    else
-      let tries = tries + 1
     end
   end
   if spot = 0

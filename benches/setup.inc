@@ -1,5 +1,5 @@
 * SEARCH SETTINGS
-save v(out) v(clk) v(xdut.q) v(xdut.outp) v(xdut.outn)
+save v(out) v(clk) v(xdut.q) v(xdut.outp) v(xdut.outn) v(decision)
 let vnom = @vsup[dc]
 let vhalf = vnom/2
 let spread = vnom/8
