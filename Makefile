@@ -81,17 +81,16 @@ test:
 	$(PYTHON) -m pytest -q
 
 # PREDICTIONS AGAINST NGSPICE
-# The sizer's offset sigma and delay are held within a factor of two of the offset bench with 40 samples on
-# the schematic. The SG13G2 sign-off run is that bench, because the kit has no layout yet, so its figures are
-# read from build/signoff/trim_sg13g2 and that run must come first.
-PREDICTED := $(PYTHON) -m haultrim.cli size comparator --parasitics schematic
+# The sizer's offset sigma and delay are held within a factor of two of the offset bench's 40 samples in the
+# sign-off runs, so those runs must come first. SKY130 is signed off on its extracted layout and is predicted
+# with the layout's wiring, and SG13G2, which has no layout yet, on its schematic.
+PREDICTED := $(PYTHON) -m haultrim.cli size comparator
 
 predictions:
 	mkdir -p build/predictions
-	signoff sim signoff/trim_sky130.toml offset --schematic --corner tt,ss,ff --out build/predictions/sky130
-	$(PREDICTED) --kit sky130 --predict sizing/sky130/ht_comparator.toml --report build/predictions/sky130.json
-	$(PYTHON) -m haultrim.cli size compare build/predictions/sky130.json build/predictions/sky130/spec/values.csv
-	$(PREDICTED) --kit sg13g2 --predict sizing/sg13g2/ht_comparator.toml --report build/predictions/sg13g2.json
+	$(PREDICTED) --parasitics layout --kit sky130 --predict sizing/sky130/ht_comparator.toml --report build/predictions/sky130.json
+	$(PYTHON) -m haultrim.cli size compare build/predictions/sky130.json build/signoff/trim_sky130/spec/values.csv
+	$(PREDICTED) --parasitics schematic --kit sg13g2 --predict sizing/sg13g2/ht_comparator.toml --report build/predictions/sg13g2.json
 	$(PYTHON) -m haultrim.cli size compare build/predictions/sg13g2.json build/signoff/trim_sg13g2/spec/values.csv
 
 clean:

@@ -21,6 +21,7 @@ einn inn cm dp vss -0.5
 * with the opposite input, because the SR latch holds the decision before.
 * A transient whose out has not left the other rail at the second edge, or
 * not crossed VDD/2 by the window's end, is run again with the long window.
+* Like a probe, it is stopped just past its window rather than at its stop time.
 * A delay beyond the long window is reported as the window and counted in
 * edges, so the row fails rather than the run.
 let delays = vector(2)
@@ -40,11 +41,14 @@ while index < 2
     let cycle = 2*width
     let second = early + cycle
     let swap = early + width + 1n
-    let dstop = second + 50p + horizon
+    let ending = second + 50p + horizon
+    let dstop = ending + 1n
     let clock = early - 50p
     alter @vjump[pulse] = [ $&before 0 $&swap 100p 100p 1u 2u ]
     alter @vphase[pulse] = [ 0 1 $&clock 100p 100p $&width $&cycle ]
+    stop when time > $&ending
     tran 10p $&dstop
+    delete all
     meas tran start_level find v(out) at=$&second
     let last = length(v(out)) - 1
     set timed = 0
@@ -88,17 +92,16 @@ let lags[3] = 0.25*delay
 let lags[4] = 0.5*delay
 let lags[5] = 0.75*delay
 
-* A rising step is first probed at the DC shift of the level that the decision
-* mostly sees, taken with this weight on the final level. A falling step is
-* first probed at the mirror image of the rising one. Either guess only sets
-* where a search starts, never what it finds.
-let lean = vector(6)
+* A rising step 2 ns before and at the clock edge is first probed at the DC
+* shift of the level that the decision mostly sees, taken with this weight on
+* the final level. A later rising step is first probed at the shift of the
+* rising step before it, because the step's own kick sets most of its shift
+* and that changes little from one lag to the next. A falling step is first
+* probed at the mirror image of the rising one. A guess only sets where a
+* search starts, never what it finds.
+let lean = vector(2)
 let lean[0] = 1
 let lean[1] = 0.5
-let lean[2] = 0
-let lean[3] = 0.5
-let lean[4] = 0
-let lean[5] = 0
 
 let window = 4m
 let shifts = vector(14)
@@ -129,8 +132,12 @@ while case < 14
     let onset = edge + lag - 50p
     alter @vrip[pulse] = [ $&low $&high $&onset 100p 100p 1u 2u ]
     if sense > 0
-      let share = lean[floor((case - 2)/2)]
-      let guess = trip + share*raised + (1 - share)*lowered
+      if case < 6
+        let share = lean[floor((case - 2)/2)]
+        let guess = trip + share*raised + (1 - share)*lowered
+      else
+        let guess = trip + shifts[case - 2]
+      end
     else
       let guess = trip - shifts[case - 1] + raised + lowered
     end

@@ -8,13 +8,10 @@
 * lies at the probe) when the probes two steps below and above it decide 0
 * and 1, and verdict -1 otherwise, which fails the run. A probe that decides
 * later than the short window is counted in long_probes.
-* The window ends a whole number of 20 ps steps after the clock's rise ends.
-* ngspice cuts the step to 2 ps at that breakpoint and doubles it up to the
-* 20 ps maximum, so a quiet circuit steps on 10 ps + k 20 ps from there. A stop
-* on that grid leaves a last step of a few ULP, below ngspice's minimum step,
-* and the run fails with 'Timestep too small'; this stop lies halfway between
-* two grid points. An event that moves the grid can still bring the error
-* back (haultrim:bench-final-step).
+* A transient that reaches its stop time can end on a last step of a few ULP,
+* below ngspice's minimum step, and fail with 'Timestep too small'. So every
+* transient runs towards a stop 1 ns past its window and is stopped at the
+* first time point past the window's end.
 let points = vector(3)
 let points[0] = probe
 let points[1] = probe - 2*res
@@ -29,12 +26,14 @@ let spot = 0
 while spot < 3
   let level = points[spot]
   alter vdiff dc = $&level
-  let tstop = edge + 50p + long_window
+  let ending = edge + 50p + long_window
+  let tstop = ending + 1n
   let width = long_window + 4n
   let cycle = 2*width
   alter @vphase[pulse] = [ 0 1 $&clock 100p 100p $&width $&cycle ]
   stop when v(decision) > $&spread
   stop when v(decision) < -$&spread
+  stop when time > $&ending
   tran $&step $&tstop
   delete all
   if v(xdut.q)[0] > vhalf

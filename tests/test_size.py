@@ -101,8 +101,10 @@ def test_garbled_values_are_an_error(tmp_path):
 def test_values_off_the_schematic_or_without_a_corner_are_an_error(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text(VALUES.replace("1.10,ns,schematic", "1.10,ns,layout"))
-    with pytest.raises(PredictionError, match="against the schematic"):
+    with pytest.raises(PredictionError, match="against the 'schematic' netlist"):
         simulated(path)
+    with pytest.raises(PredictionError, match="against the 'layout' netlist"):
+        simulated(path, "layout")
     path.write_text(VALUES.replace("delay,tt sample 1", 'delay," sample 1"'))
     with pytest.raises(PredictionError, match="no corner"):
         simulated(path)
@@ -120,11 +122,26 @@ def test_compare_command_fails_outside_the_factor(tmp_path, capsys):
     values = tmp_path / "values.csv"
     values.write_text(VALUES)
     report = tmp_path / "report.json"
-    report.write_text(json.dumps({"corners": {"tt": {"offset_sigma_mv": 1.3, "delay_ns": 2.5}}}))
+    report.write_text(json.dumps({"parasitics": "schematic", "corners": {"tt": {"offset_sigma_mv": 1.3, "delay_ns": 2.5}}}))
     assert cli.main(["size", "compare", str(report), str(values)]) == 1
     assert "| tt | delay_ns | 2.5 | 1.17 | 2.14 | no |" in capsys.readouterr().out
-    report.write_text(json.dumps({"corners": {"tt": {"offset_sigma_mv": 1.3, "delay_ns": 1.4}}}))
+    report.write_text(json.dumps({"parasitics": "schematic", "corners": {"tt": {"offset_sigma_mv": 1.3, "delay_ns": 1.4}}}))
     assert cli.main(["size", "compare", str(report), str(values)]) == 0
+
+
+def test_compare_command_holds_a_layout_prediction_against_the_extracted_netlist(tmp_path):
+    schematic, extracted = tmp_path / "schematic.csv", tmp_path / "extracted.csv"
+    schematic.write_text(VALUES)
+    extracted.write_text(VALUES.replace(",schematic", ",layout"))
+    report = tmp_path / "report.json"
+    corners = {"tt": {"offset_sigma_mv": 1.3, "delay_ns": 1.4}}
+    report.write_text(json.dumps({"parasitics": "layout", "corners": corners}))
+    assert cli.main(["size", "compare", str(report), str(extracted)]) == 0
+    assert cli.main(["size", "compare", str(report), str(schematic)]) == 2
+    report.write_text(json.dumps({"parasitics": "schematic", "corners": corners}))
+    assert cli.main(["size", "compare", str(report), str(extracted)]) == 2
+    report.write_text(json.dumps({"corners": corners}))
+    assert cli.main(["size", "compare", str(report), str(schematic)]) == 2
 
 
 # PREDICTION OF THE HAND SIZING

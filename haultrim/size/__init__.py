@@ -239,8 +239,8 @@ def load_report(path):
     return report
 
 
-def simulated(values_csv):
-    """offset sigma and worst delay per corner from a signoff values.csv."""
+def simulated(values_csv, netlist="schematic"):
+    """offset sigma and worst delay per corner from a signoff values.csv, every row from the given netlist."""
     path = Path(values_csv)
     try:
         with path.open(newline="") as handle:
@@ -258,8 +258,9 @@ def simulated(values_csv):
         corner = re.fullmatch(r"(\w+)(, .*| sample \d+)?", where or "")
         if not corner:
             raise PredictionError(f"{path}: no corner in row {row}")
-        if row.get("netlist") != "schematic":
-            raise PredictionError(f"{path}: {name} at {where} is from the {row.get('netlist')!r} netlist, and predictions are held against the schematic")
+        if row.get("netlist") != netlist:
+            raise PredictionError(f"{path}: {name} at {where} is from the {row.get('netlist')!r} netlist, "
+                                  f"and this prediction is held against the {netlist!r} netlist")
         entry = found.setdefault(corner[1], {})
         if name == "offset_sigma":
             entry["offset_sigma_mv"] = value

@@ -6,6 +6,9 @@ from haultrim.characterise import TableError
 from haultrim.size import BudgetError, PredictionError, SizeError, Technology, compare, default_folder, load_report, simulated, write_report
 from haultrim.size import comparator, dac
 
+# The prediction's parasitics and the signoff netlist that it is held against
+NETLISTS = {"schematic": "schematic", "layout": "layout"}
+
 
 def run(arguments):
     """Exit status 0 when sized or within the factor, 1 when the budget or the factor is missed, 2 on an error."""
@@ -72,7 +75,11 @@ def _dac(arguments):
 
 
 def _compare(arguments):
-    rows = compare(load_report(arguments.report), simulated(arguments.values), arguments.factor)
+    report = load_report(arguments.report)
+    if report.get("parasitics") not in NETLISTS:
+        raise PredictionError(f"{arguments.report}: the report names no parasitics ({', '.join(NETLISTS)})")
+    measured = simulated(arguments.values, NETLISTS[report["parasitics"]])
+    rows = compare(report, measured, arguments.factor)
     print("| Corner | Figure | Predicted | Simulated | Ratio | Within a factor of "f"{arguments.factor:g} |")
     print("|---|---|---|---|---|---|")
     for corner, figure, predicted, measured, ratio, inside in rows:

@@ -3,6 +3,7 @@ name = "offset-bench-case"
 
 [vars]
 schematic = "build/netlists/sky130/{cell}.spice"
+deck = "benches/offset.sp"
 
 [library]
 layout = ""
@@ -14,5 +15,5 @@ ports = "vdd vss clk inp inn out"
 
 [[bench]]
 name = "offset"
-deck = "benches/offset.sp"
+deck = "$deck"
 as_printed = ["ripple_error_mv", "ripple_late_mv"]

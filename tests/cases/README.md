@@ -15,3 +15,5 @@ python3 -c "from haultrim import kits, characterise as c; c.write(c.measure('sky
 `dac_measured.json` holds figures of the committed ht_dac records from ngspice-45, which `tests/test_size_dac.py` holds the divider model against. `units` is the current sigma of one ladder unit, 100 copies of the unit in one deck with their own mismatch, gate at vss, bulk at vdd and their terminals held at the dac bench's potentials of the role at code -7 (tt, seed 21, the kit's mismatch as `signoff sim` sets it up). `buses` is v(xdut.obus) at codes -7, -1, +1 and +7 from the dac bench without mismatch at each corner, `signoff sim signoff/trim_KIT.toml dac --schematic --corner C --samples 0`. Both were run on the netlists that `make netlists` wrote at commit 7b8af71. The script that built the unit deck was a scratch copy and is not in the repository (doc/sizing.md, "Checks against ngspice").
 
 `wide_step_transfer.txt` is a divider transfer written for `tests/test_loop.py`, not measured. It holds the current sunk from iout for each word (b3..b0, in uA), at ideal steps of 2.5 uA except that magnitudes 4 to 7 carry 1.25 uA more, so the step from magnitude 3 to 4 is 1.5 LSB on both signs.
+
+`offset_before_levers.json` holds the figures of the offset bench at commit 8589e43, before its probes were stopped at the decision and before its later rising supply steps started from the step before. They come from `signoff sim signoff/trim_sky130.toml offset --schematic --corner ss --samples 2`, nominal and samples 1 and 2 of the sign-off draw, and `tests/test_offset_bench.py` holds the present bench within one search step of them.
