@@ -127,3 +127,38 @@ Rows T1 to T5 come from a review of ht_comparator on SKY130 after its first sign
      - medium
      - The own row holds the trip point behind the loop's source impedance within plus and minus 1 mV, written with min and max so that a one-step value is not taken for a misprint.
      - Row sourced_offset in ``signoff/trim_sky130.toml``.
+
+Review of the divider, the block and the remaining steps
+--------------------------------------------------------
+
+Rows W5 and W9 come from the third review of the plan, which read ht_dac and ht_trim and ran its own decks on the committed netlists. Rows V1 to V3 come from a review of what had landed after steps 3 to 5. The other rows of the third review (W1 to W4, W6 to W8 and W10) belong to the steps that will cover them and stand on the pending list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The gm/ID tables had never been held against a hand calculation, so a table with ID/W or gm/ID off by a factor of 2, a VGS axis shifted by 100 mV, or a PMOS filed against VG instead of VSG would still load and size.
+     - high
+     - ``haultrim handcheck`` holds each tt table at L = 1 um against the square law at VT + 0.4 V and the weak-inversion slope at VT - 0.1 V, with VT, n and mu Cox from a direct ``.op`` of one device, within bands stated with their reasons.
+     - ``tests/test_handcheck.py``, with planted tables scaled by 2, shifted by 100 mV and read against VG, and the figures of all four devices in ``doc/characterisation.md``.
+   * - V2
+     - The stretch row kickback_one_sided misses at every corner of both kits (-25.4 mV on the extracted SKY130 cell), and the miss stood on no list.
+     - low
+     - Listed as ``haultrim:kickback-one-sided`` with its figures. The loop gives the target the transimpedance output's impedance, so the matched shift stays inside the own row sourced_offset.
+     - ``signoff/pending``, and the kickback bench in every sign-off run.
+   * - V3
+     - A transient that runs to its stop time can end on a last step of a few ULP and fail with 'Timestep too small', which voids the run. The bench placed its stops between the points of the step grid of a quiet circuit, but any event that moved the grid could bring the error back. With a 23.91 ns long window an undecided probe failed so.
+     - medium
+     - Every transient of the comparator benches runs towards a stop 1 ns past its window and is stopped by ngspice's ``stop when time`` at the first point past the window's end, so it never takes the last step to its stop time.
+     - ``tests/test_offset_bench.py``, where a copy whose latch never decides runs with a 23.91 ns long window and ends without 'Timestep too small'.
+   * - W5
+     - A clean-clone CI run took 60 min 52 s on two cores at the review, over the 60 minutes allowed, before the SG13G2 layout and the remaining steps add about 13 minutes.
+     - high
+     - Each probe's transient stops once the latch has decided, rising supply steps after the clock edge start their search from the step before, and ``make predictions`` reads the SKY130 sign-off run instead of running the offset bench again on the schematic. Samples, corners, rows, seeds and ripple timings are unchanged.
+     - Timed ``.ci/run`` stages on two cores in ``doc/budget.md``, and ``tests/test_offset_bench.py``, which holds the figures of three runs of the sign-off draw within one search step of the bench before the change.

@@ -8,6 +8,8 @@ python3 -m haultrim.cli size comparator --kit sky130 --predict sizing/sky130/ht_
 python3 -m haultrim.cli size compare REPORT.json RUN/spec/values.csv      # exit 1 outside a factor of two
 ```
 
+`size compare` takes the netlist from the report's parasitics and refuses a values.csv of another netlist. `make predictions` holds the SKY130 record's layout prediction against the extracted offset bench of the last `signoff run signoff/trim_sky130.toml`, and the SG13G2 record's schematic prediction against its schematic sign-off run, so that no offset bench is run twice in CI.
+
 ## Model
 
 The preamplifier tail has clk (VDD) on its gate and its drain near 0.2 V, so it works in triode. We take its current from the table's saturation current at VGS = VDD, scaled by the square-law triode factor f(x) = 2x - x², x = VDS/(VDD - VT), relative to the table's own VDS of VDD/2. The input devices have their sources at the tail node and their bulk at vss. Their threshold rises by (n - 1) times the tail voltage, with n = 1/(UT (gm/ID)max) from the table. The tail node is solved so that the tail and the pair carry the same current. For the hand sizing at tt this gives 64 uA and gm/ID of 18.1, against 80 uA and 17.7 from ngspice.
@@ -50,7 +52,7 @@ The decision delay at 10 mV overdrive is the sum of:
 - the regeneration τ ln((VDD/2) / (G_rel A_d · 10 mV)), τ = C_out,diff / gm of the latch NMOS, G_rel = I_lp C_fn,diff / (I_side C_out,diff), A_d = (gm/ID)pair (V_peak - VT,mrl) / (1 + 2 C_fp / C_fn). The latch PMOS sits near VSG = 1 V then, inside the SKY130 pfet's irregular band at some corners, so its transconductance is left out on both kits and τ is an upper bound. The offset terms use the small-signal weight above instead.
 - the SR latch and buffer, each stage moving its node by VDD/2 at its driver's saturation current, the two series PMOS at half of one.
 
-Capacitances come from the tables' Cgg/W and Cgd/W, mrl's gate averaged over the fall of fn. `--parasitics schematic` adds no wiring and is the one to hold against a schematic simulation. `--parasitics layout` (the default) adds the wiring of the extracted SKY130 layout of the hand sizing, one side of each pair:
+Capacitances come from the tables' Cgg/W and Cgd/W, mrl's gate averaged over the fall of fn. `--parasitics schematic` adds no wiring and is the one to hold against a schematic simulation. `--parasitics layout` (the default) adds the wiring of the extracted SKY130 layout of the hand sizing, one side of each pair, and is the one to hold against an extracted netlist:
 
 | Net | To nets that hold still (fF) | To the tail node (fF) | To the other side (fF) |
 |---|---|---|---|
@@ -67,7 +69,7 @@ PMOS currents and transconductances are read only on the strong-inversion side o
 
 The sizer tries input pairs of L from the shortest length of the matching fit (0.5 um) to 2 um, fingers of 1 to 8 um, and 1 to 8 fingers in 2 to 4 units a side, with the pair's fingers a multiple of 8 in all. Tails are a single finger of 0.5 to 4 um, L up to 1 um. The candidates are taken in order of the cell's gate area. One whose pair threshold mismatch alone exceeds the sigma budget is skipped, the others are evaluated at ss first. The first area that meets the budget at every corner is kept, and among equal areas the least tail current at tt. The loads term needs a nested solve, so a candidate is first judged without it, and the term is added only where the rest meets the budget. The budget is 2 mV of offset sigma and 4.5 ns of delay at the worst corner, with the layout wiring. When no candidate meets it, the command exits with 1 and names the binding constraint.
 
-The delay budget was 5 ns until the first SKY130 trial from the present model. A probe of the offset bench decides far below 10 mV of overdrive, where the regeneration adds to the delay at 10 mV, and that trial (4.80 ns predicted at ss) sent most of its ss probes past the bench's 6 ns window. Its sign-off was voided on one of those reruns by an ngspice step error (haultrim:bench-final-step on `signoff/pending`), so the delay keeps half a nanosecond more margin. With the layout wiring no pair and tail of the grid meets 2 mV and 4.3 ns together.
+The delay budget was 5 ns until the first SKY130 trial from the present model. A probe of the offset bench decides far below 10 mV of overdrive, where the regeneration adds to the delay at 10 mV, and that trial (4.80 ns predicted at ss) sent most of its ss probes past the bench's 6 ns window. Its sign-off was voided on one of those reruns by an ngspice step error at the window's end, since mended in the bench (doc/comparator.md), and the delay keeps half a nanosecond more margin. With the layout wiring no pair and tail of the grid meets 2 mV and 4.3 ns together.
 
 The pair is kept within the lengths of the matching fit because shorter SKY130 nfets match worse than A_VT says (doc/matching.md).
 
