@@ -6,6 +6,7 @@ R1 = 10e3  # bench transimpedance, Ohm
 IREF = 20e-6
 STEP_V = R1 * IREF / 8  # 25 mV of Vout a step
 WORDS = range(16)
+MAGNITUDE = 7  # steps, largest magnitude of b2..b0
 
 
 class LoopError(ValueError):
@@ -94,8 +95,16 @@ def search(offset_lsb, transfer=None, comparator_offset_mv=0.0):
     return Search(words, vout_mv, decisions, word, len(words), abs(vout(word)) / STEP_V)
 
 
+def outside_range(offset_lsb):
+    """True when no word of the ideal divider can bring Vout back to the target."""
+    return abs(offset_lsb) > MAGNITUDE
+
+
 def table(offset_lsb, result):
-    lines = [f"offset_lsb = {offset_lsb:g}", "edge  vout_mv  cmp  word  done"]
+    lines = [f"offset_lsb = {offset_lsb:g}"]
+    if outside_range(offset_lsb):
+        lines.append(f"warning: the offset lies outside the trim range of plus and minus {MAGNITUDE} steps")
+    lines.append("edge  vout_mv  cmp  word  done")
     for edge, (vout_mv, cmp, word) in enumerate(zip(result.vout_mv, result.decisions, result.words), 1):
         lines.append(f"{edge:4d}  {vout_mv:7.2f}  {cmp:3d}  {word:04b}  {int(edge == result.clocks):4d}")
     lines += [f"clocks = {result.clocks}", f"code = {result.word:04b}", f"error_lsb = {result.error_lsb:.4f}"]

@@ -156,6 +156,24 @@ def test_command_prints_the_search(capsys):
     assert "   6   -17.50    1  0100     1" in printed
 
 
+@pytest.mark.parametrize("offset_lsb, outside", [
+    (40.0, True), (-40.0, True), (7.01, True), (-7.01, True), (6.99, False), (-6.99, False), (7.0, False), (-7.0, False),
+])
+def test_command_warns_outside_the_trim_range(capsys, offset_lsb, outside):
+    assert cli.main(["loop", str(offset_lsb)]) == 0
+    printed = capsys.readouterr().out
+    assert ("outside the trim range of plus and minus 7 steps" in printed) == outside
+    result = loop.search(offset_lsb)
+    assert f"clocks = {result.clocks}\ncode = {result.word:04b}\nerror_lsb = {result.error_lsb:.4f}" in printed
+    assert printed.count("\n   ") == result.clocks
+
+
+def test_warning_names_only_the_offset_outside(capsys):
+    assert cli.main(["loop", "3.3", "40"]) == 0
+    inside, outside = capsys.readouterr().out.split("\n\n")
+    assert "outside the trim range" not in inside and "outside the trim range" in outside
+
+
 def test_command_fails_on_a_garbled_transfer(tmp_path, capsys):
     garbled = tmp_path / "transfer.txt"
     garbled.write_text(ideal_text().replace("0101 -12.5000", "0101 x"))

@@ -50,6 +50,8 @@ The model returns the word after every falling edge, the number of falling edges
 
 The five targets inside the range meet the loop rows (9 clocks, 1 LSB). The two outside it end at the last word of their sign, 2 LSB away.
 
+The 3-bit magnitude corrects at most 7 steps either way. For an offset beyond that the command prints a warning line, that the offset lies outside the trim range of plus and minus 7 steps, before its search.
+
 ## Tests
 
 `rtl/trim_counter_tb.v` places the counter in a behavioural loop. Vout moves one step per count in the sense above, and cmp follows 5 ns after each rising edge. The testbench takes the offset and the start sequence as plusargs and prints the word after every falling edge, the done edge and the error. `tests/test_counter.py` compiles it with `iverilog -g2012`, runs it with `vvp` and checks:
@@ -60,7 +62,7 @@ The five targets inside the range meet the loop rows (9 clocks, 1 LSB). The two 
 - a compile error, a run without its end line and a counter that never asserts done, each of which must fail
 - the fault `tests/faults/counter_ignores_flip.patch`, applied with `git apply` to a copy of the RTL, which fails the 6 searches that end inside the range before X111 and leaves the product file untouched.
 
-`tests/test_loop.py` holds the model to the searches by hand above, the sense of each count, a comparator offset of plus and minus 20 mV (3.3 ends at 0101 with 1.7 LSB and at 0011 with 0.3 LSB) and one of -10 mV that turns the sign at offset_lsb = 0.3, and the written table `tests/cases/wide_step_transfer.txt`, whose 1.5 LSB step from magnitude 3 to 4 moves offset_lsb = 4.2 from 0101 to 0100. Broken tables and offsets must fail. At the five targets and at plus and minus 9 steps the model agrees with the counter in Icarus word for word after every falling edge, with the same clock count and error.
+`tests/test_loop.py` holds the model to the searches by hand above, the sense of each count, a comparator offset of plus and minus 20 mV (3.3 ends at 0101 with 1.7 LSB and at 0011 with 0.3 LSB) and one of -10 mV that turns the sign at offset_lsb = 0.3, and the written table `tests/cases/wide_step_transfer.txt`, whose 1.5 LSB step from magnitude 3 to 4 moves offset_lsb = 4.2 from 0101 to 0100. Broken tables and offsets must fail. The command must warn at plus and minus 7.01 and 40 steps and must not at plus and minus 6.99 and 7, and print its search in every case. At the five targets and at plus and minus 9 steps the model agrees with the counter in Icarus word for word after every falling edge, with the same clock count and error.
 
 `taskset -c 0 python3 -m pytest -q tests/test_counter.py tests/test_loop.py` passed all 72 tests on the tree of commit c8b883d, with Icarus Verilog 13.0, and the table above is the output of `python3 -m haultrim.cli loop -9 -6.7 -2.4 0.6 3.3 6.2 9` on the same tree.
 
