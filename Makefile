@@ -35,7 +35,7 @@ all: install tables matching netlists layout cosim
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
 
-TABLE_SOURCES := haultrim/characterise.py haultrim/spice.py haultrim/kits.py $(KITS:%=signoff/trim_%.limits.toml)
+TABLE_SOURCES := haultrim/characterise.py haultrim/tableformat.py haultrim/spice.py haultrim/kits.py $(KITS:%=signoff/trim_%.limits.toml)
 
 tables: $(KITS:%=build/tables/%/.done)
 

@@ -1,3 +1,5 @@
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -64,6 +66,13 @@ def test_garbled_table_file_raises(tmp_path):
     truncated.write_bytes(FIXTURE.read_bytes()[:3000])
     with pytest.raises(TableError):
         Table.load(truncated)
+
+
+@pytest.mark.parametrize("module", ["haultrim.lookup", "haultrim.size"])
+def test_reading_tables_loads_no_characterisation(module):
+    code = f"import sys, {module}; print(sorted(name for name in sys.modules if name == 'haultrim.characterise'))"
+    result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True)
+    assert result.stdout.strip() == "[]"
 
 
 def test_missing_table_file_raises(tmp_path):

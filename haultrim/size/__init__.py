@@ -7,12 +7,11 @@ from functools import cached_property
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 from haultrim import ROOT, kits, record
-from haultrim.characterise import TableError, thermal_voltage
 from haultrim.lookup import Table
+from haultrim.tableformat import TableError, thermal_voltage
 
 
 class SizeError(RuntimeError):
@@ -73,11 +72,10 @@ def default_folder(kit):
 
 # DEVICE CURVES
 class Curves:
-    """One device at one corner, read along VGS (VSG for PMOS) with the interpolants kept.
+    """One device at one corner, read along VGS (VSG for PMOS) through its table.
 
     PMOS reads are refused on the weak side of the gm/ID peak and inside a band where gm/ID rises again, because
-    the SKY130 pfet's current there is not defined by gm/ID (doc/characterisation.md). Between two grid lengths a
-    quantity is interpolated linearly, as in haultrim.lookup.
+    the SKY130 pfet's current there is not defined by gm/ID (doc/characterisation.md).
     """
 
     def __init__(self, table):
@@ -85,39 +83,28 @@ class Curves:
         self.polarity = table.polarity
         self.vdd = table.vdd
         self.temp = table.temp
-        self._splines = {}
-        self._branches = {}
-
-    def _spline(self, name, row):
-        key = (name, row)
-        if key not in self._splines:
-            values = self.table._quantity(name)
-            self._splines[key] = PchipInterpolator(self.table.vgs, values[row])
-        return self._splines[key]
 
     def _check_pmos(self, row, vgs):
-        if row not in self._branches:
-            branch, bands = self.table.strong_branch(row)
-            self._branches[row] = (self.table.vgs[branch[0]], bands)
-        peak, bands = self._branches[row]
+        branch, bands = self.table.strong_branch(row)
+        peak = self.table.vgs[branch[0]]
         length = self.table.lengths[row]
         where = f"{self.table.kit} {self.table.device} {self.table.corner} at L = {length:g} um, VSG = {vgs:.3f} V"
         if vgs < peak:
             raise TableError(f"{where}: below the gm/ID peak (VSG = {peak:.2f} V), where PMOS quantities are not read")
-        gm_id = float(self._spline("gm_id", row)(vgs))
+        gm_id = float(self.table.spline("gm_id", row)(vgs))
         for low, high in bands:
             if low <= gm_id <= high:
-                raise TableError(f"{where}: gm/ID = {gm_id:.2f} S/A lies in a band where gm/ID rises again ({low:.2f} to {high:.2f} S/A)")
+                raise TableError(f"{where}: gm/ID = {gm_id:.2f} S/A lies in a band where gm/ID rises again "
+                                 f"({low:.2f} to {high:.2f} S/A)")
 
     def at(self, name, length, vgs, check=True):
-        """A quantity at a length (um) and a VGS. check=False reads a PMOS anywhere, for the capacitance of an off device."""
-        self.table._inside("VGS", vgs, self.table.vgs)
-        total = 0.0
-        for row, share in self.table._neighbours(length):
-            if self.polarity == "p" and check:
+        """A quantity at a length (um) and a VGS. check=False reads a PMOS anywhere, for the capacitance of an off
+        device."""
+        if self.polarity == "p" and check:
+            self.table._inside("VGS", vgs, self.table.vgs)
+            for row, _ in self.table._neighbours(length):
                 self._check_pmos(row, vgs)
-            total += float(share) * float(self._spline(name, row)(vgs))
-        return total
+        return self.table.at_vgs(name, length, vgs)
 
     def current(self, width, length, vgs):
         return self.at("id_w", length, vgs) * width

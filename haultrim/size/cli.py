@@ -2,9 +2,9 @@ import sys
 from pathlib import Path
 
 from haultrim import record
-from haultrim.characterise import TableError
 from haultrim.size import BudgetError, PredictionError, SizeError, Technology, compare, default_folder, load_report, simulated, write_report
 from haultrim.size import comparator, dac
+from haultrim.tableformat import TableError
 
 
 def run(arguments):

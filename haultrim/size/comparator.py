@@ -7,9 +7,9 @@ from scipy.optimize import brentq
 from scipy.stats import norm
 
 from haultrim import kits, netlist, record
-from haultrim.characterise import TableError
 from haultrim.size import BudgetError, SizeError
 from haultrim.size import record_text as shared_record_text, write_record as shared_write_record
+from haultrim.tableformat import TableError
 
 CELL = "ht_comparator"
 

@@ -7,10 +7,10 @@ import numpy as np
 from scipy.optimize import brentq
 
 from haultrim import kits, netlist, record
-from haultrim.characterise import TableError, thermal_voltage
 from haultrim.size import BudgetError, SizeError
 from haultrim.size import record_text as shared_record_text, write_record as shared_write_record
 from haultrim.size.comparator import check_device, rules, snap
+from haultrim.tableformat import TableError, thermal_voltage
 
 CELL = "ht_dac"
 

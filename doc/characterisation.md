@@ -36,7 +36,7 @@ Neither BSIM4 nor PSP includes the overlap in its reported cgg and cgd, so the o
 
 A table is a NumPy `.npz` archive. Each quantity is an array of shape (lengths, VGS points). The archive also holds `kit`, `device`, `polarity`, `corner`, `process`, `vdd`, `temp` (C), `w` (um), `vds`, `vsb`, `lengths` (um) and `vgs` (V).
 
-A table is checked before it is written, and the same check runs when `haultrim.lookup.Table.load` reads one. It is rejected, and no file is left behind, if any of these holds:
+The format, its check and `TableError` are kept in `haultrim.tableformat`, which the characterisation and the lookup both import. A table is checked before it is written, and the same check runs when `haultrim.lookup.Table.load` reads one. It is rejected, and no file is left behind, if any of these holds:
 
 - a quantity is missing, has a NaN or has the wrong shape
 - ID/W, gm/ID, gm/gds, Cgg/W or fT is zero or negative
@@ -58,7 +58,7 @@ pfet.at_vgs("gm_id", 0.5, 0.9)      # gm/ID at L = 0.5 um, VSG = 0.9 V
 pfet.at_gm_id("id_w", 0.5, 12.0)    # ID/W at L = 0.5 um, gm/ID = 12 S/A
 ```
 
-Along VGS the curves are interpolated by PCHIP, and between two grid lengths linearly. A lookup at a gm/ID uses the strong-inversion side of the curve, from the gm/ID peak towards VDD. A length, VGS or gm/ID outside the table raises `TableError`, and so does a gm/ID that the curve passes more than once on that side (see below).
+Along VGS the curves are interpolated by PCHIP (scipy's `PchipInterpolator`, built once for each quantity and grid length and then kept), and between two grid lengths linearly. A lookup at a gm/ID uses the strong-inversion side of the curve, from the gm/ID peak towards VDD. A length, VGS or gm/ID outside the table raises `TableError`, and so does a gm/ID that the curve passes more than once on that side (see below).
 
 ## SKY130 pfet
 
