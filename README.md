@@ -6,7 +6,15 @@ The first cell through the whole flow is ht_comparator on SKY130, a double-tail 
 
 ## Setup
 
-haultrim needs Python 3.11 or newer. These tools must be on PATH: ngspice, Magic, Netgen, KLayout, Icarus Verilog, Verilator, and `signoff`, the sign-off command, which runs DRC, LVS, extraction and our testbenches on the extracted netlists at every corner of the specification. `PDK_ROOT` must name the folder that holds sky130A and ihp-sg13g2. Every command stops with an error when it is unset.
+haultrim needs Python 3.11 or newer. These tools must be on PATH: ngspice, Magic, Netgen, KLayout, Icarus Verilog, Verilator, and `signoff`, the sign-off command, which runs DRC, LVS, extraction and our testbenches on the extracted netlists at every corner of the specification. `PDK_ROOT` must name the folder that holds sky130A and ihp-sg13g2. `haultrim characterise`, `matching` and `layout`, which run ngspice or Magic on the kits' files, stop with an error when it is unset, and so do the `make` targets that call them. `haultrim netlist`, `size`, `guardring` and `loop` read no file of the kits and run without it.
+
+`make` installs the package with pip into whichever interpreter `python3` names, which may be the system's own. To keep it apart, create a virtual environment and give its interpreter to every make target:
+
+```
+python3 -m venv .venv
+PYTHON=.venv/bin/python make
+PYTHON=.venv/bin/python make test
+```
 
 ## Commands
 
@@ -15,7 +23,7 @@ make        # install the package, then build tables, matching, netlists, layout
 make test   # run the tests (needs make first)
 ```
 
-`make` installs the Python package with the dependencies that `pyproject.toml` lists (numpy, scipy, spicelib, pytest, klayout and matplotlib, from PyPI) and writes the files below. The times were measured on two cores.
+`make` installs the Python package with the dependencies that `pyproject.toml` lists (numpy, scipy, spicelib, pytest, klayout and matplotlib, from PyPI) and writes the files below. The times were measured on two cores. The run times of `make test`, of the sizers and of one bench run by hand, on one core, are given in the CI budget note, section One core.
 
 | Target | Files | Time |
 |---|---|---|
@@ -33,7 +41,7 @@ make test   # run the tests (needs make first)
 
 `haultrim loop 3.3` prints the trim search clock by clock from the loop model, for a sensor offset of 3.3 steps above the target. `--transfer FILE` replaces the ideal divider by a table of the current of each word, and `--comparator-offset-mv` sets the comparator's trip point.
 
-`haultrim guardring build/layout/sky130/ht_comparator.gds` checks the substrate guard ring of the comparator. It exits with 0 when the ring is closed and contacted on every side around every gate, 1 when it is not, and 2 when the file or cell can't be read.
+`haultrim guardring build/layout/sky130/ht_comparator.gds` checks the substrate guard ring of the comparator. It exits with 0 when the ring is closed and contacted on every side around every gate, 1 when it is not, and 2 when the file or cell can't be read. The cell is ht_comparator unless `--cell` names another, so the divider is checked by `haultrim guardring build/layout/sky130/ht_dac.gds --cell ht_dac`.
 
 ## Sign-off
 
@@ -48,6 +56,8 @@ make predictions                          # the sizer's offset sigma and delay a
 
 `make predictions` runs the SKY130 offset bench on the schematic and reads the SG13G2 figures from the last `signoff run signoff/trim_sg13g2.toml`, so that run must come first. It fails when a predicted offset sigma or delay lies outside a factor of two of the simulation.
 
+`.ci/run` is the CI script. It installs the package, stops if ngspice, Magic, Netgen, KLayout or `signoff` is missing, runs `make` and `make test`, the three `signoff run` configurations above and `make predictions`, and prints the time of each step and then `signoff/pending`. It stops after `make` if that fails, and otherwise exits with 1 when any step failed.
+
 Only a run whose last line is SIGNOFF PASS is signed off. What is not met yet is listed, with its reason, in `signoff/pending`, which CI prints. Each run writes its reports to `build/signoff/NAME/`, with `report.json`, and each bench run's deck and log under `spec/BENCH/CORNER/`. The whole of CI took 52 minutes on two cores in its last measured run, most of it in the offset benches of both kits (see `doc/budget.md`).
 
 One bench can be run by hand on the extracted netlist, for example at the slow corner:
@@ -57,4 +67,8 @@ signoff sim signoff/trim_sky130.toml offset --corner ss
 signoff sim signoff/trim_sky130.toml offset --corner ss --seed 7301 --samples 5
 ```
 
-`--schematic` runs it on the schematic netlist instead, and `--at window_ns=16` or `--at cm_follows=1` changes a parameter of the offset bench.
+`--schematic` runs it on the schematic netlist instead, and `--at window_ns=16` or `--at cm_follows=1` changes a parameter of the offset bench. Without `--samples`, a bench runs once without mismatch and once for each of the 40 mismatch samples that its rows ask for, at every corner given, so the first command above makes 41 runs. `--samples 0` makes only the run without mismatch. `signoff sim` prints every figure and row. It writes `spec/table.md`, `spec/values.csv` and each run's deck and log to `build/signoff/CONFIG.sim.BENCH/` (for example `build/signoff/trim_sky130.sim.offset/`), or to the folder that `--out` names, with one folder a run under `spec/BENCH/` (`tt` for the run without mismatch at tt, `tt_sample_7` for its seventh sample).
+
+## Licence
+
+haultrim is released under the Apache License 2.0, the licence of both kits. Its text is in `LICENSE`.
