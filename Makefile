@@ -35,7 +35,8 @@ all: install tables matching netlists layout cosim
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
 
-TABLE_SOURCES := haultrim/characterise.py haultrim/tableformat.py haultrim/spice.py haultrim/kits.py $(KITS:%=signoff/trim_%.limits.toml)
+TABLE_SOURCES := haultrim/characterise.py haultrim/tableformat.py haultrim/spice.py haultrim/kits.py \
+    $(KITS:%=signoff/trim_%.limits.toml)
 
 tables: $(KITS:%=build/tables/%/.done)
 
@@ -55,11 +56,13 @@ layout: $(LAYOUTS) $(BLOCK_LAYOUTS)
 build/netlists/%.spice: sizing/%.toml haultrim/netlist.py haultrim/record.py haultrim/kits.py
 	$(PYTHON) -m haultrim.cli netlist $(cell) --kit $(kit) --out build/netlists
 
-build/layout/%.gds: sizing/%.toml haultrim/netlist.py haultrim/record.py haultrim/kits.py $(wildcard haultrim/layout/*.py)
+build/layout/%.gds: sizing/%.toml haultrim/netlist.py haultrim/record.py haultrim/kits.py \
+    $(wildcard haultrim/layout/*.py)
 	$(PYTHON) -m haultrim.cli layout $(cell) --kit $(kit) --out build/layout
 
 # A block takes its leaves from their records and their layouts (Magic writes each leaf's .mag with its .gds).
-$(BLOCK_NETLISTS): build/netlists/%.spice: $(wildcard sizing/*/*.toml) haultrim/netlist.py haultrim/record.py haultrim/kits.py
+$(BLOCK_NETLISTS): build/netlists/%.spice: $(wildcard sizing/*/*.toml) haultrim/netlist.py haultrim/record.py \
+    haultrim/kits.py
 	$(PYTHON) -m haultrim.cli netlist $(cell) --kit $(kit) --out build/netlists
 
 $(BLOCK_LAYOUTS): build/layout/%.gds: $(LAYOUTS) haultrim/netlist.py haultrim/kits.py $(wildcard haultrim/layout/*.py)

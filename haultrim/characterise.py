@@ -59,7 +59,8 @@ def deck(kit, device, corner, lengths, width=WIDTH, step=STEP):
         lines.append(f"xm{index} d{index} g 0 0 {model} {entry.size(width, length)}")
         lines.append(f"vd{index} d{index} 0 {sign * corner.vdd / 2:g}")
         saved.append(f"vd{index}#branch")
-        saved += [f"{probe(kit, device, index)}[{name}]" for name in ("gm", "gds", "cgg", "cgd", "vth") + entry.overlaps]
+        saved += [f"{probe(kit, device, index)}[{name}]"
+                  for name in ("gm", "gds", "cgg", "cgd", "vth") + entry.overlaps]
 
     # BODY SWEEP
     # The same devices with the bulk reverse biased from the source, drain current only
@@ -205,7 +206,8 @@ def plots(tables=ROOT / "build" / "tables", out=ROOT / "doc" / "plots", corner="
         for device in kits.get(kit).devices:
             path = Path(tables) / kit / f"{device}_{corner}.npz"
             table = Table.load(path)
-            shown = [length for length in table.lengths if length in (table.lengths[0], 0.25, 0.5, 1.0, 2.0, table.lengths[-1])]
+            shown = [length for length in table.lengths
+                     if length in (table.lengths[0], 0.25, 0.5, 1.0, 2.0, table.lengths[-1])]
             figure, axes = pyplot.subplots(1, 3, figsize=(10.5, 3.2), dpi=80)
             for length in shown:
                 row = list(table.lengths).index(length)
@@ -224,7 +226,8 @@ def plots(tables=ROOT / "build" / "tables", out=ROOT / "doc" / "plots", corner="
                 axis.xaxis.label.set_size(8)
                 axis.yaxis.label.set_size(8)
             axes[0].legend(fontsize=6)
-            figure.suptitle(f"{kit} {device} {corner}, VDS = {table.vds:g} V, {table.temp:g} C, W = {table.w:g} um", fontsize=9)
+            figure.suptitle(f"{kit} {device} {corner}, VDS = {table.vds:g} V, {table.temp:g} C, W = {table.w:g} um",
+                            fontsize=9)
             figure.tight_layout()
             target = out / f"{kit}_{device}_{corner}.png"
             figure.savefig(target, dpi=80)
@@ -235,7 +238,8 @@ def plots(tables=ROOT / "build" / "tables", out=ROOT / "doc" / "plots", corner="
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m haultrim.characterise")
-    parser.add_argument("--kit", action="append", choices=kits.names(), help="kit to characterise (repeatable); default every kit")
+    parser.add_argument("--kit", action="append", choices=kits.names(),
+                        help="kit to characterise (repeatable); default every kit")
     parser.add_argument("--out", default=str(ROOT / "build" / "tables"))
     parser.add_argument("--plots", action="store_true", help="draw doc/plots from the tt tables under --out")
     arguments = parser.parse_args(argv)

@@ -21,21 +21,25 @@ def main(argv=None):
     tables = commands.add_parser("characterise", help="gm/ID tables of a kit's devices at every corner")
     tables.add_argument("--kit", default="sky130", choices=kits.names())
     tables.add_argument("--out", default=str(ROOT / "build" / "tables"), help="the tables go to OUT/KIT/")
-    tables.add_argument("--plots", action="store_true", help="draw doc/plots from the tt tables of every kit under --out")
+    tables.add_argument("--plots", action="store_true",
+                        help="draw doc/plots from the tt tables of every kit under --out")
 
     pairs = commands.add_parser("matching", help="A_VT and A_beta from a Monte Carlo of pairs")
     pairs.add_argument("--kit", default="sky130", choices=kits.names())
     pairs.add_argument("--out", default=str(ROOT / "build" / "matching"))
 
-    sizing = commands.add_parser("size", help="size a cell from equations on the gm/ID tables, or predict a given sizing")
+    sizing = commands.add_parser("size",
+                                 help="size a cell from equations on the gm/ID tables, or predict a given sizing")
     cells = sizing.add_subparsers(dest="cell", required=True)
     comparator = cells.add_parser("comparator", help="the double-tail comparator, ht_comparator")
     comparator.add_argument("--kit", default="sky130", choices=kits.names())
     comparator.add_argument("--predict", metavar="RECORD", help="predict this sizing record instead of sizing")
     comparator.add_argument("--out", help="the sizing record (default build/size/KIT/ht_comparator.toml)")
-    comparator.add_argument("--report", help="the report, JSON with a markdown copy beside it (default beside the record, or build/size/KIT/ht_comparator_prediction.json)")
+    comparator.add_argument("--report", help="the report, JSON with a markdown copy beside it (default beside the "
+                                             "record, or build/size/KIT/ht_comparator_prediction.json)")
     comparator.add_argument("--parasitics", default="layout", choices=["layout", "schematic"],
-                            help="layout adds the wiring capacitance of the extracted SKY130 layout; schematic adds none")
+                            help="layout adds the wiring capacitance of the extracted SKY130 layout; "
+                                 "schematic adds none")
     comparator.add_argument("--sigma", type=float, default=2.0, help="offset sigma budget at the worst corner, mV")
     comparator.add_argument("--delay", type=float, default=4.5, help="delay budget at the worst corner, ns")
     comparator.add_argument("--tables", default=str(ROOT / "build" / "tables"))
@@ -44,7 +48,8 @@ def main(argv=None):
     divider.add_argument("--kit", default="sky130", choices=kits.names())
     divider.add_argument("--predict", metavar="RECORD", help="predict this sizing record instead of sizing")
     divider.add_argument("--out", help="the sizing record (default build/size/KIT/ht_dac.toml)")
-    divider.add_argument("--report", help="the report, JSON with a markdown copy beside it (default beside the record, or build/size/KIT/ht_dac_prediction.json)")
+    divider.add_argument("--report", help="the report, JSON with a markdown copy beside it (default beside the record, "
+                                          "or build/size/KIT/ht_dac_prediction.json)")
     divider.add_argument("--sigma", type=float, default=1.0, help="current sigma budget of one ladder unit, percent")
     divider.add_argument("--draws", type=int, default=20000, help="Monte Carlo draws of the DNL, from a fixed seed")
     divider.add_argument("--tables", default=str(ROOT / "build" / "tables"))
@@ -59,7 +64,8 @@ def main(argv=None):
     ring.add_argument("--cell", default="ht_comparator")
 
     search = commands.add_parser("loop", help="the trim search clock by clock, from the loop model")
-    search.add_argument("offset_lsb", type=float, nargs="+", help="Vout above the target at word 0000, in steps of 25 mV")
+    search.add_argument("offset_lsb", type=float, nargs="+",
+                        help="Vout above the target at word 0000, in steps of 25 mV")
     search.add_argument("--transfer", help="divider transfer, lines of WORD CURRENT_UA (default ideal steps of Iref/8)")
     search.add_argument("--comparator-offset-mv", type=float, default=0.0, help="trip point of inp - inn")
 
@@ -74,7 +80,10 @@ def main(argv=None):
                 print(f"haultrim: wrote {path}")
         elif arguments.command == "characterise":
             from haultrim import characterise
-            written = characterise.plots(arguments.out) if arguments.plots else characterise.build(arguments.kit, arguments.out)
+            if arguments.plots:
+                written = characterise.plots(arguments.out)
+            else:
+                written = characterise.build(arguments.kit, arguments.out)
             for path in written:
                 print(f"haultrim: wrote {path}")
         elif arguments.command == "matching":

@@ -122,7 +122,8 @@ def check(gds_path, cell="ht_comparator"):
     if result.outside:
         listed = ", ".join(f"({x:.3f}, {y:.3f})" for x, y in result.outside[:LISTED])
         more = ", ..." if len(result.outside) > LISTED else ""
-        result.problems.append(f"{len(result.outside)} of {result.gates} gates outside every ring, at {listed}{more} um")
+        result.problems.append(f"{len(result.outside)} of {result.gates} gates outside every ring, at "
+                               f"{listed}{more} um")
     return result
 
 

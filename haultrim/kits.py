@@ -106,7 +106,8 @@ class Kit:
         except (OSError, tomllib.TOMLDecodeError) as error:
             raise KitError(f"{path}: {error}") from None
         try:
-            return [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])) for entry in table["corner"]]
+            return [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+                    for entry in table["corner"]]
         except (KeyError, TypeError, ValueError) as error:
             raise KitError(f"{path}: unreadable corner table ({error!r})") from None
 
@@ -148,14 +149,17 @@ KITS = {
         layout=Layout(
             rcfile="libs.tech/magic/sky130A.magicrc",
             namespace="sky130",
-            generators={"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8", "c": "sky130_fd_pr__cap_mim_m3_1"},
+            generators={"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8",
+                        "c": "sky130_fd_pr__cap_mim_m3_1"},
             # Gate contacts go on top only, and every finger gets one. min_effl stretches the finger pitch of short
             # devices to 0.54 um so that neighbouring poly pads keep their 0.21 um spacing (the generator would
             # otherwise alternate pads top and bottom). min_allc 0 stops that alternation.
-            options="guard 0 topc 1 botc 0 doverlap 1 poverlap 0 viasrc 100 viadrn 100 viagate 100 min_effl 0.25 min_allc 0",
+            options="guard 0 topc 1 botc 0 doverlap 1 poverlap 0 viasrc 100 viadrn 100 viagate 100 min_effl "
+                    "0.25 min_allc 0",
             layers={
                 "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20),
-                "met1": (68, 20), "met2": (69, 20), "met2_pin": (69, 16), "met2_label": (69, 5), "via2": (69, 44), "met3": (70, 20), "met4": (71, 20), "capm": (89, 44), "nwell": (64, 20),
+                "met1": (68, 20), "met2": (69, 20), "met2_pin": (69, 16), "met2_label": (69, 5), "via2": (69, 44),
+                "met3": (70, 20), "met4": (71, 20), "capm": (89, 44), "nwell": (64, 20),
                 "psdm": (94, 20), "nsdm": (93, 44),
             },
         ),
@@ -206,7 +210,8 @@ def get(name):
 def pdk_root():
     text = os.environ.get("PDK_ROOT")
     if not text:
-        raise KitError(f"PDK_ROOT is not set; it must name the folder that holds {' and '.join(kit.pdk for kit in KITS.values())}")
+        raise KitError("PDK_ROOT is not set; it must name the folder that holds "
+                       f"{' and '.join(kit.pdk for kit in KITS.values())}")
     return Path(text)
 
 

@@ -129,7 +129,8 @@ def disagreements(result, figures, edges=9):
     for edge in range(1, edges + 1):
         expected = result.words[edge - 1] if edge <= result.clocks else result.word
         if int(figures[f"word_{edge}"]) != expected:
-            found.append(f"after edge {edge} the bench has {int(figures[f'word_{edge}']):04b}, the model {expected:04b}")
+            found.append(f"after edge {edge} the bench has {int(figures[f'word_{edge}']):04b}, the model "
+                         f"{expected:04b}")
     if int(figures["clocks"]) != result.clocks:
         found.append(f"the bench takes {int(figures['clocks'])} clocks, the model {result.clocks}")
     if int(figures["code"]) != result.word:

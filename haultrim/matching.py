@@ -196,7 +196,8 @@ def simulate(kit, device, geometries, pairs=PAIRS, seed=SEED, corner=None):
     return rows
 
 
-def characterise(kit, pairs=PAIRS, seed=SEED, geometries=GEOMETRIES, bound=RESIDUAL_BOUND, workers=WORKERS, progress=print):
+def characterise(kit, pairs=PAIRS, seed=SEED, geometries=GEOMETRIES, bound=RESIDUAL_BOUND, workers=WORKERS,
+                 progress=print):
     if pairs < 2:
         raise MatchingError(f"{pairs} pairs give no sigma")
     entry = kits.get(kit)
@@ -207,10 +208,12 @@ def characterise(kit, pairs=PAIRS, seed=SEED, geometries=GEOMETRIES, bound=RESID
     jobs = [(device, shape) for device in entry.devices for shape in shapes]
     rows = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(simulate, kit, device, [shape], pairs, seed + number, corner) for number, (device, shape) in enumerate(jobs)]
+        futures = [pool.submit(simulate, kit, device, [shape], pairs, seed + number, corner)
+                   for number, (device, shape) in enumerate(jobs)]
         for number, ((device, shape), future) in enumerate(zip(jobs, futures)):
             rows[device, shape] = dict(future.result()[0], seed=seed + number)
-            progress(f"matching {kit} {device} {shape.label()}: {pairs} pairs, run {number + 1} of {len(jobs)}", flush=True)
+            progress(f"matching {kit} {device} {shape.label()}: {pairs} pairs, run {number + 1} of {len(jobs)}",
+                     flush=True)
 
     devices = {}
     for device, transistor in entry.devices.items():
@@ -220,8 +223,10 @@ def characterise(kit, pairs=PAIRS, seed=SEED, geometries=GEOMETRIES, bound=RESID
         a_beta, beta_residual = fit(x, [row["sigma_dbeta_percent"] for row in table], bound, f"{kit} {device} A_beta")
         devices[device] = {"a_vt_mv_um": a_vt, "a_vt_residual": vt_residual,
                            "a_beta_percent_um": a_beta, "a_beta_residual": beta_residual,
-                           "current_per_square_a": transistor.current, "strong_vgs_v": transistor.vgs, "geometries": table}
-    return {"kit": kit, "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
+                           "current_per_square_a": transistor.current, "strong_vgs_v": transistor.vgs,
+                           "geometries": table}
+    return {"kit": kit, "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
+                                   "temp": corner.temp},
             "pairs": pairs, "seed": seed, "residual_bound": bound, "devices": devices}
 
 

@@ -157,7 +157,8 @@ def write(kit, cell, folder, record_file=None):
 
 # BLOCK LIST FOR THE MAKEFILE
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m haultrim.netlist", description="print the names of the cells built from other cells")
+    parser = argparse.ArgumentParser(prog="python3 -m haultrim.netlist",
+                                     description="print the names of the cells built from other cells")
     parser.parse_args(argv)
     print(" ".join(BLOCKS))
     return 0

@@ -42,7 +42,8 @@ def load(kit, cell, path=None):
     devices = {}
     for role, entry in data.get("device", {}).items():
         try:
-            device = Device(role, entry["type"], float(entry["w"]), float(entry["l"]), int(entry.get("nf", 1)), int(entry.get("units", 1)))
+            device = Device(role, entry["type"], float(entry["w"]), float(entry["l"]), int(entry.get("nf", 1)),
+                            int(entry.get("units", 1)))
         except (KeyError, TypeError, ValueError) as error:
             raise RecordError(f"{path}: device {role}: {error!r}") from None
         if device.kind not in ("n", "p", "c") or device.w <= 0 or device.l <= 0 or device.nf < 1 or device.units < 1:

@@ -9,7 +9,8 @@ from haultrim import kits
 
 TIMEOUT = 1800
 VALUE = re.compile(r"^\s*([\w.()\[\]@#:-]+)\s*=\s*(\S+)\s*$")  # a name = number line of print or echo
-ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|unable to open")
+ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small"
+                   r"|no such command|unable to open")
 
 
 class SpiceError(RuntimeError):
@@ -29,7 +30,8 @@ def run(kit, deck, folder=None, timeout=TIMEOUT):
         (place / "deck.sp").write_text(deck)
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(place), PDK=kit.pdk)
         try:
-            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=place, capture_output=True, text=True, timeout=timeout, env=environment)
+            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=place, capture_output=True, text=True,
+                                  timeout=timeout, env=environment)
         except subprocess.TimeoutExpired:
             raise SpiceError(f"ngspice timed out after {timeout} s") from None
     output = done.stdout + done.stderr

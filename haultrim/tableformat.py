@@ -53,14 +53,17 @@ def check(table):
     for key, bad, reason in bounds:
         if np.any(bad):
             row, column = np.argwhere(bad)[0]
-            raise TableError(f"table {label}: {reason} at L = {lengths[row]:g} um, VGS = {vgs[column]:.3f} V ({key} = {table[key][row, column]:.4g})")
+            raise TableError(f"table {label}: {reason} at L = {lengths[row]:g} um, VGS = {vgs[column]:.3f} V ({key} = "
+                             f"{table[key][row, column]:.4g})")
 
     # The body sweep is optional, so that a table written before it still loads.
     if "id_w_body" in table:
         body = np.asarray(table["id_w_body"], dtype=float)
         biases = np.asarray(table.get("vsb_body", []), dtype=float)
-        if biases.ndim != 1 or biases.size < 2 or biases[0] != 0 or np.any(np.diff(biases) <= 0) or body.shape != (biases.size,) + shape:
-            raise TableError(f"table {label}: id_w_body must have one row of shape {shape} for each rising vsb_body from 0")
+        if (biases.ndim != 1 or biases.size < 2 or biases[0] != 0 or np.any(np.diff(biases) <= 0)
+                or body.shape != (biases.size,) + shape):
+            raise TableError(f"table {label}: id_w_body must have one row of shape {shape} for each rising "
+                             "vsb_body from 0")
         if not np.all(np.isfinite(body)) or np.any(body <= 0):
             raise TableError(f"table {label}: id_w_body must be finite and positive")
 
@@ -69,4 +72,5 @@ def check(table):
     falling = above[:, 1:] & ~rising
     if np.any(falling):
         row, column = np.argwhere(falling)[0]
-        raise TableError(f"table {label}: ID does not rise with VGS above threshold at L = {lengths[row]:g} um, VGS = {vgs[column + 1]:.3f} V")
+        raise TableError(f"table {label}: ID does not rise with VGS above threshold at L = {lengths[row]:g} um, VGS = "
+                         f"{vgs[column + 1]:.3f} V")

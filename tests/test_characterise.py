@@ -109,7 +109,8 @@ def just_past(table, name):
     return table
 
 
-@pytest.mark.parametrize("name", ["id_w", "gm_id", "gm_id_high", "gm_gds", "cgg_w", "cgd_low", "cgd_high", "ft", "vt_low", "vt_high", "id_flat"])
+@pytest.mark.parametrize("name", ["id_w", "gm_id", "gm_id_high", "gm_gds", "cgg_w", "cgd_low", "cgd_high", "ft",
+                                  "vt_low", "vt_high", "id_flat"])
 def test_value_just_past_a_bound_is_rejected(name):
     with pytest.raises(TableError):
         check(just_past(fixture_table(), name))

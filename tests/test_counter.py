@@ -87,7 +87,8 @@ def test_start_clears_the_word_at_once(program, offset_lsb, abort, next_lsb):
 def test_restart_after_done(program, offset_lsb, next_lsb):
     run = icarus.run(program, offset_lsb, next=next_lsb, restart="full")
     assert run.starts == [("0000", False)]
-    assert [departures(search, CASES[offset]) for search, offset in zip(run.searches, (offset_lsb, next_lsb))] == [[], []]
+    assert [departures(search, CASES[offset])
+            for search, offset in zip(run.searches, (offset_lsb, next_lsb))] == [[], []]
 
 
 def test_short_start_pulse_loads_the_stale_decision(program):

@@ -87,7 +87,8 @@ def test_ladder_row_has_every_unit_once_and_dummies_at_both_ends(built):
     labels = [segment.label for segment in row(built, "p_ladder").segments]
     assert labels[0].startswith(dac.LADDER_DUMMY) and labels[-1].startswith(dac.LADDER_DUMMY)
     assert labels[1:-1] == dac.LADDER
-    assert sorted(dac.LADDER) == sorted(name for name, entry in TOPOLOGY.items() if entry[1].startswith(("leg", "series", "term")))
+    assert sorted(dac.LADDER) == sorted(name for name, entry in TOPOLOGY.items()
+                                        if entry[1].startswith(("leg", "series", "term")))
 
 
 def test_msb_leg_and_the_rest_are_centred(built):
@@ -141,7 +142,8 @@ def test_floorplan_naming_a_device_in_two_rows_fails(sizes):
 
 
 def test_slots_row_with_the_wrong_unit_count_fails(sizes):
-    short = [(kind, name, members[1:]) if name == "p_ladder" else (kind, name, members) for kind, name, members in dac.FLOORPLAN]
+    short = [(kind, name, members[1:]) if name == "p_ladder" else (kind, name, members)
+             for kind, name, members in dac.FLOORPLAN]
     with pytest.raises(RuntimeError, match="places 1 units of mxl"):
         floorplan.rows("ht_dac", sizes, short)
 
@@ -155,8 +157,10 @@ def test_comparator_floorplan_still_builds():
 def shape(variant):
     """A made-up device whose diffusion grows with its finger width."""
     width = round(variant.w * 100) * variant.nf + 300
-    strips = [(index * width // variant.nf, 0, index * width // variant.nf + 170, 1000) for index in range(variant.nf + 1)]
-    pads = [(index * width // variant.nf + 250, 1200, index * width // variant.nf + 420, 1400) for index in range(variant.nf)]
+    strips = [(index * width // variant.nf, 0, index * width // variant.nf + 170, 1000)
+              for index in range(variant.nf + 1)]
+    pads = [(index * width // variant.nf + 250, 1200, index * width // variant.nf + 420, 1400)
+            for index in range(variant.nf)]
     return Shape((0, 0, width, 1000), -100, 1500, strips, pads)
 
 

@@ -10,7 +10,8 @@ TWO_DEVICES = ((5.0, 5.0), (12.0, 12.0))
 
 
 # SYNTHETIC LAYOUTS
-def draw(path, sides=SIDES, bare=(), devices=TWO_DEVICES, nwell=False, implant=guardring.PSDM, cell="ht_comparator", single=()):
+def draw(path, sides=SIDES, bare=(), devices=TWO_DEVICES, nwell=False, implant=guardring.PSDM, cell="ht_comparator",
+         single=()):
     """Ring of p+ tap from 0 to 20 um, 1 um wide, with gates of 0.2 x 1 um at the given corners."""
     layout = db.Layout()
     layout.dbu = 0.001
@@ -211,7 +212,8 @@ def test_planted_open_ring_fails(tmp_path):
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
     assert ";# ring top" not in (copy / "haultrim/layout/script.py").read_text()
 
-    subprocess.run([sys.executable, "-m", "haultrim.cli", "layout", "ht_comparator", "--out", str(copy / "build/layout")],
+    subprocess.run([sys.executable, "-m", "haultrim.cli", "layout", "ht_comparator", "--out",
+                    str(copy / "build/layout")],
                    cwd=copy, check=True, capture_output=True)
     result = guardring.check(copy / "build/layout/sky130/ht_comparator.gds")
     assert not result.passed

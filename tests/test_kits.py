@@ -64,7 +64,8 @@ def test_command_line_names_the_kit_without_a_generator(tmp_path, capsys):
 
 
 # COMMAND LINE
-@pytest.mark.parametrize("command", [["netlist", "ht_comparator"], ["layout", "ht_comparator"], ["characterise"], ["matching"]])
+@pytest.mark.parametrize("command", [["netlist", "ht_comparator"], ["layout", "ht_comparator"], ["characterise"],
+                                     ["matching"]])
 def test_unknown_kit_is_refused_by_the_command_line(command, capsys):
     with pytest.raises(SystemExit) as stop:
         cli.main([*command, "--kit", "nokit"])
@@ -88,13 +89,15 @@ def test_help_lists_the_kits(command, capsys):
 
 # MAKEFILE
 def test_makefile_builds_every_sized_cell_and_draws_only_kits_with_a_generator():
-    done = subprocess.run(["make", "-n", "-B", "-p", "netlists", "layout"], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    done = subprocess.run(["make", "-n", "-B", "-p", "netlists", "layout"], cwd=ROOT, capture_output=True, text=True,
+                          timeout=60)
     assert done.returncode == 0, done.stderr
     targets = set(re.findall(r"(?m)^(build/(?:netlists|layout)/[^%:\s]+):", done.stdout))
     records = sorted(ROOT.glob("sizing/*/*.toml"))
     assert records
     expected = {f"build/netlists/{path.parent.name}/{path.stem}.spice" for path in records}
-    expected |= {f"build/layout/{path.parent.name}/{path.stem}.gds" for path in records if path.parent.name in kits.drawn_names()}
+    expected |= {f"build/layout/{path.parent.name}/{path.stem}.gds" for path in records
+                 if path.parent.name in kits.drawn_names()}
     expected |= {f"build/netlists/{kit}/{block}.spice" for kit in kits.names() for block in netlist.BLOCKS}
     expected |= {f"build/layout/{kit}/{block}.gds" for kit in kits.drawn_names() for block in netlist.BLOCKS}
     assert targets == expected

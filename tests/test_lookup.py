@@ -45,7 +45,8 @@ def test_length_between_grid_points_is_interpolated(table):
     assert min(short, long) < table.at_gm_id("gm_gds", 0.3, 15) < max(short, long)
 
 
-@pytest.mark.parametrize("request_", [("at_vgs", 0.1, 0.9), ("at_vgs", 4.5, 0.9), ("at_vgs", 0.5, 1.85), ("at_vgs", 0.5, -0.01), ("at_gm_id", 0.5, 40.0), ("at_gm_id", 0.5, 0.5)])
+@pytest.mark.parametrize("request_", [("at_vgs", 0.1, 0.9), ("at_vgs", 4.5, 0.9), ("at_vgs", 0.5, 1.85),
+                                      ("at_vgs", 0.5, -0.01), ("at_gm_id", 0.5, 40.0), ("at_gm_id", 0.5, 0.5)])
 def test_request_outside_the_table_raises(table, request_):
     method, length, value = request_
     with pytest.raises(TableError, match="outside the table"):

@@ -157,7 +157,8 @@ def test_command_prints_the_search(capsys):
 
 
 @pytest.mark.parametrize("offset_lsb, outside", [
-    (40.0, True), (-40.0, True), (7.01, True), (-7.01, True), (6.99, False), (-6.99, False), (7.0, False), (-7.0, False),
+    (40.0, True), (-40.0, True), (7.01, True), (-7.01, True), (6.99, False), (-6.99, False), (7.0, False),
+    (-7.0, False),
 ])
 def test_command_warns_outside_the_trim_range(capsys, offset_lsb, outside):
     assert cli.main(["loop", str(offset_lsb)]) == 0

@@ -12,7 +12,8 @@ TARGETS = [-9.0, -6.7, -2.4, 0.6, 3.3, 6.2, 9.0]  # the five locked targets and 
 
 def printed(result):
     """The figures that a loop bench run would print for the model's search."""
-    figures = {f"word_{edge}": float(result.words[edge - 1] if edge <= result.clocks else result.word) for edge in range(1, 10)}
+    figures = {f"word_{edge}": float(result.words[edge - 1] if edge <= result.clocks else result.word)
+               for edge in range(1, 10)}
     return dict(figures, clocks=float(result.clocks), code=float(result.word))
 
 
@@ -49,7 +50,8 @@ def test_final_codes_differ():
     assert len(loop.disagreements(result, figures)) == 1
 
 
-@pytest.mark.parametrize("edit", [lambda f: f.pop("word_9"), lambda f: f.pop("clocks"), lambda f: f.update(word_2=math.nan),
+@pytest.mark.parametrize("edit", [lambda f: f.pop("word_9"), lambda f: f.pop("clocks"),
+                                  lambda f: f.update(word_2=math.nan),
                                   lambda f: f.update(code=2.5)])
 def test_missing_or_garbled_figure_fails(edit):
     result = loop.search(0.6)
@@ -73,7 +75,8 @@ def test_model_agrees_with_the_extracted_loop_at_tt(tmp_path):
     done = subprocess.run(["signoff", "sim", CONFIG, "loop", "--corner", "tt", "--samples", "0", "-j", "2",
                            "--at", f"offset_lsb={targets}", "--out", str(out)],
                           cwd=ROOT, capture_output=True, text=True, timeout=900)
-    logs = {float(path.parent.name.removeprefix("tt_offset_lsb_")): path for path in (out / "spec" / "loop").glob("tt_offset_lsb_*/run.log")}
+    logs = {float(path.parent.name.removeprefix("tt_offset_lsb_")): path
+            for path in (out / "spec" / "loop").glob("tt_offset_lsb_*/run.log")}
     found = {}
     for target in TARGETS:
         if target not in logs:

@@ -50,7 +50,9 @@ def test_a_vt_predicts_a_pair_outside_the_fit(kit, device):
 def test_identical_instances_draw_their_own_mismatch_with_a_fixed_seed():
     corner = kits.get("sg13g2").nominal()
     geometry = [matching.Geometry(1.0, 1.0)]
-    first, again, other = (matching.parse(spice.run("sg13g2", matching.deck("sg13g2", "sg13_lv_nmos", geometry, 5, seed, corner)), 10)
+    first, again, other = (matching.parse(spice.run("sg13g2",
+                                                    matching.deck("sg13g2", "sg13_lv_nmos", geometry, 5, seed, corner)),
+                                          10)
                            for seed in (3, 3, 4))
     assert len(set(first["moderate"])) == 10
     assert numpy.array_equal(first["moderate"], again["moderate"])
@@ -134,7 +136,8 @@ def test_failed_fit_writes_nothing(monkeypatch, tmp_path):
 
     def uneven(kit, device, geometries, pairs, seed, corner):
         sigma = next(scatter) / math.sqrt(geometries[0].w * geometries[0].l)
-        return [dict(w=geometries[0].w, l=geometries[0].l, pairs=pairs, sigma_dvgs_mv=5 * sigma, sigma_di_percent=sigma, sigma_dbeta_percent=sigma)]
+        return [dict(w=geometries[0].w, l=geometries[0].l, pairs=pairs, sigma_dvgs_mv=5 * sigma, sigma_di_percent=sigma,
+                     sigma_dbeta_percent=sigma)]
 
     monkeypatch.setattr(matching, "simulate", uneven)
     with pytest.raises(matching.MatchingError, match="residual"):

@@ -14,7 +14,8 @@ def sky130():
     return Technology("sky130")
 
 
-# The SKY130 hand sizing that preceded the sized record, with its simulated figures (doc/sizing.md, "Checks against ngspice")
+# The SKY130 hand sizing that preceded the sized record, with its simulated figures
+# (doc/sizing.md, "Checks against ngspice")
 HAND = ROOT / "tests" / "cases" / "sky130_hand_comparator.toml"
 HAND_SCHEMATIC_SIGMA_MV = {"tt": 1.37, "ss": 1.56, "ff": 1.30}  # 200 samples of the trip-only deck
 HAND_EXTRACTED_SIGMA_MV = {"tt": 2.12, "ss": 2.70, "ff": 1.93}
@@ -37,7 +38,8 @@ def hand_layout_prediction(sky130, hand):
 
 
 # FACTOR OF TWO
-@pytest.mark.parametrize("predicted, measured", [(1.0, 1.0), (1.99, 1.0), (1.0, 1.99), (0.501, 1.0), (1.0, 0.501), (2.0, 1.0), (1.0, 2.0)])
+@pytest.mark.parametrize("predicted, measured",
+                         [(1.0, 1.0), (1.99, 1.0), (1.0, 1.99), (0.501, 1.0), (1.0, 0.501), (2.0, 1.0), (1.0, 2.0)])
 def test_ratios_inside_a_factor_of_two_pass(predicted, measured):
     assert within_factor(predicted, measured)
 
@@ -165,7 +167,8 @@ def test_wiring_slows_the_decision(hand_prediction, hand_layout_prediction):
 def test_hand_sizing_offset_follows_its_simulations(hand_prediction, hand_layout_prediction, corner):
     assert hand_prediction[corner]["offset_sigma_mv"] == pytest.approx(HAND_SCHEMATIC_SIGMA_MV[corner], rel=0.2)
     assert hand_layout_prediction[corner]["offset_sigma_mv"] == pytest.approx(HAND_EXTRACTED_SIGMA_MV[corner], rel=0.2)
-    assert hand_layout_prediction[corner]["psrr_worst_of_samples_db"] == pytest.approx(HAND_EXTRACTED_PSRR_DB[corner], abs=3)
+    psrr = hand_layout_prediction[corner]["psrr_worst_of_samples_db"]
+    assert psrr == pytest.approx(HAND_EXTRACTED_PSRR_DB[corner], abs=3)
 
 
 def test_coupling_of_fn_and_fp_lowers_the_gain(sky130, hand):

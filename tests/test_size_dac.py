@@ -82,7 +82,8 @@ def test_predicted_step_and_full_scale_are_iref_over_8_and_7_iref_over_8(hand_pr
 # DESIGN REVIEW R5
 def patched_record(tmp_path):
     target = tmp_path / "ht_dac.toml"
-    done = subprocess.run(["patch", "-s", "-o", str(target), str(ROOT / "sizing" / "sky130" / "ht_dac.toml"), str(FAULT)],
+    done = subprocess.run(["patch", "-s", "-o", str(target), str(ROOT / "sizing" / "sky130" / "ht_dac.toml"),
+                           str(FAULT)],
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     return target
@@ -108,7 +109,8 @@ def test_halved_termination_unit_passes_every_dac_row(role):
 
 def test_prediction_of_the_fault_record_fails_the_dnl_row(tmp_path, capsys):
     report = tmp_path / "fault.json"
-    assert cli.main(["size", "dac", "--kit", "sky130", "--predict", str(patched_record(tmp_path)), "--report", str(report),
+    assert cli.main(["size", "dac", "--kit", "sky130", "--predict", str(patched_record(tmp_path)), "--report",
+                     str(report),
                      "--draws", str(DRAWS)]) == 0
     for entry in json.loads(report.read_text())["corners"].values():
         assert entry["dnl_lsb"] > DNL_ROW
@@ -193,14 +195,16 @@ def test_unit_of_least_drop_among_equal_areas(order):
 def test_output_cascode_of_the_lowest_bus(monkeypatch, sky130, order):
     candidates = [record.Device("cg_out", "p", 2.0, 0.5, 1, 1), record.Device("cg_out", "p", 4.0, 0.5, 1, 1)][::order]
     monkeypatch.setattr(dac, "cascode_candidates", lambda kit, role: candidates)
-    monkeypatch.setattr(dac.Divider, "output_bus", lambda self, corner: {"obus_high": 1.0 if self.devices["cg_out"].w == 2.0 else 0.9})
+    monkeypatch.setattr(dac.Divider, "output_bus", lambda self,
+                        corner: {"obus_high": 1.0 if self.devices["cg_out"].w == 2.0 else 0.9})
     chosen = dac.choose_output_cascode(sky130, dac.starting_sizes("sky130"), dac.Budget(), dac.corners(sky130))
     assert chosen["cg_out"].w == 4.0
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_mirror_of_the_least_gate_voltage(monkeypatch, sky130, order):
-    candidates = [record.Device("mirror_in", "n", 2.0, 4.0, 1, 2), record.Device("mirror_in", "n", 4.0, 4.0, 1, 2)][::order]
+    candidates = [record.Device("mirror_in", "n", 2.0, 4.0, 1, 2),
+                  record.Device("mirror_in", "n", 4.0, 4.0, 1, 2)][::order]
     monkeypatch.setattr(dac, "mirror_candidates", lambda kit: candidates)
     monkeypatch.setattr(dac.Divider, "mirror", lambda self, corner, current=dac.FULL_SCALE: {
         "vgs": 0.7 if self.devices["mirror_in"].w == 2.0 else 0.6, "gain_sigma": 0.003, "gain_error": 0.001})
@@ -213,12 +217,15 @@ def test_mirror_of_the_least_gate_voltage(monkeypatch, sky130, order):
 def test_report_takes_the_worst_corner(monkeypatch, sky130, order):
     devices = record.load("sky130", dac.CELL)
     base = dac.predict(sky130, devices, draws=DRAWS)["tt"]
-    better = {**base, "unit_sigma_percent": 0.5, "headroom_v": 0.5, "dnl_worst_of_samples_lsb": 0.1, "bus_offset_dnl_lsb": 0.05}
-    worse = {**base, "unit_sigma_percent": 0.9, "headroom_v": 0.3, "dnl_worst_of_samples_lsb": 0.2, "bus_offset_dnl_lsb": 0.08}
+    better = {**base, "unit_sigma_percent": 0.5, "headroom_v": 0.5, "dnl_worst_of_samples_lsb": 0.1,
+              "bus_offset_dnl_lsb": 0.05}
+    worse = {**base, "unit_sigma_percent": 0.9, "headroom_v": 0.3, "dnl_worst_of_samples_lsb": 0.2,
+             "bus_offset_dnl_lsb": 0.08}
     pair = [("tt", better), ("ss", worse)][::order]
     monkeypatch.setattr(dac, "predict", lambda *args, **keywords: {name: dict(entry) for name, entry in pair})
     worst = dac.report(sky130, devices)["worst"]
-    assert worst == {"unit_sigma_percent": 0.9, "headroom_v": 0.3, "dnl_worst_of_samples_lsb": 0.2, "bus_offset_dnl_lsb": 0.08}
+    assert worst == {"unit_sigma_percent": 0.9, "headroom_v": 0.3, "dnl_worst_of_samples_lsb": 0.2,
+                     "bus_offset_dnl_lsb": 0.08}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -291,7 +298,8 @@ def test_bus_difference_adds_to_the_spread():
     assert dac.monte_carlo(0.005, dump_sigma=1e-6, draws=DRAWS)["dnl_worst_of_samples"] > quiet
 
 
-@pytest.mark.parametrize("sigmas, message", [(-0.01, "none negative"), (math.nan, "none negative"), ([0.01] * 12, "one for each")])
+@pytest.mark.parametrize("sigmas, message",
+                         [(-0.01, "none negative"), (math.nan, "none negative"), ([0.01] * 12, "one for each")])
 def test_bad_unit_sigmas_are_refused(sigmas, message):
     with pytest.raises(dac.ModelError, match=message):
         dac.monte_carlo(sigmas, draws=DRAWS)
@@ -326,13 +334,15 @@ def test_record_without_a_role_is_refused():
 def test_garbled_record_fails_the_command(tmp_path, capsys):
     path = tmp_path / "ht_dac.toml"
     path.write_text('kit = "sky130"\n[device.leg2_upper\ntype = "p"\n')
-    assert cli.main(["size", "dac", "--kit", "sky130", "--predict", str(path), "--report", str(tmp_path / "r.json")]) == 2
+    assert cli.main(["size", "dac", "--kit", "sky130", "--predict", str(path), "--report",
+                     str(tmp_path / "r.json")]) == 2
     assert "not TOML" in capsys.readouterr().err
     assert not (tmp_path / "r.json").exists()
 
 
 def test_missing_matching_fails_the_command(tmp_path, capsys):
-    assert cli.main(["size", "dac", "--kit", "sg13g2", "--matching", str(tmp_path / "none.json"), "--out", str(tmp_path / "x.toml")]) == 2
+    assert cli.main(["size", "dac", "--kit", "sg13g2", "--matching", str(tmp_path / "none.json"), "--out",
+                     str(tmp_path / "x.toml")]) == 2
     assert "make matching" in capsys.readouterr().err
 
 
@@ -363,7 +373,8 @@ def test_switch_drop_is_unknown_off_the_minimum_length(sky130):
     (dac.Budget(mirror_sigma=0.001), "mirror_sigma"),
     (dac.Budget(mirror_error=0.0001), "mirror_error"),
     (dac.Budget(damp_floor=0.5), "damp"),
-    # SG13G2 misses the damp floor at ss, on the bench too (doc/sizing.md), so the floor is lowered to reach the DNL check
+    # SG13G2 misses the damp floor at ss, on the bench too (doc/sizing.md), so the floor is lowered to reach the
+    # DNL check
     (dac.Budget(dnl_samples=0.05, damp_floor=0.05), "dnl_samples"),
 ])
 def test_impossible_budget_names_its_binding_limit(sg13g2, budget, binding):
@@ -374,7 +385,8 @@ def test_impossible_budget_names_its_binding_limit(sg13g2, budget, binding):
 
 def test_impossible_budget_fails_the_command(tmp_path, capsys):
     out = tmp_path / "ht_dac.toml"
-    assert cli.main(["size", "dac", "--kit", "sg13g2", "--sigma", "0.05", "--out", str(out), "--draws", str(DRAWS)]) == 1
+    assert cli.main(["size", "dac", "--kit", "sg13g2", "--sigma", "0.05", "--out", str(out), "--draws",
+                     str(DRAWS)]) == 1
     assert "binding: unit_sigma" in capsys.readouterr().err
     assert not out.exists()
 

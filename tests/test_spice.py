@@ -31,4 +31,6 @@ def test_ngspice_error_fails():
 
 
 def test_corners_are_the_locked_ones():
-    assert [(corner.name, corner.vdd, corner.temp) for corner in kits.get("sg13g2").corners()] == [("tt", 1.2, 27), ("ss", 1.08, 125), ("ff", 1.32, -40)]
+    assert [(corner.name, corner.vdd, corner.temp) for corner in kits.get("sg13g2").corners()] == [("tt", 1.2, 27),
+                                                                                                   ("ss", 1.08, 125),
+                                                                                                   ("ff", 1.32, -40)]

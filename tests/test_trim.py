@@ -43,11 +43,13 @@ def test_netlist_written_by_the_command(tmp_path):
 # SYNTHETIC LEAVES
 def leaf(name, width, ports, metal2=()):
     boxes = {port: (-3000, 1000 + 1000 * index, -2400, 1280 + 1000 * index) for index, port in enumerate(ports)}
-    return trim.Leaf(name, f"x{name}", (-width // 2, -500, width // 2, 30000), boxes, db.Region([db.Box(*box) for box in metal2]))
+    return trim.Leaf(name, f"x{name}", (-width // 2, -500, width // 2, 30000), boxes,
+                     db.Region([db.Box(*box) for box in metal2]))
 
 
 def test_script_labels_every_port_over_its_leaf():
-    leaves = [leaf("ht_comparator", 20000, netlist.PORTS["ht_comparator"]), leaf("ht_dac", 30000, netlist.PORTS["ht_dac"])]
+    leaves = [leaf("ht_comparator", 20000, netlist.PORTS["ht_comparator"]),
+              leaf("ht_dac", 30000, netlist.PORTS["ht_dac"])]
     trim.arrange(leaves)
     tcl = trim.text("ht_trim", leaves, trim.straps(leaves))
     labelled = re.findall(r"(?m)^pin (\S+) metal2 (.*)$", tcl)
@@ -58,7 +60,8 @@ def test_script_labels_every_port_over_its_leaf():
 
 
 def test_leaves_keep_their_distance_and_straps_reach_both():
-    leaves = [leaf("ht_comparator", 20000, netlist.PORTS["ht_comparator"]), leaf("ht_dac", 30000, netlist.PORTS["ht_dac"])]
+    leaves = [leaf("ht_comparator", 20000, netlist.PORTS["ht_comparator"]),
+              leaf("ht_dac", 30000, netlist.PORTS["ht_dac"])]
     trim.arrange(leaves)
     assert leaves[1].placed[0] - leaves[0].placed[2] >= trim.LEAF_CLEAR
     wires = trim.straps(leaves)
@@ -71,14 +74,16 @@ def test_leaves_keep_their_distance_and_straps_reach_both():
 def test_leaves_closer_than_the_nwell_spacing_fail(monkeypatch):
     monkeypatch.setattr(trim, "COLUMN", 100)
     monkeypatch.setattr(trim, "COLUMN_SPACE", 300)
-    leaves = [leaf("ht_comparator", 20000, netlist.PORTS["ht_comparator"]), leaf("ht_dac", 30000, netlist.PORTS["ht_dac"])]
+    leaves = [leaf("ht_comparator", 20000, netlist.PORTS["ht_comparator"]),
+              leaf("ht_dac", 30000, netlist.PORTS["ht_dac"])]
     with pytest.raises(RuntimeError, match="ht_comparator and ht_dac come within 1270 nm"):
         trim.arrange(leaves)
 
 
 def test_strap_over_other_metal2_fails():
     blocking = [(0, 1000, 280, 1280)]  # across the vdd track of the comparator, on its way to the channel
-    leaves = [leaf("ht_comparator", 20000, netlist.PORTS["ht_comparator"], blocking), leaf("ht_dac", 30000, netlist.PORTS["ht_dac"])]
+    leaves = [leaf("ht_comparator", 20000, netlist.PORTS["ht_comparator"], blocking),
+              leaf("ht_dac", 30000, netlist.PORTS["ht_dac"])]
     trim.arrange(leaves)
     with pytest.raises(RuntimeError, match="strap of vdd passes within 140 nm of other metal2 in ht_comparator"):
         trim.straps(leaves)

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Operating points and pair mismatch behind the hand sizing of ht_comparator: python3 doc/handcalc/comparator_devices.py"""
+"""Operating points and pair mismatch behind the hand sizing of ht_comparator.
+
+Run as python3 doc/handcalc/comparator_devices.py
+"""
 
 import re
 import statistics
@@ -67,15 +70,18 @@ print xtail_id xtail_vds xtail_vdsat xin_id xin_gm xin_cgg xin_vth xin_gm_id xrl
 
 # INPUT PAIR MISMATCH AT TT
 def pair_sigma():
-    lines = ["* pair mismatch", f".lib {LIB} tt_mm", ".param mc_mm_switch=1", f".option seed={SEED}", ".temp 27", "vd d 0 0.9", "vg g 0 0.75"]
+    lines = ["* pair mismatch", f".lib {LIB} tt_mm", ".param mc_mm_switch=1", f".option seed={SEED}", ".temp 27",
+             "vd d 0 0.9", "vg g 0 0.75"]
     for pair in range(PAIRS):
         for side in "ab":
             lines.append(f"v{side}{pair} d d{side}{pair} 0")
-            lines += [f"x{side}{pair}_{unit} d{side}{pair} g 0 0 {NFET} {size('in_p')}" for unit in range(SIZES["in_p"].units)]
+            lines += [f"x{side}{pair}_{unit} d{side}{pair} g 0 0 {NFET} {size('in_p')}"
+                      for unit in range(SIZES["in_p"].units)]
     lines += [".control", "op"] + [f"print i(va{pair}) i(vb{pair})" for pair in range(PAIRS)]
     lines += [f"let gm = @m.xa0_0.m{NFET}[gm]", f"let id = @m.xa0_0.m{NFET}[id]", "print gm id", ".endc", ".end", ""]
     values = run("\n".join(lines))
-    shares = [(values[f"i(va{pair})"] - values[f"i(vb{pair})"]) / (0.5 * (values[f"i(va{pair})"] + values[f"i(vb{pair})"])) for pair in range(PAIRS)]
+    shares = [(values[f"i(va{pair})"] - values[f"i(vb{pair})"])
+              / (0.5 * (values[f"i(va{pair})"] + values[f"i(vb{pair})"])) for pair in range(PAIRS)]
     gm_id = values["gm"] / values["id"]
     return statistics.pstdev(shares), gm_id
 
@@ -84,4 +90,5 @@ if __name__ == "__main__":
     for name, value in operating_points().items():
         print(f"{name} = {value:.4g}")
     sigma, gm_id = pair_sigma()
-    print(f"pair sigma(dI/I) = {sigma:.4f} at gm/ID = {gm_id:.2f} 1/V, so sigma(dVGS) = {1e3 * sigma / gm_id:.2f} mV ({PAIRS} pairs, seed {SEED})")
+    print(f"pair sigma(dI/I) = {sigma:.4f} at gm/ID = {gm_id:.2f} 1/V, so sigma(dVGS) = {1e3 * sigma / gm_id:.2f} mV "
+          f"({PAIRS} pairs, seed {SEED})")

@@ -50,6 +50,7 @@ def build(cell, kit, out_folder):
     for path in written[1:]:
         if not path.is_file():
             raise RuntimeError(f"Magic finished without writing {path}")
-    for stale in [probe, folder / f"{cell}_devices.gds", folder / f"{cell}_devices.mag", folder / f"{cell}_devices.log"]:
+    for stale in [probe, folder / f"{cell}_devices.gds", folder / f"{cell}_devices.mag",
+                  folder / f"{cell}_devices.log"]:
         stale.unlink(missing_ok=True)
     return written

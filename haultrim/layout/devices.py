@@ -143,5 +143,6 @@ def _capacitor(name, boxes, layers):
     tops = [box for box in metal if over(box)]
     strips = [box for box in metal if not over(box)]
     if len(tops) != 1 or len(strips) != 1 or strips[0][0] < capm[2]:
-        raise RuntimeError(f"{name}: expected the top plate's metal4 over capm and the bottom plate's strip to its right")
+        raise RuntimeError(f"{name}: expected the top plate's metal4 over capm and the bottom plate's "
+                           "strip to its right")
     return CapShape(plates[0], capm, tops[0], strips[0])

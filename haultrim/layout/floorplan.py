@@ -89,7 +89,8 @@ def logic(name, members):
     segments, plates = [], []
     for label, size, drain, gate, source in members:
         if size.kind == "c":
-            plates += [Plate(devices.Capacitor(devices.snap(size.w), devices.snap(size.l)), drain, gate, _unit_label(label, size, unit))
+            plates += [Plate(devices.Capacitor(devices.snap(size.w), devices.snap(size.l)), drain, gate,
+                             _unit_label(label, size, unit))
                        for unit in range(size.units)]
             continue
         for unit in range(size.units):
@@ -177,7 +178,8 @@ def slots(name, members, order):
     named = {label: order.count(label) for label in sized}
     for label, count in named.items():
         if count != sized[label][1].units:
-            raise RuntimeError(f"row {name} places {count} units of {label}, but its record has {sized[label][1].units}")
+            raise RuntimeError(f"row {name} places {count} units of {label}, but its record has "
+                               f"{sized[label][1].units}")
     taken = {label: 0 for label in sized}
     placed = []
     for label in order:

@@ -38,7 +38,8 @@ def run(kit, script, folder, minutes=5):
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile(kit)), str(Path(script).resolve())]
     try:
         # The kit's magicrc finds its technology file through PDK_ROOT, which rcfile has checked.
-        done = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+        done = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT,
                               text=True, timeout=minutes * 60)
     except FileNotFoundError:
         raise RuntimeError("magic is not on PATH") from None

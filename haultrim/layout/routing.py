@@ -193,7 +193,8 @@ def place(plan):
 
     # The pairs of a channel and the shields between them share one span, so that their wires match.
     for channel in {track.channel for track in plan.tracks if track.shield}:
-        group = [track for track in plan.tracks if track.channel == channel and (track.shield or any(track.net in pair for pair in plan.pairs))]
+        group = [track for track in plan.tracks if track.channel == channel
+                 and (track.shield or any(track.net in pair for pair in plan.pairs))]
         span = max(max(abs(track.left), track.right) for track in group)
         for track in group:
             track.left, track.right = -span, span
@@ -259,7 +260,8 @@ def _tracks(row, side, cursor, channel, pairs):
             order.reverse()
     else:
         order = [(net, False) for net in nets]
-    return [Track(net, channel, cursor + TRACK // 2 + index * PITCH, shield=shield) for index, (net, shield) in enumerate(order)]
+    return [Track(net, channel, cursor + TRACK // 2 + index * PITCH, shield=shield)
+            for index, (net, shield) in enumerate(order)]
 
 
 def _pins(plan, row, below, above):

@@ -104,7 +104,8 @@ def text(cell, plan, variants, ports):
         lines.append(f"rect m1 {um(stub.x - STUB // 2)} {um(stub.bottom)} {um(stub.x + STUB // 2)} {um(stub.top)}")
     lines += ["", "# TRACKS"]
     for track in plan.tracks:
-        lines.append(f"rect m2 {um(track.left)} {um(track.y - TRACK // 2)} {um(track.right)} {um(track.y + TRACK // 2)}  ;# {track.net}")
+        lines.append(f"rect m2 {um(track.left)} {um(track.y - TRACK // 2)} {um(track.right)} "
+                     f"{um(track.y + TRACK // 2)}  ;# {track.net}")
         lines += [f"via1 {um(x)} {um(track.y)}" for x in sorted(set(track.pins))]
         if track.net == plan.ring_net and not track.shield:
             lines += [f"via1 {um(-plan.ring_x)} {um(track.y)}", f"via1 {um(plan.ring_x)} {um(track.y)}"]
@@ -112,14 +113,16 @@ def text(cell, plan, variants, ports):
     if plan.straps:
         lines += ["", "# CAPACITOR STRAPS"]
     for strap in plan.straps:
-        lines += [f"rect m4 {um(left)} {um(bottom)} {um(right)} {um(top)}  ;# {strap.net}" for left, bottom, right, top in strap.rects]
+        lines += [f"rect m4 {um(left)} {um(bottom)} {um(right)} {um(top)}  ;# {strap.net}"
+                  for left, bottom, right, top in strap.rects]
 
     lines += ["", "# SPINES"]
     taps = [row for row in plan.rows if isinstance(row, TapRow)]
     for net, x in sorted(plan.spines.items(), key=lambda item: item[1]):
         heights = [track.y for track in plan.tracks if track.net == net] + [row.y for row in taps if row.net == net]
         heights += [strap.y for strap in plan.straps if strap.net == net]
-        lines.append(f"rect m3 {um(x - SPINE // 2)} {um(min(heights) - 190)} {um(x + SPINE // 2)} {um(max(heights) + 190)}  ;# {net}")
+        lines.append(f"rect m3 {um(x - SPINE // 2)} {um(min(heights) - 190)} {um(x + SPINE // 2)} "
+                     f"{um(max(heights) + 190)}  ;# {net}")
         lines += [f"via2 {um(x)} {um(track.y)}" for track in plan.tracks if track.net == net]
         for row in taps:
             if row.net == net:
@@ -132,7 +135,8 @@ def text(cell, plan, variants, ports):
     lines += ["", "# TAP ROWS AND WELLS"]
     for row in taps:
         diff, contact = TAPS[row.kind]
-        lines.append(f"tapstrip {diff} {contact} {um(-plan.half)} {um(row.y - TAP // 2)} {um(plan.half)} {um(row.y + TAP // 2)} {um(INSET)}  ;# {row.name}")
+        lines.append(f"tapstrip {diff} {contact} {um(-plan.half)} {um(row.y - TAP // 2)} {um(plan.half)} "
+                     f"{um(row.y + TAP // 2)} {um(INSET)}  ;# {row.name}")
     for bottom, top in plan.wells:
         lines.append(f"rect nwell {um(-plan.half - WELL_MARGIN)} {um(bottom)} {um(plan.half + WELL_MARGIN)} {um(top)}")
 
@@ -151,13 +155,15 @@ def text(cell, plan, variants, ports):
         track = next((track for track in plan.tracks if track.net == name), None)
         if track is None:
             raise RuntimeError(f"port {name} has no track to carry its label")
-        lines.append(f"pin {name} metal2 {um(track.left)} {um(track.y - TRACK // 2)} {um(track.left + LABEL)} {um(track.y + TRACK // 2)}")
+        lines.append(f"pin {name} metal2 {um(track.left)} {um(track.y - TRACK // 2)} {um(track.left + LABEL)} "
+                     f"{um(track.y + TRACK // 2)}")
 
     # Inner nets are labelled too, so that a testbench can probe them on any extraction of the cell.
     lines += ["", "# NET LABELS"]
     for name in sorted({track.net for track in plan.tracks} - set(ports)):
         track = next(track for track in plan.tracks if track.net == name)
-        lines.append(f"tag {name} metal2 {um(track.left)} {um(track.y - TRACK // 2)} {um(track.left + LABEL)} {um(track.y + TRACK // 2)}")
+        lines.append(f"tag {name} metal2 {um(track.left)} {um(track.y - TRACK // 2)} {um(track.left + LABEL)} "
+                     f"{um(track.y + TRACK // 2)}")
 
     # The device cells are written with the top cell, so that its record of their timestamps holds.
     lines += ["", "# OUTPUT", "writeall force", f"gds write {cell}.gds", ""]

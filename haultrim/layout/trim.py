@@ -46,7 +46,8 @@ def read(folder, name, instance, layers):
     gds, mag = Path(folder) / f"{name}.gds", Path(folder) / f"{name}.mag"
     for path in (gds, mag):
         if not path.is_file():
-            raise RuntimeError(f"the layout of leaf {name} is missing ({path}), so it must be built first (make layout)")
+            raise RuntimeError(f"the layout of leaf {name} is missing ({path}), so it must be built first "
+                               "(make layout)")
     layout = db.Layout()
     layout.read(str(gds))
     if not layout.has_cell(name):
@@ -97,7 +98,10 @@ def straps(leaves):
             x2 = x1 + COLUMN
             pins = [(left, left.moved(left.ports[net])), (right, right.moved(right.ports[net]))]
             for leaf, (pin_left, bottom, pin_right, top) in pins:
-                wire = (pin_left, bottom, x2 - VIA_INSET // 2, top) if leaf is left else (x1 + VIA_INSET // 2, bottom, pin_right, top)
+                if leaf is left:
+                    wire = (pin_left, bottom, x2 - VIA_INSET // 2, top)
+                else:
+                    wire = (x1 + VIA_INSET // 2, bottom, pin_right, top)
                 wires += [Wire(net, "m2", wire), Wire(net, "via2", (x1 + VIA_INSET, bottom, x2 - VIA_INSET, top))]
             middles = [(bottom + top) // 2 for _, (_, bottom, _, top) in pins]
             wires.append(Wire(net, "m3", (x1, min(middles) - 190, x2, max(middles) + 190)))
@@ -121,7 +125,8 @@ def _check(leaves, wires):
             pin = db.Region(db.Box(*leaf.ports[wire.net])).transformed(shift)
             others = leaf.metal2.transformed(shift).not_interacting(pin)
             if not others.interacting(db.Region(db.Box(*wire.box)).sized(METAL2_SPACE)).is_empty():
-                raise RuntimeError(f"strap of {wire.net} passes within {METAL2_SPACE} nm of other metal2 in {leaf.name}")
+                raise RuntimeError(f"strap of {wire.net} passes within {METAL2_SPACE} nm of other metal2 "
+                                   f"in {leaf.name}")
 
 
 def _near(first, second, space):
@@ -153,7 +158,8 @@ def text(cell, leaves, wires):
 
 
 def build(cell, kit, out_folder):
-    """Place the leaves' layouts in out_folder as subcells of CELL and join their supplies. Returns the files written."""
+    """Place the leaves' layouts in out_folder as subcells of CELL and join their supplies. Returns the files
+    written."""
     setup = kits.get(kit).drawn()
     folder = Path(out_folder)
     leaves = [read(folder, name, instance, setup.layers) for instance, name in netlist.BLOCKS[cell]]

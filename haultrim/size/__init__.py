@@ -111,7 +111,8 @@ class Curves:
 
     def peak_gm_id(self, length):
         """The highest gm/ID along VGS, 1/(n UT) in weak inversion."""
-        return sum(float(share) * float(np.max(self.table.data["gm_id"][row][1:])) for row, share in self.table._neighbours(length))
+        return sum(float(share) * float(np.max(self.table.data["gm_id"][row][1:]))
+                   for row, share in self.table._neighbours(length))
 
     def slope_factor(self, length):
         return 1.0 / (thermal_voltage(self.temp) * self.peak_gm_id(length))
@@ -123,7 +124,8 @@ class Curves:
         floor = self.at("id_w", length, low, check=False) * width
         ceiling = self.at("id_w", length, high, check=False) * width
         if not floor < current < ceiling:
-            raise SizeError(f"{self.table.device} {self.table.corner}: {current * 1e6:.3g} uA lies outside {floor * 1e6:.3g} to {ceiling * 1e6:.3g} uA for W = {width:g} um, L = {length:g} um")
+            raise SizeError(f"{self.table.device} {self.table.corner}: {current * 1e6:.3g} uA lies outside "
+                            f"{floor * 1e6:.3g} to {ceiling * 1e6:.3g} uA for W = {width:g} um, L = {length:g} um")
         return brentq(lambda vgs: self.at("id_w", length, vgs, check=False) * width - current, low, high, xtol=1e-6)
 
 
@@ -183,7 +185,8 @@ class Technology:
             for polarity in ("n", "p"):
                 entry = data["devices"][self.device_name(polarity)]
                 shortest = min(float(geometry["l"]) for geometry in entry["geometries"])
-                found[polarity] = Mismatch(float(entry["a_vt_mv_um"]) * 1e-3, float(entry["a_beta_percent_um"]) * 1e-2, shortest)
+                found[polarity] = Mismatch(float(entry["a_vt_mv_um"]) * 1e-3, float(entry["a_beta_percent_um"]) * 1e-2,
+                                           shortest)
         except (ValueError, KeyError, TypeError) as error:
             raise SizeError(f"{path}: unreadable matching coefficients ({error!r})") from None
         if data.get("kit") != self.name:
@@ -246,7 +249,8 @@ def simulated(values_csv):
         if not corner:
             raise PredictionError(f"{path}: no corner in row {row}")
         if row.get("netlist") != "schematic":
-            raise PredictionError(f"{path}: {name} at {where} is from the {row.get('netlist')!r} netlist, and predictions are held against the schematic")
+            raise PredictionError(f"{path}: {name} at {where} is from the {row.get('netlist')!r} netlist, and "
+                                  "predictions are held against the schematic")
         entry = found.setdefault(corner[1], {})
         if name == "offset_sigma":
             entry["offset_sigma_mv"] = value
@@ -268,8 +272,10 @@ def compare(report, measured, factor=2.0, figures=("offset_sigma_mv", "delay_ns"
                 raise PredictionError(f"the simulation has no {figure} at corner {corner}")
             predicted = report["corners"][corner].get(figure)
             where = f"{figure} at {corner}"
-            inside = within_factor(_positive(predicted, f"predicted {where}"), _positive(entry[figure], f"simulated {where}"), factor)
-            rows.append((corner, figure, float(predicted), float(entry[figure]), float(predicted) / float(entry[figure]), inside))
+            inside = within_factor(_positive(predicted, f"predicted {where}"),
+                                   _positive(entry[figure], f"simulated {where}"), factor)
+            rows.append((corner, figure, float(predicted), float(entry[figure]),
+                         float(predicted) / float(entry[figure]), inside))
     missing = sorted(set(report["corners"]) - set(measured))
     if missing:
         raise PredictionError(f"the simulation has no figures at {', '.join(missing)}, where the report predicts")

@@ -2,7 +2,8 @@ import sys
 from pathlib import Path
 
 from haultrim import record
-from haultrim.size import BudgetError, PredictionError, SizeError, Technology, compare, default_folder, load_report, simulated, write_report
+from haultrim.size import (BudgetError, PredictionError, SizeError, Technology, compare, default_folder, load_report,
+                           simulated, write_report)
 from haultrim.size import comparator, dac
 from haultrim.tableformat import TableError
 
@@ -30,14 +31,17 @@ def _comparator(arguments):
     if arguments.predict:
         devices = record.load(kit, comparator.CELL, arguments.predict)
         comparator.check_sizes(kit, devices)
-        summary = comparator.report(technology, devices, arguments.parasitics, mode="predict", source=str(arguments.predict))
-        written = write_report(arguments.report or folder / f"{comparator.CELL}_prediction.json", summary, comparator.markdown)
+        summary = comparator.report(technology, devices, arguments.parasitics, mode="predict",
+                                    source=str(arguments.predict))
+        written = write_report(arguments.report or folder / f"{comparator.CELL}_prediction.json", summary,
+                               comparator.markdown)
     else:
         budget = comparator.Budget(arguments.sigma * 1e-3, arguments.delay * 1e-9)
         devices = comparator.size(technology, budget, arguments.parasitics)
         comparator.check_sizes(kit, devices)
         out = Path(arguments.out) if arguments.out else folder / f"{comparator.CELL}.toml"
-        origin = f"from haultrim size comparator ({arguments.parasitics} parasitics, sigma {arguments.sigma:g} mV, delay {arguments.delay:g} ns)"
+        origin = (f"from haultrim size comparator ({arguments.parasitics} parasitics, sigma {arguments.sigma:g} mV, "
+                  f"delay {arguments.delay:g} ns)")
         written = [comparator.write_record(out, kit, devices, origin)]
         summary = comparator.report(technology, devices, arguments.parasitics, budget, source=str(out))
         written += write_report(arguments.report or out.with_suffix(".json"), summary, comparator.markdown)

@@ -106,7 +106,8 @@ def snap(value, grid):
 def defaults(kit):
     entry = kits.get(kit)
     _, grid = rules(kit)
-    return {role: record.Device(role, kind, w, max(snap(l * entry.minimum_length, grid), entry.minimum_length), nf, units)
+    return {role: record.Device(role, kind, w, max(snap(l * entry.minimum_length, grid), entry.minimum_length), nf,
+                                units)
             for role, (kind, w, l, nf, units) in DEFAULTS.items()}
 
 
@@ -162,7 +163,7 @@ class Comparator:
         self.technology = technology
         self.devices = devices
         self.wiring = WIRING[parasitics]
-        self.shared = {} if shared is None else shared  # latch and logic figures, which the searched devices leave alone
+        self.shared = {} if shared is None else shared  # latch and logic figures, fixed while searching
         missing = sorted(set(DEFAULTS) - set(devices))
         if missing:
             raise SizeError(f"the sizing has no {', '.join(missing)}")
@@ -227,7 +228,8 @@ class Comparator:
         current = upper_current(upper_vsg)
         held = nmos.at("id_w", reset.l, vdd) * width(reset)
         if current >= held:
-            raise ModelError(f"{corner.name}: the latch reset pair carries {held * 1e6:.0f} uA, less than the {current * 1e6:.0f} uA of each latch PMOS, so it can't hold the outputs")
+            raise ModelError(f"{corner.name}: the latch reset pair carries {held * 1e6:.0f} uA, less than the "
+                             f"{current * 1e6:.0f} uA of each latch PMOS, so it can't hold the outputs")
         release = nmos.vgs_for_current(width(reset), reset.l, current)
         reset_vt = nmos.at("vt", reset.l, nmos.vdd / 2)
         # The latch regenerates once the outputs reach the latch NMOS threshold. The latch PMOS then sits near
@@ -235,9 +237,11 @@ class Comparator:
         # on every kit and the time constant is an upper bound.
         regeneration = nmos.at("vt", lower.l, nmos.vdd / 2)
         gm_lower = nmos.at("gm_id", lower.l, regeneration) * nmos.at("id_w", lower.l, regeneration) * width(lower)
-        return {"latch_tail_drop_v": drop, "latch_current": current, "latch_gm_id": pmos.at("gm_id", upper.l, upper_vsg),
+        return {"latch_tail_drop_v": drop, "latch_current": current,
+                "latch_gm_id": pmos.at("gm_id", upper.l, upper_vsg),
                 "release_v": release, "reset_vt_v": reset_vt, "reset_gm_id": nmos.at("gm_id", reset.l, release),
-                "regeneration_v": regeneration, "gm_latch": gm_lower, "latch_n_gm_id": nmos.at("gm_id", lower.l, regeneration)}
+                "regeneration_v": regeneration, "gm_latch": gm_lower,
+                "latch_n_gm_id": nmos.at("gm_id", lower.l, regeneration)}
 
     # CAPACITANCE
     # Capacitances are read at a bias without the PMOS check, which concerns currents only.
@@ -260,16 +264,20 @@ class Comparator:
         # the cross-coupled gate-drain capacitance counts three times for a differential swing
         low = latch["regeneration_v"]
         high = vdd - latch["latch_tail_drop_v"] - low
-        out = (cgg(nmos, "latch_n", low) + cgg(pmos, "latch_p", high) + 3 * (cgd(nmos, "latch_n", low) + cgd(pmos, "latch_p", high))
-               + cgd(nmos, "reset_latch", latch["reset_vt_v"]) + cgg(nmos, "sr_n", low) + cgg(pmos, "sr_p", vdd - low) + self.wiring["out"])
+        out = (cgg(nmos, "latch_n", low) + cgg(pmos, "latch_p", high)
+               + 3 * (cgd(nmos, "latch_n", low) + cgd(pmos, "latch_p", high))
+               + cgd(nmos, "reset_latch", latch["reset_vt_v"]) + cgg(nmos, "sr_n", low) + cgg(pmos, "sr_p", vdd - low)
+               + self.wiring["out"])
 
         middle = vdd / 2
-        q = 2 * cgd(nmos, "sr_n", middle) + cgd(pmos, "sr_p", middle) + cgg(nmos, "sr_n", middle) + cgg(pmos, "sr_p", middle)
+        q = (2 * cgd(nmos, "sr_n", middle) + cgd(pmos, "sr_p", middle)
+             + cgg(nmos, "sr_n", middle) + cgg(pmos, "sr_p", middle))
         qb = q + cgg(nmos, "buf_n", middle) + cgg(pmos, "buf_p", middle)
         output = cgd(nmos, "buf_n", middle) + cgd(pmos, "buf_p", middle) + OUTPUT_LOAD
         # A coupling between the two sides of a pair carries no charge while both move together, and twice its
         # value when they move apart.
-        return {"fn": fn, "fn_diff": fn + 2 * self.wiring["fn_fp"], "out": out, "out_diff": out + 2 * self.wiring["out_out"],
+        return {"fn": fn, "fn_diff": fn + 2 * self.wiring["fn_fp"], "out": out,
+                "out_diff": out + 2 * self.wiring["out_out"],
                 "reset_overlap": cgd(pmos, "reset_pre", 0.0), "q": q, "qb": qb, "output": output}
 
     # SR LATCH AND BUFFER
@@ -326,11 +334,13 @@ class Comparator:
         vgs = [preamplifier["pair_vgs_v"] * index / (points - 1) for index in range(points)]
         floor = nmos.at("cgg_w", pair.l, 0.0)
         excess = [nmos.at("cgg_w", pair.l, value) - floor for value in vgs]
-        inversion = width(pair) * sum((excess[index] + excess[index + 1]) / 2 * (vgs[index + 1] - vgs[index]) for index in range(points - 1))
+        inversion = width(pair) * sum((excess[index] + excess[index + 1]) / 2 * (vgs[index + 1] - vgs[index])
+                                      for index in range(points - 1))
         overlap = width(pair) * abs(nmos.at("cgd_w", pair.l, 0.0)) * (reset_node - node)
         levels = [node + (reset_node - node) * index / 8 for index in range(9)]
         pulled = sum(self.switch_current(nmos, tail, vdd, level) for level in levels) / len(levels)
-        return {"reset_node_v": reset_node, "t_settle": 2 * (0.6 * inversion + overlap) / pulled, "drain_charge": 0.4 * inversion}
+        return {"reset_node_v": reset_node, "t_settle": 2 * (0.6 * inversion + overlap) / pulled,
+                "drain_charge": 0.4 * inversion}
 
     # RELEASE
     # The outputs' difference obeys C_diff dV/dt = (gm_lp + gm_ln - gds_mrl) V + i, and the decision weighs a current
@@ -345,12 +355,16 @@ class Comparator:
             lower_current = np.array([nmos.at("id_w", lower.l, value) for value in grid]) * width(lower)
             self.shared[key] = {
                 "pitch": grid[1],
-                "reset_current": [float(value) for value in np.array([nmos.at("id_w", reset.l, value) for value in grid]) * width(reset)],
+                "reset_current": [float(value)
+                                  for value in np.array([nmos.at("id_w", reset.l, value)
+                                                         for value in grid]) * width(reset)],
                 "reset_vt": nmos.at("vt", reset.l, nmos.vdd / 2),
                 "reset_slope": 1 / nmos.peak_gm_id(reset.l),  # n UT
                 "table_vds": nmos.vdd / 2,
                 "lower_current": [float(value) for value in lower_current],
-                "lower_gm": [float(value) for value in np.array([nmos.at("gm_id", lower.l, value) for value in grid]) * lower_current],
+                "lower_gm": [float(value)
+                             for value in np.array([nmos.at("gm_id", lower.l, value)
+                                                    for value in grid]) * lower_current],
             }
         return self.shared[key]
 
@@ -387,7 +401,8 @@ class Comparator:
         gate = vdd
         if reset_current(gate, vdd / 2)[0] + read(tables["lower_current"], vdd / 2) <= upper:
             raise ModelError(f"{corner.name}: mrl does not hold the outputs against the latch PMOS with fn at VDD")
-        level = brentq(lambda value: reset_current(gate, value)[0] + read(tables["lower_current"], value) - upper, 1e-6, vdd / 2, xtol=1e-6)
+        level = brentq(lambda value: reset_current(gate, value)[0] + read(tables["lower_current"], value) - upper, 1e-6,
+                       vdd / 2, xtol=1e-6)
 
         # The common mode takes linearised backward Euler steps, which stay stable where mrl's gds is large.
         time = exponent = 0.0
@@ -395,7 +410,8 @@ class Comparator:
         rows = []
         while exponent - lowest[0] < RELEASE_DECAY:
             if time > RELEASE_LONGEST:
-                raise ModelError(f"{corner.name}: the latch does not regenerate within {RELEASE_LONGEST * 1e9:g} ns of the release")
+                raise ModelError(f"{corner.name}: the latch does not regenerate within {RELEASE_LONGEST * 1e9:g} ns "
+                                 "of the release")
             current, gds = reset_current(gate, level)
             gm = reset_gm(gate, level)
             gm_lower = read(tables["lower_gm"], level)
@@ -404,7 +420,8 @@ class Comparator:
             if exponent < lowest[0]:
                 lowest = (exponent, gate)
             step = min(RELEASE_STEP, RELEASE_EXPONENT / max(abs(growth), 1e-3))
-            level += step * (upper - current - read(tables["lower_current"], level)) / (common + step * (gds + gm_lower))
+            level += step * (upper - current
+                             - read(tables["lower_current"], level)) / (common + step * (gds + gm_lower))
             exponent += growth * step
             gate = max(gate - slew * step, floor)
             time += step
@@ -415,7 +432,8 @@ class Comparator:
         def integral(values):
             return float(np.trapezoid(weight * values, times))
 
-        return {"conversion": integral(gm), "signal": integral(gm * (peak - gates)), "span": integral(np.ones_like(times)),
+        return {"conversion": integral(gm), "signal": integral(gm * (peak - gates)),
+                "span": integral(np.ones_like(times)),
                 "latch_n": integral(gm_lower), "turn_v": lowest[1]}
 
     # ONE CORNER
@@ -435,7 +453,8 @@ class Comparator:
 
         # preamplifier peak and gain
         begin = self.start(corner, vdd, pre)
-        lift = begin["drain_charge"] + caps["reset_overlap"] * vdd - self.wiring["fn_tail"] * (begin["reset_node_v"] - pre["tail_node_v"])
+        lift = (begin["drain_charge"] + caps["reset_overlap"] * vdd
+                - self.wiring["fn_tail"] * (begin["reset_node_v"] - pre["tail_node_v"]))
         peak = vdd + lift / caps["fn"]
         share = caps["fn"] / caps["fn_diff"]
         release = self.release(corner, vdd, lat, caps, peak, side / caps["fn"], pre["tail_node_v"])
@@ -461,14 +480,17 @@ class Comparator:
         held = self.held_current(corner, vdd) if with_loads else 0.0
         loads = p.sigma_vt(area("reset_pre")) * held / caps["fn_diff"] * CLOCK_EDGE / vdd / gain
         reset = rss(n.sigma_vt(area("reset_latch")), n.sigma_beta(area("reset_latch")) / lat["reset_gm_id"]) / gain
-        upper = rss(lat["latch_gm_id"] * p.sigma_vt(area("latch_p")), p.sigma_beta(area("latch_p"))) * lat["latch_current"]
+        upper = (rss(lat["latch_gm_id"] * p.sigma_vt(area("latch_p")), p.sigma_beta(area("latch_p")))
+                 * lat["latch_current"])
         latch_p = upper * release["span"] / release["conversion"] / gain
-        latch_n = rss(n.sigma_vt(area("latch_n")), n.sigma_beta(area("latch_n")) / lat["latch_n_gm_id"]) * release["latch_n"] / release["conversion"] / gain
+        latch_n = (rss(n.sigma_vt(area("latch_n")), n.sigma_beta(area("latch_n")) / lat["latch_n_gm_id"])
+                   * release["latch_n"] / release["conversion"] / gain)
         terms = {"pair": pair, "loads": loads, "reset_latch": reset, "latch_p": latch_p, "latch_n": latch_n}
 
         return {
             "vdd": vdd, "cm": corner.vdd / 2, **pre, **lat, "gain": gain,
-            "c_fn": caps["fn"], "c_out": caps["out"], "tau": tau, "peak_v": peak, "share": share, "turn_v": release["turn_v"],
+            "c_fn": caps["fn"], "c_out": caps["out"], "tau": tau, "peak_v": peak, "share": share,
+            "turn_v": release["turn_v"],
             "reset_node_v": begin["reset_node_v"], "t_settle": begin["t_settle"],
             "t_integration": integration, "t_release": release_time, "t_regeneration": regeneration, "t_logic": logic,
             "delay": begin["t_settle"] + integration + release_time + regeneration + logic,
@@ -490,7 +512,8 @@ class Comparator:
             "offset_sigma_mv": nominal["sigma"] * 1e3,
             "offset_terms_mv": {name: value * 1e3 for name, value in nominal["terms"].items()},
             "delay_ns": nominal["delay"] * 1e9,
-            "delay_parts_ns": {name: nominal[f"t_{name}"] * 1e9 for name in ("settle", "integration", "release", "regeneration", "logic")},
+            "delay_parts_ns": {name: nominal[f"t_{name}"] * 1e9
+                               for name in ("settle", "integration", "release", "regeneration", "logic")},
             "psrr_db": 20 * math.log10(step / shift),
             "psrr_latch_db": 20 * math.log10(step / latch_shift),
             "psrr_worst_of_samples_db": 20 * math.log10(step / (worst * shift)),
@@ -605,18 +628,23 @@ def size(technology, budget=Budget(), parasitics="layout", base=None):
         raise BudgetError(f"no sizing of {kit} meets {target}: offset sigma binds, since the largest input pair alone "
                           f"gives {least_bound * 1e3:.3g} mV from its threshold mismatch", "offset_sigma")
     if not math.isfinite(least_sigma):
-        raise BudgetError(f"no sizing of {kit} could be evaluated; the last error was: {failures[-1] if failures else 'none'}", "model")
+        raise BudgetError(f"no sizing of {kit} could be evaluated; the last error was: "
+                          f"{failures[-1] if failures else 'none'}", "model")
     if not sigma_met:
-        raise BudgetError(f"no sizing of {kit} meets {target}: offset sigma binds, the least predicted being {least_sigma * 1e3:.3g} mV", "offset_sigma")
+        raise BudgetError(f"no sizing of {kit} meets {target}: offset sigma binds, the least predicted being "
+                          f"{least_sigma * 1e3:.3g} mV", "offset_sigma")
     if not delay_met:
-        raise BudgetError(f"no sizing of {kit} meets {target}: delay binds, the least predicted being {least_delay * 1e9:.3g} ns", "delay")
-    raise BudgetError(f"no sizing of {kit} meets {target}: offset sigma and delay bind together, though each is met alone", "offset_sigma_and_delay")
+        raise BudgetError(f"no sizing of {kit} meets {target}: delay binds, the least predicted being "
+                          f"{least_delay * 1e9:.3g} ns", "delay")
+    raise BudgetError(f"no sizing of {kit} meets {target}: offset sigma and delay bind together, though "
+                      "each is met alone", "offset_sigma_and_delay")
 
 
 # RECORD
 def record_text(kit, devices, origin):
     header = [f"# Sizing of the double-tail comparator on {kit}, {origin}.",
-              "# W is the width of one finger in um, L in um. A device of \"units\" > 1 is drawn as that many equal instances."]
+              "# W is the width of one finger in um, L in um. A device of \"units\" > 1 is drawn as that many "
+              "equal instances."]
     return shared_record_text(kit, devices, list(DEFAULTS), header, NOTES)
 
 
@@ -648,23 +676,31 @@ def markdown(summary):
     lines = [f"# {summary['cell']} on {summary['kit']}, {'sized' if summary['mode'] == 'size' else 'predicted'}", ""]
     if summary["budget"]:
         lines += [f"Budget: offset sigma at most {summary['budget']['offset_sigma_mv']:g} mV and delay at most "
-                  f"{summary['budget']['delay_ns']:g} ns at the worst corner. Gate area {summary['gate_area_um2']:.1f} um2.", ""]
+                  f"{summary['budget']['delay_ns']:g} ns at the worst corner. Gate area "
+                  f"{summary['gate_area_um2']:.1f} um2.", ""]
     else:
         lines += [f"Record {summary['source']}. Gate area {summary['gate_area_um2']:.1f} um2.", ""]
     wiring = summary["wiring_ff"]
-    lines += [f"Parasitics: {summary['parasitics']} (wiring on fn and fp {wiring['fn']:g} fF to still nets, {wiring['fn_tail']:g} fF to the tail node and "
-              f"{wiring['fn_fp']:g} fF between them; on outp and outn {wiring['out']:g} fF to still nets and {wiring['out_out']:g} fF between them).", ""]
+    lines += [f"Parasitics: {summary['parasitics']} (wiring on fn and fp {wiring['fn']:g} fF to still nets, "
+              f"{wiring['fn_tail']:g} fF to the tail node and "
+              f"{wiring['fn_fp']:g} fF between them; on outp and outn {wiring['out']:g} fF to still nets and "
+              f"{wiring['out_out']:g} fF between them).", ""]
     lines += ["| Device | Type | W (um) | L (um) | nf | units |", "|---|---|---|---|---|---|"]
     for role in ("in_p", "tail_pre", "reset_latch", "latch_p", "latch_n"):
         device = summary["devices"][role]
-        lines.append(f"| {role} | {device['type']} | {device['w']:g} | {device['l']:g} | {device['nf']} | {device['units']} |")
-    lines += ["", "| Corner | VDD (V) | Tail (uA) | Pair gm/ID (S/A) | Gain | Offset sigma (mV) | Delay (ns) | PSRR, one sigma (dB) | PSRR, worst of 40 (dB) |",
+        lines.append(f"| {role} | {device['type']} | {device['w']:g} | {device['l']:g} | {device['nf']} | "
+                     f"{device['units']} |")
+    lines += ["", "| Corner | VDD (V) | Tail (uA) | Pair gm/ID (S/A) | Gain | Offset sigma (mV) | Delay (ns) | PSRR, "
+                  "one sigma (dB) | PSRR, worst of 40 (dB) |",
               "|---|---|---|---|---|---|---|---|---|"]
     for name, entry in summary["corners"].items():
-        lines.append(f"| {name} | {entry['vdd']:g} | {entry['tail_current_ua']:.1f} | {entry['pair_gm_id']:.1f} | {entry['gain']:.1f} | "
-                     f"{entry['offset_sigma_mv']:.2f} | {entry['delay_ns']:.2f} | {entry['psrr_db']:.1f} | {entry['psrr_worst_of_samples_db']:.1f} |")
+        lines.append(f"| {name} | {entry['vdd']:g} | {entry['tail_current_ua']:.1f} | {entry['pair_gm_id']:.1f} | "
+                     f"{entry['gain']:.1f} | "
+                     f"{entry['offset_sigma_mv']:.2f} | {entry['delay_ns']:.2f} | {entry['psrr_db']:.1f} | "
+                     f"{entry['psrr_worst_of_samples_db']:.1f} |")
     lines += ["", "| Corner | Pair | Loads | Reset pair | Latch PMOS | Latch NMOS |", "|---|---|---|---|---|---|"]
     for name, entry in summary["corners"].items():
         terms = entry["offset_terms_mv"]
-        lines.append(f"| {name} | " + " | ".join(f"{terms[key]:.3f}" for key in ("pair", "loads", "reset_latch", "latch_p", "latch_n")) + " |")
+        cells = [f"{terms[key]:.3f}" for key in ("pair", "loads", "reset_latch", "latch_p", "latch_n")]
+        lines.append(f"| {name} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"

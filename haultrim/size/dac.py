@@ -202,7 +202,8 @@ def check_sizes(kit, devices, uniform=True):
     unit = replace(ladder_unit(devices), role="", units=1)
     for role in LADDER + ["ladder_dummy"]:
         if devices[role].kind != "p" or replace(devices[role], role="", units=1) != unit:
-            raise SizeError(f"{role} differs from the other ladder roles; every ladder role is one unit of the same size")
+            raise SizeError(f"{role} differs from the other ladder roles; every ladder role is one unit of "
+                            "the same size")
 
 
 # LADDER MODEL
@@ -211,9 +212,9 @@ def check_sizes(kit, devices, uniform=True):
 # it divides exactly for any potentials as long as both bus terminals sit at one F. A unit's mismatch is a change
 # of its conductance. Conductances are relative, 1 for a nominal unit.
 def bus_currents(conductances, iref=IREF, out_level=0.0, dump_level=0.0, dump_levels=None):
-    """Output and dump bus currents of the codes 0 to 7, shape (..., 8), for conductances of shape (..., 13) in LADDER order.
-    out_level and dump_level are the buses' F in A, relative to any common level. dump_levels, of shape (..., 8),
-    gives the dump bus's F at each code instead."""
+    """Output and dump bus currents of the codes 0 to 7, shape (..., 8), for conductances of shape (..., 13) in
+    LADDER order. out_level and dump_level are the buses' F in A, relative to any common level. dump_levels, of
+    shape (..., 8), gives the dump bus's F at each code instead."""
     g = np.asarray(conductances, dtype=float)
     if g.shape[-1] != len(LADDER):
         raise ModelError(f"the ladder has {len(LADDER)} units, not {g.shape[-1]}")
@@ -306,7 +307,8 @@ def ladder_conductances(devices):
     for role in LADDER:
         device = devices[role]
         if device.kind != "p" or abs(device.l - unit.l) > 1e-9:
-            raise ModelError(f"{role} is a {device.kind} device of L = {device.l:g} um, and the ladder model needs p devices of one length")
+            raise ModelError(f"{role} is a {device.kind} device of L = {device.l:g} um, and the ladder model needs p "
+                             "devices of one length")
         values.append(width(device) / width(unit))
     return np.array(values)
 
@@ -324,28 +326,33 @@ def monte_carlo(sigmas, conductances=None, mirror=None, dump_sigma=0.0, draws=DR
     mismatch and a random difference of the bus terminals, from a fixed seed. mirror holds the gain and gm/ID of
     each code 0 to 7 and the mirror's threshold and beta sigma. dump_sigma is the sigma of the dump bus's F, in A
     of one unit, one value or one for each magnitude 0 to 7 of the negative and the positive half (shape (2, 8)),
-    because the bus moves with the code and the ladder's end conducts more where the bus is high. Gives the DNL's mean, the sigma of each step's error and the median of the worst of SAMPLES."""
+    because the bus moves with the code and the ladder's end conducts more where the bus is high. Gives the DNL's
+    mean, the sigma of each step's error and the median of the worst of SAMPLES."""
     sigmas = np.asarray(sigmas, dtype=float)
     if sigmas.shape not in ((), (len(LADDER),)) or not np.all(np.isfinite(sigmas)) or np.any(sigmas < 0):
         raise ModelError("unit sigmas must be one finite value or one for each of the 13 units, none negative")
     dump_sigma = np.asarray(dump_sigma, dtype=float)
-    if dump_sigma.shape not in ((), (2, 8)) or not np.all(np.isfinite(dump_sigma)) or np.any(dump_sigma < 0) or draws < SAMPLES:
+    if (dump_sigma.shape not in ((), (2, 8)) or not np.all(np.isfinite(dump_sigma)) or np.any(dump_sigma < 0)
+            or draws < SAMPLES):
         raise ModelError(f"the bus sigma must be finite and not negative, and draws at least {SAMPLES}")
     mirror = mirror or {"gains": np.ones(8), "gm_id": np.zeros(8), "sigma_vt": 0.0, "sigma_beta": 0.0}
     if not all(math.isfinite(mirror[name]) and mirror[name] >= 0 for name in ("sigma_vt", "sigma_beta")):
         raise ModelError("the mirror sigmas must be finite and not negative")
     nominal = nominal_conductances() if conductances is None else np.asarray(conductances, dtype=float)
     generator = np.random.default_rng(seed)
-    conductances = nominal * (1 + np.broadcast_to(sigmas, (len(LADDER),)) * generator.standard_normal((draws, len(LADDER))))
+    conductances = nominal * (1 + np.broadcast_to(sigmas, (len(LADDER),))
+                              * generator.standard_normal((draws, len(LADDER))))
     beta, threshold = generator.standard_normal((2, draws, 1))
-    gains = np.asarray(mirror["gains"]) * (1 + mirror["sigma_beta"] * beta + np.asarray(mirror["gm_id"]) * mirror["sigma_vt"] * threshold)
+    gains = np.asarray(mirror["gains"]) * (1 + mirror["sigma_beta"] * beta
+                                           + np.asarray(mirror["gm_id"]) * mirror["sigma_vt"] * threshold)
     offset = generator.standard_normal(draws)[:, None] * np.ones(8)
     halves = np.broadcast_to(dump_sigma, (2, 8))
     if np.any(conductances <= 0):
         raise ModelError("a unit sigma this large draws conductances below zero")
     negative = bus_currents(conductances, dump_levels=offset * halves[0])[0]
     positive = bus_currents(conductances, dump_levels=offset * halves[1])[0]
-    figures = linearity(np.concatenate([signed_currents(negative)[..., :8], signed_currents(positive, gains)[..., 8:]], axis=-1))
+    figures = linearity(np.concatenate([signed_currents(negative)[..., :8], signed_currents(positive, gains)[..., 8:]],
+                                       axis=-1))
     dnl = figures["dnl"]
     step_sigma = np.std(figures["errors"], axis=0)
     return {"draws": draws, "seed": seed, "dnl_mean": float(np.mean(dnl)),
@@ -396,7 +403,8 @@ class Divider:
             vgs, vsb = gate - source, source
         vgs = min(max(vgs - shift, float(table.vgs[0])), corner.vdd)
         if table.vsb_body is None:
-            raise ModelError(f"{table.kit} {table.device} {table.corner}: the table has no body sweep; make tables writes it")
+            raise ModelError(f"{table.kit} {table.device} {table.corner}: the table has no body sweep; make "
+                             "tables writes it")
         vsb = min(max(vsb, 0.0), float(table.vsb_body[-1]))
         longest = float(table.lengths[-1])
         scale = 1.0 if device.l <= longest else longest / device.l
@@ -406,19 +414,22 @@ class Divider:
         """The source potential at which a PMOS with its gate at gate and its drain well below carries current."""
         top = corner.vdd
         if self.forward(corner, device, top, gate) <= current:
-            raise ModelError(f"{corner.name}: {device.role} can't carry {current * 1e6:.3g} uA with its gate at {gate:.3f} V")
+            raise ModelError(f"{corner.name}: {device.role} can't carry {current * 1e6:.3g} uA with its gate "
+                             f"at {gate:.3f} V")
         return brentq(lambda source: self.forward(corner, device, source, gate) - current, gate, top, xtol=1e-7)
 
     def pmos_gate(self, corner, device, source, current):
         """The gate potential at which a PMOS with its source at source carries current."""
         if self.forward(corner, device, source, 0.0) <= current:
-            raise ModelError(f"{corner.name}: {device.role} can't carry {current * 1e6:.3g} uA from {source:.3f} V even with its gate at vss")
+            raise ModelError(f"{corner.name}: {device.role} can't carry {current * 1e6:.3g} uA from {source:.3f} V "
+                             "even with its gate at vss")
         return brentq(lambda gate: self.forward(corner, device, source, gate) - current, 0.0, source, xtol=1e-7)
 
     def saturation(self, corner, device, source, gate, delta=1e-3):
         """VDS at saturation, 2/(gm/ID) and never below 4 UT, with gm/ID taken from the forward current."""
         current = self.forward(corner, device, source, gate)
-        gm_id = (self.forward(corner, device, source, gate - delta) - self.forward(corner, device, source, gate + delta)) / (2 * delta * current)
+        gm_id = (self.forward(corner, device, source, gate - delta)
+                 - self.forward(corner, device, source, gate + delta)) / (2 * delta * current)
         return max(2 / gm_id, 4 * thermal_voltage(corner.temp))
 
     # LADDER
@@ -431,8 +442,10 @@ class Divider:
         potentials = {"obus": bus, "dbus": bus}
         for node, level in levels.items():
             if self.forward(corner, unit, corner.vdd, 0.0) <= level:
-                raise ModelError(f"{corner.name}: the ladder can't carry {IREF * 1e6:g} uA below VDD with the buses at {bus:.3f} V")
-            potentials[node] = brentq(lambda source: self.forward(corner, unit, source, 0.0) - level, bus, corner.vdd, xtol=1e-7)
+                raise ModelError(f"{corner.name}: the ladder can't carry {IREF * 1e6:g} uA below VDD with the buses "
+                                 f"at {bus:.3f} V")
+            potentials[node] = brentq(lambda source: self.forward(corner, unit, source, 0.0) - level, bus, corner.vdd,
+                                      xtol=1e-7)
         return potentials
 
     @staticmethod
@@ -468,13 +481,15 @@ class Divider:
     def unit_sigmas(self, corner, bus):
         """Relative current sigma of every unit (LADDER order) with both buses at bus."""
         potentials = self.ladder(corner, bus)
-        sigmas, sensitivities = zip(*(self.unit_sigma(corner, potentials[upper], potentials[lower]) for _, upper, lower in UNITS))
+        sigmas, sensitivities = zip(*(self.unit_sigma(corner, potentials[upper], potentials[lower])
+                                      for _, upper, lower in UNITS))
         return np.array(sigmas), np.array(sensitivities), potentials
 
     def bus_slope(self, corner, bus, delta=1e-3):
         """dF/dV of one unit at a bus terminal, in A/V."""
         unit = ladder_unit(self.devices)
-        return (self.forward(corner, unit, bus + delta, 0.0) - self.forward(corner, unit, bus - delta, 0.0)) / (2 * delta)
+        return (self.forward(corner, unit, bus + delta, 0.0)
+                - self.forward(corner, unit, bus - delta, 0.0)) / (2 * delta)
 
     def bus_offset_dnl(self, corner, bus, offset=BUS_OFFSET):
         """DNL with the dump terminal offset from the output terminal, either way."""
@@ -579,7 +594,8 @@ class Divider:
     def mirror_codes(self, corner):
         """Gain and gm/ID of the mirror at the currents of codes 0 to 7, code 0 taken at code 1's."""
         points = [self.mirror(corner, max(code, 1) * STEP) for code in range(8)]
-        return {"gains": np.array([point["gain"] for point in points]), "gm_id": np.array([point["gm_id"] for point in points]),
+        return {"gains": np.array([point["gain"] for point in points]),
+                "gm_id": np.array([point["gm_id"] for point in points]),
                 "sigma_vt": points[-1]["sigma_vt"], "sigma_beta": points[-1]["sigma_beta"],
                 "dnl": float(ladder_linearity(nominal_conductances(), [point["gain"] for point in points])["dnl"])}
 
@@ -589,18 +605,22 @@ class Divider:
         A short cg_out works at 0.03 to 0.3 V, where its current is a fraction of the table's."""
         curves = self.curves(device.kind, corner)
         vgs = min(max(source - gate, float(curves.table.vgs[1])), corner.vdd)
-        gds_id = self.read(curves, "gm_id", device.l, vgs, check=False) / self.read(curves, "gm_gds", device.l, vgs, check=False)
+        gds_id = (self.read(curves, "gm_id", device.l, vgs, check=False)
+                  / self.read(curves, "gm_gds", device.l, vgs, check=False))
         return math.exp(-gds_id * (corner.vdd / 2 - max(source - drain, 0.0)))
 
     def cascode_current(self, corner, device, gate, source, drain):
-        return self.forward(corner, device, source, gate) * self.drain_factor(corner, device, source, gate, drain) - self.forward(corner, device, drain, gate)
+        return (self.forward(corner, device, source, gate) * self.drain_factor(corner, device, source, gate, drain)
+                - self.forward(corner, device, drain, gate))
 
     def cascode_source(self, corner, device, gate, drain, current):
         """The source potential of a PMOS that carries current into drain, F(source) - F(drain) in saturation and
         triode alike, with F(source) taken at the device's own VDS."""
         if self.cascode_current(corner, device, gate, corner.vdd, drain) <= current:
-            raise ModelError(f"{corner.name}: {device.role} can't carry {current * 1e6:.3g} uA into {drain:.3f} V with its gate at {gate:.3f} V")
-        return brentq(lambda source: self.cascode_current(corner, device, gate, source, drain) - current, drain, corner.vdd, xtol=1e-7)
+            raise ModelError(f"{corner.name}: {device.role} can't carry {current * 1e6:.3g} uA into {drain:.3f} V with "
+                             f"its gate at {gate:.3f} V")
+        return brentq(lambda source: self.cascode_current(corner, device, gate, source, drain) - current, drain,
+                      corner.vdd, xtol=1e-7)
 
     def output_bus(self, corner, mirror=None):
         """The output bus at codes -1, +1, -7 and +7, its lowest and highest, and the saturation margin of cg_out at
@@ -618,7 +638,8 @@ class Divider:
                 bus = self.cascode_source(corner, device, vcas, ocas, current)
                 levels[sign * magnitude] = {"obus": bus, "ocas": ocas}
                 margins[sign * magnitude] = bus - self.saturation(corner, device, bus, vcas) - ocas
-        return {"obus_low": min(levels[-1]["obus"], levels[1]["obus"]), "obus_high": max(levels[-7]["obus"], levels[7]["obus"]),
+        return {"obus_low": min(levels[-1]["obus"], levels[1]["obus"]),
+                "obus_high": max(levels[-7]["obus"], levels[7]["obus"]),
                 "cascode_margin": min(margins[-7], margins[7]), "cascode_margin_low_code": min(margins[-1], margins[1]),
                 "ocas_full": max(levels[-7]["ocas"], levels[7]["ocas"]), "codes": levels, "vcas": vcas}
 
@@ -639,7 +660,8 @@ class Divider:
         codes = self.mirror_codes(corner)
         conductances = ladder_conductances(self.devices)
         nominal = ladder_linearity(conductances, codes["gains"])
-        slopes = [[self.bus_slope(corner, bus["codes"][sign * max(magnitude, 1)]["obus"]) for magnitude in range(8)] for sign in (-1, 1)]
+        slopes = [[self.bus_slope(corner, bus["codes"][sign * max(magnitude, 1)]["obus"]) for magnitude in range(8)]
+                  for sign in (-1, 1)]
         dump_sigma = np.array(slopes) * self.amplifier_offset(corner)
         spread = monte_carlo(sigmas, conductances, codes, dump_sigma, draws, seed)
         offset = max(self.bus_offset_dnl(corner, bus["obus_low"]), self.bus_offset_dnl(corner, bus["obus_high"]))
@@ -656,7 +678,8 @@ class Divider:
             "unit_sigma_percent": float(sigmas[worst]) * 100, "unit_sigma_role": LADDER[worst],
             "unit_sigmas_percent": {role: float(value) * 100 for role, value in zip(LADDER, sigmas)},
             "unit_vt_sensitivity": float(max(np.max(np.abs(low_sensitivities)), np.max(np.abs(high_sensitivities)))),
-            "mirror_vgs_v": mirror["vgs"], "mirror_gain_error_percent": mirror["gain_error"] * 100, "mirror_dnl_lsb": codes["dnl"],
+            "mirror_vgs_v": mirror["vgs"], "mirror_gain_error_percent": mirror["gain_error"] * 100,
+            "mirror_dnl_lsb": codes["dnl"],
             "mirror_gains": [float(value) for value in codes["gains"]],
             "mirror_sigma_percent": mirror["gain_sigma"] * 100,
             "switch_drop_v": self.switch_drop(corner, FULL_SCALE),
@@ -733,7 +756,8 @@ def unit_candidates(kit, shortest):
     least, grid = rules(kit)
     lengths = [length for length in entry.lengths if shortest - 1e-9 <= length <= UNIT_LONGEST]
     widths = sorted({max(snap(value, grid), least) for value in UNIT_WIDTHS})
-    units = [record.Device("leg2_upper", "p", w, l, nf, 1) for l, w, nf in itertools.product(lengths, widths, UNIT_FINGERS)]
+    units = [record.Device("leg2_upper", "p", w, l, nf, 1)
+             for l, w, nf in itertools.product(lengths, widths, UNIT_FINGERS)]
     return sorted(units, key=lambda unit: (width(unit) * unit.l, width(unit) / unit.l))
 
 
@@ -741,14 +765,16 @@ def cascode_candidates(kit, role):
     least, grid = rules(kit)
     widths = sorted({max(snap(value, grid), least) for value in CASCODE_WIDTHS})
     lengths = [length for length in kits.get(kit).lengths if CASCODE_LENGTHS[role] - 1e-9 <= length <= CASCODE_LONGEST]
-    devices = [record.Device(role, "p", w, l, nf, 1) for l, w, nf in itertools.product(lengths, widths, CASCODE_FINGERS)]
+    devices = [record.Device(role, "p", w, l, nf, 1)
+               for l, w, nf in itertools.product(lengths, widths, CASCODE_FINGERS)]
     return sorted(devices, key=lambda device: width(device) * device.l)
 
 
 def mirror_candidates(kit):
     least, grid = rules(kit)
     widths = sorted({max(snap(value, grid), least) for value in MIRROR_WIDTHS})
-    devices = [record.Device("mirror_in", "n", w, l, nf, MIRROR_UNITS) for l, w, nf in itertools.product(MIRROR_LENGTHS, widths, MIRROR_FINGERS)]
+    devices = [record.Device("mirror_in", "n", w, l, nf, MIRROR_UNITS)
+               for l, w, nf in itertools.product(MIRROR_LENGTHS, widths, MIRROR_FINGERS)]
     return sorted(devices, key=lambda device: (width(device) * device.l, device.l))
 
 
@@ -787,9 +813,12 @@ def choose_mirror(technology, devices, budget, order):
         if not missed and vgs < chosen_vgs - 1e-3:
             chosen, chosen_vgs = trial, vgs
     if chosen is None:
-        raise BudgetError(f"no sign mirror of {technology.name} meets a gain sigma of {budget.mirror_sigma * 100:g} percent and a gain error "
-                          f"of {budget.mirror_error * 100:g} percent at full scale with at most {budget.systematic_dnl:g} LSB of DNL from its gain at each code "
-                          f"(candidates missed {', '.join(f'{name} by {count}' for name, count in failures.most_common())})",
+        raise BudgetError(f"no sign mirror of {technology.name} meets a gain sigma of {budget.mirror_sigma * 100:g} "
+                          "percent and a gain error "
+                          f"of {budget.mirror_error * 100:g} percent at full scale with at most "
+                          f"{budget.systematic_dnl:g} LSB of DNL from its gain at each code "
+                          "(candidates missed "
+                          f"{', '.join(f'{name} by {count}' for name, count in failures.most_common())})",
                           failures.most_common(1)[0][0] if failures else "model")
     return chosen
 
@@ -803,7 +832,8 @@ def choose_switches(technology, devices, budget, order):
         model = Divider(technology, trial)
         if all(model.switch_drop(corner, FULL_SCALE) <= budget.switch_drop for corner in order):
             return trial
-    raise BudgetError(f"no sign switch of {technology.name} drops less than {budget.switch_drop * 1e3:g} mV at full scale", "switch_drop")
+    raise BudgetError(f"no sign switch of {technology.name} drops less than {budget.switch_drop * 1e3:g} mV "
+                      "at full scale", "switch_drop")
 
 
 def choose_output_cascode(technology, devices, budget, order):
@@ -821,7 +851,8 @@ def choose_output_cascode(technology, devices, budget, order):
         if bus < best_bus - 1e-3:
             best, best_bus = trial, bus
     if best is None:
-        raise BudgetError(f"no cg_out of {technology.name} could be evaluated; the last error was: {failures.get('model')}", "model")
+        raise BudgetError(f"no cg_out of {technology.name} could be evaluated; the last error was: "
+                          f"{failures.get('model')}", "model")
     return best
 
 
@@ -842,7 +873,8 @@ def choose_unit(technology, devices, budget, order):
             continue
         # the unit's own beta mismatch is a floor under its current sigma
         cell = gate_area(with_unit(devices, unit))
-        missed = violations(kit, {"unit_sigma_percent": 100 * mismatch.sigma_beta(area) / math.sqrt(2), "gate_area_um2": cell}, budget)
+        missed = violations(kit, {"unit_sigma_percent": 100 * mismatch.sigma_beta(area) / math.sqrt(2),
+                                  "gate_area_um2": cell}, budget)
         if missed:
             failures.update(missed)
             continue
@@ -855,7 +887,8 @@ def choose_unit(technology, devices, budget, order):
                 missed = violations(kit, {"vdd": corner.vdd, "n0_v": top}, budget)
                 if missed:
                     break
-                sigma = max(float(np.max(model.unit_sigmas(corner, bus[level])[0])) for level in ("obus_low", "obus_high"))
+                sigma = max(float(np.max(model.unit_sigmas(corner, bus[level])[0]))
+                            for level in ("obus_low", "obus_high"))
                 missed = violations(kit, {"unit_sigma_percent": sigma * 100}, budget)
                 if missed:
                     least_sigma = min(least_sigma, (sigma, corner.name, unit), key=lambda entry: entry[0])
@@ -876,7 +909,8 @@ def choose_unit(technology, devices, budget, order):
         if least_sigma[2] is not None:
             closest = f"; the least unit sigma at a corner was {least_sigma[0] * 100:.2f} percent, at {least_sigma[1]}"
         missed = ", ".join(f"{name} by {count}" for name, count in failures.most_common())
-        raise BudgetError(f"no ladder unit of {kit} meets the unit sigma of {budget.unit_sigma * 100:g} percent with {budget.headroom:g} V of headroom "
+        raise BudgetError(f"no ladder unit of {kit} meets the unit sigma of {budget.unit_sigma * 100:g} percent with "
+                          f"{budget.headroom:g} V of headroom "
                           f"and a W/L of at least {least_aspect(kit):g} (candidates missed {missed}{closest})", binding)
     return with_unit(devices, pick_unit(feasible))
 
@@ -896,14 +930,17 @@ def choose_dump_cascode(technology, devices, budget, order):
         model = Divider(technology, trial)
         try:
             missed = [name for corner in order
-                      for name in violations(technology.name, {"damp_v": model.dump_gate(corner, model.output_bus(corner)["obus_low"])}, budget)]
+                      for name in violations(technology.name,
+                                             {"damp_v": model.dump_gate(corner, model.output_bus(corner)["obus_low"])},
+                                             budget)]
         except (SizeError, TableError) as error:
             failures.setdefault("model", str(error))
             continue
         if not missed:
             return trial
         failures.setdefault("damp", candidate)
-    raise BudgetError(f"no cg_dump of {technology.name} keeps the amplifier's output above {budget.damp_floor:g} V at {(IREF - STEP) * 1e6:g} uA",
+    raise BudgetError(f"no cg_dump of {technology.name} keeps the amplifier's output above {budget.damp_floor:g} V at "
+                      f"{(IREF - STEP) * 1e6:g} uA",
                       _binding(failures, ("damp",)))
 
 
@@ -933,7 +970,8 @@ def size(technology, budget=Budget(), draws=DRAWS):
     devices = choose_dump_cascode(technology, devices, budget, order)
     for name, figures in predict(technology, devices, draws=draws).items():
         if figures["dnl_worst_of_samples_lsb"] > budget.dnl_samples:
-            raise BudgetError(f"the sizing of {technology.name} gives a median worst DNL of {figures['dnl_worst_of_samples_lsb']:.3f} LSB "
+            raise BudgetError(f"the sizing of {technology.name} gives a median worst DNL of "
+                              f"{figures['dnl_worst_of_samples_lsb']:.3f} LSB "
                               f"over {SAMPLES} samples at {name}, above {budget.dnl_samples:g} LSB", "dnl_samples")
     return devices
 
@@ -941,8 +979,10 @@ def size(technology, budget=Budget(), draws=DRAWS):
 # RECORD
 def record_text(kit, devices, origin):
     header = [f"# Sizing of ht_dac on {kit}, {origin}.",
-              "# W is the width of one finger in um, L in um. A device of \"units\" > 1 is drawn as that many equal instances.",
-              "# Every ladder role is one unit of the same size, and the record keeps them apart so that a fault can plant one."]
+              "# W is the width of one finger in um, L in um. A device of \"units\" > 1 is drawn as that many "
+              "equal instances.",
+              "# Every ladder role is one unit of the same size, and the record keeps them apart so that a fault "
+              "can plant one."]
     return shared_record_text(kit, devices, ROLES, header, NOTES)
 
 
@@ -952,11 +992,13 @@ def write_record(path, kit, devices, origin):
 
 # REPORT
 LIMITS_OF_THE_MODEL = [
-    "The ladder is exact in the pseudo-voltage model, so the nominal DNL comes from the mirror's gain at each code alone. "
+    "The ladder is exact in the pseudo-voltage model, so the nominal DNL comes from the mirror's gain at "
+    "each code alone. "
     "BSIM4 (SKY130) divides with an error of 1 to 2 percent of a leg's current that the model does not hold.",
     "The mirror's gain error at low current comes from the tables' gds at VDS = VDD/2, scaled by length beyond 4 um.",
     "vcas is the dac bench's at each corner, not a solution of the bias devices.",
-    "The amplifier enters only through the threshold mismatch of its input pair and mirror load, as a random difference "
+    "The amplifier enters only through the threshold mismatch of its input pair and mirror load, as a "
+    "random difference "
     "of the bus terminals. Its gain and settling are not modelled.",
 ]
 
@@ -966,7 +1008,9 @@ def report(technology, devices, budget=None, mode="size", source=None, draws=DRA
     unit = ladder_unit(devices)
     kit = technology.name
     for figures in predictions.values():
-        figures["missed"] = violations(kit, {**figures, "unit_aspect": width(unit) / unit.l, "gate_area_um2": gate_area(devices)}, budget or Budget())
+        figures["missed"] = violations(kit,
+                                       {**figures, "unit_aspect": width(unit) / unit.l,
+                                        "gate_area_um2": gate_area(devices)}, budget or Budget())
     worst = {
         "unit_sigma_percent": max(entry["unit_sigma_percent"] for entry in predictions.values()),
         "headroom_v": min(entry["headroom_v"] for entry in predictions.values()),
@@ -975,18 +1019,25 @@ def report(technology, devices, budget=None, mode="size", source=None, draws=DRA
     }
     budget_entry = None
     if budget is not None:
-        budget_entry = {"unit_sigma_percent": budget.unit_sigma * 100, "mirror_sigma_percent": budget.mirror_sigma * 100,
-                        "headroom_v": budget.headroom, "damp_floor_v": budget.damp_floor, "dnl_samples_lsb": budget.dnl_samples, "mirror_error_percent": budget.mirror_error * 100,
-                        "switch_drop_mv": budget.switch_drop * 1e3, "least_aspect": least_aspect(kit), "gate_area_um2": budget.area}
+        budget_entry = {"unit_sigma_percent": budget.unit_sigma * 100,
+                        "mirror_sigma_percent": budget.mirror_sigma * 100,
+                        "headroom_v": budget.headroom, "damp_floor_v": budget.damp_floor,
+                        "dnl_samples_lsb": budget.dnl_samples, "mirror_error_percent": budget.mirror_error * 100,
+                        "switch_drop_mv": budget.switch_drop * 1e3, "least_aspect": least_aspect(kit),
+                        "gate_area_um2": budget.area}
     return {
-        "kit": kit, "cell": CELL, "mode": mode, "source": source, "vcas_v": [min(entry["vcas_v"] for entry in predictions.values()), max(entry["vcas_v"] for entry in predictions.values())],
+        "kit": kit, "cell": CELL, "mode": mode, "source": source,
+        "vcas_v": [min(entry["vcas_v"] for entry in predictions.values()),
+                   max(entry["vcas_v"] for entry in predictions.values())],
         "monte_carlo": {"draws": draws, "seed": seed, "samples": SAMPLES},
         "budget": budget_entry,
         "devices": {role: {"type": device.kind, "w": device.w, "l": device.l, "nf": device.nf, "units": device.units}
                     for role, device in devices.items()},
         "unit_aspect": width(unit) / unit.l,
         "gate_area_um2": {"ladder": gate_area(devices, set(LADDER) | {"ladder_dummy"}),
-                          "sign": gate_area(devices, {"mirror_in", "mirror_out", "mirror_dummy", "sign_p", "sign_n", "mirror_off", "cg_out", "cg_dump"}),
+                          "sign": gate_area(devices,
+                                            {"mirror_in", "mirror_out", "mirror_dummy", "sign_p", "sign_n",
+                                             "mirror_off", "cg_out", "cg_dump"}),
                           "cell": gate_area(devices)},
         "worst": worst,
         "corners": predictions,
@@ -1000,39 +1051,57 @@ def markdown(summary):
     areas = summary["gate_area_um2"]
     if summary["budget"]:
         budget = summary["budget"]
-        lines += [f"Budget: unit current sigma at most {budget['unit_sigma_percent']:g} percent, n0 at least {budget['headroom_v']:g} V below VDD, "
-                  f"damp at least {budget['damp_floor_v']:g} V, median worst DNL of {summary['monte_carlo']['samples']} samples at most "
-                  f"{budget['dnl_samples_lsb']:g} LSB, unit W/L at least {budget['least_aspect']:g}, mirror gain sigma at most {budget['mirror_sigma_percent']:g} percent "
-                  f"and gain error at most {budget['mirror_error_percent']:g} percent, sign switch drop at most {budget['switch_drop_mv']:g} mV at full scale, "
+        lines += [f"Budget: unit current sigma at most {budget['unit_sigma_percent']:g} percent, n0 at least "
+                  f"{budget['headroom_v']:g} V below VDD, "
+                  f"damp at least {budget['damp_floor_v']:g} V, median worst DNL of "
+                  f"{summary['monte_carlo']['samples']} samples at most "
+                  f"{budget['dnl_samples_lsb']:g} LSB, unit W/L at least {budget['least_aspect']:g}, mirror gain sigma "
+                  f"at most {budget['mirror_sigma_percent']:g} percent "
+                  f"and gain error at most {budget['mirror_error_percent']:g} percent, sign switch drop at most "
+                  f"{budget['switch_drop_mv']:g} mV at full scale, "
                   f"gate area at most {budget['gate_area_um2']:g} um2.", ""]
     else:
         lines += [f"Record {summary['source']}.", ""]
-    lines += [f"Gate area {areas['cell']:.0f} um2 ({areas['ladder']:.0f} um2 in the ladder and its dummies, {areas['sign']:.0f} um2 in the "
-              f"common-gate devices and the sign circuit). vcas {summary['vcas_v'][0]:g} to {summary['vcas_v'][1]:g} V. "
+    lines += [f"Gate area {areas['cell']:.0f} um2 ({areas['ladder']:.0f} um2 in the ladder and its dummies, "
+              f"{areas['sign']:.0f} um2 in the "
+              f"common-gate devices and the sign circuit). vcas {summary['vcas_v'][0]:g} to "
+              f"{summary['vcas_v'][1]:g} V. "
               f"Monte Carlo of {summary['monte_carlo']['draws']} draws, seed {summary['monte_carlo']['seed']}.", ""]
     lines += ["| Device | Type | W (um) | L (um) | nf | units |", "|---|---|---|---|---|---|"]
     for role in ("leg2_upper", "cg_out", "cg_dump", "mirror_in", "sign_p", "sign_n"):
         device = summary["devices"][role]
-        lines.append(f"| {role} | {device['type']} | {device['w']:g} | {device['l']:g} | {device['nf']} | {device['units']} |")
-    lines += ["", "| Corner | vcas (V) | obus at -7 (V) | obus at -1 (V) | obus at +1 (V) | obus at +7 (V) |", "|---|---|---|---|---|---|"]
+        lines.append(f"| {role} | {device['type']} | {device['w']:g} | {device['l']:g} | {device['nf']} | "
+                     f"{device['units']} |")
+    lines += ["", "| Corner | vcas (V) | obus at -7 (V) | obus at -1 (V) | obus at +1 (V) | obus at +7 (V) |",
+              "|---|---|---|---|---|---|"]
     for name, entry in summary["corners"].items():
         codes = entry["obus_codes_v"]
-        lines.append(f"| {name} | {entry['vcas_v']:.3f} | {codes['-7']:.3f} | {codes['-1']:.3f} | {codes['+1']:.3f} | {codes['+7']:.3f} |")
-    lines += ["", "| Corner | VDD (V) | obus (V) | n0 (V) | damp (V) | cg_out saturation margin at full scale (mV) | Switch drop (mV) | Unit sigma (%) | "
+        lines.append(f"| {name} | {entry['vcas_v']:.3f} | {codes['-7']:.3f} | {codes['-1']:.3f} | {codes['+1']:.3f} | "
+                     f"{codes['+7']:.3f} |")
+    lines += ["", "| Corner | VDD (V) | obus (V) | n0 (V) | damp (V) | cg_out saturation margin at full scale (mV) | "
+                  "Switch drop (mV) | Unit sigma (%) | "
               "Mirror VGS (V) | Mirror gain error (%) | Mirror sigma (%) |",
               "|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, entry in summary["corners"].items():
-        lines.append(f"| {name} | {entry['vdd']:g} | {entry['obus_low_v']:.3f} to {entry['obus_high_v']:.3f} | {entry['n0_low_v']:.3f} to {entry['n0_v']:.3f} | "
-                     f"{entry['damp_v']:.3f} | {entry['cascode_margin_v'] * 1e3:.0f} | {entry['switch_drop_v'] * 1e3:.0f} | {entry['unit_sigma_percent']:.2f} | {entry['mirror_vgs_v']:.3f} | "
+        lines.append(f"| {name} | {entry['vdd']:g} | {entry['obus_low_v']:.3f} to {entry['obus_high_v']:.3f} | "
+                     f"{entry['n0_low_v']:.3f} to {entry['n0_v']:.3f} | "
+                     f"{entry['damp_v']:.3f} | {entry['cascode_margin_v'] * 1e3:.0f} | "
+                     f"{entry['switch_drop_v'] * 1e3:.0f} | {entry['unit_sigma_percent']:.2f} | "
+                     f"{entry['mirror_vgs_v']:.3f} | "
                      f"{entry['mirror_gain_error_percent']:+.2f} | {entry['mirror_sigma_percent']:.2f} |")
-    lines += ["", "| Corner | Step (uA) | Full scale + (uA) | Full scale - (uA) | DNL, nominal (LSB) | DNL, 5 mV between buses (LSB) | "
-              "Bus difference for 0.05 LSB (mV) | Amplifier offset sigma (mV) | DNL mean (LSB) | Step sigma, largest (LSB) | "
+    lines += ["", "| Corner | Step (uA) | Full scale + (uA) | Full scale - (uA) | DNL, nominal (LSB) | DNL, 5 mV "
+                  "between buses (LSB) | "
+              "Bus difference for 0.05 LSB (mV) | Amplifier offset sigma (mV) | DNL mean (LSB) | Step sigma, "
+              "largest (LSB) | "
               "DNL, median worst of 40 (LSB) | DNL, median worst of 120 (LSB) | Missed |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, entry in summary["corners"].items():
-        lines.append(f"| {name} | {entry['lsb_ua']:.3f} | {entry['fullscale_pos_ua']:.2f} | {entry['fullscale_neg_ua']:.2f} | {entry['dnl_lsb']:.3f} | "
-                     f"{entry['bus_offset_dnl_lsb']:.3f} | {entry['bus_tolerance_mv']:.1f} | {entry['amplifier_offset_sigma_mv']:.1f} | "
+        lines.append(f"| {name} | {entry['lsb_ua']:.3f} | {entry['fullscale_pos_ua']:.2f} | "
+                     f"{entry['fullscale_neg_ua']:.2f} | {entry['dnl_lsb']:.3f} | "
+                     f"{entry['bus_offset_dnl_lsb']:.3f} | {entry['bus_tolerance_mv']:.1f} | "
+                     f"{entry['amplifier_offset_sigma_mv']:.1f} | "
                      f"{entry['dnl_mean_lsb']:.3f} | {entry['dnl_sigma_lsb']:.3f} | "
-                     f"{entry['dnl_worst_of_corner_lsb']:.3f} | {entry['dnl_worst_of_samples_lsb']:.3f} | {', '.join(entry['missed']) or 'none'} |")
+                     f"{entry['dnl_worst_of_corner_lsb']:.3f} | {entry['dnl_worst_of_samples_lsb']:.3f} | "
+                     f"{', '.join(entry['missed']) or 'none'} |")
     lines += ["", "Limits of the model:", ""] + [f"- {text}" for text in summary["limits_of_the_model"]]
     return "\n".join(lines) + "\n"

@@ -31,7 +31,7 @@ The sizes are in `sizing/sky130/ht_comparator.toml`, written by `haultrim size c
 
 The sized pair has 2.4 times the gate area of the hand sizing below. The hand sizing met every row of the specification, but its offset sigma of 2.42 mV at ss (2.70 mV over 200 samples) was above the design budget of 2 mV, and the sizer's model puts it at 2.77 mV. The hand sizing is kept as a test case of the sizer (`tests/cases/sky130_hand_comparator.toml`).
 
-### The hand sizing of step 1
+### Hand sizing
 
 The first record came from a short hand calculation on operating points of the kit's models at tt, 27 C, made by `doc/handcalc/comparator_devices.py`, and from sign-off runs:
 
@@ -106,7 +106,16 @@ Figures from `signoff run signoff/trim_sky130.toml` and `signoff run signoff/tri
 
 The one-sided kickback row is a stretch row and misses by design. It shows the shift that an unmatched target would add (see Driving the inputs). The larger input pair kicks back more than the hand sizing's (-19 to -24 mV), and the matched source leaves 0.58 to 0.80 mV of the systematic offset's 1 mV.
 
-The hand sizing gave, on the same benches (`.ci/run` on a fresh clone of commit 1271df7, two cores): offset sigma 1.90, 2.42 and 1.72 mV; systematic offset -0.177, -0.250 and -0.128 mV (-0.128, -0.214 and -0.055 mV with wire resistance); worst delay 2.81, 4.26 and 1.97 ns; worst psrr 47.7, 46.0 and 48.0 dB; sourced offset -0.385, -0.421 and -0.385 mV.
+The hand sizing gave these figures on the same benches (`.ci/run` on a fresh clone of commit 1271df7, two cores):
+
+| Row | tt | ss | ff |
+|---|---|---|---|
+| offset_sigma (mV) | 1.90 | 2.42 | 1.72 |
+| offset_systematic (mV) | -0.177 | -0.250 | -0.128 |
+| offset_systematic with wire resistance (mV) | -0.128 | -0.214 | -0.055 |
+| delay, worst sample (ns) | 2.81 | 4.26 | 1.97 |
+| psrr, worst sample (dB) | 47.7 | 46.0 | 48.0 |
+| sourced_offset (mV) | -0.385 | -0.421 | -0.385 |
 
 Of the offset bench's 4663 transients at ss, 1786 were probes run again in the long window, against 4 of 2625 at tt and none at ff. The sized comparator decides 10 mV beyond its trip point in up to 5.4 ns at ss, and the probes near the trip point decide later than the 6 ns window.
 
@@ -140,7 +149,7 @@ The matched kickback is exactly zero on the schematic, where both halves are ide
 - The psrr and ripple searches start from the run's own trip point and stay within 4 mV of it. A trip point beyond that window is printed at its edge.
 - Every run prints `transients`, `long_probes` (reruns in the long window) and `window_edges` (searches or delays that ended on an edge of their range).
 
-Every transient starts with q reset by an .ic, because the SR latch's state moves the trip point by about 40 uV through its load on outp and outn. The run is voided if it is not reset. Search transients use a 20 ps maximum step and delay transients 10 ps. Each window ends a whole number of 20 ps steps after the clock's rise has ended. The reason is ngspice's minimum step, 1e-11 of the maximum step (2e-22 s here). At the breakpoint where the rise ends, ngspice cuts the step to a tenth and doubles it back to the maximum, so a quiet circuit then steps on 10 ps + k 20 ps after that point. A stop time on that grid is reached a few ULP short, and the last step of about 2.5e-23 s fails with "Timestep too small", which voids the run. On seed 7301 at ss (`signoff sim signoff/trim_sky130.toml offset --corner ss --seed 7301 --samples 5 --at long_window_ns=23.95`), every run failed so, and a direct ngspice loop over stop times from 24.300 to 24.3975 ns in 2.5 ps steps failed at exactly 24.31, 24.33, 24.35, 24.37 and 24.39 ns. With `--samples 0`, long_window_ns of 23.953, 23.96 and 24 passed and 23.97 failed. The bench's stops lie halfway between grid points. An event that moves the grid late in a window can still bring the error back: a trial sizing hit it once at 24.4 ns. So it stays open on `signoff/pending` as haultrim:bench-final-step.
+Every transient starts with q reset by an .ic, because the SR latch's state moves the trip point by about 40 uV through its load on outp and outn. The run is voided if it is not reset. Search transients use a 20 ps maximum step and delay transients 10 ps. Each window ends a whole number of 20 ps steps after the clock's rise has ended, which keeps the stop time off ngspice's own step grid (see The final time step).
 
 ## Checks of the offset bench
 
@@ -148,6 +157,10 @@ Every transient starts with q reset by an .ic, because the SR latch's state move
 - `tests/test_offset_bench.py` runs the bench on copies of the schematic through `signoff sim`. A copy with 600 and 640 fF on fn and fp decides in 11.3 ns at tt and has an offset of -3.53 mV. Its trip point and psrr must equal those of a run with a 24 ns window within two search steps and 1 dB, and its delay must be measured between 8 and 15 ns. A copy whose latch tail is held off never decides, and its run must fail.
 - The kickback bench's ideal case takes each source resistor to 1 mOhm. Its trip point without mismatch equals the offset bench's at every corner, to the last digit (-0.177, -0.250 and -0.128 mV at tt, ss and ff in the run of the results table).
 - The delay was checked once on an earlier sizing. On the schematic at tt, `out` was forced to each rail before the delay transient with an .ic on q. Both starts gave the same rising and falling delays (0.603 and 0.631 ns), and a single decision from reset gave no crossing when `out` already sat at the final rail. The delay of one ss sample was also read off the written waveform outside ngspice, interpolating the VDD/2 crossings, which gave 0.7764 and 0.8743 ns against the bench's 0.776387 and 0.874267 ns. Neither check was repeated on the present sizing.
+
+## The final time step
+
+ngspice's minimum step is 1e-11 of the maximum step, 2e-22 s here. At the breakpoint where the clock's rise ends, ngspice cuts the step to a tenth and doubles it back to the maximum, so a quiet circuit then steps on 10 ps + k 20 ps after that point. A stop time on that grid is reached a few ULP short, and the last step of about 2.5e-23 s fails with "Timestep too small", which voids the run. On seed 7301 at ss every run failed so with a long window of 23.95 ns (`signoff sim signoff/trim_sky130.toml offset --corner ss --seed 7301 --samples 5 --at long_window_ns=23.95`). The bench's stops therefore lie halfway between grid points. An event late in a window can still move the grid, and a trial sizing hit the error once at 24.4 ns, so the item stays open on `signoff/pending` as haultrim:bench-final-step.
 
 ## Common mode in the supply rows
 

@@ -6,7 +6,7 @@
 python3 -c "from haultrim import kits, characterise as c; c.write(c.measure('sky130', 'nfet_01v8', kits.get('sky130').nominal(), lengths=(0.15, 0.5), step=0.05), 'tests/cases/sky130_nfet_01v8_tt_coarse.npz')"
 ```
 
-`sky130_hand_comparator.toml` is the hand sizing of ht_comparator on SKY130 from step 1 (`doc/comparator.md`, "The hand sizing of step 1"). It was the record until `haultrim size comparator` replaced it, and `tests/test_size.py` holds the sizer's predictions of it against its recorded simulations.
+`sky130_hand_comparator.toml` is the hand sizing of ht_comparator on SKY130 from step 1 (ht_comparator, section Hand sizing). It was the record until `haultrim size comparator` replaced it, and `tests/test_size.py` holds the sizer's predictions of it against its recorded simulations.
 
 `offset_bench.toml` is the configuration that `tests/test_offset_bench.py` runs the offset bench with on copies of the schematic.
 
