@@ -1,6 +1,6 @@
 # CI budget
 
-CI must finish within 60 minutes on 2 cores, and we plan for 45. Every time below was measured pinned to two cores with `taskset`. Other notes point here rather than give run times of their own.
+CI must finish within 60 minutes on 2 cores, and we plan for 45. Every time below was measured pinned to two cores with `taskset`, except those under One core. Other notes point here rather than give run times of their own.
 
 ## Whole CI
 
@@ -26,6 +26,26 @@ A kickback run makes three trip searches of about 12 transients each and took 6 
 The tables and matching were measured alone in a worktree after removing their outputs: `make tables` took 11 to 15 s and `make matching` 39 s.
 
 The steps still to come add the dac5 benches and the SG13G2 layout, which moves the SG13G2 rows onto an extracted netlist. The run above is already over the plan of 45 minutes, so the levers below are pulled, in their order, before either lands.
+
+## One core
+
+These were measured pinned to one core (`taskset -c 3`) in a worktree, while other builds and tests ran on other cores of the machine. `make` and `make test` ran on the tree of commit 339c487, the others on that of commit b58ba3d.
+
+| Command | Runs | Time |
+|---|---|---|
+| `make`, after the sources of every target had changed (tables, matching, netlists, layouts) | 12 + 20 ngspice, 3 Magic | 2 min 35 s |
+| `make test` | 401 tests | 8 min 37 s |
+| `python3 -m pytest -q tests/test_size_dac.py` | 91 tests | 198 s, and 166 s on the tree of 339c487 |
+| `python3 -m pytest -q tests/test_size.py` | 45 tests | 52 s |
+| `python3 -m haultrim.cli size comparator --kit sky130` | | 44 s |
+| `python3 -m haultrim.cli size comparator --kit sg13g2` | | 25 s |
+| `python3 -m haultrim.cli size dac --kit sky130` | | 20 s |
+| `python3 -m haultrim.cli size dac --kit sg13g2`, which exits with 1 because no cg_dump meets the damp floor | | 48 s |
+| `signoff sim signoff/trim_sky130.toml kickback --corner tt` | 1 | 13 s |
+| `signoff sim signoff/trim_sky130.toml offset --corner tt --samples 0` | 1 | 22 s |
+| `signoff sim signoff/trim_sky130.toml dac --schematic --corner tt` | 41 | 64 s |
+
+The sizers wrote to a scratch folder through `--out`. A bench run by hand without `--samples` makes the run without mismatch and the 40 samples of its rows at each corner, so the offset bench at one corner makes 41 runs of the length given under Offset bench.
 
 ## Offset bench
 
