@@ -6,6 +6,7 @@ R1 = 10e3  # bench transimpedance, Ohm
 IREF = 20e-6
 STEP_V = R1 * IREF / 8  # 25 mV of Vout a step
 WORDS = range(16)
+MAGNITUDE = 7  # steps, largest magnitude of b2..b0
 
 
 class LoopError(ValueError):
@@ -94,8 +95,16 @@ def search(offset_lsb, transfer=None, comparator_offset_mv=0.0):
     return Search(words, vout_mv, decisions, word, len(words), abs(vout(word)) / STEP_V)
 
 
+def outside_range(offset_lsb):
+    """True when no word of the ideal divider can bring Vout back to the target."""
+    return abs(offset_lsb) > MAGNITUDE
+
+
 def table(offset_lsb, result):
-    lines = [f"offset_lsb = {offset_lsb:g}", "edge  vout_mv  cmp  word  done"]
+    lines = [f"offset_lsb = {offset_lsb:g}"]
+    if outside_range(offset_lsb):
+        lines.append(f"warning: the offset lies outside the trim range of plus and minus {MAGNITUDE} steps")
+    lines.append("edge  vout_mv  cmp  word  done")
     for edge, (vout_mv, cmp, word) in enumerate(zip(result.vout_mv, result.decisions, result.words), 1):
         lines.append(f"{edge:4d}  {vout_mv:7.2f}  {cmp:3d}  {word:04b}  {int(edge == result.clocks):4d}")
     lines += [f"clocks = {result.clocks}", f"code = {result.word:04b}", f"error_lsb = {result.error_lsb:.4f}"]
@@ -120,7 +129,8 @@ def disagreements(result, figures, edges=9):
     for edge in range(1, edges + 1):
         expected = result.words[edge - 1] if edge <= result.clocks else result.word
         if int(figures[f"word_{edge}"]) != expected:
-            found.append(f"after edge {edge} the bench has {int(figures[f'word_{edge}']):04b}, the model {expected:04b}")
+            found.append(f"after edge {edge} the bench has {int(figures[f'word_{edge}']):04b}, the model "
+                         f"{expected:04b}")
     if int(figures["clocks"]) != result.clocks:
         found.append(f"the bench takes {int(figures['clocks'])} clocks, the model {result.clocks}")
     if int(figures["code"]) != result.word:

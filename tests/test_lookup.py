@@ -1,3 +1,5 @@
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -43,7 +45,8 @@ def test_length_between_grid_points_is_interpolated(table):
     assert min(short, long) < table.at_gm_id("gm_gds", 0.3, 15) < max(short, long)
 
 
-@pytest.mark.parametrize("request_", [("at_vgs", 0.1, 0.9), ("at_vgs", 4.5, 0.9), ("at_vgs", 0.5, 1.85), ("at_vgs", 0.5, -0.01), ("at_gm_id", 0.5, 40.0), ("at_gm_id", 0.5, 0.5)])
+@pytest.mark.parametrize("request_", [("at_vgs", 0.1, 0.9), ("at_vgs", 4.5, 0.9), ("at_vgs", 0.5, 1.85),
+                                      ("at_vgs", 0.5, -0.01), ("at_gm_id", 0.5, 40.0), ("at_gm_id", 0.5, 0.5)])
 def test_request_outside_the_table_raises(table, request_):
     method, length, value = request_
     with pytest.raises(TableError, match="outside the table"):
@@ -64,6 +67,13 @@ def test_garbled_table_file_raises(tmp_path):
     truncated.write_bytes(FIXTURE.read_bytes()[:3000])
     with pytest.raises(TableError):
         Table.load(truncated)
+
+
+@pytest.mark.parametrize("module", ["haultrim.lookup", "haultrim.size"])
+def test_reading_tables_loads_no_characterisation(module):
+    code = f"import sys, {module}; print(sorted(name for name in sys.modules if name == 'haultrim.characterise'))"
+    result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True)
+    assert result.stdout.strip() == "[]"
 
 
 def test_missing_table_file_raises(tmp_path):

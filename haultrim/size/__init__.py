@@ -7,12 +7,11 @@ from functools import cached_property
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 from haultrim import ROOT, kits, record
-from haultrim.characterise import TableError, thermal_voltage
 from haultrim.lookup import Table
+from haultrim.tableformat import TableError, thermal_voltage
 
 
 class SizeError(RuntimeError):
@@ -73,11 +72,10 @@ def default_folder(kit):
 
 # DEVICE CURVES
 class Curves:
-    """One device at one corner, read along VGS (VSG for PMOS) with the interpolants kept.
+    """One device at one corner, read along VGS (VSG for PMOS) through its table.
 
     PMOS reads are refused on the weak side of the gm/ID peak and inside a band where gm/ID rises again, because
-    the SKY130 pfet's current there is not defined by gm/ID (doc/characterisation.md). Between two grid lengths a
-    quantity is interpolated linearly, as in haultrim.lookup.
+    the SKY130 pfet's current there is not defined by gm/ID (doc/characterisation.md).
     """
 
     def __init__(self, table):
@@ -85,46 +83,36 @@ class Curves:
         self.polarity = table.polarity
         self.vdd = table.vdd
         self.temp = table.temp
-        self._splines = {}
-        self._branches = {}
-
-    def _spline(self, name, row):
-        key = (name, row)
-        if key not in self._splines:
-            values = self.table._quantity(name)
-            self._splines[key] = PchipInterpolator(self.table.vgs, values[row])
-        return self._splines[key]
 
     def _check_pmos(self, row, vgs):
-        if row not in self._branches:
-            branch, bands = self.table.strong_branch(row)
-            self._branches[row] = (self.table.vgs[branch[0]], bands)
-        peak, bands = self._branches[row]
+        branch, bands = self.table.strong_branch(row)
+        peak = self.table.vgs[branch[0]]
         length = self.table.lengths[row]
         where = f"{self.table.kit} {self.table.device} {self.table.corner} at L = {length:g} um, VSG = {vgs:.3f} V"
         if vgs < peak:
             raise TableError(f"{where}: below the gm/ID peak (VSG = {peak:.2f} V), where PMOS quantities are not read")
-        gm_id = float(self._spline("gm_id", row)(vgs))
+        gm_id = float(self.table.spline("gm_id", row)(vgs))
         for low, high in bands:
             if low <= gm_id <= high:
-                raise TableError(f"{where}: gm/ID = {gm_id:.2f} S/A lies in a band where gm/ID rises again ({low:.2f} to {high:.2f} S/A)")
+                raise TableError(f"{where}: gm/ID = {gm_id:.2f} S/A lies in a band where gm/ID rises again "
+                                 f"({low:.2f} to {high:.2f} S/A)")
 
     def at(self, name, length, vgs, check=True):
-        """A quantity at a length (um) and a VGS. check=False reads a PMOS anywhere, for the capacitance of an off device."""
-        self.table._inside("VGS", vgs, self.table.vgs)
-        total = 0.0
-        for row, share in self.table._neighbours(length):
-            if self.polarity == "p" and check:
+        """A quantity at a length (um) and a VGS. check=False reads a PMOS anywhere, for the capacitance of an off
+        device."""
+        if self.polarity == "p" and check:
+            self.table._inside("VGS", vgs, self.table.vgs)
+            for row, _ in self.table._neighbours(length):
                 self._check_pmos(row, vgs)
-            total += float(share) * float(self._spline(name, row)(vgs))
-        return total
+        return self.table.at_vgs(name, length, vgs)
 
     def current(self, width, length, vgs):
         return self.at("id_w", length, vgs) * width
 
     def peak_gm_id(self, length):
         """The highest gm/ID along VGS, 1/(n UT) in weak inversion."""
-        return sum(float(share) * float(np.max(self.table.data["gm_id"][row][1:])) for row, share in self.table._neighbours(length))
+        return sum(float(share) * float(np.max(self.table.data["gm_id"][row][1:]))
+                   for row, share in self.table._neighbours(length))
 
     def slope_factor(self, length):
         return 1.0 / (thermal_voltage(self.temp) * self.peak_gm_id(length))
@@ -136,7 +124,8 @@ class Curves:
         floor = self.at("id_w", length, low, check=False) * width
         ceiling = self.at("id_w", length, high, check=False) * width
         if not floor < current < ceiling:
-            raise SizeError(f"{self.table.device} {self.table.corner}: {current * 1e6:.3g} uA lies outside {floor * 1e6:.3g} to {ceiling * 1e6:.3g} uA for W = {width:g} um, L = {length:g} um")
+            raise SizeError(f"{self.table.device} {self.table.corner}: {current * 1e6:.3g} uA lies outside "
+                            f"{floor * 1e6:.3g} to {ceiling * 1e6:.3g} uA for W = {width:g} um, L = {length:g} um")
         return brentq(lambda vgs: self.at("id_w", length, vgs, check=False) * width - current, low, high, xtol=1e-6)
 
 
@@ -196,7 +185,8 @@ class Technology:
             for polarity in ("n", "p"):
                 entry = data["devices"][self.device_name(polarity)]
                 shortest = min(float(geometry["l"]) for geometry in entry["geometries"])
-                found[polarity] = Mismatch(float(entry["a_vt_mv_um"]) * 1e-3, float(entry["a_beta_percent_um"]) * 1e-2, shortest)
+                found[polarity] = Mismatch(float(entry["a_vt_mv_um"]) * 1e-3, float(entry["a_beta_percent_um"]) * 1e-2,
+                                           shortest)
         except (ValueError, KeyError, TypeError) as error:
             raise SizeError(f"{path}: unreadable matching coefficients ({error!r})") from None
         if data.get("kit") != self.name:
@@ -282,8 +272,10 @@ def compare(report, measured, factor=2.0, figures=("offset_sigma_mv", "delay_ns"
                 raise PredictionError(f"the simulation has no {figure} at corner {corner}")
             predicted = report["corners"][corner].get(figure)
             where = f"{figure} at {corner}"
-            inside = within_factor(_positive(predicted, f"predicted {where}"), _positive(entry[figure], f"simulated {where}"), factor)
-            rows.append((corner, figure, float(predicted), float(entry[figure]), float(predicted) / float(entry[figure]), inside))
+            inside = within_factor(_positive(predicted, f"predicted {where}"),
+                                   _positive(entry[figure], f"simulated {where}"), factor)
+            rows.append((corner, figure, float(predicted), float(entry[figure]),
+                         float(predicted) / float(entry[figure]), inside))
     missing = sorted(set(report["corners"]) - set(measured))
     if missing:
         raise PredictionError(f"the simulation has no figures at {', '.join(missing)}, where the report predicts")
