@@ -53,10 +53,10 @@ Sign-off is run from the repository root, after `make`:
 signoff run signoff/trim_sky130.toml      # DRC, LVS, extraction, every row, the faults
 signoff run signoff/trim_sky130_rc.toml   # systematic offset with wire resistance extracted
 signoff run signoff/trim_sg13g2.toml      # SG13G2 rows on the schematic, until its layout exists
-make predictions                          # the sizer's offset sigma and delay against the schematic benches
+make predictions                          # the sizer's offset sigma and delay against the runs above
 ```
 
-`make predictions` runs the SKY130 offset bench on the schematic and reads the SG13G2 figures from the last `signoff run signoff/trim_sg13g2.toml`, so that run must come first. It fails when a predicted offset sigma or delay lies outside a factor of two of the simulation.
+`make predictions` reads the offset figures of the last `signoff run` of both main configurations, so those runs must come first. SKY130 is held against its extracted netlist with the layout's wiring in the prediction, and SG13G2 against its schematic. It fails when a predicted offset sigma or delay lies outside a factor of two of the simulation.
 
 `.ci/run` is the CI script. It installs the package, stops if ngspice, Magic, Netgen, KLayout or `signoff` is missing, runs `make` and `make test`, the three `signoff run` configurations above and `make predictions`, and prints the time of each step and then `signoff/pending`. It stops after `make` if that fails, and otherwise exits with 1 when any step failed.
 
@@ -69,7 +69,7 @@ signoff sim signoff/trim_sky130.toml offset --corner ss
 signoff sim signoff/trim_sky130.toml offset --corner ss --seed 7301 --samples 5
 ```
 
-`--schematic` runs it on the schematic netlist instead, and `--at window_ns=16` or `--at cm_follows=1` changes a parameter of the offset bench. Without `--samples`, a bench runs once without mismatch and once for each of the 40 mismatch samples that its rows ask for, at every corner given, so the first command above makes 41 runs. `--samples 0` makes only the run without mismatch. `signoff sim` prints every figure and row. It writes `spec/table.md`, `spec/values.csv` and each run's deck and log to `build/signoff/CONFIG.sim.BENCH/` (for example `build/signoff/trim_sky130.sim.offset/`), or to the folder that `--out` names, with one folder a run under `spec/BENCH/` (`tt` for the run without mismatch at tt, `tt_sample_7` for its seventh sample).
+`--schematic` runs it on the schematic netlist instead, and `--at cm_follows=1` or `--at long_window_ns=30` changes a parameter of the offset bench. Without `--samples`, a bench runs once without mismatch and once for each of the 40 mismatch samples that its rows ask for, at every corner given, so the first command above makes 41 runs. `--samples 0` makes only the run without mismatch. `signoff sim` prints every figure and row. It writes `spec/table.md`, `spec/values.csv` and each run's deck and log to `build/signoff/CONFIG.sim.BENCH/` (for example `build/signoff/trim_sky130.sim.offset/`), or to the folder that `--out` names, with one folder a run under `spec/BENCH/` (`tt` for the run without mismatch at tt, `tt_sample_7` for its seventh sample).
 
 ## Licence
 
