@@ -73,6 +73,9 @@ def main(argv=None):
     search.add_argument("--transfer", help="divider transfer, lines of WORD CURRENT_UA (default ideal steps of Iref/8)")
     search.add_argument("--comparator-offset-mv", type=float, default=0.0, help="trip point of inp - inn")
 
+    runs = commands.add_parser("loopcheck", help="the loop model against the runs of a signoff loop bench folder")
+    runs.add_argument("folder", help="a spec/loop folder of signoff run or sim")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "netlist":
@@ -114,6 +117,11 @@ def main(argv=None):
             transfer = loop.read_transfer(arguments.transfer) if arguments.transfer else None
             results = [loop.search(offset, transfer, arguments.comparator_offset_mv) for offset in arguments.offset_lsb]
             print("\n\n".join(loop.table(offset, result) for offset, result in zip(arguments.offset_lsb, results)))
+        elif arguments.command == "loopcheck":
+            found = loop.compare_runs(arguments.folder)
+            for (corner, offset), wrong in found.items():
+                print(f"{corner} offset_lsb {offset:g}: " + ("; ".join(wrong) if wrong else "agrees word for word"))
+            return 1 if any(found.values()) else 0
     except (kits.KitError, record.RecordError, spice.SpiceError, RuntimeError, OSError, loop.LoopError) as error:
         print(f"haultrim: {error}", file=sys.stderr)
         return 2

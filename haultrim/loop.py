@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -135,4 +136,32 @@ def disagreements(result, figures, edges=9):
         found.append(f"the bench takes {int(figures['clocks'])} clocks, the model {result.clocks}")
     if int(figures["code"]) != result.word:
         found.append(f"the bench ends at {int(figures['code']):04b}, the model at {result.word:04b}")
+    return found
+
+
+# RUNS OF THE LOOP BENCH
+RUN_FOLDER = re.compile(r"(?P<corner>[a-z]\w*?)_offset_lsb_(?P<offset>-?\d+(\.\d+)?)")
+
+
+def compare_runs(folder):
+    """The model against every loop bench run in a signoff spec/loop folder: {(corner, offset): disagreements}."""
+    from haultrim import spice
+
+    folder = Path(folder)
+    found = {}
+    for run in sorted(folder.glob("*_offset_lsb_*")):
+        match = RUN_FOLDER.fullmatch(run.name)
+        if not match:
+            raise LoopError(f"{run}: not a loop run folder (CORNER_offset_lsb_VALUE)")
+        log = run / "run.log"
+        try:
+            figures = spice.values(log.read_text())
+        except OSError as error:
+            raise LoopError(f"{log}: {error}") from None
+        except spice.SpiceError as error:
+            raise LoopError(f"{log}: {error}") from None
+        offset = float(match["offset"])
+        found[match["corner"], offset] = disagreements(search(offset), figures)
+    if not found:
+        raise LoopError(f"{folder}: no loop bench runs")
     return found

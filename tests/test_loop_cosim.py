@@ -4,10 +4,10 @@ import subprocess
 
 import pytest
 
-from haultrim import ROOT, loop, spice
+from haultrim import ROOT, cli, loop
 
 CONFIG = "signoff/trim_sky130.toml"
-TARGETS = [-9.0, -6.7, -2.4, 0.6, 3.3, 6.2, 9.0]  # the five locked targets and one beyond each end
+OUTSIDE = [-9.0, 9.0]  # one target beyond each end of the range
 
 
 def printed(result):
@@ -60,9 +60,52 @@ def test_missing_or_garbled_figure_fails(edit):
     assert loop.disagreements(result, figures) != []
 
 
-# THE MODEL AGAINST THE CO-SIMULATION
+# RUN FOLDERS OF THE LOOP BENCH
 
-def test_model_agrees_with_the_extracted_loop_at_tt(tmp_path):
+def write_run(folder, name, figures):
+    run = folder / name
+    run.mkdir(parents=True)
+    run.joinpath("run.log").write_text("".join(f"{key} = {value:g}\n" for key, value in figures.items()))
+
+
+def test_agreeing_runs_of_every_corner_are_read(tmp_path):
+    for corner in ("tt", "ss"):
+        for target in (-2.4, 6.2):
+            write_run(tmp_path, f"{corner}_offset_lsb_{target:g}", printed(loop.search(target)))
+    found = loop.compare_runs(tmp_path)
+    assert sorted(found) == [("ss", -2.4), ("ss", 6.2), ("tt", -2.4), ("tt", 6.2)]
+    assert all(wrong == [] for wrong in found.values())
+    assert cli.main(["loopcheck", str(tmp_path)]) == 0
+
+
+def test_one_wrong_run_fails_the_command(tmp_path, capsys):
+    write_run(tmp_path, "tt_offset_lsb_3.3", printed(loop.search(3.3)))
+    write_run(tmp_path, "ss_offset_lsb_3.3", dict(printed(loop.search(3.3)), code=5.0))
+    found = loop.compare_runs(tmp_path)
+    assert found["tt", 3.3] == []
+    assert found["ss", 3.3] == ["the bench ends at 0101, the model at 0100"]
+    assert cli.main(["loopcheck", str(tmp_path)]) == 1
+    assert "ss offset_lsb 3.3: the bench ends at 0101" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("make", [
+    lambda folder: None,
+    lambda folder: (folder / "tt_offset_lsb_0.6").mkdir(),
+    lambda folder: write_run(folder, "tt_offset_lsb_x", {"clocks": 5.0}),
+    lambda folder: write_run(folder, "tt_offset_lsb_0.6", {"clocks": math.nan}),
+])
+def test_empty_or_broken_folder_is_an_error(tmp_path, make):
+    make(tmp_path)
+    with pytest.raises(loop.LoopError):
+        loop.compare_runs(tmp_path)
+    assert cli.main(["loopcheck", str(tmp_path)]) == 2
+
+
+# THE MODEL AGAINST THE CO-SIMULATION
+# The sign-off runs hold the locked targets at every corner, which make predictions compares through
+# haultrim loopcheck, so this test runs only the two targets beyond the range.
+
+def test_model_agrees_with_the_extracted_loop_outside_the_range(tmp_path):
     layout = ROOT / "build" / "layout" / "sky130" / "ht_trim.gds"
     cosim = ROOT / "build" / "cosim" / "trim_counter.so"
     for path in (layout, cosim):
@@ -71,17 +114,13 @@ def test_model_agrees_with_the_extracted_loop_at_tt(tmp_path):
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
     out = tmp_path / "loop"
-    targets = ",".join(f"{target:g}" for target in TARGETS)
+    targets = ",".join(f"{target:g}" for target in OUTSIDE)
     done = subprocess.run(["signoff", "sim", CONFIG, "loop", "--corner", "tt", "--samples", "0", "-j", "2",
                            "--at", f"offset_lsb={targets}", "--out", str(out)],
                           cwd=ROOT, capture_output=True, text=True, timeout=900)
-    logs = {float(path.parent.name.removeprefix("tt_offset_lsb_")): path
-            for path in (out / "spec" / "loop").glob("tt_offset_lsb_*/run.log")}
-    found = {}
-    for target in TARGETS:
-        if target not in logs:
-            pytest.fail(f"no run log for offset_lsb = {target:g}:\n{done.stdout}{done.stderr}")
-        wrong = loop.disagreements(loop.search(target), spice.values(logs[target].read_text()))
-        if wrong:
-            found[target] = wrong
-    assert found == {}
+    folder = out / "spec" / "loop"
+    if len(list(folder.glob("tt_offset_lsb_*/run.log"))) != len(OUTSIDE):
+        pytest.fail(f"expected {len(OUTSIDE)} run logs under {folder}:\n{done.stdout}{done.stderr}")
+    found = loop.compare_runs(folder)
+    assert sorted(offset for _, offset in found) == OUTSIDE
+    assert {key: wrong for key, wrong in found.items() if wrong} == {}

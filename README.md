@@ -43,6 +43,8 @@ make test   # run the tests (needs make first)
 
 `haultrim loop 3.3` prints the trim search clock by clock from the loop model, for a sensor offset of 3.3 steps above the target. `--transfer FILE` replaces the ideal divider by a table of the current of each word, and `--comparator-offset-mv` sets the comparator's trip point.
 
+`haultrim loopcheck build/signoff/trim_sky130/spec/loop` holds every run of a loop bench folder word for word against the model, and exits with 1 when one disagrees.
+
 `haultrim guardring build/layout/sky130/ht_comparator.gds` checks the substrate guard ring of the comparator. It exits with 0 when the ring is closed and contacted on every side around every gate, 1 when it is not, and 2 when the file or cell can't be read. The cell is ht_comparator unless `--cell` names another, so the divider is checked by `haultrim guardring build/layout/sky130/ht_dac.gds --cell ht_dac`.
 
 ## Sign-off
@@ -56,7 +58,7 @@ signoff run signoff/trim_sg13g2.toml      # SG13G2 rows on the schematic, until 
 make predictions                          # the sizer's offset sigma and delay against the runs above
 ```
 
-`make predictions` reads the offset figures of the last `signoff run` of both main configurations, so those runs must come first. SKY130 is held against its extracted netlist with the layout's wiring in the prediction, and SG13G2 against its schematic. It fails when a predicted offset sigma or delay lies outside a factor of two of the simulation.
+`make predictions` reads the offset and loop runs of the last `signoff run` of both main configurations, so those runs must come first. SKY130 is held against its extracted netlist with the layout's wiring in the prediction, and SG13G2 against its schematic. It fails when a predicted offset sigma or delay lies outside a factor of two of the simulation, or when a loop run disagrees with the loop model.
 
 `.ci/run` is the CI script. It installs the package, stops if ngspice, Magic, Netgen, KLayout or `signoff` is missing, runs `make` and `make test`, the three `signoff run` configurations above and `make predictions`, and prints the time of each step and then `signoff/pending`. It stops after `make` if that fails, and otherwise exits with 1 when any step failed.
 
