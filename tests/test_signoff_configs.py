@@ -27,3 +27,14 @@ def test_sourced_offset_row_has_the_systematic_offset_limits():
     locked = {row["name"]: row for row in load("trim_sky130.limits.toml")["spec"]}["offset_systematic"]
     row = {row["name"]: row for row in load("trim_sky130.toml")["spec"]}["sourced_offset"]
     assert (row["min"], row["max"], row["corners"]) == (locked["min"], locked["max"], locked["corners"])
+
+
+def test_crossing_configuration_adds_slow_cold_to_the_signoff_configuration():
+    crossing = load("cross_sky130.toml")
+    locked = [corner["name"] for corner in load("trim_sky130.limits.toml")["corner"]]
+    assert crossing["include"] == "signoff/trim_sky130.toml"
+    assert [corner["name"] for corner in crossing["corner"]] == ["ss_cold"]
+    corner = crossing["corner"][0]
+    assert (corner["process"], corner["vdd"], corner["temp"]) == ("ss", 1.62, -40)
+    assert corner["name"] not in locked
+    assert set(crossing) == {"include", "name", "corner"}

@@ -149,6 +149,36 @@ Every transient starts with q reset by an .ic, because the SR latch's state move
 - The kickback bench's ideal case takes each source resistor to 1 mOhm. Its trip point without mismatch equals the offset bench's at every corner, to the last digit (-0.177, -0.250 and -0.128 mV at tt, ss and ff in the run of the results table).
 - The delay was checked once on an earlier sizing. On the schematic at tt, `out` was forced to each rail before the delay transient with an .ic on q. Both starts gave the same rising and falling delays (0.603 and 0.631 ns), and a single decision from reset gave no crossing when `out` already sat at the final rail. The delay of one ss sample was also read off the written waveform outside ngspice, interpolating the VDD/2 crossings, which gave 0.7764 and 0.8743 ns against the bench's 0.776387 and 0.874267 ns. Neither check was repeated on the present sizing.
 
+## Slow and cold
+
+At ss, -40 C and 1.62 V the latch resolves an input near its trip point slowly. This corner lies inside the specification's ranges but is not one of its corners, so `signoff/cross_sky130.toml` adds it to the sign-off configuration as ss_cold. With the two windows of 6 and 24 ns, 2 of the 40 samples of the default draw gave no figure (`signoff sim signoff/cross_sky130.toml offset --corner ss_cold -j 2`, 18 min 23 s pinned to two cores). In both of them, samples 26 and 38, the search with VDD held 5 percent low (1.539 V) ended on a probe still undecided after 24 ns whose lower neighbour, two steps away, was undecided too.
+
+We ran sample 26's deck by hand at 1.539 V with an 80 ns clock high phase and read outp, outn, fn and fp. By 8 ns after the clock edge fn and fp have fallen to 0.1 V and the latch reset pair is off. outp and outn then sit together near 0.55 to 0.6 V, and their difference grows with a time constant of 3 to 9 ns. Every probe decided, and the probes nearest the trip point (between -89 and -78 uV at this supply) took longest:
+
+| vdiff (uV) | outp - outn beyond VDD/8 (ns after the clock edge) | Decision |
+|---|---|---|
+| -101.5 | 27.1 | inn |
+| -61.5 | 24.6 | inp |
+| -21.5 | 16.8 | inp |
+| 2000 | 4.5 | inp |
+
+So the latch is metastable over a band wider than a probe's two-step neighbours at 24 ns, and it is not stuck. The band comes from the latch's balanced point. At ss and -40 C a latch nfet finger (0.5/0.3 um, 0.58 V on gate and drain) has a threshold of 0.72 V and a pfet finger at the same gate voltage and 1.539 V on its source has 0.99 V. Together they need 1.72 V, more than the supply, so both sides of the balanced latch run in weak inversion (17 nA in the nfet finger). At 125 C the two thresholds are 0.57 and 0.68 V. The decision at 10 mV overdrive stays far inside its row (5.52 ns against 20 ns), and in the loop the comparator has a clock high phase of 499 ns to decide.
+
+The bench is mended, and the comparator is kept as it is. A probe still undecided in the long window runs once more in a final window of twice that length (48 ns, inside a clock high phase of 52 ns), and only a probe undecided there is judged by its neighbours. The decision threshold, the search resolution and the delay transients do not change, and a latch that never decides still fails the run. Figures at ss_cold from the command above, before the change and on a copy of the benches with it (17 min 46 s):
+
+| Row | Limit | Two windows, 38 samples | Final window, 40 samples |
+|---|---|---|---|
+| offset_sigma (mV) | at most 3 | 1.48 (no value from signoff) | 1.51 |
+| offset_systematic (mV) | within 1 | 0.360 | 0.360 |
+| delay, worst sample (ns) | at most 20 | 5.52 | 5.52 |
+| psrr, worst sample (dB) | at least 40 | 46.1 | 45.9 |
+| ripple_error, worst sample (mV) | at most 2 | 0.165 | 0.167 |
+| ripple_error_late, worst sample (mV) | at most 2 | 0.165 | 0.167 |
+
+The sigma of the 38 samples was taken from the run logs, because signoff gives the row no value while samples are missing. The worst psrr (sample 6) moved by 0.2 dB, because a probe that the neighbours had taken as the trip point now decides in the final window and the search goes on.
+
+The case stays as the crossing configuration. `signoff sim signoff/cross_sky130.toml offset --corner ss_cold --samples 26` runs samples 1 to 26 of the default draw, in which sample k has the ngspice seed k. That is two thirds of the 40-sample run, too long for the tests.
+
 ## Common mode in the supply rows
 
 The supply rows hold the input common mode at the corner's nominal VDD/2, while in the loop both inputs move with VDD. With `--at cm_follows=1` the offset bench lets the common mode follow the DC supply. Both were compared once on the extracted cell with 10 mismatch samples a corner (`signoff sim signoff/trim_sky130.toml offset --corner tt,ss,ff --samples 10 --at cm_follows=0,1`).
