@@ -177,6 +177,8 @@ The bench is mended, and the comparator is kept as it is. A probe still undecide
 
 The sigma of the 38 samples was taken from the run logs, because signoff gives the row no value while samples are missing. The worst psrr (sample 6) moved by 0.2 dB, because a probe that the neighbours had taken as the trip point now decides in the final window and the search goes on.
 
+At the locked ss corner no probe reached the final window. The same copy gave 4663 transients, 1786 of them long, and every figure of the ss column of the results table (`signoff sim` of the offset bench with `--corner ss -j 2`, 16 min 47 s pinned to two cores). The three tests of the offset bench passed on the copy, and the latch without a tail took 37 s against 23 s with two windows (the two runs side by side on the same two cores), because each of its undecided probes runs the final window too.
+
 The case stays as the crossing configuration. `signoff sim signoff/cross_sky130.toml offset --corner ss_cold --samples 26` runs samples 1 to 26 of the default draw, in which sample k has the ngspice seed k. That is two thirds of the 40-sample run, too long for the tests.
 
 ## Common mode in the supply rows
