@@ -165,6 +165,38 @@ ngspice's minimum step is 1e-11 of the maximum step, 2e-22 s here. At the breakp
 
 The bench first placed its stops halfway between grid points, which held only while no event moved the grid. Every transient now runs towards a stop 1 ns past its window and is ended by `stop when time` at the first point past the window's end. The same stop times then end cleanly. `tests/test_offset_bench.py` runs a copy whose latch never decides with a long window of 23.91 ns, which put the undecided probes' stop on the grid and failed with the earlier bench, and its log must hold no "Timestep too small".
 
+## Slow and cold
+
+At ss, -40 C and 1.62 V the latch resolves an input near its trip point slowly. This corner lies inside the specification's ranges but is not one of its corners, so `signoff/cross_sky130.toml` adds it to the sign-off configuration as ss_cold. With the two windows of 6 and 24 ns, 2 of the 40 samples of the default draw gave no figure (`signoff sim signoff/cross_sky130.toml offset --corner ss_cold -j 2`, 18 min 23 s pinned to two cores). In both of them, samples 26 and 38, the search with VDD held 5 percent low (1.539 V) ended on a probe still undecided after 24 ns whose lower neighbour, two steps away, was undecided too.
+
+We ran sample 26's deck by hand at 1.539 V with an 80 ns clock high phase and read outp, outn, fn and fp. By 8 ns after the clock edge fn and fp have fallen to 0.1 V and the latch reset pair is off. outp and outn then sit together near 0.55 to 0.6 V, and their difference grows with a time constant of 3 to 9 ns. Every probe decided, and the probes nearest the trip point (between -89 and -78 uV at this supply) took longest:
+
+| vdiff (uV) | outp - outn beyond VDD/8 (ns after the clock edge) | Decision |
+|---|---|---|
+| -101.5 | 27.1 | inn |
+| -61.5 | 24.6 | inp |
+| -21.5 | 16.8 | inp |
+| 2000 | 4.5 | inp |
+
+So the latch is metastable over a band wider than a probe's two-step neighbours at 24 ns, and it is not stuck. The band comes from the latch's balanced point. At ss and -40 C a latch nfet finger (0.5/0.3 um, 0.58 V on gate and drain) has a threshold of 0.72 V and a pfet finger at the same gate voltage and 1.539 V on its source has 0.99 V. Together they need 1.72 V, more than the supply, so both sides of the balanced latch run in weak inversion (17 nA in the nfet finger). At 125 C the two thresholds are 0.57 and 0.68 V. The decision at 10 mV overdrive stays far inside its row (5.52 ns against 20 ns), and in the loop the comparator has a clock high phase of 499 ns to decide.
+
+The bench is mended, and the comparator is kept as it is. A probe may now run for 48 ns after the clock edge (`probe_window_ns`, inside a clock high phase of 52 ns), and only a probe undecided there is judged by its neighbours. Because each probe stops at its decision, the longer window costs only the probes that need it. The decision threshold, the search resolution and the delay transients do not change, and a latch that never decides still fails the run. The figures at ss_cold below come from the command above, before the change and on a copy of the benches that ran an undecided probe once more in a 48 ns window (17 min 46 s), which decides every probe as the present bench does:
+
+| Row | Limit | Two windows, 38 samples | Final window, 40 samples |
+|---|---|---|---|
+| offset_sigma (mV) | at most 3 | 1.48 (no value from signoff) | 1.51 |
+| offset_systematic (mV) | within 1 | 0.360 | 0.360 |
+| delay, worst sample (ns) | at most 20 | 5.52 | 5.52 |
+| psrr, worst sample (dB) | at least 40 | 46.1 | 45.9 |
+| ripple_error, worst sample (mV) | at most 2 | 0.165 | 0.167 |
+| ripple_error_late, worst sample (mV) | at most 2 | 0.165 | 0.167 |
+
+The sigma of the 38 samples was taken from the run logs, because signoff gives the row no value while samples are missing. The worst psrr (sample 6) moved by 0.2 dB, because a probe that the neighbours had taken as the trip point now decides in the final window and the search goes on.
+
+At the locked ss corner no probe of that copy needed more than 24 ns. It gave 4663 transients, 1786 of them long, and every figure of the ss column of the results table (`signoff sim` of the offset bench with `--corner ss -j 2`, 16 min 47 s pinned to two cores).
+
+The case stays as the crossing configuration. `signoff sim signoff/cross_sky130.toml offset --corner ss_cold --samples 26` runs samples 1 to 26 of the default draw, in which sample k has the ngspice seed k. That is two thirds of the 40-sample run, too long for the tests.
+
 ## Common mode in the supply rows
 
 The supply rows hold the input common mode at the corner's nominal VDD/2, while in the loop both inputs move with VDD. With `--at cm_follows=1` the offset bench lets the common mode follow the DC supply. Both were compared once on the extracted cell with 10 mismatch samples a corner (`signoff sim signoff/trim_sky130.toml offset --corner tt,ss,ff --samples 10 --at cm_follows=0,1`).
