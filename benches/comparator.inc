@@ -21,8 +21,13 @@ cload out vss 10f
 .ic v(xdut.q)=0
 
 * DECISION WINDOWS
-* A probe is first simulated for window_ns after the clock edge, and once more
-* for long_window_ns when the latch has not decided by then.
-.param window_ns=6 long_window_ns=24
+* A probe may run for probe_window_ns after the clock edge and stops once the
+* latch has decided. At ss, -40 C and VDD 5 percent low the balanced latch runs
+* in weak inversion, and probes 20 to 60 uV from the trip point decided 17 to
+* 27 ns after the edge, so the window is twice the 24 ns that a decision at the
+* delay limit needs. A delay transient runs for window_ns after its second
+* edge, and once more for long_window_ns when out has not crossed by then.
+.param window_ns=6 long_window_ns=24 probe_window_ns=48
 .csparam short_window = {window_ns*1e-9}
 .csparam long_window = {long_window_ns*1e-9}
+.csparam probe_window = {probe_window_ns*1e-9}

@@ -1,7 +1,7 @@
 * ONE PROBE
 * The decision at vdiff = probe is the sign of v(outp) - v(outn) once the two
 * are spread apart. A regenerating latch that far apart no longer turns back,
-* so the transient is stopped there. It may run for the whole long window,
+* so the transient is stopped there. It may run for the whole probe window,
 * inside a clock high phase 4 ns longer, and a probe costs only the time that
 * the latch takes to decide. verdict is 1 when inp wins and 0 when inn wins. A
 * probe still undecided at the window's end gives verdict 2 (the trip point
@@ -26,9 +26,9 @@ let spot = 0
 while spot < 3
   let level = points[spot]
   alter vdiff dc = $&level
-  let ending = edge + 50p + long_window
+  let ending = edge + 50p + probe_window
   let tstop = ending + 1n
-  let width = long_window + 4n
+  let width = probe_window + 4n
   let cycle = 2*width
   alter @vphase[pulse] = [ 0 1 $&clock 100p 100p $&width $&cycle ]
   stop when v(decision) > $&spread

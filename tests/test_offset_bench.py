@@ -78,8 +78,10 @@ def slow_runs(tmp_path_factory):
     # near the trip point decide after the short window.
     folder = tmp_path_factory.mktemp("slow")
     schematic = copy_of_comparator(folder, "slow", with_load("600f", "640f"))
-    stopped = offset_run(folder, schematic)
-    whole = offset_run(folder, schematic, "whole", deck=without_decision_stops(folder))
+    # Both runs take a 24 ns probe window, which the slow copy's probes need, so that the whole windows
+    # cost half as much.
+    stopped = offset_run(folder, schematic, at="probe_window_ns=24")
+    whole = offset_run(folder, schematic, "whole", deck=without_decision_stops(folder), at="probe_window_ns=24")
     return stopped, whole
 
 
@@ -105,7 +107,9 @@ def test_slow_comparator_delay_is_measured(slow_runs):
 # A LATCH THAT NEVER DECIDES
 
 def test_latch_without_tail_fails_the_run(tmp_path):
-    code, log = offset_run(tmp_path, copy_of_comparator(tmp_path, "dead", without_latch_tail))
+    # Every probe of this copy runs to the end of its window, so the window is halved to save time.
+    code, log = offset_run(tmp_path, copy_of_comparator(tmp_path, "dead", without_latch_tail),
+                           at="probe_window_ns=24")
     assert code != 0
     assert "Error:" in log
     assert "offset_mv" not in figures(log)
@@ -113,11 +117,11 @@ def test_latch_without_tail_fails_the_run(tmp_path):
 
 
 def test_undecided_probes_end_their_window_cleanly(tmp_path):
-    # A long window of 23.91 ns puts the stop time of an undecided probe on ngspice's step grid of a quiet
+    # A probe window of 23.91 ns puts the stop time of an undecided probe on ngspice's step grid of a quiet
     # circuit. Run to that stop time, the last step was a few ULP long and the run failed with 'Timestep too
     # small'. The probes are now stopped at the first point past the window.
     dead = copy_of_comparator(tmp_path, "dead", without_latch_tail)
-    code, log = offset_run(tmp_path, dead, "grid", at="long_window_ns=23.91")
+    code, log = offset_run(tmp_path, dead, "grid", at="probe_window_ns=23.91")
     assert code != 0
     assert "Timestep too small" not in log
     assert "searches ended on an undecided probe" in log

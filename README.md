@@ -71,7 +71,7 @@ signoff sim signoff/trim_sky130.toml offset --corner ss
 signoff sim signoff/trim_sky130.toml offset --corner ss --seed 7301 --samples 5
 ```
 
-`--schematic` runs it on the schematic netlist instead, and `--at cm_follows=1` or `--at long_window_ns=30` changes a parameter of the offset bench. Without `--samples`, a bench runs once without mismatch and once for each of the 40 mismatch samples that its rows ask for, at every corner given, so the first command above makes 41 runs. `--samples 0` makes only the run without mismatch. `signoff sim` prints every figure and row. It writes `spec/table.md`, `spec/values.csv` and each run's deck and log to `build/signoff/CONFIG.sim.BENCH/` (for example `build/signoff/trim_sky130.sim.offset/`), or to the folder that `--out` names, with one folder a run under `spec/BENCH/` (`tt` for the run without mismatch at tt, `tt_sample_7` for its seventh sample).
+`--schematic` runs it on the schematic netlist instead, and `--at cm_follows=1` or `--at probe_window_ns=60` changes a parameter of the offset bench. Without `--samples`, a bench runs once without mismatch and once for each of the 40 mismatch samples that its rows ask for, at every corner given, so the first command above makes 41 runs. `--samples 0` makes only the run without mismatch. `signoff sim` prints every figure and row. It writes `spec/table.md`, `spec/values.csv` and each run's deck and log to `build/signoff/CONFIG.sim.BENCH/` (for example `build/signoff/trim_sky130.sim.offset/`), or to the folder that `--out` names, with one folder a run under `spec/BENCH/` (`tt` for the run without mismatch at tt, `tt_sample_7` for its seventh sample).
 
 ## Licence
 

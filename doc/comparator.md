@@ -143,9 +143,9 @@ The matched kickback is exactly zero on the schematic, where both halves are ide
 `benches/offset.sp` finds the trip point by bisection from -25 to +25 mV down to 20 uV, each probe a transient from the reset phase to the decision. The shared parts are included from `benches/comparator.inc` (supply, clock and the comparator), `setup.inc`, `probe.inc` (one probe) and `trip.inc` (the bisection), which the kickback and trip-only decks use too.
 
 - A probe's decision is the sign of v(outp) - v(outn), counted once the two are more than VDD/8 apart. The bench carries their difference on one node (`decision`), and ngspice's `stop when` ends the transient at the first time point past that spread, so a probe costs only the time its latch takes to decide.
-- A probe may run for 24 ns after the clock edge (`long_window_ns`), inside a clock high phase 4 ns longer, so no second decision falls into it. A probe that decides later than 6 ns (`window_ns`) is counted in `long_probes`.
+- A probe may run for 48 ns after the clock edge (`probe_window_ns`), inside a clock high phase 4 ns longer, so no second decision falls into it. The window is twice what a decision at the delay limit needs, because the latch is metastable over a wider band at slow and cold (see Slow and cold). A probe that decides later than 6 ns (`window_ns`) is counted in `long_probes`.
 - A probe still undecided in the long window ends its search only if the probes two steps below and above it decide low and high. Otherwise the run prints an error and no figure, so every row that reads it fails.
-- Each delay polarity is timed on the second of two decisions in one transient, the first one taken with the opposite input, because the SR latch holds the decision before. A transient whose `out` has not crossed VDD/2 by 6 ns after the second edge runs again with the 24 ns window, so a delay between 6 and 20 ns is measured. A delay beyond the long window is printed as 24 ns.
+- Each delay polarity is timed on the second of two decisions in one transient, the first one taken with the opposite input, because the SR latch holds the decision before. A transient whose `out` has not crossed VDD/2 by 6 ns after the second edge runs again with a 24 ns window (`long_window_ns`), so a delay between 6 and 20 ns is measured. A delay beyond the long window is printed as 24 ns.
 - The psrr and ripple searches start from the run's own trip point and stay within 4 mV of it. A trip point beyond that window is printed at its edge. A rising supply step from 2 ns after the clock edge on starts its search at the shift of the rising step before it, and a falling step at the mirror image of its rising one. A start only sets the path of a search, and its result lies within one search step either way.
 - Every run prints `transients`, `long_probes` (probes that decided after 6 ns) and `window_edges` (searches or delays that ended on an edge of their range).
 
@@ -155,7 +155,7 @@ Every transient starts with q reset by an .ic, because the SR latch's state move
 
 - On seed 7301 at ss, sample 5 gives a trip point of 5.5603 mV and psrr of 46.80 dB, the same to the last digit as the bench with a 16 ns window (`--at window_ns=16`) before probes were stopped at the decision, where the earlier bench, which read `out` at the end of a 6 ns window, gave 5.670 mV and 39.77 dB. The other four samples agree too.
 - Stopping each probe at its decision left every figure of `signoff sim signoff/trim_sky130.toml offset --corner ss --seed 7301 --samples 5` on the extracted cell the same to the last digit, while the transients of a run fell from 92 to 114 to 56 to 71. Starting the later rising steps from the step before then moved ripple_error_mv by at most 0.014 mV, under one search step, and brought the default draw's runs at ss from 57 to 89 transients to 56 to 66.
-- `tests/test_offset_bench.py` runs the bench on copies of the schematic through `signoff sim`. A copy with 600 and 640 fF on fn and fp decides in 11.3 ns at tt and has an offset of -3.53 mV. Its trip point, psrr and ripple error must equal those of a copy of the bench whose probes run through the whole 24 ns window within two search steps and 1 dB, and its delay must be measured between 8 and 15 ns. A copy whose latch tail is held off never decides, and its run must fail. The test also holds the nominal run and samples 1 and 2 of the sign-off draw at ss on the schematic within one search step of the figures that the bench gave before these two changes (commit 8589e43).
+- `tests/test_offset_bench.py` runs the bench on copies of the schematic through `signoff sim`. A copy with 600 and 640 fF on fn and fp decides in 11.3 ns at tt and has an offset of -3.53 mV. Its trip point, psrr and ripple error must equal those of a copy of the bench whose probes run through the whole window (24 ns in both runs) within two search steps and 1 dB, and its delay must be measured between 8 and 15 ns. A copy whose latch tail is held off never decides, and its run must fail. The test also holds the nominal run and samples 1 and 2 of the sign-off draw at ss on the schematic within one search step of the figures that the bench gave before these two changes (commit 8589e43).
 - The kickback bench's ideal case takes each source resistor to 1 mOhm. Its trip point without mismatch equals the offset bench's at every corner, to the last digit (-0.177, -0.250 and -0.128 mV at tt, ss and ff in the run of the results table).
 - The delay was checked once on an earlier sizing. On the schematic at tt, `out` was forced to each rail before the delay transient with an .ic on q. Both starts gave the same rising and falling delays (0.603 and 0.631 ns), and a single decision from reset gave no crossing when `out` already sat at the final rail. The delay of one ss sample was also read off the written waveform outside ngspice, interpolating the VDD/2 crossings, which gave 0.7764 and 0.8743 ns against the bench's 0.776387 and 0.874267 ns. Neither check was repeated on the present sizing.
 
@@ -163,7 +163,7 @@ Every transient starts with q reset by an .ic, because the SR latch's state move
 
 ngspice's minimum step is 1e-11 of the maximum step, 2e-22 s here. At the breakpoint where the clock's rise ends, ngspice cuts the step to a tenth and doubles it back to the maximum, so a quiet circuit then steps on 10 ps + k 20 ps after that point. A stop time on that grid is reached a few ULP short, and the last step of about 2.5e-23 s fails with "Timestep too small", which voids the run. On seed 7301 at ss every run failed so with a long window of 23.95 ns (`signoff sim signoff/trim_sky130.toml offset --corner ss --seed 7301 --samples 5 --at long_window_ns=23.95`), and the schematic at tt failed at stop times of 24.31, 24.33 and 24.35 ns.
 
-The bench first placed its stops halfway between grid points, which held only while no event moved the grid. Every transient now runs towards a stop 1 ns past its window and is ended by `stop when time` at the first point past the window's end. The same stop times then end cleanly. `tests/test_offset_bench.py` runs a copy whose latch never decides with a long window of 23.91 ns, which put the undecided probes' stop on the grid and failed with the earlier bench, and its log must hold no "Timestep too small".
+The bench first placed its stops halfway between grid points, which held only while no event moved the grid. Every transient now runs towards a stop 1 ns past its window and is ended by `stop when time` at the first point past the window's end. The same stop times then end cleanly. `tests/test_offset_bench.py` runs a copy whose latch never decides with a probe window of 23.91 ns, which put the undecided probes' stop on the grid and failed with the earlier bench, and its log must hold no "Timestep too small".
 
 ## Slow and cold
 
