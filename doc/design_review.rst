@@ -162,3 +162,8 @@ Rows W5 and W9 come from the third review of the plan, which read ht_dac and ht_
      - high
      - Each probe's transient stops once the latch has decided, rising supply steps after the clock edge start their search from the step before, and ``make predictions`` reads the SKY130 sign-off run instead of running the offset bench again on the schematic. Samples, corners, rows, seeds and ripple timings are unchanged.
      - Timed ``.ci/run`` stages on two cores in ``doc/budget.md``, and ``tests/test_offset_bench.py``, which holds the figures of three runs of the sign-off draw within one search step of the bench before the change.
+   * - W9
+     - On the extracted SKY130 cell at ss, -40 C and 1.62 V, samples 26 and 38 of the default draw gave no value. Their search with VDD held 5 percent low ended on a probe still undecided after 24 ns whose neighbour two steps away was undecided too. The balanced latch runs in weak inversion there (1.72 V of thresholds against 1.539 V), so probes 20 to 60 uV from the trip point decided 17 to 27 ns after the clock edge.
+     - medium
+     - The bench was at fault, not the comparator. A probe may run for 48 ns after the clock edge before its neighbours judge it, and it stops at its decision, so only the slow probes pay for the window.
+     - ``signoff sim signoff/cross_sky130.toml offset --corner ss_cold``, with all 40 samples giving a value (``doc/comparator.md``, Slow and cold), and ``tests/test_signoff_configs.py``, which keeps the crossing configuration's corner.
