@@ -47,7 +47,7 @@ while index < 2
     alter @vjump[pulse] = [ $&before 0 $&swap 100p 100p 1u 2u ]
     alter @vphase[pulse] = [ 0 1 $&clock 100p 100p $&width $&cycle ]
     stop when time > $&ending
-    tran 10p $&dstop
+    tran 20p $&dstop
     delete all
     meas tran start_level find v(out) at=$&second
     let last = length(v(out)) - 1

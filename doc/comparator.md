@@ -149,7 +149,7 @@ The matched kickback is exactly zero on the schematic, where both halves are ide
 - The psrr and ripple searches start from the run's own trip point and stay within 4 mV of it. A trip point beyond that window is printed at its edge. A rising supply step from 2 ns after the clock edge on starts its search at the shift of the rising step before it, and a falling step at the mirror image of its rising one. A start only sets the path of a search, and its result lies within one search step either way.
 - Every run prints `transients`, `long_probes` (probes that decided after 6 ns) and `window_edges` (searches or delays that ended on an edge of their range).
 
-Every transient starts with q reset by an .ic, because the SR latch's state moves the trip point by about 40 uV through its load on outp and outn. The run is voided if it is not reset. Search transients use a 20 ps maximum step and delay transients 10 ps. Every transient runs towards a stop 1 ns past its window and is stopped at the first time point past the window's end, so it never takes a last step to its stop time (see The final time step).
+Every transient starts with q reset by an .ic, because the SR latch's state moves the trip point by about 40 uV through its load on outp and outn. The run is voided if it is not reset. Search transients use a 50 ps maximum step and delay transients 20 ps. They used 20 and 10 ps until the changes for CI time, and on the extracted cell at ss (nominal and samples 1 to 4 of the default draw) the larger steps left every search figure the same to the last digit and moved the delays by less than 0.4 ps, while the five runs took 25 s against 50 s on two cores. Every transient runs towards a stop 1 ns past its window and is stopped at the first time point past the window's end, so it never takes a last step to its stop time (see The final time step).
 
 ## Checks of the offset bench
 
@@ -161,7 +161,7 @@ Every transient starts with q reset by an .ic, because the SR latch's state move
 
 ## The final time step
 
-ngspice's minimum step is 1e-11 of the maximum step, 2e-22 s here. At the breakpoint where the clock's rise ends, ngspice cuts the step to a tenth and doubles it back to the maximum, so a quiet circuit then steps on 10 ps + k 20 ps after that point. A stop time on that grid is reached a few ULP short, and the last step of about 2.5e-23 s fails with "Timestep too small", which voids the run. On seed 7301 at ss every run failed so with a long window of 23.95 ns (`signoff sim signoff/trim_sky130.toml offset --corner ss --seed 7301 --samples 5 --at long_window_ns=23.95`), and the schematic at tt failed at stop times of 24.31, 24.33 and 24.35 ns.
+ngspice's minimum step is 1e-11 of the maximum step, 2e-22 s with the 20 ps step that the bench then used. At the breakpoint where the clock's rise ends, ngspice cuts the step to a tenth and doubles it back to the maximum, so a quiet circuit then steps on 10 ps + k 20 ps after that point. A stop time on that grid is reached a few ULP short, and the last step of about 2.5e-23 s fails with "Timestep too small", which voids the run. On seed 7301 at ss every run failed so with a long window of 23.95 ns (`signoff sim signoff/trim_sky130.toml offset --corner ss --seed 7301 --samples 5 --at long_window_ns=23.95`), and the schematic at tt failed at stop times of 24.31, 24.33 and 24.35 ns.
 
 The bench first placed its stops halfway between grid points, which held only while no event moved the grid. Every transient now runs towards a stop 1 ns past its window and is ended by `stop when time` at the first point past the window's end. The same stop times then end cleanly. `tests/test_offset_bench.py` runs a copy whose latch never decides with a probe window of 23.91 ns, which put the undecided probes' stop on the grid and failed with the earlier bench, and its log must hold no "Timestep too small".
 
@@ -190,6 +190,8 @@ The bench is mended, and the comparator is kept as it is. A probe may now run fo
 | psrr, worst sample (dB) | at least 40 | 46.1 | 45.9 |
 | ripple_error, worst sample (mV) | at most 2 | 0.165 | 0.167 |
 | ripple_error_late, worst sample (mV) | at most 2 | 0.165 | 0.167 |
+
+The bench as committed with the 48 ns probe window (commit 114cd56, before the larger time steps) gave all 40 samples too, in 10 min 44 s with `-j 2` on two cores: offset_sigma 1.51 mV, delay 5.52 ns, psrr 45.9 dB and ripple error 0.174 mV at worst (sample 6), the ripple error within one search step of the copy's.
 
 The sigma of the 38 samples was taken from the run logs, because signoff gives the row no value while samples are missing. The worst psrr (sample 6) moved by 0.2 dB, because a probe that the neighbours had taken as the trip point now decides in the final window and the search goes on.
 
