@@ -191,7 +191,7 @@ The bench is mended, and the comparator is kept as it is. A probe may now run fo
 | ripple_error, worst sample (mV) | at most 2 | 0.165 | 0.167 |
 | ripple_error_late, worst sample (mV) | at most 2 | 0.165 | 0.167 |
 
-The bench as committed with the 48 ns probe window (commit 114cd56, before the larger time steps) gave all 40 samples too, in 10 min 44 s with `-j 2` on two cores: offset_sigma 1.51 mV, delay 5.52 ns, psrr 45.9 dB and ripple error 0.174 mV at worst (sample 6), the ripple error within one search step of the copy's.
+The present bench (commit 64bc298) gives all 40 samples too, in 4 min 59 s with `-j 2` on two cores: offset_sigma 1.51 mV, delay 5.52 ns, psrr 45.9 dB and ripple error 0.174 mV at worst (sample 6), the ripple error within one search step of the copy's. The bench of commit 114cd56, with the 48 ns probe window but the earlier time steps, gave the same figures but for the delays (5.5232 against 5.5222 ns) in 10 min 44 s.
 
 The sigma of the 38 samples was taken from the run logs, because signoff gives the row no value while samples are missing. The worst psrr (sample 6) moved by 0.2 dB, because a probe that the neighbours had taken as the trip point now decides in the final window and the search goes on.
 
