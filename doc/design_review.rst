@@ -160,8 +160,8 @@ Rows W5 and W9 come from the third review of the plan, which read ht_dac and ht_
    * - W5
      - A clean-clone CI run took 60 min 52 s on two cores at the review, over the 60 minutes allowed, before the SG13G2 layout and the remaining steps add about 13 minutes.
      - high
-     - Each probe's transient stops once the latch has decided, rising supply steps after the clock edge start their search from the step before, and ``make predictions`` reads the SKY130 sign-off run instead of running the offset bench again on the schematic. Samples, corners, rows, seeds and ripple timings are unchanged.
-     - Timed ``.ci/run`` stages on two cores in ``doc/budget.md``, and ``tests/test_offset_bench.py``, which holds the figures of three runs of the sign-off draw within one search step of the bench before the change.
+     - Each probe's transient stops once the latch has decided, rising supply steps from 2 ns after the clock edge start their search from the step before, probes and delay transients take a 40 and 20 ps maximum step, ``make predictions`` reads the SKY130 sign-off run instead of running the offset bench again on the schematic, and the loop model is held against the sign-off runs' loop runs instead of seven runs in the tests. Samples, corners, rows, seeds and ripple timings are unchanged.
+     - Timed ``.ci/run`` runs on two cores in ``doc/budget.md``: 80 min 42 s before and 38 min 21 s after. ``tests/test_offset_bench.py`` holds the figures of three runs of the sign-off draw within one search step of the bench before the change.
    * - W9
      - On the extracted SKY130 cell at ss, -40 C and 1.62 V, samples 26 and 38 of the default draw gave no value. Their search with VDD held 5 percent low ended on a probe still undecided after 24 ns whose neighbour two steps away was undecided too. The balanced latch runs in weak inversion there (1.72 V of thresholds against 1.539 V), so probes 20 to 60 uV from the trip point decided 17 to 27 ns after the clock edge.
      - medium

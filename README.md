@@ -62,7 +62,7 @@ make predictions                          # the sizer's offset sigma and delay a
 
 `.ci/run` is the CI script. It installs the package, stops if ngspice, Magic, Netgen, KLayout or `signoff` is missing, runs `make` and `make test`, the three `signoff run` configurations above and `make predictions`, and prints the time of each step and then `signoff/pending`. It stops after `make` if that fails, and otherwise exits with 1 when any step failed.
 
-Only a run whose last line is SIGNOFF PASS is signed off. What is not met yet is listed, with its reason, in `signoff/pending`, which CI prints. Each run writes its reports to `build/signoff/NAME/`, with `report.json`, and each bench run's deck and log under `spec/BENCH/CORNER/`. The whole of CI took 52 minutes on two cores in its last measured run, most of it in the offset benches of both kits (see `doc/budget.md`).
+Only a run whose last line is SIGNOFF PASS is signed off. What is not met yet is listed, with its reason, in `signoff/pending`, which CI prints. Each run writes its reports to `build/signoff/NAME/`, with `report.json`, and each bench run's deck and log under `spec/BENCH/CORNER/`. The whole of CI took 38 minutes on two cores in its last measured run, most of it in the sign-off benches of both kits (see `doc/budget.md`).
 
 One bench can be run by hand on the extracted netlist, for example at the slow corner:
 

@@ -4,28 +4,44 @@ CI must finish within 60 minutes on 2 cores, and we plan for 45. Every time belo
 
 ## Whole CI
 
-Measured by `HOME=$(mktemp -d) CI=true taskset -c 6,7 bash .ci/run` on a fresh clone of commit a10e5d0 (ht_dac, ht_trim, the counter and the loop bench), while other tests and builds ran on two of the machine's other cores at times. The run of commit 1a091c7 (the comparator alone) is given beside it, measured the same way under heavier load on the other cores.
+Each column is one run of `HOME=$(mktemp -d) CI=true taskset -c CORES bash .ci/run` on a fresh clone with `../shared` copied beside it. Commit 8589e43 is the tree before the changes for CI time (below), 61683e1 has the probes stopped at the decision, the later rising steps and the SKY130 predictions read from the sign-off run, and 64bc298 has all of them. The first two ran side by side (8589e43 on cores 0 and 1, 61683e1 on cores 6 and 7) while other simulations used two to four of the machine's other cores, so they compare directly. 64bc298 ran on cores 6 and 7 with lighter load on the other cores, about half of the time beside the end of the 8589e43 run. On this machine the tree of 8589e43 took 80 min 42 s, where the same stages of commit a10e5d0 had taken 51 min 50 s at the last measurement, so the machine was about 1.5 times slower than then.
 
-| Stage | Runs | a10e5d0 | 1a091c7 | Planned |
-|---|---|---|---|---|
-| `make`: install, tables, matching, netlists, layouts, the co-simulated counter | 12 + 20 ngspice, 3 Magic, 1 Verilator | 73 s | 45 s | 4 min |
-| `make test` | 390 tests | 235 s | 80 s | 4 min |
-| SKY130 `signoff run`: drc, lvs, pex, lock, rebuilt | 3 cells | 28 s | 5 s | 4 min |
-| the same: offset, kickback, dac, dac_settle and loop benches on the extracted netlists | 123 + 3 + 123 + 3 + 15 | 1354 s | 995 s | 17 min |
-| the same: faults skewed_input_pair, half_2m_width, sign_mirror_size, small_miller_cap, counter_ignores_flip | 3 + 3 + 3 + 3 + 15 | 228 s | 38 s | 5 min |
-| SKY130 resistance configuration: extraction and the trip-only deck | 3 | 182 s | 197 s | 4 min |
-| SG13G2 `signoff run`: the same benches on the schematic | 123 + 3 + 123 + 3 + 15 | 649 s | 425 s | 12 min |
-| the same: the five faults | 27 | 183 s | 16 s | 3 min |
-| `make predictions`: SKY130 offset bench on the schematic, and both comparisons | 123 | 198 s | 227 s | |
-| total | | 51 min 50 s | 33 min 57 s | 45 min |
+| Stage | Runs | 8589e43 | 61683e1 | 64bc298 | Planned |
+|---|---|---|---|---|---|
+| `make`: install, tables, matching, netlists, layouts, the co-simulated counter | 12 + 20 ngspice, 3 Magic, 1 Verilator | 102 s | 97 s | 92 s | 4 min |
+| `make test` | 469 tests, 487 after | 423 s | 444 s | 345 s | 6 min |
+| SKY130 `signoff run`: drc, lvs, pex, lock, rebuilt | 3 cells | 68 s | 24 s | 28 s | 1 min |
+| the same: offset, kickback, dac, dac_settle and loop benches on the extracted netlists | 123 + 3 + 123 + 3 + 15 | 2213 s | 1394 s | 895 s | 15 min |
+| the same: faults skewed_input_pair, half_2m_width, sign_mirror_size, small_miller_cap, counter_ignores_flip | 3 + 3 + 3 + 3 + 15 | 369 s | 382 s | 301 s | 5 min |
+| SKY130 resistance configuration: extraction and the trip-only deck | 3 | 195 s | 107 s | 54 s | 2 min |
+| SG13G2 `signoff run`: the same benches on the schematic | 123 + 3 + 123 + 3 + 15 | 963 s | 621 s | 408 s | 8 min |
+| the same: the five faults | 27 | 275 s | 217 s | 192 s | 3 min |
+| `make predictions` | 123 offset runs before, none after | 295 s | 7 s | 6 s | 1 min |
+| total | | 80 min 42 s | 54 min 37 s | 38 min 21 s | 45 min |
 
-The run is green and ends within the 60 minutes that CI allows, but 7 minutes over the plan of 45. Within the tests, the divider sizer's searches take about 60 s (`tests/test_size_dac.py`) and the loop co-simulation about 50 s (`tests/test_loop_cosim.py`, seven loop bench runs on two cores). The dac bench was also tried with ht_dac in the resistance configuration, where one corner's 16 operating points took 5 to 10 minutes on one core and the stage grew from 197 to 510 s, so it was left out (`doc/dac.md`).
+All three runs were green: trim_sky130 and trim_sky130-rc ended SIGNOFF PASS, trim_sg13g2 SIGNOFF OPEN with only listed rows open, and `make predictions` within a factor of two at every corner.
 
-A kickback run makes three trip searches of about 12 transients each and took 6 s on the extracted netlist on its own, so nearly all of each spec stage is the offset bench. Within the tests, `tests/test_offset_bench.py` runs the offset bench three times on schematic copies through `signoff sim` and takes about 30 s. The SG13G2 prediction reads the figures of its sign-off run rather than simulating the schematic again.
+In the run of 64bc298 the SKY130 spec stage spent, summed over its runs, 1097 s in the offset bench (8.9 s a run), 361 s in the dac bench, 252 s in the loop bench, 43 s in dac_settle and 12 s in kickback. In `python3 -m pytest -q --durations=30` on cores 2 and 3 (commit 7334b55 with the later test changes in the working tree), most of the test time went to the divider sizer's searches (`tests/test_size_dac.py`, about 170 s) and the comparator sizer (`tests/test_size.py`, about 60 s). The offset bench tests now take about 40 s and the loop bench beyond the range about 25 s.
 
-The tables and matching were measured alone in a worktree after removing their outputs: `make tables` took 11 to 15 s and `make matching` 39 s.
+The steps still to come add the dac5 benches, the SG13G2 layout with its resistance configuration, the loop edge rows and the Verilog-A comparison, about 13 minutes as they were costed at the last measurement's speed. Added to 38 minutes that is about 51 minutes, inside the 55 minutes at which a step may land. On a machine as slow as this one was for the first two runs they would cost more, so each step must measure itself, and the levers below that were not pulled are left for them.
 
-The steps still to come add the dac5 benches and the SG13G2 layout, which moves the SG13G2 rows onto an extracted netlist. The run above is already over the plan of 45 minutes, so the levers below are pulled, in their order, before either lands.
+## What was changed
+
+Samples, corners, rows, seeds and ripple timings are the same as before. Every change was measured alone first.
+
+- **Probes stop at the decision.** A probe's transient used to run for the whole 6 ns window, and once more for 24 ns when the latch had not decided. It is now one transient that ngspice's `stop when` ends as soon as the latch outputs are VDD/8 apart. The verdicts are the same, so every figure is the same to the last digit. On the extracted cell at ss, the nominal run and samples 1 to 4 of the default draw took 142 s before and 66 s after (`signoff sim signoff/trim_sky130.toml offset --corner ss --samples 4`, extraction included, one after the other on the same two cores).
+- **Later rising supply steps start from the step before.** A rising step at 2 ns after the clock edge and later was first probed at a guess from the DC shifts, about 0.3 mV off at ss, and took 9 probes. It now starts at the shift of the rising step before it and takes 2 or 3. The runs of the default draw at ss went from 57 to 89 transients to 56 to 66, and ripple_error_mv moved by at most 0.014 mV, under one search step.
+- **Larger maximum time steps.** Probes use 40 ps in place of 20 ps and delay transients 20 ps in place of 10 ps. The same five runs at ss kept every search figure to the last digit, and the delays moved by less than 0.4 ps, in 30 s against 50 s (`doc/comparator.md`, The offset bench).
+- **make predictions reads the sign-off runs.** SKY130 is predicted with the layout's wiring and held against the extracted offset bench of `signoff run signoff/trim_sky130.toml`, in place of a second run of the offset bench on the schematic (123 runs). The loop model is held against every locked loop run of both sign-off runs through `haultrim loopcheck`, so `tests/test_loop_cosim.py` simulates only the two targets beyond the range, in place of seven.
+
+`tests/test_offset_bench.py` holds the nominal run and samples 1 and 2 of the sign-off draw at ss on the schematic within one search step of the figures of commit 8589e43. Against the run of 8589e43, the worst figure of every row of both configurations is the same but for these:
+
+| Row | Configuration | 8589e43 | 64bc298 |
+|---|---|---|---|
+| ripple_error, ripple_error_late | trim_sky130 | 0.3520 mV at ss sample 6 | 0.3430 mV at ss sample 6 |
+| delay | trim_sky130 | 5.44074 ns at ss sample 17 | 5.44096 ns at ss sample 17 |
+| offset_sigma/schematic | trim_sg13g2 | 2.42324 mV at ss | 2.42389 mV at ss |
+| delay/schematic | trim_sg13g2 | 1.46937 ns at ss sample 1 | 1.46922 ns at ss sample 1 |
 
 ## One core
 
@@ -49,23 +65,17 @@ The sizers wrote to a scratch folder through `--out`. A bench run by hand withou
 
 ## Offset bench
 
-A run takes about 11 s on one core, most of it in 60 to 90 transients of 6 ns on the extracted netlist. Since its decision was moved to the latch outputs, a probe counts once v(outp) and v(outn) are VDD/8 apart, and the few probes still undecided after 6 ns are run again with a 24 ns window. In the CI run above, 82 of 123 runs needed no rerun and the others needed 2 to 9.
+A run on the extracted cell makes about 50 to 70 transients, 12 of them in the trip search, 2 for the delay and the rest in the 14 supply cases. Each probe costs the time that its latch takes to decide, about 3 ns of simulated time at tt and 4 to 8 ns at ss. The SKY130 models load in about 0.5 s a run (one run of `op` on the header of a tt sample), far less than the 3.9 to 4.6 s first measured through the combined library file, so nearly all of a run is transients. The two delay transients each simulate two decisions with a 10 ns reset phase between them.
 
-| Run (seed 7301, ss, nominal and samples 1 to 5, 6 runs) | Measured |
-|---|---|
-| earlier bench, decision read from `out` at 6 ns | 42.5 s |
-| present bench | 40.7 s |
-| present bench with a 16 ns window (`--at window_ns=16`) | 67.1 s |
-
-The resistance configuration extracts ht_comparator in about 3 s and runs a 12-transient trip search at each corner. One such run at ss took 39 s through `signoff sim`.
+The resistance configuration extracts ht_comparator in about 3 s and runs a 12-transient trip search at each corner.
 
 ## Levers
 
-If a later step pushes CI past its plan, these are pulled in this order until a measured run fits:
+These were in the plan and are not pulled. If a later step pushes CI past its plan, they come next, in this order:
 
-- a decision window set from the run's own delay at 10 mV, measured first, since the rerun in the long window catches every probe that it leaves undecided;
 - a ripple resolution of 50 uV in place of 20 uV, keeping 20 uV for the trip point and psrr;
 - searches that converge in fewer steps, with secant steps from the first bracket;
-- fewer transients per ripple timing.
+- fewer transients per ripple timing;
+- a delay transient whose reset phase is a few nanoseconds rather than as long as its high phase.
 
-Samples, corners, rows and ripple timings are never reduced.
+The decision window set from the run's own delay, first on the list, is not needed since each probe stops at its decision. A 50 ps probe step was tried and not taken, because it moved one SG13G2 trip point by a search step and one ripple error by 22 uV. Samples, corners, rows and ripple timings are never reduced.
