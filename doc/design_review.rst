@@ -156,7 +156,7 @@ Rows W5 and W9 come from the third review of the plan, which read ht_dac and ht_
      - A transient that runs to its stop time can end on a last step of a few ULP and fail with 'Timestep too small', which voids the run. The bench placed its stops between the points of the step grid of a quiet circuit, but any event that moved the grid could bring the error back. With a 23.91 ns long window an undecided probe failed so.
      - medium
      - Every transient of the comparator benches runs towards a stop 1 ns past its window and is stopped by ngspice's ``stop when time`` at the first point past the window's end, so it never takes the last step to its stop time.
-     - ``tests/test_offset_bench.py``, where a copy whose latch never decides runs with a 23.91 ns long window and ends without 'Timestep too small'.
+     - ``tests/test_offset_bench.py``, where a copy whose latch never decides runs with a 23.91 ns probe window, which failed so with the earlier bench, and ends without 'Timestep too small'.
    * - W5
      - A clean-clone CI run took 60 min 52 s on two cores at the review, over the 60 minutes allowed, before the SG13G2 layout and the remaining steps add about 13 minutes.
      - high

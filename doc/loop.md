@@ -91,4 +91,4 @@ Every search ends on the same word and takes the same number of clocks at every 
 
 ## Model against the co-simulation
 
-`haultrim loopcheck FOLDER` compares every run of a loop bench folder of `signoff run` or `signoff sim` with the model's search on the ideal divider without comparator offset: the word after each of the nine falling edges (held at the final word after done), the clock count and the final word. It exits with 1 when a run disagrees and with 2 when the folder holds no run or a run cannot be read. `make predictions` runs it on the five locked targets at tt, ss and ff of both sign-off runs, the extracted SKY130 ht_trim and the SG13G2 schematic, so the loop is not simulated again for the comparison. `tests/test_loop_cosim.py` runs the two targets beyond the range, -9 and +9 steps, on the extracted SKY130 block at tt. All 15 runs of `signoff run signoff/trim_sky130.toml` on commit 7334b55 agree code for code. The comparison itself is tested with a word changed after one edge, after done, unequal clock counts in both orders, a changed final word, missing or garbled figures, and folders that are empty, hold a run without a log or are misnamed.
+`haultrim loopcheck FOLDER` compares every run of a loop bench folder of `signoff run` or `signoff sim` with the model's search on the ideal divider without comparator offset: the word after each of the nine falling edges (held at the final word after done), the clock count and the final word. It exits with 1 when a run disagrees and with 2 when the folder holds no run or a run cannot be read. `make predictions` runs it on the five locked targets at tt, ss and ff of both sign-off runs, the extracted SKY130 ht_trim and the SG13G2 schematic, so the loop is not simulated again for the comparison. `tests/test_loop_cosim.py` runs the two targets beyond the range, -9 and +9 steps, on the extracted SKY130 block at tt. In the CI run of commit 64bc298 (`doc/budget.md`) all 15 runs of each configuration agree code for code. The comparison itself is tested with a word changed after one edge, after done, unequal clock counts in both orders, a changed final word, missing or garbled figures, and folders that are empty, hold a run without a log or are misnamed.

@@ -8,7 +8,7 @@ python3 -c "from haultrim import kits, characterise as c; c.write(c.measure('sky
 
 `sky130_hand_comparator.toml` is the hand sizing of ht_comparator on SKY130 from step 1 (ht_comparator, section Hand sizing). It was the record until `haultrim size comparator` replaced it, and `tests/test_size.py` holds the sizer's predictions of it against its recorded simulations.
 
-`offset_bench.toml` is the configuration that `tests/test_offset_bench.py` runs the offset bench with on copies of the schematic.
+`offset_bench.toml` is the configuration that `tests/test_offset_bench.py` runs the offset bench with on copies of the schematic. Its `deck` variable lets a test run a changed copy of the benches, such as one whose probes run through the whole window.
 
 `dac_bench.toml` is the configuration that `tests/test_dac_bench.py` runs the dac bench with on a broken copy of the SG13G2 schematic, whose operating points cannot be solved.
 
