@@ -3,6 +3,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from haultrim import spice
+
 R1 = 10e3  # bench transimpedance, Ohm
 IREF = 20e-6
 STEP_V = R1 * IREF / 8  # 25 mV of Vout a step
@@ -145,8 +147,6 @@ RUN_FOLDER = re.compile(r"(?P<corner>[a-z]\w*?)_offset_lsb_(?P<offset>-?\d+(\.\d
 
 def compare_runs(folder):
     """The model against every loop bench run in a signoff spec/loop folder: {(corner, offset): disagreements}."""
-    from haultrim import spice
-
     folder = Path(folder)
     found = {}
     for run in sorted(folder.glob("*_offset_lsb_*")):
