@@ -87,7 +87,8 @@ test:
 # The sizer's offset sigma and delay are held within a factor of two of the offset bench's 40 samples in the
 # sign-off runs, so those runs must come first. SKY130 is signed off on its extracted layout and is predicted
 # with the layout's wiring, and SG13G2, which has no layout yet, on its schematic. The loop model is held word
-# for word against the loop bench at every locked target and corner of the same runs.
+# for word against the loop bench in the same runs, which must hold exactly the targets and corners of the
+# configuration's loop rows.
 PREDICTED := $(PYTHON) -m haultrim.cli size comparator
 
 predictions:
@@ -96,8 +97,8 @@ predictions:
 	$(PYTHON) -m haultrim.cli size compare build/predictions/sky130.json build/signoff/trim_sky130/spec/values.csv
 	$(PREDICTED) --parasitics schematic --kit sg13g2 --predict sizing/sg13g2/ht_comparator.toml --report build/predictions/sg13g2.json
 	$(PYTHON) -m haultrim.cli size compare build/predictions/sg13g2.json build/signoff/trim_sg13g2/spec/values.csv
-	$(PYTHON) -m haultrim.cli loopcheck build/signoff/trim_sky130/spec/loop
-	$(PYTHON) -m haultrim.cli loopcheck build/signoff/trim_sg13g2/spec/loop
+	$(PYTHON) -m haultrim.cli loopcheck signoff/trim_sky130.toml build/signoff/trim_sky130/spec/loop
+	$(PYTHON) -m haultrim.cli loopcheck signoff/trim_sg13g2.toml build/signoff/trim_sg13g2/spec/loop
 
 clean:
 	rm -rf build

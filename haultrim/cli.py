@@ -74,7 +74,8 @@ def main(argv=None):
     search.add_argument("--comparator-offset-mv", type=float, default=0.0, help="trip point of inp - inn")
 
     runs = commands.add_parser("loopcheck", help="the loop model against the runs of a signoff loop bench folder")
-    runs.add_argument("folder", help="a spec/loop folder of signoff run or sim")
+    runs.add_argument("config", help="the signoff configuration whose loop rows the folder must hold")
+    runs.add_argument("folder", help="a spec/loop folder of signoff run")
 
     arguments = parser.parse_args(argv)
     try:
@@ -118,7 +119,7 @@ def main(argv=None):
             results = [loop.search(offset, transfer, arguments.comparator_offset_mv) for offset in arguments.offset_lsb]
             print("\n\n".join(loop.table(offset, result) for offset, result in zip(arguments.offset_lsb, results)))
         elif arguments.command == "loopcheck":
-            found = loop.compare_runs(arguments.folder)
+            found = loop.compare_runs(arguments.folder, loop.locked_runs(arguments.config))
             for (corner, offset), wrong in found.items():
                 print(f"{corner} offset_lsb {offset:g}: " + ("; ".join(wrong) if wrong else "agrees word for word"))
             return 1 if any(found.values()) else 0

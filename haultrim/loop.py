@@ -1,9 +1,10 @@
 import math
 import re
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from haultrim import spice
+from haultrim import ROOT, spice
 
 R1 = 10e3  # bench transimpedance, Ohm
 IREF = 20e-6
@@ -145,8 +146,45 @@ def disagreements(result, figures, edges=9):
 RUN_FOLDER = re.compile(r"(?P<corner>[a-z]\w*?)_offset_lsb_(?P<offset>-?\d+(\.\d+)?)")
 
 
-def compare_runs(folder):
-    """The model against every loop bench run in a signoff spec/loop folder: {(corner, offset): disagreements}."""
+def read_configuration(path, seen=()):
+    """A signoff configuration with its included files, as a list of tables, the file itself first."""
+    path = Path(path) if Path(path).is_absolute() else ROOT / path
+    if path in seen:
+        raise LoopError(f"{path}: included twice")
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise LoopError(f"{path}: {error}") from None
+    included = table.get("include", [])
+    tables = [table]
+    for name in [included] if isinstance(included, str) else included:
+        tables += read_configuration(name, seen + (path,))
+    return tables
+
+
+def locked_runs(config):
+    """Every (corner, offset_lsb) at which the rows of a configuration hold the loop bench."""
+    tables = read_configuration(config)
+    corners = [corner["name"] for table in tables for corner in table.get("corner", [])]
+    runs = set()
+    for row in (row for table in tables for row in table.get("spec", [])):
+        if not str(row.get("figure", "")).startswith("loop."):
+            continue
+        offsets = row.get("at", {}).get("offset_lsb")
+        if offsets is None:
+            raise LoopError(f"{config}: row {row.get('name')} sets no offset_lsb")
+        for corner in row.get("corners", corners):
+            runs |= {(corner, float(offset)) for offset in ([offsets] if not isinstance(offsets, list) else offsets)}
+    if not runs:
+        raise LoopError(f"{config}: no row holds the loop bench")
+    return runs
+
+
+def compare_runs(folder, expected):
+    """The model against the loop bench runs of a signoff spec/loop folder: {(corner, offset): disagreements}.
+
+    The folder must hold exactly the runs of expected, a set of (corner, offset_lsb).
+    """
     folder = Path(folder)
     found = {}
     for run in sorted(folder.glob("*_offset_lsb_*")):
@@ -164,4 +202,10 @@ def compare_runs(folder):
         found[match["corner"], offset] = disagreements(search(offset), figures)
     if not found:
         raise LoopError(f"{folder}: no loop bench runs")
+    missing = sorted(set(expected) - set(found))
+    extra = sorted(set(found) - set(expected))
+    if missing or extra:
+        names = [f"{corner} offset_lsb {offset:g} missing" for corner, offset in missing]
+        names += [f"{corner} offset_lsb {offset:g} not expected" for corner, offset in extra]
+        raise LoopError(f"{folder}: " + ", ".join(names))
     return found

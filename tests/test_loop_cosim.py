@@ -68,24 +68,35 @@ def write_run(folder, name, figures):
     run.joinpath("run.log").write_text("".join(f"{key} = {value:g}\n" for key, value in figures.items()))
 
 
+LOCKED = {(corner, target) for corner in ("tt", "ss", "ff") for target in (-6.7, -2.4, 0.6, 3.3, 6.2)}
+
+
+def write_locked_runs(folder, runs=LOCKED):
+    for corner, target in runs:
+        write_run(folder, f"{corner}_offset_lsb_{target:g}", printed(loop.search(target)))
+
+
 def test_agreeing_runs_of_every_corner_are_read(tmp_path):
-    for corner in ("tt", "ss"):
-        for target in (-2.4, 6.2):
-            write_run(tmp_path, f"{corner}_offset_lsb_{target:g}", printed(loop.search(target)))
-    found = loop.compare_runs(tmp_path)
+    runs = {(corner, target) for corner in ("tt", "ss") for target in (-2.4, 6.2)}
+    write_locked_runs(tmp_path, runs)
+    found = loop.compare_runs(tmp_path, runs)
     assert sorted(found) == [("ss", -2.4), ("ss", 6.2), ("tt", -2.4), ("tt", 6.2)]
     assert all(wrong == [] for wrong in found.values())
-    assert cli.main(["loopcheck", str(tmp_path)]) == 0
 
 
 def test_one_wrong_run_fails_the_command(tmp_path, capsys):
-    write_run(tmp_path, "tt_offset_lsb_3.3", printed(loop.search(3.3)))
+    write_locked_runs(tmp_path, LOCKED - {("ss", 3.3)})
     write_run(tmp_path, "ss_offset_lsb_3.3", dict(printed(loop.search(3.3)), code=5.0))
-    found = loop.compare_runs(tmp_path)
+    found = loop.compare_runs(tmp_path, LOCKED)
     assert found["tt", 3.3] == []
     assert found["ss", 3.3] == ["the bench ends at 0101, the model at 0100"]
-    assert cli.main(["loopcheck", str(tmp_path)]) == 1
+    assert cli.main(["loopcheck", CONFIG, str(tmp_path)]) == 1
     assert "ss offset_lsb 3.3: the bench ends at 0101" in capsys.readouterr().out
+
+
+def test_every_locked_run_agreeing_passes_the_command(tmp_path):
+    write_locked_runs(tmp_path)
+    assert cli.main(["loopcheck", CONFIG, str(tmp_path)]) == 0
 
 
 @pytest.mark.parametrize("make", [
@@ -97,8 +108,59 @@ def test_one_wrong_run_fails_the_command(tmp_path, capsys):
 def test_empty_or_broken_folder_is_an_error(tmp_path, make):
     make(tmp_path)
     with pytest.raises(loop.LoopError):
-        loop.compare_runs(tmp_path)
-    assert cli.main(["loopcheck", str(tmp_path)]) == 2
+        loop.compare_runs(tmp_path, {("tt", 0.6)})
+    assert cli.main(["loopcheck", CONFIG, str(tmp_path)]) == 2
+
+
+# A folder that holds only some of the locked runs, written from the model's own search, must not pass.
+@pytest.mark.parametrize("runs, message", [
+    (LOCKED - {("ss", 0.6)}, "ss offset_lsb 0.6 missing"),
+    ({("tt", 0.6)}, "ff offset_lsb -6.7 missing"),
+    (LOCKED | {("tt", 1.5)}, "tt offset_lsb 1.5 not expected"),
+    (LOCKED | {("sf", 0.6)}, "sf offset_lsb 0.6 not expected"),
+])
+def test_missing_extra_or_foreign_corner_run_is_an_error(tmp_path, capsys, runs, message):
+    write_locked_runs(tmp_path, runs)
+    with pytest.raises(loop.LoopError, match=message):
+        loop.compare_runs(tmp_path, LOCKED)
+    assert cli.main(["loopcheck", CONFIG, str(tmp_path)]) == 2
+    assert message in capsys.readouterr().err
+
+
+# THE LOCKED RUNS OF A CONFIGURATION
+
+@pytest.mark.parametrize("config", ["signoff/trim_sky130.toml", "signoff/trim_sg13g2.toml"])
+def test_configurations_hold_the_locked_targets_at_three_corners(config):
+    assert loop.locked_runs(config) == LOCKED
+
+
+def write_config(folder, rows, corners=("tt", "ss")):
+    limits = folder / "limits.toml"
+    limits.write_text("".join(f'[[corner]]\nname = "{name}"\n\n' for name in corners) + rows)
+    config = folder / "config.toml"
+    config.write_text(f'include = "{limits}"\n')
+    return config
+
+
+def test_rows_without_corners_take_every_corner_of_the_included_file(tmp_path):
+    config = write_config(tmp_path, '[[spec]]\nname = "a"\nfigure = "loop.clocks"\nat = {offset_lsb = 1.5}\n')
+    assert loop.locked_runs(config) == {("tt", 1.5), ("ss", 1.5)}
+
+
+@pytest.mark.parametrize("rows", [
+    '[[spec]]\nname = "a"\nfigure = "loop.clocks"\n',
+    '[[spec]]\nname = "a"\nfigure = "dac.dnl_lsb"\nat = {offset_lsb = 1.5}\n',
+    '[[spec]\nname = "a"\n',
+])
+def test_configuration_without_loop_targets_is_an_error(tmp_path, rows):
+    with pytest.raises(loop.LoopError):
+        loop.locked_runs(write_config(tmp_path, rows))
+
+
+def test_missing_configuration_is_an_error(tmp_path):
+    with pytest.raises(loop.LoopError):
+        loop.locked_runs(tmp_path / "none.toml")
+    assert cli.main(["loopcheck", str(tmp_path / "none.toml"), str(tmp_path)]) == 2
 
 
 # THE MODEL AGAINST THE CO-SIMULATION
@@ -121,6 +183,6 @@ def test_model_agrees_with_the_extracted_loop_outside_the_range(tmp_path):
     folder = out / "spec" / "loop"
     if len(list(folder.glob("tt_offset_lsb_*/run.log"))) != len(OUTSIDE):
         pytest.fail(f"expected {len(OUTSIDE)} run logs under {folder}:\n{done.stdout}{done.stderr}")
-    found = loop.compare_runs(folder)
+    found = loop.compare_runs(folder, {("tt", target) for target in OUTSIDE})
     assert sorted(offset for _, offset in found) == OUTSIDE
     assert {key: wrong for key, wrong in found.items() if wrong} == {}

@@ -43,7 +43,7 @@ make test   # run the tests (needs make first)
 
 `haultrim loop 3.3` prints the trim search clock by clock from the loop model, for a sensor offset of 3.3 steps above the target. `--transfer FILE` replaces the ideal divider by a table of the current of each word, and `--comparator-offset-mv` sets the comparator's trip point.
 
-`haultrim loopcheck build/signoff/trim_sky130/spec/loop` holds every run of a loop bench folder word for word against the model, and exits with 1 when one disagrees.
+`haultrim loopcheck signoff/trim_sky130.toml build/signoff/trim_sky130/spec/loop` holds the runs of a loop bench folder word for word against the model. The folder must hold exactly one run for each target and corner of the configuration's loop rows. The command exits with 1 when a run disagrees, and with 2 when a run is missing, a run is not one of the rows' (another target or another corner), or a run can't be read.
 
 `haultrim guardring build/layout/sky130/ht_comparator.gds` checks the substrate guard ring of the comparator. It exits with 0 when the ring is closed and contacted on every side around every gate, 1 when it is not, and 2 when the file or cell can't be read. The cell is ht_comparator unless `--cell` names another, so the divider is checked by `haultrim guardring build/layout/sky130/ht_dac.gds --cell ht_dac`.
 

@@ -91,4 +91,4 @@ Every search ends on the same word and takes the same number of clocks at every 
 
 ## Model against the co-simulation
 
-`haultrim loopcheck FOLDER` compares every run of a loop bench folder of `signoff run` or `signoff sim` with the model's search on the ideal divider without comparator offset: the word after each of the nine falling edges (held at the final word after done), the clock count and the final word. It exits with 1 when a run disagrees and with 2 when the folder holds no run or a run cannot be read. `make predictions` runs it on the five locked targets at tt, ss and ff of both sign-off runs, the extracted SKY130 ht_trim and the SG13G2 schematic, so the loop is not simulated again for the comparison. `tests/test_loop_cosim.py` runs the two targets beyond the range, -9 and +9 steps, on the extracted SKY130 block at tt. In the CI run of commit 64bc298 (`doc/budget.md`) all 15 runs of each configuration agree code for code. The comparison itself is tested with a word changed after one edge, after done, unequal clock counts in both orders, a changed final word, missing or garbled figures, and folders that are empty, hold a run without a log or are misnamed.
+`haultrim loopcheck CONFIG FOLDER` compares every run of a loop bench folder of `signoff run` with the model's search on the ideal divider without comparator offset: the word after each of the nine falling edges (held at the final word after done), the clock count and the final word. It takes the targets and corners of every loop row of the configuration and its included limits, and the folder must hold exactly those runs. It exits with 1 when a run disagrees, and with 2 when a run is missing, a run of another target or corner is present, or a run can't be read. `make predictions` runs it on the five locked targets at tt, ss and ff of both sign-off runs, the extracted SKY130 ht_trim and the SG13G2 schematic, so the loop is not simulated again for the comparison. `tests/test_loop_cosim.py` runs the two targets beyond the range, -9 and +9 steps, on the extracted SKY130 block at tt. In the CI run of commit 64bc298 (`doc/budget.md`) all 15 runs of each configuration agree code for code. The comparison itself is tested with a word changed after one edge, after done, unequal clock counts in both orders, a changed final word, missing or garbled figures, folders that are empty, hold a run without a log or are misnamed, and folders that lack a locked run, hold one more target or hold a run of another corner (sf). A folder of one locked run written from the model's own search fails so.
