@@ -131,7 +131,7 @@ Rows T1 to T5 come from a review of ht_comparator on SKY130 after its first sign
 Review of the divider, the block and the remaining steps
 --------------------------------------------------------
 
-Rows W5 and W9 come from the third review of the plan, which read ht_dac and ht_trim and ran its own decks on the committed netlists. Rows V1 to V3 come from a review of what had landed after steps 3 to 5. The other rows of the third review (W1 to W4, W6 to W8 and W10) belong to the steps that will cover them and stand on the pending list until then.
+Rows W5 and W9 come from the third review of the plan, which read ht_dac and ht_trim and ran its own decks on the committed netlists. Rows V1 to V3 come from a review of what had landed after steps 3 to 5. The other rows of the third review belong to the steps that will cover them, and each stands on the pending list until then: W1 as ``haultrim:residual-at-edge``, W2 as ``haultrim:slow-cold-starvation``, W3 as ``haultrim:bias-from-vdd``, W4 as ``haultrim:dnl-budget``, W6 under ``haultrim:views``, W7 as ``haultrim:amplifier-at-rail``, W8 under ``haultrim:crossings`` and W10 as ``haultrim:loop-stops-sg13g2``.
 
 .. list-table::
    :header-rows: 1

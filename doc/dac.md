@@ -63,6 +63,7 @@ The SKY130 figures come from `signoff run signoff/trim_sky130.toml` on the extra
 - **Step and full scale.** By hand the step is Iref/8 = 2.5 uA and full scale 7 Iref/8 = 17.5 uA. Every step and full-scale figure above lies within 2.1 percent of that, and `tests/test_dac_bench.py` holds the SG13G2 schematic at tt to it within 3 percent. The largest departure is the SG13G2 positive full scale at ff, where the mirror's gain, the ratio of the two full scales, is 1.021.
 - **Bus terminals (R7).** The bench prints both terminals at codes -7, -1, +1 and +7, and bus_match is the largest difference among them.
 - **DNL with mismatch.** dnl_mc has the least margin of the rows. On SKY130 the worst sample lies at 0.224 LSB. The plan's budget expects 120 samples to stay under 0.25 LSB with a unit sigma of 1 percent, so this is about what it allows. The schematic with the same sizing (commit e7624d8) gave 0.133, 0.098 and 0.203 LSB at tt, ss and ff, because the extracted netlist numbers its devices in another order and draws other samples.
+- **A second draw.** `signoff sim signoff/trim_sky130.toml dac --corner ff --seed 5813` on the extracted cell of commit a38410e gave one sample over the limit: 0.2587 LSB at sample 58130020, with the other 39 from 0.015 to 0.197 LSB (median 0.091). The sample's worst step is the MSB transition, 1.253 LSB from magnitude 3 to 4 on both signs, against 1.066 and 1.071 LSB without mismatch at ff, so the MSB leg's units carry it. The amplifier plays no part here. The sample's bus gap is 1.5 mV, and the same deck with the dump cascode's gate driven by an ideal amplifier (bus gap 0.045 mV) gave 0.2590 LSB. Over the 40 samples the DNL and the bus gap correlate by 0.09. `haultrim size dac --predict sizing/sky130/ht_dac.toml` puts the largest step sigma at ff at 0.085 LSB and a median worst of 40 samples at 0.200 LSB, with the amplifier's 2.7 mV offset sigma worth almost nothing at ff (119.6 mV of bus difference for 0.05 LSB). The sample's MSB step lies 0.19 LSB, or 2.2 of those sigmas, above its nominal value. The draw is listed in `signoff/pending` until the divider sizing step meets it and the locked draw together. CI does not run it, because a random draw is a score and not a gate.
 - **Bus gap and full scale with mismatch.** These rows hold the cell without mismatch. Under mismatch the amplifier's offset leaves the buses up to 6.8 mV apart on SKY130 (sigma 1.4 mV) and 4.5 mV on SG13G2 (sigma 0.9 mV). The SKY130 case lies over the 5 mV of the DNL budget and is listed in `signoff/pending`. Full scale stays between 17.12 and 18.07 uA in every sample on both kits.
 - **Wire resistance.** With ht_dac added to the resistance configuration, `signoff sim signoff/trim_sky130_rc.toml dac --corner tt,ss,ff` on the same layout gave a DNL of 0.027, 0.032 and 0.075 LSB with wire resistance extracted, against 0.025, 0.030 and 0.071 LSB with capacitance only. The 16 operating points of one corner took 5 to 10 minutes on one core, and in a CI run the configuration's stage grew from 197 to 510 s, so ht_dac is not part of the resistance configuration, and this check is a single run that is not repeated in CI.
 - **Faults.** half_2m_width, sign_mirror_size and small_miller_cap were caught in both runs, failing dnl, fullscale_pos and settle respectively.
