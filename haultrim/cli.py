@@ -25,7 +25,8 @@ def main(argv=None):
                         help="draw doc/plots from the tt tables of every kit under --out")
 
     hand = commands.add_parser("handcheck", help="hold the tt gm/ID tables against a hand calculation on a direct .op")
-    hand.add_argument("--kit", action="append", choices=kits.names(), help="kit to check (repeatable); default every kit")
+    hand.add_argument("--kit", action="append", choices=kits.names(),
+                      help="kit to check (repeatable); default every kit")
     hand.add_argument("--tables", default=str(ROOT / "build" / "tables"))
 
     pairs = commands.add_parser("matching", help="A_VT and A_beta from a Monte Carlo of pairs")

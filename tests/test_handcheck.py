@@ -41,7 +41,9 @@ def by_name(points):
 def test_table_lies_inside_its_band(figures, kit, device, name):
     point = by_name(handcheck.compare(figures[kit][device], real_table(kit, device)))[name]
     for quantity in QUANTITIES:
-        assert point.passed(quantity), f"{quantity}: table {point.table[quantity]:.4g}, hand {point.hand[quantity]:.4g}, ratio {point.ratio(quantity):.3f} outside {BANDS[name, quantity]}"
+        assert point.passed(quantity), (f"{quantity}: table {point.table[quantity]:.4g}, "
+                                        f"hand {point.hand[quantity]:.4g}, ratio {point.ratio(quantity):.3f} "
+                                        f"outside {BANDS[name, quantity]}")
 
 
 @pytest.mark.parametrize("kit, device", DEVICES)
@@ -173,7 +175,7 @@ def without(output, name):
     return "\n".join(line for line in output.splitlines() if not line.startswith(f"{name} ="))
 
 
-@pytest.mark.parametrize("name", ["vt1", "vt2", "low_id1", "high_vgs2", "strong_id2"])
+@pytest.mark.parametrize("name", ["vt1", "vt2", "low_id1", "high_vgs2", "fit_id1", "strong_id2"])
 def test_op_output_without_a_value_raises(outputs, name):
     with pytest.raises(HandCheckError, match=f"no {name}"):
         handcheck.hand("sg13g2", without(outputs["sg13g2"], name))
@@ -186,11 +188,22 @@ def test_empty_op_output_raises():
 
 @pytest.mark.parametrize("line, error", [("vt1 = 0.2x7", spice.SpiceError), ("vt1 = nan", spice.SpiceError),
                                          ("vt1 = 1.3", HandCheckError), ("vt1 = 0", HandCheckError),
-                                         ("low_id1 = 1e-3", HandCheckError), ("high_vgs1 = 0.05", HandCheckError)])
+                                         ("low_id1 = 1e-3", HandCheckError), ("high_vgs1 = 0.05", HandCheckError),
+                                         ("fit_id1 = 1", HandCheckError), ("fit_vgs1 = 1.1", HandCheckError)])
 def test_garbled_op_output_raises(outputs, line, error):
     name = line.split()[0]
     with pytest.raises(error):
         handcheck.hand("sg13g2", without(outputs["sg13g2"], name) + "\n" + line + "\n")
+
+
+# The strong point's hand current is the square law carried from the fit point, not the .op current there.
+def test_strong_current_follows_the_square_law_from_the_fit_point(outputs):
+    found = spice.values(outputs["sg13g2"])
+    figures = handcheck.hand("sg13g2", outputs["sg13g2"])["sg13_lv_nmos"]
+    vt = found["vt1"]
+    by_hand = found["fit_id1"] * ((found["strong_vgs1"] - vt) / (found["fit_vgs1"] - vt)) ** 2 / handcheck.WIDTH
+    assert figures.points["strong"][2] == pytest.approx(by_hand, rel=1e-9)
+    assert figures.points["strong"][2] != pytest.approx(found["strong_id1"] / handcheck.WIDTH, rel=1e-3)
 
 
 def test_slope_steeper_than_the_thermal_limit_raises(outputs):

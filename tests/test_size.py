@@ -124,10 +124,12 @@ def test_compare_command_fails_outside_the_factor(tmp_path, capsys):
     values = tmp_path / "values.csv"
     values.write_text(VALUES)
     report = tmp_path / "report.json"
-    report.write_text(json.dumps({"parasitics": "schematic", "corners": {"tt": {"offset_sigma_mv": 1.3, "delay_ns": 2.5}}}))
+    corners = {"tt": {"offset_sigma_mv": 1.3, "delay_ns": 2.5}}
+    report.write_text(json.dumps({"parasitics": "schematic", "corners": corners}))
     assert cli.main(["size", "compare", str(report), str(values)]) == 1
     assert "| tt | delay_ns | 2.5 | 1.17 | 2.14 | no |" in capsys.readouterr().out
-    report.write_text(json.dumps({"parasitics": "schematic", "corners": {"tt": {"offset_sigma_mv": 1.3, "delay_ns": 1.4}}}))
+    corners = {"tt": {"offset_sigma_mv": 1.3, "delay_ns": 1.4}}
+    report.write_text(json.dumps({"parasitics": "schematic", "corners": corners}))
     assert cli.main(["size", "compare", str(report), str(values)]) == 0
 
 

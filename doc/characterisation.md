@@ -92,9 +92,9 @@ The hand check below holds the tt tables at two points of each device, the SKY13
 
 ## Hand check of the tables
 
-We hold the tt table of each device against a hand calculation at two points, at L = 1 um and the tables' own W = 5 um, VDS = VDD/2 and VSB = 0. The hand side takes its parameters from a direct `.op` of the same device, never from a table. One deck per kit holds every device of the kit, so the SKY130 models load once. It first sets VGS = VDD/2 and reads the printed vth as VT, then moves each gate to VT - 150 mV, VT - 50 mV and VT + 400 mV. For PMOS every voltage is VSG, as in the tables.
+We hold the tt table of each device against a hand calculation at two points, at L = 1 um and the tables' own W = 5 um, VDS = VDD/2 and VSB = 0. The hand side takes its parameters from a direct `.op` of the same device, never from a table. One deck per kit holds every device of the kit, so the SKY130 models load once. It first sets VGS = VDD/2 and reads the printed vth as VT, then moves each gate to VT - 150 mV, VT - 50 mV, VT + 300 mV and VT + 400 mV. For PMOS every voltage is VSG, as in the tables.
 
-- Strong point, VGS = VT + 0.4 V. The square law with mobility degradation ignored gives gm/ID = 2/(VGS - VT) = 5 S/A. mu Cox is taken from the `.op` current at this point, so the hand ID/W, mu Cox (VGS - VT)^2 / (2 L), equals that current over W.
+- Strong point, VGS = VT + 0.4 V. The square law with mobility degradation ignored gives gm/ID = 2/(VGS - VT) = 5 S/A. mu Cox is taken from the `.op` current at VT + 0.3 V, and the hand ID/W at the strong point is mu Cox (VGS - VT)^2 / (2 L), so the square law carries the current from one overdrive to the other.
 - Weak point, VGS = VT - 0.1 V. n follows from the change of ln(ID) between VT - 150 mV and VT - 50 mV, the hand gm/ID is 1/(n UT), and the hand ID/W is the exponential through those two currents, taken at the midpoint.
 
 L = 1 um is a grid length of every table, so no length is interpolated. It is long enough for the square law to hold gm/ID at the strong point within 10 percent on all four devices (table below), where a scratch run of the same deck at L = 0.5 um, not kept, gave 0.88 of 2/(VGS - VT) for the SKY130 nfet. At 1 um the SKY130 pfet's gm/ID has a plateau near VT but does not rise again there, which it does at 2 um.
@@ -104,31 +104,31 @@ A point passes when the ratio of table over hand lies inside the band of each qu
 | Point | Quantity | Band | Reason |
 |---|---|---|---|
 | strong | gm/ID | 0.85 to 1.03 | With mobility degradation and velocity saturation lumped into theta, the square law overestimates gm/ID by (1 + theta Vov)/(1 + theta Vov/2). Theta up to 1 /V at Vov = 0.4 V gives a ratio down to 0.857. The 3 percent above 1 is left for the spline and for VT being read at VGS = VDD/2. |
-| strong | ID/W | 0.98 to 1.02 | The hand current is the `.op` current, so only the spline between 10 mV grid points and the table's own run can separate them. This is the 2 percent that the tables already hold against a direct `.op` (see Tests). |
+| strong | ID/W | 0.90 to 1.03 | With theta, ID grows by (1 + 0.3 theta)/(1 + 0.4 theta) less than the square of the overdrive from 0.3 to 0.4 V, which is 0.93 for theta of 1 /V. A VT error of 10 mV moves the ratio by 1.7 percent, and 3 percent either way is left for it and for the spline. |
 | weak | gm/ID | 0.95 to 1.05 | The secant of ln(ID) over 100 mV centred on the point gives the local slope within a few percent while gm/ID changes by a few S/A across the span. |
 | weak | ID/W | 0.98 to 1.10 | ln(ID) bends down towards moderate inversion, so the exponential through the two points lies below the current at the midpoint by about 12.5 mV times the fall of gm/ID across the span. That stays under 10 percent while gm/ID falls by less than 8 S/A. |
 
-The figures below are the output of `python3 -m haultrim.cli handcheck` at commit 8da89a9, on the tables that `make tables` wrote at the same commit.
+The figures below are the output of `python3 -m haultrim.cli handcheck` at commit COMMIT, on the tables that `make tables` wrote at the same commit.
 
 | Kit | Device | Point | VGS (V) | gm/ID table (S/A) | gm/ID hand (S/A) | Ratio | ID/W table (A/um) | ID/W hand (A/um) | Ratio | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130 | nfet_01v8 | strong | 0.990 | 4.60 | 5.00 | 0.920 | 1.951e-05 | 1.951e-05 | 1.000 | pass |
+| sky130 | nfet_01v8 | strong | 0.990 | 4.60 | 5.00 | 0.920 | 1.951e-05 | 2.044e-05 | 0.954 | pass |
 | sky130 | nfet_01v8 | weak | 0.490 | 23.87 | 23.85 | 1.001 | 3.099e-08 | 3.002e-08 | 1.032 | pass |
-| sky130 | pfet_01v8 | strong | 1.422 | 4.53 | 5.00 | 0.906 | 6.130e-06 | 6.130e-06 | 1.000 | pass |
+| sky130 | pfet_01v8 | strong | 1.422 | 4.53 | 5.00 | 0.906 | 6.130e-06 | 6.514e-06 | 0.941 | pass |
 | sky130 | pfet_01v8 | weak | 0.922 | 17.38 | 17.40 | 0.999 | 2.933e-08 | 2.910e-08 | 1.008 | pass |
-| sg13g2 | sg13_lv_nmos | strong | 0.637 | 4.87 | 5.00 | 0.975 | 2.691e-05 | 2.691e-05 | 1.000 | pass |
+| sg13g2 | sg13_lv_nmos | strong | 0.637 | 4.87 | 5.00 | 0.975 | 2.691e-05 | 2.741e-05 | 0.982 | pass |
 | sg13g2 | sg13_lv_nmos | weak | 0.137 | 30.86 | 30.53 | 1.011 | 2.632e-08 | 2.538e-08 | 1.037 | pass |
-| sg13g2 | sg13_lv_pmos | strong | 0.754 | 4.75 | 5.00 | 0.951 | 6.543e-06 | 6.543e-06 | 1.000 | pass |
+| sg13g2 | sg13_lv_pmos | strong | 0.754 | 4.75 | 5.00 | 0.951 | 6.543e-06 | 6.742e-06 | 0.970 | pass |
 | sg13g2 | sg13_lv_pmos | weak | 0.254 | 31.15 | 30.88 | 1.009 | 5.416e-09 | 5.270e-09 | 1.028 | pass |
 
 | Kit | Device | VT (V) | n | mu Cox (uA/V2) |
 |---|---|---|---|---|
-| sky130 | nfet_01v8 | 0.590 | 1.621 | 243.9 |
-| sky130 | pfet_01v8 | 1.022 | 2.222 | 76.6 |
-| sg13g2 | sg13_lv_nmos | 0.237 | 1.266 | 336.3 |
-| sg13g2 | sg13_lv_pmos | 0.354 | 1.252 | 81.8 |
+| sky130 | nfet_01v8 | 0.590 | 1.621 | 255.5 |
+| sky130 | pfet_01v8 | 1.022 | 2.222 | 81.4 |
+| sg13g2 | sg13_lv_nmos | 0.237 | 1.266 | 342.6 |
+| sg13g2 | sg13_lv_pmos | 0.354 | 1.252 | 84.3 |
 
-Every device passes at both points. The strong-point gm/ID ratios of 0.906 to 0.975 correspond to theta of 0.13 to 0.58 /V in the formula above.
+Every device passes at both points. The strong-point gm/ID ratios of 0.906 to 0.975 correspond to theta of 0.13 to 0.58 /V in the formula above, and that theta puts the ID/W ratio at 0.95 to 0.99, against 0.941 to 0.982 from the tables. Until commit a38410e mu Cox came from the strong point's own current, so that ID/W ratio was 1.000 by construction and held the table against a second simulation only.
 
 The SKY130 pfet passes too, but its weak point is not weak inversion in the usual sense. There its n is 2.22, against 1.62 for the nfet and 1.25 to 1.27 for the SG13G2 devices, so gm/ID is only 17.4 S/A in both the table and the hand figure. The point lies on the plateau of the shoulder described above, and the pfet's gm/ID peak at 1 um (28.5 S/A at VSG = 0.57 V, the largest value of that row of `build/tables/sky130/pfet_01v8_tt.npz`) lies 0.45 V below VT. Because the table and the `.op` share the model, the check shows that the pfet table reads the model correctly against VSG, and it says nothing about whether the shoulder is physical. The rules for biasing the SKY130 pfet above still apply.
 
