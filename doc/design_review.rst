@@ -145,7 +145,7 @@ Rows W5 and W9 come from the third review of the plan, which read ht_dac and ht_
    * - V1
      - The gm/ID tables had never been held against a hand calculation, so a table with ID/W or gm/ID off by a factor of 2, a VGS axis shifted by 100 mV, or a PMOS filed against VG instead of VSG would still load and size.
      - high
-     - ``haultrim handcheck`` holds each tt table at L = 1 um against the square law at VT + 0.4 V and the weak-inversion slope at VT - 0.1 V, with VT, n and mu Cox from a direct ``.op`` of one device, within bands stated with their reasons.
+     - ``haultrim handcheck`` holds each tt table at L = 1 um against the square law at VT + 0.4 V and the weak-inversion slope at VT - 0.1 V, with VT and n from a direct ``.op`` of one device and mu Cox from its current at VT + 0.3 V, within bands stated with their reasons.
      - ``tests/test_handcheck.py``, with planted tables scaled by 2, shifted by 100 mV and read against VG, and the figures of all four devices in ``doc/characterisation.md``.
    * - V2
      - The stretch row kickback_one_sided misses at every corner of both kits (-25.4 mV on the extracted SKY130 cell), and the miss stood on no list.

@@ -108,7 +108,7 @@ A point passes when the ratio of table over hand lies inside the band of each qu
 | weak | gm/ID | 0.95 to 1.05 | The secant of ln(ID) over 100 mV centred on the point gives the local slope within a few percent while gm/ID changes by a few S/A across the span. |
 | weak | ID/W | 0.98 to 1.10 | ln(ID) bends down towards moderate inversion, so the exponential through the two points lies below the current at the midpoint by about 12.5 mV times the fall of gm/ID across the span. That stays under 10 percent while gm/ID falls by less than 8 S/A. |
 
-The figures below are the output of `python3 -m haultrim.cli handcheck` at commit COMMIT, on the tables that `make tables` wrote at the same commit.
+The figures below are the output of `python3 -m haultrim.cli handcheck` at commit 216d917, on the tables that `make tables` wrote at the same commit.
 
 | Kit | Device | Point | VGS (V) | gm/ID table (S/A) | gm/ID hand (S/A) | Ratio | ID/W table (A/um) | ID/W hand (A/um) | Ratio | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
