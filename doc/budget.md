@@ -31,7 +31,7 @@ Samples, corners, rows, seeds and ripple timings are the same as before. Every c
 
 - **Probes stop at the decision.** A probe's transient used to run for the whole 6 ns window, and once more for 24 ns when the latch had not decided. It is now one transient that ngspice's `stop when` ends as soon as the latch outputs are VDD/8 apart. The verdicts are the same, so every figure is the same to the last digit. On the extracted cell at ss, the nominal run and samples 1 to 4 of the default draw took 142 s before and 66 s after (`signoff sim signoff/trim_sky130.toml offset --corner ss --samples 4`, extraction included, one after the other on the same two cores).
 - **Later rising supply steps start from the step before.** A rising step at 2 ns after the clock edge and later was first probed at a guess from the DC shifts, about 0.3 mV off at ss, and took 9 probes. It now starts at the shift of the rising step before it and takes 2 or 3. The runs of the default draw at ss went from 57 to 89 transients to 56 to 66, and ripple_error_mv moved by at most 0.014 mV, under one search step.
-- **Larger maximum time steps.** Probes use 40 ps in place of 20 ps and delay transients 20 ps in place of 10 ps. The same five runs at ss kept every search figure to the last digit, and the delays moved by less than 0.4 ps, in 30 s against 50 s (`doc/comparator.md`, The offset bench).
+- **Larger maximum time steps.** Probes use 40 ps in place of 20 ps and delay transients 20 ps in place of 10 ps. The same five runs at ss kept every search figure to the last digit, and the delays moved by less than 0.4 ps, in 30 s against 50 s. At tt and ff, six runs kept every figure but two ripple errors, which moved by about 10 uV, within a search step (`doc/comparator.md`, The offset bench).
 - **make predictions reads the sign-off runs.** SKY130 is predicted with the layout's wiring and held against the extracted offset bench of `signoff run signoff/trim_sky130.toml`, in place of a second run of the offset bench on the schematic (123 runs). The loop model is held against every locked loop run of both sign-off runs through `haultrim loopcheck`, so `tests/test_loop_cosim.py` simulates only the two targets beyond the range, in place of seven.
 
 `tests/test_offset_bench.py` holds the nominal run and samples 1 and 2 of the sign-off draw at ss on the schematic within one search step of the figures of commit 8589e43. Against the run of 8589e43, the worst figure of every row of both configurations is the same but for these:

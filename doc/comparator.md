@@ -149,7 +149,7 @@ The matched kickback is exactly zero on the schematic, where both halves are ide
 - The psrr and ripple searches start from the run's own trip point and stay within 4 mV of it. A trip point beyond that window is printed at its edge. A rising supply step from 2 ns after the clock edge on starts its search at the shift of the rising step before it, and a falling step at the mirror image of its rising one. A start only sets the path of a search, and its result lies within one search step either way.
 - Every run prints `transients`, `long_probes` (probes that decided after 6 ns) and `window_edges` (searches or delays that ended on an edge of their range).
 
-Every transient starts with q reset by an .ic, because the SR latch's state moves the trip point by about 40 uV through its load on outp and outn. The run is voided if it is not reset. Search transients use a 40 ps maximum step and delay transients 20 ps. They used 20 and 10 ps until the changes for CI time. On the extracted cell at ss (nominal and samples 1 to 4 of the default draw) the larger steps left every search figure the same to the last digit and moved the delays by less than 0.4 ps, while the five runs took 30 s against 50 s on two cores. On the SG13G2 schematic at tt and ss (nominal and samples 1 to 3) one ripple error moved by 1.7 uV and the rest stayed the same, in 17 s against 24 s. A 50 ps step moved one SG13G2 trip point by a search step and one ripple error by 22 uV, so it was not taken. Every transient runs towards a stop 1 ns past its window and is stopped at the first time point past the window's end, so it never takes a last step to its stop time (see The final time step).
+Every transient starts with q reset by an .ic, because the SR latch's state moves the trip point by about 40 uV through its load on outp and outn. The run is voided if it is not reset. Search transients use a 40 ps maximum step and delay transients 20 ps. They used 20 and 10 ps until the changes for CI time. On the extracted cell at ss (nominal and samples 1 to 4 of the default draw) the larger steps left every search figure the same to the last digit and moved the delays by less than 0.4 ps, while the five runs took 30 s against 50 s on two cores. That was measured at ss only. At tt and ff (nominal and samples 1 and 2 of the default draw, `signoff sim signoff/trim_sky130.toml offset --corner tt,ff --samples 2` at commit a38410e, once as committed and once with the probe step set back to 20 ps) two ripple figures moved by about 10 uV, within one search step: 0.1012 to 0.0912 mV at ff sample 2 and 0.1396 to 0.1504 mV at tt without mismatch. Every other figure of those six runs stayed the same to the last digit. On the SG13G2 schematic at tt and ss (nominal and samples 1 to 3) one ripple error moved by 1.7 uV and the rest stayed the same, in 17 s against 24 s. A 50 ps step moved one SG13G2 trip point by a search step and one ripple error by 22 uV, so it was not taken. Every transient runs towards a stop 1 ns past its window and is stopped at the first time point past the window's end, so it never takes a last step to its stop time (see The final time step).
 
 ## Checks of the offset bench
 
