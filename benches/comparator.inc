@@ -31,3 +31,9 @@ cload out vss 10f
 .csparam short_window = {window_ns*1e-9}
 .csparam long_window = {long_window_ns*1e-9}
 .csparam probe_window = {probe_window_ns*1e-9}
+
+* PROBE STEP
+* The maximum step of a probe's transient. ngspice's step grid in a quiet
+* circuit follows from it, and so do the stop times that fall on that grid.
+.param probe_step_ps=40
+.csparam probe_step = {probe_step_ps*1e-12}

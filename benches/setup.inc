@@ -5,7 +5,7 @@ let vhalf = vnom/2
 let spread = vnom/8
 let early = 0.35n
 let late = 2.35n
-let step = 40p
+let step = probe_step
 let res = 20u
 let edge = early
 let transients = 0
