@@ -10,6 +10,7 @@ from haultrim import ROOT, spice
 CONFIG = "tests/cases/offset_bench.toml"
 SCHEMATIC = ROOT / "build" / "netlists" / "sky130" / "ht_comparator.spice"
 RESOLUTION_MV = 0.02  # the bench's search step
+FAULT = ROOT / "tests" / "faults" / "probe_runs_to_stop_time.patch"
 FIGURES = {"offset_mv", "delay_ns", "psrr_db", "ripple_error_mv", "ripple_late_mv", "long_probes", "window_edges"}
 
 
@@ -38,13 +39,13 @@ def without_latch_tail(text):
     return text.replace(line, " ".join([parts[0], "ltail", "vdd", "vdd", "vdd", *parts[5:]]))
 
 
-def offset_run(folder, schematic, name="default", deck=None, at=None):
+def offset_run(folder, schematic, name="default", deck=None, at=()):
     """Run the offset bench at tt without mismatch through signoff sim; returns (exit code, log text)."""
     options = ["-D", f"schematic={schematic}"]
     if deck:
         options += ["-D", f"deck={deck}"]
-    if at:
-        options += ["--at", at]
+    for setting in at:
+        options += ["--at", setting]
     return run_at_tt(folder / f"run_{name}", CONFIG, "offset", options, timeout=600)
 
 
@@ -80,8 +81,8 @@ def slow_runs(tmp_path_factory):
     schematic = copy_of_comparator(folder, "slow", with_load("600f", "640f"))
     # Both runs take a 24 ns probe window, which the slow copy's probes need, so that the whole windows
     # cost half as much.
-    stopped = offset_run(folder, schematic, at="probe_window_ns=24")
-    whole = offset_run(folder, schematic, "whole", deck=without_decision_stops(folder), at="probe_window_ns=24")
+    stopped = offset_run(folder, schematic, at=["probe_window_ns=24"])
+    whole = offset_run(folder, schematic, "whole", deck=without_decision_stops(folder), at=["probe_window_ns=24"])
     return stopped, whole
 
 
@@ -109,22 +110,37 @@ def test_slow_comparator_delay_is_measured(slow_runs):
 def test_latch_without_tail_fails_the_run(tmp_path):
     # Every probe of this copy runs to the end of its window, so the window is halved to save time.
     code, log = offset_run(tmp_path, copy_of_comparator(tmp_path, "dead", without_latch_tail),
-                           at="probe_window_ns=24")
+                           at=["probe_window_ns=24"])
     assert code != 0
     assert "Error:" in log
     assert "offset_mv" not in figures(log)
     assert "psrr_db" not in figures(log)
 
 
+# With a 20 ps maximum step a probe window of 23.91 ns puts the stop time of an undecided probe on ngspice's
+# step grid of a quiet circuit. Run to that stop time, the last step is a few ULP long and the run fails with
+# 'Timestep too small'. The grid moves with the step, and at the bench's 40 ps that stop time ends cleanly.
+ON_THE_GRID = ["probe_window_ns=23.91", "probe_step_ps=20"]
+
+
 def test_undecided_probes_end_their_window_cleanly(tmp_path):
-    # A probe window of 23.91 ns puts the stop time of an undecided probe on ngspice's step grid of a quiet
-    # circuit. Run to that stop time, the last step was a few ULP long and the run failed with 'Timestep too
-    # small'. The probes are now stopped at the first point past the window.
     dead = copy_of_comparator(tmp_path, "dead", without_latch_tail)
-    code, log = offset_run(tmp_path, dead, "grid", at="probe_window_ns=23.91")
+    code, log = offset_run(tmp_path, dead, "grid", at=ON_THE_GRID)
     assert code != 0
     assert "Timestep too small" not in log
     assert "searches ended on an undecided probe" in log
+
+
+def test_probes_run_to_their_stop_time_fail_on_the_grid(tmp_path):
+    benches = tmp_path / "copy" / "benches"
+    shutil.copytree(ROOT / "benches", benches)
+    applied = subprocess.run(["git", "apply", str(FAULT)], cwd=benches.parent, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stderr
+    assert "stop when time" not in (benches / "probe.inc").read_text()
+    dead = copy_of_comparator(tmp_path, "dead", without_latch_tail)
+    code, log = offset_run(tmp_path, dead, "grid", deck=benches / "offset.sp", at=ON_THE_GRID)
+    assert code != 0
+    assert "Timestep too small" in log
 
 
 # THE SEARCHES BEFORE AND AFTER THE CI LEVERS
