@@ -149,7 +149,7 @@ The matched kickback is exactly zero on the schematic, where both halves are ide
 - The psrr and ripple searches start from the run's own trip point and stay within 4 mV of it. A trip point beyond that window is printed at its edge. A rising supply step from 2 ns after the clock edge on starts its search at the shift of the rising step before it, and a falling step at the mirror image of its rising one. A start only sets the path of a search, and its result lies within one search step either way.
 - Every run prints `transients`, `long_probes` (probes that decided after 6 ns) and `window_edges` (searches or delays that ended on an edge of their range).
 
-Every transient starts with q reset by an .ic, because the SR latch's state moves the trip point by about 40 uV through its load on outp and outn. The run is voided if it is not reset. Search transients use a 40 ps maximum step and delay transients 20 ps. They used 20 and 10 ps until the changes for CI time. On the extracted cell at ss (nominal and samples 1 to 4 of the default draw) the larger steps left every search figure the same to the last digit and moved the delays by less than 0.4 ps, while the five runs took 30 s against 50 s on two cores. On the SG13G2 schematic at tt and ss (nominal and samples 1 to 3) one ripple error moved by 1.7 uV and the rest stayed the same, in 17 s against 24 s. A 50 ps step moved one SG13G2 trip point by a search step and one ripple error by 22 uV, so it was not taken. Every transient runs towards a stop 1 ns past its window and is stopped at the first time point past the window's end, so it never takes a last step to its stop time (see The final time step).
+Every transient starts with q reset by an .ic, because the SR latch's state moves the trip point by about 40 uV through its load on outp and outn. The run is voided if it is not reset. Search transients use a 40 ps maximum step (`probe_step_ps`) and delay transients 20 ps. They used 20 and 10 ps until the changes for CI time. On the extracted cell at ss (nominal and samples 1 to 4 of the default draw) the larger steps left every search figure the same to the last digit and moved the delays by less than 0.4 ps, while the five runs took 30 s against 50 s on two cores. On the SG13G2 schematic at tt and ss (nominal and samples 1 to 3) one ripple error moved by 1.7 uV and the rest stayed the same, in 17 s against 24 s. A 50 ps step moved one SG13G2 trip point by a search step and one ripple error by 22 uV, so it was not taken. Every transient runs towards a stop 1 ns past its window and is stopped at the first time point past the window's end, so it never takes a last step to its stop time (see The final time step).
 
 ## Checks of the offset bench
 
@@ -163,7 +163,7 @@ Every transient starts with q reset by an .ic, because the SR latch's state move
 
 ngspice's minimum step is 1e-11 of the maximum step, 2e-22 s with the 20 ps step that the bench then used. At the breakpoint where the clock's rise ends, ngspice cuts the step to a tenth and doubles it back to the maximum, so a quiet circuit then steps on 10 ps + k 20 ps after that point. A stop time on that grid is reached a few ULP short, and the last step of about 2.5e-23 s fails with "Timestep too small", which voids the run. On seed 7301 at ss every run failed so with a long window of 23.95 ns (`signoff sim signoff/trim_sky130.toml offset --corner ss --seed 7301 --samples 5 --at long_window_ns=23.95`), and the schematic at tt failed at stop times of 24.31, 24.33 and 24.35 ns.
 
-The bench first placed its stops halfway between grid points, which held only while no event moved the grid. Every transient now runs towards a stop 1 ns past its window and is ended by `stop when time` at the first point past the window's end. The same stop times then end cleanly. `tests/test_offset_bench.py` runs a copy whose latch never decides with a probe window of 23.91 ns, which put the undecided probes' stop on the grid and failed with the earlier bench, and its log must hold no "Timestep too small".
+The bench first placed its stops halfway between grid points, which held only while no event moved the grid. Every transient now runs towards a stop 1 ns past its window and is ended by `stop when time` at the first point past the window's end. The same stop times then end cleanly. The grid moves with the maximum step, and at 40 ps the earlier bench ends cleanly at 23.91 ns too, so the probes' maximum step is a bench parameter (`probe_step_ps`, 40 by default). `tests/test_offset_bench.py` runs a copy whose latch never decides with a probe window of 23.91 ns and a 20 ps step, which puts the undecided probes' stop on the grid, and its log must hold no "Timestep too small". The same run on the benches with the planted patch `tests/faults/probe_runs_to_stop_time.patch`, whose probes run to a stop time at the window's end, must fail with it. In the run of that test at tt the patched benches gave the error 33 times, and the same run with `--at probe_step_ps=40` gave none. A static test in `tests/test_bench_stops.py` requires every transient of the benches to be preceded by a `stop when time` below its stop time. The loop and DAC settling benches still run to their stop times and are listed there as expected failures.
 
 ## Slow and cold
 
