@@ -28,6 +28,7 @@ xdut vdd vss b3 b2 b1 b0 iref iout ht_dac
 .option method=gear
 
 .control
+stop when time > 17.99u
 tran 1n 18u
 
 * WINDOWS

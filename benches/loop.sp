@@ -70,14 +70,15 @@ cff0 ff0 vss 10f
 xdut vdd_cells vss clk inp inn out b3 b2 b1 b0 iref iout ht_trim
 
 .control
+stop when time > 11.45u
 tran 2n 11.5u
 let half = v(mid)[0]
 let last = length(time) - 1
 
 * FIGURES
 * clocks counts the falling edges after the release of start_n up to the one
-* that asserts done. The word is read at the end, 1.5 us after the last
-* possible change.
+* that asserts done. The word and the error are read at the end, 1.45 us
+* after the last possible change and before the next rising edge.
 meas tran t_done when v(done)=$&half rise=1
 let clocks = 0
 let edge = 2

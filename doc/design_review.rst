@@ -167,3 +167,43 @@ Rows W5 and W9 come from the third review of the plan, which read ht_dac and ht_
      - medium
      - The bench was at fault, not the comparator. A probe may run for 48 ns after the clock edge before its neighbours judge it, and it stops at its decision, so only the slow probes pay for the window.
      - ``signoff sim signoff/cross_sky130.toml offset --corner ss_cold``, with all 40 samples giving a value (``doc/comparator.md``, Slow and cold), and ``tests/test_signoff_configs.py``, which keeps the crossing configuration's corner.
+
+Review after the CI levers
+--------------------------
+
+Rows X1 to X5 come from a review of what landed with the third repair: a clean-clone CI run, a new mismatch draw (seed 5813), a rerun of the slow and cold case, and variants of the changed benches and checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - ``signoff sim signoff/trim_sky130.toml dac --corner ff --seed 5813`` on the extracted ht_dac gives dnl_mc 0.2587 LSB at sample 58130020, over the 0.25 LSB limit.
+     - high
+     - The draw is listed as ``haultrim:dnl-draw-5813`` until the divider sizing step meets it and the locked draw together. The sample's MSB transition is 1.253 LSB on both signs, and the same deck with an ideal amplifier in place of the bus amplifier gives 0.2590 LSB, so the MSB leg's units set it, not the amplifier. CI does not run the draw, because a random draw is a score, not a gate.
+     - The run above, repeated at commit a38410e with the same figure, and ``doc/dac.md`` (Results, A second draw), which holds it against ``haultrim size dac --predict``.
+   * - X2
+     - The table above said that the third review's open rows stand on the pending list, but W1 and W10 had no row there, and W2, W3 and W7 none of their own.
+     - medium
+     - Each open row of the third review has its own ``haultrim:`` row in ``signoff/pending`` with its failing case, or names the row that holds it (W6 under views, W8 under crossings).
+     - ``signoff/pending`` and the sentence above the third review's table.
+   * - X3
+     - The test that runs a never-deciding copy with a 23.91 ns probe window was chosen on the grid of a 20 ps step. At 40 ps the earlier probe, which runs to its stop time, ends cleanly there too, so the test passed on the bench it guards against.
+     - medium
+     - The probe's maximum step is a bench parameter (``probe_step_ps``), which the test pins at 20 ps. The earlier probe is kept as the planted patch ``tests/faults/probe_runs_to_stop_time.patch``, and a static test holds every transient of the benches behind a ``stop when time`` below its stop time. The loop and DAC settling benches were given such a stop.
+     - ``tests/test_offset_bench.py``, where the patched copy gave 'Timestep too small' 33 times at 20 ps and the bench none, and ``tests/test_bench_stops.py``.
+   * - X4
+     - ``haultrim loopcheck`` read whichever loop runs a folder held, so a folder with one locked run written from the model's own search passed.
+     - low
+     - The command takes the configuration, and the folder must hold exactly one run for each target and corner of its loop rows.
+     - ``tests/test_loop_cosim.py``, with a missing run, one target more, a run of another corner (sf) and a folder of one locked run, each of which must fail.
+   * - X5
+     - The notes said the 40 ps probe step kept every search figure to the last digit, measured at ss only. The hand check's strong-point ID/W ratio was 1.000 by construction. Nine code lines were over 120 characters.
+     - low
+     - ``doc/comparator.md`` and ``doc/budget.md`` give the two ripple figures that moved by about 10 uV at tt and ff. The hand check takes mu Cox at VT + 0.3 V, so the strong point's ID/W is a square-law figure with a band of 0.90 to 1.03. The lines are wrapped.
+     - The tt and ff runs named in ``doc/comparator.md`` (The offset bench), ``tests/test_handcheck.py``, and the figures in ``doc/characterisation.md`` (Hand check of the tables).

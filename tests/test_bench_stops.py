@@ -14,14 +14,6 @@ STOP = re.compile(r"^\s*stop\s+when\s+time\s*(?:>|gt)\s*(\S+)\s*$", re.IGNORECAS
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*$", re.IGNORECASE)
 
-# Transients that have no stop past their window yet, each with its reason. An entry whose transient is gone
-# or mended fails, so the list can't go stale.
-EXPECTED = {
-    ("loop.sp", "tran 2n 11.5u"): "the loop bench still runs to its stop time, which a separate repair covers",
-    ("dac_settle.sp", "tran 1n 18u"): "the DAC settling bench still runs to its stop time",
-}
-
-
 def number(text):
     match = NUMBER.match(text)
     if not match:
@@ -105,15 +97,9 @@ def bench_transients():
 FOUND = bench_transients()
 
 
-def case(name, index, line):
-    reason = EXPECTED.get((name, line))
-    marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
-    return pytest.param(name, index, id=f"{name}:{index}", marks=marks)
-
-
 # EVERY TRANSIENT OF THE BENCHES
 
-@pytest.mark.parametrize("name,index", [case(*found) for found in FOUND])
+@pytest.mark.parametrize("name,index", [pytest.param(name, index, id=f"{name}:{index}") for name, index, _ in FOUND])
 def test_transient_stops_past_its_window(name, index):
     problem = stop_problem((BENCHES / name).read_text(), index)
     assert problem is None, f"{name}:{index}: {problem}"
@@ -121,12 +107,7 @@ def test_transient_stops_past_its_window(name, index):
 
 def test_transients_are_found():
     names = {name for name, _, _ in FOUND}
-    assert {"probe.inc", "offset.sp"} <= names
-
-
-def test_expected_failures_name_present_transients():
-    present = {(name, line) for name, _, line in FOUND}
-    assert set(EXPECTED) <= present
+    assert {"probe.inc", "offset.sp", "loop.sp", "dac_settle.sp"} <= names
 
 
 # PLANTED CASES

@@ -163,7 +163,7 @@ Every transient starts with q reset by an .ic, because the SR latch's state move
 
 ngspice's minimum step is 1e-11 of the maximum step, 2e-22 s with the 20 ps step that the bench then used. At the breakpoint where the clock's rise ends, ngspice cuts the step to a tenth and doubles it back to the maximum, so a quiet circuit then steps on 10 ps + k 20 ps after that point. A stop time on that grid is reached a few ULP short, and the last step of about 2.5e-23 s fails with "Timestep too small", which voids the run. On seed 7301 at ss every run failed so with a long window of 23.95 ns (`signoff sim signoff/trim_sky130.toml offset --corner ss --seed 7301 --samples 5 --at long_window_ns=23.95`), and the schematic at tt failed at stop times of 24.31, 24.33 and 24.35 ns.
 
-The bench first placed its stops halfway between grid points, which held only while no event moved the grid. Every transient now runs towards a stop 1 ns past its window and is ended by `stop when time` at the first point past the window's end. The same stop times then end cleanly. The grid moves with the maximum step, and at 40 ps the earlier bench ends cleanly at 23.91 ns too, so the probes' maximum step is a bench parameter (`probe_step_ps`, 40 by default). `tests/test_offset_bench.py` runs a copy whose latch never decides with a probe window of 23.91 ns and a 20 ps step, which puts the undecided probes' stop on the grid, and its log must hold no "Timestep too small". The same run on the benches with the planted patch `tests/faults/probe_runs_to_stop_time.patch`, whose probes run to a stop time at the window's end, must fail with it. In the run of that test at tt the patched benches gave the error 33 times, and the same run with `--at probe_step_ps=40` gave none. A static test in `tests/test_bench_stops.py` requires every transient of the benches to be preceded by a `stop when time` below its stop time. The loop and DAC settling benches still run to their stop times and are listed there as expected failures.
+The bench first placed its stops halfway between grid points, which held only while no event moved the grid. Every transient now runs towards a stop 1 ns past its window and is ended by `stop when time` at the first point past the window's end. The same stop times then end cleanly. The grid moves with the maximum step, and at 40 ps the earlier bench ends cleanly at 23.91 ns too, so the probes' maximum step is a bench parameter (`probe_step_ps`, 40 by default). `tests/test_offset_bench.py` runs a copy whose latch never decides with a probe window of 23.91 ns and a 20 ps step, which puts the undecided probes' stop on the grid, and its log must hold no "Timestep too small". The same run on the benches with the planted patch `tests/faults/probe_runs_to_stop_time.patch`, whose probes run to a stop time at the window's end, must fail with it. In the run of that test at tt the patched benches gave the error 33 times, and the same run with `--at probe_step_ps=40` gave none. A static test in `tests/test_bench_stops.py` requires every transient of the benches to be preceded by a `stop when time` below its stop time. The loop and DAC settling benches are held to it as well, and each now stops at the first point past 11.45 and 17.99 us, after its last reading.
 
 ## Slow and cold
 
