@@ -3,8 +3,11 @@ ht_trim search with the counter co-simulated
 * SUPPLY
 * One source feeds vdd through 10 Ohm, and the counter's drivers and
 * flip-flops draw their current from the far side, beside the block.
+* ripple_mv steps the source down at each rising clock edge and back up at
+* each falling one.
+.param ripple_mv=0
 vgnd vss 0 0
-vsup vsource vss {vdd}
+vsup vsource vss pulse({vdd} {vdd - ripple_mv*1e-3} 0.5u 1n 1n 0.499u 1u)
 rsup vsource vdd 10
 vcells vdd vdd_cells 0
 
@@ -65,6 +68,12 @@ cff3 ff3 vss 10f
 cff2 ff2 vss 10f
 cff1 ff1 vss 10f
 cff0 ff0 vss 10f
+
+* INTEGRATION
+* In the comparator's SR latch, sr1 and sr2 float between two PMOS that are
+* both off. With the trapezoidal rule, SG13G2 runs failed with 'Timestep too
+* small' just after a clock edge, so the transient uses Gear's method.
+.option method=gear
 
 * BLOCK
 xdut vdd_cells vss clk inp inn out b3 b2 b1 b0 iref iout ht_trim

@@ -1,0 +1,75 @@
+import shutil
+import subprocess
+
+import pytest
+
+from haultrim import ROOT, loop, spice
+
+CONFIG = "tests/cases/loop_stops_sg13g2.toml"
+FAULT = ROOT / "tests" / "faults" / "loop_trapezoidal.patch"
+FIGURES = ("clocks", "error_lsb", "code", "idd_ua")
+
+# Runs of the SG13G2 schematic that stopped with 'Timestep too small' under the trapezoidal rule, and where
+STOPPED = {
+    ("tt", 3.05): 6.00036e-6,
+    ("tt_bcs", 3.3): 8.50124e-6,
+    ("sf", 0.6): 10.0004e-6,
+    ("sf", 6.2): 4.50049e-6,
+}
+
+
+def loop_runs(out, corner, targets, deck=None):
+    """Loop bench runs of the case configuration at one corner; returns {target: log text}."""
+    built = ROOT / "build"
+    for path in (built / "cosim" / "trim_counter.so", built / "netlists" / "sg13g2" / "ht_trim.spice"):
+        if not path.is_file():
+            pytest.fail(f"{path} is missing: run make first")
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    options = ["-D", f"deck={deck}"] if deck else []
+    command = ["signoff", "sim", CONFIG, "loop", "--schematic", "--corner", corner, "--samples", "0", "-j", "2",
+               "--at", "offset_lsb=" + ",".join(f"{target:g}" for target in targets), "--out", str(out), *options]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    logs = {}
+    for target in targets:
+        log = out / "spec" / "loop" / f"{corner}_offset_lsb_{target:g}" / "run.log"
+        if not log.is_file():
+            pytest.fail(f"{log} is missing:\n{done.stdout}{done.stderr}")
+        logs[target] = log.read_text()
+    return logs
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    out = tmp_path_factory.mktemp("stopped")
+    found = {}
+    for corner in sorted({corner for corner, _ in STOPPED}):
+        targets = sorted(target for name, target in STOPPED if name == corner)
+        for target, log in loop_runs(out / corner, corner, targets).items():
+            found[corner, target] = (log, out / corner / "spec" / "loop")
+    return found
+
+
+@pytest.mark.parametrize("corner, target", sorted(STOPPED))
+def test_stopped_run_gives_its_figures(runs, corner, target):
+    log, _ = runs[corner, target]
+    assert "Timestep too small" not in log
+    figures = spice.values(log)
+    assert all(name in figures for name in FIGURES), [name for name in FIGURES if name not in figures]
+
+
+@pytest.mark.parametrize("corner, target", sorted(STOPPED))
+def test_stopped_run_agrees_with_the_model(runs, corner, target):
+    _, folder = runs[corner, target]
+    found = loop.compare_runs(folder, {(name, value) for name, value in STOPPED if name == corner})
+    assert found[corner, target] == []
+
+
+def test_trapezoidal_rule_stops_the_first_case(tmp_path):
+    copy = tmp_path / "benches"
+    shutil.copytree(ROOT / "benches", copy)
+    applied = subprocess.run(["git", "apply", str(FAULT)], cwd=tmp_path, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stderr
+    assert "method=gear" not in (copy / "loop.sp").read_text()
+    log = loop_runs(tmp_path / "run", "tt", [3.05], deck=copy / "loop.sp")[3.05]
+    assert f"Timestep too small; time = {STOPPED['tt', 3.05]:g}" in log
