@@ -99,6 +99,10 @@ predictions:
 	$(PYTHON) -m haultrim.cli size compare build/predictions/sg13g2.json build/signoff/trim_sg13g2/spec/values.csv
 	$(PYTHON) -m haultrim.cli loopcheck signoff/trim_sky130.toml build/signoff/trim_sky130/spec/loop
 	$(PYTHON) -m haultrim.cli loopcheck signoff/trim_sg13g2.toml build/signoff/trim_sg13g2/spec/loop
+	$(PYTHON) -m haultrim.cli loopcheck signoff/trim_sky130.toml build/signoff/trim_sky130/spec/loop_edge \
+	    --bench loop_edge --transfers build/signoff/trim_sky130/spec/dac --trips build/signoff/trim_sky130/spec/values.csv
+	$(PYTHON) -m haultrim.cli loopcheck signoff/trim_sg13g2.toml build/signoff/trim_sg13g2/spec/loop_edge \
+	    --bench loop_edge --transfers build/signoff/trim_sg13g2/spec/dac --trips build/signoff/trim_sg13g2/spec/values.csv
 
 clean:
 	rm -rf build

@@ -131,7 +131,7 @@ Rows T1 to T5 come from a review of ht_comparator on SKY130 after its first sign
 Review of the divider, the block and the remaining steps
 --------------------------------------------------------
 
-Rows W5 and W9 come from the third review of the plan, which read ht_dac and ht_trim and ran its own decks on the committed netlists. Rows V1 to V3 come from a review of what had landed after steps 3 to 5. The other rows of the third review belong to the steps that will cover them, and each stands on the pending list until then: W1 as ``haultrim:residual-at-edge``, W2 as ``haultrim:slow-cold-starvation``, W3 as ``haultrim:bias-from-vdd``, W4 as ``haultrim:dnl-budget``, W6 under ``haultrim:views``, W7 as ``haultrim:amplifier-at-rail``, W8 under ``haultrim:crossings`` and W10 as ``haultrim:loop-stops-sg13g2``.
+Rows W5, W9 and W10 come from the third review of the plan, which read ht_dac and ht_trim and ran its own decks on the committed netlists. Rows V1 to V3 come from a review of what had landed after steps 3 to 5. The other rows of the third review belong to the steps that will cover them, and each stands on the pending list until then: W1 as ``haultrim:residual-at-edge`` beside the pending rows of loop_edge_error and loop_edge_ripple, W2 as ``haultrim:slow-cold-starvation``, W3 as ``haultrim:bias-from-vdd``, W4 as ``haultrim:dnl-budget``, W6 under ``haultrim:views``, W7 as ``haultrim:amplifier-at-rail`` and W8 under ``haultrim:crossings``.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +167,11 @@ Rows W5 and W9 come from the third review of the plan, which read ht_dac and ht_
      - medium
      - The bench was at fault, not the comparator. A probe may run for 48 ns after the clock edge before its neighbours judge it, and it stops at its decision, so only the slow probes pay for the window.
      - ``signoff sim signoff/cross_sky130.toml offset --corner ss_cold``, with all 40 samples giving a value (``doc/comparator.md``, Slow and cold), and ``tests/test_signoff_configs.py``, which keeps the crossing configuration's corner.
+   * - W10
+     - Four SG13G2 schematic loop runs ended with 'Timestep too small' about a nanosecond after a clock edge: tt at 3.05 steps, tt with bcs passives at 3.3, and sf at 0.6 and 6.2. Three are locked targets.
+     - medium
+     - The comparator's SR latch leaves sr1 and sr2 floating between two PMOS that are both off. With the trapezoidal rule sr1 rose to 1.2244 V, above VDD, and the clock buffer's output rang by 0.2 mV from point to point before the step failed. A 1 GOhm resistor from each node to vdd let the runs finish, which located the cause, and the bench now integrates with Gear's method. No tolerance was changed. The four runs give their figures and agree with the model, and the locked SKY130 loop figures moved by at most 0.001 LSB at tt.
+     - ``tests/test_loop_stops.py``, which runs the four cases in ``tests/cases/loop_stops_sg13g2.toml`` and applies the planted patch ``tests/faults/loop_trapezoidal.patch``, whose copy must stop at 6.00036 us as the review saw.
 
 Review after the CI levers
 --------------------------

@@ -77,6 +77,13 @@ def main(argv=None):
     runs = commands.add_parser("loopcheck", help="the loop model against the runs of a signoff loop bench folder")
     runs.add_argument("config", help="the signoff configuration whose loop rows the folder must hold")
     runs.add_argument("folder", help="a spec/loop folder of signoff run")
+    runs.add_argument("--bench", default="loop", help="the loop bench whose rows the folder holds (default loop)")
+    runs.add_argument("--transfers", metavar="DAC_FOLDER",
+                      help="a spec/dac folder of the same run: the model takes each corner's measured divider and "
+                           "error_lsb is compared too")
+    runs.add_argument("--trips", metavar="VALUES_CSV",
+                      help="the spec/values.csv of the same run, whose sourced_offset at each corner is the "
+                           "comparator's trip point in the model; needed with --transfers")
 
     arguments = parser.parse_args(argv)
     try:
@@ -120,9 +127,15 @@ def main(argv=None):
             results = [loop.search(offset, transfer, arguments.comparator_offset_mv) for offset in arguments.offset_lsb]
             print("\n\n".join(loop.table(offset, result) for offset, result in zip(arguments.offset_lsb, results)))
         elif arguments.command == "loopcheck":
-            found = loop.compare_runs(arguments.folder, loop.locked_runs(arguments.config))
+            transfers = loop.read_run_transfers(arguments.transfers) if arguments.transfers else None
+            trips = loop.read_trips(arguments.trips) if arguments.trips else None
+            expected = loop.locked_runs(arguments.config, arguments.bench)
+            found = loop.compare_runs(arguments.folder, expected, transfers, trips)
+            agrees = "agrees word for word"
+            if transfers:
+                agrees += f", error_lsb within {loop.ERROR_TOLERANCE_LSB} LSB"
             for (corner, offset), wrong in found.items():
-                print(f"{corner} offset_lsb {offset:g}: " + ("; ".join(wrong) if wrong else "agrees word for word"))
+                print(f"{corner} offset_lsb {offset:g}: " + ("; ".join(wrong) if wrong else agrees))
             return 1 if any(found.values()) else 0
     except (kits.KitError, record.RecordError, spice.SpiceError, RuntimeError, OSError, loop.LoopError) as error:
         print(f"haultrim: {error}", file=sys.stderr)

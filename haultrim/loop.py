@@ -65,6 +65,34 @@ def read_transfer(path):
     return parse_transfer(Path(path).read_text(), str(path))
 
 
+def transfer_from_figures(figures, source="dac run"):
+    """A divider transfer from the figures sunk_ua_WWWW that a dac bench run prints for each word."""
+    lines = []
+    for word in WORDS:
+        name = f"sunk_ua_{word:04b}"
+        if name not in figures:
+            raise LoopError(f"{source}: no figure {name}")
+        lines.append(f"{word:04b} {figures[name]!r}")
+    return parse_transfer("\n".join(lines), source)
+
+
+def read_run_transfers(folder):
+    """The transfer of each corner's run without mismatch in a signoff spec/dac folder: {corner: transfer}."""
+    transfers = {}
+    for log in sorted(Path(folder).glob("*/run.log")):
+        corner = log.parent.name
+        if "_sample_" in corner:
+            continue
+        try:
+            figures = spice.values(log.read_text())
+        except (OSError, spice.SpiceError) as error:
+            raise LoopError(f"{log}: {error}") from None
+        transfers[corner] = transfer_from_figures(figures, str(log))
+    if not transfers:
+        raise LoopError(f"{folder}: no dac bench run without mismatch")
+    return transfers
+
+
 def search(offset_lsb, transfer=None, comparator_offset_mv=0.0):
     """The search clock by clock, with Vout offset_lsb steps above the target at word 0000.
 
@@ -116,11 +144,12 @@ def table(offset_lsb, result):
 
 
 # CO-SIMULATION
-def disagreements(result, figures, edges=9):
+def disagreements(result, figures, edges=9, error_tolerance_lsb=None):
     """Where a loop bench run's printed figures differ from the model's search.
 
     figures holds word_1 to word_<edges>, clocks and code as the bench prints them. After done the
-    bench's word must hold at the model's final word.
+    bench's word must hold at the model's final word. With error_tolerance_lsb the bench's error_lsb must
+    also lie within that of the model's.
     """
     found = []
     for name in [f"word_{edge}" for edge in range(1, edges + 1)] + ["clocks", "code"]:
@@ -128,6 +157,14 @@ def disagreements(result, figures, edges=9):
             found.append(f"{name} missing")
         elif not (math.isfinite(figures[name]) and figures[name] == int(figures[name])):
             found.append(f"{name} = {figures[name]} is not a whole number")
+    if error_tolerance_lsb is not None:
+        if "error_lsb" not in figures:
+            found.append("error_lsb missing")
+        elif not math.isfinite(figures["error_lsb"]):
+            found.append(f"error_lsb = {figures['error_lsb']} is not a number")
+        elif abs(figures["error_lsb"] - result.error_lsb) > error_tolerance_lsb:
+            found.append(f"the bench ends {figures['error_lsb']:.4f} LSB from the target, the model "
+                         f"{result.error_lsb:.4f} LSB")
     if found:
         return found
     for edge in range(1, edges + 1):
@@ -143,6 +180,10 @@ def disagreements(result, figures, edges=9):
 
 
 # RUNS OF THE LOOP BENCH
+# On a measured transfer the bench and the model differ by the bench's supply resistor and drivers, about
+# 0.1 mV of Vout, and by the trip point's search step. 0.01 LSB is 0.25 mV.
+ERROR_TOLERANCE_LSB = 0.01
+TRIP_MARGIN_MV = 0.25
 RUN_FOLDER = re.compile(r"(?P<corner>[a-z]\w*?)_offset_lsb_(?P<offset>-?\d+(\.\d+)?)")
 
 
@@ -162,13 +203,13 @@ def read_configuration(path, seen=()):
     return tables
 
 
-def locked_runs(config):
-    """Every (corner, offset_lsb) at which the rows of a configuration hold the loop bench."""
+def locked_runs(config, bench="loop"):
+    """Every (corner, offset_lsb) at which the rows of a configuration hold a loop bench, by its name."""
     tables = read_configuration(config)
     corners = [corner["name"] for table in tables for corner in table.get("corner", [])]
     runs = set()
     for row in (row for table in tables for row in table.get("spec", [])):
-        if not str(row.get("figure", "")).startswith("loop."):
+        if not str(row.get("figure", "")).startswith(f"{bench}."):
             continue
         offsets = row.get("at", {}).get("offset_lsb")
         if offsets is None:
@@ -176,15 +217,53 @@ def locked_runs(config):
         for corner in row.get("corners", corners):
             runs |= {(corner, float(offset)) for offset in ([offsets] if not isinstance(offsets, list) else offsets)}
     if not runs:
-        raise LoopError(f"{config}: no row holds the loop bench")
+        raise LoopError(f"{config}: no row holds the {bench} bench")
     return runs
 
 
-def compare_runs(folder, expected):
+def read_trips(path, row="sourced_offset"):
+    """The comparator's trip point at each corner from a signoff spec/values.csv, in mV: {corner: trip}.
+
+    Only a row's runs without mismatch count, one a corner.
+    """
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise LoopError(f"{path}: {error}") from None
+    trips = {}
+    for number, line in enumerate(lines, 1):
+        fields = line.split(",")
+        if fields[0] != row:
+            continue
+        if len(fields) != 5 or fields[3] != "mV":
+            raise LoopError(f"{path} line {number}: expected {row},CORNER,VALUE,mV,VIEW, got {line!r}")
+        corner = fields[1]
+        if " " in corner or "_sample_" in corner:
+            continue
+        try:
+            trip = float(fields[2])
+        except ValueError:
+            raise LoopError(f"{path} line {number}: {fields[2]!r} is not a number") from None
+        if not math.isfinite(trip) or corner in trips:
+            raise LoopError(f"{path} line {number}: {row} at {corner} is {fields[2]} or given twice")
+        trips[corner] = trip
+    if not trips:
+        raise LoopError(f"{path}: no {row} figure")
+    return trips
+
+
+def compare_runs(folder, expected, transfers=None, trips=None):
     """The model against the loop bench runs of a signoff spec/loop folder: {(corner, offset): disagreements}.
 
-    The folder must hold exactly the runs of expected, a set of (corner, offset_lsb).
+    The folder must hold exactly the runs of expected, a set of (corner, offset_lsb). Without transfers the
+    model searches on the ideal divider without comparator offset, and only words and clocks are compared.
+    With transfers and trips, {corner: transfer} of measured dividers and {corner: trip point in mV}, the
+    model searches on those of the run's corner, and the bench's error_lsb must lie within
+    ERROR_TOLERANCE_LSB of the model's. A decision within TRIP_MARGIN_MV of the trip point may go either
+    way, so the bench may agree with the search at the trip point or at either end of that margin.
     """
+    if (transfers is None) != (trips is None):
+        raise LoopError("a measured transfer needs a trip point, and a trip point a transfer")
     folder = Path(folder)
     found = {}
     for run in sorted(folder.glob("*_offset_lsb_*")):
@@ -198,8 +277,18 @@ def compare_runs(folder, expected):
             raise LoopError(f"{log}: {error}") from None
         except spice.SpiceError as error:
             raise LoopError(f"{log}: {error}") from None
-        offset = float(match["offset"])
-        found[match["corner"], offset] = disagreements(search(offset), figures)
+        offset, corner = float(match["offset"]), match["corner"]
+        if transfers is None:
+            found[corner, offset] = disagreements(search(offset), figures)
+            continue
+        if corner not in transfers or corner not in trips:
+            raise LoopError(f"{run}: no measured transfer or trip point at {corner}")
+        found[corner, offset] = disagreements(search(offset, transfers[corner], trips[corner]), figures,
+                                              error_tolerance_lsb=ERROR_TOLERANCE_LSB)
+        for shift in (-TRIP_MARGIN_MV, TRIP_MARGIN_MV):
+            result = search(offset, transfers[corner], trips[corner] + shift)
+            if not disagreements(result, figures, error_tolerance_lsb=ERROR_TOLERANCE_LSB):
+                found[corner, offset] = []
     if not found:
         raise LoopError(f"{folder}: no loop bench runs")
     missing = sorted(set(expected) - set(found))

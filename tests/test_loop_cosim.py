@@ -163,6 +163,168 @@ def test_missing_configuration_is_an_error(tmp_path):
     assert cli.main(["loopcheck", str(tmp_path / "none.toml"), str(tmp_path)]) == 2
 
 
+# MEASURED TRANSFERS AND THE EDGE ROWS
+
+def transfer_figures(plus_one_ua=2.5):
+    """The sunk_ua figures that a dac bench run prints, ideal but for the +0 to +1 step."""
+    figures = {f"sunk_ua_{word:04b}": current * 1e6 for word, current in loop.ideal_transfer().items()}
+    figures = {name: value + (plus_one_ua - 2.5 if name.startswith("sunk_ua_1") and name != "sunk_ua_1000" else 0)
+               for name, value in figures.items()}
+    return figures
+
+
+def test_model_residual_past_the_first_edge_matches_the_hand_calculation():
+    # -0.05 steps loads b3 = 1 and stops at 1001, past the target by the step less 0.05 steps:
+    # 2.676 uA x 10 kOhm = 26.76 mV = 1.0704 steps, less 0.05, is 1.0204 LSB.
+    transfer = loop.transfer_from_figures(transfer_figures(2.676))
+    result = loop.search(-0.05, transfer)
+    assert result.word == 0b1001
+    assert result.error_lsb == pytest.approx(1.0204, abs=1e-9)
+
+
+@pytest.mark.parametrize("edit", [lambda f: f.pop("sunk_ua_1001"), lambda f: f.update(sunk_ua_0011=math.nan)])
+def test_missing_or_garbled_transfer_figure_fails(edit):
+    figures = transfer_figures()
+    edit(figures)
+    with pytest.raises(loop.LoopError):
+        loop.transfer_from_figures(figures)
+
+
+@pytest.mark.parametrize("shift", [0.0099, -0.0099])
+def test_error_within_the_tolerance_agrees(shift):
+    result = loop.search(-0.05, loop.transfer_from_figures(transfer_figures(2.6)))
+    figures = dict(printed(result), error_lsb=result.error_lsb + shift)
+    assert loop.disagreements(result, figures, error_tolerance_lsb=loop.ERROR_TOLERANCE_LSB) == []
+
+
+@pytest.mark.parametrize("shift", [0.0101, -0.0101])
+def test_error_just_past_the_tolerance_either_way_fails(shift):
+    result = loop.search(-0.05, loop.transfer_from_figures(transfer_figures(2.6)))
+    figures = dict(printed(result), error_lsb=result.error_lsb + shift)
+    assert len(loop.disagreements(result, figures, error_tolerance_lsb=loop.ERROR_TOLERANCE_LSB)) == 1
+    assert loop.disagreements(result, figures) == []
+
+
+@pytest.mark.parametrize("edit", [lambda f: f.pop("error_lsb"), lambda f: f.update(error_lsb=math.nan)])
+def test_missing_or_garbled_error_fails_against_a_transfer(edit):
+    result = loop.search(0.05)
+    figures = dict(printed(result), error_lsb=result.error_lsb)
+    edit(figures)
+    assert loop.disagreements(result, figures, error_tolerance_lsb=loop.ERROR_TOLERANCE_LSB) != []
+
+
+EDGES = {(corner, target) for corner in ("tt", "ss", "ff") for target in (-6.05, -0.05, 0.05, 6.05)}
+
+
+@pytest.mark.parametrize("config", ["signoff/trim_sky130.toml", "signoff/trim_sg13g2.toml"])
+def test_configurations_hold_the_edge_and_ripple_targets(config):
+    assert loop.locked_runs(config, "loop_edge") == EDGES
+    assert loop.locked_runs(config, "loop_ripple") == {(corner, 2.95) for corner in ("tt", "ss", "ff")}
+
+
+def test_trip_point_past_the_margin_carries_the_search_one_word_on():
+    # 2.95 steps reaches the target at 0011 with 0.05 steps, 1.25 mV, to spare. A trip point of target - Vout
+    # above that carries the search to 0100, 1.05 LSB away.
+    assert (loop.search(2.95, comparator_offset_mv=1.2).word, loop.search(2.95).error_lsb) == (0b0011,
+                                                                                              pytest.approx(0.05))
+    result = loop.search(2.95, comparator_offset_mv=1.3)
+    assert (result.word, result.error_lsb) == (0b0100, pytest.approx(1.05))
+
+
+VALUES = """offset_systematic,tt,0.42,mV,layout
+sourced_offset,tt,0.69,mV,layout
+sourced_offset,tt_sample_1,2.0,mV,layout
+sourced_offset,ss,0.58,mV,layout
+sourced_offset,ff,0.8,mV,layout
+loop_error,tt offset_lsb=3.3,0.71,LSB,layout
+"""
+
+
+def test_trip_points_are_read_per_corner(tmp_path):
+    (tmp_path / "values.csv").write_text(VALUES)
+    assert loop.read_trips(tmp_path / "values.csv") == {"tt": 0.69, "ss": 0.58, "ff": 0.8}
+
+
+@pytest.mark.parametrize("text", ["", VALUES + "sourced_offset,ss,0.6,mV,layout\n",
+                                  VALUES.replace("0.58", "x"), VALUES.replace("0.58,mV", "0.58,V"),
+                                  VALUES.replace("0.58", "nan"), "sourced_offset,tt,0.69\n"])
+def test_missing_repeated_or_garbled_trip_points_fail(tmp_path, text):
+    (tmp_path / "values.csv").write_text(text)
+    with pytest.raises(loop.LoopError):
+        loop.read_trips(tmp_path / "values.csv")
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(loop.LoopError):
+        loop.read_trips(tmp_path / "values.csv")
+
+
+def write_edge_folders(folder, plus_one_ua, bench_plus_one_ua=None, corners=("tt", "ss", "ff"), trip_mv=0.0,
+                       bench_trip_mv=None):
+    """A spec/dac folder measured with plus_one_ua, a values.csv with trip_mv, and edge runs whose bench had
+    bench_plus_one_ua and bench_trip_mv."""
+    bench_transfer = loop.transfer_from_figures(transfer_figures(bench_plus_one_ua or plus_one_ua))
+    folder.joinpath("values.csv").write_text("".join(f"sourced_offset,{corner},{trip_mv},mV,layout\n"
+                                                     for corner in corners))
+    for corner in corners:
+        write_run(folder / "dac", corner, transfer_figures(plus_one_ua))
+        write_run(folder / "dac", f"{corner}_sample_1", transfer_figures(9.0))
+    for corner, target in EDGES:
+        result = loop.search(target, bench_transfer, trip_mv if bench_trip_mv is None else bench_trip_mv)
+        write_run(folder / "loop_edge", f"{corner}_offset_lsb_{target:g}",
+                  dict(printed(result), error_lsb=result.error_lsb))
+
+
+def edge_check(folder):
+    return ["loopcheck", CONFIG, str(folder / "loop_edge"), "--bench", "loop_edge", "--transfers",
+            str(folder / "dac"), "--trips", str(folder / "values.csv")]
+
+
+def test_edge_runs_on_their_measured_transfer_pass_the_command(tmp_path, capsys):
+    write_edge_folders(tmp_path, 2.676)
+    transfers = loop.read_run_transfers(tmp_path / "dac")
+    assert sorted(transfers) == ["ff", "ss", "tt"]
+    assert transfers["tt"][0b1001] == pytest.approx(2.676e-6)
+    assert cli.main(edge_check(tmp_path)) == 0
+    assert "tt offset_lsb -0.05: agrees word for word, error_lsb within 0.01 LSB" in capsys.readouterr().out
+
+
+def test_edge_runs_against_another_transfer_fail_the_command(tmp_path, capsys):
+    # The bench's +1 step is 0.02 LSB larger than the measured one, so the residual at -0.05 differs.
+    write_edge_folders(tmp_path, 2.676, bench_plus_one_ua=2.726)
+    assert cli.main(edge_check(tmp_path)) == 1
+    out = capsys.readouterr().out
+    assert "tt offset_lsb -0.05: the bench ends 1.0404 LSB from the target, the model 1.0204 LSB" in out
+    assert "tt offset_lsb 0.05: agrees" in out
+
+
+# On the ideal divider 6.05 steps reaches 0110 with Vout 1.25 mV above the target, so the search stops there
+# for a trip point of target - Vout below -1.25 mV and goes on to 0111 above it. The bench may decide either
+# way for a model trip point within 0.25 mV of its own.
+@pytest.mark.parametrize("bench_trip_mv, trip_mv, agrees", [
+    (-1.4, -1.05, True), (-1.4, -0.95, False),
+    (-1.1, -1.45, True), (-1.1, -1.55, False),
+])
+def test_decision_within_the_trip_margin_may_go_either_way(tmp_path, bench_trip_mv, trip_mv, agrees):
+    assert loop.search(6.05, comparator_offset_mv=bench_trip_mv).word == (0b0110 if bench_trip_mv < -1.25 else 0b0111)
+    write_edge_folders(tmp_path, 2.5, trip_mv=trip_mv, bench_trip_mv=bench_trip_mv)
+    found = loop.compare_runs(tmp_path / "loop_edge", EDGES, loop.read_run_transfers(tmp_path / "dac"),
+                              loop.read_trips(tmp_path / "values.csv"))
+    assert (found["tt", 6.05] == []) == agrees
+
+
+@pytest.mark.parametrize("corners", [(), ("tt", "ss")])
+def test_edge_runs_without_a_transfer_for_their_corner_are_an_error(tmp_path, corners):
+    write_edge_folders(tmp_path, 2.5, corners=corners)
+    assert cli.main(edge_check(tmp_path)) == 2
+
+
+def test_transfer_without_trip_points_is_an_error(tmp_path):
+    write_edge_folders(tmp_path, 2.5)
+    with pytest.raises(loop.LoopError):
+        loop.compare_runs(tmp_path / "loop_edge", EDGES, loop.read_run_transfers(tmp_path / "dac"))
+
+
 # THE MODEL AGAINST THE CO-SIMULATION
 # The sign-off runs hold the locked targets at every corner, which make predictions compares through
 # haultrim loopcheck, so this test runs only the two targets beyond the range.

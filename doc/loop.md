@@ -89,6 +89,54 @@ Figures from `signoff run signoff/trim_sky130.toml` (extracted ht_trim) and `sig
 
 Every search ends on the same word and takes the same number of clocks at every corner of both kits, and loop_clocks and loop_error are met everywhere. offset_lsb = 3.3 ends at 0100 with 0.71 LSB on SKY130 at tt (R1), and 6.2 takes 9 clocks (R6). The stretch row supply_current gave 6.9 to 18.4 uA on SKY130 and 6.9 to 23.5 uA on SG13G2, against 100 uA. The fault counter_ignores_flip was caught on both kits by loop_error, in the same runs.
 
+### The trapezoidal rule
+
+Four SG13G2 schematic runs stopped with 'Timestep too small' about a nanosecond after a clock edge: tt at 3.05 steps (6.00036 us), tt with the bcs passives at 3.3 (8.50124 us), and sf at 0.6 (10.0004 us) and 6.2 (4.50049 us). In the comparator's SR latch sr1 and sr2 float between two PMOS that are both off while the latch holds. With the trapezoidal rule sr1 rose to 1.2244 V, above VDD, and the clock buffer's output rang by 0.2 mV from point to point until the step failed. A 1 GOhm resistor from each of the two nodes to vdd let the runs finish, which places the cause there. The bench therefore integrates with Gear's method (`.option method=gear`), and no tolerance was changed. All four runs then give their figures and agree with the model, and on the extracted SKY130 block at tt the locked loop figures moved by at most 0.001 LSB. `tests/test_loop_stops.py` runs the four cases from `tests/cases/loop_stops_sg13g2.toml`, whose sf corner and bcs passives are not corners of the specification, and applies the planted patch `tests/faults/loop_trapezoidal.patch` to a copy of the bench, which must stop at 6.00036 us again.
+
 ## Model against the co-simulation
 
-`haultrim loopcheck CONFIG FOLDER` compares every run of a loop bench folder of `signoff run` with the model's search on the ideal divider without comparator offset: the word after each of the nine falling edges (held at the final word after done), the clock count and the final word. It takes the targets and corners of every loop row of the configuration and its included limits, and the folder must hold exactly those runs. It exits with 1 when a run disagrees, and with 2 when a run is missing, a run of another target or corner is present, or a run can't be read. `make predictions` runs it on the five locked targets at tt, ss and ff of both sign-off runs, the extracted SKY130 ht_trim and the SG13G2 schematic, so the loop is not simulated again for the comparison. `tests/test_loop_cosim.py` runs the two targets beyond the range, -9 and +9 steps, on the extracted SKY130 block at tt. In the CI run of commit 64bc298 (`doc/budget.md`) all 15 runs of each configuration agree code for code. The comparison itself is tested with a word changed after one edge, after done, unequal clock counts in both orders, a changed final word, missing or garbled figures, folders that are empty, hold a run without a log or are misnamed, and folders that lack a locked run, hold one more target or hold a run of another corner (sf). A folder of one locked run written from the model's own search fails so.
+`haultrim loopcheck CONFIG FOLDER` compares every run of the loop bench folder of `signoff run` with the model's search on the ideal divider without comparator offset (the edge rows are compared on the measured divider, see The model at the edges): the word after each of the nine falling edges (held at the final word after done), the clock count and the final word. It takes the targets and corners of every loop row of the configuration and its included limits, and the folder must hold exactly those runs. It exits with 1 when a run disagrees, and with 2 when a run is missing, a run of another target or corner is present, or a run can't be read. `make predictions` runs it on the five locked targets at tt, ss and ff of both sign-off runs, the extracted SKY130 ht_trim and the SG13G2 schematic, so the loop is not simulated again for the comparison. `tests/test_loop_cosim.py` runs the two targets beyond the range, -9 and +9 steps, on the extracted SKY130 block at tt. In the CI run of commit 64bc298 (`doc/budget.md`) all 15 runs of each configuration agree code for code. The comparison itself is tested with a word changed after one edge, after done, unequal clock counts in both orders, a changed final word, missing or garbled figures, folders that are empty, hold a run without a log or are misnamed, and folders that lack a locked run, hold one more target or hold a run of another corner (sf). A folder of one locked run written from the model's own search fails so.
+
+## Edges of the search
+
+The search stops at the first word whose decision finds Vout past the target, so with ideal steps the residual lies between 0 and 1 LSB. Let the target lie |t| steps from Vout at word 0000, let S_k be the sum of the real steps up to magnitude k on the sign that the first decision picks, in steps of 25 mV, and let T be the comparator's trip point of target - Vout. The search stops at the first k at which Vout has passed the target by more than T on the side that ends the search, and leaves a residual r = S_k - |t|. Two kinds of target sit near the 1 LSB of loop_error:
+
+- **A target a fraction d past an edge** (|t| = k - 1 + d) ends at k with r = 1 - d + (S_k - k). It goes over 1 LSB once the integral error at the final word, S_k - k, exceeds d. For the first word of either sign that is the +0 to +1 or -0 to -1 step less one step. A trip point moves nothing here until it reaches about one step (25 mV), since the decision before the last one finds Vout short of the target by 1 - d steps.
+- **A target a fraction d short of an edge** (|t| = k - d) reaches the target at k with only d + (S_k - k) to spare. A decision error larger than that, 1.25 mV for d = 0.05 with ideal steps, carries the search to k + 1 and leaves r = 1 + d + (S_(k+1) - k - 1). Here the comparator sets the residual, through its trip point and whatever disturbs the decision, such as supply ripple.
+
+At t = plus or minus 0.05 the first decision sees only 1.25 mV, and a decision error beyond that loads the wrong sign. The search then stops at the first word of that sign with r = 1.05 plus that step's error.
+
+The rows loop_edge_error (targets -6.05, -0.05, 0.05 and 6.05 steps, the first kind) and loop_edge_ripple (2.95 steps, the second kind, with 50 mV of square ripple that steps VDD down at each rising clock edge) run the loop bench (`benches/loop.sp`, parameter ripple_mv) at tt, ss and ff of both kits. Figures from the CI run of commit 3e43bc8 (`doc/budget.md`), on the extracted SKY130 ht_trim and the SG13G2 schematic, with the bench integrating by Gear's method (see The trapezoidal rule below):
+
+| Target (steps) | SKY130 word | SKY130 error_lsb tt / ss / ff | SG13G2 word | SG13G2 error_lsb tt / ss / ff |
+|---|---|---|---|---|
+| -6.05 | 1111, 1110 at ff | 0.943 / 0.932 / 0.031 | 1111, 1110 at ff | 0.987 / 0.897 / 0.096 |
+| -0.05 | 1001 | 0.955 / 0.963 / 0.943 | 1001 | 1.018 / 1.002 / 1.045 |
+| 0.05 | 0001 | 0.958 / 0.968 / 0.943 | 0001 | 0.954 / 0.952 / 0.955 |
+| 6.05 | 0111 | 0.947 / 0.961 / 0.960 | 0111 | 0.953 / 0.949 / 0.954 |
+| 2.95 with ripple | 0100 | 1.058 / 1.057 / 1.091 | 0100 | 1.052 / 1.048 / 1.053 |
+
+What sets each miss:
+
+- **SG13G2 at -0.05 steps.** The +0 to +1 step, measured by the dac bench at the same corners, is 2.676, 2.626 and 2.743 uA at tt, ss and ff (1.070, 1.050 and 1.097 steps of 2.5 uA), so the residual is that step less 0.05. The step is the sign mirror's current gain at 2.5 uA, about 1.067 at tt, against 1.006 at 17.5 uA. At 2.5 uA the mirror's diode sits at a VDS of 0.315 V while its output is held at VDD/2, 0.6 V, and the long mirror (L = 10 um) does not make up the difference at that current. The -0 to -1 step, which passes no mirror, is 2.506 uA at tt, and the bench leaves 0.05 steps there 0.954 LSB away.
+- **Both kits at 2.95 steps with the ripple.** The comparator alone, without mismatch, moves its trip point by about 0.02 mV for a 50 mV supply step at the clock edge (the offset bench's ripple cases). The divider moves Vout far more. On SG13G2 at tt the supply step lowers the dump cascode's gate from 0.216 to 0.177 V and moves dbus by about 35 mV, which lifts Vout by 9.5 mV for about 20 ns. Through the inputs' 10 kOhm and 1 pF, inn - inp reaches 3.7 mV 6 ns after the edge and 5.1 mV after 10 ns, against the 1.25 mV to spare, so the search goes on to 0100. On SKY130 the comparator's trip point behind the loop's matched sources (sourced_offset, 0.58 to 0.80 mV) already takes half or more of that margin on this side. With the divider on a clean supply and only the comparator on the rippled one the search ends at 0011, and with the comparator clean and the divider rippled it ends at 0100 with 1.052 LSB. This is the divider's bias from VDD (design review W3).
+- **SKY130 at -0.05 steps and ss**, which the review saw end at 0001 with b3 loaded with the wrong sign, ends at 1001 with 0.963 LSB. The wrong sign came from the trapezoidal rule at a 2 ns maximum step. On the schematic at ss the deck gave 0001 (1.063 LSB) with the trapezoidal rule, and 1001 (0.958 to 0.963 LSB) with Gear's method at 2 ns and 0.2 ns and with the trapezoidal rule at 0.2 ns.
+
+The two runs that end at 1110 at ff (-6.05 steps) stop one word early with Vout within 0.1 LSB of the target. On SKY130 Vout is still 0.76 mV short of the target there, and the comparator's trip point behind the loop's matched sources (sourced_offset, 0.80 mV at ff) ends the search.
+
+A first attempt on the SG13G2 sign mirror doubled and quadrupled its length (L = 20 and 40 um, W scaled with it) in copies of the netlist, with the dac bench run without mismatch. The +0 to +1 step fell from 1.067 to 1.060 and 1.053 LSB of the divider at tt and from 1.086 to 1.075 and 1.066 at ff, not enough to bring the residual under 1 LSB. A second attempt swept the mirror alone (two diode units and two output units of the kit's sg13_lv_nmos, the diode fed 2.5 and 17.5 uA and the output held at 0.6 V, one ngspice operating point each) over W of 0.5 to 4 um and L of 5 to 20 um at tt, ss and ff:
+
+| W / L (um) | gain at 2.5 uA tt / ss / ff | gain at 17.5 uA tt / ss / ff | diode VDS at 17.5 uA, ss (V) |
+|---|---|---|---|
+| 4 / 10, as drawn | 1.067 / 1.056 / 1.080 | 1.006 / 0.998 / 1.014 | 0.63 |
+| 4 / 20 | 1.034 / 1.026 / 1.044 | 0.995 / 0.985 / 1.001 | 0.81 |
+| 2 / 20 | 1.015 / 1.008 / 1.023 | 0.980 / 0.907 / 0.990 | 1.11 |
+| 1 / 10 | 1.016 / 1.007 / 1.025 | 0.976 / 0.904 / 0.988 | 1.13 |
+
+The gain error follows the difference between the diode's VDS, which is its VGS, and the output's 0.6 V. A narrower or longer device raises VGS and brings the gain at 2.5 uA towards 1, but at 17.5 uA the diode then stands far above 0.6 V, the gain falls to 0.90 at ss, where the diode's drain at 1.1 V would stand above the 1.08 V supply less the drop of the ladder and the sign switch. No size holds the gain within 2 percent at both ends of the range at every corner, so the mirror must hold its diode's drain at the output's voltage (a cascode or a regulated diode), with a bias taken from Iref. That belongs to the divider sizing step, which sizes the sign mirror from equations. Neither sweep was committed.
+
+### The model at the edges
+
+`haultrim loopcheck CONFIG FOLDER --bench loop_edge --transfers DAC_FOLDER --trips VALUES_CSV` holds the model against the edge runs. At each corner the model takes the divider measured by the same sign-off run's dac bench without mismatch (the bench prints the current sunk at each word as sunk_ua_WWWW) and the comparator's sourced_offset from its values.csv as the trip point. The bench must end on the same words after every edge and with error_lsb within 0.01 LSB of the model's. A decision that the model finds within 0.25 mV of the trip point may go either way, so the bench may agree with the search at the trip point or at either end of that margin. `make predictions` runs it on both sign-off runs. On the dac and loop_edge runs of `signoff sim CONFIG BENCH --corner tt,ss,ff --samples 0` on the tree of this change, with the trip points of the CI run of commit 3e43bc8, every target of both kits agreed at every corner, with error_lsb within 0.004 LSB. SG13G2 at tt and -6.05 steps agreed only through the margin, because its decision at 1110 lies 0.04 mV from the trip point. SKY130 at ff and -6.05 steps holds the trip point's sense. The model stops at 1110 with Vout 0.67 mV short of the target, as the bench does, because the trip point is +0.80 mV, and with the sign reversed or without the trip point it would go on to 1111. The ripple row runs as the bench loop_ripple and is not held against the model, which has no supply. It stands open as `haultrim:ripple-model`.
+
+`tests/test_loop_cosim.py` holds the model's residual at -0.05 steps with a +1 step of 2.676 uA to the hand figure 1.0204 LSB (26.76 mV is 1.0704 steps, less 0.05), a trip point of 1.2 and 1.3 mV either side of the 1.25 mV that 2.95 steps has to spare, error_lsb 0.0099 and 0.0101 LSB from the model's on both sides, decisions 0.2 and 0.3 mV from the trip point on both sides, and missing or garbled transfers, trip points and error figures, a second trip point at one corner and a corner without a transfer, all of which must fail.
