@@ -88,7 +88,8 @@ test:
 # sign-off runs, so those runs must come first. SKY130 is signed off on its extracted layout and is predicted
 # with the layout's wiring, and SG13G2, which has no layout yet, on its schematic. The loop model is held word
 # for word against the loop bench in the same runs, which must hold exactly the targets and corners of the
-# configuration's loop rows.
+# configuration's loop rows. The edge rows are held against the model on each corner's divider from the dac
+# bench and trip point from sourced_offset, error_lsb included.
 PREDICTED := $(PYTHON) -m haultrim.cli size comparator
 
 predictions:
