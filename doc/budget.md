@@ -23,7 +23,29 @@ All three runs were green: trim_sky130 and trim_sky130-rc ended SIGNOFF PASS, tr
 
 In the run of 64bc298 the SKY130 spec stage spent, summed over its runs, 1097 s in the offset bench (8.9 s a run), 361 s in the dac bench, 252 s in the loop bench, 43 s in dac_settle and 12 s in kickback. In `python3 -m pytest -q --durations=30` on cores 2 and 3 (commit 7334b55 with the later test changes in the working tree), most of the test time went to the divider sizer's searches (`tests/test_size_dac.py`, about 170 s) and the comparator sizer (`tests/test_size.py`, about 60 s). The offset bench tests now take about 40 s and the loop bench beyond the range about 25 s.
 
-The steps still to come add the dac5 benches, the SG13G2 layout with its resistance configuration, the loop edge rows and the Verilog-A comparison, about 13 minutes as they were costed at the last measurement's speed. Added to 38 minutes that is about 51 minutes, inside the 55 minutes at which a step may land. On a machine as slow as this one was for the first two runs they would cost more, so each step must measure itself, and the levers below that were not pulled are left for them.
+The steps still to come add the dac5 benches, the SG13G2 layout with its resistance configuration and the Verilog-A comparison. The loop edge rows, costed with them, have landed (below).
+
+## With the loop edge rows
+
+The edge rows add 15 loop bench runs to each kit's sign-off run (loop_edge, 12 runs, and loop_ripple, 3), and `make predictions` holds the 24 edge runs against the loop model. Both columns below are runs of `HOME=$(mktemp -d) CI=true taskset -c CORES bash .ci/run` on a fresh clone, on 24 and 25 December 2026. 33186ca is the tree with the edge rows. a38410e is the tree that the review after the CI levers (design review, rows X1 to X5) timed at 23 min 03 s on its own machine, and differs from 64bc298 above only in docs and one moved import. This machine was much slower on these days: a38410e, which took 37 min 27 s here the same way before it landed, took 66 min 26 s. 33186ca ran on cores 6 and 7, alone for its first 32 minutes, and a38410e started then on cores 4 and 5, so the two ran side by side for about 46 minutes.
+
+| Stage | Runs, 33186ca | a38410e | 33186ca |
+|---|---|---|---|
+| `make` | 12 + 20 ngspice, 3 Magic, 1 Verilator | 164 s | 116 s |
+| `make test` | 552 tests (487 in a38410e) | 616 s | 607 s |
+| SKY130 `signoff run`: drc, lvs, pex, lock, rebuilt | 3 cells | 71 s | 61 s |
+| the same: benches on the extracted netlists | 123 + 3 + 123 + 3 + 15, and 15 edge runs | 1412 s | 1836 s |
+| the same: the five faults | 27 | 597 s | 588 s |
+| SKY130 resistance configuration | 3 | 83 s | 92 s |
+| SG13G2 `signoff run`: the benches on the schematic | 123 + 3 + 123 + 3 + 15, and 15 edge runs | 703 s | 923 s |
+| the same: the five faults | 27 | 383 s | 423 s |
+| `make predictions` | no simulation | 12 s | 13 s |
+| total | | 66 min 26 s | 77 min 03 s |
+
+Both runs exited 0. In the run of 33186ca, trim_sky130 ended SIGNOFF OPEN with only loop_edge_ripple open, trim_sky130-rc SIGNOFF PASS and trim_sg13g2 SIGNOFF OPEN, each open row listed in `signoff/pending`. `make predictions` found every ratio within a factor of two, all 30 locked loop runs word for word, and all 24 edge runs word for word with error_lsb within 0.01 LSB of the model's. Its edge figures are those of the table in `doc/loop.md` (Edges of the search) to the last digit given there.
+
+From the times between each run's deck and its log, the edge runs took 531 s of the SKY130 spec stage's 3632 s of run time, about 35 s a run like the locked loop runs, and 358 s of SG13G2's 1823 s, about 24 s a run. The two workers of a stage halve that in wall time, about 4 and 3 minutes. The tree of 33186ca took 1.16 times as long as that of a38410e on the same days. At the speed of this machine's earlier run of a38410e, 37 min 27 s, that is 43 min 26 s, inside the 45 minutes planned. Measured on these slow days it is 77 min, over the 55 minutes at which a step may land, and over the 60 minutes allowed. The project's CI took 19 min 48 s on a38410e at its landing, so the hosts that run CI were then about 1.9 times as fast as this machine. The steps still to come must each measure themselves against the run of a38410e on the same day, and the levers below that were not pulled are left for them.
+
 
 ## What was changed
 
