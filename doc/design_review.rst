@@ -131,7 +131,7 @@ Rows T1 to T5 come from a review of ht_comparator on SKY130 after its first sign
 Review of the divider, the block and the remaining steps
 --------------------------------------------------------
 
-Rows W5, W9 and W10 come from the third review of the plan, which read ht_dac and ht_trim and ran its own decks on the committed netlists. Rows V1 to V3 come from a review of what had landed after steps 3 to 5. The other rows of the third review belong to the steps that will cover them, and each stands on the pending list until then: W1 as ``haultrim:residual-at-edge`` beside the pending rows of loop_edge_error and loop_edge_ripple, W2 as ``haultrim:slow-cold-starvation``, W3 as ``haultrim:bias-from-vdd``, W4 as ``haultrim:dnl-budget``, W6 under ``haultrim:views``, W7 as ``haultrim:amplifier-at-rail`` and W8 under ``haultrim:crossings``.
+Rows W1, W5, W9 and W10 come from the third review of the plan, which read ht_dac and ht_trim and ran its own decks on the committed netlists. Rows V1 to V3 come from a review of what had landed after steps 3 to 5. W1 is covered in part, and its misses stand on the pending list as ``haultrim:residual-at-edge`` beside the pending rows of loop_edge_error and loop_edge_ripple. The other rows of the third review belong to the steps that will cover them, and each stands on the pending list until then: W2 as ``haultrim:slow-cold-starvation``, W3 as ``haultrim:bias-from-vdd``, W4 as ``haultrim:dnl-budget``, W6 under ``haultrim:views``, W7 as ``haultrim:amplifier-at-rail`` and W8 under ``haultrim:crossings``.
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +157,11 @@ Rows W5, W9 and W10 come from the third review of the plan, which read ht_dac an
      - medium
      - Every transient of the comparator benches runs towards a stop 1 ns past its window and is stopped by ngspice's ``stop when time`` at the first point past the window's end, so it never takes the last step to its stop time.
      - ``tests/test_offset_bench.py``, where a copy whose latch never decides runs with a 23.91 ns probe window, which failed so with the earlier bench, and ends without 'Timestep too small'.
+   * - W1
+     - The search stops at the first word past the target, so its ideal residual lies from 0 to 1 LSB, and a target just past a step edge is left almost a whole step away. On the loop bench without mismatch the review saw -0.05 steps end at 1.022 LSB (SG13G2 tt), 1.045 LSB (SG13G2 ff) and 1.063 LSB (SKY130 ss, b3 loaded with the wrong sign), and 2.95 steps with the ripple at 1.053 LSB (SG13G2 tt). The locked targets all sit 0.2 LSB or more from an edge.
+     - high
+     - In part. The rows loop_edge_error (-6.05, -0.05, 0.05 and 6.05 steps) and loop_edge_ripple (2.95 steps with 50 mV of square ripple stepping VDD down at each rising clock edge) run at tt, ss and ff of both kits. ``doc/loop.md`` (Edges of the search) gives the residual as a function of the step error at the final word and of the decision error, and what sets each miss. The SKY130 case at ss came from the trapezoidal rule, and with Gear's method it ends at 1001 with 0.963 LSB. Still open: SG13G2 at -0.05 steps (1.018, 1.002 and 1.045 LSB), set by the +0 to +1 step through the sign mirror, 1.050 to 1.097 steps, and 2.95 steps with the ripple on both kits (1.048 to 1.091 LSB), set by the divider's bias from VDD (W3). Three recorded attempts on the SG13G2 sign mirror, a longer mirror, a sweep of the mirror alone and eleven sizes in the whole divider, found none that brings the +0 to +1 step under 1.05 steps at ff and keeps the positive full scale clear of its limit at ss. The best ends -0.05 steps at 1.003 LSB at ff. A mirror that holds its diode's drain at the output's voltage, with a bias from Iref, is left to the divider sizing step, and no attempt on the ripple case is recorded yet.
+     - The edge rows in every sign-off run of ``signoff/trim_sky130.toml`` and ``signoff/trim_sg13g2.toml`` (figures of the CI run of commit 3e43bc8 in ``doc/loop.md``), ``haultrim loopcheck --bench loop_edge`` in ``make predictions``, which holds the 24 edge runs against the loop model, and ``tests/test_loop_cosim.py``. The misses stand in ``signoff/pending``.
    * - W5
      - A clean-clone CI run took 60 min 52 s on two cores at the review, over the 60 minutes allowed, before the SG13G2 layout and the remaining steps add about 13 minutes.
      - high

@@ -135,6 +135,24 @@ A first attempt on the SG13G2 sign mirror doubled and quadrupled its length (L =
 
 The gain error follows the difference between the diode's VDS, which is its VGS, and the output's 0.6 V. A narrower or longer device raises VGS and brings the gain at 2.5 uA towards 1, but at 17.5 uA the diode then stands far above 0.6 V, the gain falls to 0.90 at ss, where the diode's drain at 1.1 V would stand above the 1.08 V supply less the drop of the ladder and the sign switch. No size holds the gain within 2 percent at both ends of the range at every corner, so the mirror must hold its diode's drain at the output's voltage (a cascode or a regulated diode), with a bias taken from Iref. That belongs to the divider sizing step, which sizes the sign mirror from equations. Neither sweep was committed.
 
+A third attempt held the trade against the whole divider. `signoff sim signoff/trim_sg13g2.toml dac --schematic --corner tt,ss,ff --samples 0`, without mismatch, ran in a scratch copy of the tree of commit 0b34ec9 with the mirror's diode, output and dummy units set to each size below in the record and the netlists written again. The +0 to +1 step is sunk_ua_1001 less sunk_ua_0000, as the search sees it from word 0000:
+
+| W / L (um) | +0 to +1 step in steps of 2.5 uA, tt / ss / ff | fullscale_pos at ss (uA) | dnl at ss (LSB) |
+|---|---|---|---|
+| 4 / 10, as drawn | 1.070 / 1.050 / 1.097 | 17.37 | 0.048 |
+| 2 / 10 | 1.040 / 1.027 / 1.062 | 16.96 | 0.071 |
+| 3 / 15 | 1.039 / 1.026 / 1.058 | 17.00 | 0.068 |
+| 4 / 20 | 1.038 / 1.026 / 1.055 | 17.03 | 0.067 |
+| 4 / 22 | 1.034 / 1.023 / 1.051 | 16.90 | 0.091 |
+| 3.5 / 20 | 1.033 / 1.022 / 1.050 | 16.82 | 0.104 |
+| 4 / 25 | 1.030 / 1.020 / 1.046 | 16.64 | 0.138 |
+| 3 / 20 | 1.029 / 1.019 / 1.045 | 16.42 | 0.179 |
+| 2 / 15 | 1.026 / 1.016 / 1.043 | 15.85 | 0.291 |
+| 4 / 30 | 1.025 / 1.016 / 1.039 | 16.02 | 0.254 |
+| 3 / 25 | 1.023 / 1.014 / 1.036 | 15.39 | 0.373 |
+
+The residual at -0.05 steps is about the step less 0.05, so it needs a step under 1.05 at ff. Every size that gives one brings the positive full scale at ss to its limit or under it, because the diode's VGS at 17.5 uA leaves its drain too little headroom there (the second attempt's last column): 4 / 25 stands 0.014 uA above the 16.625 uA limit, the four sizes with a smaller step fall under it, and three of them miss dnl as well. The best size that keeps every dac row with margin, 4 / 20, ran through `signoff sim signoff/trim_sg13g2.toml loop_edge --schematic --corner tt,ss,ff --samples 0` in the same copy and ended -0.05 steps at 1001 with 0.985, 0.975 and 1.003 LSB at tt, ss and ff, the other nine edge runs within 1 LSB. That is the best figure of the three attempts, still over 1 LSB at ff. It was not taken into the record, because it leaves the positive full scale 0.41 uA from its limit at ss without mismatch, where the drawn mirror leaves 0.75 uA, and the slow-cold crossing (design review W2) lowers that headroom further. The -0.05 case stays listed with the drawn mirror's figures until the divider sizing step draws a mirror that holds its diode's drain at the output's voltage. No part of this attempt was committed but this table.
+
 ### The model at the edges
 
 `haultrim loopcheck CONFIG FOLDER --bench loop_edge --transfers DAC_FOLDER --trips VALUES_CSV` holds the model against the edge runs. At each corner the model takes the divider measured by the same sign-off run's dac bench without mismatch (the bench prints the current sunk at each word as sunk_ua_WWWW) and the comparator's sourced_offset from its values.csv as the trip point. The bench must end on the same words after every edge and with error_lsb within 0.01 LSB of the model's. A decision that the model finds within 0.25 mV of the trip point may go either way, so the bench may agree with the search at the trip point or at either end of that margin. `make predictions` runs it on both sign-off runs. On the dac and loop_edge runs of `signoff sim CONFIG BENCH --corner tt,ss,ff --samples 0` on the tree of this change, with the trip points of the CI run of commit 3e43bc8, every target of both kits agreed at every corner, with error_lsb within 0.004 LSB. SG13G2 at tt and -6.05 steps agreed only through the margin, because its decision at 1110 lies 0.04 mV from the trip point. SKY130 at ff and -6.05 steps holds the trip point's sense. The model stops at 1110 with Vout 0.67 mV short of the target, as the bench does, because the trip point is +0.80 mV, and with the sign reversed or without the trip point it would go on to 1111. The ripple row runs as the bench loop_ripple and is not held against the model, which has no supply. It stands open as `haultrim:ripple-model`.
