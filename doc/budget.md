@@ -46,6 +46,21 @@ Both runs exited 0. In the run of 33186ca, trim_sky130 ended SIGNOFF OPEN with o
 
 From the times between each run's deck and its log, the edge runs took 531 s of the SKY130 spec stage's 3632 s of run time, about 35 s a run like the locked loop runs, and 358 s of SG13G2's 1823 s, about 24 s a run. The two workers of a stage halve that in wall time, about 4 and 3 minutes. The tree of 33186ca took 1.16 times as long as that of a38410e on the same days. At the speed of this machine's earlier run of a38410e, 37 min 27 s, that is 43 min 26 s, inside the 45 minutes planned. Measured on these slow days it is 77 min, over the 55 minutes at which a step may land, and over the 60 minutes allowed. The project's CI took 19 min 48 s on a38410e at its landing, so the hosts that run CI were then about 1.9 times as fast as this machine. The steps still to come must each measure themselves against the run of a38410e on the same day, and the levers below that were not pulled are left for them.
 
+After a restart of this machine, the tree of 94d3e8e, which differs from 33186ca only in docs and the reasons in `signoff/pending`, ran the same way alone on cores 6 and 7, started at 02:15 on 25 December 2026. It exited 0 in 43 min 09 s, under the 55 minutes at which a step may land and within the 45 planned. Its results were those of the run of 33186ca above: trim_sky130 SIGNOFF OPEN with only loop_edge_ripple open (1.0569 to 1.0911 LSB), trim_sky130-rc SIGNOFF PASS, trim_sg13g2 SIGNOFF OPEN with 19 of 41 spec items passed and each open row listed in `signoff/pending`, and `make predictions` with every ratio within a factor of two and all 54 loop and edge runs word for word. a38410e was not run again on this day, so the machine's speed against the slow days is known only from this tree's stages:
+
+| Stage | 94d3e8e, 25 December after the restart |
+|---|---|
+| `make` | 87 s |
+| `make test` | 374 s (552 passed) |
+| SKY130 `signoff run`: drc, lvs, pex, lock, rebuilt | 8, 7 and 7 s as reported, inside the stage's 1219 s, which the two rows below fill |
+| the same: benches on the extracted netlists | 924 s |
+| the same: the five faults | 295 s |
+| SKY130 resistance configuration | 77 s |
+| SG13G2 `signoff run`: the benches on the schematic | 588 s |
+| the same: the five faults | 219 s |
+| `make predictions` | 7 s |
+| total | 43 min 09 s |
+
 
 ## What was changed
 
