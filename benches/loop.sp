@@ -70,10 +70,14 @@ cff1 ff1 vss 10f
 cff0 ff0 vss 10f
 
 * INTEGRATION
-* In the comparator's SR latch, sr1 and sr2 float between two PMOS that are
-* both off. With the trapezoidal rule, SG13G2 runs failed with 'Timestep too
-* small' just after a clock edge, so the transient uses Gear's method.
-.option method=gear
+* In the comparator's SR latch, sr1 and sr2 floated between two PMOS that
+* were both off, and SG13G2 runs failed with 'Timestep too small' just after
+* a clock edge. Keepers in the comparator now hold both nodes, and the
+* transient uses Gear's method. With both, one locked SG13G2 run still
+* stopped 0.26 ns after a falling clock edge with no node outside the rails,
+* so a shunt of 1 TOhm from every node to ground (1 pA at 1 V) conditions
+* the solver; no tolerance is changed.
+.option method=gear rshunt=1e12
 
 * BLOCK
 xdut vdd_cells vss clk inp inn out b3 b2 b1 b0 iref iout ht_trim

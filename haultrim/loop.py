@@ -184,7 +184,9 @@ def disagreements(result, figures, edges=9, error_tolerance_lsb=None):
 # 0.1 mV of Vout, and by the trip point's search step. 0.01 LSB is 0.25 mV.
 ERROR_TOLERANCE_LSB = 0.01
 TRIP_MARGIN_MV = 0.25
-RUN_FOLDER = re.compile(r"(?P<corner>[a-z]\w*?)_offset_lsb_(?P<offset>-?\d+(\.\d+)?)")
+# A run of the ripple bench carries its ripple in the folder's name. The model has no supply, so it searches as
+# without ripple, and the bench agrees with it only where the ripple moves no decision.
+RUN_FOLDER = re.compile(r"(?P<corner>[a-z]\w*?)_offset_lsb_(?P<offset>-?\d+(\.\d+)?)(_ripple_mv_\d+(\.\d+)?)?")
 
 
 def read_configuration(path, seen=()):
@@ -269,7 +271,7 @@ def compare_runs(folder, expected, transfers=None, trips=None):
     for run in sorted(folder.glob("*_offset_lsb_*")):
         match = RUN_FOLDER.fullmatch(run.name)
         if not match:
-            raise LoopError(f"{run}: not a loop run folder (CORNER_offset_lsb_VALUE)")
+            raise LoopError(f"{run}: not a loop run folder (CORNER_offset_lsb_VALUE, or with _ripple_mv_VALUE)")
         log = run / "run.log"
         try:
             figures = spice.values(log.read_text())

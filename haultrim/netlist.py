@@ -33,16 +33,20 @@ COMPARATOR = [
     ("msp2b", "sr_p", "qb", "q", "sr2", "vdd"),
     ("msn2a", "sr_n", "qb", "outp", "vss", "vss"),
     ("msn2b", "sr_n", "qb", "q", "vss", "vss"),
+    # sr1 and sr2 lie between two series PMOS that are both off while the latch holds a decision, and a latch
+    # output rising couples them above vdd. A weak PMOS from vdd holds each one, so neither node floats.
+    ("mkp1", "sr_keep", "sr1", "vss", "vdd", "vdd"),
+    ("mkp2", "sr_keep", "sr2", "vss", "vdd", "vdd"),
     ("mbp", "buf_p", "out", "qb", "vdd", "vdd"),
     ("mbn", "buf_n", "out", "qb", "vss", "vss"),
 ]
 
 # DIVIDER TOPOLOGY
 # A PMOS M-2M ladder after Bult and Geelen. Every ladder device is one unit, with its gate at vss and its bulk
-# at vdd; n0 (iref) is the input node. A switched 2M leg is its upper unit and the pair of switch units under
-# it, which steer the leg's current to the output bus (obus) or the dump bus (dbus). A switch is on with its
-# gate at vss, as a ladder gate, and off at vdd. The termination leg goes to the dump bus. Each bus leaves
-# through a PMOS common-gate device. The amplifier drives the dump device's gate (damp) so that dbus follows
+# at the filtered rail vddf; n0 (iref) is the input node. A switched 2M leg is its upper unit and the pair of
+# switch units under it, which steer the leg's current to the output bus (obus) or the dump bus (dbus). A switch
+# is on with its gate at vss, as a ladder gate, and off at vddf. The termination leg goes to the dump bus. Each
+# bus leaves through a PMOS common-gate device. The amplifier drives the dump device's gate (damp) so that dbus follows
 # obus. Its first stage is an NMOS pair with a PMOS mirror load, and its second a PMOS common-source stage
 # with an NMOS sink, so damp reaches within a saturation voltage of vss. A MIM capacitor between the two
 # stages' outputs (cac, top plate on damp) splits their poles; a MOS capacitor there would sit near its
@@ -51,23 +55,27 @@ COMPARATOR = [
 # the other an NMOS in triode with its gate at vdd, whose drain gives the output device's gate (vcas). With
 # b3 = 0 the output current goes to iout. With b3 = 1 it goes to the diode of the NMOS mirror, whose output
 # sinks as much from iout. Each code input is buffered by two inverters: bNx = not bN, bNy = bN.
+# A long PMOS with its gate at vss (mrf) feeds vddf from vdd, and an NMOS capacitor (mcf) holds it to vss. vddf
+# carries the nwell of the ladder, both bus devices and the PMOS sign switches, and supplies the code buffers, so
+# that a step of vdd at a decision reaches neither their junctions nor the off switches' gates. The amplifier and
+# the bias stay on vdd.
 DAC = [
-    ("mu2", "leg2_upper", "m2", "vss", "iref", "vdd"),
-    ("mo2", "leg2_out", "obus", "b2x", "m2", "vdd"),
-    ("md2", "leg2_dump", "dbus", "b2y", "m2", "vdd"),
-    ("ms1", "series_1", "n1", "vss", "iref", "vdd"),
-    ("mu1", "leg1_upper", "m1", "vss", "n1", "vdd"),
-    ("mo1", "leg1_out", "obus", "b1x", "m1", "vdd"),
-    ("md1", "leg1_dump", "dbus", "b1y", "m1", "vdd"),
-    ("ms0", "series_0", "n2", "vss", "n1", "vdd"),
-    ("mu0", "leg0_upper", "m0", "vss", "n2", "vdd"),
-    ("mo0", "leg0_out", "obus", "b0x", "m0", "vdd"),
-    ("md0", "leg0_dump", "dbus", "b0y", "m0", "vdd"),
-    ("mut", "term_upper", "mt", "vss", "n2", "vdd"),
-    ("mlt", "term_lower", "dbus", "vss", "mt", "vdd"),
-    ("mxl", "ladder_dummy", "vdd", "vdd", "vdd", "vdd"),
-    ("mco", "cg_out", "ocas", "vcas", "obus", "vdd"),
-    ("mcd", "cg_dump", "vss", "damp", "dbus", "vdd"),
+    ("mu2", "leg2_upper", "m2", "vss", "iref", "vddf"),
+    ("mo2", "leg2_out", "obus", "b2x", "m2", "vddf"),
+    ("md2", "leg2_dump", "dbus", "b2y", "m2", "vddf"),
+    ("ms1", "series_1", "n1", "vss", "iref", "vddf"),
+    ("mu1", "leg1_upper", "m1", "vss", "n1", "vddf"),
+    ("mo1", "leg1_out", "obus", "b1x", "m1", "vddf"),
+    ("md1", "leg1_dump", "dbus", "b1y", "m1", "vddf"),
+    ("ms0", "series_0", "n2", "vss", "n1", "vddf"),
+    ("mu0", "leg0_upper", "m0", "vss", "n2", "vddf"),
+    ("mo0", "leg0_out", "obus", "b0x", "m0", "vddf"),
+    ("md0", "leg0_dump", "dbus", "b0y", "m0", "vddf"),
+    ("mut", "term_upper", "mt", "vss", "n2", "vddf"),
+    ("mlt", "term_lower", "dbus", "vss", "mt", "vddf"),
+    ("mxl", "ladder_dummy", "vddf", "vddf", "vddf", "vddf"),
+    ("mco", "cg_out", "ocas", "vcas", "obus", "vddf"),
+    ("mcd", "cg_dump", "vss", "damp", "dbus", "vddf"),
     ("mai1", "amp_in", "aload", "dbus", "atail", "vss"),
     ("mai2", "amp_in", "afirst", "obus", "atail", "vss"),
     ("mal1", "amp_load", "aload", "aload", "vdd", "vdd"),
@@ -80,20 +88,22 @@ DAC = [
     ("mbn", "bias_n", "vbn", "vbn", "vss", "vss"),
     ("mbs2", "bias_set", "vcas", "vss", "vdd", "vdd"),
     ("mbc", "bias_cas", "vcas", "vdd", "vss", "vss"),
-    ("mspo", "sign_p", "iout", "b3y", "ocas", "vdd"),
+    ("mspo", "sign_p", "iout", "b3y", "ocas", "vddf"),
     ("msno", "sign_n", "iout", "b3x", "ocas", "vss"),
-    ("mspm", "sign_p", "mdio", "b3x", "ocas", "vdd"),
+    ("mspm", "sign_p", "mdio", "b3x", "ocas", "vddf"),
     ("msnm", "sign_n", "mdio", "b3y", "ocas", "vss"),
     ("mmoff", "mirror_off", "mdio", "b3x", "vss", "vss"),
     ("mmi", "mirror_in", "mdio", "mdio", "vss", "vss"),
     ("mmo", "mirror_out", "iout", "mdio", "vss", "vss"),
     ("mxm", "mirror_dummy", "vss", "vss", "vss", "vss"),
+    ("mrf", "filter_res", "vddf", "vss", "vdd", "vdd"),
+    ("mcf", "filter_cap", "vss", "vddf", "vss", "vss"),
 ]
 for _bit in "3210":
     DAC += [
-        (f"mb{_bit}pa", "buf_p", f"b{_bit}x", f"b{_bit}", "vdd", "vdd"),
+        (f"mb{_bit}pa", "buf_p", f"b{_bit}x", f"b{_bit}", "vddf", "vddf"),
         (f"mb{_bit}na", "buf_n", f"b{_bit}x", f"b{_bit}", "vss", "vss"),
-        (f"mb{_bit}pb", "buf_p", f"b{_bit}y", f"b{_bit}x", "vdd", "vdd"),
+        (f"mb{_bit}pb", "buf_p", f"b{_bit}y", f"b{_bit}x", "vddf", "vddf"),
         (f"mb{_bit}nb", "buf_n", f"b{_bit}y", f"b{_bit}x", "vss", "vss"),
     ]
 

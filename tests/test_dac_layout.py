@@ -7,7 +7,7 @@ import pytest
 from haultrim import netlist, record
 from haultrim.layout import comparator, dac, floorplan
 from haultrim.layout.devices import Shape
-from haultrim.layout.routing import MosRow, Plan, TapRow, place
+from haultrim.layout.routing import MosRow, Plan, TapRow, place, well_of
 
 TOPOLOGY = {entry[0]: entry for entry in netlist.TOPOLOGY["ht_dac"]}
 CODES = range(8)
@@ -129,8 +129,8 @@ def test_floorplan_names_every_device_once(built, sizes):
 
 
 def test_floorplan_missing_a_device_fails(sizes):
-    cut = [(kind, name, [member for member in members if member != "mmoff"]) if kind != "tap" else (kind, name, members)
-           for kind, name, members in dac.FLOORPLAN]
+    cut = [(kind, name, [member for member in members if member != "mmoff"], *rest) if kind != "tap"
+           else (kind, name, members) for kind, name, members, *rest in dac.FLOORPLAN]
     with pytest.raises(RuntimeError, match="missing \\['mmoff'\\]"):
         floorplan.rows("ht_dac", sizes, cut)
 
@@ -142,10 +142,64 @@ def test_floorplan_naming_a_device_in_two_rows_fails(sizes):
 
 
 def test_slots_row_with_the_wrong_unit_count_fails(sizes):
-    short = [(kind, name, members[1:]) if name == "p_ladder" else (kind, name, members)
-             for kind, name, members in dac.FLOORPLAN]
+    short = [(kind, name, members[1:], *rest) if name == "p_ladder" else (kind, name, members, *rest)
+             for kind, name, members, *rest in dac.FLOORPLAN]
     with pytest.raises(RuntimeError, match="places 1 units of mxl"):
         floorplan.rows("ht_dac", sizes, short)
+
+
+# WELLS
+def test_ladder_sits_in_the_filtered_well(sizes):
+    built = floorplan.rows("ht_dac", sizes, dac.FLOORPLAN)
+    assert row(built, "p_ladder").well == "vddf" and row(built, "p_logic").well == "vddf"
+    assert row(built, "p_amplifier").well == "vdd"
+
+
+def test_device_whose_bulk_is_not_its_well_fails(sizes):
+    # mal1 has its bulk at vdd, so it can't join the rows on the filtered rail
+    moved = [(kind, name, [*members, "mal1"], *rest) if name == "p_logic"
+             else (kind, name, [member for member in members if member != "mal1"], *rest) if kind != "tap"
+             else (kind, name, members) for kind, name, members, *rest in dac.FLOORPLAN]
+    with pytest.raises(RuntimeError, match="mal1: bulk vdd is not the net vddf"):
+        floorplan.rows("ht_dac", sizes, moved)
+
+
+def test_ladder_on_the_rail_well_fails(sizes):
+    plain = [(kind, name, members) for kind, name, members, *_ in dac.FLOORPLAN]
+    with pytest.raises(RuntimeError, match="bulk vddf is not the net vdd"):
+        floorplan.rows("ht_dac", sizes, plain)
+
+
+def test_nmos_row_naming_a_well_fails(sizes):
+    named = [(kind, name, members, "vddf") if name == "n_logic" else (kind, name, members, *rest)
+             for kind, name, members, *rest in dac.FLOORPLAN]
+    with pytest.raises(RuntimeError, match="row n_logic holds NMOS"):
+        floorplan.rows("ht_dac", sizes, named)
+
+
+def test_framed_row_in_another_well_fails(sizes):
+    framed = [(kind, name, [member for member in members if member not in ("mal1", "mal2")], *rest)
+              if kind != "tap" else (kind, name, members) for kind, name, members, *rest in dac.FLOORPLAN]
+    framed.append(("units", "p_spare", ["mal1", "mal2"], "vddf"))
+    with pytest.raises(RuntimeError, match="end dummies of a units row tie to vdd"):
+        floorplan.rows("ht_dac", sizes, framed)
+
+
+def test_wells_of_two_nets_are_drawn_apart(sizes):
+    built = floorplan.rows("ht_dac", sizes, dac.FLOORPLAN)
+    for each in built:
+        if isinstance(each, MosRow):
+            each.aside = []  # the capacitor's plates don't bear on the wells
+    shapes = {segment.variant: shape(segment.variant) for each in built if isinstance(each, MosRow)
+              for segment in each.segments}
+    plan = place(Plan(built, shapes))
+    assert len(plan.wells) == 2
+    (low, high), (bottom, top) = plan.wells
+    # the SKY130 nwell spacing between wells of different nets is 1.27 um
+    assert bottom - high >= 1270
+    filtered = [each.y for each in built if each.kind == "p" and well_of(each) == "vddf"]
+    rail = [each.y for each in built if each.kind == "p" and well_of(each) == "vdd"]
+    assert all(low < y < high for y in rail) and all(bottom < y < top for y in filtered)
 
 
 def test_comparator_floorplan_still_builds():

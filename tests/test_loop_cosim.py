@@ -348,3 +348,45 @@ def test_model_agrees_with_the_extracted_loop_outside_the_range(tmp_path):
     found = loop.compare_runs(folder, {("tt", target) for target in OUTSIDE})
     assert sorted(offset for _, offset in found) == OUTSIDE
     assert {key: wrong for key, wrong in found.items() if wrong} == {}
+
+
+# THE RIPPLE RUNS
+# The model has no supply, so a ripple run agrees with it only where the ripple moves no decision.
+RIPPLE = [(corner, 2.95) for corner in ("tt", "ss", "ff")]
+
+
+def write_ripple_folders(folder, words=None, suffix="_ripple_mv_50"):
+    write_edge_folders(folder, 2.5)
+    transfer = loop.read_run_transfers(folder / "dac")
+    for corner, target in RIPPLE:
+        result = loop.search(target, transfer[corner], 0.0)
+        figures = dict(printed(result), error_lsb=result.error_lsb)
+        if words and corner in words:
+            figures.update(words[corner])
+        write_run(folder / "loop_ripple", f"{corner}_offset_lsb_{target:g}{suffix}", figures)
+
+
+def ripple_check(folder):
+    return ["loopcheck", CONFIG, str(folder / "loop_ripple"), "--bench", "loop_ripple", "--transfers",
+            str(folder / "dac"), "--trips", str(folder / "values.csv")]
+
+
+def test_ripple_runs_that_end_as_the_model_pass_the_command(tmp_path, capsys):
+    write_ripple_folders(tmp_path)
+    assert cli.main(ripple_check(tmp_path)) == 0
+    assert "ss offset_lsb 2.95: agrees word for word" in capsys.readouterr().out
+
+
+def test_ripple_run_carried_one_word_on_fails_the_command(tmp_path, capsys):
+    # as the drawn divider did before its filtered rail: 0100 with 1.05 LSB at tt
+    write_ripple_folders(tmp_path, {"tt": {"word_5": 4.0, "word_6": 4.0, "word_7": 4.0, "word_8": 4.0,
+                                           "word_9": 4.0, "code": 4.0, "clocks": 6.0, "error_lsb": 1.05}})
+    assert cli.main(ripple_check(tmp_path)) == 1
+    out = capsys.readouterr().out
+    assert "tt offset_lsb 2.95: the bench ends 1.0500 LSB from the target" in out
+    assert "ff offset_lsb 2.95: agrees" in out
+
+
+def test_garbled_ripple_folder_is_an_error(tmp_path):
+    write_ripple_folders(tmp_path, suffix="_ripple_mv_x")
+    assert cli.main(ripple_check(tmp_path)) == 2

@@ -6,19 +6,28 @@ import pytest
 from haultrim import ROOT, loop, spice
 
 CONFIG = "tests/cases/loop_stops_sg13g2.toml"
-FAULT = ROOT / "tests" / "faults" / "loop_trapezoidal.patch"
+UNKEPT = ROOT / "tests" / "faults" / "comparator_without_keepers.patch"
+UNSHUNTED = ROOT / "tests" / "faults" / "loop_without_shunt.patch"
 FIGURES = ("clocks", "error_lsb", "code", "idd_ua")
 
-# Runs of the SG13G2 schematic that stopped with 'Timestep too small' under the trapezoidal rule, and where
+# Runs of the SG13G2 schematic that stopped with 'Timestep too small', and where: the first four under the
+# trapezoidal rule, the next three under Gear's method once the divider's wells moved to its filtered rail, the
+# next with the shunt added but before the comparator's keepers held sr1 and sr2, and the last with the keepers
+# but without the shunt.
 STOPPED = {
     ("tt", 3.05): 6.00036e-6,
     ("tt_bcs", 3.3): 8.50124e-6,
     ("sf", 0.6): 10.0004e-6,
     ("sf", 6.2): 4.50049e-6,
+    ("tt", -0.05): 5.01354e-7,
+    ("ss", 6.05): 4.00039e-6,
+    ("ff", 6.05): 4.50046e-6,
+    ("tt", -6.7): 9.0003e-6,
+    ("ff", -2.4): 8.00026e-6,
 }
 
 
-def loop_runs(out, corner, targets, deck=None):
+def loop_runs(out, corner, targets, deck=None, netlists=None):
     """Loop bench runs of the case configuration at one corner; returns {target: log text}."""
     built = ROOT / "build"
     for path in (built / "cosim" / "trim_counter.so", built / "netlists" / "sg13g2" / "ht_trim.spice"):
@@ -27,6 +36,7 @@ def loop_runs(out, corner, targets, deck=None):
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
     options = ["-D", f"deck={deck}"] if deck else []
+    options += ["-D", f"netlists={netlists}"] if netlists else []
     command = ["signoff", "sim", CONFIG, "loop", "--schematic", "--corner", corner, "--samples", "0", "-j", "2",
                "--at", "offset_lsb=" + ",".join(f"{target:g}" for target in targets), "--out", str(out), *options]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
@@ -65,11 +75,26 @@ def test_stopped_run_agrees_with_the_model(runs, corner, target):
     assert found[corner, target] == []
 
 
-def test_trapezoidal_rule_stops_the_first_case(tmp_path):
+def unkept_copy(tmp_path):
+    """A copy of the SG13G2 netlists with the planted patch that takes out the comparator's keepers."""
+    copy = tmp_path / "netlists" / "sg13g2"
+    shutil.copytree(ROOT / "netlists" / "sg13g2", copy)
+    applied = subprocess.run(["git", "apply", str(UNKEPT)], cwd=tmp_path, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stderr
+    assert "xmkp1" not in (copy / "ht_trim.spice").read_text()
+    return copy
+
+
+def test_comparator_without_keepers_stops(tmp_path):
+    log = loop_runs(tmp_path / "run", "tt", [-6.7], netlists=unkept_copy(tmp_path))[-6.7]
+    assert f"Timestep too small; time = {STOPPED['tt', -6.7]:g}" in log
+
+
+def test_bench_without_the_shunt_stops(tmp_path):
     copy = tmp_path / "benches"
     shutil.copytree(ROOT / "benches", copy)
-    applied = subprocess.run(["git", "apply", str(FAULT)], cwd=tmp_path, capture_output=True, text=True)
+    applied = subprocess.run(["git", "apply", str(UNSHUNTED)], cwd=tmp_path, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stderr
-    assert "method=gear" not in (copy / "loop.sp").read_text()
-    log = loop_runs(tmp_path / "run", "tt", [3.05], deck=copy / "loop.sp")[3.05]
-    assert f"Timestep too small; time = {STOPPED['tt', 3.05]:g}" in log
+    assert "rshunt" not in (copy / "loop.sp").read_text()
+    log = loop_runs(tmp_path / "run", "ff", [-2.4], deck=copy / "loop.sp")[-2.4]
+    assert f"Timestep too small; time = {STOPPED['ff', -2.4]:g}" in log

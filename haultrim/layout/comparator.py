@@ -13,7 +13,7 @@ FLOORPLAN = [
     ("pair", "p_reset", ["mrp1", "mrp2"]),
     ("pair", "p_latch", ["mlp1", "mlp2"]),
     ("tap", "well_tap_middle", "vdd"),
-    ("logic", "p_logic", ["mcip", "msp1a", "msp1b", "mtl", "msp2b", "msp2a", "mbp"]),
+    ("logic", "p_logic", ["mcip", "mkp1", "msp1a", "msp1b", "mtl", "msp2b", "msp2a", "mkp2", "mbp"]),
     ("tap", "well_tap_high", "vdd"),
 ]
 

@@ -16,29 +16,35 @@ def rows(cell, sizes, floorplan):
     if cell not in netlist.TOPOLOGY:
         raise RuntimeError(f"no topology for cell {cell}")
     topology = {entry[0]: entry for entry in netlist.TOPOLOGY[cell]}
-    placed = [name for kind, _, names in floorplan if kind != "tap" for name in dict.fromkeys(names)]
+    placed = [name for kind, _, names, *_ in floorplan if kind != "tap" for name in dict.fromkeys(names)]
     missing = sorted(set(topology) - set(placed))
     unknown = sorted(set(placed) - set(topology))
     if missing or unknown or len(placed) != len(set(placed)):
         raise RuntimeError(f"floorplan of {cell} does not match its topology: missing {missing}, unknown {unknown}")
 
-    def device(name):
+    def device(name, well):
         _, role, drain, gate, source, bulk = topology[name]
         if role not in sizes:
             raise RuntimeError(f"sizing record of {cell} has no device {role} (instance {name})")
         size = sizes[role]
         if (size.kind == "c") != (source is None):
             raise RuntimeError(f"{name}: record type {size.kind!r} of {role} does not fit its place in the topology")
-        if size.kind != "c" and bulk != RAILS[size.kind]:
-            raise RuntimeError(f"{name}: bulk {bulk} is not the {size.kind}-type rail {RAILS[size.kind]}")
+        body = well if size.kind == "p" else RAILS.get(size.kind)
+        if size.kind != "c" and bulk != body:
+            raise RuntimeError(f"{name}: bulk {bulk} is not the net {body} of the {size.kind}-type region it sits in")
         return size, drain, gate, source
 
+    # A row of PMOS sits in the nwell of the p-type rail unless its entry names another well net as a fourth item.
     built = []
-    for kind, name, members in floorplan:
+    for kind, name, members, *rest in floorplan:
         if kind == "tap":
             built.append(TapRow(name, "n" if members == RAILS["n"] else "p", members))
             continue
-        sized = [(member, *device(member)) for member in dict.fromkeys(members)]
+        well = rest[0] if rest else RAILS["p"]
+        if kind in ("pair", "units") and well != RAILS["p"]:
+            raise RuntimeError(f"row {name}: the end dummies of a {kind} row tie to {RAILS['p']}, so it can't sit "
+                               f"in the well of {well}")
+        sized = [(member, *device(member, well)) for member in dict.fromkeys(members)]
         if kind == "logic":
             built.append(logic(name, sized))
         elif kind == "pair":
@@ -51,6 +57,10 @@ def rows(cell, sizes, floorplan):
             built.append(slots(name, sized, members))
         else:
             raise RuntimeError(f"row {name}: unknown row kind {kind!r}")
+        if built[-1].kind == "p":
+            built[-1].well = well
+        elif rest:
+            raise RuntimeError(f"row {name} holds NMOS, so it can't name a well net")
     return built
 
 

@@ -47,6 +47,7 @@ class MosRow:
     origins: list = field(default_factory=list)  # x of every segment's cell
     pitch: bool = False  # every segment centred in a slot of the widest one's width
     aside: list = field(default_factory=list)  # capacitors left of the row and of every spine
+    well: str = ""  # net of the nwell that a PMOS row sits in, the p-type rail unless the floorplan names another
 
 
 @dataclass
@@ -148,17 +149,19 @@ def place(plan):
     plan.half = _grid(widest + GAP)
 
     # ROWS UP
-    cursor, kind, start, channel = RING_CLEAR, "n", 0, count()
+    # Consecutive PMOS rows and well taps of one well net share an nwell; a row of another well net starts a
+    # new nwell, WELL_GAP above the last, so that wells of two nets keep their spacing.
+    cursor, region, start, channel = RING_CLEAR, ("n", None), 0, count()
     plan.tracks, plan.stubs, plan.straps, plan.wells = [], [], [], []
     for row in plan.rows:
-        if row.kind != kind:
-            if row.kind == "p":
-                cursor += WELL_GAP
-                start = cursor - WELL_MARGIN
-            else:
+        here = (row.kind, well_of(row))
+        if here != region:
+            if region[0] == "p":
                 plan.wells.append((start, cursor - CLEAR + WELL_MARGIN))
-                cursor += WELL_GAP
-            kind = row.kind
+            cursor += WELL_GAP
+            if row.kind == "p":
+                start = cursor - WELL_MARGIN
+            region = here
         if isinstance(row, TapRow):
             row.y = cursor + TAP // 2
             cursor += TAP + CLEAR
@@ -178,7 +181,7 @@ def place(plan):
         for plate in row.aside:
             plan.straps += _straps(plan, row, plate)
         plan.tracks += below + above
-    if kind == "p":
+    if region[0] == "p":
         plan.wells.append((start, cursor - CLEAR + WELL_MARGIN))
     plan.top = cursor - CLEAR + RING_CLEAR
 
@@ -199,6 +202,15 @@ def place(plan):
         for track in group:
             track.left, track.right = -span, span
     return plan
+
+
+def well_of(row):
+    """Net of the nwell under a PMOS row or well tap; None for NMOS rows and substrate taps."""
+    if row.kind != "p":
+        return None
+    if isinstance(row, TapRow):
+        return row.net
+    return row.well or RAILS["p"]
 
 
 def _plate_reach(shape):
@@ -247,7 +259,7 @@ def _tracks(row, side, cursor, channel, pairs):
     """Tracks of one channel. Both nets of a pair lie side by side between two shields on the row's rail,
     so that each sees the same neighbours. Other nets lie on the side away from the row."""
     nets = _ordered(net for segment in row.segments for net in getattr(segment, side))
-    rail = RAILS[row.kind]
+    rail = well_of(row) or RAILS[row.kind]
     paired = [pair for pair in pairs if pair[0] in nets and pair[1] in nets]
     if paired:
         members = {net for pair in paired for net in pair}

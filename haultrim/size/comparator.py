@@ -58,6 +58,7 @@ DEFAULTS = {
     "clk_inv_n": ("n", 1.0, 1, 1, 1),
     "sr_p": ("p", 2.0, 1, 1, 1),
     "sr_n": ("n", 0.5, 1, 1, 1),
+    "sr_keep": ("p", 0.5, 15, 1, 1),
     "buf_p": ("p", 2.0, 1, 1, 1),
     "buf_n": ("n", 1.0, 1, 1, 1),
 }
@@ -73,6 +74,7 @@ NOTES = {
     "reset_latch": "outp and outn to vss while fn and fp are high",
     "sr_p": "NOR latch, series PMOS",
     "sr_n": "NOR latch, parallel NMOS",
+    "sr_keep": "long PMOS with its gate at vss, keeps sr1 and sr2 at vdd while both series PMOS are off",
     "buf_p": "output inverter",
 }
 

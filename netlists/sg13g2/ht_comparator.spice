@@ -28,6 +28,8 @@ xmsp2a sr2 outp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xmsp2b qb q sr2 vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xmsn2a qb outp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmsn2b qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmkp1 sr1 vss vdd vdd sg13_lv_pmos w=0.5u l=1.95u ng=1
+xmkp2 sr2 vss vdd vdd sg13_lv_pmos w=0.5u l=1.95u ng=1
 xmbp out qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xmbn out qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends

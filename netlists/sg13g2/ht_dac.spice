@@ -1,22 +1,22 @@
 * ht_dac (sg13g2), written by haultrim.netlist from sizing/sg13g2/ht_dac.toml; do not edit
 .subckt ht_dac vdd vss b3 b2 b1 b0 iref iout
-xmu2 m2 vss iref vdd sg13_lv_pmos w=4u l=0.8u ng=1
-xmo2 obus b2x m2 vdd sg13_lv_pmos w=4u l=0.8u ng=1
-xmd2 dbus b2y m2 vdd sg13_lv_pmos w=4u l=0.8u ng=1
-xms1 n1 vss iref vdd sg13_lv_pmos w=4u l=0.8u ng=1
-xmu1 m1 vss n1 vdd sg13_lv_pmos w=4u l=0.8u ng=1
-xmo1 obus b1x m1 vdd sg13_lv_pmos w=4u l=0.8u ng=1
-xmd1 dbus b1y m1 vdd sg13_lv_pmos w=4u l=0.8u ng=1
-xms0 n2 vss n1 vdd sg13_lv_pmos w=4u l=0.8u ng=1
-xmu0 m0 vss n2 vdd sg13_lv_pmos w=4u l=0.8u ng=1
-xmo0 obus b0x m0 vdd sg13_lv_pmos w=4u l=0.8u ng=1
-xmd0 dbus b0y m0 vdd sg13_lv_pmos w=4u l=0.8u ng=1
-xmut mt vss n2 vdd sg13_lv_pmos w=4u l=0.8u ng=1
-xmlt dbus vss mt vdd sg13_lv_pmos w=4u l=0.8u ng=1
-xmxl_0 vdd vdd vdd vdd sg13_lv_pmos w=4u l=0.8u ng=1
-xmxl_1 vdd vdd vdd vdd sg13_lv_pmos w=4u l=0.8u ng=1
-xmco ocas vcas obus vdd sg13_lv_pmos w=40u l=0.13u ng=4
-xmcd vss damp dbus vdd sg13_lv_pmos w=80u l=0.13u ng=8
+xmu2 m2 vss iref vddf sg13_lv_pmos w=4u l=0.8u ng=1
+xmo2 obus b2x m2 vddf sg13_lv_pmos w=4u l=0.8u ng=1
+xmd2 dbus b2y m2 vddf sg13_lv_pmos w=4u l=0.8u ng=1
+xms1 n1 vss iref vddf sg13_lv_pmos w=4u l=0.8u ng=1
+xmu1 m1 vss n1 vddf sg13_lv_pmos w=4u l=0.8u ng=1
+xmo1 obus b1x m1 vddf sg13_lv_pmos w=4u l=0.8u ng=1
+xmd1 dbus b1y m1 vddf sg13_lv_pmos w=4u l=0.8u ng=1
+xms0 n2 vss n1 vddf sg13_lv_pmos w=4u l=0.8u ng=1
+xmu0 m0 vss n2 vddf sg13_lv_pmos w=4u l=0.8u ng=1
+xmo0 obus b0x m0 vddf sg13_lv_pmos w=4u l=0.8u ng=1
+xmd0 dbus b0y m0 vddf sg13_lv_pmos w=4u l=0.8u ng=1
+xmut mt vss n2 vddf sg13_lv_pmos w=4u l=0.8u ng=1
+xmlt dbus vss mt vddf sg13_lv_pmos w=4u l=0.8u ng=1
+xmxl_0 vddf vddf vddf vddf sg13_lv_pmos w=4u l=0.8u ng=1
+xmxl_1 vddf vddf vddf vddf sg13_lv_pmos w=4u l=0.8u ng=1
+xmco ocas vcas obus vddf sg13_lv_pmos w=40u l=0.13u ng=4
+xmcd vss damp dbus vddf sg13_lv_pmos w=80u l=0.13u ng=8
 xmai1 aload dbus atail vss sg13_lv_nmos w=4u l=4u ng=1
 xmai2 afirst obus atail vss sg13_lv_nmos w=4u l=4u ng=1
 xmal1 aload aload vdd vdd sg13_lv_pmos w=4u l=2u ng=1
@@ -39,9 +39,9 @@ xmbs1 vbn vss vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1
 xmbn vbn vbn vss vss sg13_lv_nmos w=2u l=2u ng=1
 xmbs2 vcas vss vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1
 xmbc vcas vdd vss vss sg13_lv_nmos w=0.5u l=10u ng=1
-xmspo iout b3y ocas vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xmspo iout b3y ocas vddf sg13_lv_pmos w=4u l=0.13u ng=1
 xmsno iout b3x ocas vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmspm mdio b3x ocas vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xmspm mdio b3x ocas vddf sg13_lv_pmos w=4u l=0.13u ng=1
 xmsnm mdio b3y ocas vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmmoff mdio b3x vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmmi_0 mdio mdio vss vss sg13_lv_nmos w=4u l=10u ng=1
@@ -50,20 +50,22 @@ xmmo_0 iout mdio vss vss sg13_lv_nmos w=4u l=10u ng=1
 xmmo_1 iout mdio vss vss sg13_lv_nmos w=4u l=10u ng=1
 xmxm_0 vss vss vss vss sg13_lv_nmos w=4u l=10u ng=1
 xmxm_1 vss vss vss vss sg13_lv_nmos w=4u l=10u ng=1
-xmb3pa b3x b3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmrf vddf vss vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
+xmcf vss vddf vss vss sg13_lv_nmos w=20u l=5u ng=4
+xmb3pa b3x b3 vddf vddf sg13_lv_pmos w=1u l=0.13u ng=1
 xmb3na b3x b3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmb3pb b3y b3x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmb3pb b3y b3x vddf vddf sg13_lv_pmos w=1u l=0.13u ng=1
 xmb3nb b3y b3x vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmb2pa b2x b2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmb2pa b2x b2 vddf vddf sg13_lv_pmos w=1u l=0.13u ng=1
 xmb2na b2x b2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmb2pb b2y b2x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmb2pb b2y b2x vddf vddf sg13_lv_pmos w=1u l=0.13u ng=1
 xmb2nb b2y b2x vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmb1pa b1x b1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmb1pa b1x b1 vddf vddf sg13_lv_pmos w=1u l=0.13u ng=1
 xmb1na b1x b1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmb1pb b1y b1x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmb1pb b1y b1x vddf vddf sg13_lv_pmos w=1u l=0.13u ng=1
 xmb1nb b1y b1x vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmb0pa b0x b0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmb0pa b0x b0 vddf vddf sg13_lv_pmos w=1u l=0.13u ng=1
 xmb0na b0x b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmb0pb b0y b0x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmb0pb b0y b0x vddf vddf sg13_lv_pmos w=1u l=0.13u ng=1
 xmb0nb b0y b0x vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends

@@ -28,6 +28,8 @@ xmsp2a sr2 outp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1
 xmsp2b qb q sr2 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1
 xmsn2a qb outp vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1
 xmsn2b qb q vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1
+xmkp1 sr1 vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=2.25 nf=1
+xmkp2 sr2 vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=2.25 nf=1
 xmbp out qb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1
 xmbn out qb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 .ends

@@ -1,14 +1,16 @@
 include = "signoff/trim_sg13g2.limits.toml"
 name = "loop-stops-case"
 
-# Four runs of the SG13G2 loop bench that stopped with 'Timestep too small' after a clock edge, at the corners
-# where they stopped. The sf corner and the bcs passives are not locked corners.
+# Runs of the SG13G2 loop bench that stopped with 'Timestep too small' after a clock edge, at the corners
+# where they stopped. The sf corner and the bcs passives are not locked corners. A test points deck or netlists
+# at a patched copy.
 [vars]
 deck = "benches/loop.sp"
+netlists = "build/netlists/sg13g2"
 
 [library]
 layout = ""
-schematic = "build/netlists/sg13g2/{cell}.spice"
+schematic = "$netlists/{cell}.spice"
 
 [[cell]]
 name = "ht_trim"

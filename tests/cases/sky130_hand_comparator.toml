@@ -76,6 +76,12 @@ w = 0.5
 l = 0.15
 nf = 1
 
+[device.sr_keep]      # keepers of sr1 and sr2, added to the topology after this sizing; the sizer's model leaves them out
+type = "p"
+w = 0.5
+l = 2.25
+nf = 1
+
 [device.buf_p]        # output inverter
 type = "p"
 w = 2.0

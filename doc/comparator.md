@@ -15,7 +15,7 @@ ht_comparator is a double-tail comparator (Schinkel's form) with an SR latch and
 
 While clk is low the preamplifier's PMOS resets (mrp1, mrp2) pull fn and fp to vdd, the latch tail (mtl) is off and the latch reset devices (mrl1, mrl2), driven by fn and fp, hold outp and outn at vss. Both latch outputs are low, so the NOR latch holds its state.
 
-When clk rises the clocked tail (mtp) turns on and the input pair discharges fn and fp. The side with the higher gate voltage discharges faster. When inp is the higher input, fn falls first, mrl1 releases outp first, and the cross-coupled latch (mlp1, mlp2, mln1, mln2, fed by mtl) regenerates to outp = 1. The NOR latch then sets q, and the output inverter drives `out` from qb.
+When clk rises the clocked tail (mtp) turns on and the input pair discharges fn and fp. The side with the higher gate voltage discharges faster. When inp is the higher input, fn falls first, mrl1 releases outp first, and the cross-coupled latch (mlp1, mlp2, mln1, mln2, fed by mtl) regenerates to outp = 1. The NOR latch then sets q, and the output inverter drives `out` from qb. In each NOR gate the node between the two series PMOS (sr1, sr2) would float while both are off, so a weak PMOS with its gate at vss (mkp1, mkp2) holds it at vdd (Trim counter and loop model, Runs that stop).
 
 The offset is set by the input pair, with the latch reset pair and the latch divided by the preamplifier's integrating gain. So the input pair carries most of the area.
 
@@ -67,7 +67,7 @@ The layout is drawn by `haultrim/layout/`, which writes a Magic script that call
 
 The two nets of each pair (fn and fp, outp and outn, inp and inn, q and qb) share a horizontal channel between two shield tracks on the row's rail, with equal spans, and their vertical spines are mirror images about the cell's axis. Before the shields and the source-ended fingers were added, fn carried 2.4 fF more than fp and the systematic offset was 5.3 mV at tt after extraction.
 
-The bounding box is 3660 um2 (the hand sizing's was 2070 um2), inside the design budget of 4000 um2 for the comparator. Every port is labelled on metal2 in the top cell, and the inner nets are labelled too, so that testbenches can probe them on any extraction. `haultrim guardring` checks the ring on the GDS.
+The bounding box is 3688 um2 with the keepers, 3660 um2 before them (the hand sizing's was 2070 um2; `doc/trim.md`, Results, names the runs), inside the design budget of 4000 um2 for the comparator. Every port is labelled on metal2 in the top cell, and the inner nets are labelled too, so that testbenches can probe them on any extraction. `haultrim guardring` checks the ring on the GDS.
 
 ## Wire resistance
 
@@ -103,6 +103,8 @@ Figures from `signoff run signoff/trim_sky130.toml` and `signoff run signoff/tri
 | sourced_offset (mV) | within 1 | 0.690 | 0.580 | 0.800 |
 | kickback, stretch (mV) | within 1 | 0.269 | 0.195 | 0.330 |
 | kickback_one_sided, stretch (mV) | within 1 | -25.4 | -25.4 | -25.5 |
+
+With the keepers of sr1 and sr2 (Circuit) the same configuration, run on the tree of that change pinned to two cores, gave offset_sigma 1.29, 1.90 and 1.04 mV at tt, ss and ff, offset_systematic 0.433, 0.397 and 0.482 mV, a worst delay of 3.55, 5.46 and 2.49 ns, a worst psrr of 50.1, 49.2 and 50.5 dB, a worst ripple_error of 0.21, 0.34 and 0.14 mV, and sourced_offset 0.702, 0.592 and 0.812 mV. The rows without mismatch moved by at most 0.012 mV. The rows with mismatch moved more: the offset sigma fell by 21 percent at tt, about the spread between two independent estimates from 40 samples (16 percent rms). That the two added devices changed the set of samples that the extracted SKY130 cell draws, rather than the comparator's matching, is inferred and was not tested; it fits the rows without mismatch and the SG13G2 schematic, which gave the same offset sigmas to the last digit, with its worst delay 0.03 ns longer.
 
 The one-sided kickback row is a stretch row and misses by design. It shows the shift that an unmatched target would add (see Driving the inputs). The larger input pair kicks back more than the hand sizing's (-19 to -24 mV), and the matched source leaves 0.58 to 0.80 mV of the systematic offset's 1 mV.
 

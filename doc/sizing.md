@@ -50,7 +50,7 @@ The decision delay at 10 mV overdrive is the sum of:
 - the integration C_fn (V_peak - VT,mrl) / I_side.
 - the release C_out VT,mln / I_lp, while the outputs rise to the latch NMOS threshold.
 - the regeneration τ ln((VDD/2) / (G_rel A_d · 10 mV)), τ = C_out,diff / gm of the latch NMOS, G_rel = I_lp C_fn,diff / (I_side C_out,diff), A_d = (gm/ID)pair (V_peak - VT,mrl) / (1 + 2 C_fp / C_fn). The latch PMOS sits near VSG = 1 V then, inside the SKY130 pfet's irregular band at some corners, so its transconductance is left out on both kits and τ is an upper bound. The offset terms use the small-signal weight above instead.
-- the SR latch and buffer, each stage moving its node by VDD/2 at its driver's saturation current, the two series PMOS at half of one.
+- the SR latch and buffer, each stage moving its node by VDD/2 at its driver's saturation current, the two series PMOS at half of one. The keepers of sr1 and sr2 are left out; each adds only the drain of a 0.5 um PMOS at sr1 or sr2, and takes from the NMOS that pulls q or qb down at most the 10 to 12 uA it carries at ff (Trim counter and loop model, Runs that stop).
 
 Capacitances come from the tables' Cgg/W and Cgd/W, mrl's gate averaged over the fall of fn. `--parasitics schematic` adds no wiring and is the one to hold against a schematic simulation. `--parasitics layout` (the default) adds the wiring of the extracted SKY130 layout of the hand sizing, one side of each pair, and is the one to hold against an extracted netlist:
 

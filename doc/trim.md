@@ -33,14 +33,14 @@ Both leaves tie vss to the substrate, so LVS would join their vss even with an o
 
 ## Results
 
-The figures come from `signoff run signoff/trim_sky130.toml --only drc,lvs,pex -v` on commit b06e60d, pinned to two cores (8 s). drc passed the kit's KLayout deck and Magic's rules on all three cells, and lvs matched every device and port.
+The figures come from `signoff run signoff/trim_sky130.toml --only drc,lvs,pex -v` on the tree of the change that added the divider's filtered rail and the comparator's keepers, pinned to two cores. drc passed the kit's KLayout deck and Magic's rules on all three cells, and lvs matched every device and port. The earlier figures, from commit b06e60d, are in brackets.
 
 | Cell | Bounding box (um2) | Wiring (fF) | LVS |
 |---|---|---|---|
-| ht_comparator | 3659.5 | 421.6 | 30 devices, 6 ports |
-| ht_dac | 7366.8 | 1080.9 | 66 devices, 8 ports |
-| ht_trim | 12820 | 1511.3 | 96 devices, 12 ports |
+| ht_comparator | 3687.7 (3659.5) | 446.0 (421.6) | 32 devices (30), 6 ports |
+| ht_dac | 7969.5 (7366.8) | 1186.4 (1080.9) | 68 devices (66), 8 ports |
+| ht_trim | 13776 (12820) | 1640.4 (1511.3) | 100 devices (96), 12 ports |
 
-The block measures 126.74 by 101.15 um, under the 15000 um2 of the area row. Of the area outside the two leaves, 354 um2 is the channel and 1440 um2 the empty corner above the comparator, which is shorter than the divider. The extracted wiring of ht_trim is 8.8 fF more than that of the two leaves together.
+The block measures 127.90 by 107.71 um (126.74 by 101.15 before), under the 15000 um2 of the area row. The divider grew by its second nwell and the filtered rail's capacitor, and it sets the block's height. The extracted wiring of ht_trim is 8.0 fF more than that of the two leaves together.
 
 On SG13G2 the block has a netlist but no layout yet, like its leaves, and `signoff/trim_sg13g2.toml` lists it without one.
