@@ -73,10 +73,10 @@ cff0 ff0 vss 10f
 * In the comparator's SR latch, sr1 and sr2 floated between two PMOS that
 * were both off, and SG13G2 runs failed with 'Timestep too small' just after
 * a clock edge. Keepers in the comparator now hold both nodes, and the
-* transient uses Gear's method. With both, one locked SG13G2 run still
-* stopped 0.26 ns after a falling clock edge with no node outside the rails,
-* so a shunt of 1 TOhm from every node to ground (1 pA at 1 V) conditions
-* the solver; no tolerance is changed.
+* transient uses Gear's method and a shunt of 1 TOhm from every node to
+* ground (1 pA at 1 V). Runs still stopped, with no node outside the rails,
+* just after a clock edge when the last step had grown to 2 ns, so the
+* transient's largest step is 1 ns. No tolerance is changed.
 .option method=gear rshunt=1e12
 
 * BLOCK
@@ -84,7 +84,7 @@ xdut vdd_cells vss clk inp inn out b3 b2 b1 b0 iref iout ht_trim
 
 .control
 stop when time > 11.45u
-tran 2n 11.5u
+tran 2n 11.5u 0 1n
 let half = v(mid)[0]
 let last = length(time) - 1
 

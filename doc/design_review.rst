@@ -160,7 +160,7 @@ Rows W1, W5, W9 and W10 come from the third review of the plan, which read ht_da
    * - W1
      - The search stops at the first word past the target, so its ideal residual lies from 0 to 1 LSB, and a target just past a step edge is left almost a whole step away. On the loop bench without mismatch the review saw -0.05 steps end at 1.022 LSB (SG13G2 tt), 1.045 LSB (SG13G2 ff) and 1.063 LSB (SKY130 ss, b3 loaded with the wrong sign), and 2.95 steps with the ripple at 1.053 LSB (SG13G2 tt). The locked targets all sit 0.2 LSB or more from an edge.
      - high
-     - In part. The rows loop_edge_error (-6.05, -0.05, 0.05 and 6.05 steps) and loop_edge_ripple (2.95 steps with 50 mV of square ripple stepping VDD down at each rising clock edge) run at tt, ss and ff of both kits. ``doc/loop.md`` (Edges of the search) gives the residual as a function of the step error at the final word and of the decision error, and what sets each miss. The SKY130 case at ss came from the trapezoidal rule, and with Gear's method it ends at 1001 with 0.963 LSB. The ripple reached Vout through the divider's nwells, its code buffers and its bus amplifier; five recorded attempts (``doc/dac.md``, Supply steps) led to a rail filtered from vdd for the nwells and code buffers, and the SG13G2 schematic now ends the ripple case at 0011 (0.053 to 0.056 LSB). Still open: SG13G2 at -0.05 steps (1.018, 1.002 and 1.045 LSB), set by the +0 to +1 step through the sign mirror, 1.050 to 1.097 steps, and the ripple case on the extracted SKY130 block (1.059 to 1.091 LSB), set by the bus amplifier, whose second stage follows vdd at the edge through its Miller capacitor. Three recorded attempts on the SG13G2 sign mirror found none that brings the +0 to +1 step under 1.05 steps at ff and keeps the positive full scale clear of its limit at ss; the best ends -0.05 steps at 1.003 LSB at ff. A mirror that holds its diode's drain at the output's voltage, with a bias from Iref, and an amplifier whose output holds to vss at the edge are left to the divider sizing step.
+     - In part. The rows loop_edge_error (-6.05, -0.05, 0.05 and 6.05 steps) and loop_edge_ripple (2.95 steps with 50 mV of square ripple stepping VDD down at each rising clock edge) run at tt, ss and ff of both kits. ``doc/loop.md`` (Edges of the search) gives the residual as a function of the step error at the final word and of the decision error, and what sets each miss. The SKY130 case at ss came from the trapezoidal rule, and with Gear's method it ends at 1001 with 0.963 LSB. The ripple reached Vout through the divider's nwells, its code buffers and its bus amplifier; five recorded attempts (``doc/dac.md``, Supply steps) led to a rail filtered from vdd for the nwells and code buffers, and the SG13G2 schematic now ends the ripple case at 0011 (0.053 to 0.056 LSB). Still open: SG13G2 at -0.05 steps (1.018, 1.002 and 1.045 LSB), set by the +0 to +1 step through the sign mirror, 1.050 to 1.097 steps, and the ripple case on the extracted SKY130 block (1.058 to 1.091 LSB), set by the bus amplifier, whose second stage follows vdd at the edge through its Miller capacitor. Three recorded attempts on the SG13G2 sign mirror found none that brings the +0 to +1 step under 1.05 steps at ff and keeps the positive full scale clear of its limit at ss; the best ends -0.05 steps at 1.003 LSB at ff. A mirror that holds its diode's drain at the output's voltage, with a bias from Iref, and an amplifier whose output holds to vss at the edge are left to the divider sizing step.
      - The edge rows in every sign-off run of ``signoff/trim_sky130.toml`` and ``signoff/trim_sg13g2.toml`` (figures in ``doc/loop.md``), ``haultrim loopcheck --bench loop_edge`` in ``make predictions``, which holds the 24 edge runs against the loop model, ``--bench loop_ripple`` on the three SG13G2 ripple runs, and ``tests/test_loop_cosim.py``. The misses stand in ``signoff/pending``.
    * - W5
      - A clean-clone CI run took 60 min 52 s on two cores at the review, over the 60 minutes allowed, before the SG13G2 layout and the remaining steps add about 13 minutes.
@@ -175,8 +175,8 @@ Rows W1, W5, W9 and W10 come from the third review of the plan, which read ht_da
    * - W10
      - Four SG13G2 schematic loop runs ended with 'Timestep too small' about a nanosecond after a clock edge: tt at 3.05 steps, tt with bcs passives at 3.3, and sf at 0.6 and 6.2. Three are locked targets.
      - medium
-     - The comparator's SR latch left sr1 and sr2 floating between two PMOS that are both off. With the trapezoidal rule sr1 rose to 1.2244 V, above VDD, and the clock buffer's output rang by 0.2 mV from point to point before the step failed. A 1 GOhm resistor from each node to vdd let the runs finish, which located the cause, and the bench was given Gear's method (f4bd872). When the divider's wells moved to its filtered rail, three more SG13G2 runs stopped under Gear's method, and with a shunt of 1 TOhm on every node a fourth, with sr2 at 1.2243 V. A weak PMOS from vdd (sr_keep) now holds each of sr1 and sr2, and the bench keeps Gear's method and the shunt, which one locked run (ff, -2.4 steps) needs with the keepers. No tolerance was changed. All nine runs give their figures and agree with the model.
-     - ``tests/test_loop_stops.py``, which runs the nine cases in ``tests/cases/loop_stops_sg13g2.toml`` and applies two planted patches: ``tests/faults/comparator_without_keepers.patch`` to a copy of the SG13G2 netlists, whose run at -6.7 steps and tt must stop at 9.0003 us, and ``tests/faults/loop_without_shunt.patch`` to a copy of the bench, whose run at -2.4 steps and ff must stop at 8.00026 us (``doc/loop.md``, Runs that stop).
+     - The comparator's SR latch left sr1 and sr2 floating between two PMOS that are both off. With the trapezoidal rule sr1 rose to 1.2244 V, above VDD, and the clock buffer's output rang by 0.2 mV from point to point before the step failed. A 1 GOhm resistor from each node to vdd let the runs finish, which located the cause, and the bench was given Gear's method (f4bd872). Later changes of the divider brought stops back one after the other: a weak PMOS from vdd (sr_keep) now holds each of sr1 and sr2, and the bench keeps Gear's method, adds a shunt of 1 TOhm on every node and holds the transient's largest step to 1 ns, after two stops with no node outside the rails. No tolerance was changed. All ten runs give their figures and agree with the model, and all 60 loop runs of both kits finish.
+     - ``tests/test_loop_stops.py``, which runs the ten cases in ``tests/cases/loop_stops_sg13g2.toml`` and applies the planted patch ``tests/faults/loop_two_ns_step.patch`` to a copy of the bench, whose run at -2.4 steps and ss must stop at 2.50045 us. The planted copies without the keepers or the shunt now run to the end, so those two mends have no failing case; they stand as ``haultrim:stop-guards`` (``doc/loop.md``, Runs that stop).
 
 Review after the CI levers
 --------------------------

@@ -8,12 +8,13 @@ from haultrim import ROOT, loop, spice
 CONFIG = "tests/cases/loop_stops_sg13g2.toml"
 UNKEPT = ROOT / "tests" / "faults" / "comparator_without_keepers.patch"
 UNSHUNTED = ROOT / "tests" / "faults" / "loop_without_shunt.patch"
+LONG_STEP = ROOT / "tests" / "faults" / "loop_two_ns_step.patch"
 FIGURES = ("clocks", "error_lsb", "code", "idd_ua")
 
 # Runs of the SG13G2 schematic that stopped with 'Timestep too small', and where: the first four under the
 # trapezoidal rule, the next three under Gear's method once the divider's wells moved to its filtered rail, the
-# next with the shunt added but before the comparator's keepers held sr1 and sr2, and the last with the keepers
-# but without the shunt.
+# next with the shunt added but before the comparator's keepers held sr1 and sr2, the next with the keepers but
+# without the shunt, and the last with both while the transient's step could still grow to 2 ns.
 STOPPED = {
     ("tt", 3.05): 6.00036e-6,
     ("tt_bcs", 3.3): 8.50124e-6,
@@ -24,6 +25,7 @@ STOPPED = {
     ("ff", 6.05): 4.50046e-6,
     ("tt", -6.7): 9.0003e-6,
     ("ff", -2.4): 8.00026e-6,
+    ("ss", -2.4): 2.50045e-6,
 }
 
 
@@ -85,16 +87,33 @@ def unkept_copy(tmp_path):
     return copy
 
 
+def patched_bench(tmp_path, patch, gone):
+    """A copy of the benches with a planted patch applied; gone must no longer be in the loop bench."""
+    copy = tmp_path / "benches"
+    shutil.copytree(ROOT / "benches", copy)
+    applied = subprocess.run(["git", "apply", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stderr
+    assert gone not in (copy / "loop.sp").read_text()
+    return copy / "loop.sp"
+
+
+def test_bench_with_the_two_ns_step_stops(tmp_path):
+    deck = patched_bench(tmp_path, LONG_STEP, "11.5u 0 1n")
+    log = loop_runs(tmp_path / "run", "ss", [-2.4], deck=deck)[-2.4]
+    assert f"Timestep too small; time = {STOPPED['ss', -2.4]:g}" in log
+
+
+# With the bench's largest step at 1 ns, a copy without the keepers or without the shunt ran these cases to the
+# end, so neither mend has a planted case that fails; both stand as haultrim:stop-guards in signoff/pending.
+@pytest.mark.xfail(reason="haultrim:stop-guards: with the 1 ns step the run finishes without the keepers",
+                   strict=True)
 def test_comparator_without_keepers_stops(tmp_path):
     log = loop_runs(tmp_path / "run", "tt", [-6.7], netlists=unkept_copy(tmp_path))[-6.7]
     assert f"Timestep too small; time = {STOPPED['tt', -6.7]:g}" in log
 
 
+@pytest.mark.xfail(reason="haultrim:stop-guards: with the 1 ns step the run finishes without the shunt", strict=True)
 def test_bench_without_the_shunt_stops(tmp_path):
-    copy = tmp_path / "benches"
-    shutil.copytree(ROOT / "benches", copy)
-    applied = subprocess.run(["git", "apply", str(UNSHUNTED)], cwd=tmp_path, capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stderr
-    assert "rshunt" not in (copy / "loop.sp").read_text()
-    log = loop_runs(tmp_path / "run", "ff", [-2.4], deck=copy / "loop.sp")[-2.4]
+    deck = patched_bench(tmp_path, UNSHUNTED, "rshunt")
+    log = loop_runs(tmp_path / "run", "ff", [-2.4], deck=deck)[-2.4]
     assert f"Timestep too small; time = {STOPPED['ff', -2.4]:g}" in log

@@ -9,8 +9,10 @@ LADDER_DUMMY = "mxl"
 
 # FLOORPLAN OF HT_DAC, bottom to top
 FLOORPLAN = [
+    ("logic", "n_filter", ["mcf"]),
+    ("tap", "substrate_tap_bottom", "vss"),
     ("logic", "n_logic", ["mb3na", "mb3nb", "mb2na", "mb2nb", "mb1na", "mb1nb", "mb0na", "mb0nb",
-                          "msno", "msnm", "mmoff", "mat", "mak", "mbn", "mbc", "mcf"]),
+                          "msno", "msnm", "mmoff", "mat", "mak", "mbn", "mbc"]),
     ("tap", "substrate_tap_low", "vss"),
     ("units", "n_input", ["mai1", "mai2"]),
     ("tap", "substrate_tap_middle", "vss"),

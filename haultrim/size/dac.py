@@ -72,8 +72,8 @@ DEFAULTS = {
     "mirror_off": ("n", 0.5, None, 1, 1),
     "buf_p": ("p", 1.0, None, 1, 1),
     "buf_n": ("n", 0.5, None, 1, 1),
-    "filter_res": ("p", 0.5, 2.0, 1, 1),
-    "filter_cap": ("n", 5.0, 5.0, 4, 1),
+    "filter_res": ("p", 2.0, 2.0, 1, 1),
+    "filter_cap": ("n", 10.0, 5.0, 4, 2),
 }
 
 NOTES = {
@@ -110,7 +110,7 @@ NOTES = {
     "mirror_off": "holds the mirror off while b3 = 0",
     "buf_p": "code buffers, PMOS",
     "buf_n": "code buffers, NMOS",
-    "filter_res": "long PMOS with its gate at vss, from vdd to the filtered rail vddf",
+    "filter_res": "PMOS with its gate at vss, from vdd to the filtered rail vddf",
     "filter_cap": "NMOS capacitor from vddf to vss, which holds the rail through a supply step",
 }
 ROLES = list(NOTES)

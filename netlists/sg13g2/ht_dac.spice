@@ -50,8 +50,9 @@ xmmo_0 iout mdio vss vss sg13_lv_nmos w=4u l=10u ng=1
 xmmo_1 iout mdio vss vss sg13_lv_nmos w=4u l=10u ng=1
 xmxm_0 vss vss vss vss sg13_lv_nmos w=4u l=10u ng=1
 xmxm_1 vss vss vss vss sg13_lv_nmos w=4u l=10u ng=1
-xmrf vddf vss vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-xmcf vss vddf vss vss sg13_lv_nmos w=20u l=5u ng=4
+xmrf vddf vss vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xmcf_0 vss vddf vss vss sg13_lv_nmos w=40u l=5u ng=4
+xmcf_1 vss vddf vss vss sg13_lv_nmos w=40u l=5u ng=4
 xmb3pa b3x b3 vddf vddf sg13_lv_pmos w=1u l=0.13u ng=1
 xmb3na b3x b3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmb3pb b3y b3x vddf vddf sg13_lv_pmos w=1u l=0.13u ng=1

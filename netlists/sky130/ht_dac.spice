@@ -50,8 +50,9 @@ xmmo_0 iout mdio vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 nf=1
 xmmo_1 iout mdio vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 nf=1
 xmxm_0 vss vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 nf=1
 xmxm_1 vss vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 nf=1
-xmrf vddf vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=2 nf=1
-xmcf vss vddf vss vss sky130_fd_pr__nfet_01v8 W=20 L=5 nf=4
+xmrf vddf vss vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
+xmcf_0 vss vddf vss vss sky130_fd_pr__nfet_01v8 W=40 L=5 nf=4
+xmcf_1 vss vddf vss vss sky130_fd_pr__nfet_01v8 W=40 L=5 nf=4
 xmb3pa b3x b3 vddf vddf sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 xmb3na b3x b3 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1
 xmb3pb b3y b3x vddf vddf sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1

@@ -20,7 +20,7 @@ The topology is written in `haultrim/netlist.py` and the sizes in `sizing/KIT/ht
 - **Sign circuit.** With b3 = 0 a transmission gate passes the output bus current into iout. With b3 = 1 a second one passes it into the diode of a 1:1 NMOS mirror, whose output sinks the same current from iout, and an NMOS holds the mirror's gate at vss while b3 = 0.
 - **Bias.** Two equal long PMOS with their gates at vss each set a current. One feeds the NMOS diode whose gate (vbn) sets the amplifier's tail and sink, the other an NMOS in triode with its gate at vdd, whose drain gives vcas (0.12 to 0.17 V over the corners of both kits).
 - **Code buffers.** Each of b3..b0 drives two inverters, so the cell takes plain logic levels and each switch pair gets both polarities.
-- **Filtered rail.** A long PMOS with its gate at vss (filter_res, 0.5/2 um) feeds vddf from vdd, and an NMOS capacitor (filter_cap, 4 fingers of 5/5 um, 100 um2 of gate) holds it to vss. vddf carries the nwell of the ladder, both bus devices and the PMOS halves of the sign switches, and supplies the code buffers, so the switches' gates at their high level come from it too. It carries only the buffers' switching charge and leakage, so it stands at vdd within a few millivolts, while a step of vdd reaches it with a time constant of tens of nanoseconds. The amplifier and the bias stay on vdd. See Supply steps below.
+- **Filtered rail.** A PMOS with its gate at vss (filter_res, 2/2 um) feeds vddf from vdd, and an NMOS capacitor (filter_cap, two units of 4 fingers of 10/5 um, 400 um2 of gate) holds it to vss. vddf carries the nwell of the ladder, both bus devices and the PMOS halves of the sign switches, and supplies the code buffers, so the switches' gates at their high level come from it too. It carries only the buffers' switching charge and leakage, so it stands within about a millivolt of vdd before each decision, while a step of vdd reaches it with a time constant of about 50 ns at ss. At a word change the buffers draw the switch gates' charge from it: on the SKY130 schematic's dac_settle deck at ss (1.62 V, 125 C) vddf dipped by at most 43 mV and stood within 1.0 mV of vdd 450 ns after each change. A first rail, a 0.5/2 um PMOS with a quarter of the capacitor (100 um2), gave the same settle figure there (0.0172 LSB) but dipped by 142 mV and stood up to 4.8 mV low after 450 ns (scratch runs of that deck with each netlist), so the rail was enlarged. The amplifier and the bias stay on vdd. See Supply steps below.
 
 ## Design choices
 
@@ -37,7 +37,7 @@ SG13G2 at ss (1.08 V, 125 C) sets the headroom. iout sits at 0.54 V, the sg13_lv
 
 ## Layout
 
-The SKY130 layout is drawn by `haultrim/layout/` from Magic's device generators, with the floorplan in `haultrim/layout/dac.py`. Rows run from the NMOS logic row at the bottom (code buffers, NMOS halves of the sign switches, the mirror's off switch, amplifier tail and sink, bias NMOS and the rail's capacitor), through the amplifier's input pair and the sign mirror, to two nwells. The lower one, on vdd, holds the amplifier's load and second stage, both bias PMOS and the rail's PMOS. The upper one, on vddf and 1.6 um clear of the lower (the kit's nwell spacing is 1.27 um), holds a logic row (code buffers, PMOS halves of the sign switches, both bus devices, with the MIM capacitor to their left) and the ladder at the top. A floorplan row names its well net, a device whose bulk is not that net is refused, and consecutive rows of another well net start a new nwell. Tap rows lie between the device rows, and a closed p+ guard ring surrounds the cell.
+The SKY130 layout is drawn by `haultrim/layout/` from Magic's device generators, with the floorplan in `haultrim/layout/dac.py`. Rows run from the rail's capacitor at the bottom, through the NMOS logic row (code buffers, NMOS halves of the sign switches, the mirror's off switch, amplifier tail and sink, bias NMOS), the amplifier's input pair and the sign mirror, to two nwells. The lower one, on vdd, holds the amplifier's load and second stage, both bias PMOS and the rail's PMOS. The upper one, on vddf and 1.6 um clear of the lower (the kit's nwell spacing is 1.27 um), holds a logic row (code buffers, PMOS halves of the sign switches, both bus devices, with the MIM capacitor to their left) and the ladder at the top. A floorplan row names its well net, a device whose bulk is not that net is refused, and consecutive rows of another well net start a new nwell. Tap rows lie between the device rows, and a closed p+ guard ring surrounds the cell.
 
 - **Ladder.** The 13 units take one row of equal slots between two off dummies (mxl). The MSB leg takes the three middle slots with its upper unit (mu2) in the centre, so its centroid and that of the other ten units lie on the row's centre. The other ten are placed in the order with the smallest worst step error under a linear gradient along the row. To first order that error is 0.33 LSB per unit of relative gradient per slot, and `tests/test_dac_layout.py` computes it from a nodal model of the ladder and checks that no exchange of two units lowers it.
 - **Sign mirror.** The two units of mirror_in and of mirror_out are placed in ABBA order between the two units of mirror_dummy, in equal slots, with the right half mirrored.
@@ -61,7 +61,7 @@ The SKY130 figures come from `signoff run signoff/trim_sky130.toml` on the extra
 | bus_match (mV) | at most 5 | 0.012 | 0.016 | 0.006 | 0.32 | 0.61 | 0.21 |
 | settle (LSB) | at most 0.1 | 0.017 | 0.021 | 0.0003 | 0.004 | 0.007 | 0.003 |
 
-With the filtered rail and the comparator's keepers, `signoff run` of both configurations on the tree of that change, pinned to two cores each, gave on SKY130 dnl 0.025, 0.030 and 0.071 LSB, dnl_mc 0.141, 0.113 and 0.217 LSB, monotonic_mc 0.875, 0.887 and 0.867 LSB, bus_match 0.012, 0.016 and 0.006 mV and settle 0.022, 0.021 and 0.0003 LSB at tt, ss and ff. Step, full scale, dnl and monotonic moved by at most 0.0002 uA and 0.00002 LSB. The rows with mismatch moved more, because the extracted cell draws another set of 40 samples once devices are added (inferred, as for the comparator, and not tested). On SG13G2 every row of the table moved by less than 0.0004 in its unit.
+With the filtered rail and the comparator's keepers, `signoff run` of both configurations on the tree of that change, pinned to two cores each, gave on SKY130 dnl 0.025, 0.030 and 0.071 LSB, dnl_mc 0.146, 0.122 and 0.221 LSB, monotonic_mc 0.860, 0.878 and 0.856 LSB, bus_match 0.012, 0.016 and 0.006 mV and settle 0.022, 0.021 and 0.0003 LSB at tt, ss and ff. Step, full scale, dnl and monotonic moved by at most 0.0002 uA and 0.00002 LSB. The rows with mismatch moved more, because the extracted cell draws another set of 40 samples once devices are added (inferred, as for the comparator, and not tested). On SG13G2 every row of the table moved by less than 0.0004 in its unit.
 
 - **Step and full scale.** By hand the step is Iref/8 = 2.5 uA and full scale 7 Iref/8 = 17.5 uA. Every step and full-scale figure above lies within 2.1 percent of that, and `tests/test_dac_bench.py` holds the SG13G2 schematic at tt to it within 3 percent. The largest departure is the SG13G2 positive full scale at ff, where the mirror's gain, the ratio of the two full scales, is 1.021.
 - **Bus terminals (R7).** The bench prints both terminals at codes -7, -1, +1 and +7, and bus_match is the largest difference among them.
@@ -104,6 +104,6 @@ The step reaches the output through the junctions of every PMOS whose nwell is o
 | 3. both of the above | 0.054 / 0.049 / 0.055 | 0.046 / 0.039 / 0.033 | SKY130 settle at ss 0.064 LSB, against 0.017 |
 | 4. nwell and code buffers both on the filtered rail | 0.055 / 0.053 / 0.056 | 0.040 / 0.052 / 0.024 | SKY130 settle at ss 0.017 LSB |
 
-Attempt 3 meets the row on both schematics, but with the nwell on iref the SKY130 dac_settle bench at ss (`signoff sim signoff/trim_sky130.toml dac_settle --schematic --corner ss --samples 0` on a copy) read 0.064 LSB after 450 ns against 0.017 for the drawn cell, and 0.080 with only the ladder's nwell on iref; why the ladder settles more slowly with its bulk on iref was not analysed. Attempt 4 keeps the nwell at the potential of vdd in the steady state and gave 0.017 LSB there, and it is the one drawn: the filtered rail vddf of Circuit above.
+Attempt 3 meets the row on both schematics, but with the nwell on iref the SKY130 dac_settle bench at ss (`signoff sim signoff/trim_sky130.toml dac_settle --schematic --corner ss --samples 0` on a copy) read 0.064 LSB after 450 ns against 0.017 for the drawn cell, and 0.080 with only the ladder's nwell on iref; why the ladder settles more slowly with its bulk on iref was not analysed. Attempt 4 keeps the nwell at the potential of vdd in the steady state and gave 0.017 LSB there, and it is the one drawn: the filtered rail vddf of Circuit above, whose device and capacitor were then made four times larger, so that the time constant stays and the dip at a word change shrinks.
 
-**On the extracted cell.** The SKY130 layout with the filtered rail still ends 2.95 steps at 0100 with the ripple, 1.059, 1.059 and 1.091 LSB at tt, ss and ff (`signoff run signoff/trim_sky130.toml` on the tree of this change, pinned to two cores). On the extracted tt deck vddf moved by 3.3 mV in the first 2 ns while vdd fell 52 mV, and Vout still rose by up to 4 mV in the first 2 ns. Moving the amplifier's load and second stage to a clean source made the search end at 0011 (0.041 LSB), and moving the bias branches alone left it at 0100, so on the extracted cell the amplifier is what remains: at the edge its second stage's gate follows vdd through the load, and the Miller capacitor carries damp with it. A fifth attempt put the amplifier on the filtered rail as well, with a stronger rail device (2/1 um) and 400 um2 of capacitor: the extracted cell then ended at 0011 at tt and ss (0.042 and 0.049 LSB) but still at 0100 at ff (1.088 LSB), while the amplifier's current left the rail 64 to 86 mV below vdd. It was not taken. The amplifier needs an output that holds to vss at the edge (for example a Miller capacitor returned to a node referred to vss through a cascode in the first stage), which is part of sizing the amplifier in the divider sizing step; SG13G2 at ss leaves no headroom for that cascode in the present first stage. Until then the SKY130 row stays in `signoff/pending` with its figures.
+**On the extracted cell.** The SKY130 layout with the filtered rail still ends 2.95 steps at 0100 with the ripple, 1.058, 1.058 and 1.091 LSB at tt, ss and ff (`signoff run signoff/trim_sky130.toml` on the tree of this change, pinned to two cores). On the extracted tt deck vddf moved by 2.0 mV in the first 2 ns while vdd fell 52 mV, and Vout still rose by up to 3.2 mV in the first 2 ns. On the extracted cell with the first, smaller rail (0.5/2 um and 100 um2), which moved 3.3 mV there, moving the amplifier's load and second stage to a clean source made the search end at 0011 (0.041 LSB), and moving the bias branches alone left it at 0100, so on the extracted cell the amplifier is what remains: at the edge its second stage's gate follows vdd through the load, and the Miller capacitor carries damp with it. A fifth attempt, on that cell, put the amplifier on the filtered rail as well, with a stronger rail device (2/1 um) and 400 um2 of capacitor: the extracted cell then ended at 0011 at tt and ss (0.042 and 0.049 LSB) but still at 0100 at ff (1.088 LSB), while the amplifier's current left the rail 64 to 86 mV below vdd. It was not taken. The amplifier needs an output that holds to vss at the edge (for example a Miller capacitor returned to a node referred to vss through a cascode in the first stage), which is part of sizing the amplifier in the divider sizing step; SG13G2 at ss leaves no headroom for that cascode in the present first stage. Until then the SKY130 row stays in `signoff/pending` with its figures.

@@ -95,9 +95,13 @@ Four SG13G2 schematic runs stopped with 'Timestep too small' about a nanosecond 
 
 That mend held only as long as nothing else moved. Once the divider's wells went to its filtered rail (see Edges of the search), three SG13G2 edge runs stopped the same way under Gear's method: tt at -0.05 steps (0.501354 us), ss at 6.05 (4.00039 us) and ff at 6.05 (4.50046 us). A shunt of 1 TOhm from every node to ground (`.option rshunt=1e12`) let those three finish, but then the locked run at -6.7 steps and tt stopped at 9.0003 us, just after a falling clock edge, with sr2 at 1.2243 V against 1.1998 V on vdd. A latch output rising couples charge through the gate of the upper PMOS into the floating node and lifts it above vdd, and the solver fails where the reset turns that PMOS on again. The circuit was therefore mended: a weak PMOS with its gate at vss (sr_keep, 0.5/2.25 um on SKY130 and 0.5/1.95 um on SG13G2) holds each of sr1 and sr2 at vdd. It changes nothing while the upper PMOS is on, carries no current while the lower one is off, and in the one state where both conduct, on the way to a new decision, it is small beside the NMOS that pulls q down: at ff with the whole supply across it a keeper carries 12 uA on SG13G2 and 10 uA on SKY130, against 254 and 321 uA in the NMOS with its drain at VDD/2 (one ngspice operating point of each device alone).
 
-With the keepers and Gear's method, and without the shunt, every edge run finished, but a whole sign-off run of `signoff/trim_sg13g2.toml` saw the locked run at -2.4 steps and ff stop at 8.00026 us, 0.26 ns after a falling clock edge, with no node outside the rails. The same deck finished when the keepers were taken out, when the divider was the earlier one, under the trapezoidal rule, or with the shunt, all at 0.7399 LSB, so the stop lies in the solver's step control rather than in a node of the circuit. The bench keeps the shunt: 1 pA at 1 V on each node, which moves no figure that a row reads, and no tolerance was changed. With keepers, Gear's method and the shunt, all 30 SG13G2 loop runs of the locked, edge and ripple rows finished on the schematic. The shunt moved error_lsb by at most 0.000002 LSB in the 23 SG13G2 runs, 14 locked and 9 edge runs of the divider with the filtered rail and without the keepers, that finished both with and without it. The keepers moved no figure of those runs but one: SG13G2 at -6.05 steps and tt, whose decision at 1110 lies 0.04 mV from the trip point (The model at the edges), now ends at 1111 with 0.987 LSB instead of 1110 with 0.001 LSB. The trapezoidal rule alone, with the keepers, no longer stops the first of the four old runs (tt at 3.05 steps ended at 0100 with 0.9519 LSB in a copy of the bench without Gear's method).
+With the keepers and Gear's method, and without the shunt, every edge run finished, but a whole sign-off run of `signoff/trim_sg13g2.toml` saw the locked run at -2.4 steps and ff stop at 8.00026 us, 0.26 ns after a falling clock edge, with no node outside the rails. The same deck finished when the keepers were taken out, when the divider was the earlier one, under the trapezoidal rule, or with the shunt, all at 0.7399 LSB, so the stop lies in the solver's step control rather than in a node of the circuit. The shunt moved error_lsb by at most 0.000002 LSB in the 23 SG13G2 runs, 14 locked and 9 edge runs of the divider with the filtered rail and without the keepers, that finished both with and without it, and the bench took it. The keepers moved no figure of those runs but one: SG13G2 at -6.05 steps and tt, whose decision at 1110 lies 0.04 mV from the trip point (The model at the edges), ended at 1111 with 0.987 LSB instead of 1110 with 0.001 LSB.
 
-`tests/test_loop_stops.py` runs the nine cases above from `tests/cases/loop_stops_sg13g2.toml`, whose sf corner and bcs passives are not corners of the specification, and holds each against the model. It applies two planted patches: `tests/faults/comparator_without_keepers.patch` to a copy of the SG13G2 netlists, whose run at -6.7 steps and tt must stop at 9.0003 us again, and `tests/faults/loop_without_shunt.patch` to a copy of the bench, whose run at -2.4 steps and ff must stop at 8.00026 us. The earlier planted patch, which took Gear's method out of the bench, was removed, because with the keepers its copy runs to the end.
+Once the filtered rail's device and capacitor were made four times larger, a whole sign-off run stopped once more, with keepers, Gear's method and the shunt: the locked run at -2.4 steps and ss at 2.50045 us, 0.45 ns into a rising clock edge, with no node outside the rails and the last steps doubling from 9 ps to 202 ps before the failure. The same deck finished with the largest step held to 1 ns (18 s against 15 s) or 0.5 ns (37 s), or with the clock bridge's thresholds moved, all at 0.6365 LSB, and stopped alike with Gear's second order. The transient's largest step is now 1 ns (`tran 2n 11.5u 0 1n`), a tighter setting, not an easier one. With it, all 30 SG13G2 loop runs of the locked, edge and ripple rows finished on the schematic, and all 30 on the extracted SKY130 block (`signoff sim CONFIG BENCH --corner tt,ss,ff --samples 0` for loop, loop_edge and loop_ripple in a copy of the tree of this change). SG13G2 at -6.05 steps and tt moved back to 1110 with 0.0005 LSB, the same decision 0.04 mV from the trip point. Whether the keepers and the shunt are still needed with the 1 ns step was not settled: copies without either ran their planted case to the end (below).
+
+These stops came and went with changes that should not matter to a decision, such as the size of a rail capacitor, so they point at the solver's step control near the clock bridges and the comparator's edges as much as at the circuit. The ten cases are kept as tests so that the next change shows whether it brings one back.
+
+`tests/test_loop_stops.py` runs the ten cases above from `tests/cases/loop_stops_sg13g2.toml`, whose sf corner and bcs passives are not corners of the specification, and holds each against the model. It applies the planted patch `tests/faults/loop_two_ns_step.patch` to a copy of the bench, whose run at -2.4 steps and ss must stop at 2.50045 us again. Two more planted patches, `tests/faults/comparator_without_keepers.patch` (a copy of the SG13G2 netlists) and `tests/faults/loop_without_shunt.patch` (a copy of the bench), stopped their cases (-6.7 steps at tt at 9.0003 us, -2.4 steps at ff at 8.00026 us) before the 1 ns step, and run them to the end with it. Their tests stand as expected failures, and the gap, that no test fails when either mend is taken out, stands in `signoff/pending` as `haultrim:stop-guards`. The earlier planted patch, which took Gear's method out of the bench, was removed, because with the keepers its copy ran to the end.
 
 ## Model against the co-simulation
 
@@ -116,17 +120,17 @@ The rows loop_edge_error (targets -6.05, -0.05, 0.05 and 6.05 steps, the first k
 
 | Target (steps) | SKY130 word | SKY130 error_lsb tt / ss / ff | SG13G2 word | SG13G2 error_lsb tt / ss / ff |
 |---|---|---|---|---|
-| -6.05 | 1111, 1110 at ff | 0.943 / 0.931 / 0.031 | 1111, 1110 at ff | 0.987 / 0.897 / 0.096 |
+| -6.05 | 1111, 1110 at ff | 0.943 / 0.932 / 0.031 | 1111 at ss, 1110 at tt and ff | 0.001 / 0.897 / 0.096 |
 | -0.05 | 1001 | 0.955 / 0.963 / 0.943 | 1001 | 1.018 / 1.002 / 1.045 |
 | 0.05 | 0001 | 0.958 / 0.968 / 0.943 | 0001 | 0.954 / 0.952 / 0.955 |
 | 6.05 | 0111 | 0.947 / 0.961 / 0.960 | 0111 | 0.953 / 0.949 / 0.954 |
-| 2.95 with ripple | 0100 | 1.059 / 1.059 / 1.091 | 0011 | 0.055 / 0.053 / 0.056 |
+| 2.95 with ripple | 0100 | 1.058 / 1.058 / 1.091 | 0011 | 0.055 / 0.053 / 0.056 |
 | 2.95 with ripple, commit 3e43bc8 | 0100 | 1.058 / 1.057 / 1.091 | 0100 | 1.052 / 1.048 / 1.053 |
 
 What sets each miss:
 
 - **SG13G2 at -0.05 steps.** The +0 to +1 step, measured by the dac bench at the same corners, is 2.676, 2.626 and 2.743 uA at tt, ss and ff (1.070, 1.050 and 1.097 steps of 2.5 uA), so the residual is that step less 0.05. The step is the sign mirror's current gain at 2.5 uA, about 1.067 at tt, against 1.006 at 17.5 uA. At 2.5 uA the mirror's diode sits at a VDS of 0.315 V while its output is held at VDD/2, 0.6 V, and the long mirror (L = 10 um) does not make up the difference at that current. The -0 to -1 step, which passes no mirror, is 2.506 uA at tt, and the bench leaves 0.05 steps there 0.954 LSB away.
-- **2.95 steps with the ripple.** The comparator alone, without mismatch, moves its trip point by about 0.02 mV for a 50 mV supply step at the clock edge (the offset bench's ripple cases). The divider moved Vout far more: on the SG13G2 schematic at tt, 30 mV 1 ns after the edge and about 10 mV for the next 10 ns, so that inn - inp, -1.38 mV before the edge, stood at +1.71 mV 2 ns after it, against the 1.25 mV to spare, and the search went on to 0100. The step entered through the nwells of the ladder, the bus devices and the PMOS sign switches, through the gates of the off switches, whose high level was vdd, and through the bus amplifier, whose second stage follows vdd at the edge through its Miller capacitor. The divider now puts its nwells and code buffers on a rail filtered from vdd (`doc/dac.md`, Supply steps, with the four attempts that led to it), and the SG13G2 schematic ends at 0011 at every corner. The extracted SKY130 block still ends at 0100: there the comparator's trip point behind the loop's matched sources (sourced_offset, 0.59 to 0.81 mV) takes half or more of the margin on this side, and the amplifier, which the rail leaves on vdd, still lifts Vout by up to 4 mV in the first 2 ns. With the amplifier's load and second stage on a clean supply the extracted run ends at 0011 (0.041 LSB at tt). The amplifier's supply rejection belongs to the divider sizing step, which sizes the amplifier (design review W3 and W7).
+- **2.95 steps with the ripple.** The comparator alone, without mismatch, moves its trip point by about 0.02 mV for a 50 mV supply step at the clock edge (the offset bench's ripple cases). The divider moved Vout far more: on the SG13G2 schematic at tt, 30 mV 1 ns after the edge and about 10 mV for the next 10 ns, so that inn - inp, -1.38 mV before the edge, stood at +1.71 mV 2 ns after it, against the 1.25 mV to spare, and the search went on to 0100. The step entered through the nwells of the ladder, the bus devices and the PMOS sign switches, through the gates of the off switches, whose high level was vdd, and through the bus amplifier, whose second stage follows vdd at the edge through its Miller capacitor. The divider now puts its nwells and code buffers on a rail filtered from vdd (`doc/dac.md`, Supply steps, with the four attempts that led to it), and the SG13G2 schematic ends at 0011 at every corner. The extracted SKY130 block still ends at 0100: there the comparator's trip point behind the loop's matched sources (sourced_offset, 0.59 to 0.81 mV) takes half or more of the margin on this side, and the amplifier, which the rail leaves on vdd, still lifts Vout by up to 3.2 mV in the first 2 ns. With the amplifier's load and second stage on a clean supply the extracted run ended at 0011 (0.041 LSB at tt, on the first, smaller rail). The amplifier's supply rejection belongs to the divider sizing step, which sizes the amplifier (design review W3 and W7).
 - **SKY130 at -0.05 steps and ss**, which the review saw end at 0001 with b3 loaded with the wrong sign, ends at 1001 with 0.963 LSB. The wrong sign came from the trapezoidal rule at a 2 ns maximum step. On the schematic at ss the deck gave 0001 (1.063 LSB) with the trapezoidal rule, and 1001 (0.958 to 0.963 LSB) with Gear's method at 2 ns and 0.2 ns and with the trapezoidal rule at 0.2 ns.
 
 The two runs that end at 1110 at ff (-6.05 steps) stop one word early with Vout within 0.1 LSB of the target. On SKY130 Vout is still 0.76 mV short of the target there, and the comparator's trip point behind the loop's matched sources (sourced_offset, 0.81 mV at ff) ends the search.
@@ -162,6 +166,6 @@ The residual at -0.05 steps is about the step less 0.05, so it needs a step unde
 
 ### The model at the edges
 
-`haultrim loopcheck CONFIG FOLDER --bench loop_edge --transfers DAC_FOLDER --trips VALUES_CSV` holds the model against the edge runs. At each corner the model takes the divider measured by the same sign-off run's dac bench without mismatch (the bench prints the current sunk at each word as sunk_ua_WWWW) and the comparator's sourced_offset from its values.csv as the trip point. The bench must end on the same words after every edge and with error_lsb within 0.01 LSB of the model's. A decision that the model finds within 0.25 mV of the trip point may go either way, so the bench may agree with the search at the trip point or at either end of that margin. `make predictions` runs it on both sign-off runs. On the dac and loop_edge runs of `signoff sim CONFIG BENCH --corner tt,ss,ff --samples 0` on the tree of this change, with the trip points of the CI run of commit 3e43bc8, every target of both kits agreed at every corner, with error_lsb within 0.004 LSB. SG13G2 at tt and -6.05 steps agreed only through the margin, because its decision at 1110 lies 0.04 mV from the trip point. SKY130 at ff and -6.05 steps holds the trip point's sense. The model stops at 1110 with Vout 0.67 mV short of the target, as the bench does, because the trip point is +0.80 mV, and with the sign reversed or without the trip point it would go on to 1111. The ripple row runs as the bench loop_ripple. `--bench loop_ripple` holds its runs against the model in the same way, although the model has no supply, so they agree only where the ripple moves no decision. `make predictions` runs it on the SG13G2 runs, which agree at every corner. On the extracted SKY130 runs it fails at ss, where the bench ends at 0100 with 1.059 LSB and the model at 0011 with 0.048 LSB, and at tt and ff the model's last decision lies within the 0.25 mV margin of the trip point, so the bench's 0100 passes there. Those runs stay out of `make predictions`, and the miss stands open as `haultrim:ripple-model`. `tests/test_loop_cosim.py` holds ripple runs that end as the model does, one carried a word on, and a garbled ripple folder name, which must pass, fail and be an error.
+`haultrim loopcheck CONFIG FOLDER --bench loop_edge --transfers DAC_FOLDER --trips VALUES_CSV` holds the model against the edge runs. At each corner the model takes the divider measured by the same sign-off run's dac bench without mismatch (the bench prints the current sunk at each word as sunk_ua_WWWW) and the comparator's sourced_offset from its values.csv as the trip point. The bench must end on the same words after every edge and with error_lsb within 0.01 LSB of the model's. A decision that the model finds within 0.25 mV of the trip point may go either way, so the bench may agree with the search at the trip point or at either end of that margin. `make predictions` runs it on both sign-off runs. On the dac and loop_edge runs of `signoff sim CONFIG BENCH --corner tt,ss,ff --samples 0` on the tree of this change, with the trip points of the CI run of commit 3e43bc8, every target of both kits agreed at every corner, with error_lsb within 0.004 LSB. SG13G2 at tt and -6.05 steps agreed only through the margin, because its decision at 1110 lies 0.04 mV from the trip point. SKY130 at ff and -6.05 steps holds the trip point's sense. The model stops at 1110 with Vout 0.67 mV short of the target, as the bench does, because the trip point is +0.80 mV, and with the sign reversed or without the trip point it would go on to 1111. The ripple row runs as the bench loop_ripple. `--bench loop_ripple` holds its runs against the model in the same way, although the model has no supply, so they agree only where the ripple moves no decision. `make predictions` runs it on the SG13G2 runs, which agree at every corner. On the extracted SKY130 runs it fails at ss, where the bench ends at 0100 with 1.058 LSB and the model at 0011 with 0.0485 LSB, and at tt and ff the model's last decision lies within the 0.25 mV margin of the trip point, so the bench's 0100 passes there. Those runs stay out of `make predictions`, and the miss stands open as `haultrim:ripple-model`. `tests/test_loop_cosim.py` holds ripple runs that end as the model does, one carried a word on, and a garbled ripple folder name, which must pass, fail and be an error.
 
 `tests/test_loop_cosim.py` holds the model's residual at -0.05 steps with a +1 step of 2.676 uA to the hand figure 1.0204 LSB (26.76 mV is 1.0704 steps, less 0.05), a trip point of 1.2 and 1.3 mV either side of the 1.25 mV that 2.95 steps has to spare, error_lsb 0.0099 and 0.0101 LSB from the model's on both sides, decisions 0.2 and 0.3 mV from the trip point on both sides, and missing or garbled transfers, trip points and error figures, a second trip point at one corner and a corner without a transfer, all of which must fail.

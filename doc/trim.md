@@ -38,9 +38,9 @@ The figures come from `signoff run signoff/trim_sky130.toml --only drc,lvs,pex -
 | Cell | Bounding box (um2) | Wiring (fF) | LVS |
 |---|---|---|---|
 | ht_comparator | 3687.7 (3659.5) | 446.0 (421.6) | 32 devices (30), 6 ports |
-| ht_dac | 7969.5 (7366.8) | 1186.4 (1080.9) | 68 devices (66), 8 ports |
-| ht_trim | 13776 (12820) | 1640.4 (1511.3) | 100 devices (96), 12 ports |
+| ht_dac | 8556.1 (7366.8) | 1164.1 (1080.9) | 69 devices (66), 8 ports |
+| ht_trim | 14889 (12820) | 1614.8 (1511.3) | 101 devices (96), 12 ports |
 
-The block measures 127.90 by 107.71 um (126.74 by 101.15 before), under the 15000 um2 of the area row. The divider grew by its second nwell and the filtered rail's capacitor, and it sets the block's height. The extracted wiring of ht_trim is 8.0 fF more than that of the two leaves together.
+The block measures 126.74 by 117.48 um (126.74 by 101.15 before), 111 um2 under the 15000 um2 of the area row, a stretch row. The divider grew by its second nwell and the filtered rail's capacitor, and it sets the block's height. The extracted wiring of ht_trim is 4.7 fF more than that of the two leaves together.
 
 On SG13G2 the block has a netlist but no layout yet, like its leaves, and `signoff/trim_sg13g2.toml` lists it without one.
