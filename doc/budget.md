@@ -62,6 +62,22 @@ After a restart of this machine, the tree of 94d3e8e, which differs from 33186ca
 | total | 43 min 09 s |
 
 
+## With the filtered rail and the 1 ns loop step
+
+The tree of 607d64b adds the divider's filtered rail, the comparator's keepers, a 1 TOhm shunt and a 1 ns largest step in the loop bench, and ten stop cases with three planted copies in `make test` (`doc/loop.md`, Runs that stop). `HOME=$(mktemp -d) CI=true taskset -c 6,7 bash .ci/run` on a fresh clone of it, alone on cores 6 and 7 and started at 06:39 on 25 December 2026, exited 0 in 48 min 10 s, under the 55 minutes at which a step may land but over the 45 planned. trim_sky130 ended SIGNOFF OPEN with only loop_edge_ripple open, trim_sky130-rc SIGNOFF PASS and trim_sg13g2 SIGNOFF OPEN with 20 of 41 spec items passed, each open row listed in `signoff/pending`, and `make predictions` found every ratio within a factor of two (0.80 to 1.15) and all 57 loop, edge and SG13G2 ripple runs in agreement with the model.
+
+| Stage | 94d3e8e | 607d64b |
+|---|---|---|
+| `make` | 87 s | 92 s |
+| `make test` | 374 s (552 passed) | 427 s (573 passed, 2 expected failures) |
+| SKY130 `signoff run`, whole | 1219 s | 1355 s (spec 986 s, faults 369 s) |
+| SKY130 resistance configuration | 77 s | 60 s |
+| SG13G2 `signoff run`, whole | 807 s | 943 s (spec 638 s, faults 304 s) |
+| `make predictions` | 7 s | 6 s |
+| total | 43 min 09 s | 48 min 10 s |
+
+The 5 minutes more come from the loop bench's 1 ns step, which made one SG13G2 run take 18 s against 15 s, in every loop run of both kits' sign-off runs and of their loop fault, and from the stop tests, whose ten cases and three planted copies run 13 SG13G2 loop transients. The next step has about 7 minutes left under 55.
+
 ## What was changed
 
 Samples, corners, rows, seeds and ripple timings are the same as before. Every change was measured alone first.

@@ -104,6 +104,6 @@ The step reaches the output through the junctions of every PMOS whose nwell is o
 | 3. both of the above | 0.054 / 0.049 / 0.055 | 0.046 / 0.039 / 0.033 | SKY130 settle at ss 0.064 LSB, against 0.017 |
 | 4. nwell and code buffers both on the filtered rail | 0.055 / 0.053 / 0.056 | 0.040 / 0.052 / 0.024 | SKY130 settle at ss 0.017 LSB |
 
-Attempt 3 meets the row on both schematics, but with the nwell on iref the SKY130 dac_settle bench at ss (`signoff sim signoff/trim_sky130.toml dac_settle --schematic --corner ss --samples 0` on a copy) read 0.064 LSB after 450 ns against 0.017 for the drawn cell, and 0.080 with only the ladder's nwell on iref; why the ladder settles more slowly with its bulk on iref was not analysed. Attempt 4 keeps the nwell at the potential of vdd in the steady state and gave 0.017 LSB there, and it is the one drawn: the filtered rail vddf of Circuit above, whose device and capacitor were then made four times larger, so that the time constant stays and the dip at a word change shrinks.
+Attempt 3 meets the row on both schematics, but with the nwell on iref the SKY130 dac_settle bench at ss (`signoff sim signoff/trim_sky130.toml dac_settle --schematic --corner ss --samples 0` with that netlist) read 0.064 LSB after 450 ns against 0.017 for the drawn cell, and 0.080 with only the ladder's nwell on iref; why the ladder settles more slowly with its bulk on iref was not analysed. Attempt 4 keeps the nwell at the potential of vdd in the steady state and gave 0.017 LSB there, and it is the one drawn: the filtered rail vddf of Circuit above, whose device and capacitor were then made four times larger, so that the time constant stays and the dip at a word change shrinks.
 
-**On the extracted cell.** The SKY130 layout with the filtered rail still ends 2.95 steps at 0100 with the ripple, 1.058, 1.058 and 1.091 LSB at tt, ss and ff (`signoff run signoff/trim_sky130.toml` on the tree of this change, pinned to two cores). On the extracted tt deck vddf moved by 2.0 mV in the first 2 ns while vdd fell 52 mV, and Vout still rose by up to 3.2 mV in the first 2 ns. On the extracted cell with the first, smaller rail (0.5/2 um and 100 um2), which moved 3.3 mV there, moving the amplifier's load and second stage to a clean source made the search end at 0011 (0.041 LSB), and moving the bias branches alone left it at 0100, so on the extracted cell the amplifier is what remains: at the edge its second stage's gate follows vdd through the load, and the Miller capacitor carries damp with it. A fifth attempt, on that cell, put the amplifier on the filtered rail as well, with a stronger rail device (2/1 um) and 400 um2 of capacitor: the extracted cell then ended at 0011 at tt and ss (0.042 and 0.049 LSB) but still at 0100 at ff (1.088 LSB), while the amplifier's current left the rail 64 to 86 mV below vdd. It was not taken. The amplifier needs an output that holds to vss at the edge (for example a Miller capacitor returned to a node referred to vss through a cascode in the first stage), which is part of sizing the amplifier in the divider sizing step; SG13G2 at ss leaves no headroom for that cascode in the present first stage. Until then the SKY130 row stays in `signoff/pending` with its figures.
+**On the extracted cell.** The SKY130 layout with the filtered rail still ends 2.95 steps at 0100 with the ripple, 1.058, 1.058 and 1.091 LSB at tt, ss and ff (`signoff run signoff/trim_sky130.toml` on the tree of this change, pinned to two cores). On the extracted tt deck vddf moved by 2.0 mV in the first 2 ns while vdd fell 52 mV, and Vout still rose by up to 3.2 mV in the first 2 ns. On the extracted cell with the first, smaller rail (0.5/2 um and 100 um2), which moved 3.3 mV there, moving the amplifier's load and second stage to a clean source made the search end at 0011 (0.041 LSB), and moving the bias branches alone left it at 0100, so on the extracted cell the amplifier is what remains: at the edge its second stage's gate follows vdd through the load, and the Miller capacitor carries damp with it. A fifth attempt, on that cell, put the amplifier on the filtered rail as well, with a stronger rail device (2/1 um) and 400 um2 of capacitor: the extracted cell then ended at 0011 at tt and ss (0.042 and 0.049 LSB) but still at 0100 at ff (1.088 LSB), while the amplifier's current left the rail 64 to 86 mV below vdd. It was not taken. The amplifier needs an output that holds to vss at the edge (for example a Miller capacitor returned to a node referred to vss through a cascode in the first stage), which is part of sizing the amplifier in the divider sizing step. Whether the SG13G2 first stage has the headroom for such a cascode at ss was not checked. Until then the SKY130 row stays in `signoff/pending` with its figures.

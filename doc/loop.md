@@ -133,7 +133,7 @@ What sets each miss:
 - **2.95 steps with the ripple.** The comparator alone, without mismatch, moves its trip point by about 0.02 mV for a 50 mV supply step at the clock edge (the offset bench's ripple cases). The divider moved Vout far more: on the SG13G2 schematic at tt, 30 mV 1 ns after the edge and about 10 mV for the next 10 ns, so that inn - inp, -1.38 mV before the edge, stood at +1.71 mV 2 ns after it, against the 1.25 mV to spare, and the search went on to 0100. The step entered through the nwells of the ladder, the bus devices and the PMOS sign switches, through the gates of the off switches, whose high level was vdd, and through the bus amplifier, whose second stage follows vdd at the edge through its Miller capacitor. The divider now puts its nwells and code buffers on a rail filtered from vdd (`doc/dac.md`, Supply steps, with the four attempts that led to it), and the SG13G2 schematic ends at 0011 at every corner. The extracted SKY130 block still ends at 0100: there the comparator's trip point behind the loop's matched sources (sourced_offset, 0.59 to 0.81 mV) takes half or more of the margin on this side, and the amplifier, which the rail leaves on vdd, still lifts Vout by up to 3.2 mV in the first 2 ns. With the amplifier's load and second stage on a clean supply the extracted run ended at 0011 (0.041 LSB at tt, on the first, smaller rail). The amplifier's supply rejection belongs to the divider sizing step, which sizes the amplifier (design review W3 and W7).
 - **SKY130 at -0.05 steps and ss**, which the review saw end at 0001 with b3 loaded with the wrong sign, ends at 1001 with 0.963 LSB. The wrong sign came from the trapezoidal rule at a 2 ns maximum step. On the schematic at ss the deck gave 0001 (1.063 LSB) with the trapezoidal rule, and 1001 (0.958 to 0.963 LSB) with Gear's method at 2 ns and 0.2 ns and with the trapezoidal rule at 0.2 ns.
 
-The two runs that end at 1110 at ff (-6.05 steps) stop one word early with Vout within 0.1 LSB of the target. On SKY130 Vout is still 0.76 mV short of the target there, and the comparator's trip point behind the loop's matched sources (sourced_offset, 0.81 mV at ff) ends the search.
+The runs that end at 1110 at -6.05 steps, at ff on both kits and at tt on SG13G2, stop one word early with Vout within 0.1 LSB of the target. On SG13G2 at tt the last decision lies 0.04 mV from the trip point and has gone either way from one solver setting to the next (Runs that stop). On SKY130 Vout is still 0.76 mV short of the target there, and the comparator's trip point behind the loop's matched sources (sourced_offset, 0.81 mV at ff) ends the search.
 
 A first attempt on the SG13G2 sign mirror doubled and quadrupled its length (L = 20 and 40 um, W scaled with it) in copies of the netlist, with the dac bench run without mismatch. The +0 to +1 step fell from 1.067 to 1.060 and 1.053 LSB of the divider at tt and from 1.086 to 1.075 and 1.066 at ff, not enough to bring the residual under 1 LSB. A second attempt swept the mirror alone (two diode units and two output units of the kit's sg13_lv_nmos, the diode fed 2.5 and 17.5 uA and the output held at 0.6 V, one ngspice operating point each) over W of 0.5 to 4 um and L of 5 to 20 um at tt, ss and ff:
 
