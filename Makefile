@@ -89,9 +89,8 @@ test:
 # with the layout's wiring, and SG13G2, which has no layout yet, on its schematic. The loop model is held word
 # for word against the loop bench in the same runs, which must hold exactly the targets and corners of the
 # configuration's loop rows. The edge rows are held against the model on each corner's divider from the dac
-# bench and trip point from sourced_offset, error_lsb included, and so are the SG13G2 ripple row's runs, whose
-# ripple the model, having no supply, leaves out. The SKY130 ripple runs end one word past the model's, a miss
-# listed in signoff/pending as haultrim:ripple-model, so they are not held here until that row is met.
+# bench and trip point from sourced_offset, error_lsb included, and so are both kits' ripple runs, whose ripple
+# the model, having no supply, leaves out, so they agree only while the ripple moves no decision.
 PREDICTED := $(PYTHON) -m haultrim.cli size comparator
 
 predictions:
@@ -106,6 +105,8 @@ predictions:
 	    --bench loop_edge --transfers build/signoff/trim_sky130/spec/dac --trips build/signoff/trim_sky130/spec/values.csv
 	$(PYTHON) -m haultrim.cli loopcheck signoff/trim_sg13g2.toml build/signoff/trim_sg13g2/spec/loop_edge \
 	    --bench loop_edge --transfers build/signoff/trim_sg13g2/spec/dac --trips build/signoff/trim_sg13g2/spec/values.csv
+	$(PYTHON) -m haultrim.cli loopcheck signoff/trim_sky130.toml build/signoff/trim_sky130/spec/loop_ripple \
+	    --bench loop_ripple --transfers build/signoff/trim_sky130/spec/dac --trips build/signoff/trim_sky130/spec/values.csv
 	$(PYTHON) -m haultrim.cli loopcheck signoff/trim_sg13g2.toml build/signoff/trim_sg13g2/spec/loop_ripple \
 	    --bench loop_ripple --transfers build/signoff/trim_sg13g2/spec/dac --trips build/signoff/trim_sg13g2/spec/values.csv
 

@@ -73,11 +73,13 @@ cff0 ff0 vss 10f
 * In the comparator's SR latch, sr1 and sr2 floated between two PMOS that
 * were both off, and SG13G2 runs failed with 'Timestep too small' just after
 * a clock edge. Keepers in the comparator now hold both nodes, and the
-* transient uses Gear's method and a shunt of 1 TOhm from every node to
-* ground (1 pA at 1 V). Runs still stopped, with no node outside the rails,
-* just after a clock edge when the last step had grown to 2 ns, so the
-* transient's largest step is 1 ns. No tolerance is changed.
-.option method=gear rshunt=1e12
+* transient uses Gear's method and a shunt from every node to ground. Runs
+* still stopped, with no node outside the rails, just after a clock edge
+* when the last step had grown to 2 ns, so the transient's largest step is
+* 1 ns. Once the divider took its bias from Iref, one more run stopped at a
+* falling edge with the shunt at 1 TOhm, so it is 10 GOhm: 0.13 nA at
+* 1.32 V, 5e-5 of a step. No tolerance is changed.
+.option method=gear rshunt=1e10
 
 * BLOCK
 xdut vdd_cells vss clk inp inn out b3 b2 b1 b0 iref iout ht_trim

@@ -131,7 +131,7 @@ Rows T1 to T5 come from a review of ht_comparator on SKY130 after its first sign
 Review of the divider, the block and the remaining steps
 --------------------------------------------------------
 
-Rows W1, W5, W9 and W10 come from the third review of the plan, which read ht_dac and ht_trim and ran its own decks on the committed netlists. Rows V1 to V3 come from a review of what had landed after steps 3 to 5. W1 is covered in part, and its misses stand on the pending list as ``haultrim:residual-at-edge`` beside the pending rows of loop_edge_error and loop_edge_ripple, with ``haultrim:ripple-model`` for the extracted SKY130 ripple runs that the loop model does not match. The other rows of the third review belong to the steps that will cover them, and each stands on the pending list until then: W2 as ``haultrim:slow-cold-starvation``, W3 as ``haultrim:bias-from-vdd``, W4 as ``haultrim:dnl-budget``, W6 under ``haultrim:views``, W7 as ``haultrim:amplifier-at-rail`` and W8 under ``haultrim:crossings``.
+Rows W1, W5, W9 and W10 come from the third review of the plan, which read ht_dac and ht_trim and ran its own decks on the committed netlists. Rows V1 to V3 come from a review of what had landed after steps 3 to 5. W1 is covered in part, and its misses stand on the pending list as ``haultrim:residual-at-edge`` beside the pending rows of loop_edge_error and loop_edge_ripple, with ``haultrim:ripple-model`` for the extracted SKY130 ripple runs that the loop model does not match. The other rows of the third review belong to the steps that will cover them, and each stands on the pending list until then: W6 under ``haultrim:views`` and W8 under ``haultrim:crossings``. W2, W3, W4 and W7 belong to the divider sizing step and have rows of their own in the last table.
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +176,7 @@ Rows W1, W5, W9 and W10 come from the third review of the plan, which read ht_da
      - Four SG13G2 schematic loop runs ended with 'Timestep too small' about a nanosecond after a clock edge: tt at 3.05 steps, tt with bcs passives at 3.3, and sf at 0.6 and 6.2. Three are locked targets.
      - medium
      - The comparator's SR latch left sr1 and sr2 floating between two PMOS that are both off. With the trapezoidal rule sr1 rose to 1.2244 V, above VDD, and the clock buffer's output rang by 0.2 mV from point to point before the step failed. A 1 GOhm resistor from each node to vdd let the runs finish, which located the cause, and the bench was given Gear's method (f4bd872). Later changes of the divider brought stops back one after the other: a weak PMOS from vdd (sr_keep) now holds each of sr1 and sr2, and the bench keeps Gear's method, adds a shunt of 1 TOhm on every node and holds the transient's largest step to 1 ns, after two stops with no node outside the rails. No tolerance was changed. All ten runs give their figures and agree with the model, and all 60 loop runs of both kits finish.
-     - ``tests/test_loop_stops.py``, which runs the ten cases in ``tests/cases/loop_stops_sg13g2.toml`` and applies the planted patch ``tests/faults/loop_two_ns_step.patch`` to a copy of the bench, whose run at -2.4 steps and ss must stop at 2.50045 us. The planted copies without the keepers or the shunt now run to the end, so those two mends have no failing case; they stand as ``haultrim:stop-guards`` (``doc/loop.md``, Runs that stop).
+     - ``tests/test_loop_stops.py``, which runs the eleven cases in ``tests/cases/loop_stops_sg13g2.toml``, and ``tests/faults/loop_tera_shunt.patch``, whose copy must stop at 0.05 steps and ff. The planted copies without the keepers or the shunt, and since the bias from Iref the copy with the 2 ns step, run to the end, so those mends have no failing case; they stand as ``haultrim:stop-guards`` (``doc/loop.md``, Runs that stop).
 
 Review after the CI levers
 --------------------------
@@ -195,7 +195,7 @@ Rows X1 to X5 come from a review of what landed with the third repair: a clean-c
    * - X1
      - ``signoff sim signoff/trim_sky130.toml dac --corner ff --seed 5813`` on the extracted ht_dac gives dnl_mc 0.2587 LSB at sample 58130020, over the 0.25 LSB limit.
      - high
-     - The draw is listed as ``haultrim:dnl-draw-5813`` until the divider sizing step meets it and the locked draw together. The sample's MSB transition is 1.253 LSB on both signs, and the same deck with an ideal amplifier in place of the bus amplifier gives 0.2590 LSB, so the MSB leg's units set it, not the amplifier. CI does not run the draw, because a random draw is a score, not a gate.
+     - The draw was listed as ``haultrim:dnl-draw-5813`` until the divider sizing step met it and the locked draw together: with the ladder unit four times larger the same command gives 0.128 LSB (row W4 below). The sample's MSB transition is 1.253 LSB on both signs, and the same deck with an ideal amplifier in place of the bus amplifier gives 0.2590 LSB, so the MSB leg's units set it, not the amplifier. CI does not run the draw, because a random draw is a score, not a gate.
      - The run above, repeated at commit a38410e with the same figure, and ``doc/dac.md`` (Results, A second draw), which holds it against ``haultrim size dac --predict``.
    * - X2
      - The table above said that the third review's open rows stand on the pending list, but W1 and W10 had no row there, and W2, W3 and W7 none of their own.
@@ -217,3 +217,54 @@ Rows X1 to X5 come from a review of what landed with the third repair: a clean-c
      - low
      - ``doc/comparator.md`` and ``doc/budget.md`` give the two ripple figures that moved by about 10 uV at tt and ff. The hand check takes mu Cox at VT + 0.3 V, so the strong point's ID/W is a square-law figure with a band of 0.90 to 1.03. The lines are wrapped.
      - The tt and ff runs named in ``doc/comparator.md`` (The offset bench), ``tests/test_handcheck.py``, and the figures in ``doc/characterisation.md`` (Hand check of the tables).
+
+The divider sizing step
+-----------------------
+
+Rows W2, W3, W4 and W7 of the third review, and the items of the divider sizing step. The figures are in ``doc/dac.md`` and ``doc/sizing.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W2
+     - At SKY130 ss, -40 C and 1.62 V the amplifier's input pair had 25 to 30 mV of VDS, and 40 schematic samples put the buses 24.2 mV apart.
+     - medium
+     - Not met, and worse on the new cell: the first stage's load on the filtered rail leaves the pair 10 mV of VDS, the buses stand 65 to 150 mV apart without mismatch, and the PMOS diode of vbp sits under the NMOS diode, so the ladder's copy of Iref is 4.9 percent low and step, full scale and bus_match miss at that crossing. Five recorded attempts on the amplifier reach 13 mV at best.
+     - ``signoff sim signoff/cross_sky130.toml dac --corner ss_cold --samples 40`` (``doc/dac.md``, Slow and cold); open as ``haultrim:slow-cold-starvation``.
+   * - W3
+     - Both bias branches were long PMOS with their gates at vss, so vcas spanned 0.067 to 0.164 V and damp fell under 0.1 V at slow and cold.
+     - medium
+     - iref ends in an NMOS diode and every bias current is a copy of it; the ladder is fed by a PMOS copy, the amplifier's tail and sink are copies, and vcas comes from replicas of both bus devices, so damp stands near a margin vmar at codes -1 and +1 at every corner (0.107 V or more at the locked corners of both kits).
+     - The dac rows of every sign-off run, ``tests/test_size_dac.py`` (the bias chain against the bench's operating point) and ``doc/dac.md`` (Bias from Iref). At SG13G2 ss and -40 C damp is 0.089 V, under the crossings study.
+   * - W4
+     - The sizer bounded the median worst of 120 samples at 0.20 LSB, which passes the row in about half of all draws.
+     - high
+     - The sizer bounds the 95th percentile of the worst of 120 samples, pooled over the three corners, with each code's systematic error in the draws, below the row's 0.25 LSB; the unit sigma is no longer a limit. The SKY130 unit is four times larger (0.140 LSB against 0.271), and the draw of seed 5813 gives 0.128 LSB where it gave 0.2587. Not done: the committed records are not the sizer's output and were not confirmed by the sizer's own bench run.
+     - ``tests/test_size_dac.py`` (the pooled quantile by hand on uniform draws, in both orders, and garbled draws), the dnl_mc row, and ``signoff sim signoff/trim_sky130.toml dac --corner ff --seed 5813``; ``haultrim:size-equations`` stays open.
+   * - W7
+     - At the zero codes the amplifier rests at its rail, and its recovery to code 1 was not held to the 450 ns of the settle row.
+     - medium
+     - The dac_settle bench already holds +0 for one period before +1 and -0 for two before -1. The recovery error after 450 ns is at most 0.025 LSB at the locked corners and 0.036 LSB at ss with the capacitors high, within the settle row's 0.1 LSB.
+     - The settle row of every sign-off run, and ``signoff/caps_sky130.toml`` and ``signoff/caps_sg13g2.toml`` run by hand (``doc/dac.md``, Settling).
+   * - Y1
+     - The amplifier's offset, 7 to 9 mV a sigma, set the DNL spread of a wide unit.
+     - high
+     - A pair of 8/4 um and a load of two fingers of 8/2 um near weak inversion: 1.1 to 1.7 mV in the model, 0.94 to 1.29 mV of bus difference sigma on the bench. Under mismatch the SKY130 buses still reach 5.3 mV apart in one of 120 samples.
+     - ``tests/test_size_dac.py`` (the model's offset within a factor of two of the sign-off run's bus difference); ``haultrim:dac-bus-gap-mismatch`` stays open.
+   * - Y2
+     - On SG13G2 the sizer found no dump device whose gate stayed at 0.1 V at ss.
+     - medium
+     - With the replica bias the sizer writes an SG13G2 record under its default budget, and the drawn cell's dump path at ss and 125 C keeps damp at 0.160 V or more.
+     - ``tests/test_size_dac.py`` (the default budget gives an SG13G2 record) and the dump-path table in ``doc/dac.md``.
+   * - Y3
+     - The sizer's nominal DNL lay 2 to 14 times below the bench, and not every reported figure was held.
+     - medium
+     - Each reported figure is held within its band by a test, or named as not held: bus levels, bias chain, damp, unit sigma, amplifier offset and the median worst DNL of 40 are held; n0 and the nominal DNL are not.
+     - ``tests/test_size_dac.py`` and the table in ``doc/sizing.md`` (Bias from Iref and the reported figures); ``haultrim:reported-figures`` stays open.
+

@@ -55,7 +55,8 @@ def main(argv=None):
     divider.add_argument("--out", help="the sizing record (default build/size/KIT/ht_dac.toml)")
     divider.add_argument("--report", help="the report, JSON with a markdown copy beside it (default beside the record, "
                                           "or build/size/KIT/ht_dac_prediction.json)")
-    divider.add_argument("--sigma", type=float, default=1.0, help="current sigma budget of one ladder unit, percent")
+    divider.add_argument("--sigma", type=float, default=None,
+                         help="current sigma limit of one ladder unit, percent; none unless given")
     divider.add_argument("--draws", type=int, default=20000, help="Monte Carlo draws of the DNL, from a fixed seed")
     divider.add_argument("--tables", default=str(ROOT / "build" / "tables"))
     divider.add_argument("--matching", help="matching coefficients (default build/matching/KIT.json)")

@@ -43,27 +43,41 @@ COMPARATOR = [
 
 # DIVIDER TOPOLOGY
 # A PMOS M-2M ladder after Bult and Geelen. Every ladder device is one unit, with its gate at vss and its bulk
-# at the filtered rail vddf; n0 (iref) is the input node. A switched 2M leg is its upper unit and the pair of
+# at the filtered rail vddf; n0 is the input node. A switched 2M leg is its upper unit and the pair of
 # switch units under it, which steer the leg's current to the output bus (obus) or the dump bus (dbus). A switch
 # is on with its gate at vss, as a ladder gate, and off at vddf. The termination leg goes to the dump bus. Each
 # bus leaves through a PMOS common-gate device. The amplifier drives the dump device's gate (damp) so that dbus follows
 # obus. Its first stage is an NMOS pair with a PMOS mirror load, and its second a PMOS common-source stage
 # with an NMOS sink, so damp reaches within a saturation voltage of vss. A MIM capacitor between the two
 # stages' outputs (cac, top plate on damp) splits their poles; a MOS capacitor there would sit near its
-# threshold, because the two nodes lie within a threshold of each other. Two equal long PMOS with their gates at vss
-# set the bias currents: one feeds the NMOS diode whose gate voltage (vbn) sets the amplifier's tail and sink,
-# the other an NMOS in triode with its gate at vdd, whose drain gives the output device's gate (vcas). With
-# b3 = 0 the output current goes to iout. With b3 = 1 it goes to the diode of the NMOS mirror, whose output
-# sinks as much from iout. Each code input is buffered by two inverters: bNx = not bN, bNy = bN.
+# threshold, because the two nodes lie within a threshold of each other. With b3 = 0 the output current goes to
+# iout. With b3 = 1 it goes to the diode of the NMOS mirror, whose output sinks as much from iout. Each code input
+# is buffered by two inverters: bNx = not bN, bNy = bN.
+# BIAS FROM IREF. iref ends in an NMOS diode (mri), and every bias current is a copy of it, so none leaves the
+# divider. One NMOS copy (mrn) feeds a PMOS diode (vbp), and a PMOS copy of that (mrs) sources Iref into n0.
+# A PMOS capacitor (mrk) holds vbp to vdd, so that the PMOS copies keep their gate voltage through a step of vdd.
+# The diode (gate rin) has a second diode over it (mric), and the copy a cascode (mrnc) with its gate at iref, so
+# the copy's drain stands at the diode's voltage and the copy does not follow the PMOS diode's level. The other
+# NMOS copies take their gates from rin. The
+# amplifier's tail and sink are NMOS copies. vcas comes from a replica of the bus
+# devices: a PMOS copy feeds a node vrep that a replica of the dump device (mvd), with its gate at the margin
+# voltage vmar, holds at the level of the output bus where the dump device carries the most current, and a
+# replica of the output device (mvo), diode-connected from vrep into an NMOS copy, sets vcas a VSG below it. So
+# damp stands near vmar at codes -1 and +1, where the dump bus carries 17.5 uA and the output bus is lowest, at
+# every corner. vmar is the difference of two NMOS gate voltages at one current: a wide follower (mmf) with its gate
+# at rin and an NMOS copy (mms) under its source. The copies work at the density of the reference diode, so the
+# saturation voltage of the amplifier's sink follows it, and the wide follower sits below its threshold, which
+# leaves a margin above that saturation voltage.
 # A long PMOS with its gate at vss (mrf) feeds vddf from vdd, and an NMOS capacitor (mcf) holds it to vss. vddf
-# carries the nwell of the ladder, both bus devices and the PMOS sign switches, and supplies the code buffers, so
-# that a step of vdd at a decision reaches neither their junctions nor the off switches' gates. The amplifier and
-# the bias stay on vdd.
+# carries the nwell of the ladder, both bus devices and their replicas and the PMOS sign switches, and supplies
+# the code buffers and the amplifier's load and second stage, so that a step of vdd at a decision reaches neither
+# their junctions nor the off switches' gates, nor the second stage, whose gate the Miller capacitor holds to its
+# output. The PMOS bias copies stay on vdd.
 DAC = [
-    ("mu2", "leg2_upper", "m2", "vss", "iref", "vddf"),
+    ("mu2", "leg2_upper", "m2", "vss", "n0", "vddf"),
     ("mo2", "leg2_out", "obus", "b2x", "m2", "vddf"),
     ("md2", "leg2_dump", "dbus", "b2y", "m2", "vddf"),
-    ("ms1", "series_1", "n1", "vss", "iref", "vddf"),
+    ("ms1", "series_1", "n1", "vss", "n0", "vddf"),
     ("mu1", "leg1_upper", "m1", "vss", "n1", "vddf"),
     ("mo1", "leg1_out", "obus", "b1x", "m1", "vddf"),
     ("md1", "leg1_dump", "dbus", "b1y", "m1", "vddf"),
@@ -78,16 +92,25 @@ DAC = [
     ("mcd", "cg_dump", "vss", "damp", "dbus", "vddf"),
     ("mai1", "amp_in", "aload", "dbus", "atail", "vss"),
     ("mai2", "amp_in", "afirst", "obus", "atail", "vss"),
-    ("mal1", "amp_load", "aload", "aload", "vdd", "vdd"),
-    ("mal2", "amp_load", "afirst", "aload", "vdd", "vdd"),
-    ("mat", "amp_tail", "atail", "vbn", "vss", "vss"),
-    ("mao", "amp_out", "damp", "afirst", "vdd", "vdd"),
-    ("mak", "amp_sink", "damp", "vbn", "vss", "vss"),
+    ("mal1", "amp_load", "aload", "aload", "vddf", "vddf"),
+    ("mal2", "amp_load", "afirst", "aload", "vddf", "vddf"),
+    ("mat", "amp_tail", "atail", "rin", "vss", "vss"),
+    ("mao", "amp_out", "damp", "afirst", "vddf", "vddf"),
+    ("mak", "amp_sink", "damp", "rin", "vss", "vss"),
     ("cac", "amp_comp", "damp", "afirst", None, None),
-    ("mbs1", "bias_set", "vbn", "vss", "vdd", "vdd"),
-    ("mbn", "bias_n", "vbn", "vbn", "vss", "vss"),
-    ("mbs2", "bias_set", "vcas", "vss", "vdd", "vdd"),
-    ("mbc", "bias_cas", "vcas", "vdd", "vss", "vss"),
+    ("mric", "ref_in_cas", "iref", "iref", "rin", "vss"),
+    ("mri", "ref_in", "rin", "rin", "vss", "vss"),
+    ("mrnc", "ref_copy_cas", "vbp", "iref", "rcopy", "vss"),
+    ("mrn", "ref_copy", "rcopy", "rin", "vss", "vss"),
+    ("mrp", "ref_p", "vbp", "vbp", "vdd", "vdd"),
+    ("mrs", "ref_feed", "n0", "vbp", "vdd", "vdd"),
+    ("mrk", "ref_cap", "vdd", "vbp", "vdd", "vdd"),
+    ("mvs", "rep_source", "vrep", "vbp", "vdd", "vdd"),
+    ("mvd", "rep_dump", "vss", "vmar", "vrep", "vddf"),
+    ("mvo", "rep_out", "vcas", "vcas", "vrep", "vddf"),
+    ("mvn", "rep_sink", "vcas", "rin", "vss", "vss"),
+    ("mmf", "margin_follower", "vdd", "rin", "vmar", "vss"),
+    ("mms", "margin_sink", "vmar", "rin", "vss", "vss"),
     ("mspo", "sign_p", "iout", "b3y", "ocas", "vddf"),
     ("msno", "sign_n", "iout", "b3x", "ocas", "vss"),
     ("mspm", "sign_p", "mdio", "b3x", "ocas", "vddf"),

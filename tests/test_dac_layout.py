@@ -56,7 +56,7 @@ def output(order, gradient):
     for code in CODES:
         on = [name for name in order if conducts(name, code)]
         matrix, drive = np.zeros((len(nodes), len(nodes))), np.zeros(len(nodes))
-        drive[nodes.index("iref")] = 1
+        drive[nodes.index("n0")] = 1
         for name in on:
             ends = [nodes.index(net) for net in TOPOLOGY[name][2:5:2] if net in nodes]
             for first in ends:
@@ -123,9 +123,12 @@ def test_mirror_is_common_centroid_between_dummies(built):
 # EVERY DEVICE ONCE
 def test_floorplan_names_every_device_once(built, sizes):
     expected = [name for name, *_ in netlist.instances("ht_dac", sizes)]
-    placed = instances(built)
-    assert sorted(label for label in placed if label in expected) == sorted(expected)
-    assert [label for label in placed if label not in expected] == ["n_input_dummy_left", "n_input_dummy_right"]
+    # the reference diode and its copy share one diffusion in two halves, named after both
+    placed = [name for label in instances(built)
+              for name in (["mri", "mrn"] if label.startswith("mri_mrn_") else [label])]
+    assert sorted(label for label in placed if label in expected) == sorted(expected + ["mri", "mrn"])
+    assert [label for label in placed if label not in expected] == [
+        "n_reference_dummy_left", "n_reference_dummy_right", "n_input_dummy_left", "n_input_dummy_right"]
 
 
 def test_floorplan_missing_a_device_fails(sizes):
@@ -152,15 +155,15 @@ def test_slots_row_with_the_wrong_unit_count_fails(sizes):
 def test_ladder_sits_in_the_filtered_well(sizes):
     built = floorplan.rows("ht_dac", sizes, dac.FLOORPLAN)
     assert row(built, "p_ladder").well == "vddf" and row(built, "p_logic").well == "vddf"
-    assert row(built, "p_amplifier").well == "vdd"
+    assert row(built, "p_amplifier").well == "vddf" and row(built, "p_bias").well == "vdd"
 
 
 def test_device_whose_bulk_is_not_its_well_fails(sizes):
-    # mal1 has its bulk at vdd, so it can't join the rows on the filtered rail
-    moved = [(kind, name, [*members, "mal1"], *rest) if name == "p_logic"
-             else (kind, name, [member for member in members if member != "mal1"], *rest) if kind != "tap"
+    # mrp has its bulk at vdd, so it can't join the rows on the filtered rail
+    moved = [(kind, name, [*members, "mrp"], *rest) if name == "p_logic"
+             else (kind, name, [member for member in members if member != "mrp"], *rest) if kind != "tap"
              else (kind, name, members) for kind, name, members, *rest in dac.FLOORPLAN]
-    with pytest.raises(RuntimeError, match="mal1: bulk vdd is not the net vddf"):
+    with pytest.raises(RuntimeError, match="mrp: bulk vdd is not the net vddf"):
         floorplan.rows("ht_dac", sizes, moved)
 
 

@@ -9,12 +9,14 @@ CONFIG = "tests/cases/loop_stops_sg13g2.toml"
 UNKEPT = ROOT / "tests" / "faults" / "comparator_without_keepers.patch"
 UNSHUNTED = ROOT / "tests" / "faults" / "loop_without_shunt.patch"
 LONG_STEP = ROOT / "tests" / "faults" / "loop_two_ns_step.patch"
+TERA_SHUNT = ROOT / "tests" / "faults" / "loop_tera_shunt.patch"
 FIGURES = ("clocks", "error_lsb", "code", "idd_ua")
 
 # Runs of the SG13G2 schematic that stopped with 'Timestep too small', and where: the first four under the
 # trapezoidal rule, the next three under Gear's method once the divider's wells moved to its filtered rail, the
 # next with the shunt added but before the comparator's keepers held sr1 and sr2, the next with the keepers but
-# without the shunt, and the last with both while the transient's step could still grow to 2 ns.
+# without the shunt, the next with both while the transient's step could still grow to 2 ns, and the last with
+# the shunt at 1 TOhm once the divider took its bias from Iref.
 STOPPED = {
     ("tt", 3.05): 6.00036e-6,
     ("tt_bcs", 3.3): 8.50124e-6,
@@ -26,6 +28,7 @@ STOPPED = {
     ("tt", -6.7): 9.0003e-6,
     ("ff", -2.4): 8.00026e-6,
     ("ss", -2.4): 2.50045e-6,
+    ("ff", 0.05): 1.00003e-5,
 }
 
 
@@ -97,10 +100,29 @@ def patched_bench(tmp_path, patch, gone):
     return copy / "loop.sp"
 
 
+# With the divider's bias from Iref, a copy with the 2 ns step ran all eleven cases to the end (tt at 3.05, -0.05
+# and -6.7, tt_bcs at 3.3, sf at 0.6 and 6.2, ss at 6.05 and -2.4, ff at 6.05, -2.4 and 0.05 steps), so this
+# planted case no longer fails; it stands under haultrim:stop-guards in signoff/pending.
+@pytest.mark.xfail(reason="haultrim:stop-guards: with the bias from Iref the 2 ns copy finishes at -2.4 steps and ss",
+                   strict=True)
 def test_bench_with_the_two_ns_step_stops(tmp_path):
     deck = patched_bench(tmp_path, LONG_STEP, "11.5u 0 1n")
     log = loop_runs(tmp_path / "run", "ss", [-2.4], deck=deck)[-2.4]
     assert f"Timestep too small; time = {STOPPED['ss', -2.4]:g}" in log
+
+
+def test_bench_with_the_tera_shunt_stops(tmp_path):
+    deck = patched_bench(tmp_path, TERA_SHUNT, "rshunt=1e10")
+    log = loop_runs(tmp_path / "run", "ff", [0.05], deck=deck)[0.05]
+    assert f"Timestep too small; time = {STOPPED['ff', 0.05]:g}" in log
+
+
+# The expected failures apply their planted patch inside the test, so this one holds that each patch
+# still applies and takes out what it names, which a patch that no longer applied would otherwise hide.
+def test_planted_copies_of_the_guards_apply(tmp_path):
+    unkept_copy(tmp_path / "unkept")
+    patched_bench(tmp_path / "unshunted", UNSHUNTED, "rshunt")
+    patched_bench(tmp_path / "long_step", LONG_STEP, "11.5u 0 1n")
 
 
 # With the bench's largest step at 1 ns, a copy without the keepers or without the shunt ran these cases to the

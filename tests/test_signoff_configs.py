@@ -1,5 +1,7 @@
 import tomllib
 
+import pytest
+
 from haultrim import ROOT
 
 
@@ -38,3 +40,21 @@ def test_crossing_configuration_adds_slow_cold_to_the_signoff_configuration():
     assert (corner["process"], corner["vdd"], corner["temp"]) == ("ss", 1.62, -40)
     assert corner["name"] not in locked
     assert set(crossing) == {"include", "name", "corner"}
+
+
+# The capacitor-corner configurations are run by hand (doc/dac.md, Settling): each corner is a locked ss or ff
+# corner with every passive of the kit at one of its two extremes, both extremes at both corners.
+@pytest.mark.parametrize("kit, passives, extremes", [("sky130", ("res", "cap"), {"low", "high"}),
+                                                      ("sg13g2", ("res", "cap", "hbt"), {"bcs", "wcs"})])
+def test_capacitor_corners_are_the_locked_corners_at_both_extremes(kit, passives, extremes):
+    config = load(f"caps_{kit}.toml")
+    locked = {corner["name"]: corner for corner in load(f"trim_{kit}.limits.toml")["corner"]}
+    assert config["include"] == f"signoff/trim_{kit}.toml"
+    seen = set()
+    for corner in config["corner"]:
+        base = locked[corner["process"]]
+        assert (corner["vdd"], corner["temp"]) == (base["vdd"], base["temp"])
+        values = {corner[name] for name in passives}
+        assert len(values) == 1 and values <= extremes
+        seen.add((corner["process"], values.pop()))
+    assert seen == {(process, extreme) for process in ("ss", "ff") for extreme in extremes}

@@ -123,12 +123,14 @@ def test_sizing_refuses_a_ladder_of_unequal_units(tmp_path):
 
 def test_ladder_of_two_lengths_is_refused():
     devices = record.load("sky130", dac.CELL)
-    devices["series_0"] = replace(devices["series_0"], l=1.0)
+    devices["series_0"] = replace(devices["series_0"], l=2 * devices["series_0"].l)
     with pytest.raises(dac.ModelError, match="series_0"):
         dac.ladder_conductances(devices)
 
 
 # LIMITS
+# The unit sigma is a limit only when asked for, as with --sigma 1.
+ASKED = dac.Budget(unit_sigma=0.01)
 JUST_INSIDE = {
     "unit_sigma": {"unit_sigma_percent": 0.999},
     "mirror_sigma": {"mirror_sigma_percent": 0.499},
@@ -137,7 +139,7 @@ JUST_INSIDE = {
     "switch_drop": {"switch_drop_v": 0.0199},
     "headroom": {"vdd": 1.08, "n0_v": 0.8799},
     "damp": {"damp_v": 0.1001},
-    "dnl_samples": {"dnl_worst_of_samples_lsb": 0.1999},
+    "dnl": {"dnl_95_of_samples_lsb": 0.2499},
     "aspect": {"unit_aspect": 32.0},
     "area": {"gate_area_um2": 7999.0},
 }
@@ -149,7 +151,7 @@ JUST_PAST = {
     "switch_drop": {"switch_drop_v": 0.0201},
     "headroom": {"vdd": 1.08, "n0_v": 0.8801},
     "damp": {"damp_v": 0.0999},
-    "dnl_samples": {"dnl_worst_of_samples_lsb": 0.2001},
+    "dnl": {"dnl_95_of_samples_lsb": 0.2501},
     "aspect": {"unit_aspect": 31.99},
     "area": {"gate_area_um2": 8001.0},
 }
@@ -157,16 +159,21 @@ JUST_PAST = {
 
 @pytest.mark.parametrize("name", sorted(JUST_INSIDE))
 def test_a_figure_just_inside_its_limit_passes(name):
-    assert dac.violations("sky130", JUST_INSIDE[name]) == []
+    assert dac.violations("sky130", JUST_INSIDE[name], ASKED) == []
 
 
 @pytest.mark.parametrize("name", sorted(JUST_PAST))
 def test_a_figure_just_past_its_limit_fails(name):
-    assert dac.violations("sky130", JUST_PAST[name]) == [name]
+    assert dac.violations("sky130", JUST_PAST[name], ASKED) == [name]
+
+
+def test_unit_sigma_is_no_limit_unless_asked():
+    assert dac.violations("sky130", JUST_PAST["unit_sigma"]) == []
 
 
 def test_a_figure_that_is_not_a_number_fails():
-    assert dac.violations("sky130", {"unit_sigma_percent": math.nan}) == ["unit_sigma"]
+    assert dac.violations("sky130", {"unit_sigma_percent": math.nan}, ASKED) == ["unit_sigma"]
+    assert dac.violations("sky130", {"dnl_95_of_samples_lsb": math.nan}) == ["dnl"]
 
 
 def test_unknown_kit_has_no_least_aspect():
@@ -180,15 +187,42 @@ def unit(width):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_unit_of_least_area_among_the_tolerant(order):
-    feasible = [(5e-3, 4.0, 0.1, unit(4.0)), (5.1e-3, 2.0, 0.1, unit(2.0)), (1e-3, 1.0, 0.1, unit(1.0))][::order]
+def test_unit_of_least_area(order):
+    feasible = [(4.0, 0.1, unit(4.0)), (2.0, 0.1, unit(2.0)), (3.0, 0.05, unit(3.0))][::order]
     assert dac.pick_unit(feasible).w == 2.0
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_unit_of_least_drop_among_equal_areas(order):
-    feasible = [(5e-3, 2.0, 0.12, unit(4.0)), (5e-3, 2.0, 0.10, unit(2.0))][::order]
+    feasible = [(2.0, 0.12, unit(4.0)), (2.0, 0.10, unit(2.0))][::order]
     assert dac.pick_unit(feasible).w == 2.0
+
+
+# POOLED QUANTILE
+# A corner of draws 1/n, 2/n, ..., 1: F(x) = x, so the worst of 40 stays below x with probability x**40.
+def uniform(count=20000, top=1.0):
+    return np.arange(1, count + 1) / count * top
+
+
+def test_quantile_of_one_corner_is_that_of_its_worst_of_40():
+    assert dac.pooled_quantile([uniform()]) == pytest.approx(0.95 ** (1 / 40), abs=1e-4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pooled_quantile_takes_every_corner(order):
+    # with a second corner half as wide, the product needs x**40 = 0.95 at the wide one alone
+    pair = [uniform(), uniform(top=0.5)][::order]
+    assert dac.pooled_quantile(pair) == pytest.approx(0.95 ** (1 / 40), abs=1e-4)
+    # three equal corners: x**120 = 0.95, a worse DNL than one corner's
+    assert dac.pooled_quantile([uniform()] * 3) == pytest.approx(0.95 ** (1 / 120), abs=1e-4)
+    assert dac.pooled_quantile([uniform()] * 3) > dac.pooled_quantile([uniform()])
+
+
+@pytest.mark.parametrize("draws", [[], [np.array([0.1, 0.05] * 100)], [np.full(10, 0.1)], [np.array([np.nan] * 50)]],
+                         ids=["none", "unsorted", "too few", "not a number"])
+def test_garbled_draws_have_no_quantile(draws):
+    with pytest.raises(dac.ModelError):
+        dac.pooled_quantile(draws)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -218,22 +252,23 @@ def test_report_takes_the_worst_corner(monkeypatch, sky130, order):
     devices = record.load("sky130", dac.CELL)
     base = dac.predict(sky130, devices, draws=DRAWS)["tt"]
     better = {**base, "unit_sigma_percent": 0.5, "headroom_v": 0.5, "dnl_worst_of_samples_lsb": 0.1,
-              "bus_offset_dnl_lsb": 0.05}
+              "dnl_95_of_samples_lsb": 0.15, "bus_offset_dnl_lsb": 0.05}
     worse = {**base, "unit_sigma_percent": 0.9, "headroom_v": 0.3, "dnl_worst_of_samples_lsb": 0.2,
-             "bus_offset_dnl_lsb": 0.08}
+             "dnl_95_of_samples_lsb": 0.22, "bus_offset_dnl_lsb": 0.08}
     pair = [("tt", better), ("ss", worse)][::order]
     monkeypatch.setattr(dac, "predict", lambda *args, **keywords: {name: dict(entry) for name, entry in pair})
     worst = dac.report(sky130, devices)["worst"]
     assert worst == {"unit_sigma_percent": 0.9, "headroom_v": 0.3, "dnl_worst_of_samples_lsb": 0.2,
-                     "bus_offset_dnl_lsb": 0.08}
+                     "dnl_95_of_samples_lsb": 0.22, "bus_offset_dnl_lsb": 0.08}
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_ladder_unit_is_the_size_most_roles_share(order):
     devices = record.load("sky130", dac.CELL)
     changed = dac.LADDER[::order][0]
+    kept = dac.LADDER[::order][-1]
     devices = widened(devices, changed, 0.5)
-    assert dac.ladder_unit(devices).w == 4.0
+    assert dac.ladder_unit(devices).w == devices[kept].w != devices[changed].w
 
 
 # AGAINST NGSPICE
@@ -242,7 +277,8 @@ def test_ladder_unit_is_the_size_most_roles_share(order):
 def test_unit_sigma_matches_the_measured_unit(case):
     technology = Technology(case["kit"])
     corner = next(corner for corner in dac.corners(technology) if corner.name == case["corner"])
-    model = dac.Divider(technology, record.load(case["kit"], dac.CELL))
+    unit = record.Device("leg2_upper", "p", case["unit"]["w"], case["unit"]["l"], case["unit"]["nf"], 1)
+    model = dac.Divider(technology, dac.with_unit(record.load(case["kit"], dac.CELL), unit))
     sigma, _ = model.unit_sigma(corner, case["source_v"], case["drain_v"])
     assert 1 / 1.5 < sigma * 100 / case["sigma_percent"] < 1.5
 
@@ -256,10 +292,68 @@ def test_output_bus_matches_the_bench(case):
         assert levels[int(code)]["obus"] == pytest.approx(measured, abs=0.05)
 
 
-def test_record_with_another_bias_has_no_vcas(sky130):
-    devices = widened(record.load("sky130", dac.CELL), "bias_cas", 2)
-    with pytest.raises(dac.ModelError, match="default bias"):
-        dac.Divider(sky130, devices).cascode_bias(dac.corners(sky130)[0])
+# The bias chain against the operating point of the dac bench's deck at codes -1 and +1 (tests/cases/README.md).
+# rin is a gate voltage and is held to 30 mV; vmar, vcas and damp are a few hundred millivolts at most and are held
+# to a quarter, which a replica of the wrong bus or a margin taken from the wrong device misses.
+@pytest.mark.parametrize("case", MEASURED["bias"], ids=lambda case: f"{case['kit']}-{case['corner']}")
+def test_bias_chain_matches_the_operating_point(case):
+    technology = Technology(case["kit"])
+    corner = next(corner for corner in dac.corners(technology) if corner.name == case["corner"])
+    model = dac.Divider(technology, record.load(case["kit"], dac.CELL))
+    bias = model.bias(corner)
+    assert bias["rin"] == pytest.approx(case["rin_v"], abs=0.03)
+    assert bias["vmar"] == pytest.approx(case["vmar_v"], rel=0.25)
+    assert bias["vcas"] == pytest.approx(case["vcas_v"], rel=0.25)
+    # the model takes damp where the output bus is lowest, at 17.5 uA of dump current
+    assert model.dump_gate(corner, model.output_bus(corner)["obus_low"]) == pytest.approx(min(case["damp_v"].values()),
+                                                                                          rel=0.25)
+
+
+# The dac bench with 40 mismatch samples a corner (tests/cases/README.md): the spread of dbus - obus at code -1
+# against the amplifier's offset sigma, and the worst DNL of the 40 against the model's median worst of 40. A
+# factor of two is the check's band; the first model's DNL missed by more.
+@pytest.mark.parametrize("case", MEASURED["mismatch"], ids=lambda case: f"{case['kit']}-{case['corner']}")
+def test_mismatch_figures_match_the_bench(case):
+    technology = Technology(case["kit"])
+    corner = next(corner for corner in dac.corners(technology) if corner.name == case["corner"])
+    model = dac.Divider(technology, record.load(case["kit"], dac.CELL))
+    assert 0.5 < model.amplifier_offset(corner) * 1e3 / case["bus_sigma_mv"] < 2
+    predicted = model.evaluate(corner, draws=4000)["dnl_worst_of_corner_lsb"]
+    assert 0.5 < predicted / case["dnl_worst_lsb"] < 2
+
+
+def test_copies_scale_with_their_width_over_length(sky130):
+    devices = record.load("sky130", dac.CELL)
+    model = dac.Divider(sky130, devices)
+    assert model.copy_current("ref_copy") == pytest.approx(dac.IREF)
+    doubled = dac.Divider(sky130, widened(devices, "amp_tail", 2))
+    assert doubled.copy_current("amp_tail") == pytest.approx(2 * model.copy_current("amp_tail"))
+    # the PMOS copies mirror the PMOS diode, which carries ref_copy's current
+    halved = dac.Divider(sky130, widened(devices, "ref_copy", 0.5))
+    assert halved.pmos_copy_current("rep_source") == pytest.approx(model.pmos_copy_current("rep_source") / 2)
+
+
+def test_replica_that_carries_nothing_is_refused(sky130):
+    devices = record.load("sky130", dac.CELL)
+    model = dac.Divider(sky130, devices)
+    source = model.pmos_copy_current("rep_source")
+    sink = devices["rep_sink"]
+    # rep_sink just as wide as it takes to draw all of rep_source's copy
+    equal = {**devices, "rep_sink": replace(sink, w=sink.w * source / model.copy_current("rep_sink"))}
+    with pytest.raises(dac.ModelError, match="rep_dump carries nothing"):
+        dac.Divider(sky130, equal).bias(dac.corners(sky130)[0])
+    just_under = {**devices, "rep_sink": replace(sink, w=sink.w * 0.9 * source / model.copy_current("rep_sink"))}
+    assert dac.Divider(sky130, just_under).bias(dac.corners(sky130)[0])["rep_dump_ua"] > 0
+
+
+def test_replicas_follow_the_bus_devices():
+    devices = dac.starting_sizes("sky130")
+    wide = dac.with_replicas({**devices, "cg_dump": replace(devices["cg_dump"], nf=14),
+                              "cg_out": replace(devices["cg_out"], w=6.0)})
+    assert wide["rep_out"] == replace(wide["cg_out"], role="rep_out")
+    assert wide["rep_dump"].nf == 2  # 14 fingers at 17.5 uA, 2 at 2.5 uA
+    narrow = dac.with_replicas({**devices, "cg_dump": replace(devices["cg_dump"], nf=2)})
+    assert narrow["rep_dump"].nf == 1
 
 
 def test_short_cascode_keeps_less_current_at_low_drain_voltage(sky130):
@@ -281,8 +375,16 @@ def test_bus_difference_of_the_positive_half_moves_its_own_steps():
 
 def test_monte_carlo_is_fixed_by_its_seed():
     first = dac.monte_carlo(0.01, draws=DRAWS, seed=3)
-    assert first == dac.monte_carlo(0.01, draws=DRAWS, seed=3)
-    assert first != dac.monte_carlo(0.01, draws=DRAWS, seed=4)
+    again = dac.monte_carlo(0.01, draws=DRAWS, seed=3)
+    other = dac.monte_carlo(0.01, draws=DRAWS, seed=4)
+    assert np.array_equal(first["dnl_draws"], again["dnl_draws"])
+    assert not np.array_equal(first["dnl_draws"], other["dnl_draws"])
+
+    def figures(result):
+        return {name: value for name, value in result.items() if name != "dnl_draws"}
+
+    assert figures(first) == figures(again)
+    assert figures(first) != figures(other)
 
 
 def test_step_sigma_follows_the_unit_sigma():
@@ -373,9 +475,7 @@ def test_switch_drop_is_unknown_off_the_minimum_length(sky130):
     (dac.Budget(mirror_sigma=0.001), "mirror_sigma"),
     (dac.Budget(mirror_error=0.0001), "mirror_error"),
     (dac.Budget(damp_floor=0.5), "damp"),
-    # SG13G2 misses the damp floor at ss, on the bench too (doc/sizing.md), so the floor is lowered to reach the
-    # DNL check
-    (dac.Budget(dnl_samples=0.05, damp_floor=0.05), "dnl_samples"),
+    (dac.Budget(dnl_limit=0.02), "dnl"),
 ])
 def test_impossible_budget_names_its_binding_limit(sg13g2, budget, binding):
     with pytest.raises(BudgetError) as caught:
@@ -391,9 +491,8 @@ def test_impossible_budget_fails_the_command(tmp_path, capsys):
     assert not out.exists()
 
 
-# The default budget has no solution on either kit (doc/sizing.md, "Sizes"), so the record is written under one
-# that the present model can meet.
-REACHABLE = {"sky130": dac.Budget(unit_sigma=0.05, dnl_samples=0.25), "sg13g2": dac.Budget(damp_floor=0.05)}
+# Both kits write a record under the default budget (doc/sizing.md, "Sizes").
+REACHABLE = {"sky130": dac.Budget(), "sg13g2": dac.Budget()}
 
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
@@ -410,16 +509,19 @@ def test_written_record_loads_and_netlists(tmp_path, kit):
     summary = json.loads(out.with_suffix(".json").read_text())
     for name, entry in summary["corners"].items():
         assert entry["missed"] == [], name
-        assert entry["unit_sigma_percent"] <= budget.unit_sigma * 100
+        assert entry["dnl_95_of_samples_lsb"] <= budget.dnl_limit
         assert entry["headroom_v"] >= dac.HEADROOM
     assert out.with_suffix(".md").read_text().startswith("# ht_dac on")
 
 
-def test_default_budget_has_no_record(tmp_path, capsys):
+# With the bias from a replica of the bus devices, damp stands near vmar at every corner, so SG13G2 finds a dump
+# path that keeps it above the floor at ss, which the bias from vdd did not (design review W3).
+def test_default_budget_gives_a_sg13g2_record(tmp_path):
     out = tmp_path / "ht_dac.toml"
-    assert cli.main(["size", "dac", "--kit", "sg13g2", "--out", str(out), "--draws", str(DRAWS)]) == 1
-    assert "binding: damp" in capsys.readouterr().err
-    assert not out.exists()
+    assert cli.main(["size", "dac", "--kit", "sg13g2", "--out", str(out), "--draws", str(DRAWS)]) == 0
+    summary = json.loads(out.with_suffix(".json").read_text())
+    assert all(entry["damp_v"] >= dac.DAMP_FLOOR for entry in summary["corners"].values())
+    assert all(entry["missed"] == [] for entry in summary["corners"].values())
 
 
 def test_record_of_the_size_command_is_not_under_sizing():

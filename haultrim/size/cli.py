@@ -64,11 +64,12 @@ def _dac(arguments):
         summary = dac.report(technology, devices, mode="predict", source=str(arguments.predict), draws=arguments.draws)
         written = write_report(arguments.report or folder / f"{dac.CELL}_prediction.json", summary, dac.markdown)
     else:
-        budget = dac.Budget(unit_sigma=arguments.sigma * 1e-2)
+        budget = dac.Budget() if arguments.sigma is None else dac.Budget(unit_sigma=arguments.sigma * 1e-2)
         devices = dac.size(technology, budget, arguments.draws)
         dac.check_sizes(kit, devices)
         out = Path(arguments.out) if arguments.out else folder / f"{dac.CELL}.toml"
-        origin = f"from haultrim size dac (unit sigma {arguments.sigma:g} percent)"
+        limit = "" if arguments.sigma is None else f", unit sigma at most {arguments.sigma:g} percent"
+        origin = f"from haultrim size dac ({arguments.draws} draws{limit})"
         written = [dac.write_record(out, kit, devices, origin)]
         summary = dac.report(technology, devices, budget, source=str(out), draws=arguments.draws)
         written += write_report(arguments.report or out.with_suffix(".json"), summary, dac.markdown)

@@ -22,28 +22,21 @@ SAMPLES = 120        # 40 mismatch samples at each of three corners
 CORNER_SAMPLES = 40  # one corner's share, as the dac bench's worst of a corner
 
 # BUDGET
-UNIT_SIGMA = 0.01       # relative current sigma of one ladder unit
+# The DNL row holds every one of 40 samples at each of three corners below 0.25 LSB. The unit is bound by the 95th
+# percentile of the worst of those 120 samples, each code's systematic error and the amplifier's offset included,
+# because a median bound passes the row in only about half of all draws (design review W4). No unit sigma is a
+# limit: the hand sizing's unit spreads by 3.7 percent and meets the row, while a wide unit behind an amplifier
+# with 8 mV of offset missed it (doc/sizing.md). A unit sigma can still be asked for, as an extra limit.
+DNL_LIMIT = 0.25        # LSB, the row
+DNL_QUANTILE = 0.95     # of the worst of SAMPLES
 MIRROR_SIGMA = 0.005    # relative gain sigma of the sign mirror at full scale
 MIRROR_ERROR = 0.015    # systematic gain error of the sign mirror at full scale
 HEADROOM = 0.2          # V from n0 up to VDD, left to the reference source
 DAMP_FLOOR = 0.1        # V, lowest output of the bus amplifier
 BUS_OFFSET = 5e-3       # V between the bus terminals, reported only
-SYSTEMATIC_DNL = 0.05   # LSB, systematic part of the DNL
-DNL_SAMPLES = 0.20      # LSB, median worst of SAMPLES, the rest of the 0.25 LSB row
+SYSTEMATIC_DNL = 0.05   # LSB, systematic part of the DNL, reported and held on the mirror's gain
 # The layout adds to the gate area, so the gate area alone must fit the divider's area budget.
 AREA = 8000.0           # um2
-
-# A unit is taken from those within this share of the largest bus difference that any unit tolerates.
-TOLERANCE_SHARE = 0.9
-
-# CASCODE BIAS
-# vcas comes from the default bias, which is not sized and whose devices are longer than the tables reach. The
-# tables put it 30 mV low on SKY130, so it is taken from the dac bench's operating point at code -7 instead
-# (doc/sizing.md), and a record with another bias is refused.
-VCAS = {  # V
-    "sky130": {"tt": 0.1380, "ss": 0.1630, "ff": 0.1245},
-    "sg13g2": {"tt": 0.1288, "ss": 0.1338, "ff": 0.1306},
-}
 
 # KIT LIMITS
 # BSIM4 divides the SKY130 ladder with an error of 1 to 2 percent of a leg's current that the pseudo-voltage model
@@ -56,24 +49,52 @@ DRAWS = 20000
 SEED = 8101
 
 # DEFAULT SIZES
-# type, width of one finger (um), length (um, None for the kit's minimum), fingers, units
+# type, width of one finger (um), length (um, None for the kit's minimum), fingers, units. The bias devices of
+# SG13G2 differ, because its thin-oxide devices work in weak inversion at these currents, where a copy follows
+# its drain voltage through DIBL (doc/dac.md, Bias from Iref).
 DEFAULTS = {
-    "amp_in": ("n", 4.0, 4.0, 1, 1),
-    "amp_load": ("p", 4.0, 2.0, 1, 1),
-    "amp_tail": ("n", 2.0, 2.0, 1, 1),
-    "amp_out": ("p", 4.0, 2.0, 1, 8),
-    "amp_sink": ("n", 2.0, 2.0, 1, 4),
+    "amp_in": ("n", 8.0, 4.0, 1, 1),
+    "amp_load": ("p", 8.0, 2.0, 2, 1),
+    "amp_tail": ("n", 4.0, 2.0, 1, 1),
+    "amp_out": ("p", 8.0, 2.0, 4, 1),
+    "amp_sink": ("n", 8.0, 2.0, 1, 1),
     "amp_comp": ("c", 10.0, 10.0, 1, 1),
-    "bias_set": ("p", 0.5, 8.0, 1, 1),
-    "bias_n": ("n", 2.0, 2.0, 1, 1),
-    "bias_cas": ("n", 0.5, 10.0, 1, 1),
+    "ref_in_cas": ("n", 8.0, None, 8, 1),
+    "ref_in": ("n", 8.0, 2.0, 4, 1),
+    "ref_copy_cas": ("n", 8.0, None, 8, 1),
+    "ref_copy": ("n", 8.0, 2.0, 4, 1),
+    "ref_p": ("p", 8.0, 2.0, 4, 1),
+    "ref_feed": ("p", 8.13, 2.0, 4, 1),
+    "ref_cap": ("p", 8.0, 4.0, 4, 1),
+    "rep_source": ("p", 8.0, 2.0, 1, 1),
+    "rep_dump": ("p", 10.0, None, 1, 1),
+    "rep_out": ("p", 10.0, None, 4, 1),
+    "rep_sink": ("n", 4.0, 2.0, 1, 1),
+    "margin_follower": ("n", 4.0, 1.0, 8, 1),
+    "margin_sink": ("n", 4.0, 2.0, 1, 1),
     "sign_p": ("p", 4.0, None, 1, 1),
     "sign_n": ("n", 2.0, None, 1, 1),
     "mirror_off": ("n", 0.5, None, 1, 1),
     "buf_p": ("p", 1.0, None, 1, 1),
     "buf_n": ("n", 0.5, None, 1, 1),
-    "filter_res": ("p", 2.0, 2.0, 1, 1),
+    "filter_res": ("p", 4.0, 2.0, 1, 1),
     "filter_cap": ("n", 10.0, 5.0, 4, 2),
+}
+KIT_DEFAULTS = {
+    "sky130": {},
+    "sg13g2": {
+        "amp_tail": ("n", 8.0, 8.0, 1, 1),
+        "amp_sink": ("n", 8.0, 8.0, 2, 1),
+        "ref_in_cas": ("n", 4.0, 1.0, 4, 1),
+        "ref_in": ("n", 8.0, 8.0, 8, 1),
+        "ref_copy_cas": ("n", 4.0, 1.0, 4, 1),
+        "ref_copy": ("n", 8.0, 8.0, 8, 1),
+        "ref_p": ("p", 16.0, 4.0, 8, 1),
+        "ref_feed": ("p", 16.0, 4.0, 8, 1),
+        "rep_source": ("p", 16.0, 4.0, 2, 1),
+        "rep_sink": ("n", 8.0, 8.0, 1, 1),
+        "margin_sink": ("n", 8.0, 8.0, 1, 1),
+    },
 }
 
 NOTES = {
@@ -93,13 +114,23 @@ NOTES = {
     "ladder_dummy": "off dummies at the ends of the ladder row",
     "amp_in": "amplifier input pair",
     "amp_load": "amplifier mirror load",
-    "amp_tail": "amplifier tail, from vbn",
+    "amp_tail": "amplifier tail, a copy of Iref",
     "amp_out": "amplifier second stage",
-    "amp_sink": "amplifier second-stage sink, from vbn",
+    "amp_sink": "amplifier second-stage sink, a copy of Iref",
     "amp_comp": "Miller capacitor (MIM), w and l of its plate",
-    "bias_set": "long PMOS with its gate at vss, one for each bias branch",
-    "bias_n": "NMOS diode of vbn",
-    "bias_cas": "NMOS in triode giving vcas",
+    "ref_in_cas": "NMOS diode over the reference diode",
+    "ref_in": "NMOS diode that takes Iref",
+    "ref_copy_cas": "cascode of the copy into vbp, gate at iref",
+    "ref_copy": "NMOS copy of Iref into the PMOS diode",
+    "ref_p": "PMOS diode of vbp",
+    "ref_feed": "PMOS copy of Iref into n0, the ladder's top",
+    "ref_cap": "PMOS capacitor from vbp to vdd",
+    "rep_source": "PMOS copy that feeds the replica node vrep",
+    "rep_dump": "replica of the dump device, gate at vmar",
+    "rep_out": "replica of the output device, diode from vrep to vcas",
+    "rep_sink": "NMOS copy that draws the output replica's current",
+    "margin_follower": "wide NMOS follower from vdd to vmar, gate at rin",
+    "margin_sink": "NMOS copy of Iref under the follower",
     "mirror_in": "mirror diode",
     "mirror_out": "mirror output",
     "mirror_dummy": "off dummies of the mirror",
@@ -175,8 +206,11 @@ def gate_area(devices, roles=None):
 
 def defaults(kit):
     entry = kits.get(kit)
+    if kit not in KIT_DEFAULTS:
+        raise SizeError(f"no default sizes for kit {kit}; haultrim size dac knows {', '.join(KIT_DEFAULTS)}")
+    table = {**DEFAULTS, **KIT_DEFAULTS[kit]}
     return {role: record.Device(role, kind, w, entry.minimum_length if l is None else l, nf, units)
-            for role, (kind, w, l, nf, units) in DEFAULTS.items()}
+            for role, (kind, w, l, nf, units) in table.items()}
 
 
 def with_unit(devices, unit):
@@ -185,6 +219,19 @@ def with_unit(devices, unit):
         sized[role] = replace(unit, role=role, units=1)
     sized["ladder_dummy"] = replace(unit, role="ladder_dummy", units=2)
     return sized
+
+
+# REPLICAS
+# rep_out is cg_out itself, which carries rep_sink's 2.5 uA at codes -1 and +1, and rep_dump is cg_dump at the
+# density that it has at those codes, 17.5 uA, in whole fingers of its own size, at least one.
+REPLICA_DUMP_CURRENT = IREF - STEP
+
+
+def with_replicas(devices):
+    dump = devices["cg_dump"]
+    fingers = max(1, round(dump.nf * dump.units * (STEP / REPLICA_DUMP_CURRENT)))
+    return {**devices, "rep_out": replace(devices["cg_out"], role="rep_out"),
+            "rep_dump": replace(dump, role="rep_dump", nf=fingers, units=1)}
 
 
 def with_mirror(devices, mirror):
@@ -331,7 +378,8 @@ def monte_carlo(sigmas, conductances=None, mirror=None, dump_sigma=0.0, draws=DR
     each code 0 to 7 and the mirror's threshold and beta sigma. dump_sigma is the sigma of the dump bus's F, in A
     of one unit, one value or one for each magnitude 0 to 7 of the negative and the positive half (shape (2, 8)),
     because the bus moves with the code and the ladder's end conducts more where the bus is high. Gives the DNL's
-    mean, the sigma of each step's error and the median of the worst of SAMPLES."""
+    mean, the sigma of each step's error, the median of the worst of SAMPLES and of CORNER_SAMPLES, and the sorted
+    DNL of every draw, which pooled_quantile takes over corners."""
     sigmas = np.asarray(sigmas, dtype=float)
     if sigmas.shape not in ((), (len(LADDER),)) or not np.all(np.isfinite(sigmas)) or np.any(sigmas < 0):
         raise ModelError("unit sigmas must be one finite value or one for each of the 13 units, none negative")
@@ -363,7 +411,27 @@ def monte_carlo(sigmas, conductances=None, mirror=None, dump_sigma=0.0, draws=DR
             "dnl_worst_of_samples": float(np.quantile(dnl, 0.5 ** (1 / SAMPLES))),
             "dnl_worst_of_corner": float(np.quantile(dnl, 0.5 ** (1 / CORNER_SAMPLES))),
             "step_sigma": [float(value) for value in step_sigma], "dnl_sigma": float(np.max(step_sigma)),
-            "monotonic_fraction": float(np.mean(figures["min_step"] >= 0))}
+            "monotonic_fraction": float(np.mean(figures["min_step"] >= 0)), "dnl_draws": np.sort(dnl)}
+
+
+def pooled_quantile(draws, per=CORNER_SAMPLES, quantile=DNL_QUANTILE):
+    """The DNL below which the worst of per samples at each corner stays with the probability quantile, from the
+    sorted DNL draws of each corner: the product over corners of F(x) to the power per equals quantile."""
+    arrays = [np.asarray(values, dtype=float) for values in draws]
+    if not arrays or any(values.ndim != 1 or len(values) < per or not np.all(np.isfinite(values))
+                         or np.any(np.diff(values) < 0) for values in arrays):
+        raise ModelError(f"each corner needs at least {per} sorted, finite DNL draws")
+    if not 0 < quantile < 1:
+        raise ModelError(f"a quantile lies between 0 and 1, not {quantile}")
+
+    def log_probability(level):
+        return sum(per * math.log(max(np.searchsorted(values, level, side="right"), 1e-300) / len(values))
+                   for values in arrays)
+
+    top = max(float(values[-1]) for values in arrays)
+    if log_probability(top) < math.log(quantile):
+        return top
+    return brentq(lambda level: log_probability(level) - math.log(quantile), 0.0, top, xtol=1e-6)
 
 
 # DEVICE MODEL
@@ -520,30 +588,59 @@ class Divider:
                      float(curves.table.vgs[1]), corner.vdd, xtol=1e-7)
         return self.read(curves, "gm_id", device.l, vgs, check=False)
 
+    # BIAS FROM IREF
+    # Every bias current is a copy of Iref through the NMOS diode ref_in. A copy's current is Iref times its W/L
+    # over the diode's; the PMOS copies mirror the PMOS diode, which carries ref_copy's current.
+    def copy_current(self, role, diode="ref_in", current=IREF):
+        device, reference = self.devices[role], self.devices[diode]
+        return current * (width(device) / device.l) / (width(reference) / reference.l)
+
+    def pmos_copy_current(self, role):
+        return self.copy_current(role, "ref_p", self.copy_current("ref_copy"))
+
+    def reference_gate(self, corner):
+        """rin, the gate voltage of the reference diode at Iref, source at vss."""
+        device = self.devices["ref_in"]
+        if self.forward(corner, device, 0.0, corner.vdd) <= IREF:
+            raise ModelError(f"{corner.name}: ref_in can't carry {IREF * 1e6:g} uA below VDD")
+        return brentq(lambda gate: self.forward(corner, device, 0.0, gate) - IREF, 0.0, corner.vdd, xtol=1e-7)
+
+    def margin(self, corner):
+        """vmar, the source of the wide follower whose gate is at rin, over the margin sink's copy of Iref."""
+        follower, rin = self.devices["margin_follower"], self.reference_gate(corner)
+        current = self.copy_current("margin_sink")
+        if self.forward(corner, follower, 0.0, rin) <= current:
+            raise ModelError(f"{corner.name}: margin_follower can't carry {current * 1e6:.3g} uA with its gate at rin")
+        return brentq(lambda source: self.forward(corner, follower, source, rin) - current, 0.0, rin, xtol=1e-7)
+
+    def bias(self, corner):
+        """vmar, vrep and vcas from the replica chain: rep_dump, with its gate at vmar, carries rep_source's copy less
+        rep_sink's, and rep_out, a diode from vrep, carries rep_sink's copy down to vcas."""
+        vmar = self.margin(corner)
+        source, sink = self.pmos_copy_current("rep_source"), self.copy_current("rep_sink")
+        if source <= sink:
+            raise ModelError(f"{corner.name}: rep_source carries {source * 1e6:.3g} uA, no more than rep_sink's "
+                             f"{sink * 1e6:.3g} uA, so rep_dump carries nothing")
+        vrep = self.pmos_source(corner, self.devices["rep_dump"], vmar, source - sink)
+        vcas = self.pmos_gate(corner, self.devices["rep_out"], vrep, sink)
+        return {"rin": self.reference_gate(corner), "vmar": vmar, "vrep": vrep, "vcas": vcas,
+                "rep_dump_ua": (source - sink) * 1e6, "rep_out_ua": sink * 1e6}
+
     def amplifier_offset(self, corner):
         """Input offset sigma of the bus amplifier from its pair and its mirror load (V). Each side carries half
-        of the bias branch's current, which the tail copies from the NMOS diode."""
+        of the tail, a copy of Iref."""
         pair, load = self.devices["amp_in"], self.devices["amp_load"]
-        branch = self.forward(corner, self.devices["bias_set"], corner.vdd, 0.0)
-        tail, diode = self.devices["amp_tail"], self.devices["bias_n"]
-        side = branch * (width(tail) / tail.l) / (width(diode) / diode.l) / 2
+        side = self.copy_current("amp_tail") / 2
         ratio = self.gm_id_at(corner, load, side) / self.gm_id_at(corner, pair, side)
         return math.hypot(self.technology.mismatch["n"].sigma_vt(width(pair) * pair.l),
                           ratio * self.technology.mismatch["p"].sigma_vt(width(load) * load.l))
 
     # SIGN CIRCUIT
     def cascode_bias(self, corner):
-        """vcas at a corner, measured on the default bias."""
+        """vcas at a corner, from the replica chain unless given."""
         if self.vcas_override is not None:
             return self.vcas_override
-        kit = self.technology.name
-        bias = defaults(kit)
-        for role in ("bias_set", "bias_cas"):
-            if replace(self.devices[role], role="") != replace(bias[role], role=""):
-                raise ModelError(f"{role} differs from the default bias, on which vcas was measured")
-        if kit not in VCAS or corner.name not in VCAS[kit]:
-            raise ModelError(f"no measured vcas for {kit} {corner.name}")
-        return VCAS[kit][corner.name]
+        return self.bias(corner)["vcas"]
 
     def gate_current(self, corner, high, low):
         """Current of the sign switch's transmission gate from high to low, in the pseudo-voltage form."""
@@ -647,10 +744,31 @@ class Divider:
                 "cascode_margin": min(margins[-7], margins[7]), "cascode_margin_low_code": min(margins[-1], margins[1]),
                 "ocas_full": max(levels[-7]["ocas"], levels[7]["ocas"]), "codes": levels, "vcas": vcas}
 
+    def low_bus(self, corner):
+        """The output bus at codes -1 and +1, the lower of the two, as output_bus gives it as obus_low."""
+        device, vcas, half = self.devices["cg_out"], self.cascode_bias(corner), corner.vdd / 2
+        diode = self.mirror(corner, STEP)["vgs"]
+        levels = []
+        for sign, end in ((-1, half), (1, diode)):
+            ocas = end + self.switch_drop(corner, STEP, None if sign < 0 else end)
+            levels.append(self.cascode_source(corner, device, vcas, ocas, STEP))
+        return min(levels)
+
     # At the zero codes no current reaches the output bus and the amplifier rests at its rail (doc/dac.md), so
     # the largest dump current that the amplifier must hold is that of codes -1 and +1, at the bus's lowest.
     def dump_gate(self, corner, bus, current=IREF - STEP):
         return self.pmos_gate(corner, self.devices["cg_dump"], bus, current)
+
+    # SPREAD
+    def spread(self, corner, bus, codes, sigmas=None, draws=DRAWS, seed=SEED, offset=None):
+        """The Monte Carlo of one corner, given its buses and the mirror's codes, which the unit does not change."""
+        if sigmas is None:
+            sigmas = np.maximum(self.unit_sigmas(corner, bus["obus_low"])[0],
+                                self.unit_sigmas(corner, bus["obus_high"])[0])
+        slopes = [[self.bus_slope(corner, bus["codes"][sign * max(magnitude, 1)]["obus"]) for magnitude in range(8)]
+                  for sign in (-1, 1)]
+        offset = self.amplifier_offset(corner) if offset is None else offset
+        return monte_carlo(sigmas, ladder_conductances(self.devices), codes, np.array(slopes) * offset, draws, seed)
 
     # ONE CORNER
     def evaluate(self, corner, draws=DRAWS, seed=SEED):
@@ -664,10 +782,7 @@ class Divider:
         codes = self.mirror_codes(corner)
         conductances = ladder_conductances(self.devices)
         nominal = ladder_linearity(conductances, codes["gains"])
-        slopes = [[self.bus_slope(corner, bus["codes"][sign * max(magnitude, 1)]["obus"]) for magnitude in range(8)]
-                  for sign in (-1, 1)]
-        dump_sigma = np.array(slopes) * self.amplifier_offset(corner)
-        spread = monte_carlo(sigmas, conductances, codes, dump_sigma, draws, seed)
+        spread = self.spread(corner, bus, codes, sigmas, draws, seed)
         offset = max(self.bus_offset_dnl(corner, bus["obus_low"]), self.bus_offset_dnl(corner, bus["obus_high"]))
         tolerance = BUS_OFFSET * SYSTEMATIC_DNL / offset if offset > 0 else math.inf
         worst = int(np.argmax(sigmas))
@@ -676,6 +791,7 @@ class Divider:
             "n0_v": high["iref"], "n0_low_v": low_potentials["iref"], "headroom_v": corner.vdd - high["iref"],
             "ladder_drop_v": high["iref"] - bus["obus_high"],
             "obus_low_v": bus["obus_low"], "obus_high_v": bus["obus_high"], "vcas_v": bus["vcas"],
+            "vmar_v": self.margin(corner),
             "obus_codes_v": {f"{code:+d}": bus["codes"][code]["obus"] for code in (-7, -1, 1, 7)},
             "cascode_margin_v": bus["cascode_margin"], "cascode_margin_low_code_v": bus["cascode_margin_low_code"],
             "damp_v": damp,
@@ -696,6 +812,8 @@ class Divider:
             "dnl_mean_lsb": spread["dnl_mean"], "dnl_sigma_lsb": spread["dnl_sigma"],
             "dnl_worst_of_samples_lsb": spread["dnl_worst_of_samples"],
             "dnl_worst_of_corner_lsb": spread["dnl_worst_of_corner"],
+            "dnl_95_of_corner_lsb": pooled_quantile([spread["dnl_draws"]]),
+            "_dnl_draws": spread["dnl_draws"],
             "monotonic_fraction": spread["monotonic_fraction"],
         }
 
@@ -705,19 +823,25 @@ def corners(technology):
 
 
 def predict(technology, devices, vcas=None, draws=DRAWS, seed=SEED):
+    """Figures at every corner. dnl_95_of_samples_lsb is the 95th percentile of the worst of the 120 samples of all
+    corners together, the same at each corner."""
     model = Divider(technology, devices, vcas)
-    return {corner.name: model.evaluate(corner, draws, seed) for corner in corners(technology)}
+    figures = {corner.name: model.evaluate(corner, draws, seed) for corner in corners(technology)}
+    pooled = pooled_quantile([entry.pop("_dnl_draws") for entry in figures.values()])
+    for entry in figures.values():
+        entry["dnl_95_of_samples_lsb"] = pooled
+    return figures
 
 
 # LIMITS
 @dataclass(frozen=True)
 class Budget:
-    unit_sigma: float = UNIT_SIGMA
+    unit_sigma: float = math.inf
     mirror_sigma: float = MIRROR_SIGMA
     headroom: float = HEADROOM
     damp_floor: float = DAMP_FLOOR
     systematic_dnl: float = SYSTEMATIC_DNL
-    dnl_samples: float = DNL_SAMPLES
+    dnl_limit: float = DNL_LIMIT
     mirror_error: float = MIRROR_ERROR
     switch_drop: float = SWITCH_DROP
     area: float = AREA
@@ -739,7 +863,7 @@ def violations(kit, figures, budget=Budget()):
         "switch_drop": lambda: figures["switch_drop_v"] <= budget.switch_drop,
         "headroom": lambda: figures["vdd"] - figures["n0_v"] >= budget.headroom,
         "damp": lambda: figures["damp_v"] >= budget.damp_floor,
-        "dnl_samples": lambda: figures["dnl_worst_of_samples_lsb"] <= budget.dnl_samples,
+        "dnl": lambda: figures["dnl_95_of_samples_lsb"] <= budget.dnl_limit,
         "aspect": lambda: figures["unit_aspect"] >= least_aspect(kit) - 1e-9,
         "area": lambda: figures["gate_area_um2"] <= budget.area,
     }
@@ -789,7 +913,7 @@ def starting_sizes(kit):
     devices = with_mirror(devices, record.Device("mirror_in", "n", 4.0, 4.0, 1, 2))
     for role in ("cg_out", "cg_dump"):
         devices[role] = record.Device(role, "p", 10.0, 0.5, 4, 1)
-    return devices
+    return with_replicas(devices)
 
 
 def choose_mirror(technology, devices, budget, order):
@@ -846,7 +970,7 @@ def choose_output_cascode(technology, devices, budget, order):
     best, best_bus = None, math.inf
     failures = {}
     for candidate in cascode_candidates(technology.name, "cg_out"):
-        trial = {**devices, "cg_out": candidate}
+        trial = with_replicas({**devices, "cg_out": candidate})
         try:
             bus = Divider(technology, trial).output_bus(order[0])["obus_high"]
         except (SizeError, TableError) as error:
@@ -860,30 +984,37 @@ def choose_output_cascode(technology, devices, budget, order):
     return best
 
 
-def choose_unit(technology, devices, budget, order):
-    """The ladder unit of least gate area, then least ladder drop at ss, among those that meet the unit sigma, the
-    headroom and the least W/L at every corner and tolerate at least TOLERANCE_SHARE of the largest bus difference
-    that any of them tolerates. A wider unit drops less and so leaves headroom, but its bus end conducts more, so a
-    difference between the buses moves more current."""
+def choose_unit(technology, devices, budget, order, draws=DRAWS):
+    """The ladder unit of least gate area, then least ladder drop at ss, among those that meet the headroom, the
+    least W/L and the area at every corner and keep the 95th percentile of the worst of SAMPLES DNL samples, with
+    the amplifier's offset and each code's systematic error, within the DNL row. The DNL need not fall as the unit
+    widens: a wider unit conducts more at its bus end, where the amplifier's offset moves the dump terminal, so
+    candidates are taken in order of area and the first area at which one passes wins."""
     kit = technology.name
     mismatch = technology.mismatch["p"]
-    buses = {corner.name: Divider(technology, devices).output_bus(corner) for corner in order}
+    base = Divider(technology, devices)
+    buses = {corner.name: base.output_bus(corner) for corner in order}
+    # the buses, the mirror and the amplifier do not depend on the unit
+    codes = {corner.name: base.mirror_codes(corner) for corner in order}
+    offsets = {corner.name: base.amplifier_offset(corner) for corner in order}
     feasible = []
     failures = Counter()
-    least_sigma = (math.inf, None, None)
+    least = (math.inf, None)
     for unit in unit_candidates(kit, mismatch.shortest):
         area = width(unit) * unit.l
+        if feasible and area > feasible[0][0] + 1e-9:
+            break
         if violations(kit, {"unit_aspect": width(unit) / unit.l}, budget):
             continue
+        trial = with_unit(devices, unit)
         # the unit's own beta mismatch is a floor under its current sigma
-        cell = gate_area(with_unit(devices, unit))
         missed = violations(kit, {"unit_sigma_percent": 100 * mismatch.sigma_beta(area) / math.sqrt(2),
-                                  "gate_area_um2": cell}, budget)
+                                  "gate_area_um2": gate_area(trial)}, budget)
         if missed:
             failures.update(missed)
             continue
-        model = Divider(technology, with_unit(devices, unit))
-        tolerance, drop = math.inf, None
+        model = Divider(technology, trial)
+        drop, spreads = None, []
         try:
             for corner in order:
                 bus = buses[corner.name]
@@ -891,60 +1022,91 @@ def choose_unit(technology, devices, budget, order):
                 missed = violations(kit, {"vdd": corner.vdd, "n0_v": top}, budget)
                 if missed:
                     break
-                sigma = max(float(np.max(model.unit_sigmas(corner, bus[level])[0]))
-                            for level in ("obus_low", "obus_high"))
-                missed = violations(kit, {"unit_sigma_percent": sigma * 100}, budget)
+                sigmas = np.maximum(model.unit_sigmas(corner, bus["obus_low"])[0],
+                                    model.unit_sigmas(corner, bus["obus_high"])[0])
+                missed = violations(kit, {"unit_sigma_percent": float(np.max(sigmas)) * 100}, budget)
                 if missed:
-                    least_sigma = min(least_sigma, (sigma, corner.name, unit), key=lambda entry: entry[0])
                     break
-                tolerance = min(tolerance, model.bus_tolerance(corner, bus, budget.systematic_dnl))
+                spreads.append(model.spread(corner, bus, codes[corner.name], sigmas, draws,
+                                            offset=offsets[corner.name])["dnl_draws"])
                 if drop is None:
                     drop = top - bus["obus_high"]
+            if not missed:
+                dnl = pooled_quantile(spreads)
+                least = min(least, (dnl, unit), key=lambda entry: entry[0])
+                missed = violations(kit, {"dnl_95_of_samples_lsb": dnl}, budget)
         except (SizeError, TableError):
             failures.update(["model"])
             continue
         if missed:
             failures.update(missed)
             continue
-        feasible.append((tolerance, area, drop, unit))
+        feasible.append((area, drop, unit))
     if not feasible:
         binding = failures.most_common(1)[0][0] if failures else "model"
         closest = ""
-        if least_sigma[2] is not None:
-            closest = f"; the least unit sigma at a corner was {least_sigma[0] * 100:.2f} percent, at {least_sigma[1]}"
+        if least[1] is not None:
+            closest = (f"; the least 95th percentile was {least[0]:.3f} LSB, with {least[1].nf} fingers of "
+                       f"{least[1].w:g}/{least[1].l:g} um")
         missed = ", ".join(f"{name} by {count}" for name, count in failures.most_common())
-        raise BudgetError(f"no ladder unit of {kit} meets the unit sigma of {budget.unit_sigma * 100:g} percent with "
-                          f"{budget.headroom:g} V of headroom "
+        raise BudgetError(f"no ladder unit of {kit} keeps the 95th percentile of the worst DNL of {SAMPLES} samples "
+                          f"within {budget.dnl_limit:g} LSB with {budget.headroom:g} V of headroom "
                           f"and a W/L of at least {least_aspect(kit):g} (candidates missed {missed}{closest})", binding)
     return with_unit(devices, pick_unit(feasible))
 
 
-def pick_unit(feasible, share=TOLERANCE_SHARE):
-    """The unit of least area, then least drop, among entries (tolerance, area, drop, unit) whose tolerance is at
-    least share of the largest."""
-    best = max(entry[0] for entry in feasible)
-    tolerant = [entry for entry in feasible if entry[0] >= share * best]
-    return min(tolerant, key=lambda entry: (entry[1], entry[2]))[3]
+def pick_unit(feasible):
+    """The unit of least area, then least drop, among entries (area, drop, unit)."""
+    return min(feasible, key=lambda entry: (entry[0], entry[1]))[2]
+
+
+# The replicas hold damp near vmar where the dump device carries the most, whatever its size, so damp is met by
+# the margin: a wider follower sits lower below its threshold and lifts vmar.
+MARGIN_FINGERS = (1, 2, 4)  # times the default follower's fingers
 
 
 def choose_dump_cascode(technology, devices, budget, order):
+    """cg_dump, with its replica, and the narrowest margin follower that keep damp at or above the floor at every
+    corner, choosing the cg_dump that puts the output bus lowest at ss, then the least area. The replica sets the
+    output bus at codes -1 and +1 a VSG of the dump device above vmar, so a wider cg_dump leaves the ladder more
+    headroom. Candidates are ranked at ss and then held at every corner, best first."""
     failures = {}
-    for candidate in cascode_candidates(technology.name, "cg_dump"):
-        trial = {**devices, "cg_dump": candidate}
-        model = Divider(technology, trial)
-        try:
-            missed = [name for corner in order
-                      for name in violations(technology.name,
-                                             {"damp_v": model.dump_gate(corner, model.output_bus(corner)["obus_low"])},
-                                             budget)]
-        except (SizeError, TableError) as error:
-            failures.setdefault("model", str(error))
-            continue
-        if not missed:
-            return trial
-        failures.setdefault("damp", candidate)
-    raise BudgetError(f"no cg_dump of {technology.name} keeps the amplifier's output above {budget.damp_floor:g} V at "
-                      f"{(IREF - STEP) * 1e6:g} uA",
+    follower = devices["margin_follower"]
+    ranked = []
+    for position, candidate in enumerate(cascode_candidates(technology.name, "cg_dump")):
+        for scale in MARGIN_FINGERS:
+            trial = with_replicas({**devices, "cg_dump": candidate,
+                                   "margin_follower": replace(follower, nf=follower.nf * scale)})
+            model = Divider(technology, trial)
+            try:
+                bus = model.low_bus(order[0])
+                missed = violations(technology.name, {"damp_v": model.dump_gate(order[0], bus)}, budget)
+            except (SizeError, TableError) as error:
+                failures.setdefault("model", str(error))
+                continue
+            if missed:
+                failures.setdefault("damp", candidate)
+                continue
+            ranked.append((round(bus, 3), position, scale, candidate))
+            break
+    for _, _, first, candidate in sorted(ranked, key=lambda entry: entry[:3]):
+        for scale in [scale for scale in MARGIN_FINGERS if scale >= first]:
+            trial = with_replicas({**devices, "cg_dump": candidate,
+                                   "margin_follower": replace(follower, nf=follower.nf * scale)})
+            model = Divider(technology, trial)
+            try:
+                missed = [name for corner in order
+                          for name in violations(technology.name,
+                                                 {"damp_v": model.dump_gate(corner, model.low_bus(corner))}, budget)]
+            except (SizeError, TableError) as error:
+                failures.setdefault("model", str(error))
+                continue
+            if not missed:
+                return trial
+            failures.setdefault("damp", candidate)
+    raise BudgetError(f"no cg_dump of {technology.name} with a margin follower of up to "
+                      f"{follower.nf * MARGIN_FINGERS[-1]} fingers keeps the amplifier's output above "
+                      f"{budget.damp_floor:g} V at {(IREF - STEP) * 1e6:g} uA",
                       _binding(failures, ("damp",)))
 
 
@@ -956,7 +1118,8 @@ def _binding(failures, names):
 
 
 def size(technology, budget=Budget(), draws=DRAWS):
-    """Mirror, output cascode, ladder unit and dump cascode, in that order, each the least that meets its limits."""
+    """Mirror, switches, dump cascode with the margin, output cascode and ladder unit, in that order, each the best
+    that meets its limits; then every limit on the whole record."""
     order = sorted(corners(technology), key=lambda corner: {"ss": 0, "tt": 1}.get(corner.name, 2))
 
     # INPUTS
@@ -969,14 +1132,20 @@ def size(technology, budget=Budget(), draws=DRAWS):
     devices = starting_sizes(technology.name)
     devices = choose_mirror(technology, devices, budget, order)
     devices = choose_switches(technology, devices, budget, order)
-    devices = choose_output_cascode(technology, devices, budget, order)
-    devices = choose_unit(technology, devices, budget, order)
     devices = choose_dump_cascode(technology, devices, budget, order)
+    devices = choose_output_cascode(technology, devices, budget, order)
+    devices = choose_unit(technology, devices, budget, order, draws)
+    # Each step held its own limits on the sizes chosen before it, and a later step moves the buses, so every limit
+    # is held again on the whole record.
+    unit = ladder_unit(devices)
     for name, figures in predict(technology, devices, draws=draws).items():
-        if figures["dnl_worst_of_samples_lsb"] > budget.dnl_samples:
-            raise BudgetError(f"the sizing of {technology.name} gives a median worst DNL of "
-                              f"{figures['dnl_worst_of_samples_lsb']:.3f} LSB "
-                              f"over {SAMPLES} samples at {name}, above {budget.dnl_samples:g} LSB", "dnl_samples")
+        missed = violations(technology.name, {**figures, "unit_aspect": width(unit) / unit.l,
+                                              "gate_area_um2": gate_area(devices)}, budget)
+        if missed:
+            raise BudgetError(f"the sizing of {technology.name} misses {', '.join(missed)} at {name} once every device "
+                              f"is chosen (95th percentile of the worst DNL of {SAMPLES} samples "
+                              f"{figures['dnl_95_of_samples_lsb']:.3f} LSB, n0 {figures['n0_v']:.3f} V, damp "
+                              f"{figures['damp_v']:.3f} V)", missed[0])
     return devices
 
 
@@ -1000,7 +1169,8 @@ LIMITS_OF_THE_MODEL = [
     "each code alone. "
     "BSIM4 (SKY130) divides with an error of 1 to 2 percent of a leg's current that the model does not hold.",
     "The mirror's gain error at low current comes from the tables' gds at VDS = VDD/2, scaled by length beyond 4 um.",
-    "vcas is the dac bench's at each corner, not a solution of the bias devices.",
+    "vcas and vmar are solved from the bias devices with their bulks at vdd, while the replicas' bulk is vddf, "
+    "some 0.1 V lower at ss with the amplifier's current through filter_res.",
     "The amplifier enters only through the threshold mismatch of its input pair and mirror load, as a "
     "random difference "
     "of the bus terminals. Its gain and settling are not modelled.",
@@ -1019,14 +1189,15 @@ def report(technology, devices, budget=None, mode="size", source=None, draws=DRA
         "unit_sigma_percent": max(entry["unit_sigma_percent"] for entry in predictions.values()),
         "headroom_v": min(entry["headroom_v"] for entry in predictions.values()),
         "dnl_worst_of_samples_lsb": max(entry["dnl_worst_of_samples_lsb"] for entry in predictions.values()),
+        "dnl_95_of_samples_lsb": max(entry["dnl_95_of_samples_lsb"] for entry in predictions.values()),
         "bus_offset_dnl_lsb": max(entry["bus_offset_dnl_lsb"] for entry in predictions.values()),
     }
     budget_entry = None
     if budget is not None:
-        budget_entry = {"unit_sigma_percent": budget.unit_sigma * 100,
+        budget_entry = {"unit_sigma_percent": budget.unit_sigma * 100 if math.isfinite(budget.unit_sigma) else None,
                         "mirror_sigma_percent": budget.mirror_sigma * 100,
                         "headroom_v": budget.headroom, "damp_floor_v": budget.damp_floor,
-                        "dnl_samples_lsb": budget.dnl_samples, "mirror_error_percent": budget.mirror_error * 100,
+                        "dnl_limit_lsb": budget.dnl_limit, "mirror_error_percent": budget.mirror_error * 100,
                         "switch_drop_mv": budget.switch_drop * 1e3, "least_aspect": least_aspect(kit),
                         "gate_area_um2": budget.area}
     return {
@@ -1055,11 +1226,13 @@ def markdown(summary):
     areas = summary["gate_area_um2"]
     if summary["budget"]:
         budget = summary["budget"]
-        lines += [f"Budget: unit current sigma at most {budget['unit_sigma_percent']:g} percent, n0 at least "
+        sigma = ("" if budget["unit_sigma_percent"] is None
+                 else f"unit current sigma at most {budget['unit_sigma_percent']:g} percent, ")
+        lines += [f"Budget: {sigma}n0 at least "
                   f"{budget['headroom_v']:g} V below VDD, "
-                  f"damp at least {budget['damp_floor_v']:g} V, median worst DNL of "
+                  f"damp at least {budget['damp_floor_v']:g} V, 95th percentile of the worst DNL of "
                   f"{summary['monte_carlo']['samples']} samples at most "
-                  f"{budget['dnl_samples_lsb']:g} LSB, unit W/L at least {budget['least_aspect']:g}, mirror gain sigma "
+                  f"{budget['dnl_limit_lsb']:g} LSB, unit W/L at least {budget['least_aspect']:g}, mirror gain sigma "
                   f"at most {budget['mirror_sigma_percent']:g} percent "
                   f"and gain error at most {budget['mirror_error_percent']:g} percent, sign switch drop at most "
                   f"{budget['switch_drop_mv']:g} mV at full scale, "
@@ -1069,7 +1242,8 @@ def markdown(summary):
     lines += [f"Gate area {areas['cell']:.0f} um2 ({areas['ladder']:.0f} um2 in the ladder and its dummies, "
               f"{areas['sign']:.0f} um2 in the "
               f"common-gate devices and the sign circuit). vcas {summary['vcas_v'][0]:g} to "
-              f"{summary['vcas_v'][1]:g} V. "
+              f"{summary['vcas_v'][1]:g} V. 95th percentile of the worst DNL of {summary['monte_carlo']['samples']} "
+              f"samples, all corners: {summary['worst']['dnl_95_of_samples_lsb']:.3f} LSB. "
               f"Monte Carlo of {summary['monte_carlo']['draws']} draws, seed {summary['monte_carlo']['seed']}.", ""]
     lines += ["| Device | Type | W (um) | L (um) | nf | units |", "|---|---|---|---|---|---|"]
     for role in ("leg2_upper", "cg_out", "cg_dump", "mirror_in", "sign_p", "sign_n"):
@@ -1097,7 +1271,7 @@ def markdown(summary):
                   "between buses (LSB) | "
               "Bus difference for 0.05 LSB (mV) | Amplifier offset sigma (mV) | DNL mean (LSB) | Step sigma, "
               "largest (LSB) | "
-              "DNL, median worst of 40 (LSB) | DNL, median worst of 120 (LSB) | Missed |",
+              "DNL, median worst of 40 (LSB) | DNL, 95th percentile of the worst of 40 (LSB) | Missed |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, entry in summary["corners"].items():
         lines.append(f"| {name} | {entry['lsb_ua']:.3f} | {entry['fullscale_pos_ua']:.2f} | "
@@ -1105,7 +1279,7 @@ def markdown(summary):
                      f"{entry['bus_offset_dnl_lsb']:.3f} | {entry['bus_tolerance_mv']:.1f} | "
                      f"{entry['amplifier_offset_sigma_mv']:.1f} | "
                      f"{entry['dnl_mean_lsb']:.3f} | {entry['dnl_sigma_lsb']:.3f} | "
-                     f"{entry['dnl_worst_of_corner_lsb']:.3f} | {entry['dnl_worst_of_samples_lsb']:.3f} | "
+                     f"{entry['dnl_worst_of_corner_lsb']:.3f} | {entry['dnl_95_of_corner_lsb']:.3f} | "
                      f"{', '.join(entry['missed']) or 'none'} |")
     lines += ["", "Limits of the model:", ""] + [f"- {text}" for text in summary["limits_of_the_model"]]
     return "\n".join(lines) + "\n"

@@ -45,7 +45,7 @@ make test   # run the tests (needs make first)
 
 `haultrim loopcheck signoff/trim_sky130.toml build/signoff/trim_sky130/spec/loop` holds the runs of a loop bench folder word for word against the model. The folder must hold exactly one run for each target and corner of the configuration's loop rows. The command exits with 1 when a run disagrees, and with 2 when a run is missing, a run is not one of the rows' (another target or another corner), or a run can't be read.
 
-With `--bench loop_edge --transfers build/signoff/trim_sky130/spec/dac --trips build/signoff/trim_sky130/spec/values.csv` it holds the edge rows' runs against the model on each corner's measured divider and comparator trip point, error_lsb included (Trim counter and loop model, "The model at the edges"). `--bench loop_ripple` with the same options does so for the ripple row's runs; the model has no supply, so they agree only where the ripple moves no decision, and `make predictions` runs it on the SG13G2 runs only (`haultrim:ripple-model` in `signoff/pending`).
+With `--bench loop_edge --transfers build/signoff/trim_sky130/spec/dac --trips build/signoff/trim_sky130/spec/values.csv` it holds the edge rows' runs against the model on each corner's measured divider and comparator trip point, error_lsb included (Trim counter and loop model, "The model at the edges"). `--bench loop_ripple` with the same options does so for the ripple row's runs; the model has no supply, so they agree only where the ripple moves no decision, and `make predictions` runs it on the ripple runs of both kits.
 
 `haultrim guardring build/layout/sky130/ht_comparator.gds` checks the substrate guard ring of the comparator. It exits with 0 when the ring is closed and contacted on every side around every gate, 1 when it is not, and 2 when the file or cell can't be read. The cell is ht_comparator unless `--cell` names another, so the divider is checked by `haultrim guardring build/layout/sky130/ht_dac.gds --cell ht_dac`.
 

@@ -14,13 +14,13 @@ ht_dac divides the reference current Iref (20 uA, sourced into `iref`) in eighth
 
 The topology is written in `haultrim/netlist.py` and the sizes in `sizing/KIT/ht_dac.toml`.
 
-- **Ladder.** Every ladder device is one unit, with its gate at vss and its bulk at the filtered rail vddf (below). iref feeds the top node, each node has a 2M leg (an upper unit over a pair of switch units) and a series unit to the next node, and the last node ends in a termination leg of two units to the dump bus. A switch unit is on with its gate at vss, like every ladder gate, and off at vdd. The division is then exact in any region of operation, as long as the output bus (obus) and the dump bus (dbus) sit at the same potential.
+- **Ladder.** Every ladder device is one unit, with its gate at vss and its bulk at the filtered rail vddf (below). A PMOS copy of Iref feeds the top node n0, each node has a 2M leg (an upper unit over a pair of switch units) and a series unit to the next node, and the last node ends in a termination leg of two units to the dump bus. A switch unit is on with its gate at vss, like every ladder gate, and off at vdd. The division is then exact in any region of operation, as long as the output bus (obus) and the dump bus (dbus) sit at the same potential.
 - **Bus devices.** obus leaves through a PMOS common-gate device whose gate is at vcas, and dbus through a second one whose gate (damp) is driven by the bus amplifier.
-- **Bus amplifier.** A two-stage amplifier makes dbus follow obus: an NMOS pair with a PMOS mirror load, then a PMOS common-source stage with an NMOS sink, compensated by a MIM capacitor between the two stages' outputs.
+- **Bus amplifier.** A two-stage amplifier makes dbus follow obus: an NMOS pair with a PMOS mirror load, then a PMOS common-source stage with an NMOS sink, compensated by a MIM capacitor between the two stages' outputs. Its tail (2.5 uA) and sink (5 uA on SKY130) are copies of Iref, and its load and second stage sit on the filtered rail.
 - **Sign circuit.** With b3 = 0 a transmission gate passes the output bus current into iout. With b3 = 1 a second one passes it into the diode of a 1:1 NMOS mirror, whose output sinks the same current from iout, and an NMOS holds the mirror's gate at vss while b3 = 0.
-- **Bias.** Two equal long PMOS with their gates at vss each set a current. One feeds the NMOS diode whose gate (vbn) sets the amplifier's tail and sink, the other an NMOS in triode with its gate at vdd, whose drain gives vcas (0.12 to 0.17 V over the corners of both kits).
+- **Bias from Iref.** iref ends in an NMOS diode (ref_in, gate rin) with a second diode over it, and every bias current is a copy of it. One cascoded NMOS copy feeds a PMOS diode (vbp, held to vdd by a PMOS capacitor), whose PMOS copy sources 20 uA into n0. vcas comes from a replica of the bus devices: a PMOS copy feeds vrep, which a replica of the dump device with its gate at vmar holds where the output bus stands at codes -1 and +1, and a diode-connected replica of the output device sets vcas a VSG below it. vmar is the difference of two gate voltages at one current, rin less that of a wide NMOS follower. See Bias from Iref below.
 - **Code buffers.** Each of b3..b0 drives two inverters, so the cell takes plain logic levels and each switch pair gets both polarities.
-- **Filtered rail.** A PMOS with its gate at vss (filter_res, 2/2 um) feeds vddf from vdd, and an NMOS capacitor (filter_cap, two units of 4 fingers of 10/5 um, 400 um2 of gate) holds it to vss. vddf carries the nwell of the ladder, both bus devices and the PMOS halves of the sign switches, and supplies the code buffers, so the switches' gates at their high level come from it too. It carries only the buffers' switching charge and leakage, so it stands within about a millivolt of vdd before each decision, while a step of vdd reaches it with a time constant of about 50 ns at ss. At a word change the buffers draw the switch gates' charge from it: on the SKY130 schematic's dac_settle deck at ss (1.62 V, 125 C) vddf dipped by at most 43 mV and stood within 1.0 mV of vdd 450 ns after each change. A first rail, a 0.5/2 um PMOS with a quarter of the capacitor (100 um2), gave the same settle figure there (0.0172 LSB) but dipped by 142 mV and stood up to 4.8 mV low after 450 ns (scratch runs of that deck with each netlist), so the rail was enlarged. The amplifier and the bias stay on vdd. See Supply steps below.
+- **Filtered rail.** A PMOS with its gate at vss (filter_res, 4/2 um) feeds vddf from vdd, and an NMOS capacitor (filter_cap, two units of 4 fingers of 20/5 um on SKY130, 800 um2 of gate, and of 10/5 um on SG13G2, 400 um2) holds it to vss. vddf carries the nwell of the ladder, both bus devices, their replicas and the PMOS halves of the sign switches, and supplies the code buffers and the amplifier's load and second stage, so the switches' gates at their high level come from it too. The amplifier's 7.5 uA leave it below vdd by 0.05 V at tt and 0.10 V at ss on SKY130 (0.08 V at ss on SG13G2). At a word change the buffers draw the switch gates' charge from it: on the SKY130 schematic's dac_settle deck at ss (1.62 V, 125 C) vddf dipped by at most 43 mV and stood within 1.0 mV of vdd 450 ns after each change. A first rail, a 0.5/2 um PMOS with a quarter of the capacitor (100 um2), gave the same settle figure there (0.0172 LSB) but dipped by 142 mV and stood up to 4.8 mV low after 450 ns (scratch runs of that deck with each netlist), so the rail was enlarged. Those figures are of the rail before the amplifier moved onto it. The PMOS bias copies stay on vdd. See Supply steps below.
 
 ## Design choices
 
@@ -28,54 +28,96 @@ Most choices below were made on earlier versions of the cell, with ngspice DC op
 
 SG13G2 at ss (1.08 V, 125 C) sets the headroom. iout sits at 0.54 V, the sg13_lv_pmos needs 0.58 to 0.68 V of VSG between 2.5 and 17.5 uA even when wide, and the reference must keep about 0.15 V below vdd. So obus must lie between about 0.64 and 0.8 V, and the ladder may drop only about 0.15 V.
 
-- The ladder gates sit at vss, which gives the ladder the most overdrive there is, and needs no bias of its own. The output device's gate needs a small positive voltage instead, because with its gate at vss the dump device would need its gate below vss at the ends of the range. Both biases come from a branch of their own rather than from iref, because every microampere taken from iref would leave the divider and lower full scale.
+- The ladder gates sit at vss, which gives the ladder the most overdrive there is, and needs no bias of its own. The output device's gate needs a small positive voltage instead, because with its gate at vss the dump device would need its gate below vss at the ends of the range. The bias currents are copies of Iref (Bias from Iref below). A copy can't be taken from the ladder's input without taking current from the divider, so iref ends in an NMOS diode that takes all of Iref, and the ladder is fed by a PMOS copy.
 - A shared gate bias for both bus devices is not enough (design review R7), because the two carry 17.5 and 2.5 uA at the ends of the range. The amplifier's output must reach down to about 0.1 V to drive the dump device. A one-stage current-mirror amplifier reaches that far, but its gain of 50 to 100 left the buses 2 to 9 mV apart and the DNL at 0.07 to 0.18 LSB. So the amplifier has two stages.
 - The two stages' outputs lie within a threshold of each other on both kits, so a MOS capacitor between them stays near depletion. A PMOS capacitor compensated the SG13G2 amplifier, but the SKY130 amplifier oscillated rail to rail at about 20 MHz with it. A 10 by 10 um MIM capacitor is used instead, the only passive device in the cell. The settling bench below holds it, and with a 2 by 2 um capacitor (the fault small_miller_cap) the amplifier rings and the output current is 2.4 to 3.7 LSB off 450 ns after a word change on the SKY130 schematic.
-- The amplifier's offset moves dbus away from obus in every mismatch sample, so its input pair is 4/4 um and its mirror load and second stage are 4/2 um. With a 1/4 um pair and a 2/1 um load, the dac bench with 40 samples at each corner on the schematic put the buses up to 31.6 mV apart on SKY130 and 11.9 mV on SG13G2. The present sizes give 9.7 and 4.5 mV (`signoff sim signoff/trim_KIT.toml dac --schematic --corner tt,ss,ff --samples 40`, the sizing of commit e7624d8 against that of 71fa54e).
+- The amplifier's offset moves dbus away from obus in every mismatch sample. Its input pair is 8/4 um and its mirror load two fingers of 8/2 um, 32 um2 of gate each, and both work near weak inversion at 1.25 uA a side, so the load's threshold mismatch reaches the input about one for one. `haultrim size dac --predict` gives an offset sigma of 1.6 to 1.7 mV on SKY130 and 1.1 mV on SG13G2. In the sign-off run's 40 samples a corner (Results below) dbus - obus at code -1 spread with a sigma of 1.25 to 1.29 mV on the extracted SKY130 cell and 0.94 to 0.95 mV on the SG13G2 schematic, against 7.1 to 8.6 and 4.3 to 4.6 mV with the earlier 4/4 um pair and 4/2 um load, whose load sat in strong inversion on a smaller area.
 - The mirror is long (L = 10 um) so that its gain depends little on the difference between its diode's VDS and the output's VDS at VDD/2.
-- The SG13G2 ladder (PSP model) divides exactly once the buses are equal, within 0.1 percent. The SKY130 ladder (BSIM4 model) shows an error of 1 to 2 percent of a leg's current that depends on the unit's W/L and on the corner, so the SKY130 unit is wide (W/L = 32).
+- The SG13G2 ladder (PSP model) divides exactly once the buses are equal, within 0.1 percent. The SKY130 ladder (BSIM4 model) shows an error of 1 to 2 percent of a leg's current that depends on the unit's W/L, its length and the corner, so the SKY130 unit is wide (W/L = 32).
+- The SKY130 unit is two fingers of 16/1 um, 32 um2 of gate, four times the earlier four fingers of 4/0.5 um. The earlier unit met dnl_mc in the locked draw (0.224 LSB) but not in a second one (0.2587 LSB, draw 5813), and with this change's devices the extracted cell drew another 40 samples at ff whose worst was 0.297 LSB, in the MSB step of both signs. The sizer's 95th percentile of the worst of 120 samples (doc/sizing.md) puts the earlier unit at 0.271 LSB and this one at 0.140. Three other units were tried on the SKY130 schematic without mismatch (scratch copies of the dac deck): W/L 64 (two fingers of 32/1 um) gave a DNL of 0.10 LSB at tt with an MSB step of 0.90, W/L 32 at L = 2 um (two fingers of 32/2 um) gave what this unit gives within 0.3 percent of a step, and W/L 128 at L = 0.5 um gave 0.081 LSB at tt. W/L 32 at L = 1 um was kept.
+
+## Bias from Iref
+
+Design review W3 found both bias branches to be long PMOS with their gates at vss, so vcas ran from 0.067 to 0.164 V on SKY130 over corners and crossings, the amplifier's half-tail from 0.41 to 1.21 uA, and damp fell under the sizer's 0.1 V floor at slow and cold. The plan derives the bias from iref.
+
+- **A copy of Iref.** A device that copies the ladder's input current would take its share of Iref, which then leaves the divider. So iref ends in an NMOS diode (ref_in) under a second diode (ref_in_cas), and every bias current is a copy of it. A copy (ref_copy) under a cascode whose gate is the pin (ref_copy_cas) feeds a PMOS diode (ref_p, node vbp), and a PMOS copy of that (ref_feed) sources Iref into the ladder's top node n0. The pin stands at 1.22 to 1.33 V on SKY130 (1.62 to 1.95 V supply) and 0.61 to 0.63 V on SG13G2, which leaves the reference 0.40 V or more.
+- **Why the cascode.** SG13G2's thin-oxide NMOS copies work in weak inversion here, where the drain pulls the current up through DIBL: a copy at 0.6 V carried 21.7 uA against the diode's 20 uA at 0.29 V (one ngspice operating point, tt, 8 fingers of 8/8 um), and the ladder's current came out 8 to 16 percent high at tt and ff. The upper diode puts the copy's drain at the diode's own voltage, and the copy then carries 20.00 to 20.06 uA on SG13G2. On SKY130 the PMOS diode's gate stands as low as 0.44 V at ss, under the NMOS diode's 0.61 V, so the SKY130 cascode is wide and short and works as a switch, and the copy follows vbp: the feed came out 1.6 percent low at every corner, and ref_feed is 8.13 um a finger against ref_p's 8, which brings it to 19.93 to 19.98 uA.
+- **vcas from a replica.** A PMOS copy (rep_source, 5 uA) feeds vrep, which a replica of the dump device (rep_dump, one finger of cg_dump) with its gate at vmar holds at the level where the dump device carries 17.5 uA; a diode-connected replica of the output device (rep_out, the size of cg_out) carries rep_sink's 2.5 uA from vrep to vcas. At codes -1 and +1 the output device carries 2.5 uA and the dump device 17.5 uA, as the replicas do, so the output bus stands at vrep and damp near vmar there, at every corner.
+- **The margin.** vmar is rin less the gate voltage of a wide NMOS follower (margin_follower, 8 fingers of 4/1 um) at a copy of Iref (margin_sink). The follower sits below its threshold, so vmar is the reference diode's overdrive plus a few thermal voltages, which is what the amplifier's sink, a copy at the reference's density, needs to stay in saturation.
+- **The amplifier.** Its tail (2.5 uA) and sink (5 uA on SKY130, 2 fingers of the unit on SG13G2) are copies of Iref, so the amplifier's speed no longer follows the long PMOS of the earlier bias.
+- **A capacitor on vbp.** A PMOS capacitor (ref_cap, 128 um2) from vbp to vdd holds the PMOS copies' gate voltage through a step of vdd; with the amplifier on the filtered rail the output moved by 0.12 to 0.16 LSB within 5 ns of a 50 mV step without it and by 0.09 to 0.12 LSB with it, at tt, ss and ff of the SKY130 schematic (Supply steps below).
+
+Operating points of the dac bench's deck at code -1 without mismatch (a scratch copy of `signoff sim signoff/trim_KIT.toml dac --schematic --corner tt,ss,ff --samples 0` with the nodes printed), against `haultrim size dac --predict sizing/KIT/ht_dac.toml`:
+
+| Kit | Corner | rin (V) | vmar (V), bench / model | vcas (V), bench / model | damp at -1 and +1 (V) | damp, model (V) | ladder feed (uA) |
+|---|---|---|---|---|---|---|---|
+| sky130 | tt | 0.642 | 0.104 / 0.093 | 0.181 / 0.177 | 0.247, 0.201 | 0.171 | 19.98 |
+| sky130 | ss | 0.605 | 0.124 / 0.114 | 0.231 / 0.223 | 0.279, 0.207 | 0.201 | 19.93 to 19.98 |
+| sky130 | ff | 0.666 | 0.091 / 0.081 | 0.142 / 0.145 | 0.283, 0.222 | 0.174 | 19.97 |
+| sg13g2 | tt | 0.287 | 0.110 / 0.115 | 0.157 / 0.167 | 0.191, 0.126 | 0.133 | 19.96 to 20.02 |
+| sg13g2 | ss | 0.279 | 0.147 / 0.156 | 0.203 / 0.219 | 0.194, 0.160 | 0.173 | 19.70 to 19.88 |
+| sg13g2 | ff | 0.281 | 0.088 / 0.091 | 0.130 / 0.135 | 0.241, 0.107 | 0.108 | 20.14 to 20.21 |
+
+damp stays at or above 0.107 V at codes -1 and +1 at every locked corner of both kits, where the earlier bias left SG13G2 at 0.095 V at ss. `tests/test_size_dac.py` holds the model's rin within 30 mV and vmar, vcas and damp within a quarter of these figures (`tests/cases/dac_measured.json`).
 
 ## Layout
 
-The SKY130 layout is drawn by `haultrim/layout/` from Magic's device generators, with the floorplan in `haultrim/layout/dac.py`. Rows run from the rail's capacitor at the bottom, through the NMOS logic row (code buffers, NMOS halves of the sign switches, the mirror's off switch, amplifier tail and sink, bias NMOS), the amplifier's input pair and the sign mirror, to two nwells. The lower one, on vdd, holds the amplifier's load and second stage, both bias PMOS and the rail's PMOS. The upper one, on vddf and 1.6 um clear of the lower (the kit's nwell spacing is 1.27 um), holds a logic row (code buffers, PMOS halves of the sign switches, both bus devices, with the MIM capacitor to their left) and the ladder at the top. A floorplan row names its well net, a device whose bulk is not that net is refused, and consecutive rows of another well net start a new nwell. Tap rows lie between the device rows, and a closed p+ guard ring surrounds the cell.
+The SKY130 layout is drawn by `haultrim/layout/` from Magic's device generators, with the floorplan in `haultrim/layout/dac.py`. Rows run from the rail's capacitor at the bottom, through the NMOS logic row (code buffers, NMOS halves of the sign switches, the mirror's off switch, the reference's upper diode and cascode, and the NMOS copies: amplifier tail and sink, replica sink, margin follower and sink), the reference diode and its copy interleaved finger by finger in one row, the amplifier's input pair and the sign mirror, to two nwells. The lower one, on vdd, holds the PMOS diode of vbp, its copies into n0 and vrep, its capacitor and the rail's PMOS. The upper one, on vddf and 1.6 um clear of the lower (the kit's nwell spacing is 1.27 um), holds the amplifier's load and second stage, a logic row (code buffers, PMOS halves of the sign switches, both bus devices and their replicas, with the MIM capacitor to their left) and the ladder at the top. A floorplan row names its well net, a device whose bulk is not that net is refused, and consecutive rows of another well net start a new nwell. Tap rows lie between the device rows, and a closed p+ guard ring surrounds the cell.
 
 - **Ladder.** The 13 units take one row of equal slots between two off dummies (mxl). The MSB leg takes the three middle slots with its upper unit (mu2) in the centre, so its centroid and that of the other ten units lie on the row's centre. The other ten are placed in the order with the smallest worst step error under a linear gradient along the row. To first order that error is 0.33 LSB per unit of relative gradient per slot, and `tests/test_dac_layout.py` computes it from a nodal model of the ladder and checks that no exchange of two units lowers it.
 - **Sign mirror.** The two units of mirror_in and of mirror_out are placed in ABBA order between the two units of mirror_dummy, in equal slots, with the right half mirrored.
 - **Amplifier input pair.** Its two devices are placed side by side with a dummy at each end, the second one mirrored.
 
-Every port is labelled on metal2 in the top cell. The inner nets are labelled too, so that the dac bench can probe obus and dbus on the extracted netlist. The bounding box is 7367 um2, inside the design budget of 8000 um2 for the divider and sign circuit, and the extracted wiring adds 1081 fF (`signoff run signoff/trim_sky130.toml`, commit 5c1bcfa). `haultrim guardring build/layout/sky130/ht_dac.gds --cell ht_dac` finds every gate inside the ring.
+Every port is labelled on metal2 in the top cell. The inner nets are labelled too, so that the dac bench can probe obus and dbus on the extracted netlist. The bounding box is 72.8 by 183.0 um, 13330 um2, over the design budget of 8000 um2 for the divider and sign circuit, and ht_trim's is 23198 um2, over the stretch row area's 15000 um2 (`signoff run signoff/trim_sky130.toml` on the tree of this change). The bias from Iref added 18 devices and three rows, the ladder's unit is four times larger and the rail's capacitor twice; both misses stand in `signoff/pending` as `haultrim:area`. The extracted netlist's capacitors add up to 1769 fF. `haultrim guardring build/layout/sky130/ht_dac.gds --cell ht_dac` finds all 146 gates inside the ring. The earlier cell was 7367 um2 with the bias from vdd and 8556 um2 with the filtered rail.
 
 ## Results
 
-The SKY130 figures come from `signoff run signoff/trim_sky130.toml` on the extracted netlist (capacitance only), and the SG13G2 figures from `signoff run signoff/trim_sg13g2.toml` on the schematic, both on the tree of commit 5c1bcfa and each pinned to two cores. drc and lvs passed on the SKY130 layout in the same run. The mismatch rows give the worst of 40 samples at each corner.
+The SKY130 figures come from `signoff run signoff/trim_sky130.toml` on the extracted netlist (capacitance only), and the SG13G2 figures from `signoff run signoff/trim_sg13g2.toml` on the schematic, both on the tree of the change that took the bias from Iref (doc/sizing.md names the step), each pinned to two cores. drc, lvs and pex passed on the SKY130 layout in the same run, and the faults check caught all five planted faults. The mismatch rows give the worst of 40 samples at each corner.
 
 | Row | Limit | SKY130 tt | ss | ff | SG13G2 tt | ss | ff |
 |---|---|---|---|---|---|---|---|
-| dnl (LSB) | at most 0.25 | 0.025 | 0.030 | 0.071 | 0.067 | 0.048 | 0.086 |
-| dnl_mc (LSB) | at most 0.25 | 0.224 | 0.187 | 0.223 | 0.085 | 0.061 | 0.109 |
-| monotonic (LSB) | at least 0 | 0.975 | 0.970 | 0.982 | 0.984 | 0.978 | 0.987 |
-| monotonic_mc (LSB) | at least 0 | 0.776 | 0.813 | 0.777 | 0.953 | 0.950 | 0.942 |
-| step (uA) | 2.375 to 2.625 | 2.498 | 2.499 | 2.503 | 2.507 | 2.491 | 2.526 |
-| fullscale_pos (uA) | 16.625 to 18.375 | 17.49 | 17.46 | 17.53 | 17.60 | 17.37 | 17.86 |
-| fullscale_neg (uA) | 16.625 to 18.375 | 17.48 | 17.52 | 17.52 | 17.50 | 17.49 | 17.50 |
-| bus_match (mV) | at most 5 | 0.012 | 0.016 | 0.006 | 0.32 | 0.61 | 0.21 |
-| settle (LSB) | at most 0.1 | 0.017 | 0.021 | 0.0003 | 0.004 | 0.007 | 0.003 |
+| dnl (LSB) | at most 0.25 | 0.030 | 0.050 | 0.046 | 0.064 | 0.045 | 0.084 |
+| dnl_mc (LSB) | at most 0.25 | 0.098 | 0.081 | 0.127 | 0.085 | 0.062 | 0.110 |
+| monotonic (LSB) | at least 0 | 0.970 | 0.950 | 0.978 | 0.982 | 0.963 | 0.982 |
+| monotonic_mc (LSB) | at least 0 | 0.902 | 0.919 | 0.898 | 0.962 | 0.950 | 0.952 |
+| step (uA) | 2.375 to 2.625 | 2.490 | 2.481 | 2.496 | 2.498 | 2.450 | 2.543 |
+| fullscale_pos (uA) | 16.625 to 18.375 | 17.43 | 17.27 | 17.48 | 17.55 | 17.07 | 18.00 |
+| fullscale_neg (uA) | 16.625 to 18.375 | 17.43 | 17.46 | 17.46 | 17.43 | 17.23 | 17.60 |
+| bus_match (mV) | at most 5 | 0.36 | 2.13 | 0.22 | 1.01 | 2.29 | 0.60 |
+| settle (LSB) | at most 0.1 | 0.013 | 0.018 | 0.025 | 0.005 | 0.008 | 0.004 |
 
-With the filtered rail and the comparator's keepers, `signoff run` of both configurations on the tree of that change, pinned to two cores each, gave on SKY130 dnl 0.025, 0.030 and 0.071 LSB, dnl_mc 0.146, 0.122 and 0.221 LSB, monotonic_mc 0.860, 0.878 and 0.856 LSB, bus_match 0.012, 0.016 and 0.006 mV and settle 0.022, 0.021 and 0.0003 LSB at tt, ss and ff. Step, full scale, dnl and monotonic moved by at most 0.0002 uA and 0.00002 LSB. The rows with mismatch moved more, because the extracted cell draws another set of 40 samples once devices are added (inferred, as for the comparator, and not tested). On SG13G2 every row of the table moved by less than 0.0004 in its unit.
+With the bias from vdd and the earlier amplifier and unit the SKY130 cell gave dnl_mc 0.146, 0.122 and 0.221 LSB and bus_match 0.012, 0.016 and 0.006 mV. bus_match grew at ss on both kits (2.1 and 2.3 mV) because the amplifier now runs from vddf, 0.08 to 0.10 V below vdd there, and its first stage has less headroom. The stretch row supply_current gave 53.9 to 55.4 uA on SKY130 and 53.7 to 55.9 uA on SG13G2 in the same runs, against 6.9 to 23.5 uA before: the reference diode's copy into the PMOS diode and the PMOS copy into the ladder each carry 20 uA, the replica chain 5 uA and the margin 2.5 uA.
 
-- **Step and full scale.** By hand the step is Iref/8 = 2.5 uA and full scale 7 Iref/8 = 17.5 uA. Every step and full-scale figure above lies within 2.1 percent of that, and `tests/test_dac_bench.py` holds the SG13G2 schematic at tt to it within 3 percent. The largest departure is the SG13G2 positive full scale at ff, where the mirror's gain, the ratio of the two full scales, is 1.021.
+- **Step and full scale.** By hand the step is Iref/8 = 2.5 uA and full scale 7 Iref/8 = 17.5 uA. Every step and full-scale figure above lies within 2.9 percent of that, and `tests/test_dac_bench.py` holds the SG13G2 schematic at tt to it within 3 percent. The ladder's current is now a PMOS copy of Iref, and the largest departures are SG13G2's: at ss the copy falls from 19.87 to 19.70 uA as n0 rises with the code, because the PMOS copy has only 0.22 to 0.29 V across it at 1.08 V, and at ff it carries 20.15 to 20.21 uA and the sign mirror's gain adds 2.3 percent to the positive full scale.
 - **Bus terminals (R7).** The bench prints both terminals at codes -7, -1, +1 and +7, and bus_match is the largest difference among them.
-- **DNL with mismatch.** dnl_mc has the least margin of the rows. On SKY130 the worst sample lies at 0.224 LSB. The plan's budget expects 120 samples to stay under 0.25 LSB with a unit sigma of 1 percent, so this is about what it allows. The schematic with the same sizing (commit e7624d8) gave 0.133, 0.098 and 0.203 LSB at tt, ss and ff, because the extracted netlist numbers its devices in another order and draws other samples.
-- **A second draw.** `signoff sim signoff/trim_sky130.toml dac --corner ff --seed 5813` on the extracted cell of commit a38410e gave one sample over the limit: 0.2587 LSB at sample 58130020, with the other 39 from 0.015 to 0.197 LSB (median 0.091). The sample's worst step is the MSB transition, 1.253 LSB from magnitude 3 to 4 on both signs, against 1.066 and 1.071 LSB without mismatch at ff, so the MSB leg's units carry it. The amplifier plays no part here. The sample's bus gap is 1.5 mV, and the same deck with the dump cascode's gate driven by an ideal amplifier (bus gap 0.045 mV) gave 0.2590 LSB. Over the 40 samples the DNL and the bus gap correlate by 0.09. `haultrim size dac --predict sizing/sky130/ht_dac.toml` puts the largest step sigma at ff at 0.085 LSB and a median worst of 40 samples at 0.200 LSB, with the amplifier's 2.7 mV offset sigma worth almost nothing at ff (119.6 mV of bus difference for 0.05 LSB). The sample's MSB step lies 0.19 LSB, or 2.2 of those sigmas, above its nominal value. The draw is listed in `signoff/pending` until the divider sizing step meets it and the locked draw together. CI does not run it, because a random draw is a score and not a gate.
-- **Bus gap and full scale with mismatch.** These rows hold the cell without mismatch. Under mismatch the amplifier's offset leaves the buses up to 6.8 mV apart on SKY130 (sigma 1.4 mV) and 4.5 mV on SG13G2 (sigma 0.9 mV). The SKY130 case lies over the 5 mV of the DNL budget and is listed in `signoff/pending`. Full scale stays between 17.12 and 18.07 uA in every sample on both kits.
+- **DNL with mismatch.** The worst of the 120 SKY130 samples lies at 0.127 LSB, half of the limit, against 0.224 with the earlier unit in the locked draw. The sizer's 95th percentile of the worst of 120 samples for the drawn cell is 0.139 LSB on SKY130 and 0.074 on SG13G2, and its median worst of 40 lies within a factor of 0.55 to 0.89 of the bench's worst of 40 (doc/sizing.md, Checks against ngspice).
+- **A second draw.** The draw of the fourth review, `signoff sim signoff/trim_sky130.toml dac --corner ff --seed 5813`, on the extracted cell of this change gives a worst sample of 0.128 LSB (sample 58130037), and the row is met. On the earlier cell (commit a38410e) it gave one sample over the limit: 0.2587 LSB at sample 58130020, with the other 39 from 0.015 to 0.197 LSB (median 0.091). The sample's worst step is the MSB transition, 1.253 LSB from magnitude 3 to 4 on both signs, against 1.066 and 1.071 LSB without mismatch at ff, so the MSB leg's units carry it. The amplifier plays no part here. The sample's bus gap is 1.5 mV, and the same deck with the dump cascode's gate driven by an ideal amplifier (bus gap 0.045 mV) gave 0.2590 LSB. Over the 40 samples the DNL and the bus gap correlate by 0.09. `haultrim size dac --predict sizing/sky130/ht_dac.toml` puts the largest step sigma at ff at 0.085 LSB and a median worst of 40 samples at 0.200 LSB, with the amplifier's 2.7 mV offset sigma worth almost nothing at ff (119.6 mV of bus difference for 0.05 LSB). The sample's MSB step lies 0.19 LSB, or 2.2 of those sigmas, above its nominal value. That is why the unit was enlarged. CI does not run the draw, because a random draw is a score and not a gate.
+- **Bus gap and full scale with mismatch.** These rows hold the cell without mismatch. Under mismatch the amplifier's offset leaves the buses up to 5.3 mV apart on SKY130 (6.8 mV before) and 4.6 mV on SG13G2. The SKY130 case lies just over the 5 mV of the DNL budget and stays in `signoff/pending`. Full scale stays between 16.88 and 18.31 uA in every sample on both kits (17.12 to 18.07 uA before), because the PMOS copy that feeds the ladder and the NMOS copy under it add their mismatch.
 - **Wire resistance.** With ht_dac added to the resistance configuration, `signoff sim signoff/trim_sky130_rc.toml dac --corner tt,ss,ff` on the same layout gave a DNL of 0.027, 0.032 and 0.075 LSB with wire resistance extracted, against 0.025, 0.030 and 0.071 LSB with capacitance only. The 16 operating points of one corner took 5 to 10 minutes on one core, and in a CI run the configuration's stage grew from 197 to 510 s, so ht_dac is not part of the resistance configuration, and this check is a single run that is not repeated in CI.
-- **Faults.** half_2m_width, sign_mirror_size and small_miller_cap were caught in both runs, failing dnl, fullscale_pos and settle respectively.
+- **Faults.** half_2m_width, sign_mirror_size and small_miller_cap were caught in both runs, failing dnl, fullscale_pos and settle respectively. The patches of half_2m_width (SKY130) and small_miller_cap (both kits) were written again for the new records.
 
 ## Settling
 
 The counter changes the word at the falling edge of the 1 MHz loop clock and the comparator decides at the next rising edge, so the divider has 450 ns of the half period in the plan's budget. `benches/dac_settle.sp` steps the word once a microsecond through a search with b3 = 1 from the reset word 0000, a restart and a search with b3 = 0, and reads the output current 450 ns after each change against its value 20 ns before the next. The restart counts one period later, because the counter's start pulse holds for a whole period. The figure is the largest error in LSB.
 
 The transient integrates with Gear's method. With the trapezoidal rule, the current of the source that holds iout changed sign from one time point to the next after the restart word, by up to 9.5 uA either way, while every node stood still, and the figure read up to 7.5 LSB on SG13G2 at ff.
+
+**Recovery from the rail (design review W7).** At the zero codes the output device carries only leakage: at +0 (1000) the mirror's diode pulls ocas to 0.004 to 0.27 V, obus falls to 0.18 to 0.45 V and the amplifier's output damp rests at vss on both kits, and at -0 (0000) obus stays at iout's level with damp at 0.13 to 0.23 V (operating points of the dac deck, Bias from Iref above). The bench holds +0 for a whole period before +1 (words 1 and 2) and -0 for two periods before -1 (words 9 to 11), so its figure holds both recoveries. In the sign-off runs the error 450 ns after the step to +1 was 0.010, 0.018 and 0.025 LSB at tt, ss and ff on the extracted SKY130 cell and at most 0.0006 LSB on the SG13G2 schematic, and after the step to -1 at most 0.0032 and 0.0009 LSB.
+
+**Capacitor corners.** `signoff/caps_sky130.toml` and `signoff/caps_sg13g2.toml` add the locked ss and ff corners with the kit's passives low and high (SKY130 res and cap low or high; SG13G2 res, cap and hbt at bcs or wcs), run by hand: `signoff sim signoff/caps_sky130.toml dac_settle --corner ss_caplow,ss_caphigh,ff_caplow,ff_caphigh --samples 0 -j 2` on the extracted cell and `signoff sim signoff/caps_sg13g2.toml dac_settle --schematic --corner ss_bcs,ss_wcs,ff_bcs,ff_wcs --samples 0 -j 2`, both on the tree of this change:
+
+| Corner | settle (LSB) | +0 to +1 (LSB) | -0 to -1 (LSB) |
+|---|---|---|---|
+| SKY130 ss, capacitors low | 0.017 | 0.007 | 0.004 |
+| SKY130 ss, capacitors high | 0.036 | 0.036 | 0.001 |
+| SKY130 ff, capacitors low | 0.053 | 0.007 | 0.006 |
+| SKY130 ff, capacitors high | 0.015 | 0.015 | 0.001 |
+| SG13G2 ss, bcs | 0.0081 | 0.0002 | 0.0004 |
+| SG13G2 ss, wcs | 0.0081 | 0.0009 | 0.0002 |
+| SG13G2 ff, bcs | 0.0043 | 0.0010 | 0.0012 |
+| SG13G2 ff, wcs | 0.0043 | 0.0003 | 0.0000 |
+
+Every case meets the settle row. The worst is SKY130 ff with the capacitors low, 0.053 LSB at word 8 (+7), where the smaller Miller capacitor leaves the amplifier ringing longer. The recovery from +0 is slowest at ss with the capacitors high, 0.036 LSB. The SG13G2 figures at bcs and wcs agree to 1e-6 LSB, so the SG13G2 schematic's MIM capacitor does not follow the cap corner in these runs; why was not looked into.
 
 ## Supply steps
 
@@ -106,4 +148,65 @@ The step reaches the output through the junctions of every PMOS whose nwell is o
 
 Attempt 3 meets the row on both schematics, but with the nwell on iref the SKY130 dac_settle bench at ss (`signoff sim signoff/trim_sky130.toml dac_settle --schematic --corner ss --samples 0` with that netlist) read 0.064 LSB after 450 ns against 0.017 for the drawn cell, and 0.080 with only the ladder's nwell on iref; why the ladder settles more slowly with its bulk on iref was not analysed. Attempt 4 keeps the nwell at the potential of vdd in the steady state and gave 0.017 LSB there, and it is the one drawn: the filtered rail vddf of Circuit above, whose device and capacitor were then made four times larger, so that the time constant stays and the dip at a word change shrinks.
 
-**On the extracted cell.** The SKY130 layout with the filtered rail still ends 2.95 steps at 0100 with the ripple, 1.058, 1.058 and 1.091 LSB at tt, ss and ff (`signoff run signoff/trim_sky130.toml` on the tree of this change, pinned to two cores). On the extracted tt deck vddf moved by 2.0 mV in the first 2 ns while vdd fell 52 mV, and Vout still rose by up to 3.2 mV in the first 2 ns. On the extracted cell with the first, smaller rail (0.5/2 um and 100 um2), which moved 3.3 mV there, moving the amplifier's load and second stage to a clean source made the search end at 0011 (0.041 LSB), and moving the bias branches alone left it at 0100, so on the extracted cell the amplifier is what remains: at the edge its second stage's gate follows vdd through the load, and the Miller capacitor carries damp with it. A fifth attempt, on that cell, put the amplifier on the filtered rail as well, with a stronger rail device (2/1 um) and 400 um2 of capacitor: the extracted cell then ended at 0011 at tt and ss (0.042 and 0.049 LSB) but still at 0100 at ff (1.088 LSB), while the amplifier's current left the rail 64 to 86 mV below vdd. It was not taken. The amplifier needs an output that holds to vss at the edge (for example a Miller capacitor returned to a node referred to vss through a cascode in the first stage), which is part of sizing the amplifier in the divider sizing step. Whether the SG13G2 first stage has the headroom for such a cascode at ss was not checked. Until then the SKY130 row stays in `signoff/pending` with its figures.
+**On the extracted cell.** The SKY130 layout with the filtered rail still ends 2.95 steps at 0100 with the ripple, 1.058, 1.058 and 1.091 LSB at tt, ss and ff (`signoff run signoff/trim_sky130.toml` on the tree of this change, pinned to two cores). On the extracted tt deck vddf moved by 2.0 mV in the first 2 ns while vdd fell 52 mV, and Vout still rose by up to 3.2 mV in the first 2 ns. On the extracted cell with the first, smaller rail (0.5/2 um and 100 um2), which moved 3.3 mV there, moving the amplifier's load and second stage to a clean source made the search end at 0011 (0.041 LSB), and moving the bias branches alone left it at 0100, so on the extracted cell the amplifier is what remains: at the edge its second stage's gate follows vdd through the load, and the Miller capacitor carries damp with it. A fifth attempt, on that cell, put the amplifier on the filtered rail as well, with a stronger rail device (2/1 um) and 400 um2 of capacitor: the extracted cell then ended at 0011 at tt and ss (0.042 and 0.049 LSB) but still at 0100 at ff (1.088 LSB), while the amplifier's current left the rail 64 to 86 mV below vdd. It was not taken. The amplifier needs an output that holds to vss at the edge (for example a Miller capacitor returned to a node referred to vss through a cascode in the first stage), which was left to the divider sizing step.
+
+**With the bias from Iref.** The new bias put more on vdd: the PMOS diode of vbp and its copies into n0 and vrep. A deck of the divider alone at code -1 (0011 on the bench's pins, iout held at VDD/2) with vdd stepped down by 50 mV in 1 ns measures the largest rise of the output current within 2, 5 and 20 ns of the step, in LSB (scratch decks from `signoff sim signoff/trim_sky130.toml dac --schematic --samples 0`, tt, ss and ff):
+
+| SKY130 schematic | 2 ns | 5 ns | 20 ns |
+|---|---|---|---|
+| amplifier on vdd, rail filter_res 2/2 um, no capacitor on vbp | 0.16 to 0.32 | 0.23 to 0.32 | 0.23 to 0.32 |
+| amplifier on vddf, filter_res 2/2 um | 0.015 to 0.027 | 0.11 to 0.13 | 0.13 to 0.15 |
+| amplifier on vddf, filter_res 4/2 um | 0.025 to 0.037 | 0.12 to 0.16 | 0.15 to 0.18 |
+| as above, with the 128 um2 capacitor on vbp | 0.022 to 0.040 | 0.09 to 0.12 | 0.14 to 0.15 |
+| as above, with the rail's capacitor doubled to 800 um2 (drawn) | 0.015 to 0.026 | 0.07 to 0.09 | 0.10 to 0.12 |
+| the drawn cell, extracted | 0.038 to 0.044 | 0.044 to 0.096 | 0.14 to 0.17 |
+
+With the amplifier on vdd its Miller capacitor carries the first stage's output, which follows vdd, onto damp: on the ff deck damp fell 38 mV within 1 ns and dbus stood 38 mV under obus after 10 ns. A 256 um2 PMOS capacitor from the first stage's output to vdd made that worse at tt and ff, and moving the PMOS bias copies to a clean source without the capacitor on vbp moved the output the other way by up to 1.4 LSB, because the diode and its copies must share one supply. The amplifier's load and second stage therefore sit on vddf, whose device was made twice as wide (4/2 um) so that the amplifier's 7.5 uA drop 0.10 V at ss rather than 0.21 V, which had left the buses 22.6 mV apart at +7 on the SKY130 schematic at ss. On the SKY130 schematic the ripple case then ended at 0011 at tt, ss and ff (0.021 to 0.040 LSB, `signoff sim signoff/trim_sky130.toml loop_ripple --schematic`), and on SG13G2 at 0011 at every corner (0.0003 to 0.063 LSB). On the extracted cell the current also falls within the first 2 ns, by up to 0.088 LSB at ff, which the schematic does not show.
+
+On the extracted SKY130 cell the sign-off run ends the ripple case at 0011 at tt and ss (0.041 and 0.051 LSB) and at 0100 at ff (1.065 LSB), against 0100 at all three corners before. The ff run ends at 0100 without the ripple as well (the same deck with ripple_mv = 0, 1.065 LSB), and a filter_res of 4/3 or 4/4 um left it unchanged, so the ff miss is static: at ff the extracted divider sources 7.429 uA at 0011, 0.054 uA over the target's 7.375 uA, which puts Vout 0.54 mV past the target, while the comparator's trip point with both inputs behind 10 kOhm and 1 pF is +0.81 mV at ff (sourced_offset). The three steps are 0.95 percent short of 7.5 uA because of the BSIM4 ladder's division error at ff with this unit (Design choices above). The row stays in `signoff/pending` with these figures.
+
+## Slow and cold
+
+Design review W2 found that at SKY130 ss, -40 C and 1.62 V the sign gates lifted obus to 1.17 to 1.19 V and left the amplifier's NMOS input pair 25 to 30 mV of VDS, and asked that every device of the sign switches and the amplifier stay in saturation at both crossings of the plan. This is not met. A scratch configuration with the two crossings (ss_cold: ss, 1.62 V, -40 C; ff_hot_low: ff, 1.62 V, 125 C; SG13G2 at 1.08 V) ran the dac bench without mismatch on both schematics, and `signoff sim signoff/cross_sky130.toml dac --corner ss_cold --samples 40 -j 2` ran the extracted SKY130 cell with mismatch, both on the tree of this change:
+
+| Kit | Crossing | step (uA) | full scale - / + (uA) | bus gap (mV) | DNL (LSB) |
+|---|---|---|---|---|---|
+| SKY130 | ss_cold | 2.299 | 16.14 / 16.04 | 149.1 | 0.076 |
+| SKY130 | ff_hot_low | 2.492 | 17.46 / 17.43 | 0.9 | 0.032 |
+| SG13G2 | ss_cold | 2.444 | 17.12 / 17.09 | 0.8 | 0.049 |
+| SG13G2 | ff_hot_low | 2.494 | 17.44 / 17.47 | 1.7 | 0.036 |
+
+The extracted SKY130 cell at ss_cold misses step (2.300 uA), full scale (16.05 and 16.15 uA) and bus_match (149.8 mV) without mismatch as well, while its 40 samples keep dnl_mc at 0.142 LSB and monotonic_mc at 0.884 LSB. Two things fail there, both from the PMOS threshold at slow and cold:
+
+- **The amplifier.** The first stage's PMOS load needs 1.2 V of VSG, so with vddf at 1.54 V its output sits at 0.33 V, and the input pair's sources sit at 0.32 V under buses of 1.04 to 1.20 V: the pair has 10 mV of VDS. The second stage cannot lift damp far enough, and dbus stays 65 to 150 mV under obus. This is worse than the 25 to 30 mV that the review found with the earlier amplifier on vdd.
+- **The feed.** The PMOS diode of vbp needs 1.30 V of VSG, so vbp sits at 0.32 V, under the NMOS diode's 0.70 V, and the NMOS copy under it runs in triode: it carries 19.11 uA and the ladder 19.02 uA, 4.9 percent low.
+
+Attempts on the amplifier at ss_cold, each in a scratch copy of that deck with one change, gave the largest of dbus - obus at codes -7, -1 and +7:
+
+| Attempt | -7 (mV) | -1 (mV) | +7 (mV) |
+|---|---|---|---|
+| drawn (pair 8/4 um, load 2 fingers of 8/2 um, second stage 4 fingers of 8/2 um) | -149.9 | -65.5 | -149.1 |
+| 1. pair 4/8 um | -97.3 | -38.4 | -100.4 |
+| 2. load 2 fingers of 16/1 um | -154.6 | -72.0 | -158.3 |
+| 3. second stage 8 fingers of 8/1 um and load 2 fingers of 16/1 um | -55.9 | -9.0 | -58.9 |
+| 4. pair 1/8 um | -44.3 | -16.9 | -45.8 |
+| 5. attempts 3 and 4 together | -13.0 | -2.8 | -13.9 |
+
+The second stage alone 8 fingers of 8/1 um (without the wider load) settled in the other state, with damp at 1.50 V. Attempt 5 comes closest but still leaves 13 mV at full scale, over the 5 mV of bus_match, and it was not taken, because it changes the amplifier's offset, settling and supply rejection at the locked corners, which were not run with it. Meeting W2 needs an input stage that works with the buses a PMOS threshold below vdd at slow and cold, and an NMOS copy whose drain is held at the diode's level on SKY130 too. The miss stays in `signoff/pending` as `haultrim:slow-cold-starvation`.
+
+## The dump path on SG13G2
+
+`haultrim size dac` found no dump device on SG13G2 that kept damp at or above 0.1 V at ss while vcas came from vdd. With vcas from the replica chain it does, at every corner, and it writes a record (doc/sizing.md). On the drawn cell, operating points of the dac deck at 1.08 V (the same scratch configuration as above):
+
+| Corner | Code | dbus (V) | damp (V) | VSG of the dump device (V) | vmar (V) | dump switch VDS, m0 - dbus (V) |
+|---|---|---|---|---|---|---|
+| ss, 125 C | -7 | 0.668 | 0.377 | 0.291 | 0.147 | 0.028 |
+| ss, 125 C | -1 | 0.588 | 0.194 | 0.394 | 0.147 | 0.040 |
+| ss, 125 C | +1 | 0.559 | 0.160 | 0.399 | 0.147 | 0.047 |
+| ss, 125 C | +7 | 0.694 | 0.408 | 0.286 | 0.147 | 0.026 |
+| ss, -40 C | -7 | 0.709 | 0.242 | 0.467 | 0.067 | 0.019 |
+| ss, -40 C | -1 | 0.640 | 0.107 | 0.533 | 0.067 | 0.029 |
+| ss, -40 C | +1 | 0.624 | 0.089 | 0.536 | 0.067 | 0.032 |
+| ss, -40 C | +7 | 0.710 | 0.243 | 0.467 | 0.067 | 0.019 |
+
+The amplifier's sink, a copy of Iref at the reference's density, has damp as its VDS. It has 0.160 V or more at ss and 125 C, and 0.089 V at ss and -40 C at code +1, under the sizer's 0.1 V floor: vmar, the reference's overdrive plus the follower's distance below its threshold, falls to 0.067 V when cold. At -40 C the sink's weak-inversion saturation voltage, four thermal voltages, is 0.080 V, and the buses stand 0.6 mV apart at +1, so the amplifier still holds them. The ladder's dump switches work in triode by design, as every ladder device does. The slow-cold figure stays under the crossings study.

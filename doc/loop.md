@@ -99,9 +99,11 @@ With the keepers and Gear's method, and without the shunt, every edge run finish
 
 Once the filtered rail's device and capacitor were made four times larger, a whole sign-off run stopped once more, with keepers, Gear's method and the shunt: the locked run at -2.4 steps and ss at 2.50045 us, 0.45 ns into a rising clock edge, with no node outside the rails and the last steps doubling from 9 ps to 202 ps before the failure. The same deck finished with the largest step held to 1 ns (18 s against 15 s) or 0.5 ns (37 s), or with the clock bridge's thresholds moved, all at 0.6365 LSB, and stopped alike with Gear's second order. The transient's largest step is now 1 ns (`tran 2n 11.5u 0 1n`), a tighter setting, not an easier one. With it, all 30 SG13G2 loop runs of the locked, edge and ripple rows finished on the schematic, and all 30 on the extracted SKY130 block (`signoff sim CONFIG BENCH --corner tt,ss,ff --samples 0` for loop, loop_edge and loop_ripple in a copy of the tree of this change). SG13G2 at -6.05 steps and tt moved back to 1110 with 0.0005 LSB, the same decision 0.04 mV from the trip point. Whether the keepers and the shunt are still needed with the 1 ns step was not settled: copies without either ran their planted case to the end (below).
 
-These stops came and went with changes that should not matter to a decision, such as the size of a rail capacitor, so they point at the solver's step control near the clock bridges and the comparator's edges as much as at the circuit. The ten cases are kept as tests so that the next change shows whether it brings one back.
+These stops came and went with changes that should not matter to a decision, such as the size of a rail capacitor, so they point at the solver's step control near the clock bridges and the comparator's edges as much as at the circuit. The cases are kept as tests so that the next change shows whether it brings one back.
 
-`tests/test_loop_stops.py` runs the ten cases above from `tests/cases/loop_stops_sg13g2.toml`, whose sf corner and bcs passives are not corners of the specification, and holds each against the model. It applies the planted patch `tests/faults/loop_two_ns_step.patch` to a copy of the bench, whose run at -2.4 steps and ss must stop at 2.50045 us again. Two more planted patches, `tests/faults/comparator_without_keepers.patch` (a copy of the SG13G2 netlists) and `tests/faults/loop_without_shunt.patch` (a copy of the bench), stopped their cases (-6.7 steps at tt at 9.0003 us, -2.4 steps at ff at 8.00026 us) before the 1 ns step, and run them to the end with it. Their tests stand as expected failures, and the gap, that no test fails when either mend is taken out, stands in `signoff/pending` as `haultrim:stop-guards`. The earlier planted patch, which took Gear's method out of the bench, was removed, because with the keepers its copy ran to the end.
+When the divider took its bias from Iref, a whole run of the SG13G2 edge rows stopped again: 0.05 steps at ff at 10.0003 us, 0.3 ns into the falling clock edge at 10 us, long after the search had ended at 4 us, with no node outside the rails (the node voltages of the last points, read back with spicelib). The same deck finished, at 0.9516 to 0.9517 LSB, with the largest step at 0.5 ns, with gmin at 1e-13, under the trapezoidal rule, or with the shunt at 10 GOhm instead of 1 TOhm. The shunt is now 10 GOhm (`.option rshunt=1e10`), which draws at most 0.13 nA from a node at 1.32 V, 5e-5 of a step; a halved step would have doubled the run time of every loop transient. The case is the eleventh in `tests/test_loop_stops.py`, and the planted patch `tests/faults/loop_tera_shunt.patch` puts the shunt back to 1 TOhm in a copy of the bench, whose run must stop at 10.0003 us.
+
+`tests/test_loop_stops.py` runs the eleven cases above from `tests/cases/loop_stops_sg13g2.toml`, whose sf corner and bcs passives are not corners of the specification, and holds each against the model. It applies the planted patch `tests/faults/loop_two_ns_step.patch` to a copy of the bench, whose run at -2.4 steps and ss stopped at 2.50045 us; since the divider took its bias from Iref that copy runs all eleven cases to the end, and its test stands as an expected failure too. A plain test applies each of the three planted patches whose tests are expected failures, so a patch that no longer applied would fail there. Two more planted patches, `tests/faults/comparator_without_keepers.patch` (a copy of the SG13G2 netlists) and `tests/faults/loop_without_shunt.patch` (a copy of the bench), stopped their cases (-6.7 steps at tt at 9.0003 us, -2.4 steps at ff at 8.00026 us) before the 1 ns step, and run them to the end with it. Their tests stand as expected failures, and the gap, that no test fails when either mend is taken out, stands in `signoff/pending` as `haultrim:stop-guards`. The earlier planted patch, which took Gear's method out of the bench, was removed, because with the keepers its copy ran to the end.
 
 ## Model against the co-simulation
 
@@ -126,6 +128,18 @@ The rows loop_edge_error (targets -6.05, -0.05, 0.05 and 6.05 steps, the first k
 | 6.05 | 0111 | 0.947 / 0.961 / 0.960 | 0111 | 0.953 / 0.949 / 0.954 |
 | 2.95 with ripple | 0100 | 1.058 / 1.058 / 1.091 | 0011 | 0.055 / 0.053 / 0.056 |
 | 2.95 with ripple, commit 3e43bc8 | 0100 | 1.058 / 1.057 / 1.091 | 0100 | 1.052 / 1.048 / 1.053 |
+
+Once the divider took its bias from Iref (doc/dac.md, Bias from Iref), the same rows in `signoff run` of both configurations on the tree of that change, the SKY130 block extracted and SG13G2 on the schematic:
+
+| Target (steps) | SKY130 error_lsb tt / ss / ff | SG13G2 error_lsb tt / ss / ff |
+|---|---|---|
+| -6.05 | 0.914 / 0.852 / 0.933 | 0.966 / 0.774 / 0.144 |
+| -0.05 | 0.961 / 0.966 / 0.949 | 1.011 / 0.982 / 1.050 |
+| 0.05 | 0.963 / 0.970 / 0.947 | 0.943 / 0.930 / 0.952 |
+| 6.05 | 0.923 / 0.933 / 0.935 | 0.925 / 0.846 / 0.991 |
+| 2.95 with ripple | 0.041 / 0.051 / 1.065 | 0.035 / 0.0002 / 0.063 |
+
+The SKY130 ripple case now ends at 0011 at tt and ss. At ff it ends at 0100 with or without the ripple, a static miss: the extracted divider sources 7.429 uA at 0011, which leaves Vout 0.54 mV past the target, under the comparator's trip point of +0.81 mV there (doc/dac.md, Supply steps). SG13G2 at -0.05 steps misses at tt and ff as before, set by the sign mirror's +0 to +1 step of 1.064 and 1.084 steps; at ss the step is 1.045 and the case is met. SG13G2 at 6.05 steps and ff ends 0.991 LSB from the target, within the row by 0.009 LSB, because the ladder's PMOS copy of Iref carries 20.14 to 20.21 uA there.
 
 What sets each miss:
 
@@ -166,6 +180,6 @@ The residual at -0.05 steps is about the step less 0.05, so it needs a step unde
 
 ### The model at the edges
 
-`haultrim loopcheck CONFIG FOLDER --bench loop_edge --transfers DAC_FOLDER --trips VALUES_CSV` holds the model against the edge runs. At each corner the model takes the divider measured by the same sign-off run's dac bench without mismatch (the bench prints the current sunk at each word as sunk_ua_WWWW) and the comparator's sourced_offset from its values.csv as the trip point. The bench must end on the same words after every edge and with error_lsb within 0.01 LSB of the model's. A decision that the model finds within 0.25 mV of the trip point may go either way, so the bench may agree with the search at the trip point or at either end of that margin. `make predictions` runs it on both sign-off runs. On the dac and loop_edge runs of `signoff sim CONFIG BENCH --corner tt,ss,ff --samples 0` on the tree of this change, with the trip points of the CI run of commit 3e43bc8, every target of both kits agreed at every corner, with error_lsb within 0.004 LSB. SG13G2 at tt and -6.05 steps agreed only through the margin, because its decision at 1110 lies 0.04 mV from the trip point. SKY130 at ff and -6.05 steps holds the trip point's sense. The model stops at 1110 with Vout 0.67 mV short of the target, as the bench does, because the trip point is +0.80 mV, and with the sign reversed or without the trip point it would go on to 1111. The ripple row runs as the bench loop_ripple. `--bench loop_ripple` holds its runs against the model in the same way, although the model has no supply, so they agree only where the ripple moves no decision. `make predictions` runs it on the SG13G2 runs, which agree at every corner. On the extracted SKY130 runs it fails at ss, where the bench ends at 0100 with 1.058 LSB and the model at 0011 with 0.0485 LSB, and at tt and ff the model's last decision lies within the 0.25 mV margin of the trip point, so the bench's 0100 passes there. Those runs stay out of `make predictions`, and the miss stands open as `haultrim:ripple-model`. `tests/test_loop_cosim.py` holds ripple runs that end as the model does, one carried a word on, and a garbled ripple folder name, which must pass, fail and be an error.
+`haultrim loopcheck CONFIG FOLDER --bench loop_edge --transfers DAC_FOLDER --trips VALUES_CSV` holds the model against the edge runs. At each corner the model takes the divider measured by the same sign-off run's dac bench without mismatch (the bench prints the current sunk at each word as sunk_ua_WWWW) and the comparator's sourced_offset from its values.csv as the trip point. The bench must end on the same words after every edge and with error_lsb within 0.01 LSB of the model's. A decision that the model finds within 0.25 mV of the trip point may go either way, so the bench may agree with the search at the trip point or at either end of that margin. `make predictions` runs it on both sign-off runs. On the dac and loop_edge runs of `signoff sim CONFIG BENCH --corner tt,ss,ff --samples 0` on the tree of this change, with the trip points of the CI run of commit 3e43bc8, every target of both kits agreed at every corner, with error_lsb within 0.004 LSB. SG13G2 at tt and -6.05 steps agreed only through the margin, because its decision at 1110 lies 0.04 mV from the trip point. SKY130 at ff and -6.05 steps holds the trip point's sense. The model stops at 1110 with Vout 0.67 mV short of the target, as the bench does, because the trip point is +0.80 mV, and with the sign reversed or without the trip point it would go on to 1111. The ripple row runs as the bench loop_ripple. `--bench loop_ripple` holds its runs against the model in the same way, although the model has no supply, so they agree only where the ripple moves no decision. `make predictions` runs it on the SG13G2 runs, which agree at every corner. On the extracted SKY130 runs of the earlier divider it failed at ss, where the bench ended at 0100 with 1.058 LSB and the model at 0011 with 0.0485 LSB. With the bias from Iref the extracted SKY130 runs end as the model does at every corner, 0100 at ff included, so `make predictions` holds both kits' ripple runs. `tests/test_loop_cosim.py` holds ripple runs that end as the model does, one carried a word on, and a garbled ripple folder name, which must pass, fail and be an error.
 
 `tests/test_loop_cosim.py` holds the model's residual at -0.05 steps with a +1 step of 2.676 uA to the hand figure 1.0204 LSB (26.76 mV is 1.0704 steps, less 0.05), a trip point of 1.2 and 1.3 mV either side of the 1.25 mV that 2.95 steps has to spare, error_lsb 0.0099 and 0.0101 LSB from the model's on both sides, decisions 0.2 and 0.3 mV from the trip point on both sides, and missing or garbled transfers, trip points and error figures, a second trip point at one corner and a corner without a transfer, all of which must fail.

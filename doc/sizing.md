@@ -73,27 +73,6 @@ The delay budget was 5 ns until the first SKY130 trial from the present model. A
 
 The pair is kept within the lengths of the matching fit because shorter SKY130 nfets match worse than A_VT says (doc/matching.md).
 
-## Sizes
-
-The runs below are from commit 86250ca, `taskset -c 4 python3 -m haultrim.cli size dac --kit KIT` and the same with `--predict sizing/KIT/ht_dac.toml`. The default table now holds the committed bus amplifier (input pair 4/4 um, load and second stage 4/2 um, doc/dac.md), whose offset the model puts at 2.7 mV on SKY130 and 1.6 mV on SG13G2. The figures of the section above were made with the amplifier before it (1/4 um pair, 2/1 um load).
-
-| Kit | Device | Committed record | Chosen |
-|---|---|---|---|
-| sky130 | ladder unit | 4 fingers of 4/0.5 | 16 fingers of 6/3 |
-| sky130 | mirror_in, mirror_out | 2 units of 4/10 | 2 units of 4 fingers of 10/8 |
-| sky130 | cg_out | 4 fingers of 10/0.15 | 16 fingers of 10/0.5 |
-| sky130 | cg_dump | 8 fingers of 10/0.15 | 4 fingers of 1/0.15 |
-| sky130 | sign_p, sign_n | 4/0.15, 2/0.15 | 3 fingers of each |
-| sky130 | gate area (um2) | 531 | 6477, 4320 of it in the ladder |
-| sg13g2 | cg_dump | 8 fingers of 10/0.13 | none keeps damp at 0.1 V at ss |
-
-- SKY130 gives a record that meets every limit of the sizer, with a median worst DNL of 120 samples of 0.061, 0.049 and 0.085 LSB at tt, ss and ff. Its unit is set by the unit sigma of 1 percent.
-- For the committed SKY130 record the sizer predicts a unit sigma above 1 percent, a switch drop above 20 mV, and a median worst DNL of 120 samples of 0.196, 0.166 and 0.231 LSB, so it misses dnl_samples at ff. The extracted cell's worst of 40 samples was 0.224, 0.187 and 0.223 LSB (doc/dac.md), inside the 0.25 LSB row.
-- With the earlier amplifier the sizer chose the same SKY130 unit and stopped at dnl_samples (0.231 LSB at ff). The dac bench on a netlist of that choice gave a worst DNL of 40 samples of 0.190, 0.153 and 0.254 LSB against a predicted median worst of 40 of 0.129, 0.097 and 0.196 LSB, and its bus lay within 10 mV of the model (commit 0e90e6b, `signoff sim signoff/trim_sky130.toml dac --schematic --corner tt,ss,ff --samples 40` on a scratch worktree).
-- SG13G2 exits with damp at cg_dump (exit code 1, binding damp). The bench puts damp at 0.095 V at ss with the buses 0.61 mV apart, so the floor is soft there, but it is the sizer's budget and was not moved.
-
-The SKY130 records were not replaced by the sizer's choice. Its ladder alone holds 4320 um2 of gate in units of 16 fingers 3 um long, and the layout places the 13 units and two dummies in one row, so the cell could not be drawn inside the plan's budget of 8000 um2 for the divider and sign circuit, against 7367 um2 for the committed cell. The committed records meet every row of both configurations in simulation, and this is listed in `signoff/pending` under `haultrim:size-equations`.
-
 ## Caveats
 
 - The schematic's psrr was not held against the present model. On the extracted netlists it lies within 2 dB, lower on the hand sizing and at most 1.1 dB higher on the trial.
@@ -105,7 +84,7 @@ The SKY130 records were not replaced by the sizer's choice. Its ladder alone hol
 
 # Divider sizing
 
-`haultrim size dac` sizes ht_dac from the same tables and matching coefficients. It chooses the sign mirror, the sign switches, the output cascode (cg_out), the ladder unit and the dump cascode (cg_dump), in that order, and takes the bus amplifier, the bias and the code buffers from the default table in `haultrim/size/dac.py`. Every figure is predicted at the corners of the kit's locked specification, with Iref at 20 uA and iout at VDD/2 as in the dac bench.
+`haultrim size dac` sizes ht_dac from the same tables and matching coefficients. It chooses the sign mirror, the sign switches, the dump cascode (cg_dump) with the margin follower, the output cascode (cg_out) and the ladder unit, in that order, and takes the bus amplifier, the bias devices and the code buffers from the default table in `haultrim/size/dac.py`, with the replicas of both bus devices following cg_out and cg_dump. Every figure is predicted at the corners of the kit's locked specification, with Iref at 20 uA and iout at VDD/2 as in the dac bench.
 
 ```
 python3 -m haultrim.cli size dac --kit sg13g2                                        # build/size/sg13g2/ht_dac.toml, .json, .md
@@ -116,32 +95,32 @@ python3 -m haultrim.cli size dac --kit sky130 --predict sizing/sky130/ht_dac.tom
 
 The ladder is solved in the pseudo-voltage form of Bult and Geelen. A unit with its gate at vss carries F(source) - F(drain), where F is the table's current at the terminal's VSG and at its VSB, the terminal's distance from vdd. The tables hold a body sweep for this, ID/W at VSB from 0 to 3/4 VDD in eighths of VDD, and F is interpolated in its logarithm along VSB. The ladder is then a linear network of equal conductances in F, and with both bus terminals at one F it divides Iref exactly in eighths at any potential. The node potentials follow from F, which gives n0 and the ladder's drop above the output bus.
 
-- Mismatch. A unit's current sigma is the root sum of squares of its beta sigma and its threshold sigma times the sensitivity of F(source) - F(drain) to a common shift, taken at the potentials of the unit's own terminals. The Monte Carlo draws every unit's conductance, the mirror's beta and threshold and one offset of the bus amplifier, 20000 draws from seed 8101. The offset sigma is that of the input pair and of the mirror load referred to the input by the ratio of their gm/ID, each side at half of the bias branch's current. The offset moves the dump bus's F by the unit's dF/dV at the bus level of each code and sign, because the bus moves with the code and the ladder's end conducts more where the bus is high. The DNL figure is the median of the worst of 120 samples, the 40 samples at three corners of the dnl_mc row. The report also gives the median worst of 40, which is the one to hold against one corner of the dac bench.
+- Mismatch. A unit's current sigma is the root sum of squares of its beta sigma and its threshold sigma times the sensitivity of F(source) - F(drain) to a common shift, taken at the potentials of the unit's own terminals. The Monte Carlo draws every unit's conductance, the mirror's beta and threshold and one offset of the bus amplifier, 20000 draws from seed 8101. The offset sigma is that of the input pair and of the mirror load referred to the input by the ratio of their gm/ID, each side at half of the tail, a copy of Iref. The offset moves the dump bus's F by the unit's dF/dV at the bus level of each code and sign, because the bus moves with the code and the ladder's end conducts more where the bus is high. The DNL figure is the 95th percentile of the worst of 120 samples, the 40 samples at each of the three corners of the dnl_mc row, taken over the three corners' draws together: the level x at which the product over the corners of F(x) to the 40th power is 0.95, F being a corner's share of draws with a DNL of at most x. Each draw carries the mirror's gain at each code, the model's systematic error, at its own code. The report also gives the median worst of 40 at each corner, which is the one to hold against one corner of the dac bench, and the 95th percentile of the worst of 40.
 - Sign mirror. The gain at each code's current is 1 + (gds/ID)(VDD/2 - VGS) from the NMOS table, read at 4 um with the current and gds scaled by length for a longer device. The nominal DNL is that of an exact ladder with these gains on the positive half.
-- Output bus. cg_out is solved in the same form, F(obus) - F(ocas) with its gate at vcas, at every code of either sign, so it may work in saturation or in triode. ocas lies a switch drop above iout (VDD/2) for a negative code and above the mirror's diode for a positive one. The tables hold VDS = VDD/2, while cg_out works at 0.03 to 0.3 V, so F(obus) is scaled by exp(-(gds/ID)(VDD/2 - VDS)) from the table's gds/ID. Without this the short SKY130 cg_out of the hand sizing put the bus up to 0.12 V low. vcas is the dac bench's at code -7 on each corner, because the bias devices are longer than the tables and their solution lies 30 mV low on SKY130. A record whose bias differs from the default table is refused.
+- Output bus. cg_out is solved in the same form, F(obus) - F(ocas) with its gate at vcas, at every code of either sign, so it may work in saturation or in triode. ocas lies a switch drop above iout (VDD/2) for a negative code and above the mirror's diode for a positive one. The tables hold VDS = VDD/2, while cg_out works at 0.03 to 0.3 V, so F(obus) is scaled by exp(-(gds/ID)(VDD/2 - VDS)) from the table's gds/ID. Without this the short SKY130 cg_out of the hand sizing put the bus up to 0.12 V low. vcas is solved from the bias devices: rin from the reference diode at Iref, vmar from the margin follower at the margin sink's copy, vrep from the dump replica with its gate at vmar, and vcas a VSG of the output replica below vrep, every current a copy of Iref by W/L.
 - Sign switches. The drop of one transmission gate of the hand sizing (sign_p 4 um, sign_n 2 um, minimum length) is a table of ngspice figures, scaled by width. We read it back as v(ocas) - v(iout) at codes -1 and -7 from the dac bench's deck at every corner of both kits, and it agrees within 0.3 mV. The gate that ends at the mirror's diode is scaled by the ratio of the two gates' drops in the pseudo-voltage form. That form gives only 0.3 to 0.7 of the measured drop of these short switches, but it follows the change of common mode.
-- Dump cascode. cg_dump must carry 17.5 uA from the output bus's lowest level (codes -1 and +1) with its gate at or above 0.1 V, the lowest output of the bus amplifier. At the zero codes all of Iref goes to the dump bus, but no current reaches the output bus and the amplifier rests at its rail (doc/dac.md).
+- Dump cascode. cg_dump must carry 17.5 uA from the output bus's lowest level (codes -1 and +1) with its gate at or above 0.1 V, the lowest output of the bus amplifier. With the replicas the bus there stands a VSG of the dump device above vmar, so damp stays near vmar whatever the size, and the floor is met through the margin follower's width. At the zero codes all of Iref goes to the dump bus, but no current reaches the output bus and the amplifier rests at its rail; the dac_settle bench holds its recovery (doc/dac.md, Settling).
 
 The limits are:
 
 | Limit | Value | Binding name |
 |---|---|---|
-| unit current sigma, every unit at every corner | at most 1 percent | unit_sigma |
+| unit current sigma, every unit at every corner, only when asked for (`--sigma`) | none by default | unit_sigma |
 | n0 below VDD, left to the reference | at least 0.2 V | headroom |
 | cg_dump gate at 17.5 uA | at least 0.1 V | damp |
 | sign switch drop at full scale | at most 20 mV | switch_drop |
 | mirror gain sigma at full scale | at most 0.5 percent | mirror_sigma |
 | mirror gain error at full scale | at most 1.5 percent | mirror_error |
 | DNL from the mirror's gain at each code | at most 0.05 LSB | mirror_dnl |
-| DNL, median worst of 120 samples | at most 0.20 LSB | dnl_samples |
+| DNL, 95th percentile of the worst of 120 samples | at most 0.25 LSB | dnl |
 | unit W/L on SKY130 | at least 32 | aspect |
 | gate area of the cell | at most 8000 um2 | area |
 
-The 0.20 LSB leaves 0.05 LSB of the 0.25 LSB row to systematic errors. The SKY130 least W/L is the hand sizing's, because BSIM4 divides the SKY130 ladder with an error that falls as the unit widens (doc/dac.md), which the pseudo-voltage model does not hold.
+The DNL limit is the row's own 0.25 LSB at the 95th percentile, with the systematic error inside the draws (design review W4). The unit sigma of 1 percent was the first plan's budget and is no longer a limit: the hand sizing's unit spread by 3.7 percent and met the row, while a wide unit behind an amplifier with 8 mV of offset missed it. The SKY130 least W/L is the hand sizing's, because BSIM4 divides the SKY130 ladder with an error that depends on the unit's W/L (doc/dac.md), which the pseudo-voltage model does not hold.
 
 ## Search
 
-The mirror is the one of least VGS at full scale at ss that meets its limits, with L from 2 to 10 um in two units. The switches are the hand sizing's transmission gate repeated until the drop is met. cg_out is the one that gives the lowest output bus at full scale at ss, at least 0.5 um long because the tables hold VDS = VDD/2 and cg_out works at 0.1 to 0.3 V. The unit is the one of least gate area, then least drop, among those that meet the sigma, headroom and W/L at every corner and tolerate at least 90 percent of the largest bus difference that any of them tolerates. cg_dump is the smallest that keeps its gate above 0.1 V. Finally the DNL of the Monte Carlo is checked at every corner. When a step finds nothing, the command exits with 1 and names the limit that most candidates missed.
+The mirror is the one of least VGS at full scale at ss that meets its limits, with L from 2 to 10 um in two units. The switches are the hand sizing's transmission gate repeated until the drop is met. cg_dump, with its replica, is the one that puts the output bus lowest at ss, then the least area, among those that keep damp at or above 0.1 V at every corner with the margin follower at one, two or four times its default width; candidates are ranked at ss and then held at every corner. cg_out is the one that gives the lowest output bus at full scale at ss, at least 0.5 um long because the tables hold VDS = VDD/2 and cg_out works at 0.1 to 0.3 V. The unit is the one of least gate area, then least drop, among those that meet the headroom, the W/L and the area at every corner and whose 95th percentile of the worst DNL of 120 samples lies within 0.25 LSB; the DNL need not fall as the unit widens, so the candidates are taken in order of area and the first area with a unit that passes wins. Finally every limit is held again on the whole record at every corner. When a step finds nothing, the command exits with 1 and names the limit that most candidates missed.
 
 The plan's design budget holds the bus terminals within 5 mV for 0.05 LSB. Where the bus is high the ladder's end is in triode and few units tolerate that, so a difference of 5 mV is reported at the worse of the bus's lowest and highest level (DNL at 5 mV, and the difference that gives 0.05 LSB) and is not a limit. The random part of the difference enters the Monte Carlo through the amplifier's offset, at each code's own bus level.
 
@@ -156,7 +135,7 @@ The first model predicted a unit current sigma of 3.5, 2.8 and 3.2 percent (tt, 
 - Amplifier offset. The bench's bus difference spreads with a sigma of 7.1 to 8.6 mV on SKY130 and 4.3 to 4.6 mV on SG13G2, against 2.9 and 2.6 mV from the input pair alone. With the mirror load the model gives 6.8 to 7.9 mV and 3.7 to 4.0 mV.
 - DNL. The first model applied the amplifier's offset at the steepest bus level to every code. At ss on SKY130 that level is the +7 bus, where the ladder's end is in triode, while most codes sit 0.2 V lower. The offset is now applied at each code's own level.
 
-The measured figures of the hand sizings (`tests/cases/dac_measured.json`) are held by `tests/test_size_dac.py`, the unit sigma within a factor of 1.5 and the bus within 50 mV. The present model (commit 0e90e6b, `size dac --kit KIT --predict sizing/KIT/ht_dac.toml`) against the dac bench with mismatch, `taskset -c 2,3 signoff sim signoff/trim_KIT.toml dac --schematic --corner tt,ss,ff --samples 40 -j 2`:
+The measured figures of the hand sizings (`tests/cases/dac_measured.json`) are held by `tests/test_size_dac.py`, the unit sigma within a factor of 1.5 and the bus within 50 mV; the bus levels were measured again on the cells with the bias from Iref (Bias from Iref and the reported figures, below), and the unit sigma stays the earlier unit's, which the test sizes the unit to. The model of that time (commit 0e90e6b, `size dac --kit KIT --predict sizing/KIT/ht_dac.toml`) against the dac bench with mismatch, `taskset -c 2,3 signoff sim signoff/trim_KIT.toml dac --schematic --corner tt,ss,ff --samples 40 -j 2`:
 
 | Kit | Corner | obus at -7, -1, +1, +7, predicted (V) | obus, bench (V) | damp, predicted at 17.5 uA (V) | damp, bench at +1 (V) | DNL, median worst of 40, predicted (LSB) | DNL, worst of 40, bench (LSB) | DNL, first model (LSB) |
 |---|---|---|---|---|---|---|---|---|
@@ -172,37 +151,69 @@ The measured figures of the hand sizings (`tests/cases/dac_measured.json`) are h
 - The median DNL of a sample is 0.054, 0.076 and 0.085 LSB on the SKY130 bench and 0.070, 0.051 and 0.096 LSB on SG13G2. The model's mean is 0.070, 0.093 and 0.083 LSB and 0.040, 0.033 and 0.058 LSB. On SG13G2 the mirror's gain at 2.5 uA is low in the model (below), which the sample DNL carries.
 - SG13G2 misses the damp floor at ss and tt in the model (0.091 and 0.096 V) and at ss on the bench (0.095 V at +1), while the bench holds the buses within 0.46 mV there. The floor is that of the amplifier's sink in saturation, which the bench shows to be soft.
 
+## Bias from Iref and the reported figures
+
+The step that took the divider's bias from Iref (doc/dac.md, Bias from Iref) changed the model with it: vcas is solved from the bias devices instead of taken from a table of bench figures, the amplifier's tail is a copy of Iref, the replicas follow the bus devices, and the unit is bound by the 95th percentile of the worst DNL. Each figure that `size dac` reports is held by `tests/test_size_dac.py` against the cases in `tests/cases/dac_measured.json`, or is named here as not held:
+
+| Figure | Held against | Band | Case |
+|---|---|---|---|
+| obus at -7, -1, +1, +7 | dac bench without mismatch, every corner of both kits | 50 mV | `buses` |
+| rin, vmar, vcas | operating point of the dac deck at code -1 | 30 mV for rin, a quarter for the others | `bias` |
+| damp | the lower of damp at codes -1 and +1 in the same operating point | a quarter | `bias` |
+| unit current sigma | 100 copies of the earlier unit at the bench's potentials | a factor of 1.5 | `units` |
+| amplifier offset sigma | sigma of dbus - obus at code -1 over the sign-off run's 40 samples | a factor of 2 | `mismatch` |
+| DNL, median worst of 40 | worst of the sign-off run's 40 samples at the same corner | a factor of 2 | `mismatch` |
+| step and full scale | Iref/8 and 7 Iref/8 by hand | 5 percent, the rows' own band | none |
+
+Not held, and why:
+
+- **DNL without mismatch.** The model divides exactly and takes only the mirror's gain, so it gives 0.004 to 0.006 LSB on SKY130 against 0.030 to 0.050 LSB on the bench, whose BSIM4 ladder divides with an error of its own. It is reported because the nominal errors enter the Monte Carlo at their codes, and it is a lower bound.
+- **The 95th percentile of the worst of 120.** No bench run has 120 samples at a 95th percentile; the median worst of 40, which the same Monte Carlo gives, is held instead.
+- **n0 and the headroom.** Held only at tt on SKY130 with the earlier bias (within 10 mV, Checks against ngspice above); the PMOS copy that now feeds n0 is not in the model, which takes n0 as the ladder's top with Iref forced in.
+- **Settling.** Not modelled and not reported; the dac_settle bench holds it.
+
+These stand as `haultrim:reported-figures` in `signoff/pending` until n0 and the nominal DNL are held or dropped.
+
+The bench figures of the committed records against `haultrim size dac --kit KIT --predict sizing/KIT/ht_dac.toml` (20000 draws, seed 8101), from the sign-off runs of the tree of this change (doc/dac.md, Results):
+
+| Kit | Corner | Amplifier offset sigma, model (mV) | dbus - obus at -1, sigma of 40 samples (mV) | DNL, median worst of 40, model (LSB) | DNL, worst of 40, bench (LSB) |
+|---|---|---|---|---|---|
+| sky130 | tt | 1.64 | 1.25 | 0.086 | 0.098 |
+| sky130 | ss | 1.64 | 1.27 | 0.072 | 0.081 |
+| sky130 | ff | 1.69 | 1.29 | 0.103 | 0.127 |
+| sg13g2 | tt | 1.08 | 0.95 | 0.050 | 0.085 |
+| sg13g2 | ss | 1.10 | 0.95 | 0.044 | 0.062 |
+| sg13g2 | ff | 1.07 | 0.94 | 0.060 | 0.110 |
+
+The SKY130 bench is the extracted cell and the SG13G2 bench the schematic. The earlier amplifier's offset was 6.8 to 7.9 mV in the model and its bus difference 7.1 to 8.6 mV on the bench. The model's 95th percentile of the worst of 120 for the committed records is 0.140 LSB on SKY130 and 0.075 LSB on SG13G2. The earlier SKY130 hand sizing's DNL at ss above, 0.183 LSB, was of the earlier amplifier; the present cell gives 0.081 LSB there.
+
 ## Sizes
 
-Both runs are from commit 0e90e6b, `taskset -c 3 python3 -m haultrim.cli size dac --kit KIT`. Neither gives a record now, so the table gives the choice of each step up to cg_dump. The committed records are the hand sizing and were not changed.
+`taskset -c 6,7 python3 -m haultrim.cli size dac --kit KIT` on the tree of this change, 20000 draws, writes a record on both kits for the first time: the replica bias keeps damp above its floor on SG13G2, and the DNL bound replaces the unit sigma that the SKY130 choice missed. The choices differ from the committed records, which stay the hand sizing with the bias from Iref (`haultrim:size-equations`):
 
 | Kit | Device | Committed record | Chosen |
 |---|---|---|---|
-| sky130 | ladder unit | 4 fingers of 4/0.5 | 16 fingers of 6/3 |
+| sky130 | ladder unit | 2 fingers of 16/1 | 16 fingers of 2/0.5 |
 | sky130 | mirror_in, mirror_out | 2 units of 4/10 | 2 units of 4 fingers of 10/8 |
 | sky130 | cg_out | 4 fingers of 10/0.15 | 16 fingers of 10/0.5 |
-| sky130 | cg_dump | 8 fingers of 10/0.15 | 4 fingers of 1/0.15 |
+| sky130 | cg_dump | 8 fingers of 10/0.15 | 16 fingers of 10/0.25 |
+| sky130 | margin_follower | 8 fingers of 4/1 | 32 fingers of 4/1 |
 | sky130 | sign_p, sign_n | 4/0.15, 2/0.15 | 3 fingers of each |
-| sky130 | gate area (um2) | 447 | 6393 |
-| sg13g2 | cg_dump | 8 fingers of 10/0.13 | none keeps damp at 0.1 V at ss |
+| sky130 | gate area (um2) | 2241 | 3561 |
+| sg13g2 | ladder unit | 4/0.8 | 4 fingers of 0.5/0.5 |
+| sg13g2 | mirror_in, mirror_out | 2 units of 4/10 | 2 units of 6/10 |
+| sg13g2 | cg_out | 4 fingers of 10/0.13 | 16 fingers of 10/0.5 |
+| sg13g2 | cg_dump | 8 fingers of 10/0.13 | 16 fingers of 10/0.13 |
+| sg13g2 | margin_follower | 8 fingers of 4/1 | 16 fingers of 4/1 |
+| sg13g2 | gate area (um2) | 3601 | 3883 |
 
-- SKY130 exits with dnl_samples: the choice gives a median worst DNL of 120 samples of 0.231 LSB at ff, above 0.20 LSB. The unit is still set by the unit sigma of 1 percent, the plan's design budget. The measurements above show that budget to be far stricter than the DNL row needs, because the hand sizing's unit spreads by 3.7 percent and its worst DNL of 40 samples is 0.203 LSB. With the wide unit the amplifier's offset dominates the DNL.
-- SG13G2 exits with damp at cg_dump, which the bench confirms (above).
-
-We ran the dac bench with mismatch on the SKY130 choice (written to `build/size/sky130/ht_dac_trial.toml`, netlisted in a scratch worktree, `taskset -c 3 signoff sim signoff/trim_sky130.toml dac --schematic --corner tt,ss,ff --samples 40 -j 1`):
-
-| Corner | obus at -7, -1, +1, +7, predicted (V) | obus, bench (V) | DNL, median worst of 40, predicted (LSB) | DNL, median worst of 120, predicted (LSB) | DNL, worst of 40, bench (LSB) | Bus difference sigma, predicted (mV) | Bus difference sigma, bench (mV) |
-|---|---|---|---|---|---|---|---|
-| tt | 1.202, 1.112, 1.110, 1.201 | 1.211, 1.122, 1.119, 1.209 | 0.129 | 0.151 | 0.190 | 7.2 | 8.0 |
-| ss | 1.053, 0.953, 0.950, 1.052 | 1.062, 0.962, 0.959, 1.060 | 0.097 | 0.113 | 0.153 | 6.8 | 7.2 |
-| ff | 1.308, 1.236, 1.234, 1.307 | 1.318, 1.245, 1.243, 1.317 | 0.196 | 0.231 | 0.254 | 7.9 | 8.6 |
-
-The bus lies within 10 mV of the bench and the DNL within a factor of 1.6. The choice fails the dnl_mc row at ff (0.254 LSB), as the sizer's dnl_samples limit said it would, and its LSB spreads by 1.6 to 2.8 percent against 0.5 to 1.9 percent for the hand sizing. The unit's own sigma is 0.5 to 0.7 percent in the model, so the spread is the amplifier's offset acting on a ladder whose end sits in triode at the bus (n0 0.08 V above the +7 bus at tt in the model).
+The SKY130 choice reaches 0.249 LSB at the 95th percentile, just within the bound, with a unit of 64 um2 of gate in all, where the drawn unit's 32 um2 of gate each gives 0.140 LSB; the sizer takes the least area that meets the bound. Its damp at 17.5 uA is 0.129 to 0.185 V and its n0 1.10 to 1.30 V. The SG13G2 choice gives 0.108 LSB, damp 0.113 to 0.190 V and 0.209 V of headroom at ss. Neither choice has been run on the dac bench, laid out or signed off, so neither is committed: the plan's confirmation of each record by one dac bench run of 40 samples at its worst corner has not been made for them.
 
 ## Caveats
 
-- The unit deck and the ladder deck were scratch copies and are not in the repository. `tests/cases/README.md` gives how the held figures were made.
-- vcas and the sign switch drop are measured on the hand sizing's bias and switches, and the sizer keeps both.
+- The unit deck, the ladder deck and the operating-point deck of the bias chain were scratch copies and are not in the repository. `tests/cases/README.md` gives how the held figures were made.
+- The sign switch drop is measured on the hand sizing's switches, and the sizer keeps it.
+- The replicas' bulk is vddf, which the amplifier's current puts 0.05 to 0.10 V under vdd; the model puts every PMOS bulk at vdd.
 - The matching coefficients are from tt, and are used at every corner.
-- The ladder's own division error on SKY130 (BSIM4, doc/dac.md) and the mirror's gain at low current on SG13G2 are not held by the model, so the nominal DNL lies 2 to 14 times below the bench's without mismatch (0.025 to 0.086 LSB).
+- The ladder's own division error on SKY130 (BSIM4, doc/dac.md) and the mirror's gain at low current on SG13G2 are not held by the model, so the nominal DNL lies 2 to 8 times below the bench's without mismatch (0.030 to 0.084 LSB on the present cells).
 - The amplifier's gain and settling are not modelled.

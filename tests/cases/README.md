@@ -12,7 +12,12 @@ python3 -c "from haultrim import kits, characterise as c; c.write(c.measure('sky
 
 `dac_bench.toml` is the configuration that `tests/test_dac_bench.py` runs the dac bench with on a broken copy of the SG13G2 schematic, whose operating points cannot be solved.
 
-`dac_measured.json` holds figures of the committed ht_dac records from ngspice-45, which `tests/test_size_dac.py` holds the divider model against. `units` is the current sigma of one ladder unit, 100 copies of the unit in one deck with their own mismatch, gate at vss, bulk at vdd and their terminals held at the dac bench's potentials of the role at code -7 (tt, seed 21, the kit's mismatch as `signoff sim` sets it up). `buses` is v(xdut.obus) at codes -7, -1, +1 and +7 from the dac bench without mismatch at each corner, `signoff sim signoff/trim_KIT.toml dac --schematic --corner C --samples 0`. Both were run on the netlists that `make netlists` wrote at commit 7b8af71. The script that built the unit deck was a scratch copy and is not in the repository (doc/sizing.md, "Checks against ngspice").
+`dac_measured.json` holds figures of ht_dac from ngspice-45, which `tests/test_size_dac.py` holds the divider model against.
+
+- `units` is the current sigma of one ladder unit of the earlier size (`unit`, four fingers of 4/0.5 um on SKY130 and 4/0.8 um on SG13G2), 100 copies of the unit in one deck with their own mismatch, gate at vss, bulk at vdd and their terminals held at the dac bench's potentials of the role at code -7 (tt, seed 21, the kit's mismatch as `signoff sim` sets it up), on the netlists that `make netlists` wrote at commit 7b8af71. The test puts that unit into the present record before it compares. The script that built the deck was a scratch copy and is not in the repository (doc/sizing.md, "Checks against ngspice").
+- `buses` is v(xdut.obus) at codes -7, -1, +1 and +7 from the dac bench without mismatch at each corner, `signoff sim signoff/trim_KIT.toml dac --schematic --corner tt,ss,ff --samples 0`, on the netlists of the change that took the bias from Iref.
+- `bias` is rin, vmar and vcas at code -1 and damp at codes -1 and +1 from operating points of the same decks, in a scratch copy that printed those nodes (doc/dac.md, Bias from Iref).
+- `mismatch` is the sigma of dbus - obus at code -1 and the worst DNL of the 40 samples at each corner of `signoff run signoff/trim_KIT.toml` on that tree, the extracted cell on SKY130 and the schematic on SG13G2.
 
 `wide_step_transfer.txt` is a divider transfer written for `tests/test_loop.py`, not measured. It holds the current sunk from iout for each word (b3..b0, in uA), at ideal steps of 2.5 uA except that magnitudes 4 to 7 carry 1.25 uA more, so the step from magnitude 3 to 4 is 1.5 LSB on both signs.
 
