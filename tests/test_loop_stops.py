@@ -32,8 +32,8 @@ STOPPED = {
 }
 
 
-def loop_runs(out, corner, targets, deck=None, netlists=None):
-    """Loop bench runs of the case configuration at one corner; returns {target: log text}."""
+def start_runs(out, corner, targets, deck=None, netlists=None, jobs=1):
+    """Start the loop bench runs of the case configuration at one corner; finish_runs waits for them."""
     built = ROOT / "build"
     for path in (built / "cosim" / "trim_counter.so", built / "netlists" / "sg13g2" / "ht_trim.spice"):
         if not path.is_file():
@@ -42,26 +42,39 @@ def loop_runs(out, corner, targets, deck=None, netlists=None):
         pytest.fail("signoff is not on PATH")
     options = ["-D", f"deck={deck}"] if deck else []
     options += ["-D", f"netlists={netlists}"] if netlists else []
-    command = ["signoff", "sim", CONFIG, "loop", "--schematic", "--corner", corner, "--samples", "0", "-j", "2",
+    command = ["signoff", "sim", CONFIG, "loop", "--schematic", "--corner", corner, "--samples", "0", "-j", str(jobs),
                "--at", "offset_lsb=" + ",".join(f"{target:g}" for target in targets), "--out", str(out), *options]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    return process, out, corner, targets
+
+
+def finish_runs(started, timeout=900):
+    """{target: log text} of started runs; a missing log fails."""
+    process, out, corner, targets = started
+    try:
+        output, _ = process.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        pytest.fail(f"the loop runs at {corner} took over {timeout} s")
     logs = {}
     for target in targets:
         log = out / "spec" / "loop" / f"{corner}_offset_lsb_{target:g}" / "run.log"
         if not log.is_file():
-            pytest.fail(f"{log} is missing:\n{done.stdout}{done.stderr}")
+            pytest.fail(f"{log} is missing:\n{output}")
         logs[target] = log.read_text()
     return logs
 
 
+# The corners' runs are started together, one job each, so that the eleven runs keep both cores busy.
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     out = tmp_path_factory.mktemp("stopped")
+    started = [start_runs(out / corner, corner, sorted(target for name, target in STOPPED if name == corner))
+               for corner in sorted({corner for corner, _ in STOPPED})]
     found = {}
-    for corner in sorted({corner for corner, _ in STOPPED}):
-        targets = sorted(target for name, target in STOPPED if name == corner)
-        for target, log in loop_runs(out / corner, corner, targets).items():
-            found[corner, target] = (log, out / corner / "spec" / "loop")
+    for each in started:
+        for target, log in finish_runs(each).items():
+            found[each[2], target] = (log, each[1] / "spec" / "loop")
     return found
 
 
@@ -100,42 +113,53 @@ def patched_bench(tmp_path, patch, gone):
     return copy / "loop.sp"
 
 
+# PLANTED COPIES
+# The four planted copies run together, one job each, in one fixture, and each test reads its own log.
+PLANTED = {"long_step": ("ss", -2.4), "tera_shunt": ("ff", 0.05), "unkept": ("tt", -6.7), "unshunted": ("ff", -2.4)}
+
+
+@pytest.fixture(scope="module")
+def planted(tmp_path_factory):
+    base = tmp_path_factory.mktemp("planted")
+    copies = {"long_step": {"deck": patched_bench(base / "long_step", LONG_STEP, "11.5u 0 1n")},
+              "tera_shunt": {"deck": patched_bench(base / "tera_shunt", TERA_SHUNT, "rshunt=1e10")},
+              "unkept": {"netlists": unkept_copy(base / "unkept")},
+              "unshunted": {"deck": patched_bench(base / "unshunted", UNSHUNTED, "rshunt")}}
+    started = {name: start_runs(base / name / "run", PLANTED[name][0], [PLANTED[name][1]], **copies[name])
+               for name in PLANTED}
+    return {name: finish_runs(each)[PLANTED[name][1]] for name, each in started.items()}
+
+
 # With the divider's bias from Iref, a copy with the 2 ns step ran all eleven cases to the end (tt at 3.05, -0.05
 # and -6.7, tt_bcs at 3.3, sf at 0.6 and 6.2, ss at 6.05 and -2.4, ff at 6.05, -2.4 and 0.05 steps), so this
 # planted case no longer fails; it stands under haultrim:stop-guards in signoff/pending.
 @pytest.mark.xfail(reason="haultrim:stop-guards: with the bias from Iref the 2 ns copy finishes at -2.4 steps and ss",
                    strict=True)
-def test_bench_with_the_two_ns_step_stops(tmp_path):
-    deck = patched_bench(tmp_path, LONG_STEP, "11.5u 0 1n")
-    log = loop_runs(tmp_path / "run", "ss", [-2.4], deck=deck)[-2.4]
-    assert f"Timestep too small; time = {STOPPED['ss', -2.4]:g}" in log
+def test_bench_with_the_two_ns_step_stops(planted):
+    assert f"Timestep too small; time = {STOPPED['ss', -2.4]:g}" in planted["long_step"]
 
 
-def test_bench_with_the_tera_shunt_stops(tmp_path):
-    deck = patched_bench(tmp_path, TERA_SHUNT, "rshunt=1e10")
-    log = loop_runs(tmp_path / "run", "ff", [0.05], deck=deck)[0.05]
-    assert f"Timestep too small; time = {STOPPED['ff', 0.05]:g}" in log
+def test_bench_with_the_tera_shunt_stops(planted):
+    assert f"Timestep too small; time = {STOPPED['ff', 0.05]:g}" in planted["tera_shunt"]
 
 
-# The expected failures apply their planted patch inside the test, so this one holds that each patch
-# still applies and takes out what it names, which a patch that no longer applied would otherwise hide.
+# The expected failures below read copies that the fixture patched, and a patch that no longer applied would fail
+# the fixture; this test applies each patch on its own as well, without simulating.
 def test_planted_copies_of_the_guards_apply(tmp_path):
     unkept_copy(tmp_path / "unkept")
     patched_bench(tmp_path / "unshunted", UNSHUNTED, "rshunt")
     patched_bench(tmp_path / "long_step", LONG_STEP, "11.5u 0 1n")
+    patched_bench(tmp_path / "tera_shunt", TERA_SHUNT, "rshunt=1e10")
 
 
 # With the bench's largest step at 1 ns, a copy without the keepers or without the shunt ran these cases to the
 # end, so neither mend has a planted case that fails; both stand as haultrim:stop-guards in signoff/pending.
 @pytest.mark.xfail(reason="haultrim:stop-guards: with the 1 ns step the run finishes without the keepers",
                    strict=True)
-def test_comparator_without_keepers_stops(tmp_path):
-    log = loop_runs(tmp_path / "run", "tt", [-6.7], netlists=unkept_copy(tmp_path))[-6.7]
-    assert f"Timestep too small; time = {STOPPED['tt', -6.7]:g}" in log
+def test_comparator_without_keepers_stops(planted):
+    assert f"Timestep too small; time = {STOPPED['tt', -6.7]:g}" in planted["unkept"]
 
 
 @pytest.mark.xfail(reason="haultrim:stop-guards: with the 1 ns step the run finishes without the shunt", strict=True)
-def test_bench_without_the_shunt_stops(tmp_path):
-    deck = patched_bench(tmp_path, UNSHUNTED, "rshunt")
-    log = loop_runs(tmp_path / "run", "ff", [-2.4], deck=deck)[-2.4]
-    assert f"Timestep too small; time = {STOPPED['ff', -2.4]:g}" in log
+def test_bench_without_the_shunt_stops(planted):
+    assert f"Timestep too small; time = {STOPPED['ff', -2.4]:g}" in planted["unshunted"]

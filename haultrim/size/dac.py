@@ -81,7 +81,8 @@ DEFAULTS = {
     "filter_cap": ("n", 10.0, 5.0, 4, 2),
 }
 KIT_DEFAULTS = {
-    "sky130": {},
+    # the SKY130 rail's capacitor is twice as wide, because the rail carries the amplifier (doc/dac.md, Supply steps)
+    "sky130": {"filter_cap": ("n", 20.0, 5.0, 4, 2)},
     "sg13g2": {
         "amp_tail": ("n", 8.0, 8.0, 1, 1),
         "amp_sink": ("n", 8.0, 8.0, 2, 1),

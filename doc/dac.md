@@ -26,7 +26,7 @@ The topology is written in `haultrim/netlist.py` and the sizes in `sizing/KIT/ht
 
 Most choices below were made on earlier versions of the cell, with ngspice DC operating points of all 16 codes and 4 us transients of eight code changes at tt, ss and ff without mismatch. Those scripts were not kept in the repository. The figures of the present cell come from the dac and dac_settle benches.
 
-SG13G2 at ss (1.08 V, 125 C) sets the headroom. iout sits at 0.54 V, the sg13_lv_pmos needs 0.58 to 0.68 V of VSG between 2.5 and 17.5 uA even when wide, and the reference must keep about 0.15 V below vdd. So obus must lie between about 0.64 and 0.8 V, and the ladder may drop only about 0.15 V.
+SG13G2 at ss (1.08 V, 125 C) sets the headroom. iout sits at 0.54 V, the sg13_lv_pmos needs 0.58 to 0.68 V of VSG between 2.5 and 17.5 uA even when wide, and the PMOS copy of Iref that feeds n0 must keep about 0.15 V below vdd. So obus must lie between about 0.64 and 0.8 V, and the ladder may drop only about 0.15 V.
 
 - The ladder gates sit at vss, which gives the ladder the most overdrive there is, and needs no bias of its own. The output device's gate needs a small positive voltage instead, because with its gate at vss the dump device would need its gate below vss at the ends of the range. The bias currents are copies of Iref (Bias from Iref below). A copy can't be taken from the ladder's input without taking current from the divider, so iref ends in an NMOS diode that takes all of Iref, and the ladder is fed by a PMOS copy.
 - A shared gate bias for both bus devices is not enough (design review R7), because the two carry 17.5 and 2.5 uA at the ends of the range. The amplifier's output must reach down to about 0.1 V to drive the dump device. A one-stage current-mirror amplifier reaches that far, but its gain of 50 to 100 left the buses 2 to 9 mV apart and the DNL at 0.07 to 0.18 LSB. So the amplifier has two stages.

@@ -185,7 +185,7 @@ The bench figures of the committed records against `haultrim size dac --kit KIT 
 | sg13g2 | ss | 1.10 | 0.95 | 0.044 | 0.062 |
 | sg13g2 | ff | 1.07 | 0.94 | 0.060 | 0.110 |
 
-The SKY130 bench is the extracted cell and the SG13G2 bench the schematic. The earlier amplifier's offset was 6.8 to 7.9 mV in the model and its bus difference 7.1 to 8.6 mV on the bench. The model's 95th percentile of the worst of 120 for the committed records is 0.140 LSB on SKY130 and 0.075 LSB on SG13G2. The earlier SKY130 hand sizing's DNL at ss above, 0.183 LSB, was of the earlier amplifier; the present cell gives 0.081 LSB there.
+The SKY130 bench is the extracted cell and the SG13G2 bench the schematic. The earlier amplifier's offset was 6.8 to 7.9 mV in the model and its bus difference 7.1 to 8.6 mV on the bench. The model's 95th percentile of the worst of 120 for the committed records is 0.140 LSB on SKY130 and 0.075 LSB on SG13G2. Of the sizer's limits the committed records miss only the sign switch drop at full scale, 32 to 47 mV on SKY130 and 23 mV on SG13G2 at ss against 20 mV, because their switches are the hand sizing's single transmission gate. The earlier SKY130 hand sizing's DNL at ss above, 0.183 LSB, was of the earlier amplifier; the present cell gives 0.081 LSB there.
 
 ## Sizes
 
@@ -207,7 +207,7 @@ The SKY130 bench is the extracted cell and the SG13G2 bench the schematic. The e
 | sg13g2 | margin_follower | 8 fingers of 4/1 | 16 fingers of 4/1 |
 | sg13g2 | gate area (um2) | 3601 | 3883 |
 
-The SKY130 choice reaches 0.249 LSB at the 95th percentile, just within the bound, with a unit of 64 um2 of gate in all, where the drawn unit's 32 um2 of gate each gives 0.140 LSB; the sizer takes the least area that meets the bound. Its damp at 17.5 uA is 0.129 to 0.185 V and its n0 1.10 to 1.30 V. The SG13G2 choice gives 0.108 LSB, damp 0.113 to 0.190 V and 0.209 V of headroom at ss. Neither choice has been run on the dac bench, laid out or signed off, so neither is committed: the plan's confirmation of each record by one dac bench run of 40 samples at its worst corner has not been made for them.
+The SKY130 choice reaches 0.249 LSB at the 95th percentile, just within the bound, with a unit of 64 um2 of gate in all, where the drawn unit's 32 um2 of gate each gives 0.140 LSB; the sizer takes the least area that meets the bound. Its damp at 17.5 uA is 0.129 to 0.185 V and its n0 1.10 to 1.30 V. The SG13G2 choice gives 0.108 LSB, damp 0.113 to 0.190 V and 0.209 V of headroom at ss. The SKY130 choice has not been run on the dac bench or laid out. The SG13G2 choice was written over a scratch copy of its record and run on the schematic without mismatch (`signoff sim signoff/trim_sg13g2.toml BENCH --schematic --corner tt,ss,ff --samples 0` for the benches dac, dac_settle and loop_edge): dnl, monotonic, step, full scale, bus_match and settle were met, but the positive full scale reached 18.23 uA at ff against 18.375 uA, and the edge case at -0.05 steps ended at 1.036, 1.010 and 1.078 LSB at tt, ss and ff, against 1.011, 0.982 and 1.050 for the committed record, because the chosen sign mirror (two units of 6/10 um) lifts the +0 to +1 step further. Neither choice is committed, and the plan's confirmation of each record by one dac bench run of 40 samples at its worst corner has not been made for them.
 
 ## Caveats
 
