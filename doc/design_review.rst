@@ -267,4 +267,8 @@ Rows W2, W3, W4 and W7 of the third review, and the items of the divider sizing 
      - medium
      - Each reported figure is held within its band by a test, or named as not held: bus levels, bias chain, damp, unit sigma, amplifier offset and the median worst DNL of 40 are held; n0 and the nominal DNL are not.
      - ``tests/test_size_dac.py`` and the table in ``doc/sizing.md`` (Bias from Iref and the reported figures); ``haultrim:reported-figures`` stays open.
-
+   * - Y4
+     - On the extracted SKY130 comparator the trip point behind the loop's matched sources was +0.70 to +0.81 mV, so the ripple case at 2.95 steps ended a word late at ff even without the ripple. The input row's ABBA ABBA order gave minp both outer units, and the lone spines of clk and clkb faced one input's stubs but not the other's.
+     - medium
+     - The input row is ABBA BAAB, so each unit faces its partner across the axis, and every net that is neither paired nor on the axis has two mirrored spines. The trip point behind the matched sources is +0.15 to +0.23 mV and the ripple case ends at 0011 at every corner. fn still carries 0.79 fF more wiring than fp; where that arises was not traced.
+     - ``tests/test_comparator_layout.py`` (the row's order, its centroid, every spine facing its own net or its partner, and a plan without the second spines, in which the check must find a spine facing another net), and the rows offset_systematic, sourced_offset and loop_edge_ripple of every sign-off run (``doc/comparator.md``, Layout).

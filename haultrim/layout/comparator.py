@@ -7,7 +7,7 @@ FLOORPLAN = [
     ("pair", "n_latch", ["mln1", "mln2"]),
     ("pair", "n_reset", ["mrl1", "mrl2"]),
     ("tap", "substrate_tap_middle", "vss"),
-    ("units", "n_input", ["minp", "minn"]),
+    ("swapped", "n_input", ["minp", "minn"]),
     ("tap", "substrate_tap_high", "vss"),
     ("tap", "well_tap_low", "vdd"),
     ("pair", "p_reset", ["mrp1", "mrp2"]),
@@ -19,4 +19,7 @@ FLOORPLAN = [
 
 PAIRS = [("fn", "fp"), ("outn", "outp"), ("inp", "inn"), ("q", "qb"), ("sr1", "sr2")]
 CENTRE = ["tail"]
+# Every other net takes two spines, mirror images of each other, so that the two halves of the cell see the
+# same wiring with the nets of each pair exchanged.
+TWINS = True
 

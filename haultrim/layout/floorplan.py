@@ -5,7 +5,9 @@ from haultrim.layout.routing import RAILS, MosRow, Plate, Segment, TapRow
 # ROW KINDS
 # A logic row places its devices side by side, and a capacitor among them goes beside the row, clear of the
 # spines. A pair row interleaves two devices finger by finger in one diffusion, and a units row places the
-# units of two devices in ABBA order; both get dummies of their own at their ends. A centroid row places the
+# units of two devices in ABBA order; both get dummies of their own at their ends. A swapped row is a units
+# row whose right half is the mirror image of its left with the two devices exchanged (ABBA BAAB), so that
+# each unit faces its partner across the axis, as the spines of a pair do. A centroid row places the
 # units of two devices in ABBA order between the units of a third, their dummy device, and a slots row
 # places units in the order given, one unit of a device for each time it is named. Both put every unit in a
 # slot of the same width, so that a narrower unit keeps its centre.
@@ -41,7 +43,7 @@ def rows(cell, sizes, floorplan):
             built.append(TapRow(name, "n" if members == RAILS["n"] else "p", members))
             continue
         well = rest[0] if rest else RAILS["p"]
-        if kind in ("pair", "units") and well != RAILS["p"]:
+        if kind in ("pair", "units", "swapped") and well != RAILS["p"]:
             raise RuntimeError(f"row {name}: the end dummies of a {kind} row tie to {RAILS['p']}, so it can't sit "
                                f"in the well of {well}")
         sized = [(member, *device(member, well)) for member in dict.fromkeys(members)]
@@ -51,6 +53,8 @@ def rows(cell, sizes, floorplan):
             built.append(pair(name, sized))
         elif kind == "units":
             built.append(units(name, sized))
+        elif kind == "swapped":
+            built.append(units(name, sized, swapped=True))
         elif kind == "centroid":
             built.append(centroid(name, sized))
         elif kind == "slots":
@@ -160,10 +164,29 @@ def abba(name, first, second):
     return order
 
 
-def units(name, members):
-    """The units of the two devices as separate diffusions in ABBA order, the right half mirrored."""
+def swap_right(name, order):
+    """The left half of an ABBA order, then its mirror image with the two devices exchanged. The units of each
+    device on the right are numbered on from those on the left."""
+    if len(order) % 8:
+        raise RuntimeError(f"row {name}: a swapped row needs a multiple of four units of each device, so that both "
+                           "halves are common-centroid")
+    left = order[:len(order) // 2]
+    taken = [sum(1 for which, _ in left if which == device) for device in (0, 1)]
+    right = []
+    for which, _ in reversed(left):
+        other = 1 - which
+        right.append((other, taken[other]))
+        taken[other] += 1
+    return left + right
+
+
+def units(name, members, swapped=False):
+    """The units of the two devices as separate diffusions in ABBA order, the right half mirrored, and with
+    swapped the devices exchanged on the right half."""
     (first, size_a, *nets_a), (second, size_b, *nets_b) = members
     order = abba(name, (first, size_a), (second, size_b))
+    if swapped:
+        order = swap_right(name, order)
     segments = []
     for position, (which, unit) in enumerate(order):
         label, size, nets = ((first, size_a, nets_a), (second, size_b, nets_b))[which]

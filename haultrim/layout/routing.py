@@ -95,9 +95,15 @@ class Plan:
     stubs: list = field(default_factory=list)
     straps: list = field(default_factory=list)
     spines: dict = field(default_factory=dict)  # net to x
+    twins: bool = False  # every net that is neither paired nor centred gets a second spine, its mirror image
+    mirrors: dict = field(default_factory=dict)  # net to x of its second spine
     wells: list = field(default_factory=list)  # (bottom, top)
     half: int = 0  # half width of the content
     top: int = 0  # inner edge of the ring's top side; the bottom side's is at 0
+
+    def spine_list(self):
+        """(net, x) of every spine, second spines included."""
+        return [*self.spines.items(), *self.mirrors.items()]
 
     def origin(self, row, index):
         shape = self.shapes[row.segments[index].variant]
@@ -120,8 +126,9 @@ def place(plan):
         channels += [[net] for plate in row.aside for net in (plate.top, plate.bottom)]
     channels += [[row.net] for row in plan.rows if isinstance(row, TapRow)]
     uses = [net for channel in channels for net in channel]
-    plan.spines = _spines(_ordered(net for net in uses if uses.count(net) > 1), plan.pairs, plan.centre)
-    reach = max((abs(x) + SPINE // 2 for x in plan.spines.values()), default=0)
+    plan.spines, plan.mirrors = _spines(_ordered(net for net in uses if uses.count(net) > 1), plan.pairs,
+                                        plan.centre, plan.twins)
+    reach = max((abs(x) + SPINE // 2 for _, x in plan.spine_list()), default=0)
 
     # ROWS ACROSS
     widest = reach
@@ -190,6 +197,8 @@ def place(plan):
         xs = list(track.pins)
         if track.net in plan.spines:
             xs.append(plan.spines[track.net])
+        if track.net in plan.mirrors:
+            xs.append(plan.mirrors[track.net])
         if track.net == plan.ring_net and not track.shield:
             xs += [-plan.ring_x, plan.ring_x]
         track.left, track.right = min(xs) - TRACK_END, max(xs) + TRACK_END
@@ -238,21 +247,33 @@ def _straps(plan, row, plate):
     return straps
 
 
-def _spines(nets, pairs, centre):
-    """x of every spine: centre nets on and next to the axis, pairs mirrored, the rest alternating outwards."""
+def _spines(nets, pairs, centre, twins=False):
+    """x of every spine: centre nets on and next to the axis, pairs mirrored, the rest alternating outwards.
+    With twins every other net takes a mirrored pair of slots too, and the second x goes into the mirrors, so
+    that each spine has the same net or its partner at its mirror image."""
     slots = [0] + [side * step * SPINE_PITCH for step in range(1, 2 * len(nets) + 2) for side in (-1, 1)]
-    taken = {}
+    taken, mirrors = {}, {}
+
+    def mirrored():
+        return next(x for x in slots if x > 0 and x not in taken.values() and -x not in taken.values()
+                    and x not in mirrors.values() and -x not in mirrors.values())
+
     for net in centre:
         if net in nets and net not in taken:
             taken[net] = next(x for x in slots if x not in taken.values())
     for first, second in pairs:
         if first in nets and second in nets:
-            x = next(x for x in slots if x > 0 and x not in taken.values() and -x not in taken.values())
+            x = mirrored()
             taken[first], taken[second] = -x, x
     for net in nets:
-        if net not in taken:
+        if net in taken:
+            continue
+        if twins:
+            x = mirrored()
+            taken[net], mirrors[net] = -x, x
+        else:
             taken[net] = next(x for x in slots if x not in taken.values())
-    return taken
+    return taken, mirrors
 
 
 def _tracks(row, side, cursor, channel, pairs):

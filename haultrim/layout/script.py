@@ -118,7 +118,7 @@ def text(cell, plan, variants, ports):
 
     lines += ["", "# SPINES"]
     taps = [row for row in plan.rows if isinstance(row, TapRow)]
-    for net, x in sorted(plan.spines.items(), key=lambda item: item[1]):
+    for net, x in sorted(plan.spine_list(), key=lambda item: item[1]):
         heights = [track.y for track in plan.tracks if track.net == net] + [row.y for row in taps if row.net == net]
         heights += [strap.y for strap in plan.straps if strap.net == net]
         lines.append(f"rect m3 {um(x - SPINE // 2)} {um(min(heights) - 190)} {um(x + SPINE // 2)} "

@@ -1,0 +1,89 @@
+from dataclasses import replace
+
+import pytest
+
+from haultrim import record
+from haultrim.layout import comparator, floorplan
+from haultrim.layout.devices import Shape
+from haultrim.layout.routing import MosRow, Plan, place
+
+PARTNER = {net: other for first, second in comparator.PAIRS for net, other in ((first, second), (second, first))}
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return record.load("sky130", "ht_comparator")
+
+
+def shape(variant):
+    """A made-up device whose diffusion grows with its finger width."""
+    width = round(variant.w * 100) * variant.nf + 300
+    strips = [(index * width // variant.nf, 0, index * width // variant.nf + 170, 1000)
+              for index in range(variant.nf + 1)]
+    pads = [(index * width // variant.nf + 250, 1200, index * width // variant.nf + 420, 1400)
+            for index in range(variant.nf)]
+    return Shape((0, 0, width, 1000), -100, 1500, strips, pads)
+
+
+def planned(sizes, twins=comparator.TWINS):
+    built = floorplan.rows("ht_comparator", sizes, comparator.FLOORPLAN)
+    shapes = {segment.variant: shape(segment.variant)
+              for each in built if isinstance(each, MosRow) for segment in each.segments}
+    return place(Plan(built, shapes, comparator.PAIRS, comparator.CENTRE, "vss", twins=twins))
+
+
+def faced(plan):
+    """Spines whose mirror image holds neither their own net nor its partner."""
+    spines = plan.spine_list()
+    at = {}
+    for net, x in spines:
+        at.setdefault(x, []).append(net)
+    return [(net, x) for net, x in spines if PARTNER.get(net, net) not in at.get(-x, [])]
+
+
+def input_row(built):
+    return next(each for each in built if each.name == "n_input")
+
+
+def test_input_units_are_abba_then_baab(sizes):
+    labels = [segment.label for segment in input_row(floorplan.rows("ht_comparator", sizes,
+                                                                    comparator.FLOORPLAN)).segments]
+    assert labels[1:-1] == ["minp_0", "minn_0", "minn_1", "minp_1", "minn_2", "minp_2", "minp_3", "minn_3"]
+
+
+def test_input_row_is_common_centroid_and_each_unit_faces_its_partner(sizes):
+    plan = planned(sizes)
+    row = input_row(plan.rows)
+    centres = {}
+    for origin, segment in zip(row.origins, row.segments):
+        centre = origin + (plan.shapes[segment.variant].diff[0] + plan.shapes[segment.variant].diff[2]) / 2
+        if not segment.label.endswith(("dummy_left", "dummy_right")):
+            centres[segment.label] = centre
+    inp = [x for label, x in centres.items() if label.startswith("minp")]
+    inn = [x for label, x in centres.items() if label.startswith("minn")]
+    assert sum(inp) / len(inp) == pytest.approx(sum(inn) / len(inn), abs=5)
+    assert sorted(round(x) for x in inp) == sorted(round(-x) for x in inn)
+
+
+def test_swapped_row_with_two_units_of_each_fails(sizes):
+    fewer = dict(sizes, in_p=replace(sizes["in_p"], units=2), in_n=replace(sizes["in_n"], units=2))
+    with pytest.raises(RuntimeError, match="multiple of four units"):
+        floorplan.rows("ht_comparator", fewer, comparator.FLOORPLAN)
+
+
+def test_every_spine_faces_its_own_net_or_its_partner(sizes):
+    plan = planned(sizes)
+    assert plan.mirrors, "no net took a second spine"
+    assert faced(plan) == []
+    assert plan.spines["tail"] == 0
+
+
+def test_without_twin_spines_some_spine_faces_another_net(sizes):
+    assert faced(planned(sizes, twins=False)) != []
+
+
+def test_a_twin_net_track_reaches_both_spines(sizes):
+    plan = planned(sizes)
+    for track in plan.tracks:
+        if track.net in plan.mirrors:
+            assert track.left < plan.spines[track.net] and plan.mirrors[track.net] < track.right

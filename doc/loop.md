@@ -141,13 +141,15 @@ Once the divider took its bias from Iref (doc/dac.md, Bias from Iref), the same 
 
 The SKY130 ripple case now ends at 0011 at tt and ss. At ff it ends at 0100 with or without the ripple, a static miss: the extracted divider sources 7.429 uA at 0011, which leaves Vout 0.54 mV past the target, under the comparator's trip point of +0.81 mV there (doc/dac.md, Supply steps). SG13G2 at -0.05 steps misses at tt and ff as before, set by the sign mirror's +0 to +1 step of 1.064 and 1.084 steps; at ss the step is 1.045 and the case is met. SG13G2 at 6.05 steps and ff ends 0.991 LSB from the target, within the row by 0.009 LSB, because the ladder's PMOS copy of Iref carries 20.14 to 20.21 uA there.
 
+The comparator's layout was then made symmetric (`doc/comparator.md`, Layout), which moved its trip point behind the loop's sources from +0.70, +0.59 and +0.81 mV to +0.15, +0.07 and +0.23 mV at tt, ss and ff. With the divider unchanged the SKY130 ripple case ends at 0011 at every corner, 0.041, 0.051 and 0.023 LSB, and the other SKY130 edge runs end on the same words with the figures of the table above to three decimals (`signoff sim signoff/trim_sky130.toml BENCH --corner tt,ss,ff --samples 0` for loop_edge and loop_ripple on the tree of that change). `signoff run signoff/trim_sky130.toml` on the same tree, pinned to four cores, met all 21 spec items; it ended SIGNOFF FAIL only because `signoff/pending` still listed the ripple row, which is now removed. `haultrim loopcheck` found every SKY130 loop, edge and ripple run of it in agreement with the model.
+
 What sets each miss:
 
 - **SG13G2 at -0.05 steps.** The +0 to +1 step, measured by the dac bench at the same corners, is 2.676, 2.626 and 2.743 uA at tt, ss and ff (1.070, 1.050 and 1.097 steps of 2.5 uA), so the residual is that step less 0.05. The step is the sign mirror's current gain at 2.5 uA, about 1.067 at tt, against 1.006 at 17.5 uA. At 2.5 uA the mirror's diode sits at a VDS of 0.315 V while its output is held at VDD/2, 0.6 V, and the long mirror (L = 10 um) does not make up the difference at that current. The -0 to -1 step, which passes no mirror, is 2.506 uA at tt, and the bench leaves 0.05 steps there 0.954 LSB away.
-- **2.95 steps with the ripple.** The comparator alone, without mismatch, moves its trip point by about 0.02 mV for a 50 mV supply step at the clock edge (the offset bench's ripple cases). The divider moved Vout far more: on the SG13G2 schematic at tt, 30 mV 1 ns after the edge and about 10 mV for the next 10 ns, so that inn - inp, -1.38 mV before the edge, stood at +1.71 mV 2 ns after it, against the 1.25 mV to spare, and the search went on to 0100. The step entered through the nwells of the ladder, the bus devices and the PMOS sign switches, through the gates of the off switches, whose high level was vdd, and through the bus amplifier, whose second stage follows vdd at the edge through its Miller capacitor. The divider now puts its nwells and code buffers on a rail filtered from vdd (`doc/dac.md`, Supply steps, with the four attempts that led to it), and the SG13G2 schematic ends at 0011 at every corner. The extracted SKY130 block still ends at 0100: there the comparator's trip point behind the loop's matched sources (sourced_offset, 0.59 to 0.81 mV) takes half or more of the margin on this side, and the amplifier, which the rail leaves on vdd, still lifts Vout by up to 3.2 mV in the first 2 ns. With the amplifier's load and second stage on a clean supply the extracted run ended at 0011 (0.041 LSB at tt, on the first, smaller rail). The amplifier's supply rejection belongs to the divider sizing step, which sizes the amplifier (design review W3 and W7).
+- **2.95 steps with the ripple.** The comparator alone, without mismatch, moves its trip point by about 0.02 mV for a 50 mV supply step at the clock edge (the offset bench's ripple cases). The divider moved Vout far more: on the SG13G2 schematic at tt, 30 mV 1 ns after the edge and about 10 mV for the next 10 ns, so that inn - inp, -1.38 mV before the edge, stood at +1.71 mV 2 ns after it, against the 1.25 mV to spare, and the search went on to 0100. The step entered through the nwells of the ladder, the bus devices and the PMOS sign switches, through the gates of the off switches, whose high level was vdd, and through the bus amplifier, whose second stage follows vdd at the edge through its Miller capacitor. The divider now puts its nwells and code buffers on a rail filtered from vdd (`doc/dac.md`, Supply steps, with the four attempts that led to it), and the SG13G2 schematic ends at 0011 at every corner. The extracted SKY130 block then still ended at 0100: there the comparator's trip point behind the loop's matched sources (sourced_offset, 0.59 to 0.81 mV) takes half or more of the margin on this side, and the amplifier, which the rail leaves on vdd, still lifts Vout by up to 3.2 mV in the first 2 ns. With the amplifier's load and second stage on a clean supply the extracted run ended at 0011 (0.041 LSB at tt, on the first, smaller rail). The amplifier's load and second stage moved to the filtered rail in the divider sizing step, and the comparator's layout was made symmetric after it; since then the extracted block ends at 0011 at every corner.
 - **SKY130 at -0.05 steps and ss**, which the review saw end at 0001 with b3 loaded with the wrong sign, ends at 1001 with 0.963 LSB. The wrong sign came from the trapezoidal rule at a 2 ns maximum step. On the schematic at ss the deck gave 0001 (1.063 LSB) with the trapezoidal rule, and 1001 (0.958 to 0.963 LSB) with Gear's method at 2 ns and 0.2 ns and with the trapezoidal rule at 0.2 ns.
 
-The runs that end at 1110 at -6.05 steps, at ff on both kits and at tt on SG13G2, stop one word early with Vout within 0.1 LSB of the target. On SG13G2 at tt the last decision lies 0.04 mV from the trip point and has gone either way from one solver setting to the next (Runs that stop). On SKY130 Vout is still 0.76 mV short of the target there, and the comparator's trip point behind the loop's matched sources (sourced_offset, 0.81 mV at ff) ends the search.
+In the first table the runs that end at 1110 at -6.05 steps, at ff on both kits and at tt on SG13G2, stop one word early with Vout within 0.1 LSB of the target. On SG13G2 at tt the last decision lies 0.04 mV from the trip point and has gone either way from one solver setting to the next (Runs that stop). On SKY130 Vout was still 0.76 mV short of the target there, and the comparator's trip point behind the loop's matched sources (sourced_offset, 0.81 mV at ff) ended the search. Since the bias from Iref the SKY130 runs at ff end at 1111 (second table).
 
 A first attempt on the SG13G2 sign mirror doubled and quadrupled its length (L = 20 and 40 um, W scaled with it) in copies of the netlist, with the dac bench run without mismatch. The +0 to +1 step fell from 1.067 to 1.060 and 1.053 LSB of the divider at tt and from 1.086 to 1.075 and 1.066 at ff, not enough to bring the residual under 1 LSB. A second attempt swept the mirror alone (two diode units and two output units of the kit's sg13_lv_nmos, the diode fed 2.5 and 17.5 uA and the output held at 0.6 V, one ngspice operating point each) over W of 0.5 to 4 um and L of 5 to 20 um at tt, ss and ff:
 
@@ -180,6 +182,6 @@ The residual at -0.05 steps is about the step less 0.05, so it needs a step unde
 
 ### The model at the edges
 
-`haultrim loopcheck CONFIG FOLDER --bench loop_edge --transfers DAC_FOLDER --trips VALUES_CSV` holds the model against the edge runs. At each corner the model takes the divider measured by the same sign-off run's dac bench without mismatch (the bench prints the current sunk at each word as sunk_ua_WWWW) and the comparator's sourced_offset from its values.csv as the trip point. The bench must end on the same words after every edge and with error_lsb within 0.01 LSB of the model's. A decision that the model finds within 0.25 mV of the trip point may go either way, so the bench may agree with the search at the trip point or at either end of that margin. `make predictions` runs it on both sign-off runs. On the dac and loop_edge runs of `signoff sim CONFIG BENCH --corner tt,ss,ff --samples 0` on the tree of this change, with the trip points of the CI run of commit 3e43bc8, every target of both kits agreed at every corner, with error_lsb within 0.004 LSB. SG13G2 at tt and -6.05 steps agreed only through the margin, because its decision at 1110 lies 0.04 mV from the trip point. SKY130 at ff and -6.05 steps holds the trip point's sense. The model stops at 1110 with Vout 0.67 mV short of the target, as the bench does, because the trip point is +0.80 mV, and with the sign reversed or without the trip point it would go on to 1111. The ripple row runs as the bench loop_ripple. `--bench loop_ripple` holds its runs against the model in the same way, although the model has no supply, so they agree only where the ripple moves no decision. `make predictions` runs it on the SG13G2 runs, which agree at every corner. On the extracted SKY130 runs of the earlier divider it failed at ss, where the bench ended at 0100 with 1.058 LSB and the model at 0011 with 0.0485 LSB. With the bias from Iref the extracted SKY130 runs end as the model does at every corner, 0100 at ff included, so `make predictions` holds both kits' ripple runs. `tests/test_loop_cosim.py` holds ripple runs that end as the model does, one carried a word on, and a garbled ripple folder name, which must pass, fail and be an error.
+`haultrim loopcheck CONFIG FOLDER --bench loop_edge --transfers DAC_FOLDER --trips VALUES_CSV` holds the model against the edge runs. At each corner the model takes the divider measured by the same sign-off run's dac bench without mismatch (the bench prints the current sunk at each word as sunk_ua_WWWW) and the comparator's sourced_offset from its values.csv as the trip point. The bench must end on the same words after every edge and with error_lsb within 0.01 LSB of the model's. A decision that the model finds within 0.25 mV of the trip point may go either way, so the bench may agree with the search at the trip point or at either end of that margin. `make predictions` runs it on both sign-off runs. On the dac and loop_edge runs of `signoff sim CONFIG BENCH --corner tt,ss,ff --samples 0` on the tree of this change, with the trip points of the CI run of commit 3e43bc8, every target of both kits agreed at every corner, with error_lsb within 0.004 LSB. SG13G2 at tt and -6.05 steps agreed only through the margin, because its decision at 1110 lies 0.04 mV from the trip point. SKY130 at ff and -6.05 steps held the trip point's sense in those runs: the model stopped at 1110 with Vout 0.67 mV short of the target, as the bench did, because the trip point was +0.80 mV, and with the sign reversed or without the trip point it would have gone on to 1111. With the present divider and comparator no locked run sits that close to its trip point, so `make predictions` no longer holds the sense; `tests/test_loop_cosim.py` holds it on the model (a trip point of 1.2 and 1.3 mV at 2.95 steps). The ripple row runs as the bench loop_ripple. `--bench loop_ripple` holds its runs against the model in the same way, although the model has no supply, so they agree only where the ripple moves no decision. `make predictions` runs it on the SG13G2 runs, which agree at every corner. On the extracted SKY130 runs of the earlier divider it failed at ss, where the bench ended at 0100 with 1.058 LSB and the model at 0011 with 0.0485 LSB. With the bias from Iref the extracted SKY130 runs end as the model does at every corner, 0100 at ff included, and so they do at 0011 since the comparator's layout was made symmetric, so `make predictions` holds both kits' ripple runs. `tests/test_loop_cosim.py` holds ripple runs that end as the model does, one carried a word on, and a garbled ripple folder name, which must pass, fail and be an error.
 
 `tests/test_loop_cosim.py` holds the model's residual at -0.05 steps with a +1 step of 2.676 uA to the hand figure 1.0204 LSB (26.76 mV is 1.0704 steps, less 0.05), a trip point of 1.2 and 1.3 mV either side of the 1.25 mV that 2.95 steps has to spare, error_lsb 0.0099 and 0.0101 LSB from the model's on both sides, decisions 0.2 and 0.3 mV from the trip point on both sides, and missing or garbled transfers, trip points and error figures, a second trip point at one corner and a corner without a transfer, all of which must fail.
