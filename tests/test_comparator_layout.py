@@ -4,8 +4,8 @@ import pytest
 
 from haultrim import record
 from haultrim.layout import comparator, floorplan
-from haultrim.layout.devices import Shape
 from haultrim.layout.routing import MosRow, Plan, place
+from shapes import shape
 
 PARTNER = {net: other for first, second in comparator.PAIRS for net, other in ((first, second), (second, first))}
 
@@ -13,16 +13,6 @@ PARTNER = {net: other for first, second in comparator.PAIRS for net, other in ((
 @pytest.fixture(scope="module")
 def sizes():
     return record.load("sky130", "ht_comparator")
-
-
-def shape(variant):
-    """A made-up device whose diffusion grows with its finger width."""
-    width = round(variant.w * 100) * variant.nf + 300
-    strips = [(index * width // variant.nf, 0, index * width // variant.nf + 170, 1000)
-              for index in range(variant.nf + 1)]
-    pads = [(index * width // variant.nf + 250, 1200, index * width // variant.nf + 420, 1400)
-            for index in range(variant.nf)]
-    return Shape((0, 0, width, 1000), -100, 1500, strips, pads)
 
 
 def planned(sizes, twins=comparator.TWINS):

@@ -6,8 +6,8 @@ import pytest
 
 from haultrim import netlist, record
 from haultrim.layout import comparator, dac, floorplan
-from haultrim.layout.devices import Shape
 from haultrim.layout.routing import MosRow, Plan, TapRow, place, well_of
+from shapes import shape
 
 TOPOLOGY = {entry[0]: entry for entry in netlist.TOPOLOGY["ht_dac"]}
 CODES = range(8)
@@ -211,16 +211,6 @@ def test_comparator_floorplan_still_builds():
 
 
 # SLOT PITCH
-def shape(variant):
-    """A made-up device whose diffusion grows with its finger width."""
-    width = round(variant.w * 100) * variant.nf + 300
-    strips = [(index * width // variant.nf, 0, index * width // variant.nf + 170, 1000)
-              for index in range(variant.nf + 1)]
-    pads = [(index * width // variant.nf + 250, 1200, index * width // variant.nf + 420, 1400)
-            for index in range(variant.nf)]
-    return Shape((0, 0, width, 1000), -100, 1500, strips, pads)
-
-
 def test_a_narrower_unit_keeps_its_slot_centre(sizes):
     # as the half_2m_width fault plants it
     narrowed = dict(sizes, leg2_upper=replace(sizes["leg2_upper"], w=sizes["leg2_upper"].w / 2))
