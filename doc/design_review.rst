@@ -270,5 +270,5 @@ Rows W2, W3, W4 and W7 of the third review, and the items of the divider sizing 
    * - Y4
      - On the extracted SKY130 comparator the trip point behind the loop's matched sources was +0.70 to +0.81 mV, so the ripple case at 2.95 steps ended a word late at ff even without the ripple. The input row's ABBA ABBA order gave minp both outer units, and the lone spines of clk and clkb faced one input's stubs but not the other's.
      - medium
-     - The input row is ABBA BAAB, so each unit faces its partner across the axis, and every net that is neither paired nor on the axis has two mirrored spines. The trip point behind the matched sources is +0.15 to +0.23 mV and the ripple case ends at 0011 at every corner. fn still carries 0.79 fF more wiring than fp; where that arises was not traced.
-     - ``tests/test_comparator_layout.py`` (the row's order, its centroid, every spine facing its own net or its partner, and a plan without the second spines, in which the check must find a spine facing another net), and the rows offset_systematic, sourced_offset and loop_edge_ripple of every sign-off run (``doc/comparator.md``, Layout).
+     - The input row is ABBA BAAB, so each unit faces its partner across the axis, every net that is neither paired nor on the axis has two mirrored spines, and the stubs of both nets of a pair run to the pair's outer track. fn and fp carry 34.54 fF of wiring each, the trip point is -0.055 to +0.006 mV with or without the matched sources, and the ripple case ends at 0011 at every corner; trim_sky130 signs off.
+     - ``tests/test_comparator_layout.py`` (the row's order, its centroid, every spine facing its own net or its partner, and a plan without the second spines, in which the check must find a spine facing another net; the stubs of both nets of each pair equally long, and a plan without the even stubs, in which they must differ), and the rows offset_systematic, sourced_offset and loop_edge_ripple of every sign-off run (``doc/comparator.md``, Layout).

@@ -15,11 +15,31 @@ def sizes():
     return record.load("sky130", "ht_comparator")
 
 
-def planned(sizes, twins=comparator.TWINS):
+def planned(sizes, twins=comparator.TWINS, even_stubs=comparator.EVEN_STUBS):
     built = floorplan.rows("ht_comparator", sizes, comparator.FLOORPLAN)
     shapes = {segment.variant: shape(segment.variant)
               for each in built if isinstance(each, MosRow) for segment in each.segments}
-    return place(Plan(built, shapes, comparator.PAIRS, comparator.CENTRE, "vss", twins=twins))
+    return place(Plan(built, shapes, comparator.PAIRS, comparator.CENTRE, "vss", twins=twins,
+                      even_stubs=even_stubs))
+
+
+def stub_lengths(plan):
+    """(channel, net) to the lengths of the stubs that end on a track of a paired net. qb has one gate more than
+    q, the output buffer's, so the lengths are compared as sets."""
+    lengths = {}
+    for track in plan.tracks:
+        if track.net not in PARTNER:
+            continue
+        for x in track.pins:
+            stub = next(stub for stub in plan.stubs if stub.x == x and stub.bottom <= track.y <= stub.top)
+            lengths.setdefault((track.channel, track.net), []).append(stub.top - stub.bottom)
+    return {key: sorted(set(values)) for key, values in lengths.items()}
+
+
+def uneven(plan):
+    """Channels in which a net's stubs differ in length from its partner's."""
+    lengths = stub_lengths(plan)
+    return [key for key, values in lengths.items() if lengths.get((key[0], PARTNER[key[1]])) != values]
 
 
 def faced(plan):
@@ -77,3 +97,13 @@ def test_a_twin_net_track_reaches_both_spines(sizes):
     for track in plan.tracks:
         if track.net in plan.mirrors:
             assert track.left < plan.spines[track.net] and plan.mirrors[track.net] < track.right
+
+
+def test_stubs_of_both_nets_of_a_pair_are_equally_long(sizes):
+    plan = planned(sizes)
+    assert {net for _, net in stub_lengths(plan)} == set(PARTNER)
+    assert uneven(plan) == []
+
+
+def test_without_even_stubs_the_outer_net_has_the_longer_stubs(sizes):
+    assert uneven(planned(sizes, even_stubs=False)) != []

@@ -41,7 +41,8 @@ def build(cell, kit, out_folder):
 
     # PLACE, ROUTE AND DRAW
     nets = floorplan_of(cell)
-    plan = place(Plan(built, shapes, nets.PAIRS, nets.CENTRE, RAILS["n"], twins=getattr(nets, "TWINS", False)))
+    plan = place(Plan(built, shapes, nets.PAIRS, nets.CENTRE, RAILS["n"], twins=getattr(nets, "TWINS", False),
+                       even_stubs=getattr(nets, "EVEN_STUBS", False)))
     tcl = folder / f"{cell}.tcl"
     tcl.write_text(magic.wrap(script.text(cell, plan, drawn, netlist.PORTS[cell])))
     magic.run(kit, tcl, folder)

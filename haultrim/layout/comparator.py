@@ -22,4 +22,6 @@ CENTRE = ["tail"]
 # Every other net takes two spines, mirror images of each other, so that the two halves of the cell see the
 # same wiring with the nets of each pair exchanged.
 TWINS = True
+# The stubs of both nets of a pair reach the pair's outer track, so that neither net's stubs are the longer.
+EVEN_STUBS = True
 

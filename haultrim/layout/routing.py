@@ -97,6 +97,7 @@ class Plan:
     spines: dict = field(default_factory=dict)  # net to x
     twins: bool = False  # every net that is neither paired nor centred gets a second spine, its mirror image
     mirrors: dict = field(default_factory=dict)  # net to x of its second spine
+    even_stubs: bool = False  # the stubs of both nets of a pair reach the pair's outer track
     wells: list = field(default_factory=list)  # (bottom, top)
     half: int = 0  # half width of the content
     top: int = 0  # inner edge of the ring's top side; the bottom side's is at 0
@@ -302,17 +303,25 @@ def _pins(plan, row, below, above):
     # a net with two tracks, a rail between shields, takes the one nearest the row
     under = {track.net: track for track in below}
     over = {track.net: track for track in reversed(above)}
+    # With even_stubs the stub of the pair's inner net runs on under its partner's track, so that the stubs of
+    # both nets are equally long and each crosses the other's track.
+    low, high = {}, {}
+    if plan.even_stubs:
+        for first, second in plan.pairs:
+            for ends, tracks, pick in ((low, under, min), (high, over, max)):
+                if first in tracks and second in tracks:
+                    ends[first] = ends[second] = pick(tracks[first].y, tracks[second].y)
     for index, segment in enumerate(row.segments):
         shape = plan.shapes[segment.variant]
         x0, y0 = plan.origin(row, index)
         for net, strip in zip(segment.contacts, shape.strips):
             track, x = under[net], x0 + (strip[0] + strip[2]) // 2
             track.pins.append(x)
-            plan.stubs.append(Stub(x, track.y - TRACK // 2 - 40, y0 + strip[1] + 100))
+            plan.stubs.append(Stub(x, low.get(net, track.y) - TRACK // 2 - 40, y0 + strip[1] + 100))
         for net, pad in zip(segment.gates, shape.pads):
             track, x = over[net], x0 + (pad[0] + pad[2]) // 2
             track.pins.append(x)
-            plan.stubs.append(Stub(x, y0 + (pad[1] + pad[3]) // 2, track.y + TRACK // 2 + 40))
+            plan.stubs.append(Stub(x, y0 + (pad[1] + pad[3]) // 2, high.get(net, track.y) + TRACK // 2 + 40))
 
 
 def _ordered(nets):

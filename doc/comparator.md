@@ -65,9 +65,9 @@ In the loop inn is driven by the transimpedance stage, whose output reaches the 
 
 The layout is drawn by `haultrim/layout/`, which writes a Magic script that calls the kit's device generators and paints the wiring. Rows run from the NMOS logic row at the bottom, through the latch, reset and input rows, to the PMOS rows in one nwell at the top. The eight input units are placed in ABBA order on the left half of the row and in the mirror image of that with the two devices exchanged on the right (ABBA BAAB), so the row is common-centroid and each unit of minp faces a unit of minn across the axis. Each latch and reset pair row is split into two diffusions, the right one mirroring the left, each with sources at both ends and drains taking turns from its outer end (A B, B A), so the order is common-centroid and each device owns two end fingers. Every matched row has a dummy at each end, tied to its rail. Substrate tap rows sit between the NMOS rows, well tap rows inside the nwell, and a closed p+ guard ring surrounds the cell.
 
-The two nets of each pair (fn and fp, outp and outn, inp and inn, q and qb) share a horizontal channel between two shield tracks on the row's rail, with equal spans, and their vertical spines are mirror images about the cell's axis. Before the shields and the source-ended fingers were added, fn carried 2.4 fF more than fp and the systematic offset was 5.3 mV at tt after extraction. Every other net that needs a spine (clk, clkb, ltail, out, vdd and vss) has two, mirror images of each other, joined by each of its tracks, so that each spine faces its own net or its partner across the axis.
+The two nets of each pair (fn and fp, outp and outn, inp and inn, q and qb) share a horizontal channel between two shield tracks on the row's rail, with equal spans, and their vertical spines are mirror images about the cell's axis. Before the shields and the source-ended fingers were added, fn carried 2.4 fF more than fp and the systematic offset was 5.3 mV at tt after extraction. Every other net that needs a spine (clk, clkb, ltail, out, vdd and vss) has two, mirror images of each other, joined by each of its tracks, so that each spine faces its own net or its partner across the axis. In a channel one net of a pair lies on the track farther from the row, so the stubs of the other net run on under that track to the same end, and the stubs of both are equally long.
 
-The input row was ABBA ABBA and each of those nets had one spine until the change that added the swapped row and the second spines. minp then held both outer units, next to the dummies, and the lone spines of clkb and clk lay above the gate stubs of minp on one side and of minn on the other. The extracted cell had 33.39 fF of wiring on fn against 32.18 fF on fp, inp coupled 0.137 fF to clkb against 0.034 fF for inn, and the trip point behind the loop's matched sources (sourced_offset) was +0.70, +0.59 and +0.81 mV at tt, ss and ff. That took up to 0.81 mV of the 1.25 mV that a target 0.05 steps short of a word leaves the loop, and the SKY130 ripple case at 2.95 steps ended a word late at ff (`doc/loop.md`, Edges of the search). To find the cause, the wiring capacitors of the extracted netlist of the kickback bench at ff were set to the mean of each capacitor and its mirror image (a net of each pair exchanged for its partner), in a scratch copy by a script that is not kept. With every capacitor so set the trip point without mismatch was -0.018 mV and behind the matched sources -0.031 mV, against +0.482 and +0.812 mV as extracted. With only the capacitors of fn and fp so set they were -0.079 and +0.055 mV, and with only those of inp and inn the matched kickback fell from 0.330 to 0.122 mV. After the change, on the same bench at ff (`signoff sim signoff/trim_sky130.toml kickback --corner tt,ss,ff --samples 0` on the tree of that change), the trip point without mismatch is +0.128, +0.055 and +0.177 mV at tt, ss and ff, and behind the matched sources +0.153, +0.067 and +0.226 mV; fn still carries 0.79 fF more wiring than fp, mostly to vss and tail, and setting the capacitors of fn and fp to their means moves the ff trip point to -0.092 mV. Where that difference arises was not traced. One candidate, not tested, is the order of the tracks in a channel: the stubs that reach the pair's outer track are longer than those of its inner one.
+The input row was ABBA ABBA, each of those nets had one spine, and each stub ended at its own track until the changes that added the swapped row, the second spines and the even stubs. minp then held both outer units, next to the dummies, and the lone spines of clkb and clk lay above the gate stubs of minp on one side and of minn on the other. The extracted cell had 33.39 fF of wiring on fn against 32.18 fF on fp, inp coupled 0.137 fF to clkb against 0.034 fF for inn, and the trip point behind the loop's matched sources (sourced_offset) was +0.70, +0.59 and +0.81 mV at tt, ss and ff. That took up to 0.81 mV of the 1.25 mV that a target 0.05 steps short of a word leaves the loop, and the SKY130 ripple case at 2.95 steps ended a word late at ff (`doc/loop.md`, Edges of the search). To find the cause, the wiring capacitors of the extracted netlist of the kickback bench at ff were set to the mean of each capacitor and its mirror image (a net of each pair exchanged for its partner), in a scratch copy by a script that is not kept. With every capacitor so set the trip point without mismatch was -0.018 mV and behind the matched sources -0.031 mV, against +0.482 and +0.812 mV as extracted. With only the capacitors of fn and fp so set they were -0.079 and +0.055 mV, and with only those of inp and inn the matched kickback fell from 0.330 to 0.122 mV. With the swapped row and the second spines alone, on the same bench (`signoff sim signoff/trim_sky130.toml kickback --corner tt,ss,ff --samples 0` on a working tree without the even stubs), the trip point without mismatch was +0.128, +0.055 and +0.177 mV at tt, ss and ff, and behind the matched sources +0.153, +0.067 and +0.226 mV. fn still carried 0.79 fF more wiring than fp, mostly to vss and tail, and setting the capacitors of fn and fp to their means moved the ff trip point to -0.092 mV. In every channel fn lay on the outer track, so its stubs were the longer. With the even stubs as well, fn and fp carry 34.54 fF each and inp and inn 25.13 and 25.07 fF, and the same command on the tree of that change gives a trip point of -0.018, -0.055 and +0.006 mV at tt, ss and ff, the same behind the matched sources to the search's last step, so the matched kickback is 0. The stubs that now cross the partner's track raise the coupling between fn and fp from 7.77 to 8.28 fF.
 
 The bounding box is 3688 um2 with the keepers, and the second spines left it unchanged, 3660 um2 before the keepers (the hand sizing's was 2070 um2; `doc/trim.md`, Results, names the runs), inside the design budget of 4000 um2 for the comparator. Every port is labelled on metal2 in the top cell, and the inner nets are labelled too, so that testbenches can probe them on any extraction. `haultrim guardring` checks the ring on the GDS.
 
@@ -108,7 +108,7 @@ Figures from `signoff run signoff/trim_sky130.toml` and `signoff run signoff/tri
 
 With the keepers of sr1 and sr2 (Circuit) the same configuration, run on the tree of that change pinned to two cores, gave offset_sigma 1.29, 1.90 and 1.04 mV at tt, ss and ff, offset_systematic 0.433, 0.397 and 0.482 mV, a worst delay of 3.55, 5.46 and 2.49 ns, a worst psrr of 50.1, 49.2 and 50.5 dB, a worst ripple_error of 0.21, 0.34 and 0.14 mV, and sourced_offset 0.702, 0.592 and 0.812 mV. The rows without mismatch moved by at most 0.012 mV. The rows with mismatch moved more: the offset sigma fell by 21 percent at tt, about the spread between two independent estimates from 40 samples (16 percent rms). That the two added devices changed the set of samples that the extracted SKY130 cell draws, rather than the comparator's matching, is inferred and was not tested; it fits the rows without mismatch and the SG13G2 schematic, which gave the same offset sigmas to the last digit, with its worst delay 0.03 ns longer.
 
-With the swapped input row and the second spines (Layout), the same configuration on the tree of that change, pinned to four cores, gave offset_sigma 1.41, 2.02 and 1.16 mV at tt, ss and ff, offset_systematic 0.128, 0.055 and 0.177 mV, a worst delay of 3.65, 5.60 and 2.56 ns, a worst psrr of 50.1, 48.8 and 50.5 dB, a worst ripple_error of 0.21, 0.36 and 0.14 mV, sourced_offset 0.153, 0.067 and 0.226 mV and kickback 0.024, 0.012 and 0.049 mV. The delays grew by up to 0.14 ns with the longer clock wiring. The offset sigmas rose by 6 to 12 percent, within the spread between two estimates from 40 samples; as with the keepers, the changed extraction draws another set of samples, and that this rather than the matching moved them is inferred, not tested. With wire resistance (`signoff run signoff/trim_sky130_rc.toml` on the same tree) the trip point without mismatch is 0.140, 0.079 and 0.189 mV, against 0.397, 0.385 and 0.409 mV in the table above.
+With the swapped input row, the second spines and the even stubs (Layout), the same configuration on the tree of that change, pinned to four cores, gave offset_sigma 1.43, 2.05 and 1.17 mV at tt, ss and ff, offset_systematic -0.018, -0.055 and +0.006 mV, a worst delay of 3.68, 5.65 and 2.58 ns, a worst psrr of 50.4, 49.5 and 51.1 dB, a worst ripple_error of 0.20, 0.34 and 0.15 mV, sourced_offset equal to offset_systematic and kickback 0 at every corner, and trim_sky130 ended SIGNOFF PASS. The delays grew by 0.09 to 0.19 ns with the longer clock wiring and the stubs that cross the partner's track. The offset sigmas rose by 8 to 13 percent, within the spread between two estimates from 40 samples; as with the keepers, the changed extraction draws another set of samples, and that this rather than the matching moved them is inferred, not tested. With wire resistance (`signoff run signoff/trim_sky130_rc.toml` on the same tree) the trip point without mismatch is -0.018, -0.055 and -0.006 mV, against 0.397, 0.385 and 0.409 mV in the table above.
 
 The one-sided kickback row is a stretch row and misses by design. It shows the shift that an unmatched target would add (see Driving the inputs). The larger input pair kicks back more than the hand sizing's (-19 to -24 mV), and the matched source leaves 0.58 to 0.80 mV of the systematic offset's 1 mV.
 

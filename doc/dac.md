@@ -163,7 +163,7 @@ Attempt 3 meets the row on both schematics, but with the nwell on iref the SKY13
 
 With the amplifier on vdd its Miller capacitor carries the first stage's output, which follows vdd, onto damp: on the ff deck damp fell 38 mV within 1 ns and dbus stood 38 mV under obus after 10 ns. A 256 um2 PMOS capacitor from the first stage's output to vdd made that worse at tt and ff, and moving the PMOS bias copies to a clean source without the capacitor on vbp moved the output the other way by up to 1.4 LSB, because the diode and its copies must share one supply. The amplifier's load and second stage therefore sit on vddf, whose device was made twice as wide (4/2 um) so that the amplifier's 7.5 uA drop 0.10 V at ss rather than 0.21 V, which had left the buses 22.6 mV apart at +7 on the SKY130 schematic at ss. On the SKY130 schematic the ripple case then ended at 0011 at tt, ss and ff (0.021 to 0.040 LSB, `signoff sim signoff/trim_sky130.toml loop_ripple --schematic`), and on SG13G2 at 0011 at every corner (0.0003 to 0.063 LSB). On the extracted cell the current also falls within the first 2 ns, by up to 0.088 LSB at ff, which the schematic does not show.
 
-On the extracted SKY130 cell the sign-off run ends the ripple case at 0011 at tt and ss (0.041 and 0.051 LSB) and at 0100 at ff (1.065 LSB), against 0100 at all three corners before. The ff run ends at 0100 without the ripple as well (the same deck with ripple_mv = 0, 1.065 LSB), and a filter_res of 4/3 or 4/4 um left it unchanged, so the ff miss is static: at ff the extracted divider sources 7.429 uA at 0011, 0.054 uA over the target's 7.375 uA, which puts Vout 0.54 mV past the target, while the comparator's trip point with both inputs behind 10 kOhm and 1 pF is +0.81 mV at ff (sourced_offset). The three steps are 0.95 percent short of 7.5 uA because of the BSIM4 ladder's division error at ff with this unit (Design choices above). Since the comparator's layout was made symmetric (`doc/comparator.md`, Layout) its trip point there is +0.23 mV at ff, and the ripple case ends at 0011 at every corner (0.041, 0.051 and 0.023 LSB at tt, ss and ff in `signoff sim signoff/trim_sky130.toml loop_ripple --corner tt,ss,ff --samples 0` on the tree of that change), with the divider unchanged.
+On the extracted SKY130 cell the sign-off run ends the ripple case at 0011 at tt and ss (0.041 and 0.051 LSB) and at 0100 at ff (1.065 LSB), against 0100 at all three corners before. The ff run ends at 0100 without the ripple as well (the same deck with ripple_mv = 0, 1.065 LSB), and a filter_res of 4/3 or 4/4 um left it unchanged, so the ff miss is static: at ff the extracted divider sources 7.429 uA at 0011, 0.054 uA over the target's 7.375 uA, which puts Vout 0.54 mV past the target, while the comparator's trip point with both inputs behind 10 kOhm and 1 pF is +0.81 mV at ff (sourced_offset). The three steps are 0.95 percent short of 7.5 uA because of the BSIM4 ladder's division error at ff with this unit (Design choices above). Since the comparator's layout was made symmetric (`doc/comparator.md`, Layout) its trip point there is +0.006 mV at ff, and the ripple case ends at 0011 at every corner (0.041, 0.051 and 0.023 LSB at tt, ss and ff in `signoff sim signoff/trim_sky130.toml loop_ripple --corner tt,ss,ff --samples 0` on the tree of that change), with the divider unchanged.
 
 ## Slow and cold
 

@@ -141,7 +141,7 @@ Once the divider took its bias from Iref (doc/dac.md, Bias from Iref), the same 
 
 The SKY130 ripple case now ends at 0011 at tt and ss. At ff it ends at 0100 with or without the ripple, a static miss: the extracted divider sources 7.429 uA at 0011, which leaves Vout 0.54 mV past the target, under the comparator's trip point of +0.81 mV there (doc/dac.md, Supply steps). SG13G2 at -0.05 steps misses at tt and ff as before, set by the sign mirror's +0 to +1 step of 1.064 and 1.084 steps; at ss the step is 1.045 and the case is met. SG13G2 at 6.05 steps and ff ends 0.991 LSB from the target, within the row by 0.009 LSB, because the ladder's PMOS copy of Iref carries 20.14 to 20.21 uA there.
 
-The comparator's layout was then made symmetric (`doc/comparator.md`, Layout), which moved its trip point behind the loop's sources from +0.70, +0.59 and +0.81 mV to +0.15, +0.07 and +0.23 mV at tt, ss and ff. With the divider unchanged the SKY130 ripple case ends at 0011 at every corner, 0.041, 0.051 and 0.023 LSB, and the other SKY130 edge runs end on the same words with the figures of the table above to three decimals (`signoff sim signoff/trim_sky130.toml BENCH --corner tt,ss,ff --samples 0` for loop_edge and loop_ripple on the tree of that change). `signoff run signoff/trim_sky130.toml` on the same tree, pinned to four cores, met all 21 spec items; it ended SIGNOFF FAIL only because `signoff/pending` still listed the ripple row, which is now removed. `haultrim loopcheck` found every SKY130 loop, edge and ripple run of it in agreement with the model.
+The comparator's layout was then made symmetric (`doc/comparator.md`, Layout), which moved its trip point behind the loop's sources from +0.70, +0.59 and +0.81 mV to -0.02, -0.05 and +0.01 mV at tt, ss and ff. With the divider unchanged the SKY130 ripple case ends at 0011 at every corner, 0.041, 0.051 and 0.023 LSB, and the other SKY130 edge runs end on the same words with the figures of the table above to three decimals. These are the figures of `signoff run signoff/trim_sky130.toml` on the tree of that change, pinned to four cores, which ended SIGNOFF PASS, and `haultrim loopcheck` found every SKY130 loop, edge and ripple run of it in agreement with the model. A step between, with the trip point at +0.23 mV at ff, gave the same words and figures (`signoff sim signoff/trim_sky130.toml BENCH --corner tt,ss,ff --samples 0` for loop_edge and loop_ripple).
 
 What sets each miss:
 
