@@ -38,8 +38,14 @@ vstart start_source vss pwl(0 0 1.2u 0 1.201u {vdd})
 
 * COUNTER
 * d_cosim takes a vector port most significant bit first.
+* The bridge switches at one threshold, VDD/2, like the input of a CMOS
+* gate. With a band from 0.3 to 0.7 VDD it first gave the counter an unknown
+* level, and on an intermediate sizing by haultrim size dac the locked
+* SG13G2 run at -6.7 steps and ff stopped with 'Timestep too small' at
+* 7.50032 us, where the rising clock crossed 0.3 VDD, with no node outside the
+* rails (doc/loop.md, Runs that stop).
 abridge_in [clk_source start_source out] [dclk dstart dcmp] to_digital
-.model to_digital adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})
+.model to_digital adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 acounter [dclk dstart dcmp] [dtrim3 dtrim2 dtrim1 dtrim0 ddone] counter
 .model counter d_cosim simulation="$ROOT/build/cosim/trim_counter.so"
 abridge_out [dtrim3 dtrim2 dtrim1 dtrim0 ddone] [w3 w2 w1 w0 done] to_analog

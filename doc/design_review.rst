@@ -245,22 +245,22 @@ Rows W2, W3, W4 and W7 of the third review, and the items of the divider sizing 
    * - W4
      - The sizer bounded the median worst of 120 samples at 0.20 LSB, which passes the row in about half of all draws.
      - high
-     - The sizer bounds the 95th percentile of the worst of 120 samples, pooled over the three corners, with each code's systematic error in the draws, below the row's 0.25 LSB; the unit sigma is no longer a limit. The SKY130 unit is four times larger (0.140 LSB against 0.271), and the draw of seed 5813 gives 0.128 LSB where it gave 0.2587. Not done: the committed records are not the sizer's output and were not confirmed by the sizer's own bench run.
-     - ``tests/test_size_dac.py`` (the pooled quantile by hand on uniform draws, in both orders, and garbled draws), the dnl_mc row, and ``signoff sim signoff/trim_sky130.toml dac --corner ff --seed 5813``; ``haultrim:size-equations`` stays open.
+     - The sizer bounds the 95th percentile of the worst of 120 samples, pooled over the three corners, with each code's systematic error in the draws, below the row's 0.25 LSB; the unit sigma is no longer a limit. The committed records are now the sizer's output (0.240 LSB on SKY130 and 0.107 on SG13G2), each confirmed by its sign-off run's 40 samples a corner: the worst dnl_mc sample is 0.227 LSB on the extracted SKY130 cell and 0.141 LSB on the SG13G2 schematic, and the draw of seed 5813 gives 0.159 LSB where the earlier cell gave 0.2587.
+     - ``tests/test_size_dac.py`` (the pooled quantile by hand on uniform draws, in both orders, and garbled draws), the dnl_mc row, and ``signoff sim signoff/trim_sky130.toml dac --corner ff --seed 5813``, and ``tests/test_size_dac.py`` (the committed records written again by the command).
    * - W7
      - At the zero codes the amplifier rests at its rail, and its recovery to code 1 was not held to the 450 ns of the settle row.
      - medium
-     - The dac_settle bench already holds +0 for one period before +1 and -0 for two before -1. The recovery error after 450 ns is at most 0.025 LSB at the locked corners and 0.036 LSB at ss with the capacitors high, within the settle row's 0.1 LSB.
+     - The dac_settle bench already holds +0 for one period before +1 and -0 for two before -1, and the sizer holds damp at -0 to 0.1 V so that the amplifier stays off its rail there. On the sized records the recovery error after 450 ns is at most 0.032 LSB at the locked corners and 0.040 LSB at ss with the capacitors high, within the settle row's 0.1 LSB.
      - The settle row of every sign-off run, and ``signoff/caps_sky130.toml`` and ``signoff/caps_sg13g2.toml`` run by hand (``doc/dac.md``, Settling).
    * - Y1
      - The amplifier's offset, 7 to 9 mV a sigma, set the DNL spread of a wide unit.
      - high
-     - A pair of 8/4 um and a load of two fingers of 8/2 um near weak inversion: 1.1 to 1.7 mV in the model, 0.94 to 1.29 mV of bus difference sigma on the bench. Under mismatch the SKY130 buses still reach 5.3 mV apart in one of 120 samples.
-     - ``tests/test_size_dac.py`` (the model's offset within a factor of two of the sign-off run's bus difference); ``haultrim:dac-bus-gap-mismatch`` stays open.
+     - A pair of 8/4 um and a load of two fingers of 8/2 um near weak inversion: 1.1 to 1.7 mV in the model, 0.94 to 1.74 mV of bus difference sigma on the bench. With the sized records the buses stay within 3.95 mV on SKY130 and 4.25 mV on SG13G2 in all 120 samples of each, inside the 5 mV of the DNL budget.
+     - ``tests/test_size_dac.py`` (the model's offset within a factor of two of the sign-off run's bus difference, on the hand sizings and on the sized records).
    * - Y2
      - On SG13G2 the sizer found no dump device whose gate stayed at 0.1 V at ss.
      - medium
-     - With the replica bias the sizer writes an SG13G2 record under its default budget, and the drawn cell's dump path at ss and 125 C keeps damp at 0.160 V or more.
+     - With the replica bias the sizer writes an SG13G2 record under its default budget, and the hand sizing's dump path at ss and 125 C kept damp at 0.160 V or more on the bench; the sized record's model keeps it at 0.101 V or more at codes -1 and +1 and 0.143 V or more at -0.
      - ``tests/test_size_dac.py`` (the default budget gives an SG13G2 record) and the dump-path table in ``doc/dac.md``.
    * - Y3
      - The sizer's nominal DNL lay 2 to 14 times below the bench, and not every reported figure was held.
@@ -272,3 +272,23 @@ Rows W2, W3, W4 and W7 of the third review, and the items of the divider sizing 
      - medium
      - The input row is ABBA BAAB, so each unit faces its partner across the axis, every net that is neither paired nor on the axis has two mirrored spines, and the stubs of both nets of a pair run to the pair's outer track. fn and fp carry 34.54 fF of wiring each, the trip point is -0.055 to +0.006 mV with or without the matched sources, and the ripple case ends at 0011 at every corner; trim_sky130 signs off.
      - ``tests/test_comparator_layout.py`` (the row's order, its centroid, every spine facing its own net or its partner, and a plan without the second spines, in which the check must find a spine facing another net; the stubs of both nets of each pair equally long, and a plan without the even stubs, in which they must differ), and the rows offset_systematic, sourced_offset and loop_edge_ripple of every sign-off run (``doc/comparator.md``, Layout).
+   * - Y5
+     - Neither committed record of ht_dac was the output of ``haultrim size dac`` (``haultrim:size-equations``).
+     - high
+     - Both records are the command's output, written again and compared by a test; the SKY130 layout is drawn from the new record and trim_sky130 signs off on it. Not done: the bus amplifier still comes from the default table (``haultrim:amplifier-sizing``).
+     - ``tests/test_size_dac.py`` (the committed record is the command's output on both kits), the faults half_2m_width and sign_mirror_size on both kits, and ``signoff run`` of both configurations (``doc/dac.md``, Results).
+   * - Y6
+     - The sizer's first SKY130 sign mirror (two units of 10/8 um) left 0.067 to 0.09 LSB 450 ns after the step from +0 to +1 at ss on the schematic, near the settle row, because one step's current must first charge its gates.
+     - medium
+     - The time that 2.5 uA takes to charge the mirror's gates to their VGS is a limit of 225 ns, half of the 450 ns; the chosen mirror takes 214 to 223 ns in the model.
+     - ``tests/test_size_dac.py`` (the charge time within a factor of 1.5 of a transient of the mirror alone, and the limit just inside and just past), and the settle row.
+   * - Y7
+     - Three earlier sized records failed on the bench: a 0.5 um cg_out of 16 fingers missed the settle row (0.103 LSB at tt), a cg_dump chosen against a bus set by a candidate that met the damp floor at ss alone gave bus_match 5.18 mV at ss, and a 0.25 um cg_dump left the amplifier at its rail at -0 and the buses 0.15 V high, so that the SKY130 full scale fell to 11.9 uA at slow and cold.
+     - high
+     - cg_dump is taken against the lowest bus of the candidates that meet every corner; damp at -0 and vcas are held to 0.1 V; both bus devices may be as short as the kit allows. The sized cell gives bus_match 0.21 to 0.46 mV and settle 0.027 to 0.032 LSB on SKY130, and 15.93 uA of full scale at slow and cold, against 16.05 uA with the hand sizing.
+     - ``tests/test_size_dac.py`` (a cg_dump that meets the floor at ss but not at ff, the floors on vcas and on damp at -0 in both orders, and damp at -0 at the rail where the bench is), the rows bus_match and settle, and ``signoff sim signoff/cross_sky130.toml dac --corner ss_cold`` (``doc/sizing.md``, Search).
+   * - Y8
+     - With an intermediate sized record, the locked SG13G2 loop run at -6.7 steps and ff stopped with 'Timestep too small' 0.32 ns into a rising clock edge, where the clock crossed the lower threshold of the bridge into the counter.
+     - medium
+     - The bridge switches at VDD/2 alone, so the counter never sees an unknown level; every other loop figure stayed the same to 4e-6 LSB. Its planted copy with the band back runs to the end on the committed records, so the gap stays in ``haultrim:stop-guards``.
+     - ``tests/test_loop_stops.py`` (the stopped case among the twelve, and the planted band copy as an expected failure), and the loop rows of every sign-off run (``doc/loop.md``, Runs that stop).

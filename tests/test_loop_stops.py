@@ -10,13 +10,15 @@ UNKEPT = ROOT / "tests" / "faults" / "comparator_without_keepers.patch"
 UNSHUNTED = ROOT / "tests" / "faults" / "loop_without_shunt.patch"
 LONG_STEP = ROOT / "tests" / "faults" / "loop_two_ns_step.patch"
 TERA_SHUNT = ROOT / "tests" / "faults" / "loop_tera_shunt.patch"
+BRIDGE_BAND = ROOT / "tests" / "faults" / "loop_bridge_band.patch"
 FIGURES = ("clocks", "error_lsb", "code", "idd_ua")
 
 # Runs of the SG13G2 schematic that stopped with 'Timestep too small', and where: the first four under the
 # trapezoidal rule, the next three under Gear's method once the divider's wells moved to its filtered rail, the
 # next with the shunt added but before the comparator's keepers held sr1 and sr2, the next with the keepers but
-# without the shunt, the next with both while the transient's step could still grow to 2 ns, and the last with
-# the shunt at 1 TOhm once the divider took its bias from Iref.
+# without the shunt, the next with both while the transient's step could still grow to 2 ns, the next with the
+# shunt at 1 TOhm once the divider took its bias from Iref, and the last with the counter's bridge switching
+# through a band from 0.3 to 0.7 VDD on an intermediate sizing of the divider by haultrim size dac.
 STOPPED = {
     ("tt", 3.05): 6.00036e-6,
     ("tt_bcs", 3.3): 8.50124e-6,
@@ -29,6 +31,7 @@ STOPPED = {
     ("ff", -2.4): 8.00026e-6,
     ("ss", -2.4): 2.50045e-6,
     ("ff", 0.05): 1.00003e-5,
+    ("ff", -6.7): 7.50032e-6,
 }
 
 
@@ -114,8 +117,9 @@ def patched_bench(tmp_path, patch, gone):
 
 
 # PLANTED COPIES
-# The four planted copies run together, one job each, in one fixture, and each test reads its own log.
-PLANTED = {"long_step": ("ss", -2.4), "tera_shunt": ("ff", 0.05), "unkept": ("tt", -6.7), "unshunted": ("ff", -2.4)}
+# The five planted copies run together, one job each, in one fixture, and each test reads its own log.
+PLANTED = {"long_step": ("ss", -2.4), "tera_shunt": ("ff", 0.05), "unkept": ("tt", -6.7), "unshunted": ("ff", -2.4),
+           "bridge_band": ("ff", -6.7)}
 
 
 @pytest.fixture(scope="module")
@@ -124,7 +128,8 @@ def planted(tmp_path_factory):
     copies = {"long_step": {"deck": patched_bench(base / "long_step", LONG_STEP, "11.5u 0 1n")},
               "tera_shunt": {"deck": patched_bench(base / "tera_shunt", TERA_SHUNT, "rshunt=1e10")},
               "unkept": {"netlists": unkept_copy(base / "unkept")},
-              "unshunted": {"deck": patched_bench(base / "unshunted", UNSHUNTED, "rshunt")}}
+              "unshunted": {"deck": patched_bench(base / "unshunted", UNSHUNTED, "rshunt")},
+              "bridge_band": {"deck": patched_bench(base / "bridge_band", BRIDGE_BAND, "in_low={0.5*vdd}")}}
     started = {name: start_runs(base / name / "run", PLANTED[name][0], [PLANTED[name][1]], **copies[name])
                for name in PLANTED}
     return {name: finish_runs(each)[PLANTED[name][1]] for name, each in started.items()}
@@ -139,6 +144,10 @@ def test_bench_with_the_two_ns_step_stops(planted):
     assert f"Timestep too small; time = {STOPPED['ss', -2.4]:g}" in planted["long_step"]
 
 
+# Once the divider was sized by haultrim size dac, the copy with the shunt at 1 TOhm ran its case to the end, so
+# this planted case no longer fails either.
+@pytest.mark.xfail(reason="haultrim:stop-guards: with the sized divider the 1 TOhm copy finishes at 0.05 steps and ff",
+                   strict=True)
 def test_bench_with_the_tera_shunt_stops(planted):
     assert f"Timestep too small; time = {STOPPED['ff', 0.05]:g}" in planted["tera_shunt"]
 
@@ -150,6 +159,15 @@ def test_planted_copies_of_the_guards_apply(tmp_path):
     patched_bench(tmp_path / "unshunted", UNSHUNTED, "rshunt")
     patched_bench(tmp_path / "long_step", LONG_STEP, "11.5u 0 1n")
     patched_bench(tmp_path / "tera_shunt", TERA_SHUNT, "rshunt=1e10")
+    patched_bench(tmp_path / "bridge_band", BRIDGE_BAND, "in_low={0.5*vdd}")
+
+
+# The band stopped the locked run at -6.7 steps and ff while the SG13G2 cg_out was 0.5 um long; with the record
+# that the sizer wrote once cg_out may be as short as the kit allows, the copy runs the case to the end.
+@pytest.mark.xfail(reason="haultrim:stop-guards: with the final SG13G2 record the band copy finishes at -6.7 steps "
+                          "and ff", strict=True)
+def test_bench_with_the_bridge_band_stops(planted):
+    assert f"Timestep too small; time = {STOPPED['ff', -6.7]:g}" in planted["bridge_band"]
 
 
 # With the bench's largest step at 1 ns, a copy without the keepers or without the shunt ran these cases to the

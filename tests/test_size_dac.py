@@ -35,6 +35,19 @@ def hand_predictions(sky130, sg13g2):
             for technology in (sky130, sg13g2)}
 
 
+# The figures of dac_measured.json were measured on the hand sizings, which the sizer's records replaced; a case
+# that names "sized" was measured on the committed record.
+HAND = {kit: ROOT / "tests" / "cases" / f"{kit}_hand_dac.toml" for kit in ("sky130", "sg13g2")}
+
+
+def measured_record(case):
+    if case.get("record", "hand") == "hand":
+        return record.load(case["kit"], dac.CELL, HAND[case["kit"]])
+    if case["record"] != "sized":
+        raise ValueError(f"unknown record {case['record']!r} in a measured case")
+    return record.load(case["kit"], dac.CELL)
+
+
 def widened(devices, role, factor):
     device = devices[role]
     return {**devices, role: replace(device, w=device.w * factor)}
@@ -72,10 +85,11 @@ def test_mirror_gain_scales_the_positive_half_only():
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_predicted_step_and_full_scale_are_iref_over_8_and_7_iref_over_8(hand_predictions, kit, corner):
-    # Only the mirror's gain error of a few percent separates these from the ideal figures.
+    # Only the mirror's gain error of a few percent and the measured bus gap, which leaves the output bus less than
+    # its share, separate these from the ideal figures.
     entry = hand_predictions[kit][corner]
     assert entry["lsb_ua"] == pytest.approx(20 / 8, rel=0.02)
-    assert entry["fullscale_neg_ua"] == pytest.approx(7 * 20 / 8, rel=1e-6)
+    assert 0.98 * 7 * 20 / 8 < entry["fullscale_neg_ua"] < 7 * 20 / 8
     assert entry["fullscale_pos_ua"] == pytest.approx(7 * 20 / 8, rel=0.03)
 
 
@@ -136,9 +150,12 @@ JUST_INSIDE = {
     "mirror_sigma": {"mirror_sigma_percent": 0.499},
     "mirror_error": {"mirror_gain_error_percent": -1.499},
     "mirror_dnl": {"mirror_dnl_lsb": 0.0499},
+    "mirror_charge": {"mirror_charge_ns": 224.9},
     "switch_drop": {"switch_drop_v": 0.0199},
     "headroom": {"vdd": 1.08, "n0_v": 0.8799},
     "damp": {"damp_v": 0.1001},
+    "damp_zero": {"damp_zero_v": 0.1001},
+    "vcas": {"vcas_v": 0.1001},
     "dnl": {"dnl_95_of_samples_lsb": 0.2499},
     "aspect": {"unit_aspect": 32.0},
     "area": {"gate_area_um2": 7999.0},
@@ -148,9 +165,12 @@ JUST_PAST = {
     "mirror_sigma": {"mirror_sigma_percent": 0.501},
     "mirror_error": {"mirror_gain_error_percent": -1.501},
     "mirror_dnl": {"mirror_dnl_lsb": 0.0501},
+    "mirror_charge": {"mirror_charge_ns": 225.1},
     "switch_drop": {"switch_drop_v": 0.0201},
     "headroom": {"vdd": 1.08, "n0_v": 0.8801},
     "damp": {"damp_v": 0.0999},
+    "damp_zero": {"damp_zero_v": 0.0999},
+    "vcas": {"vcas_v": 0.0999},
     "dnl": {"dnl_95_of_samples_lsb": 0.2501},
     "aspect": {"unit_aspect": 31.99},
     "area": {"gate_area_um2": 8001.0},
@@ -172,6 +192,7 @@ def test_unit_sigma_is_no_limit_unless_asked():
 
 
 def test_a_figure_that_is_not_a_number_fails():
+    assert dac.violations("sky130", {"damp_zero_v": -math.inf}) == ["damp_zero"]
     assert dac.violations("sky130", {"unit_sigma_percent": math.nan}, ASKED) == ["unit_sigma"]
     assert dac.violations("sky130", {"dnl_95_of_samples_lsb": math.nan}) == ["dnl"]
 
@@ -225,14 +246,88 @@ def test_garbled_draws_have_no_quantile(draws):
         dac.pooled_quantile(draws)
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_output_cascode_of_the_lowest_bus(monkeypatch, sky130, order):
-    candidates = [record.Device("cg_out", "p", 2.0, 0.5, 1, 1), record.Device("cg_out", "p", 4.0, 0.5, 1, 1)][::order]
+def stub_out_model(monkeypatch, candidates, vcas):
+    """The cg_out step on stubbed figures: the 2 um candidate's bus is 1.0 V and the other's 0.9 V; vcas takes
+    (cg_out, corner)."""
     monkeypatch.setattr(dac, "cascode_candidates", lambda kit, role: candidates)
     monkeypatch.setattr(dac.Divider, "output_bus", lambda self,
                         corner: {"obus_high": 1.0 if self.devices["cg_out"].w == 2.0 else 0.9})
-    chosen = dac.choose_output_cascode(sky130, dac.starting_sizes("sky130"), dac.Budget(), dac.corners(sky130))
-    assert chosen["cg_out"].w == 4.0
+    monkeypatch.setattr(dac.Divider, "cascode_bias", lambda self, corner: vcas(self.devices["cg_out"], corner))
+
+
+def choose_out(technology):
+    return dac.choose_output_cascode(technology, dac.starting_sizes(technology.name), dac.Budget(),
+                                     dac.corners(technology))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_output_cascode_of_the_lowest_bus(monkeypatch, sky130, order):
+    candidates = [record.Device("cg_out", "p", 2.0, 0.5, 1, 1), record.Device("cg_out", "p", 4.0, 0.5, 1, 1)][::order]
+    stub_out_model(monkeypatch, candidates, vcas=lambda device, corner: 0.15)
+    assert choose_out(sky130)["cg_out"].w == 4.0
+
+
+# The lowest bus belongs to a cg_out whose replica leaves vcas under the floor at one corner, where the replica's
+# sink would leave saturation; the other is chosen, in either order of the candidates.
+@pytest.mark.parametrize("order", [1, -1])
+def test_output_cascode_keeps_vcas_above_the_floor(monkeypatch, sky130, order):
+    candidates = [record.Device("cg_out", "p", 2.0, 0.15, 1, 1), record.Device("cg_out", "p", 4.0, 0.15, 1, 1)][::order]
+    stub_out_model(monkeypatch, candidates,
+                   vcas=lambda device, corner: 0.0999 if device.w == 4.0 and corner.name == "ff" else 0.15)
+    assert choose_out(sky130)["cg_out"].w == 2.0
+    stub_out_model(monkeypatch, candidates, vcas=lambda device, corner: 0.0999)
+    with pytest.raises(BudgetError) as caught:
+        choose_out(sky130)
+    assert caught.value.binding == "vcas"
+
+
+def stub_dump_model(monkeypatch, candidates, bus, damp, zero):
+    """The cg_dump step on stubbed figures: bus, damp and zero take (cg_dump, corner)."""
+    monkeypatch.setattr(dac, "cascode_candidates", lambda kit, role: candidates)
+    monkeypatch.setattr(dac.Divider, "low_bus", lambda self, corner: bus(self.devices["cg_dump"], corner))
+    monkeypatch.setattr(dac.Divider, "dump_gate", lambda self, corner, level: damp(self.devices["cg_dump"], corner))
+    monkeypatch.setattr(dac.Divider, "zero_dump_gate", lambda self, corner: zero(self.devices["cg_dump"], corner))
+
+
+def choose_dump(technology):
+    return dac.choose_dump_cascode(technology, dac.starting_sizes(technology.name), dac.Budget(),
+                                   dac.corners(technology))
+
+
+# A candidate that keeps damp above the floor at ss but not at ff must not set the lowest bus that the others are
+# held to: with it the two others would both lie outside the slack, and the smaller of them would win by area.
+@pytest.mark.parametrize("low", [2.0, 4.0])
+def test_dump_cascode_of_the_lowest_bus_among_those_that_meet_every_corner(monkeypatch, sky130, low):
+    buses = {1.0: 0.90, 2.0: 0.95 if low == 2.0 else 1.00, 4.0: 0.95 if low == 4.0 else 1.00}
+    stub_dump_model(monkeypatch, [record.Device("cg_dump", "p", w, 0.15, 8, 1) for w in (1.0, 2.0, 4.0)],
+                    bus=lambda device, corner: buses[device.w],
+                    damp=lambda device, corner: 0.05 if device.w == 1.0 and corner.name == "ff" else 0.15,
+                    zero=lambda device, corner: 0.15)
+    assert choose_dump(sky130)["cg_dump"].w == low
+
+
+def test_dump_cascode_that_never_meets_the_floor_fails(monkeypatch, sky130):
+    stub_dump_model(monkeypatch, [record.Device("cg_dump", "p", 1.0, 0.15, 8, 1)], bus=lambda device, corner: 0.9,
+                    damp=lambda device, corner: 0.0999, zero=lambda device, corner: 0.15)
+    with pytest.raises(BudgetError) as caught:
+        choose_dump(sky130)
+    assert caught.value.binding == "damp"
+
+
+# The candidate of the lowest bus meets the floor at -1 and +1 but leaves the amplifier at its rail at -0 at one
+# corner; the other is chosen, in either order of the candidates.
+@pytest.mark.parametrize("order", [1, -1])
+def test_dump_cascode_keeps_the_amplifier_off_its_rail_at_zero(monkeypatch, sky130, order):
+    candidates = [record.Device("cg_dump", "p", w, 0.15, 8, 1) for w in (2.0, 4.0)][::order]
+    stub_dump_model(monkeypatch, candidates, bus=lambda device, corner: 0.9 if device.w == 2.0 else 0.95,
+                    damp=lambda device, corner: 0.15,
+                    zero=lambda device, corner: -math.inf if device.w == 2.0 and corner.name == "ss" else 0.15)
+    assert choose_dump(sky130)["cg_dump"].w == 4.0
+    stub_dump_model(monkeypatch, candidates, bus=lambda device, corner: 0.9, damp=lambda device, corner: 0.15,
+                    zero=lambda device, corner: 0.0999)
+    with pytest.raises(BudgetError) as caught:
+        choose_dump(sky130)
+    assert caught.value.binding == "damp_zero"
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -278,18 +373,76 @@ def test_unit_sigma_matches_the_measured_unit(case):
     technology = Technology(case["kit"])
     corner = next(corner for corner in dac.corners(technology) if corner.name == case["corner"])
     unit = record.Device("leg2_upper", "p", case["unit"]["w"], case["unit"]["l"], case["unit"]["nf"], 1)
-    model = dac.Divider(technology, dac.with_unit(record.load(case["kit"], dac.CELL), unit))
+    model = dac.Divider(technology, dac.with_unit(measured_record(case), unit))
     sigma, _ = model.unit_sigma(corner, case["source_v"], case["drain_v"])
     assert 1 / 1.5 < sigma * 100 / case["sigma_percent"] < 1.5
 
 
-@pytest.mark.parametrize("case", MEASURED["buses"], ids=lambda case: f"{case['kit']}-{case['corner']}")
+def listed(cases):
+    """The cases, those that name a pending row under "miss" marked as strict expected failures."""
+    return [pytest.param(case, marks=pytest.mark.xfail(reason=case["miss"], strict=True)) if "miss" in case else case
+            for case in cases]
+
+
+@pytest.mark.parametrize("case", listed(MEASURED["buses"]),
+                         ids=lambda case: f"{case['kit']}-{case['corner']}-{case.get('record', 'hand')}")
 def test_output_bus_matches_the_bench(case):
     technology = Technology(case["kit"])
     corner = next(corner for corner in dac.corners(technology) if corner.name == case["corner"])
-    levels = dac.Divider(technology, record.load(case["kit"], dac.CELL)).output_bus(corner)["codes"]
+    levels = dac.Divider(technology, measured_record(case)).output_bus(corner)["codes"]
     for code, measured in case["obus_v"].items():
         assert levels[int(code)]["obus"] == pytest.approx(measured, abs=0.05)
+
+
+# The charge time of the mirror's gates at one step against a transient of the mirror alone, 2.5 uA into its diode
+# from vss with its output at VDD/2, to 90 percent of the output's final current (tests/cases/README.md). The model
+# has no output current to wait for and takes the charge to the final VGS; a factor of 1.5 catches a charge taken
+# at the wrong current or of one device only.
+@pytest.mark.parametrize("case", MEASURED["charge"], ids=lambda case: f"{case['kit']}-{case['corner']}")
+def test_mirror_charge_time_matches_the_transient(case):
+    technology = Technology(case["kit"])
+    corner = next(corner for corner in dac.corners(technology) if corner.name == case["corner"])
+    size = case["mirror"]
+    mirror = record.Device("mirror_in", "n", size["w"], size["l"], size["nf"], size["units"])
+    model = dac.Divider(technology, dac.with_mirror(dac.starting_sizes(case["kit"]), mirror))
+    assert 1 / 1.5 < model.mirror_charge_time(corner) * 1e9 / case["output_90_ns"] < 1.5
+    assert model.mirror(corner, dac.STEP)["vgs"] == pytest.approx(case["vgs_v"], abs=0.03)
+
+
+# damp at -0: where the model finds that cg_dump can't carry Iref from VDD/2 even with its gate at vss, the bench's
+# amplifier rests at its rail there, with dbus left above obus (tests/cases/README.md, zero).
+@pytest.mark.parametrize("case", MEASURED["zero"],
+                         ids=lambda case: f"{case['kit']}-{case['corner']}-{case.get('record', 'hand')}")
+def test_dump_gate_at_zero_is_at_the_rail_where_the_bench_is(case):
+    technology = Technology(case["kit"])
+    corner = next(corner for corner in dac.corners(technology) if corner.name == case["corner"])
+    assert case["damp_v"] < 0.01 and case["dbus_v"] - case["obus_v"] > 0.05
+    size = case["cg_dump"]
+    devices = {**measured_record(case), "cg_dump": record.Device("cg_dump", "p", size["w"], size["l"], size["nf"], 1)}
+    assert dac.Divider(technology, devices).zero_dump_gate(corner) == -math.inf
+
+
+# The hand sizing's short cg_dump carried Iref at -0 with damp at 0.13 to 0.23 V in the operating points of the
+# dac deck (doc/dac.md, Settling); the model must find it above the floor and under the largest of those.
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_dump_gate_at_zero_of_the_hand_sizing_lies_off_the_rail(kit):
+    technology = Technology(kit)
+    model = dac.Divider(technology, record.load(kit, dac.CELL, HAND[kit]))
+    for corner in dac.corners(technology):
+        assert 0.1 < model.zero_dump_gate(corner) < 0.25
+
+
+@pytest.mark.parametrize("damp, text", [(-math.inf, "rail"), (0.1234, "0.123"), (0.0, "0.000")])
+def test_damp_at_zero_reads_rail_only_at_the_rail(damp, text):
+    assert dac.zero_text(damp) == text
+
+
+def test_longer_mirror_takes_longer_to_charge(sky130):
+    corner = ss_of(sky130)
+    times = [dac.Divider(sky130, dac.with_mirror(dac.starting_sizes("sky130"),
+                                                  record.Device("mirror_in", "n", 8.0, length, 1, 2)))
+             .mirror_charge_time(corner) for length in (4.0, 8.0)]
+    assert times[1] > 1.5 * times[0]
 
 
 # The bias chain against the operating point of the dac bench's deck at codes -1 and +1 (tests/cases/README.md).
@@ -299,7 +452,7 @@ def test_output_bus_matches_the_bench(case):
 def test_bias_chain_matches_the_operating_point(case):
     technology = Technology(case["kit"])
     corner = next(corner for corner in dac.corners(technology) if corner.name == case["corner"])
-    model = dac.Divider(technology, record.load(case["kit"], dac.CELL))
+    model = dac.Divider(technology, measured_record(case))
     bias = model.bias(corner)
     assert bias["rin"] == pytest.approx(case["rin_v"], abs=0.03)
     assert bias["vmar"] == pytest.approx(case["vmar_v"], rel=0.25)
@@ -312,11 +465,12 @@ def test_bias_chain_matches_the_operating_point(case):
 # The dac bench with 40 mismatch samples a corner (tests/cases/README.md): the spread of dbus - obus at code -1
 # against the amplifier's offset sigma, and the worst DNL of the 40 against the model's median worst of 40. A
 # factor of two is the check's band; the first model's DNL missed by more.
-@pytest.mark.parametrize("case", MEASURED["mismatch"], ids=lambda case: f"{case['kit']}-{case['corner']}")
+@pytest.mark.parametrize("case", MEASURED["mismatch"],
+                         ids=lambda case: f"{case['kit']}-{case['corner']}-{case.get('record', 'hand')}")
 def test_mismatch_figures_match_the_bench(case):
     technology = Technology(case["kit"])
     corner = next(corner for corner in dac.corners(technology) if corner.name == case["corner"])
-    model = dac.Divider(technology, record.load(case["kit"], dac.CELL))
+    model = dac.Divider(technology, measured_record(case))
     assert 0.5 < model.amplifier_offset(corner) * 1e3 / case["bus_sigma_mv"] < 2
     predicted = model.evaluate(corner, draws=4000)["dnl_worst_of_corner_lsb"]
     assert 0.5 < predicted / case["dnl_worst_lsb"] < 2
@@ -334,7 +488,7 @@ def test_copies_scale_with_their_width_over_length(sky130):
 
 
 def test_replica_that_carries_nothing_is_refused(sky130):
-    devices = record.load("sky130", dac.CELL)
+    devices = record.load("sky130", dac.CELL, HAND["sky130"])
     model = dac.Divider(sky130, devices)
     source = model.pmos_copy_current("rep_source")
     sink = devices["rep_sink"]
@@ -357,8 +511,9 @@ def test_replicas_follow_the_bus_devices():
 
 
 def test_short_cascode_keeps_less_current_at_low_drain_voltage(sky130):
+    # the hand sizing's cg_out, 0.15 um long
     corner = dac.corners(sky130)[0]
-    model = dac.Divider(sky130, record.load("sky130", dac.CELL))
+    model = dac.Divider(sky130, record.load("sky130", dac.CELL, HAND["sky130"]))
     device = model.devices["cg_out"]
     assert model.drain_factor(corner, device, 1.0, 0.14, 1.0 - corner.vdd / 2) == pytest.approx(1.0)
     assert model.drain_factor(corner, device, 1.0, 0.14, 0.8) < 0.5
@@ -398,6 +553,75 @@ def test_step_sigma_follows_the_unit_sigma():
 def test_bus_difference_adds_to_the_spread():
     quiet = dac.monte_carlo(0.005, draws=DRAWS)["dnl_worst_of_samples"]
     assert dac.monte_carlo(0.005, dump_sigma=1e-6, draws=DRAWS)["dnl_worst_of_samples"] > quiet
+
+
+# SYSTEMATIC BUS GAP
+def test_dump_bus_below_the_output_bus_takes_more_than_its_share():
+    outputs, dumps = dac.bus_currents(dac.nominal_conductances(), dump_level=-1e-7)
+    assert outputs[7] < 7 * 20e-6 / 8
+    assert dumps[7] > 20e-6 / 8
+
+
+def test_a_shift_is_the_same_in_every_draw():
+    result = dac.monte_carlo(0.0, dump_shift=np.full((2, 8), -1e-7), draws=DRAWS)
+    assert np.ptp(result["dnl_draws"]) < 1e-12
+    assert result["dnl_draws"][0] > 1e-3
+
+
+@pytest.mark.parametrize("shift", [np.full((2, 8), math.nan), np.zeros((3, 8))], ids=["not a number", "shape"])
+def test_garbled_shift_is_refused(shift):
+    with pytest.raises(dac.ModelError, match="bus shift"):
+        dac.monte_carlo(0.01, dump_shift=shift, draws=DRAWS)
+
+
+def ss_of(technology):
+    return next(corner for corner in dac.corners(technology) if corner.name == "ss")
+
+
+def test_measured_gap_takes_current_from_the_output_bus(monkeypatch, sky130):
+    model = dac.Divider(sky130, record.load("sky130", dac.CELL))
+    corner = ss_of(sky130)
+    bus, codes = model.output_bus(corner), model.mirror_codes(corner)
+    monkeypatch.setitem(dac.BUS_GAPS["sky130"], "ss", 0.0)
+    none = model.nominal_linearity(corner, bus, codes)
+    monkeypatch.setitem(dac.BUS_GAPS["sky130"], "ss", 2e-3)
+    gap = model.nominal_linearity(corner, bus, codes)
+    assert none["fullscale_neg"] == pytest.approx(17.5e-6, rel=1e-9)
+    assert gap["fullscale_neg"] < none["fullscale_neg"]
+    assert gap["dnl"] > none["dnl"]
+
+
+def test_bus_gap_of_an_unknown_corner_is_refused(monkeypatch, sky130):
+    monkeypatch.delitem(dac.BUS_GAPS["sky130"], "ss")
+    with pytest.raises(dac.ModelError, match="no measured bus gap"):
+        dac.Divider(sky130, record.load("sky130", dac.CELL)).bus_gap(ss_of(sky130))
+
+
+# DRAWN SHAPES
+@pytest.mark.parametrize("order", [1, -1])
+def test_unit_of_fewest_fingers_among_equal_areas_and_drops(order):
+    few = record.Device("leg2_upper", "p", 12.0, 0.5, 2, 1)
+    many = record.Device("leg2_upper", "p", 1.5, 0.5, 16, 1)
+    assert dac.pick_unit([(12.0, 0.1, many), (12.0, 0.1, few)][::order]) == few
+
+
+def test_unit_candidates_of_one_size_come_fewest_fingers_first():
+    candidates = dac.unit_candidates("sky130", 0.5)
+    for first, second in zip(candidates, candidates[1:]):
+        if (dac.width(first) * first.l, dac.width(first) / first.l) == (dac.width(second) * second.l,
+                                                                          dac.width(second) / second.l):
+            assert first.nf <= second.nf
+    assert max(unit.w for unit in candidates) == 16.0
+
+
+def test_mirror_units_have_one_finger():
+    assert {device.nf for device in dac.mirror_candidates("sky130")} == {1}
+
+
+def test_margin_follower_widens_its_fingers_before_adding_more():
+    follower = dac.defaults("sky130")["margin_follower"]
+    sizes = [dac.margin_size(follower, scale) for scale in dac.MARGIN_SIZES]
+    assert [(size.w, size.nf) for size in sizes] == [(4.0, 8), (8.0, 8), (8.0, 16)]
 
 
 @pytest.mark.parametrize("sigmas, message",
@@ -526,3 +750,12 @@ def test_default_budget_gives_a_sg13g2_record(tmp_path):
 
 def test_record_of_the_size_command_is_not_under_sizing():
     assert size.default_folder("sky130") == ROOT / "build" / "size" / "sky130"
+
+
+# The committed records are the command's output at its default draws, so a change of the model that moves a
+# choice shows here until the record is written again and the cell signed off on it.
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_committed_record_is_the_sizers_output(tmp_path, kit):
+    out = tmp_path / "ht_dac.toml"
+    assert cli.main(["size", "dac", "--kit", kit, "--out", str(out)]) == 0
+    assert out.read_text() == (ROOT / "sizing" / kit / "ht_dac.toml").read_text()

@@ -31,9 +31,28 @@ DNL_LIMIT = 0.25        # LSB, the row
 DNL_QUANTILE = 0.95     # of the worst of SAMPLES
 MIRROR_SIGMA = 0.005    # relative gain sigma of the sign mirror at full scale
 MIRROR_ERROR = 0.015    # systematic gain error of the sign mirror at full scale
+# The plan leaves the divider 450 ns after a word change. At +0 the mirror carries nothing and its gate rests near
+# vss, so at +1 one step's current must charge the gates of its diode and output first; half of the 450 ns is
+# left to that, the rest to the amplifier's recovery from its rail and the last approach (doc/dac.md, Settling).
+MIRROR_CHARGE = 225e-9  # s
 HEADROOM = 0.2          # V from n0 up to VDD, left to the reference source
 DAMP_FLOOR = 0.1        # V, lowest output of the bus amplifier
 BUS_OFFSET = 5e-3       # V between the bus terminals, reported only
+# Each bus device is the least area whose bus lies within this of the lowest that any candidate gives. A wider
+# device lowers the bus by a few millivolts once in triode, while its capacitance slows the output bus's recovery
+# from the zero codes and loads the amplifier (doc/dac.md, Settling).
+BUS_SLACK = 10e-3       # V
+# SYSTEMATIC BUS GAP
+# The bus amplifier's gain is not modelled, and it leaves the dump bus below the output bus without mismatch. The
+# largest gap of codes -7, -1, +1 and +7 (the bus_match figure) of the dac bench on the schematic of the hand sizing
+# with the bias from Iref and the default amplifier, `signoff sim signoff/trim_KIT.toml dac --schematic --corner
+# tt,ss,ff --samples 0` at commit 1ded309, enters every code and every draw as a systematic error of that code.
+# The dump bus was below the output bus at all four codes at every corner of both kits, and the gap grows with
+# the bus level, so the largest is taken at every code.
+BUS_GAPS = {  # V, obus - dbus
+    "sky130": {"tt": 0.36e-3, "ss": 2.08e-3, "ff": 0.22e-3},
+    "sg13g2": {"tt": 1.01e-3, "ss": 2.29e-3, "ff": 0.60e-3},
+}
 SYSTEMATIC_DNL = 0.05   # LSB, systematic part of the DNL, reported and held on the mirror's gain
 # The layout adds to the gate area, so the gate area alone must fit the divider's area budget.
 AREA = 8000.0           # um2
@@ -160,18 +179,25 @@ SWITCH_DROP = 0.02             # V at full scale
 SWITCH_SCALES = (1, 2, 3, 4, 6, 8)  # fingers of the measured widths
 
 # SEARCH GRID
-UNIT_WIDTHS = (0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)  # um, one finger
+# A unit of one area and W/L is drawn with the fewest fingers, each at most 16 um wide, the ladder row's height in
+# the hand sizing, so that the row's length follows the unit count rather than its fingers.
+UNIT_WIDTHS = (0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0, 12.0, 16.0)  # um, one finger
 UNIT_FINGERS = (1, 2, 4, 8, 16)
 UNIT_LONGEST = 4.0
 # fingers of at most 10 um, as in the hand sizing
 CASCODE_WIDTHS = (1.0, 2.0, 4.0, 6.0, 8.0, 10.0)
 CASCODE_FINGERS = (1, 2, 4, 8, 16)
-# The tables hold VDS = VDD/2, while cg_out works at 0.1 to 0.3 V, where a short device's DIBL is far from its
-# table's, so cg_out is at least 0.5 um long. cg_dump drains to vss and may be short.
-CASCODE_LENGTHS = {"cg_out": 0.5, "cg_dump": 0.0}  # shortest, um
+# Both bus devices may be as short as the kit allows. cg_out works at 0.1 to 0.3 V of VDS, where the tables' VDS
+# of VDD/2 is corrected by their gds/ID, and the model holds the hand sizing's minimum-length cg_out within 50 mV of
+# the bench (tests/test_size_dac.py). A floor of 0.5 um on cg_out forced a long replica of it, whose VSG stood vrep
+# and both buses about 0.15 V higher on SKY130, under which the ladder's feed lost its headroom at slow and cold
+# (doc/sizing.md, Sizes).
+CASCODE_LENGTHS = {"cg_out": 0.0, "cg_dump": 0.0}  # shortest, um
 CASCODE_LONGEST = 1.0
 MIRROR_WIDTHS = (1.0, 2.0, 4.0, 6.0, 8.0, 10.0)
-MIRROR_FINGERS = (1, 2, 4)
+# One finger a unit: the mirror's units sit in one centroid row between their dummies, and a unit of several
+# fingers 8 to 10 um long would make that row several times the cell's width.
+MIRROR_FINGERS = (1,)
 MIRROR_LENGTHS = (2.0, 3.0, 4.0, 6.0, 8.0, 10.0)  # beyond the tables' 4 um, read as a long channel
 MIRROR_UNITS = 2  # common centroid
 
@@ -373,21 +399,25 @@ def ladder_unit(devices):
     return max(sizes, key=sizes.count)
 
 
-def monte_carlo(sigmas, conductances=None, mirror=None, dump_sigma=0.0, draws=DRAWS, seed=SEED):
+def monte_carlo(sigmas, conductances=None, mirror=None, dump_sigma=0.0, draws=DRAWS, seed=SEED, dump_shift=0.0):
     """DNL of the ladder with a relative conductance sigma for each unit (LADDER order), the sign mirror's
     mismatch and a random difference of the bus terminals, from a fixed seed. mirror holds the gain and gm/ID of
     each code 0 to 7 and the mirror's threshold and beta sigma. dump_sigma is the sigma of the dump bus's F, in A
     of one unit, one value or one for each magnitude 0 to 7 of the negative and the positive half (shape (2, 8)),
-    because the bus moves with the code and the ladder's end conducts more where the bus is high. Gives the DNL's
+    because the bus moves with the code and the ladder's end conducts more where the bus is high. dump_shift, of
+    the same shapes, is a systematic change of the dump bus's F, the same in every draw. Gives the DNL's
     mean, the sigma of each step's error, the median of the worst of SAMPLES and of CORNER_SAMPLES, and the sorted
     DNL of every draw, which pooled_quantile takes over corners."""
     sigmas = np.asarray(sigmas, dtype=float)
     if sigmas.shape not in ((), (len(LADDER),)) or not np.all(np.isfinite(sigmas)) or np.any(sigmas < 0):
         raise ModelError("unit sigmas must be one finite value or one for each of the 13 units, none negative")
     dump_sigma = np.asarray(dump_sigma, dtype=float)
+    dump_shift = np.asarray(dump_shift, dtype=float)
     if (dump_sigma.shape not in ((), (2, 8)) or not np.all(np.isfinite(dump_sigma)) or np.any(dump_sigma < 0)
             or draws < SAMPLES):
         raise ModelError(f"the bus sigma must be finite and not negative, and draws at least {SAMPLES}")
+    if dump_shift.shape not in ((), (2, 8)) or not np.all(np.isfinite(dump_shift)):
+        raise ModelError("the bus shift must be finite, one value or one for each magnitude of either half")
     mirror = mirror or {"gains": np.ones(8), "gm_id": np.zeros(8), "sigma_vt": 0.0, "sigma_beta": 0.0}
     if not all(math.isfinite(mirror[name]) and mirror[name] >= 0 for name in ("sigma_vt", "sigma_beta")):
         raise ModelError("the mirror sigmas must be finite and not negative")
@@ -400,10 +430,11 @@ def monte_carlo(sigmas, conductances=None, mirror=None, dump_sigma=0.0, draws=DR
                                            + np.asarray(mirror["gm_id"]) * mirror["sigma_vt"] * threshold)
     offset = generator.standard_normal(draws)[:, None] * np.ones(8)
     halves = np.broadcast_to(dump_sigma, (2, 8))
+    shifts = np.broadcast_to(dump_shift, (2, 8))
     if np.any(conductances <= 0):
         raise ModelError("a unit sigma this large draws conductances below zero")
-    negative = bus_currents(conductances, dump_levels=offset * halves[0])[0]
-    positive = bus_currents(conductances, dump_levels=offset * halves[1])[0]
+    negative = bus_currents(conductances, dump_levels=offset * halves[0] + shifts[0])[0]
+    positive = bus_currents(conductances, dump_levels=offset * halves[1] + shifts[1])[0]
     figures = linearity(np.concatenate([signed_currents(negative)[..., :8], signed_currents(positive, gains)[..., 8:]],
                                        axis=-1))
     dnl = figures["dnl"]
@@ -459,7 +490,7 @@ class Divider:
         value = curves.at(name, min(length, longest), vgs, check=check)
         if name == "id_w":
             return value * scale
-        if name == "gm_gds":
+        if name in ("gm_gds", "cgg_w"):
             return value / scale
         return value
 
@@ -693,6 +724,15 @@ class Divider:
         return {"vgs": vgs, "gain": 1 + error, "gain_error": error, "gain_sigma": sigma, "gm_id": gm_id,
                 "sigma_vt": mismatch.sigma_vt(area), "sigma_beta": mismatch.sigma_beta(area)}
 
+    def mirror_charge_time(self, corner, points=41):
+        """Time for one step's current to charge the gates of the mirror's diode and output, every unit, from vss to
+        the diode's VGS at that current (s), from the tables' gate capacitance."""
+        device, output = self.devices["mirror_in"], self.devices["mirror_out"]
+        curves = self.curves("n", corner)
+        levels = np.linspace(0.0, self.mirror(corner, STEP)["vgs"], points)
+        per_width = [self.read(curves, "cgg_w", device.l, level, check=False) for level in levels]
+        return float(np.trapezoid(per_width, levels)) * (width(device) + width(output)) / STEP
+
     def mirror_codes(self, corner):
         """Gain and gm/ID of the mirror at the currents of codes 0 to 7, code 0 taken at code 1's."""
         points = [self.mirror(corner, max(code, 1) * STEP) for code in range(8)]
@@ -760,16 +800,51 @@ class Divider:
     def dump_gate(self, corner, bus, current=IREF - STEP):
         return self.pmos_gate(corner, self.devices["cg_dump"], bus, current)
 
+    # At -0 all of Iref leaves through cg_dump, and the output bus, which carries nothing, stands at iout's level,
+    # VDD/2. A cg_dump that can't carry Iref there with its gate above the floor leaves the dump bus above the
+    # output bus, and the amplifier rests at its rail until the step to -1 (doc/sizing.md, Search).
+    def zero_dump_gate(self, corner):
+        """damp at -0, or -inf where cg_dump can't carry Iref from VDD/2 even with its gate at vss."""
+        try:
+            return self.pmos_gate(corner, self.devices["cg_dump"], corner.vdd / 2, IREF)
+        except ModelError:
+            if self.forward(corner, self.devices["cg_dump"], corner.vdd / 2, 0.0) <= IREF:
+                return -math.inf
+            raise
+
     # SPREAD
     def spread(self, corner, bus, codes, sigmas=None, draws=DRAWS, seed=SEED, offset=None):
         """The Monte Carlo of one corner, given its buses and the mirror's codes, which the unit does not change."""
         if sigmas is None:
             sigmas = np.maximum(self.unit_sigmas(corner, bus["obus_low"])[0],
                                 self.unit_sigmas(corner, bus["obus_high"])[0])
-        slopes = [[self.bus_slope(corner, bus["codes"][sign * max(magnitude, 1)]["obus"]) for magnitude in range(8)]
-                  for sign in (-1, 1)]
+        slopes = self.bus_slopes(corner, bus)
         offset = self.amplifier_offset(corner) if offset is None else offset
-        return monte_carlo(sigmas, ladder_conductances(self.devices), codes, np.array(slopes) * offset, draws, seed)
+        return monte_carlo(sigmas, ladder_conductances(self.devices), codes, slopes * offset, draws, seed,
+                           -slopes * self.bus_gap(corner))
+
+    def bus_slopes(self, corner, bus):
+        """dF/dV of one unit at the output bus of every magnitude 0 to 7 of the negative and the positive half,
+        shape (2, 8), magnitude 0 taken at 1's level."""
+        return np.array([[self.bus_slope(corner, bus["codes"][sign * max(magnitude, 1)]["obus"])
+                          for magnitude in range(8)] for sign in (-1, 1)])
+
+    def bus_gap(self, corner):
+        """The measured systematic gap obus - dbus of the default amplifier (V)."""
+        kit = self.technology.name
+        if kit not in BUS_GAPS or corner.name not in BUS_GAPS[kit]:
+            raise ModelError(f"no measured bus gap for {kit} {corner.name}")
+        return BUS_GAPS[kit][corner.name]
+
+    def nominal_linearity(self, corner, bus, codes):
+        """Linearity without mismatch: the mirror's gain at each code and the dump bus the measured gap below the
+        output bus, which moves each code's share by the unit's dF/dV at its own bus level."""
+        shifts = -self.bus_slopes(corner, bus) * self.bus_gap(corner)
+        conductances = ladder_conductances(self.devices)
+        negative = bus_currents(conductances, dump_levels=shifts[0])[0]
+        positive = bus_currents(conductances, dump_levels=shifts[1])[0]
+        return linearity(np.concatenate([signed_currents(negative)[..., :8],
+                                         signed_currents(positive, codes["gains"])[..., 8:]], axis=-1))
 
     # ONE CORNER
     def evaluate(self, corner, draws=DRAWS, seed=SEED):
@@ -781,8 +856,7 @@ class Divider:
         sigmas = np.maximum(low_sigmas, high_sigmas)
         damp = self.dump_gate(corner, bus["obus_low"])
         codes = self.mirror_codes(corner)
-        conductances = ladder_conductances(self.devices)
-        nominal = ladder_linearity(conductances, codes["gains"])
+        nominal = self.nominal_linearity(corner, bus, codes)
         spread = self.spread(corner, bus, codes, sigmas, draws, seed)
         offset = max(self.bus_offset_dnl(corner, bus["obus_low"]), self.bus_offset_dnl(corner, bus["obus_high"]))
         tolerance = BUS_OFFSET * SYSTEMATIC_DNL / offset if offset > 0 else math.inf
@@ -795,7 +869,7 @@ class Divider:
             "vmar_v": self.margin(corner),
             "obus_codes_v": {f"{code:+d}": bus["codes"][code]["obus"] for code in (-7, -1, 1, 7)},
             "cascode_margin_v": bus["cascode_margin"], "cascode_margin_low_code_v": bus["cascode_margin_low_code"],
-            "damp_v": damp,
+            "damp_v": damp, "damp_zero_v": self.zero_dump_gate(corner),
             "unit_sigma_percent": float(sigmas[worst]) * 100, "unit_sigma_role": LADDER[worst],
             "unit_sigmas_percent": {role: float(value) * 100 for role, value in zip(LADDER, sigmas)},
             "unit_vt_sensitivity": float(max(np.max(np.abs(low_sensitivities)), np.max(np.abs(high_sensitivities)))),
@@ -803,6 +877,7 @@ class Divider:
             "mirror_dnl_lsb": codes["dnl"],
             "mirror_gains": [float(value) for value in codes["gains"]],
             "mirror_sigma_percent": mirror["gain_sigma"] * 100,
+            "mirror_charge_ns": self.mirror_charge_time(corner) * 1e9,
             "switch_drop_v": self.switch_drop(corner, FULL_SCALE),
             "lsb_ua": float(nominal["lsb"]) * 1e6,
             "fullscale_pos_ua": float(nominal["fullscale_pos"]) * 1e6,
@@ -844,6 +919,7 @@ class Budget:
     systematic_dnl: float = SYSTEMATIC_DNL
     dnl_limit: float = DNL_LIMIT
     mirror_error: float = MIRROR_ERROR
+    mirror_charge: float = MIRROR_CHARGE
     switch_drop: float = SWITCH_DROP
     area: float = AREA
 
@@ -860,10 +936,13 @@ def violations(kit, figures, budget=Budget()):
         "unit_sigma": lambda: figures["unit_sigma_percent"] / 100 <= budget.unit_sigma,
         "mirror_sigma": lambda: figures["mirror_sigma_percent"] / 100 <= budget.mirror_sigma,
         "mirror_error": lambda: abs(figures["mirror_gain_error_percent"]) / 100 <= budget.mirror_error,
+        "mirror_charge": lambda: figures["mirror_charge_ns"] * 1e-9 <= budget.mirror_charge,
         "mirror_dnl": lambda: figures["mirror_dnl_lsb"] <= budget.systematic_dnl,
         "switch_drop": lambda: figures["switch_drop_v"] <= budget.switch_drop,
         "headroom": lambda: figures["vdd"] - figures["n0_v"] >= budget.headroom,
         "damp": lambda: figures["damp_v"] >= budget.damp_floor,
+        "vcas": lambda: figures["vcas_v"] >= budget.damp_floor,
+        "damp_zero": lambda: figures["damp_zero_v"] >= budget.damp_floor,
         "dnl": lambda: figures["dnl_95_of_samples_lsb"] <= budget.dnl_limit,
         "aspect": lambda: figures["unit_aspect"] >= least_aspect(kit) - 1e-9,
         "area": lambda: figures["gate_area_um2"] <= budget.area,
@@ -887,7 +966,7 @@ def unit_candidates(kit, shortest):
     widths = sorted({max(snap(value, grid), least) for value in UNIT_WIDTHS})
     units = [record.Device("leg2_upper", "p", w, l, nf, 1)
              for l, w, nf in itertools.product(lengths, widths, UNIT_FINGERS)]
-    return sorted(units, key=lambda unit: (width(unit) * unit.l, width(unit) / unit.l))
+    return sorted(units, key=lambda unit: (width(unit) * unit.l, width(unit) / unit.l, unit.nf))
 
 
 def cascode_candidates(kit, role):
@@ -896,7 +975,7 @@ def cascode_candidates(kit, role):
     lengths = [length for length in kits.get(kit).lengths if CASCODE_LENGTHS[role] - 1e-9 <= length <= CASCODE_LONGEST]
     devices = [record.Device(role, "p", w, l, nf, 1)
                for l, w, nf in itertools.product(lengths, widths, CASCODE_FINGERS)]
-    return sorted(devices, key=lambda device: width(device) * device.l)
+    return sorted(devices, key=lambda device: (width(device) * device.l, device.nf))
 
 
 def mirror_candidates(kit):
@@ -913,12 +992,13 @@ def starting_sizes(kit):
     devices = with_unit(devices, record.Device("leg2_upper", "p", 4.0, 1.0, 1, 1))
     devices = with_mirror(devices, record.Device("mirror_in", "n", 4.0, 4.0, 1, 2))
     for role in ("cg_out", "cg_dump"):
-        devices[role] = record.Device(role, "p", 10.0, 0.5, 4, 1)
+        devices[role] = record.Device(role, "p", 10.0, kits.get(kit).minimum_length, 4, 1)
     return with_replicas(devices)
 
 
 def choose_mirror(technology, devices, budget, order):
-    """The mirror of least VGS at full scale at ss, then least area, within the gain sigma and error at every corner."""
+    """The mirror of least VGS at full scale at ss, then least area, within the gain sigma and error and the charge
+    time of its gates at every corner."""
     chosen, chosen_vgs = None, math.inf
     failures = Counter()
     for candidate in mirror_candidates(technology.name):
@@ -930,7 +1010,9 @@ def choose_mirror(technology, devices, budget, order):
                 figures = model.mirror(corner)
                 missed = violations(technology.name, {"mirror_sigma_percent": figures["gain_sigma"] * 100,
                                                       "mirror_gain_error_percent": figures["gain_error"] * 100,
-                                                      "mirror_dnl_lsb": model.mirror_codes(corner)["dnl"]}, budget)
+                                                      "mirror_dnl_lsb": model.mirror_codes(corner)["dnl"],
+                                                      "mirror_charge_ns": model.mirror_charge_time(corner) * 1e9},
+                                   budget)
                 if missed:
                     break
                 if corner is order[0]:
@@ -945,7 +1027,8 @@ def choose_mirror(technology, devices, budget, order):
         raise BudgetError(f"no sign mirror of {technology.name} meets a gain sigma of {budget.mirror_sigma * 100:g} "
                           "percent and a gain error "
                           f"of {budget.mirror_error * 100:g} percent at full scale with at most "
-                          f"{budget.systematic_dnl:g} LSB of DNL from its gain at each code "
+                          f"{budget.systematic_dnl:g} LSB of DNL from its gain at each code and charges its gates "
+                          f"within {budget.mirror_charge * 1e9:g} ns "
                           "(candidates missed "
                           f"{', '.join(f'{name} by {count}' for name, count in failures.most_common())})",
                           failures.most_common(1)[0][0] if failures else "model")
@@ -966,24 +1049,42 @@ def choose_switches(technology, devices, budget, order):
 
 
 def choose_output_cascode(technology, devices, budget, order):
-    """cg_out giving the lowest output bus at full scale at ss, then the least area. A wider device lowers the bus
-    until cg_out leaves saturation, where the bus is held above the sign switch by its drain."""
-    best, best_bus = None, math.inf
-    failures = {}
+    """cg_out of least area, then fewest fingers, whose output bus at full scale at ss lies within BUS_SLACK of the
+    lowest that any candidate gives, among those that keep vcas at or above the floor at every corner. A wider
+    device lowers the bus until cg_out leaves saturation, where the bus is held above the sign switch by its drain,
+    and from there on it adds capacitance at obus for a few millivolts."""
+    buses = []
+    failures = Counter()
+    errors = {}
     for candidate in cascode_candidates(technology.name, "cg_out"):
         trial = with_replicas({**devices, "cg_out": candidate})
+        model = Divider(technology, trial)
         try:
-            bus = Divider(technology, trial).output_bus(order[0])["obus_high"]
+            missed = [name for corner in order
+                      for name in violations(technology.name, {"vcas_v": model.cascode_bias(corner)}, budget)]
+            bus = model.output_bus(order[0])["obus_high"]
         except (SizeError, TableError) as error:
-            failures.setdefault("model", str(error))
+            failures.update(["model"])
+            errors.setdefault("model", str(error))
             continue
-        if bus < best_bus - 1e-3:
-            best, best_bus = trial, bus
-    if best is None:
-        raise BudgetError(f"no cg_out of {technology.name} could be evaluated; the last error was: "
-                          f"{failures.get('model')}", "model")
-    return best
+        if missed:
+            failures.update(missed)
+            continue
+        buses.append((bus, trial))
+    if not buses:
+        raise BudgetError(f"no cg_out of {technology.name} keeps vcas at or above {budget.damp_floor:g} V at every "
+                          f"corner (candidates missed {', '.join(f'{name} by {count}' for name, count in failures.most_common())}"
+                          f"; the first model error was: {errors.get('model')})",
+                          failures.most_common(1)[0][0] if failures else "model")
+    return pick_within_slack(buses)
 
+
+def pick_within_slack(buses, slack=None):
+    """The first trial, in the candidates' order of area, whose bus lies within slack of the lowest, from
+    (bus, trial) pairs."""
+    slack = BUS_SLACK if slack is None else slack
+    lowest = min(bus for bus, _ in buses)
+    return next(trial for bus, trial in buses if bus <= lowest + slack)
 
 def choose_unit(technology, devices, budget, order, draws=DRAWS):
     """The ladder unit of least gate area, then least ladder drop at ss, among those that meet the headroom, the
@@ -1057,58 +1158,59 @@ def choose_unit(technology, devices, budget, order, draws=DRAWS):
 
 
 def pick_unit(feasible):
-    """The unit of least area, then least drop, among entries (area, drop, unit)."""
-    return min(feasible, key=lambda entry: (entry[0], entry[1]))[2]
+    """The unit of least area, then least drop, then fewest fingers, among entries (area, drop, unit)."""
+    return min(feasible, key=lambda entry: (entry[0], entry[1], entry[2].nf))[2]
 
 
 # The replicas hold damp near vmar where the dump device carries the most, whatever its size, so damp is met by
 # the margin: a wider follower sits lower below its threshold and lifts vmar.
-MARGIN_FINGERS = (1, 2, 4)  # times the default follower's fingers
+# The follower grows by the width of its fingers up to twice the default's (8 um, the widest NMOS of the row it
+# sits in), then by their count, so that its row keeps every device within reach of the substrate taps above and
+# below it (LU.2 on SKY130).
+MARGIN_SIZES = ((1, 1), (2, 1), (2, 2))  # (finger width, fingers), times the default follower's
+
+
+def margin_size(follower, scale):
+    """The follower scaled by (finger width, fingers)."""
+    return replace(follower, w=follower.w * scale[0], nf=follower.nf * scale[1])
 
 
 def choose_dump_cascode(technology, devices, budget, order):
     """cg_dump, with its replica, and the narrowest margin follower that keep damp at or above the floor at every
-    corner, choosing the cg_dump that puts the output bus lowest at ss, then the least area. The replica sets the
-    output bus at codes -1 and +1 a VSG of the dump device above vmar, so a wider cg_dump leaves the ladder more
-    headroom. Candidates are ranked at ss and then held at every corner, best first."""
+    corner, choosing the cg_dump of least area, then fewest fingers, whose output bus at ss lies within BUS_SLACK of
+    the lowest that any such candidate gives. The replica sets the output bus at codes -1 and +1 a VSG of the dump
+    device above vmar, so a wider cg_dump leaves the ladder more headroom, by a few millivolts once it is wide, while
+    its gate loads the amplifier. Every candidate is held at every corner before the lowest bus is taken, so that a
+    candidate that meets the floor at ss alone sets no bus that the others are held to."""
     failures = {}
     follower = devices["margin_follower"]
-    ranked = []
-    for position, candidate in enumerate(cascode_candidates(technology.name, "cg_dump")):
-        for scale in MARGIN_FINGERS:
+    feasible = []
+    for candidate in cascode_candidates(technology.name, "cg_dump"):
+        for scale in MARGIN_SIZES:
             trial = with_replicas({**devices, "cg_dump": candidate,
-                                   "margin_follower": replace(follower, nf=follower.nf * scale)})
-            model = Divider(technology, trial)
-            try:
-                bus = model.low_bus(order[0])
-                missed = violations(technology.name, {"damp_v": model.dump_gate(order[0], bus)}, budget)
-            except (SizeError, TableError) as error:
-                failures.setdefault("model", str(error))
-                continue
-            if missed:
-                failures.setdefault("damp", candidate)
-                continue
-            ranked.append((round(bus, 3), position, scale, candidate))
-            break
-    for _, _, first, candidate in sorted(ranked, key=lambda entry: entry[:3]):
-        for scale in [scale for scale in MARGIN_FINGERS if scale >= first]:
-            trial = with_replicas({**devices, "cg_dump": candidate,
-                                   "margin_follower": replace(follower, nf=follower.nf * scale)})
+                                   "margin_follower": margin_size(follower, scale)})
             model = Divider(technology, trial)
             try:
                 missed = [name for corner in order
                           for name in violations(technology.name,
-                                                 {"damp_v": model.dump_gate(corner, model.low_bus(corner))}, budget)]
+                                                 {"damp_v": model.dump_gate(corner, model.low_bus(corner)),
+                                                  "damp_zero_v": model.zero_dump_gate(corner)}, budget)]
+                bus = model.low_bus(order[0])
             except (SizeError, TableError) as error:
                 failures.setdefault("model", str(error))
-                continue
+                break
             if not missed:
-                return trial
-            failures.setdefault("damp", candidate)
-    raise BudgetError(f"no cg_dump of {technology.name} with a margin follower of up to "
-                      f"{follower.nf * MARGIN_FINGERS[-1]} fingers keeps the amplifier's output above "
-                      f"{budget.damp_floor:g} V at {(IREF - STEP) * 1e6:g} uA",
-                      _binding(failures, ("damp",)))
+                feasible.append((bus, trial))
+                break
+            for name in missed:
+                failures.setdefault(name, candidate)
+    if not feasible:
+        raise BudgetError(f"no cg_dump of {technology.name} with a margin follower of up to "
+                          f"{margin_size(follower, MARGIN_SIZES[-1]).nf} fingers of "
+                          f"{margin_size(follower, MARGIN_SIZES[-1]).w:g} um keeps the amplifier's output above "
+                          f"{budget.damp_floor:g} V at {(IREF - STEP) * 1e6:g} uA and at {IREF * 1e6:g} uA from "
+                          "VDD/2 at -0", _binding(failures, ("damp", "damp_zero")))
+    return pick_within_slack(feasible)
 
 
 def _binding(failures, names):
@@ -1199,6 +1301,7 @@ def report(technology, devices, budget=None, mode="size", source=None, draws=DRA
                         "mirror_sigma_percent": budget.mirror_sigma * 100,
                         "headroom_v": budget.headroom, "damp_floor_v": budget.damp_floor,
                         "dnl_limit_lsb": budget.dnl_limit, "mirror_error_percent": budget.mirror_error * 100,
+                        "mirror_charge_ns": budget.mirror_charge * 1e9,
                         "switch_drop_mv": budget.switch_drop * 1e3, "least_aspect": least_aspect(kit),
                         "gate_area_um2": budget.area}
     return {
@@ -1221,6 +1324,11 @@ def report(technology, devices, budget=None, mode="size", source=None, draws=DRA
     }
 
 
+def zero_text(damp):
+    """damp at -0 for the report; -inf, where cg_dump can't carry Iref even with its gate at vss, reads 'rail'."""
+    return "rail" if damp == -math.inf else f"{damp:.3f}"
+
+
 def markdown(summary):
     title = "sized" if summary["mode"] == "size" else "predicted"
     lines = [f"# {summary['cell']} on {summary['kit']}, {title}", ""]
@@ -1231,11 +1339,13 @@ def markdown(summary):
                  else f"unit current sigma at most {budget['unit_sigma_percent']:g} percent, ")
         lines += [f"Budget: {sigma}n0 at least "
                   f"{budget['headroom_v']:g} V below VDD, "
-                  f"damp at least {budget['damp_floor_v']:g} V, 95th percentile of the worst DNL of "
+                  f"damp at least {budget['damp_floor_v']:g} V at codes -1 and +1 and at -0, and vcas at least "
+                  f"{budget['damp_floor_v']:g} V, 95th percentile of the worst DNL of "
                   f"{summary['monte_carlo']['samples']} samples at most "
                   f"{budget['dnl_limit_lsb']:g} LSB, unit W/L at least {budget['least_aspect']:g}, mirror gain sigma "
                   f"at most {budget['mirror_sigma_percent']:g} percent "
-                  f"and gain error at most {budget['mirror_error_percent']:g} percent, sign switch drop at most "
+                  f"and gain error at most {budget['mirror_error_percent']:g} percent, mirror gate charge at one "
+                  f"step within {budget['mirror_charge_ns']:g} ns, sign switch drop at most "
                   f"{budget['switch_drop_mv']:g} mV at full scale, "
                   f"gate area at most {budget['gate_area_um2']:g} um2.", ""]
     else:
@@ -1257,17 +1367,18 @@ def markdown(summary):
         codes = entry["obus_codes_v"]
         lines.append(f"| {name} | {entry['vcas_v']:.3f} | {codes['-7']:.3f} | {codes['-1']:.3f} | {codes['+1']:.3f} | "
                      f"{codes['+7']:.3f} |")
-    lines += ["", "| Corner | VDD (V) | obus (V) | n0 (V) | damp (V) | cg_out saturation margin at full scale (mV) | "
+    lines += ["", "| Corner | VDD (V) | obus (V) | n0 (V) | damp (V) | damp at -0 (V) | cg_out saturation margin at full scale (mV) | "
                   "Switch drop (mV) | Unit sigma (%) | "
-              "Mirror VGS (V) | Mirror gain error (%) | Mirror sigma (%) |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "Mirror VGS (V) | Mirror gain error (%) | Mirror sigma (%) | Mirror gate charge at one step (ns) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, entry in summary["corners"].items():
         lines.append(f"| {name} | {entry['vdd']:g} | {entry['obus_low_v']:.3f} to {entry['obus_high_v']:.3f} | "
                      f"{entry['n0_low_v']:.3f} to {entry['n0_v']:.3f} | "
-                     f"{entry['damp_v']:.3f} | {entry['cascode_margin_v'] * 1e3:.0f} | "
+                     f"{entry['damp_v']:.3f} | {zero_text(entry['damp_zero_v'])} | {entry['cascode_margin_v'] * 1e3:.0f} | "
                      f"{entry['switch_drop_v'] * 1e3:.0f} | {entry['unit_sigma_percent']:.2f} | "
                      f"{entry['mirror_vgs_v']:.3f} | "
-                     f"{entry['mirror_gain_error_percent']:+.2f} | {entry['mirror_sigma_percent']:.2f} |")
+                     f"{entry['mirror_gain_error_percent']:+.2f} | {entry['mirror_sigma_percent']:.2f} | "
+                     f"{entry['mirror_charge_ns']:.0f} |")
     lines += ["", "| Corner | Step (uA) | Full scale + (uA) | Full scale - (uA) | DNL, nominal (LSB) | DNL, 5 mV "
                   "between buses (LSB) | "
               "Bus difference for 0.05 LSB (mV) | Amplifier offset sigma (mV) | DNL mean (LSB) | Step sigma, "

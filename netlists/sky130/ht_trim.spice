@@ -42,23 +42,23 @@ xmbn out qb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 
 * ht_dac (sky130), written by haultrim.netlist from sizing/sky130/ht_dac.toml; do not edit
 .subckt ht_dac vdd vss b3 b2 b1 b0 iref iout
-xmu2 m2 vss n0 vddf sky130_fd_pr__pfet_01v8 W=32 L=1 nf=2
-xmo2 obus b2x m2 vddf sky130_fd_pr__pfet_01v8 W=32 L=1 nf=2
-xmd2 dbus b2y m2 vddf sky130_fd_pr__pfet_01v8 W=32 L=1 nf=2
-xms1 n1 vss n0 vddf sky130_fd_pr__pfet_01v8 W=32 L=1 nf=2
-xmu1 m1 vss n1 vddf sky130_fd_pr__pfet_01v8 W=32 L=1 nf=2
-xmo1 obus b1x m1 vddf sky130_fd_pr__pfet_01v8 W=32 L=1 nf=2
-xmd1 dbus b1y m1 vddf sky130_fd_pr__pfet_01v8 W=32 L=1 nf=2
-xms0 n2 vss n1 vddf sky130_fd_pr__pfet_01v8 W=32 L=1 nf=2
-xmu0 m0 vss n2 vddf sky130_fd_pr__pfet_01v8 W=32 L=1 nf=2
-xmo0 obus b0x m0 vddf sky130_fd_pr__pfet_01v8 W=32 L=1 nf=2
-xmd0 dbus b0y m0 vddf sky130_fd_pr__pfet_01v8 W=32 L=1 nf=2
-xmut mt vss n2 vddf sky130_fd_pr__pfet_01v8 W=32 L=1 nf=2
-xmlt dbus vss mt vddf sky130_fd_pr__pfet_01v8 W=32 L=1 nf=2
-xmxl_0 vddf vddf vddf vddf sky130_fd_pr__pfet_01v8 W=32 L=1 nf=2
-xmxl_1 vddf vddf vddf vddf sky130_fd_pr__pfet_01v8 W=32 L=1 nf=2
-xmco ocas vcas obus vddf sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4
-xmcd vss damp dbus vddf sky130_fd_pr__pfet_01v8 W=80 L=0.15 nf=8
+xmu2 m2 vss n0 vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
+xmo2 obus b2x m2 vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
+xmd2 dbus b2y m2 vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
+xms1 n1 vss n0 vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
+xmu1 m1 vss n1 vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
+xmo1 obus b1x m1 vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
+xmd1 dbus b1y m1 vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
+xms0 n2 vss n1 vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
+xmu0 m0 vss n2 vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
+xmo0 obus b0x m0 vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
+xmd0 dbus b0y m0 vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
+xmut mt vss n2 vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
+xmlt dbus vss mt vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
+xmxl_0 vddf vddf vddf vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
+xmxl_1 vddf vddf vddf vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
+xmco ocas vcas obus vddf sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=4
+xmcd vss damp dbus vddf sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=16
 xmai1 aload dbus atail vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1
 xmai2 afirst obus atail vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1
 xmal1 aload aload vddf vddf sky130_fd_pr__pfet_01v8 W=16 L=2 nf=2
@@ -75,22 +75,22 @@ xmrp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=4
 xmrs n0 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=32.52 L=2 nf=4
 xmrk vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=4 nf=4
 xmvs vrep vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1
-xmvd vss vmar vrep vddf sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=1
-xmvo vcas vcas vrep vddf sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4
+xmvd vss vmar vrep vddf sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=2
+xmvo vcas vcas vrep vddf sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=4
 xmvn vcas rin vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
 xmmf vdd rin vmar vss sky130_fd_pr__nfet_01v8 W=32 L=1 nf=8
 xmms vmar rin vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
-xmspo iout b3y ocas vddf sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1
-xmsno iout b3x ocas vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
-xmspm mdio b3x ocas vddf sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1
-xmsnm mdio b3y ocas vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
+xmspo iout b3y ocas vddf sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=3
+xmsno iout b3x ocas vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=3
+xmspm mdio b3x ocas vddf sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=3
+xmsnm mdio b3y ocas vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=3
 xmmoff mdio b3x vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1
-xmmi_0 mdio mdio vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 nf=1
-xmmi_1 mdio mdio vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 nf=1
-xmmo_0 iout mdio vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 nf=1
-xmmo_1 iout mdio vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 nf=1
-xmxm_0 vss vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 nf=1
-xmxm_1 vss vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 nf=1
+xmmi_0 mdio mdio vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1
+xmmi_1 mdio mdio vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1
+xmmo_0 iout mdio vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1
+xmmo_1 iout mdio vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1
+xmxm_0 vss vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1
+xmxm_1 vss vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1
 xmrf vddf vss vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
 xmcf_0 vss vddf vss vss sky130_fd_pr__nfet_01v8 W=80 L=5 nf=4
 xmcf_1 vss vddf vss vss sky130_fd_pr__nfet_01v8 W=80 L=5 nf=4

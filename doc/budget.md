@@ -78,6 +78,22 @@ The tree of 607d64b adds the divider's filtered rail, the comparator's keepers, 
 
 The 5 minutes more come from the loop bench's 1 ns step, which made one SG13G2 run take 18 s against 15 s, in every loop run of both kits' sign-off runs and of their loop fault, and from the stop tests, whose ten cases and three planted copies run 13 SG13G2 loop transients. The next step has about 7 minutes left under 55.
 
+## With the bias from Iref, the symmetric comparator and the sized divider
+
+The tree of e4723d7 adds the divider's bias from Iref, the replica bias of vcas, the resized bus amplifier and the four times larger SKY130 ladder unit (`doc/dac.md`), the configurations of the capacitor corners, which CI does not run, and loop stop tests that start all their runs at once (`tests/test_loop_stops.py`). The last column adds the symmetric comparator layout (`doc/comparator.md`, Layout), the divider records written by `haultrim size dac` and their layout, the loop bench's bridge at one threshold (`doc/loop.md`, Runs that stop) and their tests; the tree of 1ded309, with the symmetric comparator alone, was timed but its log was lost in a restart. Both columns are runs of `HOME=$(mktemp -d) CI=true taskset -c 6,7 bash .ci/run` on a fresh clone, on 25 December 2026, after the machine had been restarted. e4723d7 ran while builds, tests and sign-off runs of the next change used cores 0 to 4 for most of its length; the last column ran alone. CI_P_NOTE
+
+| Stage | 607d64b | e4723d7 | sized divider |
+|---|---|---|---|
+| `make` | 92 s | 47 s | CI_P_MAKE |
+| `make test` | 427 s (573 passed, 2 expected failures) | 260 s (600 passed, 3 expected failures) | CI_P_TEST |
+| SKY130 `signoff run`, whole | 1355 s (spec 986 s, faults 369 s) | 993 s (spec 685 s, faults 307 s) | CI_P_SKY |
+| SKY130 resistance configuration | 60 s | 52 s | CI_P_RC |
+| SG13G2 `signoff run`, whole | 943 s (spec 638 s, faults 304 s) | 785 s (spec 532 s, faults 253 s) | CI_P_SG |
+| `make predictions` | 6 s | 5 s | CI_P_PRED |
+| total | 48 min 10 s | 35 min 54 s | CI_P_TOTAL |
+
+607d64b was timed before the restart, and no tree was timed both before and after it, so how much of the difference comes from the trees and how much from the machine was not measured. Of the trees' part, the loop stop tests went from about 300 s to 175 s on two cores in a worktree (`python3 -m pytest -q tests/test_loop_stops.py`). A step that lands after this one should be timed against the last column.
+
 ## What was changed
 
 Samples, corners, rows, seeds and ripple timings are the same as before. Every change was measured alone first.
@@ -108,8 +124,8 @@ These were measured pinned to one core (`taskset -c 3`) in a worktree, while oth
 | `python3 -m pytest -q tests/test_size.py` | 45 tests | 52 s |
 | `python3 -m haultrim.cli size comparator --kit sky130` | | 44 s |
 | `python3 -m haultrim.cli size comparator --kit sg13g2` | | 25 s |
-| `python3 -m haultrim.cli size dac --kit sky130` | | 20 s |
-| `python3 -m haultrim.cli size dac --kit sg13g2`, which exits with 1 because no cg_dump meets the damp floor | | 48 s |
+| `python3 -m haultrim.cli size dac --kit sky130`, on the tree of the change that made the records the sizer's (`taskset -c 7`) | | 33 s |
+| `python3 -m haultrim.cli size dac --kit sg13g2`, on the same tree | | 30 s |
 | `signoff sim signoff/trim_sky130.toml kickback --corner tt` | 1 | 13 s |
 | `signoff sim signoff/trim_sky130.toml offset --corner tt --samples 0` | 1 | 22 s |
 | `signoff sim signoff/trim_sky130.toml dac --schematic --corner tt` | 41 | 64 s |

@@ -108,7 +108,7 @@ Figures from `signoff run signoff/trim_sky130.toml` and `signoff run signoff/tri
 
 With the keepers of sr1 and sr2 (Circuit) the same configuration, run on the tree of that change pinned to two cores, gave offset_sigma 1.29, 1.90 and 1.04 mV at tt, ss and ff, offset_systematic 0.433, 0.397 and 0.482 mV, a worst delay of 3.55, 5.46 and 2.49 ns, a worst psrr of 50.1, 49.2 and 50.5 dB, a worst ripple_error of 0.21, 0.34 and 0.14 mV, and sourced_offset 0.702, 0.592 and 0.812 mV. The rows without mismatch moved by at most 0.012 mV. The rows with mismatch moved more: the offset sigma fell by 21 percent at tt, about the spread between two independent estimates from 40 samples (16 percent rms). That the two added devices changed the set of samples that the extracted SKY130 cell draws, rather than the comparator's matching, is inferred and was not tested; it fits the rows without mismatch and the SG13G2 schematic, which gave the same offset sigmas to the last digit, with its worst delay 0.03 ns longer.
 
-With the swapped input row, the second spines and the even stubs (Layout), the same configuration on the tree of that change, pinned to four cores, gave offset_sigma 1.43, 2.05 and 1.17 mV at tt, ss and ff, offset_systematic -0.018, -0.055 and +0.006 mV, a worst delay of 3.68, 5.65 and 2.58 ns, a worst psrr of 50.4, 49.5 and 51.1 dB, a worst ripple_error of 0.20, 0.34 and 0.15 mV, sourced_offset equal to offset_systematic and kickback 0 at every corner, and trim_sky130 ended SIGNOFF PASS. The delays grew by 0.09 to 0.19 ns with the longer clock wiring and the stubs that cross the partner's track. The offset sigmas rose by 8 to 13 percent, within the spread between two estimates from 40 samples; as with the keepers, the changed extraction draws another set of samples, and that this rather than the matching moved them is inferred, not tested. With wire resistance (`signoff run signoff/trim_sky130_rc.toml` on the same tree) the trip point without mismatch is -0.018, -0.055 and -0.006 mV, against 0.397, 0.385 and 0.409 mV in the table above.
+With the swapped input row, the second spines and the even stubs (Layout), the same configuration on the tree of that change, pinned to four cores, gave offset_sigma 1.43, 2.05 and 1.17 mV at tt, ss and ff, offset_systematic -0.018, -0.055 and +0.006 mV, a worst delay of 3.68, 5.65 and 2.58 ns, a worst psrr of 50.4, 49.5 and 51.1 dB, a worst ripple_error of 0.20, 0.34 and 0.15 mV, sourced_offset equal to offset_systematic and kickback 0 at every corner, and trim_sky130 ended SIGNOFF PASS. The delays grew by 0.09 to 0.19 ns. The longer clock wiring and the added coupling between fn and fp may each account for part of that; the two were not separated. The offset sigmas rose by 8 to 13 percent, within the spread between two estimates from 40 samples; as with the keepers, the changed extraction draws another set of samples, and that this rather than the matching moved them is inferred, not tested. With wire resistance (`signoff run signoff/trim_sky130_rc.toml` on the same tree) the trip point without mismatch is -0.018, -0.055 and -0.006 mV, against 0.397, 0.385 and 0.409 mV in the table above.
 
 The one-sided kickback row is a stretch row and misses by design. It shows the shift that an unmatched target would add (see Driving the inputs). The larger input pair kicks back more than the hand sizing's (-19 to -24 mV), and the matched source leaves 0.58 to 0.80 mV of the systematic offset's 1 mV.
 

@@ -31,10 +31,10 @@ SG13G2 at ss (1.08 V, 125 C) sets the headroom. iout sits at 0.54 V, the sg13_lv
 - The ladder gates sit at vss, which gives the ladder the most overdrive there is, and needs no bias of its own. The output device's gate needs a small positive voltage instead, because with its gate at vss the dump device would need its gate below vss at the ends of the range. The bias currents are copies of Iref (Bias from Iref below). A copy can't be taken from the ladder's input without taking current from the divider, so iref ends in an NMOS diode that takes all of Iref, and the ladder is fed by a PMOS copy.
 - A shared gate bias for both bus devices is not enough (design review R7), because the two carry 17.5 and 2.5 uA at the ends of the range. The amplifier's output must reach down to about 0.1 V to drive the dump device. A one-stage current-mirror amplifier reaches that far, but its gain of 50 to 100 left the buses 2 to 9 mV apart and the DNL at 0.07 to 0.18 LSB. So the amplifier has two stages.
 - The two stages' outputs lie within a threshold of each other on both kits, so a MOS capacitor between them stays near depletion. A PMOS capacitor compensated the SG13G2 amplifier, but the SKY130 amplifier oscillated rail to rail at about 20 MHz with it. A 10 by 10 um MIM capacitor is used instead, the only passive device in the cell. The settling bench below holds it, and with a 2 by 2 um capacitor (the fault small_miller_cap) the amplifier rings and the output current is 2.4 to 3.7 LSB off 450 ns after a word change on the SKY130 schematic.
-- The amplifier's offset moves dbus away from obus in every mismatch sample. Its input pair is 8/4 um and its mirror load two fingers of 8/2 um, 32 um2 of gate each, and both work near weak inversion at 1.25 uA a side, so the load's threshold mismatch reaches the input about one for one. `haultrim size dac --predict` gives an offset sigma of 1.6 to 1.7 mV on SKY130 and 1.1 mV on SG13G2. In the sign-off run's 40 samples a corner (Results below) dbus - obus at code -1 spread with a sigma of 1.25 to 1.29 mV on the extracted SKY130 cell and 0.94 to 0.95 mV on the SG13G2 schematic, against 7.1 to 8.6 and 4.3 to 4.6 mV with the earlier 4/4 um pair and 4/2 um load, whose load sat in strong inversion on a smaller area.
-- The mirror is long (L = 10 um) so that its gain depends little on the difference between its diode's VDS and the output's VDS at VDD/2.
-- The SG13G2 ladder (PSP model) divides exactly once the buses are equal, within 0.1 percent. The SKY130 ladder (BSIM4 model) shows an error of 1 to 2 percent of a leg's current that depends on the unit's W/L, its length and the corner, so the SKY130 unit is wide (W/L = 32).
-- The SKY130 unit is two fingers of 16/1 um, 32 um2 of gate, four times the earlier four fingers of 4/0.5 um. The earlier unit met dnl_mc in the locked draw (0.224 LSB) but not in a second one (0.2587 LSB, draw 5813), and with this change's devices the extracted cell drew another 40 samples at ff whose worst was 0.297 LSB, in the MSB step of both signs. The sizer's 95th percentile of the worst of 120 samples (doc/sizing.md) puts the earlier unit at 0.271 LSB and this one at 0.140. Three other units were tried on the SKY130 schematic without mismatch (scratch copies of the dac deck): W/L 64 (two fingers of 32/1 um) gave a DNL of 0.10 LSB at tt with an MSB step of 0.90, W/L 32 at L = 2 um (two fingers of 32/2 um) gave what this unit gives within 0.3 percent of a step, and W/L 128 at L = 0.5 um gave 0.081 LSB at tt. W/L 32 at L = 1 um was kept.
+- The amplifier's offset moves dbus away from obus in every mismatch sample. Its input pair is 8/4 um and its mirror load two fingers of 8/2 um, 32 um2 of gate each, and both work near weak inversion at 1.25 uA a side, so the load's threshold mismatch reaches the input about one for one. `haultrim size dac --predict` gives an offset sigma of 1.6 to 1.7 mV on SKY130 and 1.1 mV on SG13G2. In the sign-off run's 40 samples a corner (Results below) dbus - obus at code -1 spread with a sigma of 1.68 to 1.74 mV on the extracted SKY130 cell of the sized record (1.25 to 1.29 mV with the hand sizing's bus devices) and 0.94 to 0.95 mV on the SG13G2 schematic, against 7.1 to 8.6 and 4.3 to 4.6 mV with the earlier 4/4 um pair and 4/2 um load, whose load sat in strong inversion on a smaller area.
+- The mirror is long so that its gain depends little on the difference between its diode's VDS and the output's VDS at VDD/2. `haultrim size dac` chooses it (two units of 8/8 um on SKY130 and of 6/10 um on SG13G2, against the hand sizing's 4/10 um), with the time that one step's current takes to charge its gates held to 225 ns (doc/sizing.md, Search).
+- The SG13G2 ladder (PSP model) divides exactly once the buses are equal, within 0.1 percent. The SKY130 ladder (BSIM4 model) shows an error of 1 to 2 percent of a leg's current that depends on the unit's W/L, its length and the corner, so the sizer holds the SKY130 unit's W/L to at least 32.
+- The ladder unit, the sign mirror, the sign switches and both bus devices with their replicas are the output of `haultrim size dac` (doc/sizing.md, Sizes). The SKY130 unit is two fingers of 16/0.5 um (W/L 64, 16 um2 of gate), the least whose 95th percentile of the worst DNL of 120 samples lies within 0.25 LSB (0.240). The hand sizing before it used two fingers of 16/1 um (W/L 32, 32 um2), chosen after the earlier four fingers of 4/0.5 um met dnl_mc in the locked draw (0.224 LSB) but not in a second one (0.2587 LSB, draw 5813). The BSIM4 ladder's own division error grows with W/L: without mismatch the sized cell's DNL is 0.080, 0.086 and 0.039 LSB at tt, ss and ff against 0.030, 0.050 and 0.046 LSB with the hand sizing (Results). Three other units were tried by hand on the SKY130 schematic without mismatch (scratch copies of the dac deck): W/L 64 (two fingers of 32/1 um) gave a DNL of 0.10 LSB at tt with an MSB step of 0.90, W/L 32 at L = 2 um gave what the 16/1 unit gives within 0.3 percent of a step, and W/L 128 at L = 0.5 um gave 0.081 LSB at tt.
 
 ## Bias from Iref
 
@@ -42,12 +42,12 @@ Design review W3 found both bias branches to be long PMOS with their gates at vs
 
 - **A copy of Iref.** A device that copies the ladder's input current would take its share of Iref, which then leaves the divider. So iref ends in an NMOS diode (ref_in) under a second diode (ref_in_cas), and every bias current is a copy of it. A copy (ref_copy) under a cascode whose gate is the pin (ref_copy_cas) feeds a PMOS diode (ref_p, node vbp), and a PMOS copy of that (ref_feed) sources Iref into the ladder's top node n0. The pin stands at 1.22 to 1.33 V on SKY130 (1.62 to 1.95 V supply) and 0.61 to 0.63 V on SG13G2, which leaves the reference 0.40 V or more.
 - **Why the cascode.** SG13G2's thin-oxide NMOS copies work in weak inversion here, where the drain pulls the current up through DIBL: a copy at 0.6 V carried 21.7 uA against the diode's 20 uA at 0.29 V (one ngspice operating point, tt, 8 fingers of 8/8 um), and the ladder's current came out 8 to 16 percent high at tt and ff. The upper diode puts the copy's drain at the diode's own voltage, and the copy then carries 20.00 to 20.06 uA on SG13G2. On SKY130 the PMOS diode's gate stands as low as 0.44 V at ss, under the NMOS diode's 0.61 V, so the SKY130 cascode is wide and short and works as a switch, and the copy follows vbp: the feed came out 1.6 percent low at every corner, and ref_feed is 8.13 um a finger against ref_p's 8, which brings it to 19.93 to 19.98 uA.
-- **vcas from a replica.** A PMOS copy (rep_source, 5 uA) feeds vrep, which a replica of the dump device (rep_dump, one finger of cg_dump) with its gate at vmar holds at the level where the dump device carries 17.5 uA; a diode-connected replica of the output device (rep_out, the size of cg_out) carries rep_sink's 2.5 uA from vrep to vcas. At codes -1 and +1 the output device carries 2.5 uA and the dump device 17.5 uA, as the replicas do, so the output bus stands at vrep and damp near vmar there, at every corner.
+- **vcas from a replica.** A PMOS copy (rep_source, 5 uA) feeds vrep, which a replica of the dump device (rep_dump, fingers of cg_dump in the ratio of the 2.5 uA it carries, rep_source's 5 uA less rep_sink's 2.5 uA, to 17.5 uA: two for the sixteen of cg_dump on both kits) with its gate at vmar holds at the level where the dump device carries 17.5 uA; a diode-connected replica of the output device (rep_out, the size of cg_out) carries rep_sink's 2.5 uA from vrep to vcas. At codes -1 and +1 the output device carries 2.5 uA and the dump device 17.5 uA, as the replicas do, so the output bus stands at vrep and damp near vmar there, at every corner.
 - **The margin.** vmar is rin less the gate voltage of a wide NMOS follower (margin_follower, 8 fingers of 4/1 um) at a copy of Iref (margin_sink). The follower sits below its threshold, so vmar is the reference diode's overdrive plus a few thermal voltages, which is what the amplifier's sink, a copy at the reference's density, needs to stay in saturation.
 - **The amplifier.** Its tail (2.5 uA) and sink (5 uA on SKY130, 2 fingers of the unit on SG13G2) are copies of Iref, so the amplifier's speed no longer follows the long PMOS of the earlier bias.
 - **A capacitor on vbp.** A PMOS capacitor (ref_cap, 128 um2) from vbp to vdd holds the PMOS copies' gate voltage through a step of vdd; with the amplifier on the filtered rail the output moved by 0.12 to 0.16 LSB within 5 ns of a 50 mV step without it and by 0.09 to 0.12 LSB with it, at tt, ss and ff of the SKY130 schematic (Supply steps below).
 
-Operating points of the dac bench's deck at code -1 without mismatch (a scratch copy of `signoff sim signoff/trim_KIT.toml dac --schematic --corner tt,ss,ff --samples 0` with the nodes printed), against `haultrim size dac --predict sizing/KIT/ht_dac.toml`:
+Operating points of the hand sizing's dac deck at code -1 without mismatch, which were not taken again on the sized records (a scratch copy of `signoff sim signoff/trim_KIT.toml dac --schematic --corner tt,ss,ff --samples 0` with the nodes printed), against `haultrim size dac --predict sizing/KIT/ht_dac.toml`:
 
 | Kit | Corner | rin (V) | vmar (V), bench / model | vcas (V), bench / model | damp at -1 and +1 (V) | damp, model (V) | ladder feed (uA) |
 |---|---|---|---|---|---|---|---|
@@ -68,33 +68,33 @@ The SKY130 layout is drawn by `haultrim/layout/` from Magic's device generators,
 - **Sign mirror.** The two units of mirror_in and of mirror_out are placed in ABBA order between the two units of mirror_dummy, in equal slots, with the right half mirrored.
 - **Amplifier input pair.** Its two devices are placed side by side with a dummy at each end, the second one mirrored.
 
-Every port is labelled on metal2 in the top cell. The inner nets are labelled too, so that the dac bench can probe obus and dbus on the extracted netlist. The bounding box is 72.8 by 183.0 um, 13330 um2, over the design budget of 8000 um2 for the divider and sign circuit, and ht_trim's is 23198 um2, over the stretch row area's 15000 um2 (`signoff run signoff/trim_sky130.toml` on the tree of this change). The bias from Iref added 18 devices and three rows, the ladder's unit is four times larger and the rail's capacitor twice; both misses stand in `signoff/pending` as `haultrim:area`. The extracted netlist's capacitors add up to 1769 fF. `haultrim guardring build/layout/sky130/ht_dac.gds --cell ht_dac` finds all 146 gates inside the ring. The earlier cell was 7367 um2 with the bias from vdd and 8556 um2 with the filtered rail.
+Every port is labelled on metal2 in the top cell. The inner nets are labelled too, so that the dac bench can probe obus and dbus on the extracted netlist. The bounding box is 64.9 by 187.0 um, 12144 um2, over the design budget of 8000 um2 for the divider and sign circuit, and ht_trim's is 22227 um2, over the stretch row area's 15000 um2 (`signoff run signoff/trim_sky130.toml` on the tree of the change that made the records the sizer's). With the hand sizing the cell was 13330 um2 and ht_trim 23198 um2; the sized ladder unit is half as large, while the wider dump device and the three-finger sign switches add to the logic row. Both misses stand in `signoff/pending` as `haultrim:area`. The extracted netlist's 529 capacitors add up to 1720 fF. `haultrim guardring build/layout/sky130/ht_dac.gds --cell ht_dac` finds all 163 gates inside the ring. The earlier cell was 7367 um2 with the bias from vdd and 8556 um2 with the filtered rail.
 
 ## Results
 
-The SKY130 figures come from `signoff run signoff/trim_sky130.toml` on the extracted netlist (capacitance only), and the SG13G2 figures from `signoff run signoff/trim_sg13g2.toml` on the schematic, both on the tree of the change that took the bias from Iref (doc/sizing.md names the step), each pinned to two cores. drc, lvs and pex passed on the SKY130 layout in the same run, and the faults check caught all five planted faults. The mismatch rows give the worst of 40 samples at each corner.
+The SKY130 figures come from `signoff run signoff/trim_sky130.toml` on the extracted netlist (capacitance only), and the SG13G2 figures from `signoff run signoff/trim_sg13g2.toml` on the schematic, both on the tree of the change that made the records the output of `haultrim size dac` (doc/sizing.md, Sizes), pinned to four and three cores. drc, lvs and pex passed on the SKY130 layout in the same run, the faults check caught all five planted faults on both kits, and trim_sky130 ended SIGNOFF PASS. The mismatch rows give the worst of 40 samples at each corner.
 
 | Row | Limit | SKY130 tt | ss | ff | SG13G2 tt | ss | ff |
 |---|---|---|---|---|---|---|---|
-| dnl (LSB) | at most 0.25 | 0.030 | 0.050 | 0.046 | 0.064 | 0.045 | 0.084 |
-| dnl_mc (LSB) | at most 0.25 | 0.098 | 0.081 | 0.127 | 0.085 | 0.062 | 0.110 |
-| monotonic (LSB) | at least 0 | 0.970 | 0.950 | 0.978 | 0.982 | 0.963 | 0.982 |
-| monotonic_mc (LSB) | at least 0 | 0.902 | 0.919 | 0.898 | 0.962 | 0.950 | 0.952 |
-| step (uA) | 2.375 to 2.625 | 2.490 | 2.481 | 2.496 | 2.498 | 2.450 | 2.543 |
-| fullscale_pos (uA) | 16.625 to 18.375 | 17.43 | 17.27 | 17.48 | 17.55 | 17.07 | 18.00 |
-| fullscale_neg (uA) | 16.625 to 18.375 | 17.43 | 17.46 | 17.46 | 17.43 | 17.23 | 17.60 |
-| bus_match (mV) | at most 5 | 0.36 | 2.13 | 0.22 | 1.01 | 2.29 | 0.60 |
-| settle (LSB) | at most 0.1 | 0.013 | 0.018 | 0.025 | 0.005 | 0.008 | 0.004 |
+| dnl (LSB) | at most 0.25 | 0.080 | 0.086 | 0.039 | 0.084 | 0.059 | 0.106 |
+| dnl_mc (LSB) | at most 0.25 | 0.227 | 0.207 | 0.200 | 0.115 | 0.084 | 0.141 |
+| monotonic (LSB) | at least 0 | 0.920 | 0.914 | 0.961 | 0.985 | 0.978 | 0.977 |
+| monotonic_mc (LSB) | at least 0 | 0.773 | 0.793 | 0.800 | 0.925 | 0.933 | 0.924 |
+| step (uA) | 2.375 to 2.625 | 2.490 | 2.499 | 2.496 | 2.510 | 2.462 | 2.557 |
+| fullscale_pos (uA) | 16.625 to 18.375 | 17.44 | 17.49 | 17.52 | 17.72 | 17.26 | 18.21 |
+| fullscale_neg (uA) | 16.625 to 18.375 | 17.42 | 17.49 | 17.43 | 17.42 | 17.21 | 17.59 |
+| bus_match (mV) | at most 5 | 0.30 | 0.46 | 0.21 | 1.04 | 1.91 | 0.65 |
+| settle (LSB) | at most 0.1 | 0.027 | 0.032 | 0.029 | 0.007 | 0.011 | 0.006 |
 
-With the bias from vdd and the earlier amplifier and unit the SKY130 cell gave dnl_mc 0.146, 0.122 and 0.221 LSB and bus_match 0.012, 0.016 and 0.006 mV. bus_match grew at ss on both kits (2.1 and 2.3 mV) because the amplifier now runs from vddf, 0.08 to 0.10 V below vdd there, and its first stage has less headroom. The stretch row supply_current gave 53.9 to 55.4 uA on SKY130 and 53.7 to 55.9 uA on SG13G2 in the same runs, against 6.9 to 23.5 uA before: the reference diode's copy into the PMOS diode and the PMOS copy into the ladder each carry 20 uA, the replica chain 5 uA and the margin 2.5 uA.
+The worst dnl_mc sample is SKY130 sample 28 at tt, 0.227 LSB, a margin of 0.023 LSB, and the same draw is the worst at ss and ff. With the hand sizing the same rows gave dnl_mc 0.098, 0.081 and 0.127 LSB and bus_match 0.36, 2.13 and 0.22 mV on SKY130, and dnl_mc 0.085, 0.062 and 0.110 LSB on SG13G2: the sizer takes the least unit that meets its DNL bound, so the SKY130 unit has half the hand sizing's gate area and the row's margin is spent (95th percentile of the worst of 120 samples 0.240 LSB in the model). The lower SKY130 bus_match comes from the wide, short dump device, which leaves the amplifier's input pair more headroom under buses 20 mV lower. The stretch row supply_current gave 53.9 to 55.4 uA on SKY130 and 53.7 to 55.9 uA on SG13G2 in the same runs: the reference diode's copy into the PMOS diode and the PMOS copy into the ladder each carry 20 uA, the replica chain 5 uA and the margin 2.5 uA.
 
-- **Step and full scale.** By hand the step is Iref/8 = 2.5 uA and full scale 7 Iref/8 = 17.5 uA. Every step and full-scale figure above lies within 2.9 percent of that, and `tests/test_dac_bench.py` holds the SG13G2 schematic at tt to it within 3 percent. The ladder's current is now a PMOS copy of Iref, and the largest departures are SG13G2's: at ss the copy falls from 19.87 to 19.70 uA as n0 rises with the code, because the PMOS copy has only 0.22 to 0.29 V across it at 1.08 V, and at ff it carries 20.15 to 20.21 uA and the sign mirror's gain adds 2.3 percent to the positive full scale.
+- **Step and full scale.** By hand the step is Iref/8 = 2.5 uA and full scale 7 Iref/8 = 17.5 uA. Every step and full-scale figure above lies within 4.1 percent of that, and `tests/test_dac_bench.py` holds the SG13G2 schematic at tt to it within 3 percent. The ladder's current is a PMOS copy of Iref, and the largest departures are SG13G2's: at ss the copy falls as n0 rises with the code, because the PMOS copy has only 0.2 to 0.3 V across it at 1.08 V, and at ff it carries about 20.1 uA and the sign mirror's gain adds 3.5 percent to the positive full scale, which reaches 18.21 uA against the row's 18.375 uA.
 - **Bus terminals (R7).** The bench prints both terminals at codes -7, -1, +1 and +7, and bus_match is the largest difference among them.
-- **DNL with mismatch.** The worst of the 120 SKY130 samples lies at 0.127 LSB, half of the limit, against 0.224 with the earlier unit in the locked draw. The sizer's 95th percentile of the worst of 120 samples for the drawn cell is 0.139 LSB on SKY130 and 0.074 on SG13G2, and its median worst of 40 lies within a factor of 0.55 to 0.89 of the bench's worst of 40 (doc/sizing.md, Checks against ngspice).
-- **A second draw.** The draw of the fourth review, `signoff sim signoff/trim_sky130.toml dac --corner ff --seed 5813`, on the extracted cell of this change gives a worst sample of 0.128 LSB (sample 58130037), and the row is met. On the earlier cell (commit a38410e) it gave one sample over the limit: 0.2587 LSB at sample 58130020, with the other 39 from 0.015 to 0.197 LSB (median 0.091). The sample's worst step is the MSB transition, 1.253 LSB from magnitude 3 to 4 on both signs, against 1.066 and 1.071 LSB without mismatch at ff, so the MSB leg's units carry it. The amplifier plays no part here. The sample's bus gap is 1.5 mV, and the same deck with the dump cascode's gate driven by an ideal amplifier (bus gap 0.045 mV) gave 0.2590 LSB. Over the 40 samples the DNL and the bus gap correlate by 0.09. `haultrim size dac --predict sizing/sky130/ht_dac.toml` puts the largest step sigma at ff at 0.085 LSB and a median worst of 40 samples at 0.200 LSB, with the amplifier's 2.7 mV offset sigma worth almost nothing at ff (119.6 mV of bus difference for 0.05 LSB). The sample's MSB step lies 0.19 LSB, or 2.2 of those sigmas, above its nominal value. That is why the unit was enlarged. CI does not run the draw, because a random draw is a score and not a gate.
-- **Bus gap and full scale with mismatch.** These rows hold the cell without mismatch. Under mismatch the amplifier's offset leaves the buses up to 5.3 mV apart on SKY130 (6.8 mV before) and 4.6 mV on SG13G2. The SKY130 case lies just over the 5 mV of the DNL budget and stays in `signoff/pending`. Full scale stays between 16.88 and 18.31 uA in every sample on both kits (17.12 to 18.07 uA before), because the PMOS copy that feeds the ladder and the NMOS copy under it add their mismatch.
+- **DNL with mismatch.** The worst of the 120 SKY130 samples lies at 0.227 LSB, within 0.023 LSB of the limit. The sizer's median worst of 40 lies within 0.57 to 0.88 of the bench's worst of 40 on both kits (doc/sizing.md, Sizes).
+- **A second draw.** The draw of the fourth review, `signoff sim signoff/trim_sky130.toml dac --corner ff --seed 5813 -j 4`, on the extracted cell of the sized record gives a worst sample of 0.159 LSB (sample 58130010), and the row is met. With the hand sizing it gave a worst sample of 0.128 LSB (sample 58130037). On the earlier cell (commit a38410e) it gave one sample over the limit: 0.2587 LSB at sample 58130020, the MSB transition 1.253 LSB from magnitude 3 to 4 on both signs against 1.066 and 1.071 LSB without mismatch, so the MSB leg's units carried it and the amplifier played no part (the same deck with an ideal amplifier gave 0.2590 LSB). CI does not run the draw, because a random draw is a score and not a gate.
+- **Bus gap and full scale with mismatch.** These rows hold the cell without mismatch. Under mismatch the amplifier's offset leaves the buses up to 3.95 mV apart on SKY130 (5.3 mV with the hand sizing's bus devices) and 4.25 mV on SG13G2, within the 5 mV of the plan's DNL budget in all 120 samples of each kit. Full scale stays between 17.01 and 18.14 uA on SKY130 and between 17.05 and 18.51 uA on SG13G2 in every sample; the one SG13G2 sample over 18.375 uA lies at ff, where the nominal cell gives 18.21 uA.
 - **Wire resistance.** With ht_dac added to the resistance configuration, `signoff sim signoff/trim_sky130_rc.toml dac --corner tt,ss,ff` on the same layout gave a DNL of 0.027, 0.032 and 0.075 LSB with wire resistance extracted, against 0.025, 0.030 and 0.071 LSB with capacitance only. The 16 operating points of one corner took 5 to 10 minutes on one core, and in a CI run the configuration's stage grew from 197 to 510 s, so ht_dac is not part of the resistance configuration, and this check is a single run that is not repeated in CI.
-- **Faults.** half_2m_width, sign_mirror_size and small_miller_cap were caught in both runs, failing dnl, fullscale_pos and settle respectively. The patches of half_2m_width (SKY130) and small_miller_cap (both kits) were written again for the new records.
+- **Faults.** half_2m_width, sign_mirror_size and small_miller_cap were caught in both runs. The patch of half_2m_width on SKY130 was written again for the sized unit (16 to 8 um a finger), and the others still apply to the sized records.
 
 ## Settling
 
@@ -102,22 +102,22 @@ The counter changes the word at the falling edge of the 1 MHz loop clock and the
 
 The transient integrates with Gear's method. With the trapezoidal rule, the current of the source that holds iout changed sign from one time point to the next after the restart word, by up to 9.5 uA either way, while every node stood still, and the figure read up to 7.5 LSB on SG13G2 at ff.
 
-**Recovery from the rail (design review W7).** At the zero codes the output device carries only leakage: at +0 (1000) the mirror's diode pulls ocas to 0.004 to 0.27 V, obus falls to 0.18 to 0.45 V and the amplifier's output damp rests at vss on both kits, and at -0 (0000) obus stays at iout's level with damp at 0.13 to 0.23 V (operating points of the dac deck, Bias from Iref above). The bench holds +0 for a whole period before +1 (words 1 and 2) and -0 for two periods before -1 (words 9 to 11), so its figure holds both recoveries. In the sign-off runs the error 450 ns after the step to +1 was 0.010, 0.018 and 0.025 LSB at tt, ss and ff on the extracted SKY130 cell and at most 0.0006 LSB on the SG13G2 schematic, and after the step to -1 at most 0.0032 and 0.0009 LSB.
+**Recovery from the rail (design review W7).** At the zero codes the output device carries only leakage: at +0 (1000) the mirror's diode pulls ocas toward vss, obus falls and the amplifier's output damp rests at vss on both kits, and at -0 (0000) obus stays at iout's level while all of Iref leaves through the dump device. `haultrim size dac` holds damp at -0 to at least 0.1 V (doc/sizing.md, Search), so that the amplifier stays off its rail there: an intermediate sized record whose dump device could not carry Iref from VDD/2 left damp at vss and dbus 0.10 V above obus at -0, and its error 450 ns after the step to -1 reached 0.094 LSB at ff on the extracted SKY130 cell. The bench holds +0 for a whole period before +1 (words 1 and 2) and -0 for two periods before -1 (words 9 to 11), so its figure holds both recoveries. In the sign-off runs the error 450 ns after the step to +1 was 0.002, 0.032 and 0.023 LSB at tt, ss and ff on the extracted SKY130 cell and at most 0.0005 LSB on the SG13G2 schematic, and after the step to -1 at most 0.0045 and 0.0016 LSB.
 
-**Capacitor corners.** `signoff/caps_sky130.toml` and `signoff/caps_sg13g2.toml` add the locked ss and ff corners with the kit's passives low and high (SKY130 res and cap low or high; SG13G2 res, cap and hbt at bcs or wcs), run by hand: `signoff sim signoff/caps_sky130.toml dac_settle --corner ss_caplow,ss_caphigh,ff_caplow,ff_caphigh --samples 0 -j 2` on the extracted cell and `signoff sim signoff/caps_sg13g2.toml dac_settle --schematic --corner ss_bcs,ss_wcs,ff_bcs,ff_wcs --samples 0 -j 2`, both on the tree of this change:
+**Capacitor corners.** `signoff/caps_sky130.toml` and `signoff/caps_sg13g2.toml` add the locked ss and ff corners with the kit's passives low and high (SKY130 res and cap low or high; SG13G2 res, cap and hbt at bcs or wcs), run by hand: `signoff sim signoff/caps_sky130.toml dac_settle --corner ss_caplow,ss_caphigh,ff_caplow,ff_caphigh --samples 0 -j 2` on the extracted cell and `signoff sim signoff/caps_sg13g2.toml dac_settle --schematic --corner ss_bcs,ss_wcs,ff_bcs,ff_wcs --samples 0 -j 2`, both on the tree of the change that made the records the sizer's:
 
 | Corner | settle (LSB) | +0 to +1 (LSB) | -0 to -1 (LSB) |
 |---|---|---|---|
-| SKY130 ss, capacitors low | 0.017 | 0.007 | 0.004 |
-| SKY130 ss, capacitors high | 0.036 | 0.036 | 0.001 |
-| SKY130 ff, capacitors low | 0.053 | 0.007 | 0.006 |
-| SKY130 ff, capacitors high | 0.015 | 0.015 | 0.001 |
-| SG13G2 ss, bcs | 0.0081 | 0.0002 | 0.0004 |
-| SG13G2 ss, wcs | 0.0081 | 0.0009 | 0.0002 |
-| SG13G2 ff, bcs | 0.0043 | 0.0010 | 0.0012 |
-| SG13G2 ff, wcs | 0.0043 | 0.0003 | 0.0000 |
+| SKY130 ss, capacitors low | 0.029 | 0.011 | 0.004 |
+| SKY130 ss, capacitors high | 0.040 | 0.040 | 0.001 |
+| SKY130 ff, capacitors low | 0.071 | 0.025 | 0.007 |
+| SKY130 ff, capacitors high | 0.029 | 0.029 | 0.002 |
+| SG13G2 ss, bcs | 0.0113 | 0.0009 | 0.0012 |
+| SG13G2 ss, wcs | 0.0113 | 0.0006 | 0.0000 |
+| SG13G2 ff, bcs | 0.0073 | 0.0019 | 0.0036 |
+| SG13G2 ff, wcs | 0.0063 | 0.0006 | 0.0004 |
 
-Every case meets the settle row. The worst is SKY130 ff with the capacitors low, 0.053 LSB at word 8 (+7), where the smaller Miller capacitor leaves the amplifier ringing longer. The recovery from +0 is slowest at ss with the capacitors high, 0.036 LSB. The SG13G2 figures at bcs and wcs agree to 1e-6 LSB, so the SG13G2 schematic's MIM capacitor does not follow the cap corner in these runs; why was not looked into.
+Every case meets the settle row. The worst is SKY130 ff with the capacitors low, 0.071 LSB at word 17 (+7 after the restart), where the smaller Miller capacitor leaves the amplifier ringing longer; with the hand sizing it was 0.053 LSB there. The recovery from +0 is slowest at ss with the capacitors high, 0.040 LSB. On SG13G2 bcs and wcs differ by less than 0.001 LSB at ss, so the schematic's MIM capacitor seems not to follow the cap corner in these runs; why was not looked into.
 
 ## Supply steps
 
@@ -167,6 +167,8 @@ On the extracted SKY130 cell the sign-off run ends the ripple case at 0011 at tt
 
 ## Slow and cold
 
+The sized record at the SKY130 crossing, `signoff sim signoff/cross_sky130.toml dac --corner ss_cold --samples 40 -j 4` on the extracted cell of the change that made the records the sizer's: step 2.276 uA, full scale 15.93 and 15.94 uA, 117.9 mV between the buses and a DNL of 0.089 LSB without mismatch, and dnl_mc 0.197 LSB and monotonic_mc 0.835 LSB over the 40 samples, so step, full scale and bus_match miss there as they did with the hand sizing. The rest of this section, the table included, was measured on the hand sizing, and its SG13G2 figures and the ff_hot_low crossing were not run again on the sized records.
+
 Design review W2 found that at SKY130 ss, -40 C and 1.62 V the sign gates lifted obus to 1.17 to 1.19 V and left the amplifier's NMOS input pair 25 to 30 mV of VDS, and asked that every device of the sign switches and the amplifier stay in saturation at both crossings of the plan. This is not met. A scratch configuration with the two crossings (ss_cold: ss, 1.62 V, -40 C; ff_hot_low: ff, 1.62 V, 125 C; SG13G2 at 1.08 V) ran the dac bench without mismatch on both schematics, and `signoff sim signoff/cross_sky130.toml dac --corner ss_cold --samples 40 -j 2` ran the extracted SKY130 cell with mismatch, both on the tree of this change:
 
 | Kit | Crossing | step (uA) | full scale - / + (uA) | bus gap (mV) | DNL (LSB) |
@@ -195,6 +197,8 @@ Attempts on the amplifier at ss_cold, each in a scratch copy of that deck with o
 The second stage alone 8 fingers of 8/1 um (without the wider load) settled in the other state, with damp at 1.50 V. Attempt 5 comes closest but still leaves 13 mV at full scale, over the 5 mV of bus_match, and it was not taken, because it changes the amplifier's offset, settling and supply rejection at the locked corners, which were not run with it. Meeting W2 needs an input stage that works with the buses a PMOS threshold below vdd at slow and cold, and an NMOS copy whose drain is held at the diode's level on SKY130 too. The miss stays in `signoff/pending` as `haultrim:slow-cold-starvation`.
 
 ## The dump path on SG13G2
+
+The table below was measured on the hand sizing (cg_dump 8 fingers of 10/0.13 um); the sized record's 16 fingers of 8/0.13 um were not run at these points. Its model keeps damp at 0.101 V or more at codes -1 and +1 and at 0.143 V or more at -0 at the locked corners (doc/sizing.md, Sizes).
 
 `haultrim size dac` found no dump device on SG13G2 that kept damp at or above 0.1 V at ss while vcas came from vdd. With vcas from the replica chain it does, at every corner, and it writes a record (doc/sizing.md). On the drawn cell, operating points of the dac deck at 1.08 V (the same scratch configuration as above):
 

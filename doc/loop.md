@@ -101,9 +101,11 @@ Once the filtered rail's device and capacitor were made four times larger, a who
 
 These stops came and went with changes that should not matter to a decision, such as the size of a rail capacitor, so they point at the solver's step control near the clock bridges and the comparator's edges as much as at the circuit. The cases are kept as tests so that the next change shows whether it brings one back.
 
-When the divider took its bias from Iref, a whole run of the SG13G2 edge rows stopped again: 0.05 steps at ff at 10.0003 us, 0.3 ns into the falling clock edge at 10 us, long after the search had ended at 4 us, with no node outside the rails (the node voltages of the last points, read back with spicelib). The same deck finished, at 0.9516 to 0.9517 LSB, with the largest step at 0.5 ns, with gmin at 1e-13, under the trapezoidal rule, or with the shunt at 10 GOhm instead of 1 TOhm. The shunt is now 10 GOhm (`.option rshunt=1e10`), which draws at most 0.13 nA from a node at 1.32 V, 5e-5 of a step; a halved step would have doubled the run time of every loop transient. The case is the eleventh in `tests/test_loop_stops.py`, and the planted patch `tests/faults/loop_tera_shunt.patch` puts the shunt back to 1 TOhm in a copy of the bench, whose run must stop at 10.0003 us.
+When the divider took its bias from Iref, a whole run of the SG13G2 edge rows stopped again: 0.05 steps at ff at 10.0003 us, 0.3 ns into the falling clock edge at 10 us, long after the search had ended at 4 us, with no node outside the rails (the node voltages of the last points, read back with spicelib). The same deck finished, at 0.9516 to 0.9517 LSB, with the largest step at 0.5 ns, with gmin at 1e-13, under the trapezoidal rule, or with the shunt at 10 GOhm instead of 1 TOhm. The shunt is now 10 GOhm (`.option rshunt=1e10`), which draws at most 0.13 nA from a node at 1.32 V, 5e-5 of a step; a halved step would have doubled the run time of every loop transient. The case is the eleventh in `tests/test_loop_stops.py`, and the planted patch `tests/faults/loop_tera_shunt.patch` puts the shunt back to 1 TOhm in a copy of the bench, whose run stopped at 10.0003 us until the divider was sized by `haultrim size dac` (below).
 
-`tests/test_loop_stops.py` runs the eleven cases above from `tests/cases/loop_stops_sg13g2.toml`, whose sf corner and bcs passives are not corners of the specification, and holds each against the model. It applies the planted patch `tests/faults/loop_two_ns_step.patch` to a copy of the bench, whose run at -2.4 steps and ss stopped at 2.50045 us; since the divider took its bias from Iref that copy runs all eleven cases to the end, and its test stands as an expected failure too. A plain test applies each of the three planted patches whose tests are expected failures, so a patch that no longer applied would fail there. Two more planted patches, `tests/faults/comparator_without_keepers.patch` (a copy of the SG13G2 netlists) and `tests/faults/loop_without_shunt.patch` (a copy of the bench), stopped their cases (-6.7 steps at tt at 9.0003 us, -2.4 steps at ff at 8.00026 us) before the 1 ns step, and run them to the end with it. Their tests stand as expected failures, and the gap, that no test fails when either mend is taken out, stands in `signoff/pending` as `haultrim:stop-guards`. The earlier planted patch, which took Gear's method out of the bench, was removed, because with the keepers its copy ran to the end.
+When `haultrim size dac` first wrote the divider's records, on an intermediate sizing of that change whose cg_out was at least 0.5 um long, a whole run of `signoff/trim_sg13g2.toml` saw the locked run at -6.7 steps and ff stop at 7.50032 us, 0.32 ns into the rising clock edge at 7.5 us, with no node outside the rails (the node voltages of the last points, read back with spicelib, moved by at most 0.2 mV apart from the clock source). 0.32 ns into a 1 ns edge is where the clock source crosses 0.3 VDD, the lower threshold of the bridge into the counter, and the stops above at falling edges, 0.26 to 0.3 ns in, lie at or near where it crosses 0.7 VDD. Between those thresholds the bridge gives the counter an unknown level. In a scratch copy of the deck, each group of the divider's devices put back to the hand sizing let the run finish, as did the largest step at 0.5 ns and a bridge with one threshold at VDD/2 or a band of 0.45 to 0.55 VDD. The bridge now switches at VDD/2 alone, as the input of a CMOS gate does, so the counter never sees an unknown level. All 30 SG13G2 loop runs of the locked, edge and ripple rows then finished, and every figure agreed with the earlier bench's sign-off run to within 4e-6 LSB, apart from the run that had stopped (`signoff sim signoff/trim_sg13g2.toml BENCH --schematic --corner tt,ss,ff --samples 0` for loop, loop_edge and loop_ripple, in a copy of the tree of this change). The case is the twelfth in `tests/test_loop_stops.py`, and the planted patch `tests/faults/loop_bridge_band.patch` puts the band back in a copy of the bench. Its run stopped at 7.50032 us on that sizing, whose SG13G2 cg_out was 8 fingers of 8/0.5 um; on the committed record, where cg_out is 8 fingers of 8/0.18 um (doc/sizing.md, Search), the copy runs the case to the end, and its test stands as an expected failure. With the sized divider the copy with the shunt at 1 TOhm runs its case to the end too (with either bridge on the intermediate sizing, and with the bridge at VDD/2 on the committed records), so that test stands as an expected failure as well.
+
+`tests/test_loop_stops.py` runs the twelve cases above from `tests/cases/loop_stops_sg13g2.toml`, whose sf corner and bcs passives are not corners of the specification, and holds each against the model. It applies the planted patch `tests/faults/loop_two_ns_step.patch` to a copy of the bench, whose run at -2.4 steps and ss stopped at 2.50045 us; since the divider took its bias from Iref that copy runs all eleven cases of that time to the end, and its test stands as an expected failure too. A plain test applies each of the planted patches, all five of whose tests are expected failures, so a patch that no longer applied would fail there. Two more planted patches, `tests/faults/comparator_without_keepers.patch` (a copy of the SG13G2 netlists) and `tests/faults/loop_without_shunt.patch` (a copy of the bench), stopped their cases (-6.7 steps at tt at 9.0003 us, -2.4 steps at ff at 8.00026 us) before the 1 ns step, and run them to the end with it. Their tests stand as expected failures, and the gap, that no test fails when either mend is taken out, stands in `signoff/pending` as `haultrim:stop-guards`. The earlier planted patch, which took Gear's method out of the bench, was removed, because with the keepers its copy ran to the end.
 
 ## Model against the co-simulation
 

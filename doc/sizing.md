@@ -99,7 +99,7 @@ The ladder is solved in the pseudo-voltage form of Bult and Geelen. A unit with 
 - Sign mirror. The gain at each code's current is 1 + (gds/ID)(VDD/2 - VGS) from the NMOS table, read at 4 um with the current and gds scaled by length for a longer device. The nominal DNL is that of an exact ladder with these gains on the positive half.
 - Output bus. cg_out is solved in the same form, F(obus) - F(ocas) with its gate at vcas, at every code of either sign, so it may work in saturation or in triode. ocas lies a switch drop above iout (VDD/2) for a negative code and above the mirror's diode for a positive one. The tables hold VDS = VDD/2, while cg_out works at 0.03 to 0.3 V, so F(obus) is scaled by exp(-(gds/ID)(VDD/2 - VDS)) from the table's gds/ID. Without this the short SKY130 cg_out of the hand sizing put the bus up to 0.12 V low. vcas is solved from the bias devices: rin from the reference diode at Iref, vmar from the margin follower at the margin sink's copy, vrep from the dump replica with its gate at vmar, and vcas a VSG of the output replica below vrep, every current a copy of Iref by W/L.
 - Sign switches. The drop of one transmission gate of the hand sizing (sign_p 4 um, sign_n 2 um, minimum length) is a table of ngspice figures, scaled by width. We read it back as v(ocas) - v(iout) at codes -1 and -7 from the dac bench's deck at every corner of both kits, and it agrees within 0.3 mV. The gate that ends at the mirror's diode is scaled by the ratio of the two gates' drops in the pseudo-voltage form. That form gives only 0.3 to 0.7 of the measured drop of these short switches, but it follows the change of common mode.
-- Dump cascode. cg_dump must carry 17.5 uA from the output bus's lowest level (codes -1 and +1) with its gate at or above 0.1 V, the lowest output of the bus amplifier. With the replicas the bus there stands a VSG of the dump device above vmar, so damp stays near vmar whatever the size, and the floor is met through the margin follower's width. At the zero codes all of Iref goes to the dump bus, but no current reaches the output bus and the amplifier rests at its rail; the dac_settle bench holds its recovery (doc/dac.md, Settling).
+- Dump cascode. cg_dump must carry 17.5 uA from the output bus's lowest level (codes -1 and +1) with its gate at or above 0.1 V, the lowest output of the bus amplifier. With the replicas the bus there stands a VSG of the dump device above vmar, so damp stays near vmar whatever the size, and the floor is met through the margin follower's width. At -0 all of Iref goes to the dump bus while the output bus stands at iout's level, VDD/2, and cg_dump must carry Iref from there with its gate at or above the same 0.1 V, or the amplifier rests at its rail until the step to -1; damp at -0 is that gate voltage, reported as 'rail' where no gate above vss carries Iref. At +0 the mirror's diode pulls the output bus down and the amplifier rests at its rail on either kit; the dac_settle bench holds both recoveries (doc/dac.md, Settling).
 
 The limits are:
 
@@ -107,12 +107,15 @@ The limits are:
 |---|---|---|
 | unit current sigma, every unit at every corner, only when asked for (`--sigma`) | none by default | unit_sigma |
 | n0 below VDD, left to the reference | at least 0.2 V | headroom |
-| cg_dump gate at 17.5 uA | at least 0.1 V | damp |
+| cg_dump gate at 17.5 uA, codes -1 and +1 | at least 0.1 V | damp |
+| cg_dump gate at Iref from VDD/2, code -0 | at least 0.1 V | damp_zero |
+| vcas, the drain of the replica's NMOS sink | at least 0.1 V | vcas |
 | sign switch drop at full scale | at most 20 mV | switch_drop |
 | mirror gain sigma at full scale | at most 0.5 percent | mirror_sigma |
 | mirror gain error at full scale | at most 1.5 percent | mirror_error |
 | DNL from the mirror's gain at each code | at most 0.05 LSB | mirror_dnl |
 | DNL, 95th percentile of the worst of 120 samples | at most 0.25 LSB | dnl |
+| time for one step's current to charge the sign mirror's gates | at most 225 ns | mirror_charge |
 | unit W/L on SKY130 | at least 32 | aspect |
 | gate area of the cell | at most 8000 um2 | area |
 
@@ -120,7 +123,17 @@ The DNL limit is the row's own 0.25 LSB at the 95th percentile, with the systema
 
 ## Search
 
-The mirror is the one of least VGS at full scale at ss that meets its limits, with L from 2 to 10 um in two units. The switches are the hand sizing's transmission gate repeated until the drop is met. cg_dump, with its replica, is the one that puts the output bus lowest at ss, then the least area, among those that keep damp at or above 0.1 V at every corner with the margin follower at one, two or four times its default width; candidates are ranked at ss and then held at every corner. cg_out is the one that gives the lowest output bus at full scale at ss, at least 0.5 um long because the tables hold VDS = VDD/2 and cg_out works at 0.1 to 0.3 V. The unit is the one of least gate area, then least drop, among those that meet the headroom, the W/L and the area at every corner and whose 95th percentile of the worst DNL of 120 samples lies within 0.25 LSB; the DNL need not fall as the unit widens, so the candidates are taken in order of area and the first area with a unit that passes wins. Finally every limit is held again on the whole record at every corner. When a step finds nothing, the command exits with 1 and names the limit that most candidates missed.
+The mirror is the one of least VGS at full scale at ss, then least area, that meets its limits at every corner, with L from 2 to 10 um, one finger a unit and two units a side. Its limits include the time that one step's current, 2.5 uA, takes to charge its gates from vss to their VGS at one step (mirror_charge): at +0 the mirror carries nothing, and at +1 the step must first charge the gates of its diode and output before any current reaches iout. The time is the tables' gate charge, cgg integrated from 0 to that VGS over the widths of the diode and the output, divided by the step; half of the 450 ns that the loop leaves for settling is allowed to it, the rest to the amplifier's recovery. Without this limit the sizer chose two units of 10/8 um on SKY130, and the schematic's error 450 ns after the step from +0 to +1 was 0.067 to 0.09 LSB at ss, near the settle row's 0.1 LSB, against 0.027 LSB with 4/10 um and 0.034 LSB with 8/8 um (scratch copies of the dac_settle deck of `signoff sim signoff/trim_sky130.toml dac_settle --schematic --corner ss --samples 0` with each mirror; the copies were not kept). The switches are the hand sizing's transmission gate repeated until the drop is met. cg_dump, with its replica, is the one of least area, then fewest fingers, whose output bus at codes -1 and +1 at ss lies within 10 mV (BUS_SLACK) of the lowest that any candidate gives, among those that keep damp at or above 0.1 V at every corner both at codes -1 and +1 (17.5 uA) and at -0 (all of Iref from VDD/2, where the output bus stands at iout's level; damp_zero), with the margin follower at its default size, with fingers twice as wide, or with twice as many of those. The follower's fingers stop at 8 um, the widest NMOS of its row, so that the row keeps every device within reach of its substrate taps (LU.2 on SKY130). Every candidate is held at every corner before the lowest bus is taken. cg_out is the one of least area, then fewest fingers, whose output bus at full scale at ss lies within 10 mV of the lowest, among those whose replica keeps vcas at or above 0.1 V at every corner, where the replica's NMOS sink, a copy of Iref like the amplifier's, stays in saturation. Both bus devices may be as short as the kit allows. A wider bus device lowers its bus by a few millivolts once it is in triode, and adds capacitance at the bus and at the amplifier's output.
+
+Three faults of earlier versions of this search were found on the bench, in `signoff run signoff/trim_sky130.toml` on earlier trees of this change:
+
+- cg_out was held to at least 0.5 um, for the tables' VDS of VDD/2. With 16 fingers of 10/0.5 um, the lowest bus, the extracted cell's error 450 ns after the step from -0 to -1 was 0.103 LSB at tt, over the settle row (a run whose log was not kept); the slack then chose 8 fingers of 6/0.5 um.
+- The lowest bus of cg_dump was taken among the candidates that met the floor at ss alone. That bus belonged to a candidate that missed the floor at another corner, every candidate that met it at all corners lay outside the slack, and the least area among them won: 8 fingers of 1/0.18 um, which put the output bus at codes -1 and +1 at 1.015 V at ss against 0.86 V with the hand sizing, left the amplifier's input pair less headroom, and gave bus_match 5.18 mV at ss, over the row's 5 mV. `tests/test_size_dac.py` now holds the choice with a candidate that meets the floor at ss but not at ff.
+- With that mended, cg_dump came out at 8 fingers of 10/0.25 um behind the 0.5 um cg_out. It could not carry Iref from VDD/2 at -0 with its gate above vss, and the amplifier rested at its rail there: in the dac_settle deck at ff damp stood at vss with dbus 0.10 V above obus before the step to -1, and the error 450 ns after that step was 0.094 LSB at ff and 0.085 LSB at ss with the capacitors high. With the 0.5 um floor no cg_dump met a floor of 0.1 V at -0 together with the floor at -1 and +1: the replicas stand the bus at -1 a VSG of cg_dump above vmar, and a long replica of cg_out, whose VSG sets vcas below that, leaves room only for a long cg_dump. The same record put both buses about 0.15 V above the hand sizing's, and at the slow and cold crossing (`signoff sim signoff/cross_sky130.toml dac --corner ss_cold --samples 0`) its full scale fell to 11.93 and 11.92 uA against 16.05 and 16.15 uA with the hand sizing. The 0.5 um floor was dropped: the model holds the hand sizing's minimum-length cg_out within 50 mV of the bench (Checks against ngspice), and the floors on damp at -0 and on vcas took its place.
+
+The unit is the one of least gate area, then least drop, then fewest fingers, among those that meet the headroom, the W/L and the area at every corner and whose 95th percentile of the worst DNL of 120 samples lies within 0.25 LSB; the DNL need not fall as the unit widens, so the candidates are taken in order of area and the first area with a unit that passes wins. Finally every limit is held again on the whole record at every corner. When a step finds nothing, the command exits with 1 and names the limit that most candidates missed.
+
+The amplifier's gain is not modelled, and without mismatch it leaves the dump bus below the output bus by up to 0.36, 2.08 and 0.22 mV on SKY130 and 1.01, 2.29 and 0.60 mV on SG13G2 (tt, ss, ff; the bus_match figure of `signoff sim signoff/trim_KIT.toml dac --schematic --corner tt,ss,ff --samples 0` at commit 1ded309, with the amplifier of the default table). The sizer takes that gap from a table (BUS_GAPS) and adds it to every code and every draw as a systematic error of the code's bus level, so the nominal DNL and the Monte Carlo carry it. A kit or corner without a measured gap stops the command.
 
 The plan's design budget holds the bus terminals within 5 mV for 0.05 LSB. Where the bus is high the ladder's end is in triode and few units tolerate that, so a difference of 5 mV is reported at the worse of the bus's lowest and highest level (DNL at 5 mV, and the difference that gives 0.05 LSB) and is not a limit. The random part of the difference enters the Monte Carlo through the amplifier's offset, at each code's own bus level.
 
@@ -164,17 +177,20 @@ The step that took the divider's bias from Iref (doc/dac.md, Bias from Iref) cha
 | amplifier offset sigma | sigma of dbus - obus at code -1 over the sign-off run's 40 samples | a factor of 2 | `mismatch` |
 | DNL, median worst of 40 | worst of the sign-off run's 40 samples at the same corner | a factor of 2 | `mismatch` |
 | step and full scale | Iref/8 and 7 Iref/8 by hand | 5 percent, the rows' own band | none |
+| mirror gate charge at one step | time to 90 percent of the output current of a transient of the mirror alone, 2.5 uA into its diode, SKY130 tt | a factor of 1.5 (0.91 of the transient) | `charge` |
+| bus gap without mismatch | taken from the dac bench (BUS_GAPS), not predicted; a test holds its sense, a gap lowers the negative full scale | none | none |
+| damp at -0 | an intermediate sized SKY130 cg_dump (8 fingers of 10/0.25 um) that the model finds unable to carry Iref from VDD/2, whose extracted cell rested at its rail at -0 at ff; and the hand sizing's short cg_dump, 0.13 to 0.23 V on the bench | rail where the bench is at its rail; 0.1 to 0.25 V for the hand sizing | `zero` |
 
 Not held, and why:
 
-- **DNL without mismatch.** The model divides exactly and takes only the mirror's gain, so it gives 0.004 to 0.006 LSB on SKY130 against 0.030 to 0.050 LSB on the bench, whose BSIM4 ladder divides with an error of its own. It is reported because the nominal errors enter the Monte Carlo at their codes, and it is a lower bound.
+- **DNL without mismatch.** The model divides exactly and takes only the mirror's gain and the measured bus gap, so it gives 0.006 to 0.009 LSB on SKY130 against 0.039 to 0.086 LSB on the bench of the sized record (0.030 to 0.050 LSB with the hand sizing), whose BSIM4 ladder divides with an error of its own. It is reported because the nominal errors enter the Monte Carlo at their codes, and it is a lower bound.
 - **The 95th percentile of the worst of 120.** No bench run has 120 samples at a 95th percentile; the median worst of 40, which the same Monte Carlo gives, is held instead.
 - **n0 and the headroom.** Held only at tt on SKY130 with the earlier bias (within 10 mV, Checks against ngspice above); the PMOS copy that now feeds n0 is not in the model, which takes n0 as the ladder's top with Iref forced in.
 - **Settling.** Not modelled and not reported; the dac_settle bench holds it.
 
 These stand as `haultrim:reported-figures` in `signoff/pending` until n0 and the nominal DNL are held or dropped.
 
-The bench figures of the committed records against `haultrim size dac --kit KIT --predict sizing/KIT/ht_dac.toml` (20000 draws, seed 8101), from the sign-off runs of the tree of this change (doc/dac.md, Results):
+The bench figures of the hand sizings, then the committed records, against `haultrim size dac --kit KIT --predict sizing/KIT/ht_dac.toml` (20000 draws, seed 8101), from the sign-off runs of the tree of the change that took the bias from Iref; Sizes below gives those of the sized records:
 
 | Kit | Corner | Amplifier offset sigma, model (mV) | dbus - obus at -1, sigma of 40 samples (mV) | DNL, median worst of 40, model (LSB) | DNL, worst of 40, bench (LSB) |
 |---|---|---|---|---|---|
@@ -185,29 +201,49 @@ The bench figures of the committed records against `haultrim size dac --kit KIT 
 | sg13g2 | ss | 1.10 | 0.95 | 0.044 | 0.062 |
 | sg13g2 | ff | 1.07 | 0.94 | 0.060 | 0.110 |
 
-The SKY130 bench is the extracted cell and the SG13G2 bench the schematic. The earlier amplifier's offset was 6.8 to 7.9 mV in the model and its bus difference 7.1 to 8.6 mV on the bench. The model's 95th percentile of the worst of 120 for the committed records is 0.140 LSB on SKY130 and 0.075 LSB on SG13G2. Of the sizer's limits the committed records miss only the sign switch drop at full scale, 32 to 47 mV on SKY130 and 23 mV on SG13G2 at ss against 20 mV, because their switches are the hand sizing's single transmission gate. The earlier SKY130 hand sizing's DNL at ss above, 0.183 LSB, was of the earlier amplifier; the present cell gives 0.081 LSB there.
+The SKY130 bench is the extracted cell and the SG13G2 bench the schematic. The earlier amplifier's offset was 6.8 to 7.9 mV in the model and its bus difference 7.1 to 8.6 mV on the bench. The model's 95th percentile of the worst of 120 for the hand sizings is 0.140 LSB on SKY130 and 0.074 LSB on SG13G2. Of the sizer's limits the hand sizings missed the sign switch drop at full scale, 32 to 47 mV on SKY130 and 23 mV on SG13G2 at ss against 20 mV, because their switches are a single transmission gate. The earlier SKY130 hand sizing's DNL at ss above, 0.183 LSB, was of the earlier amplifier; the hand sizing with the present amplifier gave 0.081 LSB there, and the sized record gives 0.207 LSB.
 
 ## Sizes
 
-`taskset -c 6,7 python3 -m haultrim.cli size dac --kit KIT` on the tree of this change, 20000 draws, writes a record on both kits for the first time: the replica bias keeps damp above its floor on SG13G2, and the DNL bound replaces the unit sigma that the SKY130 choice missed. The choices differ from the committed records, which stay the hand sizing with the bias from Iref (`haultrim:size-equations`):
+The committed records `sizing/sky130/ht_dac.toml` and `sizing/sg13g2/ht_dac.toml` are the output of `python3 -m haultrim.cli size dac --kit KIT` (20000 draws, seed 8101), and `tests/test_size_dac.py` writes them again and compares them with the committed files. The bus amplifier, the bias devices and the code buffers are the default table's (`haultrim:amplifier-sizing`). The hand sizings that the records replaced are kept as `tests/cases/sky130_hand_dac.toml` and `tests/cases/sg13g2_hand_dac.toml`, where the measured cases taken on them are read.
 
-| Kit | Device | Committed record | Chosen |
+| Kit | Device | Hand sizing | Sized record |
 |---|---|---|---|
-| sky130 | ladder unit | 2 fingers of 16/1 | 16 fingers of 2/0.5 |
-| sky130 | mirror_in, mirror_out | 2 units of 4/10 | 2 units of 4 fingers of 10/8 |
-| sky130 | cg_out | 4 fingers of 10/0.15 | 16 fingers of 10/0.5 |
-| sky130 | cg_dump | 8 fingers of 10/0.15 | 16 fingers of 10/0.25 |
-| sky130 | margin_follower | 8 fingers of 4/1 | 32 fingers of 4/1 |
+| sky130 | ladder unit | 2 fingers of 16/1 | 2 fingers of 16/0.5 |
+| sky130 | mirror_in, mirror_out | 2 units of 4/10 | 2 units of 8/8 |
+| sky130 | cg_out | 4 fingers of 10/0.15 | 4 fingers of 8/0.15 |
+| sky130 | cg_dump | 8 fingers of 10/0.15 | 16 fingers of 10/0.15 |
 | sky130 | sign_p, sign_n | 4/0.15, 2/0.15 | 3 fingers of each |
-| sky130 | gate area (um2) | 2241 | 3561 |
-| sg13g2 | ladder unit | 4/0.8 | 4 fingers of 0.5/0.5 |
+| sky130 | gate area (um2) | 2241 | 2160 |
+| sky130 | 95th percentile of the worst DNL of 120 samples (LSB) | 0.140 | 0.240 |
+| sg13g2 | ladder unit | 4/0.8 | 2/0.5 |
 | sg13g2 | mirror_in, mirror_out | 2 units of 4/10 | 2 units of 6/10 |
-| sg13g2 | cg_out | 4 fingers of 10/0.13 | 16 fingers of 10/0.5 |
-| sg13g2 | cg_dump | 8 fingers of 10/0.13 | 16 fingers of 10/0.13 |
-| sg13g2 | margin_follower | 8 fingers of 4/1 | 16 fingers of 4/1 |
-| sg13g2 | gate area (um2) | 3601 | 3883 |
+| sg13g2 | cg_out | 4 fingers of 10/0.13 | 8 fingers of 8/0.18 |
+| sg13g2 | cg_dump | 8 fingers of 10/0.13 | 16 fingers of 8/0.13 |
+| sg13g2 | sign_p, sign_n | 4/0.13, 2/0.13 | 2 fingers of each |
+| sg13g2 | amp_out | 8 units of 4/2 | 4 fingers of 8/2, the default table's |
+| sg13g2 | gate area (um2) | 3601 | 3710 |
+| sg13g2 | 95th percentile of the worst DNL of 120 samples (LSB) | 0.074 | 0.107 |
 
-The SKY130 choice reaches 0.249 LSB at the 95th percentile, just within the bound, with a unit of 64 um2 of gate in all, where the drawn unit's 32 um2 of gate each gives 0.140 LSB; the sizer takes the least area that meets the bound. Its damp at 17.5 uA is 0.129 to 0.185 V and its n0 1.10 to 1.30 V. The SG13G2 choice gives 0.108 LSB, damp 0.113 to 0.190 V and 0.209 V of headroom at ss. The SKY130 choice has not been run on the dac bench or laid out. The SG13G2 choice was written over a scratch copy of its record and run on the schematic without mismatch (`signoff sim signoff/trim_sg13g2.toml BENCH --schematic --corner tt,ss,ff --samples 0` for the benches dac, dac_settle and loop_edge): dnl, monotonic, step, full scale, bus_match and settle were met, but the positive full scale reached 18.23 uA at ff against 18.375 uA, and the edge case at -0.05 steps ended at 1.036, 1.010 and 1.078 LSB at tt, ss and ff, against 1.011, 0.982 and 1.050 for the committed record, because the chosen sign mirror (two units of 6/10 um) lifts the +0 to +1 step further. Neither choice is committed, and the plan's confirmation of each record by one dac bench run of 40 samples at its worst corner has not been made for them.
+The replicas follow the bus devices, and the margin follower stays at the default's 8 fingers of 4/1 um on both kits. The sizer takes the least ladder unit whose 95th percentile lies within 0.25 LSB, so the SKY130 unit is half the hand sizing's gate area and its DNL bound is used up. Each record was confirmed by the sign-off run of its kit, whose dac bench draws 40 samples at each of tt, ss and ff, the model's worst corner (ff) among them (doc/dac.md, Results).
+
+Predicted against measured, `haultrim size dac --kit KIT` against `signoff run signoff/trim_KIT.toml` on the tree of this change, the extracted SKY130 cell and the SG13G2 schematic:
+
+| Kit | Corner | Amplifier offset sigma, model (mV) | dbus - obus at -1, sigma of 40 samples (mV) | DNL, median worst of 40, model (LSB) | DNL, worst of 40, bench (LSB) | DNL without mismatch, model / bench (LSB) |
+|---|---|---|---|---|---|---|
+| sky130 | tt | 1.6 | 1.68 | 0.146 | 0.227 | 0.006 / 0.080 |
+| sky130 | ss | 1.6 | 1.70 | 0.121 | 0.207 | 0.007 / 0.086 |
+| sky130 | ff | 1.7 | 1.74 | 0.176 | 0.200 | 0.009 / 0.039 |
+| sg13g2 | tt | 1.1 | 0.95 | 0.071 | 0.115 | 0.030 / 0.084 |
+| sg13g2 | ss | 1.1 | 0.95 | 0.065 | 0.084 | 0.020 / 0.059 |
+| sg13g2 | ff | 1.1 | 0.94 | 0.081 | 0.141 | 0.038 / 0.106 |
+
+Each offset lies within 0.94 to 1.16 of the bench's bus difference sigma, and each median worst of 40 within 0.57 to 0.88 of the bench's worst of 40, inside the factor of two that `tests/test_size_dac.py` holds (the `mismatch` cases with `"record": "sized"`). The SKY130 bench's worst sample is the same draw at every corner (sample 28). The nominal DNL lies 4.3 to 13 times below the bench on SKY130 and 2.8 to 3.0 times on SG13G2 (`haultrim:reported-figures`): the BSIM4 ladder's own division error, which the model does not hold, grows with the unit's W/L, 64 here against the hand sizing's 32 (doc/dac.md, Design choices).
+
+- **Buses.** The SKY130 output bus at -1 stands at 0.943, 0.838 and 1.025 V at tt, ss and ff, against 0.963, 0.858 and 1.041 V with the hand sizing, and the model's bus lies within 50 mV of it (the `buses` cases). bus_match is 0.30, 0.46 and 0.21 mV, against 0.36, 2.13 and 0.22 mV.
+- **The amplifier at -0.** damp at -0 is 0.19 to 0.25 V on SKY130 and 0.14 to 0.24 V on SG13G2 in the model, so the amplifier stays off its rail before the step to -1, and settle is 0.027, 0.032 and 0.029 LSB at tt, ss and ff on the extracted SKY130 cell.
+- **Slow and cold.** At the SKY130 crossing, `signoff sim signoff/cross_sky130.toml dac --corner ss_cold --samples 0` on the extracted cell gives a step of 2.276 uA, full scale of 15.93 uA and 117.9 mV between the buses, against 2.300 uA, 16.05 and 16.15 uA and 149.8 mV with the hand sizing (`haultrim:slow-cold-starvation`).
+- **SG13G2 mirror.** The sized mirror, two units of 6/10 um, lifts the +0 to +1 step to 1.089, 1.043 and 1.131 steps at tt, ss and ff, and the edge case at -0.05 steps ends at 1.037, 1.007 and 1.079 LSB, against 1.011, 0.982 and 1.050 LSB with the hand sizing's 4/10 um, because the model puts the mirror's gain at 2.5 uA too low on SG13G2 (Checks against ngspice). The positive full scale reaches 18.21 uA at ff against the row's 18.375 uA.
 
 ## Caveats
 

@@ -19,6 +19,12 @@ python3 -c "from haultrim import kits, characterise as c; c.write(c.measure('sky
 - `bias` is rin, vmar and vcas at code -1 and damp at codes -1 and +1 from operating points of the same decks, in a scratch copy that printed those nodes (doc/dac.md, Bias from Iref).
 - `mismatch` is the sigma of dbus - obus at code -1 and the worst DNL of the 40 samples at each corner of `signoff run signoff/trim_KIT.toml` on that tree, the extracted cell on SKY130 and the schematic on SG13G2.
 
+- `charge` is the time the mirror of the SKY130 record's size (two units of 8/8 um as diode, two as output) takes to reach 90 percent of its final gate voltage and of its output current after 2.5 uA steps into the diode, at tt. It comes from `mirror_charge.sp`, run as `ngspice -b` with the model lines that `signoff sim` writes at the top of a SKY130 deck at tt put before it; those lines are left out of the committed deck because they name the kit's files by their path on this machine. `tests/test_size_dac.py` holds the sizer's mirror charge time within a factor of 1.5 of the output figure.
+- `zero` is the SKY130 cell of an earlier sized record, whose cg_dump was 8 fingers of 10/0.25 um, at ff, 50 ns before the step from -0 to -1 of the dac_settle bench (10.95 us): damp, obus and dbus of the extracted cell, from a scratch copy of the deck of `signoff run signoff/trim_sky130.toml` (`build/signoff/trim_sky130/spec/dac_settle/ff/run.sp`) that wrote those nodes, on an earlier tree of the change that made the records the sizer's. damp stands at vss and dbus 0.10 V above obus, the amplifier at its rail. The test puts that cg_dump into the present record, since damp at -0 in the model depends on cg_dump alone.
+- A case with `"record": "sized"` was taken on the record that `haultrim size dac` wrote, from `signoff run signoff/trim_KIT.toml` on the tree of that change: the sized `buses` and `mismatch` cases on the extracted cell on SKY130 and on the schematic on SG13G2. A case without that key was taken on the hand record of its kit.
+
+`sky130_hand_dac.toml` and `sg13g2_hand_dac.toml` are the hand sizings of ht_dac, the committed records until `haultrim size dac` wrote the present ones. The measured cases without a `record` key were taken on them, and the tests put them into the divider model when they compare.
+
 `wide_step_transfer.txt` is a divider transfer written for `tests/test_loop.py`, not measured. It holds the current sunk from iout for each word (b3..b0, in uA), at ideal steps of 2.5 uA except that magnitudes 4 to 7 carry 1.25 uA more, so the step from magnitude 3 to 4 is 1.5 LSB on both signs.
 
 `offset_before_levers.json` holds the figures of the offset bench at commit 8589e43, before its probes were stopped at the decision and before its later rising supply steps started from the step before. They come from `signoff sim signoff/trim_sky130.toml offset --schematic --corner ss --samples 2`, nominal and samples 1 and 2 of the sign-off draw, and `tests/test_offset_bench.py` holds the present bench within one search step of them.
