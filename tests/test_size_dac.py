@@ -698,7 +698,8 @@ def test_switch_drop_is_unknown_off_the_minimum_length(sky130):
     (dac.Budget(switch_drop=0.001), "switch_drop"),
     (dac.Budget(mirror_sigma=0.001), "mirror_sigma"),
     (dac.Budget(mirror_error=0.0001), "mirror_error"),
-    (dac.Budget(damp_floor=0.5), "damp"),
+    # the floor holds damp at -0 and at codes -1 and +1; -0 is held first, since it depends on cg_dump alone
+    (dac.Budget(damp_floor=0.5), "damp_zero"),
     (dac.Budget(dnl_limit=0.02), "dnl"),
 ])
 def test_impossible_budget_names_its_binding_limit(sg13g2, budget, binding):

@@ -1186,24 +1186,35 @@ def choose_dump_cascode(technology, devices, budget, order):
     follower = devices["margin_follower"]
     feasible = []
     for candidate in cascode_candidates(technology.name, "cg_dump"):
+        # damp at -0 depends on cg_dump alone, so it is held first, once for all sizes of the follower
+        try:
+            zero = Divider(technology, with_replicas({**devices, "cg_dump": candidate}))
+            missed = [name for corner in order
+                      for name in violations(technology.name, {"damp_zero_v": zero.zero_dump_gate(corner)}, budget)]
+        except (SizeError, TableError) as error:
+            failures.setdefault("model", str(error))
+            continue
+        if missed:
+            failures.setdefault("damp_zero", candidate)
+            continue
         for scale in MARGIN_SIZES:
             trial = with_replicas({**devices, "cg_dump": candidate,
                                    "margin_follower": margin_size(follower, scale)})
             model = Divider(technology, trial)
+            buses, missed = [], []
             try:
-                missed = [name for corner in order
-                          for name in violations(technology.name,
-                                                 {"damp_v": model.dump_gate(corner, model.low_bus(corner)),
-                                                  "damp_zero_v": model.zero_dump_gate(corner)}, budget)]
-                bus = model.low_bus(order[0])
+                for corner in order:
+                    buses.append(model.low_bus(corner))
+                    missed = violations(technology.name, {"damp_v": model.dump_gate(corner, buses[-1])}, budget)
+                    if missed:
+                        break
             except (SizeError, TableError) as error:
                 failures.setdefault("model", str(error))
                 break
             if not missed:
-                feasible.append((bus, trial))
+                feasible.append((buses[0], trial))
                 break
-            for name in missed:
-                failures.setdefault(name, candidate)
+            failures.setdefault("damp", candidate)
     if not feasible:
         raise BudgetError(f"no cg_dump of {technology.name} with a margin follower of up to "
                           f"{margin_size(follower, MARGIN_SIZES[-1]).nf} fingers of "
