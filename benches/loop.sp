@@ -84,8 +84,14 @@ cff0 ff0 vss 10f
 * when the last step had grown to 2 ns, so the transient's largest step is
 * 1 ns. Once the divider took its bias from Iref, one more run stopped at a
 * falling edge with the shunt at 1 TOhm, so it is 10 GOhm: 0.13 nA at
-* 1.32 V, 5e-5 of a step. No tolerance is changed.
-.option method=gear rshunt=1e10
+* 1.32 V, 5e-5 of a step. Once haultrim size dac sized the bus amplifier,
+* the locked SG13G2 run at -6.7 steps and ss stopped 0.41 ns into the falling
+* clock edge at 5 us, with no node outside the rails and no node of the block
+* moving faster than 0.2 mV a nanosecond; with the absolute current tolerance
+* at 0.1 pA in place of ngspice's 1 pA it runs to the end, as it does with a
+* 0.5 ns step or a relative tolerance of 1e-4. The tolerance is tightened,
+* not eased, and the run time stays the same (doc/loop.md, Runs that stop).
+.option method=gear rshunt=1e10 abstol=1e-13
 
 * BLOCK
 xdut vdd_cells vss clk inp inn out b3 b2 b1 b0 iref iout ht_trim

@@ -235,7 +235,7 @@ Rows W2, W3, W4 and W7 of the third review, and the items of the divider sizing 
    * - W2
      - At SKY130 ss, -40 C and 1.62 V the amplifier's input pair had 25 to 30 mV of VDS, and 40 schematic samples put the buses 24.2 mV apart.
      - medium
-     - Not met, and worse on the new cell: the first stage's load on the filtered rail leaves the pair 10 mV of VDS, the buses stand 65 to 150 mV apart without mismatch, and the PMOS diode of vbp sits under the NMOS diode, so the ladder's copy of Iref is 4.9 percent low and step, full scale and bus_match miss at that crossing. Five recorded attempts on the amplifier reach 13 mV at best.
+     - Not met, and worse on the new cell: the first stage's load on the filtered rail leaves the pair 10 mV of VDS, the buses stand 65 to 150 mV apart without mismatch, and the PMOS diode of vbp sits under the NMOS diode, so the ladder's copy of Iref is 4.9 percent low and step, full scale and bus_match miss at that crossing. Five recorded attempts on the amplifier reach 13 mV at best. With the sized amplifier the extracted cell gives step 2.277 uA, full scale 15.94 uA and 110.2 mV between the buses there, and dnl_mc 0.214 LSB; the sizer holds the amplifier's headroom at the locked corners only, and a second stage at the load's current density keeps damp between its rails where the first stage has no gain (row Y10).
      - ``signoff sim signoff/cross_sky130.toml dac --corner ss_cold --samples 40`` (``doc/dac.md``, Slow and cold); open as ``haultrim:slow-cold-starvation``.
    * - W3
      - Both bias branches were long PMOS with their gates at vss, so vcas spanned 0.067 to 0.164 V and damp fell under 0.1 V at slow and cold.
@@ -245,18 +245,18 @@ Rows W2, W3, W4 and W7 of the third review, and the items of the divider sizing 
    * - W4
      - The sizer bounded the median worst of 120 samples at 0.20 LSB, which passes the row in about half of all draws.
      - high
-     - The sizer bounds the 95th percentile of the worst of 120 samples, pooled over the three corners, with each code's systematic error in the draws, below the row's 0.25 LSB; the unit sigma is no longer a limit. The committed records are now the sizer's output (0.240 LSB on SKY130 and 0.107 on SG13G2), each confirmed by its sign-off run's 40 samples a corner: the worst dnl_mc sample is 0.227 LSB on the extracted SKY130 cell and 0.141 LSB on the SG13G2 schematic, and the draw of seed 5813 gives 0.159 LSB where the earlier cell gave 0.2587.
+     - The sizer bounds the 95th percentile of the worst of 120 samples, pooled over the three corners, with each code's systematic error in the draws, below the row's 0.25 LSB; the unit sigma is no longer a limit. The committed records are now the sizer's output, bus amplifier included (0.240 LSB on SKY130 and 0.163 on SG13G2), each confirmed by its sign-off run's 40 samples a corner: the worst dnl_mc sample is 0.205 LSB on the extracted SKY130 cell and 0.139 LSB on the SG13G2 schematic, and the draw of seed 5813 gives 0.175 LSB where the earlier cell gave 0.2587.
      - ``tests/test_size_dac.py`` (the pooled quantile by hand on uniform draws, in both orders, and garbled draws), the dnl_mc row, and ``signoff sim signoff/trim_sky130.toml dac --corner ff --seed 5813``, and ``tests/test_size_dac.py`` (the committed records written again by the command).
    * - W7
      - At the zero codes the amplifier rests at its rail, and its recovery to code 1 was not held to the 450 ns of the settle row.
      - medium
-     - The dac_settle bench already holds +0 for one period before +1 and -0 for two before -1, and the sizer holds damp at -0 to 0.1 V so that the amplifier stays off its rail there. On the sized records the recovery error after 450 ns is at most 0.032 LSB at the locked corners and 0.040 LSB at ss with the capacitors high, within the settle row's 0.1 LSB.
-     - The settle row of every sign-off run, and ``signoff/caps_sky130.toml`` and ``signoff/caps_sg13g2.toml`` run by hand (``doc/dac.md``, Settling).
+     - The dac_settle bench already holds +0 for one period before +1 and -0 for two before -1, and the sizer holds damp at -0 to 0.1 V so that the amplifier stays off its rail there. The sizer now models the recovery from the rail at +0 (the tail's current slewing the Miller capacitor, high) and holds it to 225 ns, half of the 450 ns; the bench's recovery to 90 percent of damp's settled value is 229 to 234 ns on the SKY130 schematic and 69 to 90 ns on SG13G2, 1.4 to 1.5 times the model's, and the error 450 ns after any word change is at most 0.0093 LSB on the extracted SKY130 cell and 0.0085 LSB on the SG13G2 schematic at the locked corners.
+     - The settle row of every sign-off run, ``signoff/caps_sky130.toml`` and ``signoff/caps_sg13g2.toml`` run by hand (``doc/dac.md``, Settling), and ``tests/test_size_dac.py`` (the recovery within a factor of two of ``tests/cases/amp_recovery.sh`` on both kits, the rail that the model starts from, and the limit just inside and just past).
    * - Y1
      - The amplifier's offset, 7 to 9 mV a sigma, set the DNL spread of a wide unit.
      - high
-     - A pair of 8/4 um and a load of two fingers of 8/2 um near weak inversion: 1.1 to 1.7 mV in the model, 0.94 to 1.74 mV of bus difference sigma on the bench. With the sized records the buses stay within 3.95 mV on SKY130 and 4.25 mV on SG13G2 in all 120 samples of each, inside the 5 mV of the DNL budget.
-     - ``tests/test_size_dac.py`` (the model's offset within a factor of two of the sign-off run's bus difference, on the hand sizings and on the sized records).
+     - The sizer sizes the pair and load for the plan's 5 mV a sigma (the pair and load of least area within it and in saturation at every corner): 4.4 to 4.5 mV on SKY130 and 4.2 to 4.3 mV on SG13G2 in the model, 3.41 to 3.51 mV and 5.12 to 5.17 mV of bus difference sigma in the sign-off runs' 40 samples a corner. The ladder unit, not the offset, sets the DNL spread: a source of 5 mV in series with the amplifier's input moved the SKY130 DNL by at most 0.006 LSB, and dnl_mc is 0.205 LSB on the extracted SKY130 cell and 0.139 LSB on the SG13G2 schematic.
+     - ``tests/test_size_dac.py`` (the model's offset within a factor of two of the sign-off run's bus difference, on the hand sizings and on the sized records; the offset limit just inside and just past; the pair and load of least area within the offset in both orders) and the dnl_mc row.
    * - Y2
      - On SG13G2 the sizer found no dump device whose gate stayed at 0.1 V at ss.
      - medium
@@ -265,7 +265,7 @@ Rows W2, W3, W4 and W7 of the third review, and the items of the divider sizing 
    * - Y3
      - The sizer's nominal DNL lay 2 to 14 times below the bench, and not every reported figure was held.
      - medium
-     - Each reported figure is held within its band by a test, or named as not held: bus levels, bias chain, damp, unit sigma, amplifier offset and the median worst DNL of 40 are held; n0 and the nominal DNL are not.
+     - Each reported figure is held within its band by a test, or named as not held: bus levels, bias chain, damp, unit sigma, amplifier offset, the median worst DNL of 40, and the amplifier's gap, phase margin, recovery and operating point are held; n0, the nominal DNL and the amplifier's headroom margins as margins are not, and the SKY130 gap is held only on the cell with its earlier second stage (``haultrim:amplifier-gap``).
      - ``tests/test_size_dac.py`` and the table in ``doc/sizing.md`` (Bias from Iref and the reported figures); ``haultrim:reported-figures`` stays open.
    * - Y4
      - On the extracted SKY130 comparator the trip point behind the loop's matched sources was +0.70 to +0.81 mV, so the ripple case at 2.95 steps ended a word late at ff even without the ripple. The input row's ABBA ABBA order gave minp both outer units, and the lone spines of clk and clkb faced one input's stubs but not the other's.
@@ -275,7 +275,7 @@ Rows W2, W3, W4 and W7 of the third review, and the items of the divider sizing 
    * - Y5
      - Neither committed record of ht_dac was the output of ``haultrim size dac`` (``haultrim:size-equations``).
      - high
-     - Both records are the command's output, written again and compared by a test; the SKY130 layout is drawn from the new record and trim_sky130 signs off on it. Not done: the bus amplifier still comes from the default table (``haultrim:amplifier-sizing``).
+     - Both records are the command's output, written again and compared by a test, bus amplifier included; the SKY130 layout is drawn from the new record and trim_sky130 signs off on it.
      - ``tests/test_size_dac.py`` (the committed record is the command's output on both kits), the faults half_2m_width and sign_mirror_size on both kits, and ``signoff run`` of both configurations (``doc/dac.md``, Results).
    * - Y6
      - The sizer's first SKY130 sign mirror (two units of 10/8 um) left 0.067 to 0.09 LSB 450 ns after the step from +0 to +1 at ss on the schematic, near the settle row, because one step's current must first charge its gates.
@@ -292,3 +292,18 @@ Rows W2, W3, W4 and W7 of the third review, and the items of the divider sizing 
      - medium
      - The bridge switches at VDD/2 alone, so the counter never sees an unknown level; every other loop figure stayed the same to 4e-6 LSB. Its planted copy with the band back runs to the end on the committed records, so the gap stays in ``haultrim:stop-guards``.
      - ``tests/test_loop_stops.py`` (the stopped case among the twelve, and the planted band copy as an expected failure), and the loop rows of every sign-off run (``doc/loop.md``, Runs that stop).
+   * - Y9
+     - The sizer took the bus amplifier from a default table, and nothing held its stability: an ac run of the loop from damp through the dump device and the amplifier gave a phase margin of 19 to 24 degrees on SKY130 and 19 to 29 degrees on SG13G2 at tt, where the ringing died out within the 450 ns of the settle row.
+     - medium
+     - The sizer sizes the amplifier (W4, W7): tail and sink as copies of Iref, the pair and load of least area within 5 mV of offset and in saturation at every corner, and the second stage and Miller capacitor of least gap, then least plate, that keep a model phase margin of 45 degrees with the capacitor low and a recovery from the rail of 225 ns with it high. The sized amplifiers have 60 to 74 degrees on SKY130 and 67 to 76 on SG13G2 in the ac runs, and settle drops from 0.027 to 0.032 LSB to 0.0016 to 0.0093 LSB on the extracted SKY130 cell.
+     - ``tests/test_size_dac.py`` (the loop figures by hand, the margin within a factor of two of ``tests/cases/amp_loop.sh`` on the sized and the earlier amplifiers of both kits, every amplifier limit just inside and just past, the choices in both orders, and impossible budgets naming their limit), and the settle row of every sign-off run (``doc/sizing.md``, The bus amplifier).
+   * - Y10
+     - The first amplifier that the sizer chose on SKY130 took the smallest plate first, with a second stage at four times the load's current density. Its extracted cell signed off at the locked corners, but at SKY130 ss, -40 C and 1.62 V, where the first stage has no gain left (W2), that stage pulled damp to vddf and cut off the dump device: a DNL of 5.97 LSB and a full scale of 19.07 uA at every code.
+     - high
+     - The second stage of least systematic gap comes first, which puts it at the load's current density; at that crossing the schematic then gives a DNL of 0.089 LSB and the step, full scale and bus gap of the default table's amplifier (2.276 uA, 15.93 uA, 110.6 mV), which W2 still leaves open. The larger plate that this stage needs is widened at 10 um of height, because a 12 um square broke LU.3 in the SKY130 layout.
+     - ``tests/test_size_dac.py`` (the balanced stage chosen over the short one in both orders, the plate candidates), ``signoff sim signoff/cross_sky130.toml dac --corner ss_cold`` (``doc/sizing.md``, Search), and ``haultrim:slow-cold-starvation``.
+   * - Y11
+     - With the sized amplifier the locked SG13G2 loop run at -6.7 steps and ss stopped with 'Timestep too small' at 5.00041 us, 0.41 ns into a falling clock edge, with no node outside the rails (W10 again).
+     - medium
+     - The loop bench's absolute current tolerance is 0.1 pA in place of ngspice's 1 pA, a tighter tolerance; the run ends at 1111 with 0.216 LSB, other runs keep their figures and their time.
+     - ``tests/test_loop_stops.py`` (the case as the thirteenth, and a planted copy with ngspice's tolerance that must stop there, which it does), and the loop rows of every SG13G2 run (``doc/loop.md``, Runs that stop).

@@ -11,14 +11,16 @@ UNSHUNTED = ROOT / "tests" / "faults" / "loop_without_shunt.patch"
 LONG_STEP = ROOT / "tests" / "faults" / "loop_two_ns_step.patch"
 TERA_SHUNT = ROOT / "tests" / "faults" / "loop_tera_shunt.patch"
 BRIDGE_BAND = ROOT / "tests" / "faults" / "loop_bridge_band.patch"
+DEFAULT_ABSTOL = ROOT / "tests" / "faults" / "loop_default_abstol.patch"
 FIGURES = ("clocks", "error_lsb", "code", "idd_ua")
 
 # Runs of the SG13G2 schematic that stopped with 'Timestep too small', and where: the first four under the
 # trapezoidal rule, the next three under Gear's method once the divider's wells moved to its filtered rail, the
 # next with the shunt added but before the comparator's keepers held sr1 and sr2, the next with the keepers but
 # without the shunt, the next with both while the transient's step could still grow to 2 ns, the next with the
-# shunt at 1 TOhm once the divider took its bias from Iref, and the last with the counter's bridge switching
-# through a band from 0.3 to 0.7 VDD on an intermediate sizing of the divider by haultrim size dac.
+# shunt at 1 TOhm once the divider took its bias from Iref, the next with the counter's bridge switching
+# through a band from 0.3 to 0.7 VDD on an intermediate sizing of the divider by haultrim size dac, and the last
+# with ngspice's absolute current tolerance of 1 pA once haultrim size dac sized the bus amplifier.
 STOPPED = {
     ("tt", 3.05): 6.00036e-6,
     ("tt_bcs", 3.3): 8.50124e-6,
@@ -32,6 +34,7 @@ STOPPED = {
     ("ss", -2.4): 2.50045e-6,
     ("ff", 0.05): 1.00003e-5,
     ("ff", -6.7): 7.50032e-6,
+    ("ss", -6.7): 5.00041e-6,
 }
 
 
@@ -117,9 +120,9 @@ def patched_bench(tmp_path, patch, gone):
 
 
 # PLANTED COPIES
-# The five planted copies run together, one job each, in one fixture, and each test reads its own log.
+# The six planted copies run together, one job each, in one fixture, and each test reads its own log.
 PLANTED = {"long_step": ("ss", -2.4), "tera_shunt": ("ff", 0.05), "unkept": ("tt", -6.7), "unshunted": ("ff", -2.4),
-           "bridge_band": ("ff", -6.7)}
+           "bridge_band": ("ff", -6.7), "default_abstol": ("ss", -6.7)}
 
 
 @pytest.fixture(scope="module")
@@ -129,7 +132,8 @@ def planted(tmp_path_factory):
               "tera_shunt": {"deck": patched_bench(base / "tera_shunt", TERA_SHUNT, "rshunt=1e10")},
               "unkept": {"netlists": unkept_copy(base / "unkept")},
               "unshunted": {"deck": patched_bench(base / "unshunted", UNSHUNTED, "rshunt")},
-              "bridge_band": {"deck": patched_bench(base / "bridge_band", BRIDGE_BAND, "in_low={0.5*vdd}")}}
+              "bridge_band": {"deck": patched_bench(base / "bridge_band", BRIDGE_BAND, "in_low={0.5*vdd}")},
+              "default_abstol": {"deck": patched_bench(base / "default_abstol", DEFAULT_ABSTOL, "abstol")}}
     started = {name: start_runs(base / name / "run", PLANTED[name][0], [PLANTED[name][1]], **copies[name])
                for name in PLANTED}
     return {name: finish_runs(each)[PLANTED[name][1]] for name, each in started.items()}
@@ -160,6 +164,7 @@ def test_planted_copies_of_the_guards_apply(tmp_path):
     patched_bench(tmp_path / "long_step", LONG_STEP, "11.5u 0 1n")
     patched_bench(tmp_path / "tera_shunt", TERA_SHUNT, "rshunt=1e10")
     patched_bench(tmp_path / "bridge_band", BRIDGE_BAND, "in_low={0.5*vdd}")
+    patched_bench(tmp_path / "default_abstol", DEFAULT_ABSTOL, "abstol")
 
 
 # The band stopped the locked run at -6.7 steps and ff while the SG13G2 cg_out was 0.5 um long; with the record
@@ -181,3 +186,9 @@ def test_comparator_without_keepers_stops(planted):
 @pytest.mark.xfail(reason="haultrim:stop-guards: with the 1 ns step the run finishes without the shunt", strict=True)
 def test_bench_without_the_shunt_stops(planted):
     assert f"Timestep too small; time = {STOPPED['ff', -2.4]:g}" in planted["unshunted"]
+
+
+# The copy with ngspice's absolute current tolerance stops the locked run at -6.7 steps and ss on the committed
+# records, where the bench with 0.1 pA runs it to the end (the case above).
+def test_bench_with_the_default_abstol_stops(planted):
+    assert f"Timestep too small; time = {STOPPED['ss', -6.7]:g}" in planted["default_abstol"]

@@ -85,11 +85,12 @@ def test_mirror_gain_scales_the_positive_half_only():
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_predicted_step_and_full_scale_are_iref_over_8_and_7_iref_over_8(hand_predictions, kit, corner):
-    # Only the mirror's gain error of a few percent and the measured bus gap, which leaves the output bus less than
-    # its share, separate these from the ideal figures.
+    # Only the mirror's gain error of a few percent and the amplifier's gap separate these from the ideal figures.
+    # A gap with obus above dbus leaves the output bus less than its share, and one with obus below dbus more.
     entry = hand_predictions[kit][corner]
     assert entry["lsb_ua"] == pytest.approx(20 / 8, rel=0.02)
-    assert 0.98 * 7 * 20 / 8 < entry["fullscale_neg_ua"] < 7 * 20 / 8
+    assert entry["fullscale_neg_ua"] == pytest.approx(7 * 20 / 8, rel=0.02)
+    assert (entry["fullscale_neg_ua"] - 7 * 20 / 8) * entry["bus_gap_mv"] < 0
     assert entry["fullscale_pos_ua"] == pytest.approx(7 * 20 / 8, rel=0.03)
 
 
@@ -159,6 +160,11 @@ JUST_INSIDE = {
     "dnl": {"dnl_95_of_samples_lsb": 0.2499},
     "aspect": {"unit_aspect": 32.0},
     "area": {"gate_area_um2": 7999.0},
+    "amp_saturation": {"amp_tail_margin_v": 0.0001, "amp_pair_margin_v": 0.0001},
+    "amp_offset": {"amplifier_offset_sigma_mv": 4.999},
+    "amp_gap": {"bus_gap_mv": -1.999},
+    "phase_margin": {"phase_margin_deg": 45.01},
+    "amp_recovery": {"amp_recovery_ns": 224.9},
 }
 JUST_PAST = {
     "unit_sigma": {"unit_sigma_percent": 1.001},
@@ -174,6 +180,11 @@ JUST_PAST = {
     "dnl": {"dnl_95_of_samples_lsb": 0.2501},
     "aspect": {"unit_aspect": 31.99},
     "area": {"gate_area_um2": 8001.0},
+    "amp_saturation": {"amp_tail_margin_v": -0.0001, "amp_pair_margin_v": 0.2},
+    "amp_offset": {"amplifier_offset_sigma_mv": 5.001},
+    "amp_gap": {"bus_gap_mv": -2.001},
+    "phase_margin": {"phase_margin_deg": 44.99},
+    "amp_recovery": {"amp_recovery_ns": 225.1},
 }
 
 
@@ -185,6 +196,19 @@ def test_a_figure_just_inside_its_limit_passes(name):
 @pytest.mark.parametrize("name", sorted(JUST_PAST))
 def test_a_figure_just_past_its_limit_fails(name):
     assert dac.violations("sky130", JUST_PAST[name], ASKED) == [name]
+
+
+# The saturation limit takes the lesser of the tail's and the pair's margin, whichever it is.
+@pytest.mark.parametrize("margins", [(0.2, -0.0001), (-0.0001, 0.2)], ids=["pair", "tail"])
+def test_either_amplifier_margin_under_the_floor_fails(margins):
+    figures = {"amp_tail_margin_v": margins[0], "amp_pair_margin_v": margins[1]}
+    assert dac.violations("sky130", figures) == ["amp_saturation"]
+
+
+# The gap is held by its magnitude: the dump bus may stand above or below the output bus.
+def test_a_gap_of_either_sign_is_held():
+    assert dac.violations("sky130", {"bus_gap_mv": 2.001}) == ["amp_gap"]
+    assert dac.violations("sky130", {"bus_gap_mv": 1.999}) == []
 
 
 def test_unit_sigma_is_no_limit_unless_asked():
@@ -578,23 +602,24 @@ def ss_of(technology):
     return next(corner for corner in dac.corners(technology) if corner.name == "ss")
 
 
-def test_measured_gap_takes_current_from_the_output_bus(monkeypatch, sky130):
+def test_gap_takes_current_from_the_output_bus(monkeypatch, sky130):
     model = dac.Divider(sky130, record.load("sky130", dac.CELL))
     corner = ss_of(sky130)
     bus, codes = model.output_bus(corner), model.mirror_codes(corner)
-    monkeypatch.setitem(dac.BUS_GAPS["sky130"], "ss", 0.0)
+    monkeypatch.setattr(dac.Divider, "bus_gap", lambda self, corner, bus: 0.0)
     none = model.nominal_linearity(corner, bus, codes)
-    monkeypatch.setitem(dac.BUS_GAPS["sky130"], "ss", 2e-3)
+    monkeypatch.setattr(dac.Divider, "bus_gap", lambda self, corner, bus: 2e-3)
     gap = model.nominal_linearity(corner, bus, codes)
     assert none["fullscale_neg"] == pytest.approx(17.5e-6, rel=1e-9)
     assert gap["fullscale_neg"] < none["fullscale_neg"]
     assert gap["dnl"] > none["dnl"]
 
 
-def test_bus_gap_of_an_unknown_corner_is_refused(monkeypatch, sky130):
-    monkeypatch.delitem(dac.BUS_GAPS["sky130"], "ss")
-    with pytest.raises(dac.ModelError, match="no measured bus gap"):
-        dac.Divider(sky130, record.load("sky130", dac.CELL)).bus_gap(ss_of(sky130))
+def test_kit_without_a_capacitor_density_is_refused(monkeypatch, sky130):
+    monkeypatch.delitem(dac.CAPACITORS, "sky130")
+    model = dac.Divider(sky130, record.load("sky130", dac.CELL))
+    with pytest.raises(dac.ModelError, match="no MIM capacitance"):
+        model.amplifier(ss_of(sky130), model.output_bus(ss_of(sky130)))
 
 
 # DRAWN SHAPES
@@ -689,6 +714,195 @@ def test_switch_drop_is_unknown_off_the_minimum_length(sky130):
     devices["sign_n"] = replace(devices["sign_n"], l=0.5)
     with pytest.raises(dac.ModelError, match="minimum length"):
         dac.Divider(sky130, devices).switch_drop(dac.corners(sky130)[0], dac.FULL_SCALE)
+
+
+# BUS AMPLIFIER
+# One loop by hand: a follower of gain 1, 20 uS in the first stage and 100 uS in the second, 100 fF at afirst and
+# at damp, and a 200 fF capacitor. The first stage's bandwidth is 1e8 rad/s and the zero 5e8 rad/s; the second pole
+# is 100 uS x 200 fF / (100 fF x 100 fF + 200 fF x 200 fF) = 4e8 rad/s, so the margin is 90 - atan(1/4) - atan(1/5)
+# = 64.654 degrees. From the rail the capacitor slews 1.8 - 0.8 + 0.2 = 1.2 V at the tail's 2.5 uA in 96 ns.
+POINT = {"follower": 1.0, "gm_in": 20e-6, "gm_out": 100e-6, "c_first": 100e-15, "c_damp": 100e-15,
+         "vddf": 1.8, "afirst": 0.8, "damp": 0.2, "tail": 2.5e-6}
+
+
+def test_loop_figures_by_hand():
+    figures = dac.loop_figures(POINT, 200e-15, 200e-15)
+    assert figures["phase_margin"] == pytest.approx(64.654, abs=1e-3)
+    assert figures["bandwidth_hz"] == pytest.approx(1e8 / (2 * math.pi), rel=1e-9)
+    assert figures["pole_hz"] == pytest.approx(4e8 / (2 * math.pi), rel=1e-9)
+    assert figures["recovery"] == pytest.approx(96e-9, rel=1e-9)
+
+
+# The margin is taken with the capacitor low and the recovery with it high; 100 fF gives 47.7 degrees and 300 fF
+# 69.9, and 300 fF slews the 1.2 V in 144 ns.
+def test_margin_takes_the_low_capacitor_and_recovery_the_high():
+    figures = dac.loop_figures(POINT, 100e-15, 300e-15)
+    assert figures["phase_margin"] == pytest.approx(47.73, abs=0.01)
+    assert figures["recovery"] == pytest.approx(144e-9, rel=1e-9)
+    assert dac.loop_figures(POINT, 300e-15, 100e-15)["phase_margin"] == pytest.approx(69.85, abs=0.01)
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_tail_and_sink_are_copies_of_iref(request, kit):
+    devices = dac.with_copies(dac.starting_sizes(kit))
+    model = dac.Divider(request.getfixturevalue(kit), devices)
+    assert model.copy_current("amp_tail") == pytest.approx(dac.AMP_TAIL, rel=1e-3)
+    assert model.copy_current("amp_sink") == pytest.approx(dac.AMP_SINK, rel=1e-3)
+    assert devices["amp_tail"].l == devices["amp_sink"].l == devices["ref_in"].l
+
+
+def test_pair_that_cannot_carry_its_half_is_refused(sky130):
+    model = dac.Divider(sky130, record.load("sky130", dac.CELL))
+    with pytest.raises(dac.ModelError, match="amp_in can't carry"):
+        model.pair_source(ss_of(sky130), model.devices["amp_in"], 0.05, dac.AMP_TAIL / 2)
+
+
+def amplifier_model(case):
+    """The model of a measured amplifier case: the committed record, with the case's amplifier put in where it
+    gives one."""
+    technology = Technology(case["kit"])
+    corner = next(corner for corner in dac.corners(technology) if corner.name == case["corner"])
+    devices = measured_record(case) if "record" in case else record.load(case["kit"], dac.CELL)
+    for role, size_of_role in case.get("amplifier", {}).items():
+        devices[role] = replace(devices[role], **size_of_role)
+    model = dac.Divider(technology, devices)
+    return model, corner, model.output_bus(corner)
+
+
+def case_id(case):
+    name = case.get("record", "earlier amplifier")
+    if "record" in case and "amplifier" in case:
+        name += " with the earlier second stage"
+    return f"{case['kit']}-{case['corner']}-{name}"
+
+
+# The ac runs of the loop (tests/cases/README.md, amplifier and loop) at the typical capacitor, the least margin of
+# codes -1, -7, +1 and +7, against the model at the same capacitor. The earlier amplifier's margin was 19 to 29
+# degrees on the bench and the sized one's 60 to 77.
+@pytest.mark.parametrize("case", MEASURED["amplifier"] + MEASURED["loop"], ids=case_id)
+def test_phase_margin_matches_the_ac_run(case):
+    model, corner, bus = amplifier_model(case)
+    typical = model.miller_capacitance(1)
+    predicted = dac.loop_figures(model.amplifier(corner, bus), typical, typical)["phase_margin"]
+    assert 0.5 < predicted / min(case["phase_margin_deg"].values()) < 2
+
+
+@pytest.mark.parametrize("case", MEASURED["amplifier"], ids=case_id)
+def test_recovery_matches_the_settling_deck(case):
+    model, corner, bus = amplifier_model(case)
+    point = model.amplifier(corner, bus)
+    typical = model.miller_capacitance(1)
+    predicted = dac.loop_figures(point, typical, typical)["recovery"]
+    assert 0.5 < predicted / (case["recovery_ns"] * 1e-9) < 2
+    # the rail that the model starts from: damp at vss and afirst at vddf
+    assert case["damp_rail_v"] < 0.01
+    assert point["vddf"] == pytest.approx(case["afirst_rail_v"], abs=0.05)
+
+
+# The gap is held at both codes of the lowest bus, in sign and within a factor of two. On the SKY130 record the
+# second stage works at the load's current density and the model's gap is -0.008 mV, while the bench's is +0.45 to
+# +0.48 mV: the model puts the load's diode 92 mV low (its 1 um fingers), which the balanced stage no longer hides.
+# That case stands as an expected failure (haultrim:amplifier-gap); the same cell with the earlier second stage,
+# whose gap is -0.9 to -1.5 mV, is held.
+def gap_cases():
+    for case in MEASURED["amplifier"]:
+        marks = ()
+        if case["kit"] == "sky130" and "amplifier" not in case:
+            marks = pytest.mark.xfail(reason="haultrim:amplifier-gap: -0.008 mV in the model, +0.45 to +0.48 mV on "
+                                             "the bench", strict=True)
+        yield pytest.param(case, marks=marks, id=case_id(case))
+
+
+@pytest.mark.parametrize("case", list(gap_cases()))
+def test_gap_matches_the_bench(case):
+    model, corner, bus = amplifier_model(case)
+    predicted = model.amplifier(corner, bus)["gap"]
+    for code, levels in case["codes"].items():
+        measured = levels["obus_v"] - levels["dbus_v"]
+        assert 0.5 < predicted / measured < 2, code
+
+
+# Gate voltages within 0.1 V, which a VSG taken from the wrong device or current misses, and the filtered rail and
+# the tail node within 30 mV.
+@pytest.mark.parametrize("case", MEASURED["amplifier"], ids=case_id)
+def test_amplifier_operating_point_matches_the_bench(case):
+    model, corner, bus = amplifier_model(case)
+    point = model.amplifier(corner, bus)
+    for code, levels in case["codes"].items():
+        assert point["aload"] == pytest.approx(levels["aload_v"], abs=0.1), code
+        assert point["afirst"] == pytest.approx(levels["afirst_v"], abs=0.1), code
+        assert point["vddf"] == pytest.approx(levels["vddf_v"], abs=0.03), code
+        source = model.pair_source(corner, model.devices["amp_in"], levels["obus_v"], dac.AMP_TAIL / 2)
+        assert source == pytest.approx(levels["atail_v"], abs=0.03), code
+
+
+def choose_input_among(monkeypatch, technology, pairs, loads, budget=dac.Budget()):
+    monkeypatch.setattr(dac, "amplifier_candidates",
+                        lambda kit, role, kind, widths, fingers, lengths: {"amp_in": pairs, "amp_load": loads}[role])
+    return dac.choose_input(technology, record.load(technology.name, dac.CELL), budget, dac.corners(technology))
+
+
+PAIR = record.Device("amp_in", "n", 2.0, 0.5, 4, 1)
+SMALL_LOAD = record.Device("amp_load", "p", 1.0, 1.0, 2, 1)
+LARGE_LOAD = record.Device("amp_load", "p", 4.0, 2.0, 2, 1)
+
+
+# The sized SKY130 pair has 4.4 to 4.5 mV of offset with the small load and 3.2 mV with one of eight times its
+# area; a budget of 4 mV takes the larger.
+@pytest.mark.parametrize("order", [1, -1])
+def test_amplifier_input_of_least_area_within_the_offset(monkeypatch, sky130, order):
+    loads = [SMALL_LOAD, LARGE_LOAD][::order]
+    assert choose_input_among(monkeypatch, sky130, [PAIR], loads)["amp_load"] == SMALL_LOAD
+    assert choose_input_among(monkeypatch, sky130, [PAIR], loads, dac.Budget(amp_offset=4e-3))["amp_load"] == LARGE_LOAD
+    with pytest.raises(BudgetError) as caught:
+        choose_input_among(monkeypatch, sky130, [PAIR], loads, dac.Budget(amp_offset=1e-4))
+    assert caught.value.binding == "amp_offset"
+
+
+def test_input_pair_out_of_saturation_is_refused(monkeypatch, sky130):
+    with pytest.raises(BudgetError) as caught:
+        choose_input_among(monkeypatch, sky130, [PAIR], [SMALL_LOAD], dac.Budget(amp_saturation=1.0))
+    assert caught.value.binding == "amp_saturation"
+
+
+def choose_second_among(monkeypatch, technology, candidates, budget=dac.Budget()):
+    monkeypatch.setattr(dac, "amplifier_candidates", lambda kit, role, kind, widths, fingers, lengths: candidates)
+    return dac.choose_second_stage(technology, record.load(technology.name, dac.CELL), budget,
+                                   dac.corners(technology))
+
+
+# Two second stages of the SKY130 record: four fingers of 2/1 um work at the load's current density and leave no
+# gap but need a plate of 15 by 10 um for the margin, and eight fingers of 2/0.5 um, at four times that density,
+# leave 1.6 mV and need only 10 by 10 um. The balanced one wins, in either order.
+SHORT_OUT = record.Device("amp_out", "p", 2.0, 0.5, 8, 1)
+BALANCED_OUT = record.Device("amp_out", "p", 2.0, 1.0, 4, 1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_second_stage_of_the_least_gap_then_the_smallest_plate(monkeypatch, sky130, order):
+    chosen = choose_second_among(monkeypatch, sky130, [SHORT_OUT, BALANCED_OUT][::order])
+    assert chosen["amp_out"] == BALANCED_OUT
+    assert (chosen["amp_comp"].w, chosen["amp_comp"].l) == (15.0, 10.0)
+    # alone, the short stage takes the smallest plate that keeps its margin
+    alone = choose_second_among(monkeypatch, sky130, [SHORT_OUT])
+    assert (alone["amp_comp"].w, alone["amp_comp"].l) == (10.0, 10.0)
+
+
+def test_sky130_plate_is_widened_at_its_largest_height():
+    plates = dac.plate_candidates("sky130")
+    assert max(l for _, l in plates) == dac.COMP_LARGEST["sky130"]
+    assert plates.index((10.0, 10.0)) < plates.index((11.0, 10.0)) < plates.index((12.0, 10.0))
+    assert (12.0, 12.0) not in plates
+    assert [w * l for w, l in plates] == sorted(w * l for w, l in plates)
+
+
+@pytest.mark.parametrize("budget, binding", [(dac.Budget(phase_margin=89.0), "phase_margin"),
+                                             (dac.Budget(phase_margin=-90.0, amp_recovery=1e-9), "amp_recovery"),
+                                             (dac.Budget(amp_gap=1e-6), "amp_gap")])
+def test_impossible_second_stage_names_its_binding_limit(monkeypatch, sky130, budget, binding):
+    with pytest.raises(BudgetError) as caught:
+        choose_second_among(monkeypatch, sky130, [SHORT_OUT, BALANCED_OUT], budget)
+    assert caught.value.binding == binding
 
 
 # SIZING

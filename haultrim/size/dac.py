@@ -42,16 +42,40 @@ BUS_OFFSET = 5e-3       # V between the bus terminals, reported only
 # device lowers the bus by a few millivolts once in triode, while its capacitance slows the output bus's recovery
 # from the zero codes and loads the amplifier (doc/dac.md, Settling).
 BUS_SLACK = 10e-3       # V
-# SYSTEMATIC BUS GAP
-# The bus amplifier's gain is not modelled, and it leaves the dump bus below the output bus without mismatch. The
-# largest gap of codes -7, -1, +1 and +7 (the bus_match figure) of the dac bench on the schematic of the hand sizing
-# with the bias from Iref and the default amplifier, `signoff sim signoff/trim_KIT.toml dac --schematic --corner
-# tt,ss,ff --samples 0` at commit 1ded309, enters every code and every draw as a systematic error of that code.
-# The dump bus was below the output bus at all four codes at every corner of both kits, and the gap grows with
-# the bus level, so the largest is taken at every code.
-BUS_GAPS = {  # V, obus - dbus
-    "sky130": {"tt": 0.36e-3, "ss": 2.08e-3, "ff": 0.22e-3},
-    "sg13g2": {"tt": 1.01e-3, "ss": 2.29e-3, "ff": 0.60e-3},
+# BUS AMPLIFIER
+# The amplifier holds the dump bus at the output bus: an NMOS pair (gates at dbus and obus) with a PMOS mirror
+# load, a tail that is a copy of Iref, and a PMOS second stage (amp_out) over a sink that is a copy of Iref, which
+# drives the gate of cg_dump, with a MIM Miller capacitor from damp to the first stage's output afirst.
+AMP_TAIL = IREF / 8     # A, the tail's copy of Iref
+AMP_SINK = IREF / 4     # A, the second stage's sink
+# Both are copies of the reference diode ref_in at its length and finger width, so they follow Iref at every corner.
+# The model's phase margin of the loop from damp through cg_dump, dbus and the amplifier back to damp, from the
+# first stage's gm over the Miller capacitor, the second pole at damp and the right-half-plane zero. An ac run of
+# that loop (doc/sizing.md, The bus amplifier) at tt gave 19 to 24 degrees for the default table's amplifier on
+# SKY130 and 19 to 29 on SG13G2, where the model at the typical capacitor gives 28 and 12, and 60 to 63 and 69 to 73
+# degrees for the sized amplifiers, where it gives 50 and 53.
+PHASE_MARGIN = 45.0     # degrees, the model's, at every corner with the capacitor low
+# At +0 the amplifier rests at its rail (damp at vss, afirst at vddf). At +1 the tail's current must slew the Miller
+# capacitor back to its operating point; half of the 450 ns that the loop leaves is the mirror's (MIRROR_CHARGE),
+# the other half this.
+AMP_RECOVERY = 225e-9   # s, with the capacitor high
+# The plan's design budget leaves the amplifier an offset sigma of about 5 mV: the random part of the DNL budget,
+# (0.25 - 0.05)/3.52 = 0.057 LSB a sigma, at the 0.05 LSB that 5 mV between the buses gives (the plan, Design
+# budgets). The DNL of the Monte Carlo, offset included, still binds the ladder unit behind it.
+AMP_OFFSET = 5e-3       # V, input offset sigma at every corner
+# The tail and the input pair stay in saturation with both buses at their lowest and at their highest level.
+AMP_SATURATION = 0.0    # V over the saturation voltage
+# The systematic gap between the buses adds to every code's error and stands against the bus_match row's 5 mV.
+# The model's gap lay within 0.67 to 1.36 of the dac bench's at tt where it was larger than 0.1 mV, and up to 2.5
+# times under it at ss (doc/sizing.md, The bus amplifier), so it is held to 2 mV, which leaves the row a margin.
+AMP_GAP = 2e-3          # V, the systematic gap's magnitude at every corner
+# MIM capacitance: area density (F/um2) at the kit's low, typical and high capacitor corners, the change of each
+# side (um) and the perimeter's (F/um), from the kits' model files: SKY130 cap_mim_m3_1 (sw_cap_mim_ca and
+# sw_cap_mim_dw of parameters_cap_low, _nom and _high), SG13G2 cap_cmim (cap_carea of cornerCAP.lib, bcs 0.9 and
+# wcs 1.1 of 1.5 fF/um2, and CJSW of cmim_core).
+CAPACITORS = {
+    "sky130": {"area": (1.78e-15, 2.0e-15, 2.23e-15), "side": (0.055, 0.15, 0.245), "perimeter": 0.0},
+    "sg13g2": {"area": (1.35e-15, 1.5e-15, 1.65e-15), "side": (0.0, 0.0, 0.0), "perimeter": 40e-18},
 }
 SYSTEMATIC_DNL = 0.05   # LSB, systematic part of the DNL, reported and held on the mirror's gain
 # The layout adds to the gate area, so the gate area alone must fit the divider's area budget.
@@ -200,6 +224,21 @@ MIRROR_WIDTHS = (1.0, 2.0, 4.0, 6.0, 8.0, 10.0)
 MIRROR_FINGERS = (1,)
 MIRROR_LENGTHS = (2.0, 3.0, 4.0, 6.0, 8.0, 10.0)  # beyond the tables' 4 um, read as a long channel
 MIRROR_UNITS = 2  # common centroid
+
+# AMPLIFIER GRID
+# Input pair and load: one finger of 1 to 8 um, up to four fingers, 0.5 to 8 um long. The second stage: 1 to 8
+# fingers of 2 to 8 um, 0.5 to 2 um long. The Miller capacitor is a MIM plate of 4 to 40 um a side.
+AMP_WIDTHS = (1.0, 2.0, 4.0, 8.0)
+AMP_FINGERS = (1, 2, 4)
+AMP_LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
+OUT_WIDTHS = (2.0, 4.0, 8.0)
+OUT_FINGERS = (1, 2, 4, 8)
+OUT_LENGTHS = (0.5, 1.0, 2.0)
+COMP_SIDES = tuple(float(side) for side in range(4, 41))
+# The SKY130 layout draws the capacitor beside the row of the PMOS logic, between two rows of N-taps; a plate
+# taller than 10 um makes the row so tall that its PMOS lie more than 15 um from a tap (LU.3, seen with a 12 um
+# square), so a larger plate is widened at 10 um of height (l). SG13G2 has no layout yet.
+COMP_LARGEST = {"sky130": 10.0, "sg13g2": 40.0}  # um, the plate's height
 
 # LADDER
 # (role, upper node, lower node); obus and dbus are the bus terminals
@@ -466,6 +505,18 @@ def pooled_quantile(draws, per=CORNER_SAMPLES, quantile=DNL_QUANTILE):
     return brentq(lambda level: log_probability(level) - math.log(quantile), 0.0, top, xtol=1e-6)
 
 
+def loop_figures(point, low, high):
+    """Phase margin (degrees) with the Miller capacitor at low (F), and recovery time from the rail (s) with it at
+    high, for an amplifier operating point of Divider.amplifier."""
+    bandwidth = point["follower"] * point["gm_in"] / low
+    zero = point["gm_out"] / low
+    pole = point["gm_out"] * low / (point["c_first"] * point["c_damp"] + low * (point["c_first"] + point["c_damp"]))
+    margin = 90.0 - math.degrees(math.atan(bandwidth / pole)) - math.degrees(math.atan(bandwidth / zero))
+    recovery = high * (point["vddf"] - point["afirst"] + point["damp"]) / point["tail"]
+    return {"bandwidth_hz": bandwidth / (2 * math.pi), "pole_hz": pole / (2 * math.pi), "zero_hz": zero / (2 * math.pi),
+            "phase_margin": margin, "recovery": recovery}
+
+
 # DEVICE MODEL
 class Divider:
     """Operating points, headroom and mismatch of ht_dac from the gm/ID tables."""
@@ -658,6 +709,47 @@ class Divider:
         return {"rin": self.reference_gate(corner), "vmar": vmar, "vrep": vrep, "vcas": vcas,
                 "rep_dump_ua": (source - sink) * 1e6, "rep_out_ua": sink * 1e6}
 
+    # BUS AMPLIFIER
+    def gm(self, corner, device, source, gate, delta=1e-3):
+        """gm of a device from its forward current (A/V)."""
+        sense = 1.0 if device.kind == "n" else -1.0
+        return sense * (self.forward(corner, device, source, gate + delta)
+                        - self.forward(corner, device, source, gate - delta)) / (2 * delta)
+
+    def filtered_rail(self, corner):
+        """vddf, below vdd by the drop of filter_res, a PMOS with its gate at vss, at the amplifier's currents."""
+        device = self.devices["filter_res"]
+        current = self.copy_current("amp_tail") + self.copy_current("amp_sink")
+        if self.forward(corner, device, corner.vdd, 0.0) <= current:
+            raise ModelError(f"{corner.name}: filter_res can't carry {current * 1e6:.3g} uA")
+        return brentq(lambda rail: self.forward(corner, device, corner.vdd, 0.0) - self.forward(corner, device, rail, 0.0)
+                      - current, 0.0, corner.vdd, xtol=1e-7)
+
+    def rail_gate(self, corner, device, rail, current, drain=None):
+        """The gate of a PMOS with its source at rail that carries current at its own VDS: into drain, or as a diode
+        where drain is None."""
+        def excess(gate):
+            return (self.forward(corner, device, rail, gate)
+                    * self.drain_factor(corner, device, rail, gate, gate if drain is None else drain) - current)
+        if excess(0.0) <= 0:
+            raise ModelError(f"{corner.name}: {device.role} can't carry {current * 1e6:.3g} uA from {rail:.3f} V")
+        return brentq(excess, 0.0, rail, xtol=1e-7)
+
+    def pair_source(self, corner, pair, level, current):
+        """The common source of the input pair, each side carrying current with its gate at level."""
+        if self.forward(corner, pair, 0.0, level) <= current:
+            raise ModelError(f"{corner.name}: amp_in can't carry {current * 1e6:.3g} uA with its gate at {level:.3f} V")
+        return brentq(lambda source: self.forward(corner, pair, source, level) - current, 0.0, level, xtol=1e-7)
+
+    def miller_capacitance(self, level=1):
+        """The Miller capacitor at the kit's low (0), typical (1) or high (2) capacitor corner (F)."""
+        kit = self.technology.name
+        if kit not in CAPACITORS:
+            raise ModelError(f"no MIM capacitance for kit {kit}")
+        entry, plate = CAPACITORS[kit], self.devices["amp_comp"]
+        side = entry["side"][level]
+        return entry["area"][level] * (plate.w + side) * (plate.l + side) + entry["perimeter"] * 2 * (plate.w + plate.l)
+
     def amplifier_offset(self, corner):
         """Input offset sigma of the bus amplifier from its pair and its mirror load (V). Each side carries half
         of the tail, a copy of Iref."""
@@ -666,6 +758,47 @@ class Divider:
         ratio = self.gm_id_at(corner, load, side) / self.gm_id_at(corner, pair, side)
         return math.hypot(self.technology.mismatch["n"].sigma_vt(width(pair) * pair.l),
                           ratio * self.technology.mismatch["p"].sigma_vt(width(load) * load.l))
+
+    def amplifier(self, corner, bus):
+        """Operating point, headroom, systematic offset, phase margin and recovery of the bus amplifier with the
+        buses at bus's lowest and highest level.
+        - Headroom: the tail's VDS over its saturation voltage with both buses at their lowest, and the input pair's
+          VDS over its own with both at their highest, where the pair's source rises and the load's diode holds its
+          drain a VSG below vddf.
+        - Systematic offset: the second stage carries the sink's copy at its gate afirst, while the load's diode
+          holds aload; the first stage holds that difference through its gain gm_in/(gds_in + gds_load), so the dump
+          bus stands (aload - afirst)/gain below the output bus.
+        - Phase margin: the loop from damp through cg_dump, the dump bus and the amplifier, with the first stage's
+          gm over the Miller capacitor, the second pole at damp (cg_dump's gate and amp_out's gate at afirst) and the
+          right-half-plane zero gm_out/Cc, the capacitor low. Junction capacitances are left out.
+        - Recovery: at +0 the amplifier rests at its rail, damp at vss and afirst at vddf; the tail's current slews
+          the capacitor, high, back to afirst - damp at code 1."""
+        pair, load, tail, out = (self.devices[role] for role in ("amp_in", "amp_load", "amp_tail", "amp_out"))
+        half, sink = self.copy_current("amp_tail") / 2, self.copy_current("amp_sink")
+        low, high = bus["obus_low"], bus["obus_high"]
+        rail = self.filtered_rail(corner)
+        source_low, source_high = (self.pair_source(corner, pair, level, half) for level in (low, high))
+        tail_margin = source_low - self.saturation(corner, tail, 0.0, self.reference_gate(corner))
+        aload = self.rail_gate(corner, load, rail, half)
+        pair_margin = aload - source_high - self.saturation(corner, pair, source_high, high)
+        damp = self.dump_gate(corner, low)
+        afirst = self.rail_gate(corner, out, rail, sink, drain=damp)
+        gm_in, gm_load = self.gm(corner, pair, source_low, low), self.gm(corner, load, rail, aload)
+        gm_out = self.gm(corner, out, rail, afirst)
+        n, p = self.curves("n", corner), self.curves("p", corner)
+        gds = (gm_in / self.read(n, "gm_gds", pair.l, low - source_low, check=False)
+               + gm_load / self.read(p, "gm_gds", load.l, rail - aload, check=False))
+        gain = gm_in / gds
+        dump = self.devices["cg_dump"]
+        c_damp = self.read(p, "cgg_w", dump.l, low - damp, check=False) * width(dump)
+        c_first = self.read(p, "cgg_w", out.l, rail - afirst, check=False) * width(out)
+        # cg_dump follows damp at dbus with the gain gm/(gm + gmb), its source's whole derivative being gm + gmb
+        follower = self.gm(corner, dump, low, damp) / ((self.forward(corner, dump, low + 1e-3, damp)
+                                                         - self.forward(corner, dump, low - 1e-3, damp)) / 2e-3)
+        point = {"vddf": rail, "tail_margin": tail_margin, "pair_margin": pair_margin, "aload": aload,
+                 "afirst": afirst, "damp": damp, "gain": gain, "gap": (aload - afirst) / gain, "follower": follower,
+                 "gm_in": gm_in, "gm_out": gm_out, "c_damp": c_damp, "c_first": c_first, "tail": 2 * half}
+        return {**point, **loop_figures(point, self.miller_capacitance(0), self.miller_capacitance(2))}
 
     # SIGN CIRCUIT
     def cascode_bias(self, corner):
@@ -813,15 +946,17 @@ class Divider:
             raise
 
     # SPREAD
-    def spread(self, corner, bus, codes, sigmas=None, draws=DRAWS, seed=SEED, offset=None):
-        """The Monte Carlo of one corner, given its buses and the mirror's codes, which the unit does not change."""
+    def spread(self, corner, bus, codes, sigmas=None, draws=DRAWS, seed=SEED, offset=None, gap=None):
+        """The Monte Carlo of one corner, given its buses and the mirror's codes, which the unit does not change,
+        and the amplifier's offset sigma and systematic gap, which it does not change either."""
         if sigmas is None:
             sigmas = np.maximum(self.unit_sigmas(corner, bus["obus_low"])[0],
                                 self.unit_sigmas(corner, bus["obus_high"])[0])
         slopes = self.bus_slopes(corner, bus)
         offset = self.amplifier_offset(corner) if offset is None else offset
+        gap = self.bus_gap(corner, bus) if gap is None else gap
         return monte_carlo(sigmas, ladder_conductances(self.devices), codes, slopes * offset, draws, seed,
-                           -slopes * self.bus_gap(corner))
+                           -slopes * gap)
 
     def bus_slopes(self, corner, bus):
         """dF/dV of one unit at the output bus of every magnitude 0 to 7 of the negative and the positive half,
@@ -829,17 +964,14 @@ class Divider:
         return np.array([[self.bus_slope(corner, bus["codes"][sign * max(magnitude, 1)]["obus"])
                           for magnitude in range(8)] for sign in (-1, 1)])
 
-    def bus_gap(self, corner):
-        """The measured systematic gap obus - dbus of the default amplifier (V)."""
-        kit = self.technology.name
-        if kit not in BUS_GAPS or corner.name not in BUS_GAPS[kit]:
-            raise ModelError(f"no measured bus gap for {kit} {corner.name}")
-        return BUS_GAPS[kit][corner.name]
+    def bus_gap(self, corner, bus):
+        """The amplifier's systematic gap obus - dbus (V), from its model."""
+        return self.amplifier(corner, bus)["gap"]
 
     def nominal_linearity(self, corner, bus, codes):
         """Linearity without mismatch: the mirror's gain at each code and the dump bus the measured gap below the
         output bus, which moves each code's share by the unit's dF/dV at its own bus level."""
-        shifts = -self.bus_slopes(corner, bus) * self.bus_gap(corner)
+        shifts = -self.bus_slopes(corner, bus) * self.bus_gap(corner, bus)
         conductances = ladder_conductances(self.devices)
         negative = bus_currents(conductances, dump_levels=shifts[0])[0]
         positive = bus_currents(conductances, dump_levels=shifts[1])[0]
@@ -861,6 +993,7 @@ class Divider:
         offset = max(self.bus_offset_dnl(corner, bus["obus_low"]), self.bus_offset_dnl(corner, bus["obus_high"]))
         tolerance = BUS_OFFSET * SYSTEMATIC_DNL / offset if offset > 0 else math.inf
         worst = int(np.argmax(sigmas))
+        amplifier = self.amplifier(corner, bus)
         return {
             "vdd": corner.vdd, "temp": corner.temp,
             "n0_v": high["iref"], "n0_low_v": low_potentials["iref"], "headroom_v": corner.vdd - high["iref"],
@@ -885,6 +1018,10 @@ class Divider:
             "dnl_lsb": float(nominal["dnl"]),
             "bus_offset_dnl_lsb": offset, "bus_tolerance_mv": tolerance * 1e3,
             "amplifier_offset_sigma_mv": self.amplifier_offset(corner) * 1e3,
+            "bus_gap_mv": amplifier["gap"] * 1e3, "amp_tail_margin_v": amplifier["tail_margin"],
+            "amp_pair_margin_v": amplifier["pair_margin"], "vddf_v": amplifier["vddf"],
+            "phase_margin_deg": amplifier["phase_margin"], "amp_recovery_ns": amplifier["recovery"] * 1e9,
+            "amp_bandwidth_mhz": amplifier["bandwidth_hz"] * 1e-6,
             "dnl_mean_lsb": spread["dnl_mean"], "dnl_sigma_lsb": spread["dnl_sigma"],
             "dnl_worst_of_samples_lsb": spread["dnl_worst_of_samples"],
             "dnl_worst_of_corner_lsb": spread["dnl_worst_of_corner"],
@@ -922,6 +1059,11 @@ class Budget:
     mirror_charge: float = MIRROR_CHARGE
     switch_drop: float = SWITCH_DROP
     area: float = AREA
+    phase_margin: float = PHASE_MARGIN
+    amp_recovery: float = AMP_RECOVERY
+    amp_saturation: float = AMP_SATURATION
+    amp_offset: float = AMP_OFFSET
+    amp_gap: float = AMP_GAP
 
 
 def least_aspect(kit):
@@ -946,6 +1088,12 @@ def violations(kit, figures, budget=Budget()):
         "dnl": lambda: figures["dnl_95_of_samples_lsb"] <= budget.dnl_limit,
         "aspect": lambda: figures["unit_aspect"] >= least_aspect(kit) - 1e-9,
         "area": lambda: figures["gate_area_um2"] <= budget.area,
+        "amp_saturation": lambda: min(figures["amp_tail_margin_v"], figures["amp_pair_margin_v"])
+        >= budget.amp_saturation,
+        "amp_offset": lambda: figures["amplifier_offset_sigma_mv"] * 1e-3 <= budget.amp_offset,
+        "amp_gap": lambda: abs(figures["bus_gap_mv"]) * 1e-3 <= budget.amp_gap,
+        "phase_margin": lambda: figures["phase_margin_deg"] >= budget.phase_margin,
+        "amp_recovery": lambda: figures["amp_recovery_ns"] * 1e-9 <= budget.amp_recovery,
     }
     missed = []
     for name, check in checks.items():
@@ -1099,6 +1247,7 @@ def choose_unit(technology, devices, budget, order, draws=DRAWS):
     # the buses, the mirror and the amplifier do not depend on the unit
     codes = {corner.name: base.mirror_codes(corner) for corner in order}
     offsets = {corner.name: base.amplifier_offset(corner) for corner in order}
+    gaps = {corner.name: base.bus_gap(corner, buses[corner.name]) for corner in order}
     feasible = []
     failures = Counter()
     least = (math.inf, None)
@@ -1130,7 +1279,7 @@ def choose_unit(technology, devices, budget, order, draws=DRAWS):
                 if missed:
                     break
                 spreads.append(model.spread(corner, bus, codes[corner.name], sigmas, draws,
-                                            offset=offsets[corner.name])["dnl_draws"])
+                                            offset=offsets[corner.name], gap=gaps[corner.name])["dnl_draws"])
                 if drop is None:
                     drop = top - bus["obus_high"]
             if not missed:
@@ -1224,6 +1373,162 @@ def choose_dump_cascode(technology, devices, budget, order):
     return pick_within_slack(feasible)
 
 
+# BUS AMPLIFIER SEARCH
+# The tail and the sink are copies of the reference diode. The input pair and load are the pair of least gate
+# area, then least offset, whose offset sigma stays within AMP_OFFSET and which keep the tail and the pair in
+# saturation at every corner. The second stage and the Miller capacitor are then the least systematic gap, then
+# the smallest plate, then the least gate area, that keep the phase margin and the recovery at every corner.
+def with_copies(devices):
+    """amp_tail and amp_sink as copies of ref_in: its length and finger width, at AMP_TAIL and AMP_SINK."""
+    reference = devices["ref_in"]
+    copied = dict(devices)
+    for role, current in (("amp_tail", AMP_TAIL), ("amp_sink", AMP_SINK)):
+        total = width(reference) * current / IREF
+        fingers = max(1, round(total / reference.w))
+        copied[role] = record.Device(role, "n", round(total / fingers, 3), reference.l, fingers, 1)
+    return copied
+
+
+def amplifier_candidates(kit, role, kind, widths, fingers, lengths):
+    least, grid = rules(kit)
+    widths = sorted({max(snap(value, grid), least) for value in widths})
+    shortest = kits.get(kit).minimum_length
+    return [record.Device(role, kind, w, l, nf, 1)
+            for l, w, nf in itertools.product([max(length, shortest) for length in lengths], widths, fingers)]
+
+
+def plate_candidates(kit):
+    """Plates (w, l) in order of area: squares up to the kit's largest height, then wider plates at that height."""
+    largest = COMP_LARGEST[kit]
+    plates = [(side, side) for side in COMP_SIDES if side <= largest + 1e-9]
+    plates += [(side, largest) for side in COMP_SIDES if side > largest + 1e-9]
+    return sorted(plates, key=lambda plate: (plate[0] * plate[1], plate[0]))
+
+
+def plate_area(devices):
+    plate = devices["amp_comp"]
+    return plate.w * plate.l
+
+
+def choose_input(technology, devices, budget, order):
+    """The input pair and load of least gate area, then least offset, whose offset sigma stays within the budget
+    and which keep the tail and the pair in saturation, at every corner."""
+    kit = technology.name
+    model = Divider(technology, devices)
+    half = model.copy_current("amp_tail") / 2
+    tail = devices["amp_tail"]
+    mismatch = technology.mismatch
+    points = {}
+    for corner in order:
+        bus = model.output_bus(corner)
+        points[corner.name] = (bus["obus_low"], bus["obus_high"], model.filtered_rail(corner),
+                               model.saturation(corner, tail, 0.0, model.reference_gate(corner)))
+    pairs = {}
+    for pair in amplifier_candidates(kit, "amp_in", "n", AMP_WIDTHS, AMP_FINGERS, AMP_LENGTHS):
+        figures = []
+        try:
+            for corner in order:
+                low, high, _, saturation = points[corner.name]
+                source_low, source_high = (model.pair_source(corner, pair, level, half) for level in (low, high))
+                if source_low - saturation < budget.amp_saturation:
+                    break
+                figures.append((source_high + model.saturation(corner, pair, source_high, high),
+                                model.gm_id_at(corner, pair, half)))
+        except (SizeError, TableError):
+            continue
+        if len(figures) == len(order):
+            pairs[pair] = figures
+    loads = {}
+    for load in amplifier_candidates(kit, "amp_load", "p", AMP_WIDTHS, AMP_FINGERS, AMP_LENGTHS):
+        try:
+            loads[load] = [(model.rail_gate(corner, load, points[corner.name][2], half),
+                            model.gm_id_at(corner, load, half)) for corner in order]
+        except (SizeError, TableError):
+            continue
+    entries, failures = [], Counter()
+    for (pair, pair_figures), (load, load_figures) in itertools.product(pairs.items(), loads.items()):
+        if any(aload - top < budget.amp_saturation
+               for (top, _), (aload, _) in zip(pair_figures, load_figures)):
+            failures.update(["amp_saturation"])
+            continue
+        sigma_pair = mismatch["n"].sigma_vt(width(pair) * pair.l)
+        sigma_load = mismatch["p"].sigma_vt(width(load) * load.l)
+        offset = max(math.hypot(sigma_pair, load_gm_id / pair_gm_id * sigma_load)
+                     for (_, pair_gm_id), (_, load_gm_id) in zip(pair_figures, load_figures))
+        missed = violations(kit, {"amplifier_offset_sigma_mv": offset * 1e3}, budget)
+        if missed:
+            failures.update(missed)
+            continue
+        entries.append((2 * width(pair) * pair.l + 2 * width(load) * load.l, offset, pair, load))
+    if not entries:
+        raise BudgetError(f"no amplifier input pair and load of {kit} keep an offset sigma within "
+                          f"{budget.amp_offset * 1e3:g} mV and the tail and the pair in saturation at every corner "
+                          f"(candidates missed {', '.join(f'{name} by {count}' for name, count in failures.most_common())})",
+                          failures.most_common(1)[0][0] if failures else "amp_saturation")
+    _, _, pair, load = min(entries, key=lambda entry: (entry[0], entry[1]))
+    return {**devices, "amp_in": pair, "amp_load": load}
+
+
+def choose_second_stage(technology, devices, budget, order):
+    """amp_out and the Miller capacitor: the least systematic gap, to 0.1 mV, then the smallest plate, then the
+    least gate area, that keeps the phase margin with the capacitor low and the recovery with it high at every
+    corner. A second stage at the load's current density holds afirst at aload, which leaves no systematic gap,
+    and where the first stage loses its gain, as at SKY130 ss, -40 C and 1.62 V, it leaves damp between its rails:
+    one at four times the load's density there sent damp to vddf, cut off the dump device and gave a DNL of
+    5.97 LSB, while one at the load's density gave 0.089 LSB (doc/sizing.md, Search)."""
+    kit = technology.name
+    chosen, failures = None, Counter()
+    # the buses do not depend on the amplifier
+    base = Divider(technology, devices)
+    buses = [base.output_bus(corner) for corner in order]
+    for out in amplifier_candidates(kit, "amp_out", "p", OUT_WIDTHS, OUT_FINGERS, OUT_LENGTHS):
+        trial = {**devices, "amp_out": out}
+        model = Divider(technology, trial)
+        try:
+            points = [model.amplifier(corner, bus) for corner, bus in zip(order, buses)]
+        except (SizeError, TableError):
+            failures.update(["model"])
+            continue
+        gap = max(abs(point["gap"]) for point in points)
+        missed = violations(kit, {"bus_gap_mv": gap * 1e3}, budget)
+        if missed:
+            failures.update(missed)
+            continue
+        for plate in plate_candidates(kit):
+            sized = {**trial, "amp_comp": record.Device("amp_comp", "c", plate[0], plate[1], 1, 1)}
+            sized_model = Divider(technology, sized)
+            low, high = sized_model.miller_capacitance(0), sized_model.miller_capacitance(2)
+            missed = []
+            for point in points:
+                loop = loop_figures(point, low, high)
+                missed = violations(kit, {"phase_margin_deg": loop["phase_margin"],
+                                          "amp_recovery_ns": loop["recovery"] * 1e9}, budget)
+                if missed:
+                    break
+            if not missed:
+                key = (round(gap * 1e4), plate[0] * plate[1], width(out) * out.l)
+                if chosen is None or key < chosen[0]:
+                    chosen = (key, sized)
+                break
+            failures.update(missed)
+            if "amp_recovery" in missed:
+                break
+    if chosen is None:
+        raise BudgetError(f"no second stage and Miller capacitor of {kit} keep a phase margin of "
+                          f"{budget.phase_margin:g} degrees and recover from the rail within "
+                          f"{budget.amp_recovery * 1e9:g} ns at every corner (candidates missed "
+                          f"{', '.join(f'{name} by {count}' for name, count in failures.most_common())})",
+                          failures.most_common(1)[0][0] if failures else "model")
+    return chosen[1]
+
+
+def choose_amplifier(technology, devices, budget, order):
+    """Tail and sink as copies of Iref, then the input pair and load, then the second stage and the capacitor."""
+    devices = with_copies(devices)
+    devices = choose_input(technology, devices, budget, order)
+    return choose_second_stage(technology, devices, budget, order)
+
+
 def _binding(failures, names):
     for name in names:
         if name in failures:
@@ -1248,6 +1553,7 @@ def size(technology, budget=Budget(), draws=DRAWS):
     devices = choose_switches(technology, devices, budget, order)
     devices = choose_dump_cascode(technology, devices, budget, order)
     devices = choose_output_cascode(technology, devices, budget, order)
+    devices = choose_amplifier(technology, devices, budget, order)
     devices = choose_unit(technology, devices, budget, order, draws)
     # Each step held its own limits on the sizes chosen before it, and a later step moves the buses, so every limit
     # is held again on the whole record.
@@ -1285,9 +1591,9 @@ LIMITS_OF_THE_MODEL = [
     "The mirror's gain error at low current comes from the tables' gds at VDS = VDD/2, scaled by length beyond 4 um.",
     "vcas and vmar are solved from the bias devices with their bulks at vdd, while the replicas' bulk is vddf, "
     "some 0.1 V lower at ss with the amplifier's current through filter_res.",
-    "The amplifier enters only through the threshold mismatch of its input pair and mirror load, as a "
-    "random difference "
-    "of the bus terminals. Its gain and settling are not modelled.",
+    "The amplifier's offset comes from the threshold mismatch of its input pair and mirror load. Its gap, headroom, "
+    "phase margin and recovery come from the tables at one width, without junction capacitances or the narrow-width "
+    "shift of the threshold, and the recovery leaves out the time that obus takes to rise (doc/sizing.md).",
 ]
 
 
@@ -1314,7 +1620,9 @@ def report(technology, devices, budget=None, mode="size", source=None, draws=DRA
                         "dnl_limit_lsb": budget.dnl_limit, "mirror_error_percent": budget.mirror_error * 100,
                         "mirror_charge_ns": budget.mirror_charge * 1e9,
                         "switch_drop_mv": budget.switch_drop * 1e3, "least_aspect": least_aspect(kit),
-                        "gate_area_um2": budget.area}
+                        "gate_area_um2": budget.area, "amp_offset_mv": budget.amp_offset * 1e3,
+                        "amp_gap_mv": budget.amp_gap * 1e3, "phase_margin_deg": budget.phase_margin,
+                        "amp_recovery_ns": budget.amp_recovery * 1e9, "amp_saturation_v": budget.amp_saturation}
     return {
         "kit": kit, "cell": CELL, "mode": mode, "source": source,
         "vcas_v": [min(entry["vcas_v"] for entry in predictions.values()),
@@ -1358,7 +1666,11 @@ def markdown(summary):
                   f"and gain error at most {budget['mirror_error_percent']:g} percent, mirror gate charge at one "
                   f"step within {budget['mirror_charge_ns']:g} ns, sign switch drop at most "
                   f"{budget['switch_drop_mv']:g} mV at full scale, "
-                  f"gate area at most {budget['gate_area_um2']:g} um2.", ""]
+                  f"gate area at most {budget['gate_area_um2']:g} um2, amplifier offset sigma at most "
+                  f"{budget['amp_offset_mv']:g} mV and gap at most {budget['amp_gap_mv']:g} mV, tail and pair at "
+                  f"least {budget['amp_saturation_v']:g} V over saturation, phase margin at least "
+                  f"{budget['phase_margin_deg']:g} degrees with the capacitor low, recovery from the rail within "
+                  f"{budget['amp_recovery_ns']:g} ns with it high.", ""]
     else:
         lines += [f"Record {summary['source']}.", ""]
     lines += [f"Gate area {areas['cell']:.0f} um2 ({areas['ladder']:.0f} um2 in the ladder and its dummies, "
@@ -1404,5 +1716,17 @@ def markdown(summary):
                      f"{entry['dnl_mean_lsb']:.3f} | {entry['dnl_sigma_lsb']:.3f} | "
                      f"{entry['dnl_worst_of_corner_lsb']:.3f} | {entry['dnl_95_of_corner_lsb']:.3f} | "
                      f"{', '.join(entry['missed']) or 'none'} |")
+    lines += ["", "| Device | Type | W (um) | L (um) | nf |", "|---|---|---|---|---|"]
+    for role in ("amp_in", "amp_load", "amp_tail", "amp_out", "amp_sink", "amp_comp"):
+        device = summary["devices"][role]
+        lines.append(f"| {role} | {device['type']} | {device['w']:g} | {device['l']:g} | {device['nf']} |")
+    lines += ["", "| Corner | Amplifier offset sigma (mV) | Gap obus - dbus (mV) | Tail over saturation (mV) | "
+                  "Pair over saturation (mV) | vddf (V) | Phase margin, capacitor low (deg) | "
+                  "Bandwidth (MHz) | Recovery, capacitor high (ns) |", "|---|---|---|---|---|---|---|---|---|"]
+    for name, entry in summary["corners"].items():
+        lines.append(f"| {name} | {entry['amplifier_offset_sigma_mv']:.2f} | {entry['bus_gap_mv']:+.3f} | "
+                     f"{entry['amp_tail_margin_v'] * 1e3:.0f} | {entry['amp_pair_margin_v'] * 1e3:.0f} | "
+                     f"{entry['vddf_v']:.3f} | {entry['phase_margin_deg']:.1f} | {entry['amp_bandwidth_mhz']:.1f} | "
+                     f"{entry['amp_recovery_ns']:.0f} |")
     lines += ["", "Limits of the model:", ""] + [f"- {text}" for text in summary["limits_of_the_model"]]
     return "\n".join(lines) + "\n"

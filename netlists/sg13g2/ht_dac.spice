@@ -17,14 +17,14 @@ xmxl_0 vddf vddf vddf vddf sg13_lv_pmos w=2u l=0.5u ng=1
 xmxl_1 vddf vddf vddf vddf sg13_lv_pmos w=2u l=0.5u ng=1
 xmco ocas vcas obus vddf sg13_lv_pmos w=64u l=0.18u ng=8
 xmcd vss damp dbus vddf sg13_lv_pmos w=128u l=0.13u ng=16
-xmai1 aload dbus atail vss sg13_lv_nmos w=8u l=4u ng=1
-xmai2 afirst obus atail vss sg13_lv_nmos w=8u l=4u ng=1
-xmal1 aload aload vddf vddf sg13_lv_pmos w=16u l=2u ng=2
-xmal2 afirst aload vddf vddf sg13_lv_pmos w=16u l=2u ng=2
+xmai1 aload dbus atail vss sg13_lv_nmos w=4u l=0.5u ng=4
+xmai2 afirst obus atail vss sg13_lv_nmos w=4u l=0.5u ng=4
+xmal1 aload aload vddf vddf sg13_lv_pmos w=2u l=0.5u ng=2
+xmal2 afirst aload vddf vddf sg13_lv_pmos w=2u l=0.5u ng=2
 xmat atail rin vss vss sg13_lv_nmos w=8u l=8u ng=1
-xmao damp afirst vddf vddf sg13_lv_pmos w=32u l=2u ng=4
+xmao damp afirst vddf vddf sg13_lv_pmos w=8u l=0.5u ng=4
 xmak damp rin vss vss sg13_lv_nmos w=16u l=8u ng=2
-xcac damp afirst cap_cmim w=10u l=10u
+xcac damp afirst cap_cmim w=13u l=13u
 xmric iref iref rin vss sg13_lv_nmos w=16u l=1u ng=4
 xmri rin rin vss vss sg13_lv_nmos w=64u l=8u ng=8
 xmrnc vbp iref rcopy vss sg13_lv_nmos w=16u l=1u ng=4

@@ -59,14 +59,14 @@ xmxl_0 vddf vddf vddf vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
 xmxl_1 vddf vddf vddf vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
 xmco ocas vcas obus vddf sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=4
 xmcd vss damp dbus vddf sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=16
-xmai1 aload dbus atail vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1
-xmai2 afirst obus atail vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1
-xmal1 aload aload vddf vddf sky130_fd_pr__pfet_01v8 W=16 L=2 nf=2
-xmal2 afirst aload vddf vddf sky130_fd_pr__pfet_01v8 W=16 L=2 nf=2
+xmai1 aload dbus atail vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=4
+xmai2 afirst obus atail vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=4
+xmal1 aload aload vddf vddf sky130_fd_pr__pfet_01v8 W=2 L=1 nf=2
+xmal2 afirst aload vddf vddf sky130_fd_pr__pfet_01v8 W=2 L=1 nf=2
 xmat atail rin vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
-xmao damp afirst vddf vddf sky130_fd_pr__pfet_01v8 W=32 L=2 nf=4
+xmao damp afirst vddf vddf sky130_fd_pr__pfet_01v8 W=8 L=1 nf=4
 xmak damp rin vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1
-xcac damp afirst sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+xcac damp afirst sky130_fd_pr__cap_mim_m3_1 W=15 L=10
 xmric iref iref rin vss sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=8
 xmri rin rin vss vss sky130_fd_pr__nfet_01v8 W=32 L=2 nf=4
 xmrnc vbp iref rcopy vss sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=8

@@ -35,7 +35,7 @@ make test   # run the tests (needs make first)
 
 `haultrim size comparator --kit KIT` sizes ht_comparator from equations on the tables and the matching coefficients, and writes the record, with a report of its predicted offset, delay and supply rejection at every corner, to `build/size/KIT/`. With `--predict RECORD` it predicts a given record instead. `haultrim size compare REPORT VALUES` holds a report against the `spec/values.csv` of a `signoff sim` run. The model and its checks against ngspice are in `doc/sizing.md`.
 
-`haultrim size dac --kit KIT` sizes ht_dac the same way, with `--predict RECORD` for a given record, and reports the predicted step, full scale, bus levels and DNL of the mismatch samples. The committed records `sizing/KIT/ht_dac.toml` are its output on both kits, except for the bus amplifier, which it takes from a default table. Its model, its checks against ngspice and the records are in `doc/sizing.md` (Divider sizing).
+`haultrim size dac --kit KIT` sizes ht_dac the same way, with `--predict RECORD` for a given record, and reports the predicted step, full scale, bus levels and DNL of the mismatch samples. It also reports the bus amplifier's offset, gap between the buses, headroom, phase margin and recovery from its rail. The committed records `sizing/KIT/ht_dac.toml` are its output on both kits. Its model, its checks against ngspice and the records are in `doc/sizing.md` (Divider sizing).
 
 `haultrim handcheck` holds the tt tables of every kit against a square-law and weak-inversion hand calculation on a direct `.op` (Device characterisation, "Hand check of the tables"), and exits with 1 when a figure leaves its band.
 

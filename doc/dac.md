@@ -16,7 +16,7 @@ The topology is written in `haultrim/netlist.py` and the sizes in `sizing/KIT/ht
 
 - **Ladder.** Every ladder device is one unit, with its gate at vss and its bulk at the filtered rail vddf (below). A PMOS copy of Iref feeds the top node n0, each node has a 2M leg (an upper unit over a pair of switch units) and a series unit to the next node, and the last node ends in a termination leg of two units to the dump bus. A switch unit is on with its gate at vss, like every ladder gate, and off at vdd. The division is then exact in any region of operation, as long as the output bus (obus) and the dump bus (dbus) sit at the same potential.
 - **Bus devices.** obus leaves through a PMOS common-gate device whose gate is at vcas, and dbus through a second one whose gate (damp) is driven by the bus amplifier.
-- **Bus amplifier.** A two-stage amplifier makes dbus follow obus: an NMOS pair with a PMOS mirror load, then a PMOS common-source stage with an NMOS sink, compensated by a MIM capacitor between the two stages' outputs. Its tail (2.5 uA) and sink (5 uA on SKY130) are copies of Iref, and its load and second stage sit on the filtered rail.
+- **Bus amplifier.** A two-stage amplifier makes dbus follow obus: an NMOS pair with a PMOS mirror load, then a PMOS common-source stage with an NMOS sink, compensated by a MIM capacitor between the two stages' outputs. Its tail (2.5 uA) and sink (5 uA) are copies of Iref, and its load and second stage sit on the filtered rail. `haultrim size dac` sizes it (doc/sizing.md, Divider sizing): on SKY130 a pair of four fingers of 2/0.5 um, a load of two fingers of 1/1 um, a second stage of eight fingers of 2/0.5 um and a 10 by 10 um capacitor; on SG13G2 a pair of four fingers of 1/0.5 um, a load of two fingers of 1/0.5 um, a second stage of four fingers of 2/0.5 um and a 13 by 13 um capacitor.
 - **Sign circuit.** With b3 = 0 a transmission gate passes the output bus current into iout. With b3 = 1 a second one passes it into the diode of a 1:1 NMOS mirror, whose output sinks the same current from iout, and an NMOS holds the mirror's gate at vss while b3 = 0.
 - **Bias from Iref.** iref ends in an NMOS diode (ref_in, gate rin) with a second diode over it, and every bias current is a copy of it. One cascoded NMOS copy feeds a PMOS diode (vbp, held to vdd by a PMOS capacitor), whose PMOS copy sources 20 uA into n0. vcas comes from a replica of the bus devices: a PMOS copy feeds vrep, which a replica of the dump device with its gate at vmar holds where the output bus stands at codes -1 and +1, and a diode-connected replica of the output device sets vcas a VSG below it. vmar is the difference of two gate voltages at one current, rin less that of a wide NMOS follower. See Bias from Iref below.
 - **Code buffers.** Each of b3..b0 drives two inverters, so the cell takes plain logic levels and each switch pair gets both polarities.
@@ -30,8 +30,9 @@ SG13G2 at ss (1.08 V, 125 C) sets the headroom. iout sits at 0.54 V, the sg13_lv
 
 - The ladder gates sit at vss, which gives the ladder the most overdrive there is, and needs no bias of its own. The output device's gate needs a small positive voltage instead, because with its gate at vss the dump device would need its gate below vss at the ends of the range. The bias currents are copies of Iref (Bias from Iref below). A copy can't be taken from the ladder's input without taking current from the divider, so iref ends in an NMOS diode that takes all of Iref, and the ladder is fed by a PMOS copy.
 - A shared gate bias for both bus devices is not enough (design review R7), because the two carry 17.5 and 2.5 uA at the ends of the range. The amplifier's output must reach down to about 0.1 V to drive the dump device. A one-stage current-mirror amplifier reaches that far, but its gain of 50 to 100 left the buses 2 to 9 mV apart and the DNL at 0.07 to 0.18 LSB. So the amplifier has two stages.
-- The two stages' outputs lie within a threshold of each other on both kits, so a MOS capacitor between them stays near depletion. A PMOS capacitor compensated the SG13G2 amplifier, but the SKY130 amplifier oscillated rail to rail at about 20 MHz with it. A 10 by 10 um MIM capacitor is used instead, the only passive device in the cell. The settling bench below holds it, and with a 2 by 2 um capacitor (the fault small_miller_cap) the amplifier rings and the output current is 2.4 to 3.7 LSB off 450 ns after a word change on the SKY130 schematic.
-- The amplifier's offset moves dbus away from obus in every mismatch sample. Its input pair is 8/4 um and its mirror load two fingers of 8/2 um, 32 um2 of gate each, and both work near weak inversion at 1.25 uA a side, so the load's threshold mismatch reaches the input about one for one. `haultrim size dac --predict` gives an offset sigma of 1.6 to 1.7 mV on SKY130 and 1.1 mV on SG13G2. In the sign-off run's 40 samples a corner (Results below) dbus - obus at code -1 spread with a sigma of 1.68 to 1.74 mV on the extracted SKY130 cell of the sized record (1.25 to 1.29 mV with the hand sizing's bus devices) and 0.94 to 0.95 mV on the SG13G2 schematic, against 7.1 to 8.6 and 4.3 to 4.6 mV with the earlier 4/4 um pair and 4/2 um load, whose load sat in strong inversion on a smaller area.
+- The two stages' outputs lie within a threshold of each other on both kits, so a MOS capacitor between them stays near depletion. A PMOS capacitor compensated the SG13G2 amplifier, but the SKY130 amplifier oscillated rail to rail at about 20 MHz with it. A MIM capacitor is used instead, the only passive device in the cell; the sizer chooses its plate (10 by 10 um on SKY130, 13 by 13 um on SG13G2). The settling bench below holds it, and with a 2 by 2 um capacitor (the fault small_miller_cap) the sized amplifier rings and the output current is 0.40 to 2.68 LSB off 450 ns after a word change on the SKY130 schematic and 0.59 to 1.40 LSB on the SG13G2 schematic (`signoff sim signoff/trim_KIT.toml dac_settle --schematic --corner tt,ss,ff --samples 0` on a copy of the tree with the fault's patch); the faults check of each sign-off run holds it; with the earlier amplifier it was 2.4 to 3.7 LSB on the SKY130 schematic.
+- The amplifier's offset moves dbus away from obus in every mismatch sample. The plan's DNL budget leaves it about 5 mV a sigma, and `haultrim size dac` takes the pair and load of least gate area within that and in saturation at every corner (doc/sizing.md, Divider sizing): 4.4 to 4.5 mV on SKY130 and 4.2 to 4.3 mV on SG13G2 in the model. The ladder's DNL hardly moves with it: on the SKY130 schematic with the default table's amplifier, a source of 5 mV in series with the amplifier's dbus input moved the DNL by at most 0.006 LSB at any corner. The earlier amplifier of the default table (an 8/4 um pair and a load of two fingers of 8/2 um, 1.1 to 1.7 mV) had about ten times the gate area of the sized pair and load on SKY130 (128 against 12 um2) for an offset that the DNL did not need. In the sign-off run's 40 samples a corner dbus - obus at code -1 spread with a sigma of 3.41 to 3.51 mV on the extracted SKY130 cell and 5.12 to 5.17 mV on the SG13G2 schematic (Results below).
+- The earlier amplifier's second stage, four fingers of 8/2 um, put its large gate at afirst, and the loop from damp through the dump device, the dump bus and the amplifier back to damp had a phase margin of only 19 to 24 degrees on SKY130 and 19 to 29 degrees on SG13G2 in ac runs of the loop at tt (doc/sizing.md, The bus amplifier); the settle row was met because the ringing died out within the 450 ns. The sizer now holds the model's margin to 45 degrees with the capacitor at its low corner, which takes a second stage with a small gate at afirst (four fingers of 2/1 um on SKY130 and of 2/0.5 um on SG13G2, at the load's current density) and a larger plate: the sized amplifiers' margin is 60 to 74 degrees on SKY130 and 67 to 76 degrees on SG13G2 at tt, ss and ff in the ac runs, and the error 450 ns after a word change fell from 0.027 to 0.032 LSB to 0.0016 to 0.0093 LSB on the extracted SKY130 cell.
 - The mirror is long so that its gain depends little on the difference between its diode's VDS and the output's VDS at VDD/2. `haultrim size dac` chooses it (two units of 8/8 um on SKY130 and of 6/10 um on SG13G2, against the hand sizing's 4/10 um), with the time that one step's current takes to charge its gates held to 225 ns (doc/sizing.md, Search).
 - The SG13G2 ladder (PSP model) divides exactly once the buses are equal, within 0.1 percent. The SKY130 ladder (BSIM4 model) shows an error of 1 to 2 percent of a leg's current that depends on the unit's W/L, its length and the corner, so the sizer holds the SKY130 unit's W/L to at least 32.
 - The ladder unit, the sign mirror, the sign switches and both bus devices with their replicas are the output of `haultrim size dac` (doc/sizing.md, Sizes). The SKY130 unit is two fingers of 16/0.5 um (W/L 64, 16 um2 of gate), the least whose 95th percentile of the worst DNL of 120 samples lies within 0.25 LSB (0.240). The hand sizing before it used two fingers of 16/1 um (W/L 32, 32 um2), chosen after the earlier four fingers of 4/0.5 um met dnl_mc in the locked draw (0.224 LSB) but not in a second one (0.2587 LSB, draw 5813). The BSIM4 ladder's own division error grows with W/L: without mismatch the sized cell's DNL is 0.080, 0.086 and 0.039 LSB at tt, ss and ff against 0.030, 0.050 and 0.046 LSB with the hand sizing (Results). Three other units were tried by hand on the SKY130 schematic without mismatch (scratch copies of the dac deck): W/L 64 (two fingers of 32/1 um) gave a DNL of 0.10 LSB at tt with an MSB step of 0.90, W/L 32 at L = 2 um gave what the 16/1 unit gives within 0.3 percent of a step, and W/L 128 at L = 0.5 um gave 0.081 LSB at tt.
@@ -68,31 +69,31 @@ The SKY130 layout is drawn by `haultrim/layout/` from Magic's device generators,
 - **Sign mirror.** The two units of mirror_in and of mirror_out are placed in ABBA order between the two units of mirror_dummy, in equal slots, with the right half mirrored.
 - **Amplifier input pair.** Its two devices are placed side by side with a dummy at each end, the second one mirrored.
 
-Every port is labelled on metal2 in the top cell. The inner nets are labelled too, so that the dac bench can probe obus and dbus on the extracted netlist. The bounding box is 64.9 by 187.0 um, 12144 um2, over the design budget of 8000 um2 for the divider and sign circuit, and ht_trim's is 22227 um2, over the stretch row area's 15000 um2 (`signoff run signoff/trim_sky130.toml` on the tree of the change that made the records the sizer's). With the hand sizing the cell was 13330 um2 and ht_trim 23198 um2; the sized ladder unit is half as large, while the wider dump device and the three-finger sign switches add to the logic row. Both misses stand in `signoff/pending` as `haultrim:area`. The extracted netlist's 529 capacitors add up to 1720 fF. `haultrim guardring build/layout/sky130/ht_dac.gds --cell ht_dac` finds all 163 gates inside the ring. The earlier cell was 7367 um2 with the bias from vdd and 8556 um2 with the filtered rail.
+Every port is labelled on metal2 in the top cell. The inner nets are labelled too, so that the dac bench can probe obus and dbus on the extracted netlist. The bounding box is 74.9 by 175.0 um, 13115 um2, over the design budget of 8000 um2 for the divider and sign circuit, and ht_trim's is 22552 um2, over the stretch row area's 15000 um2 (`signoff run signoff/trim_sky130.toml` on the tree of the change that sized the bus amplifier). The sized amplifier's input and second stage are smaller than the default table's, but its Miller capacitor, 15 by 10 um, is drawn beside the PMOS logic row and widens the cell by 10 um; a 12 by 12 um plate there made the row so tall that its PMOS lay more than 15 um from an N-tap (LU.3), so the sizer widens the plate at 10 um of height (doc/sizing.md, Search). With the default table's amplifier the cell was 12144 um2 and ht_trim 22227 um2, and with the hand sizing 13330 and 23198 um2. Both misses stand in `signoff/pending` as `haultrim:area`. The extracted netlist's 527 capacitors add up to 1738 fF. `haultrim guardring build/layout/sky130/ht_dac.gds --cell ht_dac` finds all 169 gates inside the ring. The earlier cell was 7367 um2 with the bias from vdd and 8556 um2 with the filtered rail.
 
 ## Results
 
-The SKY130 figures come from `signoff run signoff/trim_sky130.toml` on the extracted netlist (capacitance only), and the SG13G2 figures from `signoff run signoff/trim_sg13g2.toml` on the schematic, both on the tree of the change that made the records the output of `haultrim size dac` (doc/sizing.md, Sizes), pinned to four and three cores. drc, lvs and pex passed on the SKY130 layout in the same run, the faults check caught all five planted faults on both kits, and trim_sky130 ended SIGNOFF PASS. The mismatch rows give the worst of 40 samples at each corner.
+The SKY130 figures come from `signoff run signoff/trim_sky130.toml` on the extracted netlist (capacitance only), and the SG13G2 figures from `signoff run signoff/trim_sg13g2.toml` on the schematic, both on the tree of the change that sized the bus amplifier (doc/sizing.md, Divider sizing), pinned to four and two cores. drc, lvs and pex passed on the SKY130 layout in the same run, the faults check caught all five planted faults on both kits, trim_sky130 ended SIGNOFF PASS and trim_sg13g2 SIGNOFF OPEN with every failure on the pending list. The mismatch rows give the worst of 40 samples at each corner. CI's own sign-off runs of the same tree give the same rows (the closing figures of the change).
 
 | Row | Limit | SKY130 tt | ss | ff | SG13G2 tt | ss | ff |
 |---|---|---|---|---|---|---|---|
-| dnl (LSB) | at most 0.25 | 0.080 | 0.086 | 0.039 | 0.084 | 0.059 | 0.106 |
-| dnl_mc (LSB) | at most 0.25 | 0.227 | 0.207 | 0.200 | 0.115 | 0.084 | 0.141 |
-| monotonic (LSB) | at least 0 | 0.920 | 0.914 | 0.961 | 0.985 | 0.978 | 0.977 |
-| monotonic_mc (LSB) | at least 0 | 0.773 | 0.793 | 0.800 | 0.925 | 0.933 | 0.924 |
-| step (uA) | 2.375 to 2.625 | 2.490 | 2.499 | 2.496 | 2.510 | 2.462 | 2.557 |
-| fullscale_pos (uA) | 16.625 to 18.375 | 17.44 | 17.49 | 17.52 | 17.72 | 17.26 | 18.21 |
-| fullscale_neg (uA) | 16.625 to 18.375 | 17.42 | 17.49 | 17.43 | 17.42 | 17.21 | 17.59 |
-| bus_match (mV) | at most 5 | 0.30 | 0.46 | 0.21 | 1.04 | 1.91 | 0.65 |
-| settle (LSB) | at most 0.1 | 0.027 | 0.032 | 0.029 | 0.007 | 0.011 | 0.006 |
+| dnl (LSB) | at most 0.25 | 0.080 | 0.086 | 0.039 | 0.087 | 0.064 | 0.107 |
+| dnl_mc (LSB) | at most 0.25 | 0.205 | 0.196 | 0.173 | 0.118 | 0.095 | 0.139 |
+| monotonic (LSB) | at least 0 | 0.920 | 0.914 | 0.961 | 0.981 | 0.978 | 0.980 |
+| monotonic_mc (LSB) | at least 0 | 0.795 | 0.804 | 0.832 | 0.907 | 0.912 | 0.863 |
+| step (uA) | 2.375 to 2.625 | 2.490 | 2.497 | 2.496 | 2.513 | 2.467 | 2.560 |
+| fullscale_pos (uA) | 16.625 to 18.375 | 17.44 | 17.48 | 17.52 | 17.74 | 17.30 | 18.22 |
+| fullscale_neg (uA) | 16.625 to 18.375 | 17.42 | 17.48 | 17.43 | 17.45 | 17.24 | 17.61 |
+| bus_match (mV) | at most 5 | 0.58 | 0.90 | 0.40 | 0.25 | 0.40 | 0.15 |
+| settle (LSB) | at most 0.1 | 0.0042 | 0.0093 | 0.0016 | 0.0043 | 0.0085 | 0.0034 |
 
-The worst dnl_mc sample is SKY130 sample 28 at tt, 0.227 LSB, a margin of 0.023 LSB, and the same draw is the worst at ss and ff. With the hand sizing the same rows gave dnl_mc 0.098, 0.081 and 0.127 LSB and bus_match 0.36, 2.13 and 0.22 mV on SKY130, and dnl_mc 0.085, 0.062 and 0.110 LSB on SG13G2: the sizer takes the least unit that meets its DNL bound, so the SKY130 unit has half the hand sizing's gate area and the row's margin is spent (95th percentile of the worst of 120 samples 0.240 LSB in the model). The lower SKY130 bus_match comes from the wide, short dump device, which leaves the amplifier's input pair more headroom under buses 20 mV lower. The stretch row supply_current gave 53.9 to 55.4 uA on SKY130 and 53.7 to 55.9 uA on SG13G2 in the same runs: the reference diode's copy into the PMOS diode and the PMOS copy into the ladder each carry 20 uA, the replica chain 5 uA and the margin 2.5 uA.
+The worst dnl_mc sample is SKY130 sample 21 at tt, 0.205 LSB, a margin of 0.045 LSB. With the default table's amplifier (1.6 mV of offset against 4.4 mV now) the same rows gave dnl_mc 0.227, 0.207 and 0.200 LSB, bus_match 0.30, 0.46 and 0.21 mV and settle 0.027, 0.032 and 0.029 LSB on SKY130, and dnl_mc 0.115, 0.084 and 0.141 LSB, bus_match 1.04, 1.91 and 0.65 mV and settle 0.007, 0.011 and 0.006 LSB on SG13G2: the offset that the sized amplifier adds does not show in the DNL, whose spread the ladder's units set, and the phase margin of 60 degrees or more (Design choices) settles the bus in a fraction of the time. The stretch row supply_current gave 54.0 to 55.4 uA on SKY130 and 53.7 to 55.9 uA on SG13G2 in the same runs: the reference diode's copy into the PMOS diode and the PMOS copy into the ladder each carry 20 uA, the replica chain 5 uA, the margin 2.5 uA and the amplifier 7.5 uA.
 
 - **Step and full scale.** By hand the step is Iref/8 = 2.5 uA and full scale 7 Iref/8 = 17.5 uA. Every step and full-scale figure above lies within 4.1 percent of that, and `tests/test_dac_bench.py` holds the SG13G2 schematic at tt to it within 3 percent. The ladder's current is a PMOS copy of Iref, and the largest departures are SG13G2's: at ss the copy falls as n0 rises with the code, because the PMOS copy has only 0.2 to 0.3 V across it at 1.08 V, and at ff it carries about 20.1 uA and the sign mirror's gain adds 3.5 percent to the positive full scale, which reaches 18.21 uA against the row's 18.375 uA.
 - **Bus terminals (R7).** The bench prints both terminals at codes -7, -1, +1 and +7, and bus_match is the largest difference among them.
-- **DNL with mismatch.** The worst of the 120 SKY130 samples lies at 0.227 LSB, within 0.023 LSB of the limit. The sizer's median worst of 40 lies within 0.57 to 0.88 of the bench's worst of 40 on both kits (doc/sizing.md, Sizes).
-- **A second draw.** The draw of the fourth review, `signoff sim signoff/trim_sky130.toml dac --corner ff --seed 5813 -j 4`, on the extracted cell of the sized record gives a worst sample of 0.159 LSB (sample 58130010), and the row is met. With the hand sizing it gave a worst sample of 0.128 LSB (sample 58130037). On the earlier cell (commit a38410e) it gave one sample over the limit: 0.2587 LSB at sample 58130020, the MSB transition 1.253 LSB from magnitude 3 to 4 on both signs against 1.066 and 1.071 LSB without mismatch, so the MSB leg's units carried it and the amplifier played no part (the same deck with an ideal amplifier gave 0.2590 LSB). CI does not run the draw, because a random draw is a score and not a gate.
-- **Bus gap and full scale with mismatch.** These rows hold the cell without mismatch. Under mismatch the amplifier's offset leaves the buses up to 3.95 mV apart on SKY130 (5.3 mV with the hand sizing's bus devices) and 4.25 mV on SG13G2, within the 5 mV of the plan's DNL budget in all 120 samples of each kit. Full scale stays between 17.01 and 18.14 uA on SKY130 and between 17.05 and 18.51 uA on SG13G2 in every sample; the one SG13G2 sample over 18.375 uA lies at ff, where the nominal cell gives 18.21 uA.
+- **DNL with mismatch.** The worst of the 120 SKY130 samples lies at 0.205 LSB, within 0.045 LSB of the limit. The sizer's median worst of 40 lies within 0.64 to 1.02 of the bench's worst of 40 on SKY130 and 0.59 to 0.86 on SG13G2 (doc/sizing.md, Sizes).
+- **A second draw.** The draw of the fourth review, `signoff sim signoff/trim_sky130.toml dac --corner ff --seed 5813 -j 4`, on the extracted cell of the sized record with the sized amplifier gives a worst sample of 0.175 LSB (sample 58130037), and the row is met; with the default table's amplifier it gave 0.159 LSB (sample 58130010). With the hand sizing it gave a worst sample of 0.128 LSB (sample 58130037). On the earlier cell (commit a38410e) it gave one sample over the limit: 0.2587 LSB at sample 58130020, the MSB transition 1.253 LSB from magnitude 3 to 4 on both signs against 1.066 and 1.071 LSB without mismatch, so the MSB leg's units carried it and the amplifier played no part (the same deck with an ideal amplifier gave 0.2590 LSB). CI does not run the draw, because a random draw is a score and not a gate.
+- **Bus gap and full scale with mismatch.** These rows hold the cell without mismatch. Under mismatch the amplifier's offset leaves the buses up to 10.0 mV apart at code -1 on SKY130 and 14.0 mV on SG13G2 over the 120 samples of each (3.95 and 4.25 mV with the default table's amplifier); the plan's DNL budget allows the amplifier about 5 mV a sigma (doc/sizing.md, Limits), and dnl_mc holds the result. Full scale stays between 16.74 and 18.34 uA on SKY130 and between 16.99 and 18.51 uA on SG13G2 in every sample; the one SG13G2 sample over 18.375 uA lies at ff, where the nominal cell gives 18.22 uA.
 - **Wire resistance.** With ht_dac added to the resistance configuration, `signoff sim signoff/trim_sky130_rc.toml dac --corner tt,ss,ff` on the same layout gave a DNL of 0.027, 0.032 and 0.075 LSB with wire resistance extracted, against 0.025, 0.030 and 0.071 LSB with capacitance only. The 16 operating points of one corner took 5 to 10 minutes on one core, and in a CI run the configuration's stage grew from 197 to 510 s, so ht_dac is not part of the resistance configuration, and this check is a single run that is not repeated in CI.
 - **Faults.** half_2m_width, sign_mirror_size and small_miller_cap were caught in both runs. The patch of half_2m_width on SKY130 was written again for the sized unit (16 to 8 um a finger), and the others still apply to the sized records.
 
@@ -102,22 +103,22 @@ The counter changes the word at the falling edge of the 1 MHz loop clock and the
 
 The transient integrates with Gear's method. With the trapezoidal rule, the current of the source that holds iout changed sign from one time point to the next after the restart word, by up to 9.5 uA either way, while every node stood still, and the figure read up to 7.5 LSB on SG13G2 at ff.
 
-**Recovery from the rail (design review W7).** At the zero codes the output device carries only leakage: at +0 (1000) the mirror's diode pulls ocas toward vss, obus falls and the amplifier's output damp rests at vss on both kits, and at -0 (0000) obus stays at iout's level while all of Iref leaves through the dump device. `haultrim size dac` holds damp at -0 to at least 0.1 V (doc/sizing.md, Search), so that the amplifier stays off its rail there: an intermediate sized record whose dump device could not carry Iref from VDD/2 left damp at vss and dbus 0.10 V above obus at -0, and its error 450 ns after the step to -1 reached 0.094 LSB at ff on the extracted SKY130 cell. The bench holds +0 for a whole period before +1 (words 1 and 2) and -0 for two periods before -1 (words 9 to 11), so its figure holds both recoveries. In the sign-off runs the error 450 ns after the step to +1 was 0.002, 0.032 and 0.023 LSB at tt, ss and ff on the extracted SKY130 cell and at most 0.0005 LSB on the SG13G2 schematic, and after the step to -1 at most 0.0045 and 0.0016 LSB.
+**Recovery from the rail (design review W7).** At the zero codes the output device carries only leakage: at +0 (1000) the mirror's diode pulls ocas toward vss, obus falls and the amplifier's output damp rests at vss on both kits, and at -0 (0000) obus stays at iout's level while all of Iref leaves through the dump device. `haultrim size dac` holds damp at -0 to at least 0.1 V (doc/sizing.md, Search), so that the amplifier stays off its rail there: an intermediate sized record whose dump device could not carry Iref from VDD/2 left damp at vss and dbus 0.10 V above obus at -0, and its error 450 ns after the step to -1 reached 0.094 LSB at ff on the extracted SKY130 cell. The bench holds +0 for a whole period before +1 (words 1 and 2) and -0 for two periods before -1 (words 9 to 11), so its figure holds both recoveries. `haultrim size dac` models the recovery from the rail at +0 and holds it to 225 ns, half of the 450 ns (doc/sizing.md, Divider sizing); the time from the step to +1 until damp reaches 90 percent of its settled value (`tests/cases/amp_recovery.sh`) is 229, 234 and 234 ns at tt, ss and ff on the SKY130 schematic and 79, 90 and 69 ns on SG13G2, 1.4 to 1.5 times the model's, so on SKY130 the bench's recovery lies just over that half (`haultrim:amplifier-recovery`). The error 450 ns after any word change is still at most 0.0093 LSB on the extracted SKY130 cell and 0.0085 LSB on the SG13G2 schematic in the sign-off runs (Results), against 0.032 and 0.011 LSB with the default table's amplifier, because the mirror's charge and the amplifier's recovery overlap and the sized amplifier's phase margin leaves no ringing after it.
 
-**Capacitor corners.** `signoff/caps_sky130.toml` and `signoff/caps_sg13g2.toml` add the locked ss and ff corners with the kit's passives low and high (SKY130 res and cap low or high; SG13G2 res, cap and hbt at bcs or wcs), run by hand: `signoff sim signoff/caps_sky130.toml dac_settle --corner ss_caplow,ss_caphigh,ff_caplow,ff_caphigh --samples 0 -j 2` on the extracted cell and `signoff sim signoff/caps_sg13g2.toml dac_settle --schematic --corner ss_bcs,ss_wcs,ff_bcs,ff_wcs --samples 0 -j 2`, both on the tree of the change that made the records the sizer's:
+**Capacitor corners.** `signoff/caps_sky130.toml` and `signoff/caps_sg13g2.toml` add the locked ss and ff corners with the kit's passives low and high (SKY130 res and cap low or high; SG13G2 res, cap and hbt at bcs or wcs), run by hand: `signoff sim signoff/caps_sky130.toml dac_settle --corner ss_caplow,ss_caphigh,ff_caplow,ff_caphigh --samples 0 -j 2` on the extracted cell and `signoff sim signoff/caps_sg13g2.toml dac_settle --schematic --corner ss_bcs,ss_wcs,ff_bcs,ff_wcs --samples 0 -j 2`, both on the tree of the change that sized the bus amplifier, with the recovery from +0 read by `tests/cases/amp_recovery.sh` from each run's deck:
 
-| Corner | settle (LSB) | +0 to +1 (LSB) | -0 to -1 (LSB) |
-|---|---|---|---|
-| SKY130 ss, capacitors low | 0.029 | 0.011 | 0.004 |
-| SKY130 ss, capacitors high | 0.040 | 0.040 | 0.001 |
-| SKY130 ff, capacitors low | 0.071 | 0.025 | 0.007 |
-| SKY130 ff, capacitors high | 0.029 | 0.029 | 0.002 |
-| SG13G2 ss, bcs | 0.0113 | 0.0009 | 0.0012 |
-| SG13G2 ss, wcs | 0.0113 | 0.0006 | 0.0000 |
-| SG13G2 ff, bcs | 0.0073 | 0.0019 | 0.0036 |
-| SG13G2 ff, wcs | 0.0063 | 0.0006 | 0.0004 |
+| Corner | settle (LSB) | recovery from +0 (ns) |
+|---|---|---|
+| SKY130 ss, capacitors low | 0.0079 | 234 |
+| SKY130 ss, capacitors high | 0.0110 | 286 |
+| SKY130 ff, capacitors low | 0.0011 | 242 |
+| SKY130 ff, capacitors high | 0.0024 | 296 |
+| SG13G2 ss, bcs | 0.0085 | 80 |
+| SG13G2 ss, wcs | 0.0085 | 99 |
+| SG13G2 ff, bcs | 0.0034 | 63 |
+| SG13G2 ff, wcs | 0.0034 | 76 |
 
-Every case meets the settle row. The worst is SKY130 ff with the capacitors low, 0.071 LSB at word 17 (+7 after the restart), where the smaller Miller capacitor leaves the amplifier ringing longer; with the hand sizing it was 0.053 LSB there. The recovery from +0 is slowest at ss with the capacitors high, 0.040 LSB. On SG13G2 bcs and wcs differ by less than 0.001 LSB at ss, so the schematic's MIM capacitor seems not to follow the cap corner in these runs; why was not looked into.
+Every case meets the settle row, the worst being SKY130 ss with the capacitors high, 0.011 LSB; with the default table's amplifier the worst was 0.071 LSB at SKY130 ff with the capacitors low, where that amplifier rang longer. The sizer's recovery with the capacitor high is 167 to 192 ns on SKY130 and 58 to 67 ns on SG13G2, so the SKY130 bench's 286 to 296 ns lie 1.5 to 1.6 times over it and over the 225 ns of the budget (`haultrim:amplifier-recovery`), while the output current has settled to 0.011 LSB by the decision.
 
 ## Supply steps
 
@@ -167,7 +168,7 @@ On the extracted SKY130 cell the sign-off run ends the ripple case at 0011 at tt
 
 ## Slow and cold
 
-The sized record at the SKY130 crossing, `signoff sim signoff/cross_sky130.toml dac --corner ss_cold --samples 40 -j 4` on the extracted cell of the change that made the records the sizer's: step 2.276 uA, full scale 15.93 and 15.94 uA, 117.9 mV between the buses and a DNL of 0.089 LSB without mismatch, and dnl_mc 0.197 LSB and monotonic_mc 0.835 LSB over the 40 samples, so step, full scale and bus_match miss there as they did with the hand sizing. The rest of this section, the table included, was measured on the hand sizing, and its SG13G2 figures and the ff_hot_low crossing were not run again on the sized records.
+The sized record at the SKY130 crossing, `signoff sim signoff/cross_sky130.toml dac --corner ss_cold --samples 40 -j 2` on the extracted cell of the change that sized the bus amplifier: step 2.277 uA, full scale 15.94 uA, 110.2 mV between the buses and a DNL of 0.088 LSB without mismatch, and dnl_mc 0.214 LSB and monotonic_mc 0.856 LSB over the 40 samples, so step, full scale and bus_match miss there as they did with the default table's amplifier (2.276 uA, 15.93 uA, 117.9 mV, 0.089 LSB) and the hand sizing. An earlier amplifier of that change, whose second stage worked at four times its load's current density, sent nearly all of Iref to the output there (DNL 5.97 LSB, doc/sizing.md, Search). The rest of this section, the table included, was measured on the hand sizing, and its SG13G2 figures and the ff_hot_low crossing were not run again on the sized records.
 
 Design review W2 found that at SKY130 ss, -40 C and 1.62 V the sign gates lifted obus to 1.17 to 1.19 V and left the amplifier's NMOS input pair 25 to 30 mV of VDS, and asked that every device of the sign switches and the amplifier stay in saturation at both crossings of the plan. This is not met. A scratch configuration with the two crossings (ss_cold: ss, 1.62 V, -40 C; ff_hot_low: ff, 1.62 V, 125 C; SG13G2 at 1.08 V) ran the dac bench without mismatch on both schematics, and `signoff sim signoff/cross_sky130.toml dac --corner ss_cold --samples 40 -j 2` ran the extracted SKY130 cell with mismatch, both on the tree of this change:
 

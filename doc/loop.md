@@ -105,7 +105,9 @@ When the divider took its bias from Iref, a whole run of the SG13G2 edge rows st
 
 When `haultrim size dac` first wrote the divider's records, on an intermediate sizing of that change whose cg_out was at least 0.5 um long, a whole run of `signoff/trim_sg13g2.toml` saw the locked run at -6.7 steps and ff stop at 7.50032 us, 0.32 ns into the rising clock edge at 7.5 us, with no node outside the rails (the node voltages of the last points, read back with spicelib, moved by at most 0.2 mV apart from the clock source). 0.32 ns into a 1 ns edge is where the clock source crosses 0.3 VDD, the lower threshold of the bridge into the counter, and the stops above at falling edges, 0.26 to 0.3 ns in, lie at or near where it crosses 0.7 VDD. Between those thresholds the bridge gives the counter an unknown level. In a scratch copy of the deck, each group of the divider's devices put back to the hand sizing let the run finish, as did the largest step at 0.5 ns and a bridge with one threshold at VDD/2 or a band of 0.45 to 0.55 VDD. The bridge now switches at VDD/2 alone, as the input of a CMOS gate does, so the counter never sees an unknown level. All 30 SG13G2 loop runs of the locked, edge and ripple rows then finished, and every figure agreed with the earlier bench's sign-off run to within 4e-6 LSB, apart from the run that had stopped (`signoff sim signoff/trim_sg13g2.toml BENCH --schematic --corner tt,ss,ff --samples 0` for loop, loop_edge and loop_ripple, in a copy of the tree of this change). The case is the twelfth in `tests/test_loop_stops.py`, and the planted patch `tests/faults/loop_bridge_band.patch` puts the band back in a copy of the bench. Its run stopped at 7.50032 us on that sizing, whose SG13G2 cg_out was 8 fingers of 8/0.5 um; on the committed record, where cg_out is 8 fingers of 8/0.18 um (doc/sizing.md, Search), the copy runs the case to the end, and its test stands as an expected failure. With the sized divider the copy with the shunt at 1 TOhm runs its case to the end too (with either bridge on the intermediate sizing, and with the bridge at VDD/2 on the committed records), so that test stands as an expected failure as well.
 
-`tests/test_loop_stops.py` runs the twelve cases above from `tests/cases/loop_stops_sg13g2.toml`, whose sf corner and bcs passives are not corners of the specification, and holds each against the model. It applies the planted patch `tests/faults/loop_two_ns_step.patch` to a copy of the bench, whose run at -2.4 steps and ss stopped at 2.50045 us; since the divider took its bias from Iref that copy runs all eleven cases of that time to the end, and its test stands as an expected failure too. A plain test applies each of the planted patches, all five of whose tests are expected failures, so a patch that no longer applied would fail there. Two more planted patches, `tests/faults/comparator_without_keepers.patch` (a copy of the SG13G2 netlists) and `tests/faults/loop_without_shunt.patch` (a copy of the bench), stopped their cases (-6.7 steps at tt at 9.0003 us, -2.4 steps at ff at 8.00026 us) before the 1 ns step, and run them to the end with it. Their tests stand as expected failures, and the gap, that no test fails when either mend is taken out, stands in `signoff/pending` as `haultrim:stop-guards`. The earlier planted patch, which took Gear's method out of the bench, was removed, because with the keepers its copy ran to the end.
+When `haultrim size dac` sized the bus amplifier, a whole run of `signoff/trim_sg13g2.toml` saw the locked run at -6.7 steps and ss stop at 5.00041 us, 0.41 ns into the falling clock edge at 5 us, before the bridge into the counter had switched, with no node outside the rails and no node of the block moving by more than 0.2 mV a nanosecond over the last points (read back with spicelib from a copy of the deck that saved every node voltage). In copies of the deck, any one of the amplifier's devices put back to its earlier size let the run finish, and so did the largest step at 0.5 ns, a relative tolerance of 1e-4, or an absolute current tolerance of 0.1 pA in place of ngspice's 1 pA. The bench now sets `abstol=1e-13`, a tighter tolerance, not an easier one: the run at -2.4 steps and ss gave the same figures to six digits in the same time (16.8 s against 17.4 s), the stopped run ends at 1111 with 0.216 LSB, and all 30 SKY130 loop runs of the locked, edge and ripple rows on the extracted block of an intermediate record of that change gave the figures of its sign-off run without the option to the last printed digit (`signoff sim signoff/trim_sky130.toml BENCH --corner tt,ss,ff --samples 0`). The case is the thirteenth in `tests/test_loop_stops.py`, and the planted patch `tests/faults/loop_default_abstol.patch` puts ngspice's tolerance back in a copy of the bench, whose run stops at 5.00041 us on the committed records; its test passes, so this guard has a failing planted case. The patches of the shunt were written again for the bench's new option line.
+
+`tests/test_loop_stops.py` runs the thirteen cases above from `tests/cases/loop_stops_sg13g2.toml`, whose sf corner and bcs passives are not corners of the specification, and holds each against the model. It applies the planted patch `tests/faults/loop_two_ns_step.patch` to a copy of the bench, whose run at -2.4 steps and ss stopped at 2.50045 us; since the divider took its bias from Iref that copy runs all eleven cases of that time to the end, and its test stands as an expected failure too. A plain test applies each of the planted patches, five of whose tests are expected failures, so a patch that no longer applied would fail there. Two more planted patches, `tests/faults/comparator_without_keepers.patch` (a copy of the SG13G2 netlists) and `tests/faults/loop_without_shunt.patch` (a copy of the bench), stopped their cases (-6.7 steps at tt at 9.0003 us, -2.4 steps at ff at 8.00026 us) before the 1 ns step, and run them to the end with it. Their tests stand as expected failures, and the gap, that no test fails when either mend is taken out, stands in `signoff/pending` as `haultrim:stop-guards`. The earlier planted patch, which took Gear's method out of the bench, was removed, because with the keepers its copy ran to the end.
 
 ## Model against the co-simulation
 

@@ -84,7 +84,7 @@ The pair is kept within the lengths of the matching fit because shorter SKY130 n
 
 # Divider sizing
 
-`haultrim size dac` sizes ht_dac from the same tables and matching coefficients. It chooses the sign mirror, the sign switches, the dump cascode (cg_dump) with the margin follower, the output cascode (cg_out) and the ladder unit, in that order, and takes the bus amplifier, the bias devices and the code buffers from the default table in `haultrim/size/dac.py`, with the replicas of both bus devices following cg_out and cg_dump. Every figure is predicted at the corners of the kit's locked specification, with Iref at 20 uA and iout at VDD/2 as in the dac bench.
+`haultrim size dac` sizes ht_dac from the same tables and matching coefficients. It chooses the sign mirror, the sign switches, the dump cascode (cg_dump) with the margin follower, the output cascode (cg_out), the bus amplifier and the ladder unit, in that order, with the replicas of both bus devices following cg_out and cg_dump and the amplifier's tail and sink following the reference diode. The reference and replica chain's other devices and the code buffers come from the default table in `haultrim/size/dac.py`. Every figure is predicted at the corners of the kit's locked specification, with Iref at 20 uA and iout at VDD/2 as in the dac bench.
 
 ```
 python3 -m haultrim.cli size dac --kit sg13g2                                        # build/size/sg13g2/ht_dac.toml, .json, .md
@@ -99,6 +99,7 @@ The ladder is solved in the pseudo-voltage form of Bult and Geelen. A unit with 
 - Sign mirror. The gain at each code's current is 1 + (gds/ID)(VDD/2 - VGS) from the NMOS table, read at 4 um with the current and gds scaled by length for a longer device. The nominal DNL is that of an exact ladder with these gains on the positive half.
 - Output bus. cg_out is solved in the same form, F(obus) - F(ocas) with its gate at vcas, at every code of either sign, so it may work in saturation or in triode. ocas lies a switch drop above iout (VDD/2) for a negative code and above the mirror's diode for a positive one. The tables hold VDS = VDD/2, while cg_out works at 0.03 to 0.3 V, so F(obus) is scaled by exp(-(gds/ID)(VDD/2 - VDS)) from the table's gds/ID. Without this the short SKY130 cg_out of the hand sizing put the bus up to 0.12 V low. vcas is solved from the bias devices: rin from the reference diode at Iref, vmar from the margin follower at the margin sink's copy, vrep from the dump replica with its gate at vmar, and vcas a VSG of the output replica below vrep, every current a copy of Iref by W/L.
 - Sign switches. The drop of one transmission gate of the hand sizing (sign_p 4 um, sign_n 2 um, minimum length) is a table of ngspice figures, scaled by width. We read it back as v(ocas) - v(iout) at codes -1 and -7 from the dac bench's deck at every corner of both kits, and it agrees within 0.3 mV. The gate that ends at the mirror's diode is scaled by the ratio of the two gates' drops in the pseudo-voltage form. That form gives only 0.3 to 0.7 of the measured drop of these short switches, but it follows the change of common mode.
+- Bus amplifier. The tail and the sink are copies of the reference diode ref_in at its length and finger width, 2.5 and 5 uA. Each side of the input pair carries half the tail; its common source is solved from the table's body sweep with its gates at the bus's lowest and highest level, and the load's diode, the second stage (at the sink's current into damp) and the filtered rail (filter_res at the amplifier's 7.5 uA) from the PMOS table at their own VDS. The tail's VDS over its saturation voltage at the lowest bus, and the pair's VDS over its own at the highest, are the headroom. The second stage's gate afirst differs from the load's diode aload, and the first stage holds that difference through its gain gm_in/(gds_in + gds_load), so the buses stand (aload - afirst)/gain apart without mismatch, obus above dbus where afirst lies below aload; that gap enters the nominal DNL and every draw at each code's bus level. The loop from damp through cg_dump (a follower of gain gm/(gm + gmb)), dbus and the amplifier back to damp has the first stage's gm over the Miller capacitor, a second pole at damp with cg_dump's gate and amp_out's gate at afirst (cgg from the tables), and a right-half-plane zero gm_out/Cc; its phase margin is taken with the capacitor at the kit's low corner. At +0 the amplifier rests at its rail, damp at vss and afirst at vddf, and the recovery is the time that the tail's current takes to slew the capacitor, at its high corner, from vddf - 0 to afirst - damp. The MIM capacitance is the kit's area density and edge change at its low, typical and high corners (SKY130 cap_mim_m3_1: 1.78, 2.0 and 2.23 fF/um2; SG13G2 cap_cmim: 0.9, 1 and 1.1 times 1.5 fF/um2 with 40 aF/um of perimeter).
 - Dump cascode. cg_dump must carry 17.5 uA from the output bus's lowest level (codes -1 and +1) with its gate at or above 0.1 V, the lowest output of the bus amplifier. With the replicas the bus there stands a VSG of the dump device above vmar, so damp stays near vmar whatever the size, and the floor is met through the margin follower's width. At -0 all of Iref goes to the dump bus while the output bus stands at iout's level, VDD/2, and cg_dump must carry Iref from there with its gate at or above the same 0.1 V, or the amplifier rests at its rail until the step to -1; damp at -0 is that gate voltage, reported as 'rail' where no gate above vss carries Iref. At +0 the mirror's diode pulls the output bus down and the amplifier rests at its rail on either kit; the dac_settle bench holds both recoveries (doc/dac.md, Settling).
 
 The limits are:
@@ -118,6 +119,13 @@ The limits are:
 | time for one step's current to charge the sign mirror's gates | at most 225 ns | mirror_charge |
 | unit W/L on SKY130 | at least 32 | aspect |
 | gate area of the cell | at most 8000 um2 | area |
+| amplifier offset sigma, every corner | at most 5 mV | amp_offset |
+| tail's and pair's VDS over their saturation voltage, lowest and highest bus | at least 0 V | amp_saturation |
+| systematic gap between the buses, either sign | at most 2 mV | amp_gap |
+| phase margin of the amplifier's loop, capacitor low | at least 45 degrees | phase_margin |
+| recovery from the rail, capacitor high | at most 225 ns | amp_recovery |
+
+The amplifier's offset limit is the plan's design budget (the plan, Design budgets): the random part of the DNL budget, (0.25 - 0.05)/3.52 = 0.057 LSB a sigma, at the 0.05 LSB that 5 mV between the buses gives, so about 5 mV. The DNL of the Monte Carlo, with that offset in every draw, still binds the ladder unit, so a smaller offset is not needed where the unit's own spread sets the DNL: on the sized SKY130 cell an offset of 5 mV added to the amplifier's input (a source in series with the dbus gate, in scratch copies of the dac deck of `signoff sim signoff/trim_sky130.toml dac --schematic --corner tt,ss,ff --samples 0` on the earlier amplifier) moved the DNL from 0.080, 0.086 and 0.039 LSB to 0.078 and 0.082, 0.080 and 0.092, and 0.038 and 0.040 LSB for +5 and -5 mV, where the model gives 0.008, 0.032 and 0.002 LSB for 5 mV alone. The gap's limit of 2 mV leaves the bus_match row's 5 mV a margin where the bench's gap exceeds the model's, by up to 2.5 times at ss. The phase margin of 45 degrees is the model's, which lay 10 to 20 degrees under the ac runs of the sized amplifiers (Checks against ngspice, The bus amplifier). The recovery's 225 ns is the half of the loop's 450 ns that the mirror's charge leaves.
 
 The DNL limit is the row's own 0.25 LSB at the 95th percentile, with the systematic error inside the draws (design review W4). The unit sigma of 1 percent was the first plan's budget and is no longer a limit: the hand sizing's unit spread by 3.7 percent and met the row, while a wide unit behind an amplifier with 8 mV of offset missed it. The SKY130 least W/L is the hand sizing's, because BSIM4 divides the SKY130 ladder with an error that depends on the unit's W/L (doc/dac.md), which the pseudo-voltage model does not hold.
 
@@ -131,9 +139,11 @@ Three faults of earlier versions of this search were found on the bench, in `sig
 - The lowest bus of cg_dump was taken among the candidates that met the floor at ss alone. That bus belonged to a candidate that missed the floor at another corner, every candidate that met it at all corners lay outside the slack, and the least area among them won: 8 fingers of 1/0.18 um, which put the output bus at codes -1 and +1 at 1.015 V at ss against 0.86 V with the hand sizing, left the amplifier's input pair less headroom, and gave bus_match 5.18 mV at ss, over the row's 5 mV. `tests/test_size_dac.py` now holds the choice with a candidate that meets the floor at ss but not at ff.
 - With that mended, cg_dump came out at 8 fingers of 10/0.25 um behind the 0.5 um cg_out. It could not carry Iref from VDD/2 at -0 with its gate above vss, and the amplifier rested at its rail there: in the dac_settle deck at ff damp stood at vss with dbus 0.10 V above obus before the step to -1, and the error 450 ns after that step was 0.094 LSB at ff and 0.085 LSB at ss with the capacitors high. With the 0.5 um floor no cg_dump met a floor of 0.1 V at -0 together with the floor at -1 and +1: the replicas stand the bus at -1 a VSG of cg_dump above vmar, and a long replica of cg_out, whose VSG sets vcas below that, leaves room only for a long cg_dump. The same record put both buses about 0.15 V above the hand sizing's, and at the slow and cold crossing (`signoff sim signoff/cross_sky130.toml dac --corner ss_cold --samples 0`) its full scale fell to 11.93 and 11.92 uA against 16.05 and 16.15 uA with the hand sizing. The 0.5 um floor was dropped: the model holds the hand sizing's minimum-length cg_out within 50 mV of the bench (Checks against ngspice), and the floors on damp at -0 and on vcas took its place.
 
+The bus amplifier is chosen after both bus devices, whose levels it works under, and before the unit, whose DNL its offset enters. Its input pair and load are the pair of least gate area, then least offset, among NMOS pairs and PMOS loads of one to four fingers of 1 to 8 um and 0.5 to 8 um long, whose offset sigma stays within 5 mV and whose tail and pair stay in saturation at every corner. The second stage is one to eight fingers of 2 to 8 um, 0.5 to 2 um long, and the Miller capacitor a plate of 4 to 40 um a side, square up to 10 um on SKY130 and widened at 10 um of height beyond, because its layout draws the plate beside a row of PMOS between two rows of N-taps and a 12 um square put those PMOS more than 15 um from a tap (LU.3). For each second stage whose gap stays within 2 mV at every corner the least plate that keeps the phase margin is taken, if its recovery fits, and the second stage of the least gap (to 0.1 mV), then the least plate, then the least gate area wins. A second stage at the load's current density leaves no systematic gap, and where the first stage loses its gain it leaves damp between its rails. An earlier version of this search took the least plate first and chose, on SKY130, eight fingers of 2/0.5 um, four times the load's density, with a 10 by 10 um plate; its extracted cell signed off at the locked corners, but at the slow and cold crossing, where the pair has no VDS left (`haultrim:slow-cold-starvation`), that stage pulled damp to vddf, cut the dump device off and sent nearly all of Iref to the output at every code: a DNL of 5.97 LSB and a full scale of 19.07 uA (`signoff sim signoff/cross_sky130.toml dac --corner ss_cold --samples 0`). The balanced stage, four fingers of 2/1 um, gives 0.089 LSB and 15.93 uA there on the schematic, the same as the default table's amplifier.
+
 The unit is the one of least gate area, then least drop, then fewest fingers, among those that meet the headroom, the W/L and the area at every corner and whose 95th percentile of the worst DNL of 120 samples lies within 0.25 LSB; the DNL need not fall as the unit widens, so the candidates are taken in order of area and the first area with a unit that passes wins. Finally every limit is held again on the whole record at every corner. When a step finds nothing, the command exits with 1 and names the limit that most candidates missed.
 
-The amplifier's gain is not modelled, and without mismatch it leaves the dump bus below the output bus by up to 0.36, 2.08 and 0.22 mV on SKY130 and 1.01, 2.29 and 0.60 mV on SG13G2 (tt, ss, ff; the bus_match figure of `signoff sim signoff/trim_KIT.toml dac --schematic --corner tt,ss,ff --samples 0` at commit 1ded309, with the amplifier of the default table). The sizer takes that gap from a table (BUS_GAPS) and adds it to every code and every draw as a systematic error of the code's bus level, so the nominal DNL and the Monte Carlo carry it. A kit or corner without a measured gap stops the command.
+The first version of this search took the amplifier from the default table and its gap without mismatch from a table of dac bench figures (0.36, 2.08 and 0.22 mV on SKY130 and 1.01, 2.29 and 0.60 mV on SG13G2 at tt, ss and ff, with the hand sizing at commit 1ded309). The gap is now the model's, at each corner.
 
 The plan's design budget holds the bus terminals within 5 mV for 0.05 LSB. Where the bus is high the ladder's end is in triode and few units tolerate that, so a difference of 5 mV is reported at the worse of the bus's lowest and highest level (DNL at 5 mV, and the difference that gives 0.05 LSB) and is not a limit. The random part of the difference enters the Monte Carlo through the amplifier's offset, at each code's own bus level.
 
@@ -164,6 +174,16 @@ The measured figures of the hand sizings (`tests/cases/dac_measured.json`) are h
 - The median DNL of a sample is 0.054, 0.076 and 0.085 LSB on the SKY130 bench and 0.070, 0.051 and 0.096 LSB on SG13G2. The model's mean is 0.070, 0.093 and 0.083 LSB and 0.040, 0.033 and 0.058 LSB. On SG13G2 the mirror's gain at 2.5 uA is low in the model (below), which the sample DNL carries.
 - SG13G2 misses the damp floor at ss and tt in the model (0.091 and 0.096 V) and at ss on the bench (0.095 V at +1), while the bench holds the buses within 0.46 mV there. The floor is that of the amplifier's sink in saturation, which the bench shows to be soft.
 
+### The bus amplifier
+
+The amplifier's model was held against three kinds of run on the schematic at tt: the sized amplifier of each kit, the SKY130 one with the second stage that an earlier version of the search chose (eight fingers of 2/0.5 um with a 10 by 10 um plate, below), and the earlier amplifier of the default table (an 8/4 um pair, a load of two fingers of 8/2 um, a second stage of four fingers of 8/2 um and a 10 by 10 um plate) on both kits. The runs are recorded in `tests/cases/dac_measured.json` (`amplifier` and `loop`), and `tests/test_size_dac.py` holds the model to them.
+
+- Phase margin. `tests/cases/amp_loop.sh` writes decks from the dac deck of `signoff sim signoff/trim_KIT.toml dac --schematic --corner tt --samples 0`, with an ac source of 1 V in series with cg_dump's gate, and runs an ac analysis at codes -1, -7, +1 and +7; the loop gain is -v(damp)/v(gate). The default table's amplifier had 18.8 to 24.2 degrees on SKY130 and 19.3 to 28.8 on SG13G2, where the model at the typical capacitor gives 28.2 and 12.3; the sized amplifiers have 60.3 to 62.8 degrees on SKY130 and 69.1 to 73.1 on SG13G2, where the model gives 50.1 and 53.3 (the SKY130 one with the earlier second stage 60.3 to 64.8, model 50.5). At ss and ff the sized amplifiers gave 59.9 to 74.1 degrees on SKY130 and 66.7 to 76.2 on SG13G2. The test holds the least margin of the four codes within a factor of two of the model's.
+- Recovery. `tests/cases/amp_recovery.sh` adds to the dac_settle deck of `signoff sim signoff/trim_KIT.toml dac_settle --schematic --corner tt --samples 0` the time from the step from +0 to +1 at 2 us until damp first reaches 90 percent of its settled value: 229 ns on SKY130 (234 ns at ss and ff) and 79 ns on SG13G2 (90 and 69 ns), where the model at the typical capacitor gives 160 and 57 ns. The model leaves out the time that obus takes to rise before the amplifier turns, so it lies 1.4 to 1.5 times under the bench, and the SKY130 bench's recovery lies just over the 225 ns that the budget leaves it; the error 450 ns after the step is 0.001 to 0.003 LSB there, because the mirror's charge and the recovery overlap. damp stood at 2 to 50 uV and afirst at the filtered rail before the step, as the model starts.
+- Gap. obus - dbus at codes -1 and +1 of the dac bench without mismatch was -0.14 and -0.25 mV on SG13G2 at tt, where the model gives -0.17 mV, and -0.89 and -1.49 mV on the SKY130 cell with the earlier second stage, where it gives -1.21 mV; the test holds both in sign and within a factor of two. On the SKY130 record, whose second stage works at the load's current density, the model gives -0.008 mV and the bench +0.48 and +0.45 mV: the model puts the load's diode 92 mV low (below), which a second stage at four times the density hid. That case is an expected failure and stands as `haultrim:amplifier-gap`. At ss and ff the bench gave +0.71 and +0.62 and +0.35 and +0.33 mV on SKY130 and -0.22 and -0.40 and -0.07 and -0.15 mV on SG13G2, against -0.16 mV in the model at both.
+- Operating point. aload, afirst, vddf and the pair's common source at codes -1 and +1, printed by the same ac decks' operating point: the model's afirst lies within 50 mV, vddf within 15 mV and the common source within 30 mV on both kits, and aload within 30 mV on SG13G2 and 92 mV under the bench on SKY130, where the load is two fingers of 1/1 um and its narrow width raises its threshold beyond what the tables, taken at one width, hold. The test holds the gate voltages within 0.1 V and the rail and common source within 30 mV. The pair's margin over saturation is taken with aload, so the SKY130 model leaves it about 90 mV less than the bench.
+- Offset. An offset of 5 mV in series with the dbus gate moved the DNL by at most 0.006 LSB (Limits, above), where the model's DNL at 5 mV between the buses is 0.002 to 0.032 LSB; the offset sigma against the bench's bus difference is held by the `mismatch` cases below.
+
 ## Bias from Iref and the reported figures
 
 The step that took the divider's bias from Iref (doc/dac.md, Bias from Iref) changed the model with it: vcas is solved from the bias devices instead of taken from a table of bench figures, the amplifier's tail is a copy of Iref, the replicas follow the bus devices, and the unit is bound by the 95th percentile of the worst DNL. Each figure that `size dac` reports is held by `tests/test_size_dac.py` against the cases in `tests/cases/dac_measured.json`, or is named here as not held:
@@ -178,15 +198,18 @@ The step that took the divider's bias from Iref (doc/dac.md, Bias from Iref) cha
 | DNL, median worst of 40 | worst of the sign-off run's 40 samples at the same corner | a factor of 2 | `mismatch` |
 | step and full scale | Iref/8 and 7 Iref/8 by hand | 5 percent, the rows' own band | none |
 | mirror gate charge at one step | time to 90 percent of the output current of a transient of the mirror alone, 2.5 uA into its diode, SKY130 tt | a factor of 1.5 (0.91 of the transient) | `charge` |
-| bus gap without mismatch | taken from the dac bench (BUS_GAPS), not predicted; a test holds its sense, a gap lowers the negative full scale | none | none |
+| bus gap without mismatch | obus - dbus at codes -1 and +1 of the dac bench without mismatch, tt, both kits | the same sign and a factor of 2 | `amplifier` |
+| amplifier's phase margin | least margin of codes -1, -7, +1 and +7 in an ac run of the loop (`tests/cases/amp_loop.sh`), tt, the sized and the earlier amplifier of both kits, the model at the typical capacitor | a factor of 2 | `amplifier`, `loop` |
+| amplifier's recovery from the rail | time from the step from +0 to +1 until damp reaches 90 percent of its settled value (`tests/cases/amp_recovery.sh`), tt, both kits, the model at the typical capacitor | a factor of 2 | `amplifier` |
+| aload, afirst, vddf and the pair's common source | operating point of the ac decks at codes -1 and +1 | 0.1 V for the gates, 30 mV for the rail and the source | `amplifier` |
 | damp at -0 | an intermediate sized SKY130 cg_dump (8 fingers of 10/0.25 um) that the model finds unable to carry Iref from VDD/2, whose extracted cell rested at its rail at -0 at ff; and the hand sizing's short cg_dump, 0.13 to 0.23 V on the bench | rail where the bench is at its rail; 0.1 to 0.25 V for the hand sizing | `zero` |
 
 Not held, and why:
 
-- **DNL without mismatch.** The model divides exactly and takes only the mirror's gain and the measured bus gap, so it gives 0.006 to 0.009 LSB on SKY130 against 0.039 to 0.086 LSB on the bench of the sized record (0.030 to 0.050 LSB with the hand sizing), whose BSIM4 ladder divides with an error of its own. It is reported because the nominal errors enter the Monte Carlo at their codes, and it is a lower bound.
+- **DNL without mismatch.** The model divides exactly and takes only the mirror's gain and the amplifier's gap, so it gives 0.006 to 0.009 LSB on SKY130 against 0.039 to 0.086 LSB on the bench of the sized record (0.030 to 0.050 LSB with the hand sizing), whose BSIM4 ladder divides with an error of its own. It is reported because the nominal errors enter the Monte Carlo at their codes, and it is a lower bound.
 - **The 95th percentile of the worst of 120.** No bench run has 120 samples at a 95th percentile; the median worst of 40, which the same Monte Carlo gives, is held instead.
 - **n0 and the headroom.** Held only at tt on SKY130 with the earlier bias (within 10 mV, Checks against ngspice above); the PMOS copy that now feeds n0 is not in the model, which takes n0 as the ladder's top with Iref forced in.
-- **Settling.** Not modelled and not reported; the dac_settle bench holds it.
+- **Settling.** The error 450 ns after a word change is not modelled; the phase margin and the recovery from the rail are, and the dac_settle bench holds the settle row. The amplifier's headroom margins are reported but held only through the operating point above (aload, and the common source at the bus levels of codes -1 and +1), not as margins over a bench's saturation voltage.
 
 These stand as `haultrim:reported-figures` in `signoff/pending` until n0 and the nominal DNL are held or dropped.
 
@@ -205,7 +228,7 @@ The SKY130 bench is the extracted cell and the SG13G2 bench the schematic. The e
 
 ## Sizes
 
-The committed records `sizing/sky130/ht_dac.toml` and `sizing/sg13g2/ht_dac.toml` are the output of `python3 -m haultrim.cli size dac --kit KIT` (20000 draws, seed 8101), and `tests/test_size_dac.py` writes them again and compares them with the committed files. The bus amplifier, the bias devices and the code buffers are the default table's (`haultrim:amplifier-sizing`). The hand sizings that the records replaced are kept as `tests/cases/sky130_hand_dac.toml` and `tests/cases/sg13g2_hand_dac.toml`, where the measured cases taken on them are read.
+The committed records `sizing/sky130/ht_dac.toml` and `sizing/sg13g2/ht_dac.toml` are the output of `python3 -m haultrim.cli size dac --kit KIT` (20000 draws, seed 8101), and `tests/test_size_dac.py` writes them again and compares them with the committed files. The bus amplifier is the sizer's; the reference and replica chain's other devices and the code buffers are the default table's. The hand sizings that the records replaced are kept as `tests/cases/sky130_hand_dac.toml` and `tests/cases/sg13g2_hand_dac.toml`, where the measured cases taken on them are read.
 
 | Kit | Device | Hand sizing | Sized record |
 |---|---|---|---|
@@ -214,36 +237,39 @@ The committed records `sizing/sky130/ht_dac.toml` and `sizing/sg13g2/ht_dac.toml
 | sky130 | cg_out | 4 fingers of 10/0.15 | 4 fingers of 8/0.15 |
 | sky130 | cg_dump | 8 fingers of 10/0.15 | 16 fingers of 10/0.15 |
 | sky130 | sign_p, sign_n | 4/0.15, 2/0.15 | 3 fingers of each |
-| sky130 | gate area (um2) | 2241 | 2160 |
+| sky130 | amp_in, amp_load | 8/4, 2 fingers of 8/2 (default table) | 4 fingers of 2/0.5, 2 fingers of 1/1 |
+| sky130 | amp_out, amp_comp | 4 fingers of 8/2, 10 by 10 (default table) | 4 fingers of 2/1, 15 by 10 |
+| sky130 | gate area (um2) | 2241 | 1988 |
 | sky130 | 95th percentile of the worst DNL of 120 samples (LSB) | 0.140 | 0.240 |
 | sg13g2 | ladder unit | 4/0.8 | 2/0.5 |
 | sg13g2 | mirror_in, mirror_out | 2 units of 4/10 | 2 units of 6/10 |
 | sg13g2 | cg_out | 4 fingers of 10/0.13 | 8 fingers of 8/0.18 |
 | sg13g2 | cg_dump | 8 fingers of 10/0.13 | 16 fingers of 8/0.13 |
 | sg13g2 | sign_p, sign_n | 4/0.13, 2/0.13 | 2 fingers of each |
-| sg13g2 | amp_out | 8 units of 4/2 | 4 fingers of 8/2, the default table's |
-| sg13g2 | gate area (um2) | 3601 | 3710 |
-| sg13g2 | 95th percentile of the worst DNL of 120 samples (LSB) | 0.074 | 0.107 |
+| sg13g2 | amp_in, amp_load | 8/4, 2 fingers of 8/2 (default table) | 4 fingers of 1/0.5, 2 fingers of 1/0.5 |
+| sg13g2 | amp_out, amp_comp | 8 units of 4/2, 10 by 10 | 4 fingers of 2/0.5, 13 by 13 |
+| sg13g2 | gate area (um2) | 3601 | 3528 |
+| sg13g2 | 95th percentile of the worst DNL of 120 samples (LSB) | 0.074 | 0.163 |
 
-The replicas follow the bus devices, and the margin follower stays at the default's 8 fingers of 4/1 um on both kits. The sizer takes the least ladder unit whose 95th percentile lies within 0.25 LSB, so the SKY130 unit is half the hand sizing's gate area and its DNL bound is used up. Each record was confirmed by the sign-off run of its kit, whose dac bench draws 40 samples at each of tt, ss and ff, the model's worst corner (ff) among them (doc/dac.md, Results).
+The replicas follow the bus devices, and the margin follower stays at the default's 8 fingers of 4/1 um on both kits. The sizer takes the least ladder unit whose 95th percentile lies within 0.25 LSB, so the SKY130 unit is half the hand sizing's gate area and its DNL bound is used up; the sized amplifier's larger offset leaves the SKY130 unit where it was and moves the SG13G2 bound from 0.107 to 0.163 LSB with the same unit. Each record was confirmed by the sign-off run of its kit, whose dac bench draws 40 samples at each of tt, ss and ff, the model's worst corner (ff) among them (doc/dac.md, Results).
 
-Predicted against measured, `haultrim size dac --kit KIT` against `signoff run signoff/trim_KIT.toml` on the tree of this change, the extracted SKY130 cell and the SG13G2 schematic:
+Predicted against measured, `haultrim size dac --kit KIT` against `signoff run signoff/trim_KIT.toml` on the tree of the change that sized the bus amplifier, the extracted SKY130 cell and the SG13G2 schematic:
 
 | Kit | Corner | Amplifier offset sigma, model (mV) | dbus - obus at -1, sigma of 40 samples (mV) | DNL, median worst of 40, model (LSB) | DNL, worst of 40, bench (LSB) | DNL without mismatch, model / bench (LSB) |
 |---|---|---|---|---|---|---|
-| sky130 | tt | 1.6 | 1.68 | 0.146 | 0.227 | 0.006 / 0.080 |
-| sky130 | ss | 1.6 | 1.70 | 0.121 | 0.207 | 0.007 / 0.086 |
-| sky130 | ff | 1.7 | 1.74 | 0.176 | 0.200 | 0.009 / 0.039 |
-| sg13g2 | tt | 1.1 | 0.95 | 0.071 | 0.115 | 0.030 / 0.084 |
-| sg13g2 | ss | 1.1 | 0.95 | 0.065 | 0.084 | 0.020 / 0.059 |
-| sg13g2 | ff | 1.1 | 0.94 | 0.081 | 0.141 | 0.038 / 0.106 |
+| sky130 | tt | 4.37 | 3.41 | 0.146 | 0.205 | 0.006 / 0.080 |
+| sky130 | ss | 4.48 | 3.45 | 0.125 | 0.196 | 0.005 / 0.086 |
+| sky130 | ff | 4.42 | 3.51 | 0.177 | 0.173 | 0.009 / 0.039 |
+| sg13g2 | tt | 4.21 | 5.16 | 0.089 | 0.118 | 0.033 / 0.087 |
+| sg13g2 | ss | 4.26 | 5.17 | 0.077 | 0.095 | 0.028 / 0.064 |
+| sg13g2 | ff | 4.16 | 5.12 | 0.125 | 0.139 | 0.040 / 0.107 |
 
-Each offset lies within 0.94 to 1.16 of the bench's bus difference sigma, and each median worst of 40 within 0.57 to 0.88 of the bench's worst of 40, inside the factor of two that `tests/test_size_dac.py` holds (the `mismatch` cases with `"record": "sized"`). The SKY130 bench's worst sample is the same draw at every corner (sample 28). The nominal DNL lies 4.3 to 13 times below the bench on SKY130 and 2.8 to 3.0 times on SG13G2 (`haultrim:reported-figures`): the BSIM4 ladder's own division error, which the model does not hold, grows with the unit's W/L, 64 here against the hand sizing's 32 (doc/dac.md, Design choices).
+Each offset lies within 0.81 to 1.30 of the bench's bus difference sigma, and each median worst of 40 within 0.64 to 1.02 of the bench's worst of 40, inside the factor of two that `tests/test_size_dac.py` holds (the `mismatch` cases with `"record": "sized"`, taken again on these runs). With the default table's amplifier the offset was 1.6 to 1.7 mV and 1.1 mV, against 1.68 to 1.74 and 0.94 to 0.95 mV on the bench, and the SKY130 worst of 40 was 0.200 to 0.227 LSB. The nominal DNL lies 4.3 to 17 times below the bench on SKY130 and 2.3 to 2.7 times on SG13G2 (`haultrim:reported-figures`): the BSIM4 ladder's own division error, which the model does not hold, grows with the unit's W/L, 64 here against the hand sizing's 32 (doc/dac.md, Design choices).
 
-- **Buses.** The SKY130 output bus at -1 stands at 0.943, 0.838 and 1.025 V at tt, ss and ff, against 0.963, 0.858 and 1.041 V with the hand sizing, and the model's bus lies within 50 mV of it (the `buses` cases). bus_match is 0.30, 0.46 and 0.21 mV, against 0.36, 2.13 and 0.22 mV.
-- **The amplifier at -0.** damp at -0 is 0.19 to 0.25 V on SKY130 and 0.14 to 0.24 V on SG13G2 in the model, so the amplifier stays off its rail before the step to -1, and settle is 0.027, 0.032 and 0.029 LSB at tt, ss and ff on the extracted SKY130 cell.
-- **Slow and cold.** At the SKY130 crossing, `signoff sim signoff/cross_sky130.toml dac --corner ss_cold --samples 0` on the extracted cell gives a step of 2.276 uA, full scale of 15.93 uA and 117.9 mV between the buses, against 2.300 uA, 16.05 and 16.15 uA and 149.8 mV with the hand sizing (`haultrim:slow-cold-starvation`).
-- **SG13G2 mirror.** The sized mirror, two units of 6/10 um, lifts the +0 to +1 step to 1.089, 1.043 and 1.131 steps at tt, ss and ff, and the edge case at -0.05 steps ends at 1.037, 1.007 and 1.079 LSB, against 1.011, 0.982 and 1.050 LSB with the hand sizing's 4/10 um, because the model puts the mirror's gain at 2.5 uA too low on SG13G2 (Checks against ngspice). The positive full scale reaches 18.21 uA at ff against the row's 18.375 uA.
+- **Buses.** The SKY130 output bus at -1 stands at 0.943, 0.838 and 1.025 V at tt, ss and ff, against 0.963, 0.858 and 1.041 V with the hand sizing, and the model's bus lies within 50 mV of it (the `buses` cases). bus_match is 0.58, 0.90 and 0.40 mV, against 0.30, 0.46 and 0.21 mV with the default table's amplifier and 0.36, 2.13 and 0.22 mV with the hand sizing.
+- **The amplifier at -0.** damp at -0 is 0.19 to 0.25 V on SKY130 and 0.14 to 0.24 V on SG13G2 in the model, so the amplifier stays off its rail before the step to -1, and settle is 0.0042, 0.0093 and 0.0016 LSB at tt, ss and ff on the extracted SKY130 cell (0.027, 0.032 and 0.029 LSB with the default table's amplifier).
+- **Slow and cold.** At the SKY130 crossing, `signoff sim signoff/cross_sky130.toml dac --corner ss_cold --samples 0` on the extracted cell gives a step of 2.277 uA, full scale of 15.94 uA and 110.2 mV between the buses with the sized amplifier, against 2.276 uA, 15.93 uA and 117.9 mV with the default table's and 2.300 uA, 16.05 and 16.15 uA and 149.8 mV with the hand sizing (`haultrim:slow-cold-starvation`). The sizer has no tables at the crossings, so it holds the amplifier's headroom at the locked corners only.
+- **SG13G2 mirror.** The sized mirror, two units of 6/10 um, lifts the +0 to +1 step to 1.093, 1.050 and 1.134 steps at tt, ss and ff with the sized amplifier, and the edge case at -0.05 steps ends at 1.041, 1.014 and 1.081 LSB (1.037, 1.007 and 1.079 LSB with the default table's amplifier), against 1.011, 0.982 and 1.050 LSB with the hand sizing's 4/10 um, because the model puts the mirror's gain at 2.5 uA too low on SG13G2 (Checks against ngspice). The positive full scale reaches 18.21 uA at ff against the row's 18.375 uA.
 
 ## Caveats
 
@@ -252,4 +278,4 @@ Each offset lies within 0.94 to 1.16 of the bench's bus difference sigma, and ea
 - The replicas' bulk is vddf, which the amplifier's current puts 0.05 to 0.10 V under vdd; the model puts every PMOS bulk at vdd.
 - The matching coefficients are from tt, and are used at every corner.
 - The ladder's own division error on SKY130 (BSIM4, doc/dac.md) and the mirror's gain at low current on SG13G2 are not held by the model, so the nominal DNL lies 2 to 8 times below the bench's without mismatch (0.030 to 0.084 LSB on the present cells).
-- The amplifier's gain and settling are not modelled.
+- The amplifier's model leaves out junction capacitances, the narrow-width shift of the threshold (the SKY130 load of 1 um fingers sits 92 mV higher on the bench than in the model), the time that obus takes to rise before the amplifier leaves its rail, and the slow and cold crossing, which has no table. Its phase margin lay 10 to 20 degrees under the ac runs of the sized amplifiers and its recovery 1.4 to 1.6 times under the bench.
