@@ -241,7 +241,7 @@ Rows W2, W3, W4 and W7 of the third review, and the items of the divider sizing 
      - Both bias branches were long PMOS with their gates at vss, so vcas spanned 0.067 to 0.164 V and damp fell under 0.1 V at slow and cold.
      - medium
      - iref ends in an NMOS diode and every bias current is a copy of it; the ladder is fed by a PMOS copy, the amplifier's tail and sink are copies, and vcas comes from replicas of both bus devices, so damp stands near a margin vmar at codes -1 and +1 at every corner (0.107 V or more at the locked corners of both kits).
-     - The dac rows of every sign-off run, ``tests/test_size_dac.py`` (the bias chain against the bench's operating point) and ``doc/dac.md`` (Bias from Iref). At SG13G2 ss and -40 C damp is 0.089 V, under the crossings study.
+     - The dac rows of every sign-off run, ``tests/test_size_dac.py`` (the bias chain against the bench's operating point) and ``doc/dac.md`` (Bias from Iref). At SG13G2 ss and -40 C damp is 0.081 V with the sized record (0.089 V with the hand sizing), under the crossings study.
    * - W4
      - The sizer bounded the median worst of 120 samples at 0.20 LSB, which passes the row in about half of all draws.
      - high

@@ -73,7 +73,7 @@ Every port is labelled on metal2 in the top cell. The inner nets are labelled to
 
 ## Results
 
-The SKY130 figures come from `signoff run signoff/trim_sky130.toml` on the extracted netlist (capacitance only), and the SG13G2 figures from `signoff run signoff/trim_sg13g2.toml` on the schematic, both on the tree of the change that sized the bus amplifier (doc/sizing.md, Divider sizing), pinned to four and two cores. drc, lvs and pex passed on the SKY130 layout in the same run, the faults check caught all five planted faults on both kits, trim_sky130 ended SIGNOFF PASS and trim_sg13g2 SIGNOFF OPEN with every failure on the pending list. The mismatch rows give the worst of 40 samples at each corner. CI's own sign-off runs of the same tree give the same rows (the closing figures of the change).
+The SKY130 figures come from `signoff run signoff/trim_sky130.toml` on the extracted netlist (capacitance only), and the SG13G2 figures from `signoff run signoff/trim_sg13g2.toml` on the schematic, both on the tree of the change that sized the bus amplifier (doc/sizing.md, Divider sizing), pinned to four and two cores. drc, lvs and pex passed on the SKY130 layout in the same run, the faults check caught all five planted faults on both kits, trim_sky130 ended SIGNOFF PASS and trim_sg13g2 SIGNOFF OPEN with every failure on the pending list. The mismatch rows give the worst of 40 samples at each corner. CI's sign-off runs of commit 45d71ea (`.ci/run` on a fresh clone) gave the same SKY130 dnl_mc, bus_match and settle figures to the printed digits.
 
 | Row | Limit | SKY130 tt | ss | ff | SG13G2 tt | ss | ff |
 |---|---|---|---|---|---|---|---|
@@ -199,7 +199,22 @@ The second stage alone 8 fingers of 8/1 um (without the wider load) settled in t
 
 ## The dump path on SG13G2
 
-The table below was measured on the hand sizing (cg_dump 8 fingers of 10/0.13 um); the sized record's 16 fingers of 8/0.13 um were not run at these points. Its model keeps damp at 0.101 V or more at codes -1 and +1 and at 0.143 V or more at -0 at the locked corners (doc/sizing.md, Sizes).
+The sized record (cg_dump 16 fingers of 8/0.13 um, with the sized bus amplifier) at the same points, from operating points of the dac deck of `signoff sim` on the schematic at ss and at a scratch corner of ss, -40 C and 1.08 V, printed by copies of the decks of `tests/cases/amp_loop.sh`, on the tree of the change that sized the amplifier:
+
+| Corner | Code | dbus (V) | damp (V) | VSG of the dump device (V) | vmar (V) | dump switch VDS, m0 - dbus (V) |
+|---|---|---|---|---|---|---|
+| ss, 125 C | -7 | 0.638 | 0.363 | 0.275 | 0.147 | 0.038 |
+| ss, 125 C | -1 | 0.572 | 0.198 | 0.375 | 0.147 | 0.053 |
+| ss, 125 C | +1 | 0.539 | 0.158 | 0.381 | 0.147 | 0.064 |
+| ss, 125 C | +7 | 0.634 | 0.359 | 0.275 | 0.147 | 0.038 |
+| ss, -40 C | -7 | 0.678 | 0.219 | 0.459 | 0.067 | 0.029 |
+| ss, -40 C | -1 | 0.618 | 0.095 | 0.523 | 0.067 | 0.043 |
+| ss, -40 C | +1 | 0.606 | 0.081 | 0.525 | 0.067 | 0.047 |
+| ss, -40 C | +7 | 0.675 | 0.215 | 0.460 | 0.067 | 0.029 |
+
+At ss and 125 C damp stands at 0.158 V or more, and at ss and -40 C it falls to 0.081 V at +1 and 0.095 V at -1, under the sizer's 0.1 V floor, as the hand sizing's did (0.089 V, below); the buses stand 0.1 to 0.4 mV apart there and the loop's phase margin is 70 to 72 degrees in the same decks' ac runs, so the amplifier still holds them. The model keeps damp at 0.101 V or more at codes -1 and +1 and at 0.143 V or more at -0 at the locked corners (doc/sizing.md, Sizes); it has no table at -40 C on ss.
+
+The table below was measured on the hand sizing (cg_dump 8 fingers of 10/0.13 um).
 
 `haultrim size dac` found no dump device on SG13G2 that kept damp at or above 0.1 V at ss while vcas came from vdd. With vcas from the replica chain it does, at every corner, and it writes a record (doc/sizing.md). On the drawn cell, operating points of the dac deck at 1.08 V (the same scratch configuration as above):
 

@@ -147,6 +147,18 @@ The SKY130 ripple case now ends at 0011 at tt and ss. At ff it ends at 0100 with
 
 The comparator's layout was then made symmetric (`doc/comparator.md`, Layout), which moved its trip point behind the loop's sources from +0.70, +0.59 and +0.81 mV to -0.02, -0.05 and +0.01 mV at tt, ss and ff. With the divider unchanged the SKY130 ripple case ends at 0011 at every corner, 0.041, 0.051 and 0.023 LSB, and the other SKY130 edge runs end on the same words with the figures of the table above to three decimals. These are the figures of `signoff run signoff/trim_sky130.toml` on the tree of that change, pinned to four cores, which ended SIGNOFF PASS, and `haultrim loopcheck` found every SKY130 loop, edge and ripple run of it in agreement with the model. A step between, with the trip point at +0.23 mV at ff, gave the same words and figures (`signoff sim signoff/trim_sky130.toml BENCH --corner tt,ss,ff --samples 0` for loop_edge and loop_ripple).
 
+When `haultrim size dac` sized the bus amplifier (doc/dac.md), the same rows in CI's sign-off runs of the tree of that change (`.ci/run` on a fresh clone of commit 45d71ea), the SKY130 block extracted and SG13G2 on the schematic:
+
+| Target (steps) | SKY130 error_lsb tt / ss / ff | SG13G2 error_lsb tt / ss / ff |
+|---|---|---|
+| -6.05 | 0.921 / 0.936 / 0.950 | 0.051 / 0.866 / 0.222 |
+| -0.05 | 0.990 / 0.992 / 0.977 | 1.041 / 1.014 / 1.081 |
+| 0.05 | 0.987 / 0.984 / 0.968 | 0.952 / 0.937 / 0.960 |
+| 6.05 | 0.916 / 0.941 / 0.922 | 0.931 / 0.848 / 0.996 |
+| 2.95 with ripple | 0.073 / 0.071 / 0.049 | 0.049 / 0.014 / 0.074 |
+
+The SKY130 edge runs at plus and minus 0.05 steps now end 0.968 to 0.992 LSB from the target, within the row by 0.008 LSB at worst, against 0.947 to 0.970 LSB before: the extracted cell sinks 2.613 and sources 2.588 uA at +1 and -1 at tt, 1.045 and 1.035 of its average step. Why the sized amplifier lifts the first step of both signs by about 3 percent was not traced. SG13G2 at 6.05 steps and ff ends 0.996 LSB from the target, within the row by 0.004 LSB.
+
 What sets each miss:
 
 - **SG13G2 at -0.05 steps.** The +0 to +1 step, measured by the dac bench at the same corners, is 2.676, 2.626 and 2.743 uA at tt, ss and ff (1.070, 1.050 and 1.097 steps of 2.5 uA), so the residual is that step less 0.05. The step is the sign mirror's current gain at 2.5 uA, about 1.067 at tt, against 1.006 at 17.5 uA. At 2.5 uA the mirror's diode sits at a VDS of 0.315 V while its output is held at VDD/2, 0.6 V, and the long mirror (L = 10 um) does not make up the difference at that current. The -0 to -1 step, which passes no mirror, is 2.506 uA at tt, and the bench leaves 0.05 steps there 0.954 LSB away.
