@@ -15,39 +15,12 @@ vb1 b1 vss 0
 vb0 b0 vss 0
 
 * DIVIDER
-xdut vdd vss b3 b2 b1 b0 iref iout ht_dac
+xdac vdd vss b3 b2 b1 b0 iref iout ht_dac
 
 .control
 let vnom = @vsup[dc]
 
-* CODES
-* Index k holds the signed value k - 7 for k < 8 (b3 = 0, magnitude 7 - k) and
-* k - 8 for k >= 8 (b3 = 1), so k runs from -7 through -0 and +0 to +7. The
-* current sunk from iout leaves vhold at its plus end, so it is -i(vhold).
-* Each current starts at 1 A, far beyond any solved code, so a code whose op
-* failed keeps it and the run fails below.
-let sunk = vector(16)*0 + 1
-let obus = vector(16)
-let dbus = vector(16)
-let index = 0
-while index < 16
-  let negative = index lt 8
-  let magnitude = negative*(7 - index) + (1 - negative)*(index - 8)
-  let level3 = (1 - negative)*vnom
-  let level2 = floor(magnitude/4)*vnom
-  let level1 = (floor(magnitude/2) % 2)*vnom
-  let level0 = (magnitude % 2)*vnom
-  alter vb3 dc = $&level3
-  alter vb2 dc = $&level2
-  alter vb1 dc = $&level1
-  alter vb0 dc = $&level0
-  op
-  let sunk[index] = -vhold#branch
-  let obus[index] = v(xdut.obus)
-  let dbus[index] = v(xdut.dbus)
-  destroy all
-  let index = index + 1
-end
+.include dac_codes.inc
 
 * FIGURES
 * Steps run from each signed value to the next. The -0/+0 pair (step 7) has
@@ -102,41 +75,7 @@ else
   echo "obus_p7_v = $&obus_p7_v"
   echo "dbus_p7_v = $&dbus_p7_v"
   echo "bus_gap_mv = $&bus_gap_mv"
-* TRANSFER
-* The current sunk from iout at each word b3..b0 in uA, which the loop model
-* takes as its divider (haultrim loopcheck --transfers).
-  let sunk_ua_0111 = sunk[0]*1e6
-  echo "sunk_ua_0111 = $&sunk_ua_0111"
-  let sunk_ua_0110 = sunk[1]*1e6
-  echo "sunk_ua_0110 = $&sunk_ua_0110"
-  let sunk_ua_0101 = sunk[2]*1e6
-  echo "sunk_ua_0101 = $&sunk_ua_0101"
-  let sunk_ua_0100 = sunk[3]*1e6
-  echo "sunk_ua_0100 = $&sunk_ua_0100"
-  let sunk_ua_0011 = sunk[4]*1e6
-  echo "sunk_ua_0011 = $&sunk_ua_0011"
-  let sunk_ua_0010 = sunk[5]*1e6
-  echo "sunk_ua_0010 = $&sunk_ua_0010"
-  let sunk_ua_0001 = sunk[6]*1e6
-  echo "sunk_ua_0001 = $&sunk_ua_0001"
-  let sunk_ua_0000 = sunk[7]*1e6
-  echo "sunk_ua_0000 = $&sunk_ua_0000"
-  let sunk_ua_1000 = sunk[8]*1e6
-  echo "sunk_ua_1000 = $&sunk_ua_1000"
-  let sunk_ua_1001 = sunk[9]*1e6
-  echo "sunk_ua_1001 = $&sunk_ua_1001"
-  let sunk_ua_1010 = sunk[10]*1e6
-  echo "sunk_ua_1010 = $&sunk_ua_1010"
-  let sunk_ua_1011 = sunk[11]*1e6
-  echo "sunk_ua_1011 = $&sunk_ua_1011"
-  let sunk_ua_1100 = sunk[12]*1e6
-  echo "sunk_ua_1100 = $&sunk_ua_1100"
-  let sunk_ua_1101 = sunk[13]*1e6
-  echo "sunk_ua_1101 = $&sunk_ua_1101"
-  let sunk_ua_1110 = sunk[14]*1e6
-  echo "sunk_ua_1110 = $&sunk_ua_1110"
-  let sunk_ua_1111 = sunk[15]*1e6
-  echo "sunk_ua_1111 = $&sunk_ua_1111"
+.include dac_transfer.inc
 end
 .endc
 .end

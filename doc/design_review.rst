@@ -307,3 +307,8 @@ Rows W2, W3, W4 and W7 of the third review, and the items of the divider sizing 
      - medium
      - The loop bench's absolute current tolerance is 0.1 pA in place of ngspice's 1 pA, a tighter tolerance; the run ends at 1111 with 0.216 LSB, other runs keep their figures and their time.
      - ``tests/test_loop_stops.py`` (the case as the thirteenth, and a planted copy with ngspice's tolerance that must stop there, which it does), and the loop rows of every SG13G2 run (``doc/loop.md``, Runs that stop).
+   * - Y12
+     - On SKY130, targets 0.01 steps past zero ended up to 1.032 LSB away.
+     - high
+     - Unit of four 9/1 um fingers, feed 0.96 of Iref: at most 0.976 LSB. Mismatch: out of reach.
+     - Rows of ``signoff/cross_sky130.toml``; ``tests/test_residual.py``.

@@ -127,6 +127,36 @@ def search(offset_lsb, transfer=None, comparator_offset_mv=0.0):
     return Search(words, vout_mv, decisions, word, len(words), abs(vout(word)) / STEP_V)
 
 
+# RESIDUAL OVER THE TRIM RANGE
+TARGET_STEP = 0.01  # steps between the targets of a sweep
+OVER_TOLERANCE_LSB = 1e-9
+
+
+def sweep_targets(step=TARGET_STEP, magnitude=MAGNITUDE):
+    """Targets from -magnitude to +magnitude steps, step apart, both ends included."""
+    count = round(2 * magnitude / step)
+    if count < 1 or not math.isclose(count * step, 2 * magnitude):
+        raise LoopError(f"a step of {step} does not divide the range of plus and minus {magnitude} steps")
+    return [-magnitude + index * step for index in range(count + 1)]
+
+
+def residual(transfer, comparator_offset_mv, targets=None):
+    """The model's search at every target of the trim range on one divider and trip point.
+
+    Returns the largest error_lsb, the target where it lies (the first of equal ones) and the percentage of
+    targets that end more than 1 LSB away. A target on an edge of ideal steps ends exactly 1 LSB away, which
+    the sum of the currents may miss by a few units of the last place, so only an error beyond
+    1 + OVER_TOLERANCE_LSB counts as over.
+    """
+    targets = sweep_targets() if targets is None else list(targets)
+    if not targets:
+        raise LoopError("no target to search")
+    errors = [search(target, transfer, comparator_offset_mv).error_lsb for target in targets]
+    worst = max(range(len(errors)), key=lambda index: errors[index])
+    return {"residual_worst_lsb": errors[worst], "residual_worst_target_lsb": targets[worst],
+            "residual_over_percent": 100.0 * sum(error > 1 + OVER_TOLERANCE_LSB for error in errors) / len(errors)}
+
+
 def outside_range(offset_lsb):
     """True when no word of the ideal divider can bring Vout back to the target."""
     return abs(offset_lsb) > MAGNITUDE

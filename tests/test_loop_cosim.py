@@ -213,13 +213,23 @@ def test_missing_or_garbled_error_fails_against_a_transfer(edit):
     assert loop.disagreements(result, figures, error_tolerance_lsb=loop.ERROR_TOLERANCE_LSB) != []
 
 
-EDGES = {(corner, target) for corner in ("tt", "ss", "ff") for target in (-6.05, -0.05, 0.05, 6.05)}
+# The SKY130 divider's average step is 0.96 of 25 mV, so its end and ripple targets sit at its own edges
+# (signoff/trim_sky130.toml, Edges of the search); the SG13G2 divider's steps are those of Iref/8.
+EDGE_TARGETS = {"signoff/trim_sky130.toml": ((-5.8, -0.05, 0.05, 5.8), 2.82),
+                "signoff/trim_sg13g2.toml": ((-6.05, -0.05, 0.05, 6.05), 2.95)}
 
 
-@pytest.mark.parametrize("config", ["signoff/trim_sky130.toml", "signoff/trim_sg13g2.toml"])
+# The edge and ripple checks below write folders of the SG13G2 configuration's targets.
+EDGE_CONFIG = "signoff/trim_sg13g2.toml"
+EDGES = {(corner, target) for corner in ("tt", "ss", "ff") for target in EDGE_TARGETS[EDGE_CONFIG][0]}
+
+
+@pytest.mark.parametrize("config", sorted(EDGE_TARGETS))
 def test_configurations_hold_the_edge_and_ripple_targets(config):
-    assert loop.locked_runs(config, "loop_edge") == EDGES
-    assert loop.locked_runs(config, "loop_ripple") == {(corner, 2.95) for corner in ("tt", "ss", "ff")}
+    edges, ripple = EDGE_TARGETS[config]
+    assert loop.locked_runs(config, "loop_edge") == {(corner, target) for corner in ("tt", "ss", "ff")
+                                                    for target in edges}
+    assert loop.locked_runs(config, "loop_ripple") == {(corner, ripple) for corner in ("tt", "ss", "ff")}
 
 
 def test_trip_point_past_the_margin_carries_the_search_one_word_on():
@@ -276,7 +286,7 @@ def write_edge_folders(folder, plus_one_ua, bench_plus_one_ua=None, corners=("tt
 
 
 def edge_check(folder):
-    return ["loopcheck", CONFIG, str(folder / "loop_edge"), "--bench", "loop_edge", "--transfers",
+    return ["loopcheck", EDGE_CONFIG, str(folder / "loop_edge"), "--bench", "loop_edge", "--transfers",
             str(folder / "dac"), "--trips", str(folder / "values.csv")]
 
 
@@ -352,7 +362,7 @@ def test_model_agrees_with_the_extracted_loop_outside_the_range(tmp_path):
 
 # THE RIPPLE RUNS
 # The model has no supply, so a ripple run agrees with it only where the ripple moves no decision.
-RIPPLE = [(corner, 2.95) for corner in ("tt", "ss", "ff")]
+RIPPLE = [(corner, EDGE_TARGETS[EDGE_CONFIG][1]) for corner in ("tt", "ss", "ff")]
 
 
 def write_ripple_folders(folder, words=None, suffix="_ripple_mv_50"):
@@ -367,7 +377,7 @@ def write_ripple_folders(folder, words=None, suffix="_ripple_mv_50"):
 
 
 def ripple_check(folder):
-    return ["loopcheck", CONFIG, str(folder / "loop_ripple"), "--bench", "loop_ripple", "--transfers",
+    return ["loopcheck", EDGE_CONFIG, str(folder / "loop_ripple"), "--bench", "loop_ripple", "--transfers",
             str(folder / "dac"), "--trips", str(folder / "values.csv")]
 
 

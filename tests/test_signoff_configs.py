@@ -31,15 +31,27 @@ def test_sourced_offset_row_has_the_systematic_offset_limits():
     assert (row["min"], row["max"], row["corners"]) == (locked["min"], locked["max"], locked["corners"])
 
 
-def test_crossing_configuration_adds_slow_cold_to_the_signoff_configuration():
+def test_crossing_configuration_adds_its_crossings_to_the_signoff_configuration():
     crossing = load("cross_sky130.toml")
     locked = [corner["name"] for corner in load("trim_sky130.limits.toml")["corner"]]
     assert crossing["include"] == "signoff/trim_sky130.toml"
-    assert [corner["name"] for corner in crossing["corner"]] == ["ss_cold"]
-    corner = crossing["corner"][0]
-    assert (corner["process"], corner["vdd"], corner["temp"]) == ("ss", 1.62, -40)
-    assert corner["name"] not in locked
-    assert set(crossing) == {"include", "name", "corner"}
+    corners = {corner["name"]: (corner["process"], corner["vdd"], corner["temp"]) for corner in crossing["corner"]}
+    assert corners == {"ss_cold": ("ss", 1.62, -40), "ff_hot": ("ff", 1.95, 125)}
+    assert not set(corners) & set(locked)
+    assert set(crossing) == {"include", "name", "corner", "spec", "bench"}
+
+
+# The rows that show the loop's residual just past the zero edge: both signs 0.01 steps past it at the locked
+# corners, 0.05 steps at the hot crossing, and every target over 40 mismatch samples.
+def test_crossing_configuration_holds_the_residual_rows():
+    rows = {row["name"]: row for row in load("cross_sky130.toml")["spec"]}
+    assert rows["loop_near_edge_error"]["at"] == {"offset_lsb": [-0.01, 0.01]}
+    assert rows["loop_near_edge_error"]["corners"] == ["tt", "ss", "ff"]
+    assert (rows["loop_edge_error_hot"]["at"], rows["loop_edge_error_hot"]["corners"]) == ({"offset_lsb": -0.05},
+                                                                                         ["ff_hot"])
+    residual = rows["loop_residual_mc"]
+    assert (residual["samples"], residual["max"], residual["corners"]) == (40, 1, ["tt", "ss", "ff"])
+    assert all(row["max"] == 1 for row in rows.values())
 
 
 # The capacitor-corner configurations are run by hand (doc/dac.md, Settling): each corner is a locked ss or ff

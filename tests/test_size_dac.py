@@ -158,7 +158,7 @@ JUST_INSIDE = {
     "damp_zero": {"damp_zero_v": 0.1001},
     "vcas": {"vcas_v": 0.1001},
     "dnl": {"dnl_95_of_samples_lsb": 0.2499},
-    "aspect": {"unit_aspect": 32.0},
+    "aspect": {"unit_aspect": 36.0},
     "area": {"gate_area_um2": 7999.0},
     "amp_saturation": {"amp_tail_margin_v": 0.0001, "amp_pair_margin_v": 0.0001},
     "amp_offset": {"amplifier_offset_sigma_mv": 4.999},
@@ -178,7 +178,7 @@ JUST_PAST = {
     "damp_zero": {"damp_zero_v": 0.0999},
     "vcas": {"vcas_v": 0.0999},
     "dnl": {"dnl_95_of_samples_lsb": 0.2501},
-    "aspect": {"unit_aspect": 31.99},
+    "aspect": {"unit_aspect": 35.99},
     "area": {"gate_area_um2": 8001.0},
     "amp_saturation": {"amp_tail_margin_v": -0.0001, "amp_pair_margin_v": 0.2},
     "amp_offset": {"amplifier_offset_sigma_mv": 5.001},
@@ -224,6 +224,18 @@ def test_a_figure_that_is_not_a_number_fails():
 def test_unknown_kit_has_no_least_aspect():
     with pytest.raises(SizeError, match="no least unit W/L"):
         dac.violations("nokit", {"unit_aspect": 40})
+
+
+# The SKY130 unit is at least 1 um long; a length just under it is no candidate, and SG13G2 keeps its shortest.
+def test_sky130_unit_candidates_start_at_the_least_length():
+    lengths = {unit.l for unit in dac.unit_candidates("sky130", 0.15)}
+    assert min(lengths) == 1.0 and 0.75 not in lengths
+    assert min(unit.l for unit in dac.unit_candidates("sg13g2", 0.13)) < 1.0
+
+
+def test_unknown_kit_has_no_least_unit_length():
+    with pytest.raises(SizeError, match="no least unit length"):
+        dac.least_unit_length("nokit")
 
 
 # PICKS IN BOTH ORDERS

@@ -82,10 +82,12 @@ SYSTEMATIC_DNL = 0.05   # LSB, systematic part of the DNL, reported and held on 
 AREA = 8000.0           # um2
 
 # KIT LIMITS
-# BSIM4 divides the SKY130 ladder with an error of 1 to 2 percent of a leg's current that the pseudo-voltage model
-# can't see, and the error falls as the unit widens (doc/dac.md). No SKY130 unit is narrower than the hand
-# sizing's W/L of 32, whose dac bench DNL is given in doc/sizing.md.
-LEAST_ASPECT = {"sky130": 32.0, "sg13g2": 0.0}
+# BSIM4 divides the SKY130 ladder with an error of 2 to 5 percent of a step that the pseudo-voltage model can't
+# see. At 0.5 um the LSB leg comes out heavy at every corner, and at 1 um the MSB leg comes out heavy at ff, the
+# more so the narrower the unit; of the units swept on the dac bench at ten corners, a W/L of 36 at 1 um left the
+# largest step nearest to the average (doc/dac.md, The ladder's division).
+LEAST_ASPECT = {"sky130": 36.0, "sg13g2": 0.0}
+LEAST_UNIT_LENGTH = {"sky130": 1.0, "sg13g2": 0.0}  # um
 
 # MONTE CARLO
 DRAWS = 20000
@@ -107,7 +109,7 @@ DEFAULTS = {
     "ref_copy_cas": ("n", 8.0, None, 8, 1),
     "ref_copy": ("n", 8.0, 2.0, 4, 1),
     "ref_p": ("p", 8.0, 2.0, 4, 1),
-    "ref_feed": ("p", 8.13, 2.0, 4, 1),
+    "ref_feed": ("p", 7.80, 2.0, 4, 1),  # 0.96 of Iref into n0 (doc/dac.md, The ladder's division)
     "ref_cap": ("p", 8.0, 4.0, 4, 1),
     "rep_source": ("p", 8.0, 2.0, 1, 1),
     "rep_dump": ("p", 10.0, None, 1, 1),
@@ -205,7 +207,7 @@ SWITCH_SCALES = (1, 2, 3, 4, 6, 8)  # fingers of the measured widths
 # SEARCH GRID
 # A unit of one area and W/L is drawn with the fewest fingers, each at most 16 um wide, the ladder row's height in
 # the hand sizing, so that the row's length follows the unit count rather than its fingers.
-UNIT_WIDTHS = (0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0, 12.0, 16.0)  # um, one finger
+UNIT_WIDTHS = (0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 9.0, 10.0, 12.0, 16.0)  # um, one finger
 UNIT_FINGERS = (1, 2, 4, 8, 16)
 UNIT_LONGEST = 4.0
 # fingers of at most 10 um, as in the hand sizing
@@ -1072,6 +1074,12 @@ def least_aspect(kit):
     return LEAST_ASPECT[kit]
 
 
+def least_unit_length(kit):
+    if kit not in LEAST_UNIT_LENGTH:
+        raise SizeError(f"no least unit length for kit {kit}; haultrim size dac knows {', '.join(LEAST_UNIT_LENGTH)}")
+    return LEAST_UNIT_LENGTH[kit]
+
+
 def violations(kit, figures, budget=Budget()):
     """Limits that one corner's figures miss, by name. figures needs only the keys of the limits it is held to."""
     checks = {
@@ -1110,6 +1118,7 @@ def violations(kit, figures, budget=Budget()):
 def unit_candidates(kit, shortest):
     entry = kits.get(kit)
     least, grid = rules(kit)
+    shortest = max(shortest, least_unit_length(kit))
     lengths = [length for length in entry.lengths if shortest - 1e-9 <= length <= UNIT_LONGEST]
     widths = sorted({max(snap(value, grid), least) for value in UNIT_WIDTHS})
     units = [record.Device("leg2_upper", "p", w, l, nf, 1)
@@ -1587,7 +1596,9 @@ def write_record(path, kit, devices, origin):
 LIMITS_OF_THE_MODEL = [
     "The ladder is exact in the pseudo-voltage model, so the nominal DNL comes from the mirror's gain at "
     "each code alone. "
-    "BSIM4 (SKY130) divides with an error of 1 to 2 percent of a leg's current that the model does not hold.",
+    "BSIM4 (SKY130) divides with an error that the model does not hold, 3 to 4 percent of a step with the sized unit.",
+    "The ladder is fed Iref, while the SKY130 copy of Iref (ref_feed) feeds it 0.96 of Iref, so the SKY130 step and "
+    "full scale lie 4 percent over the bench's.",
     "The mirror's gain error at low current comes from the tables' gds at VDS = VDD/2, scaled by length beyond 4 um.",
     "vcas and vmar are solved from the bias devices with their bulks at vdd, while the replicas' bulk is vddf, "
     "some 0.1 V lower at ss with the amplifier's current through filter_res.",

@@ -42,21 +42,21 @@ xmbn out qb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 
 * ht_dac (sky130), written by haultrim.netlist from sizing/sky130/ht_dac.toml; do not edit
 .subckt ht_dac vdd vss b3 b2 b1 b0 iref iout
-xmu2 m2 vss n0 vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
-xmo2 obus b2x m2 vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
-xmd2 dbus b2y m2 vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
-xms1 n1 vss n0 vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
-xmu1 m1 vss n1 vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
-xmo1 obus b1x m1 vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
-xmd1 dbus b1y m1 vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
-xms0 n2 vss n1 vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
-xmu0 m0 vss n2 vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
-xmo0 obus b0x m0 vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
-xmd0 dbus b0y m0 vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
-xmut mt vss n2 vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
-xmlt dbus vss mt vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
-xmxl_0 vddf vddf vddf vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
-xmxl_1 vddf vddf vddf vddf sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2
+xmu2 m2 vss n0 vddf sky130_fd_pr__pfet_01v8 W=36 L=1 nf=4
+xmo2 obus b2x m2 vddf sky130_fd_pr__pfet_01v8 W=36 L=1 nf=4
+xmd2 dbus b2y m2 vddf sky130_fd_pr__pfet_01v8 W=36 L=1 nf=4
+xms1 n1 vss n0 vddf sky130_fd_pr__pfet_01v8 W=36 L=1 nf=4
+xmu1 m1 vss n1 vddf sky130_fd_pr__pfet_01v8 W=36 L=1 nf=4
+xmo1 obus b1x m1 vddf sky130_fd_pr__pfet_01v8 W=36 L=1 nf=4
+xmd1 dbus b1y m1 vddf sky130_fd_pr__pfet_01v8 W=36 L=1 nf=4
+xms0 n2 vss n1 vddf sky130_fd_pr__pfet_01v8 W=36 L=1 nf=4
+xmu0 m0 vss n2 vddf sky130_fd_pr__pfet_01v8 W=36 L=1 nf=4
+xmo0 obus b0x m0 vddf sky130_fd_pr__pfet_01v8 W=36 L=1 nf=4
+xmd0 dbus b0y m0 vddf sky130_fd_pr__pfet_01v8 W=36 L=1 nf=4
+xmut mt vss n2 vddf sky130_fd_pr__pfet_01v8 W=36 L=1 nf=4
+xmlt dbus vss mt vddf sky130_fd_pr__pfet_01v8 W=36 L=1 nf=4
+xmxl_0 vddf vddf vddf vddf sky130_fd_pr__pfet_01v8 W=36 L=1 nf=4
+xmxl_1 vddf vddf vddf vddf sky130_fd_pr__pfet_01v8 W=36 L=1 nf=4
 xmco ocas vcas obus vddf sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=4
 xmcd vss damp dbus vddf sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=16
 xmai1 aload dbus atail vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=4
@@ -72,7 +72,7 @@ xmri rin rin vss vss sky130_fd_pr__nfet_01v8 W=32 L=2 nf=4
 xmrnc vbp iref rcopy vss sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=8
 xmrn rcopy rin vss vss sky130_fd_pr__nfet_01v8 W=32 L=2 nf=4
 xmrp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=4
-xmrs n0 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=32.52 L=2 nf=4
+xmrs n0 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=31.2 L=2 nf=4
 xmrk vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=4 nf=4
 xmvs vrep vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1
 xmvd vss vmar vrep vddf sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=2

@@ -34,15 +34,23 @@ SG13G2 at ss (1.08 V, 125 C) sets the headroom. iout sits at 0.54 V, the sg13_lv
 - The amplifier's offset moves dbus away from obus in every mismatch sample. The plan's DNL budget leaves it about 5 mV a sigma, and `haultrim size dac` takes the pair and load of least gate area within that and in saturation at every corner (doc/sizing.md, Divider sizing): 4.4 to 4.5 mV on SKY130 and 4.2 to 4.3 mV on SG13G2 in the model. The ladder's DNL hardly moves with it: on the SKY130 schematic with the default table's amplifier, a source of 5 mV in series with the amplifier's dbus input moved the DNL by at most 0.006 LSB at any corner. The earlier amplifier of the default table (an 8/4 um pair and a load of two fingers of 8/2 um, 1.1 to 1.7 mV) had about ten times the gate area of the sized pair and load on SKY130 (128 against 12 um2) for an offset that the DNL did not need. In the sign-off run's 40 samples a corner dbus - obus at code -1 spread with a sigma of 3.41 to 3.51 mV on the extracted SKY130 cell and 5.12 to 5.17 mV on the SG13G2 schematic (Results below).
 - The earlier amplifier's second stage, four fingers of 8/2 um, put its large gate at afirst, and the loop from damp through the dump device, the dump bus and the amplifier back to damp had a phase margin of only 19 to 24 degrees on SKY130 and 19 to 29 degrees on SG13G2 in ac runs of the loop at tt (doc/sizing.md, The bus amplifier); the settle row was met because the ringing died out within the 450 ns. The sizer now holds the model's margin to 45 degrees with the capacitor at its low corner, which takes a second stage with a small gate at afirst (four fingers of 2/1 um on SKY130 and of 2/0.5 um on SG13G2, at the load's current density) and a larger plate: the sized amplifiers' margin is 60 to 74 degrees on SKY130 and 67 to 76 degrees on SG13G2 at tt, ss and ff in the ac runs, and the error 450 ns after a word change fell from 0.027 to 0.032 LSB to 0.0016 to 0.0093 LSB on the extracted SKY130 cell.
 - The mirror is long so that its gain depends little on the difference between its diode's VDS and the output's VDS at VDD/2. `haultrim size dac` chooses it (two units of 8/8 um on SKY130 and of 6/10 um on SG13G2, against the hand sizing's 4/10 um), with the time that one step's current takes to charge its gates held to 225 ns (doc/sizing.md, Search).
-- The SG13G2 ladder (PSP model) divides exactly once the buses are equal, within 0.1 percent. The SKY130 ladder (BSIM4 model) shows an error of 1 to 2 percent of a leg's current that depends on the unit's W/L, its length and the corner, so the sizer holds the SKY130 unit's W/L to at least 32.
-- The ladder unit, the sign mirror, the sign switches and both bus devices with their replicas are the output of `haultrim size dac` (doc/sizing.md, Sizes). The SKY130 unit is two fingers of 16/0.5 um (W/L 64, 16 um2 of gate), the least whose 95th percentile of the worst DNL of 120 samples lies within 0.25 LSB (0.240). The hand sizing before it used two fingers of 16/1 um (W/L 32, 32 um2), chosen after the earlier four fingers of 4/0.5 um met dnl_mc in the locked draw (0.224 LSB) but not in a second one (0.2587 LSB, draw 5813). The BSIM4 ladder's own division error grows with W/L: without mismatch the sized cell's DNL is 0.080, 0.086 and 0.039 LSB at tt, ss and ff against 0.030, 0.050 and 0.046 LSB with the hand sizing (Results). Three other units were tried by hand on the SKY130 schematic without mismatch (scratch copies of the dac deck): W/L 64 (two fingers of 32/1 um) gave a DNL of 0.10 LSB at tt with an MSB step of 0.90, W/L 32 at L = 2 um gave what the 16/1 unit gives within 0.3 percent of a step, and W/L 128 at L = 0.5 um gave 0.081 LSB at tt.
+- The SG13G2 ladder (PSP model) divides exactly once the buses are equal, within 0.1 percent. The SKY130 ladder (BSIM4 model) does not (The ladder's division, below).
+- The ladder unit, the sign mirror, the sign switches and both bus devices with their replicas are the output of `haultrim size dac` (doc/sizing.md, Sizes). The SKY130 unit is four fingers of 9/1 um (W/L 36, 36 um2 of gate), the least area at the kit limits that the sizer holds on SKY130, a length of at least 1 um and a W/L of at least 36; its 95th percentile of the worst DNL of 120 samples is 0.138 LSB in the model.
+
+### The ladder's division
+
+The search stops at the first word past the target, so a target a little past a step edge is left one real step away (doc/loop.md, Edges of the search), and every step that the search meets must stay under 1 LSB of 25 mV, with room for the comparator's trip point. Two parts of the divider set the longest step: the SKY130 ladder's own division error, and the gain of the whole transfer, which the ladder's copy of Iref sets.
+
+The SKY130 ladder divides with an error that the pseudo-voltage model can't see, and whose sign depends on the unit's length and W/L. At 0.5 um the LSB leg comes out heavy at every corner (the b0 steps 3.5 percent long at tt with two fingers of 16/0.5 um); at 1 um and a W/L of 32 the MSB leg comes out heavy at ff (the step into magnitude 4 is 1.05 of the average step), the more so the narrower or longer the unit. A sweep of 32 units on the dac bench without mismatch (scratch copies of the record, `signoff sim` on the schematic), at tt, ss and ff and at seven crossings of the specification's supply, temperature and process ranges (sf and fs among them), with W/L from 16 to 183 and L from 0.35 to 2 um, left the longest step at 1.035 of the average at best, with W/L of 36 to 43 at 0.75 and 1 um; no unit held every corner under 1.03. The sizer takes the least of those, four fingers of 9/1 um, whose longest step is 1.032, 1.034 and 1.033 of the average at tt, ss and ff on the schematic.
+
+The PMOS copy of Iref into n0 (ref_feed) sets the gain. Its fingers are 7.80 um wide against the PMOS diode's 8, which puts the average step at 2.39 to 2.41 uA on the extracted cell, 0.96 of Iref/8, so that the longest step stays under 25 mV at tt, ss and ff: 0.990, 0.991 and 0.989 LSB in the loop model on the extracted cell's transfer. The gain can't fall further, because the full-scale rows end at 0.95 of 17.5 uA and the extracted cell's least full scale, 16.754 uA at ss, is 0.8 percent over that. The sign mirror adds about 1 percent to the +0 to +1 step at 2.5 uA over the other positive steps, its gain at low current with its diode's drain under the output's VDD/2, and at 125 C and 1.95 V the mirror's gain and the copy's both rise, so the +0 to +1 step reaches 1.006 LSB at ff and 1.005 at ss there (the loop's residual, below, and `signoff/pending`).
 
 ## Bias from Iref
 
 Design review W3 found both bias branches to be long PMOS with their gates at vss, so vcas ran from 0.067 to 0.164 V on SKY130 over corners and crossings, the amplifier's half-tail from 0.41 to 1.21 uA, and damp fell under the sizer's 0.1 V floor at slow and cold. The plan derives the bias from iref.
 
-- **A copy of Iref.** A device that copies the ladder's input current would take its share of Iref, which then leaves the divider. So iref ends in an NMOS diode (ref_in) under a second diode (ref_in_cas), and every bias current is a copy of it. A copy (ref_copy) under a cascode whose gate is the pin (ref_copy_cas) feeds a PMOS diode (ref_p, node vbp), and a PMOS copy of that (ref_feed) sources Iref into the ladder's top node n0. The pin stands at 1.22 to 1.33 V on SKY130 (1.62 to 1.95 V supply) and 0.61 to 0.63 V on SG13G2, which leaves the reference 0.40 V or more.
-- **Why the cascode.** SG13G2's thin-oxide NMOS copies work in weak inversion here, where the drain pulls the current up through DIBL: a copy at 0.6 V carried 21.7 uA against the diode's 20 uA at 0.29 V (one ngspice operating point, tt, 8 fingers of 8/8 um), and the ladder's current came out 8 to 16 percent high at tt and ff. The upper diode puts the copy's drain at the diode's own voltage, and the copy then carries 20.00 to 20.06 uA on SG13G2. On SKY130 the PMOS diode's gate stands as low as 0.44 V at ss, under the NMOS diode's 0.61 V, so the SKY130 cascode is wide and short and works as a switch, and the copy follows vbp: the feed came out 1.6 percent low at every corner, and ref_feed is 8.13 um a finger against ref_p's 8, which brings it to 19.93 to 19.98 uA.
+- **A copy of Iref.** A device that copies the ladder's input current would take its share of Iref, which then leaves the divider. So iref ends in an NMOS diode (ref_in) under a second diode (ref_in_cas), and every bias current is a copy of it. A copy (ref_copy) under a cascode whose gate is the pin (ref_copy_cas) feeds a PMOS diode (ref_p, node vbp), and a PMOS copy of that (ref_feed) sources the ladder's current into its top node n0: Iref on SG13G2, and 0.96 of Iref on SKY130 (The ladder's division, above). The pin stands at 1.22 to 1.33 V on SKY130 (1.62 to 1.95 V supply) and 0.61 to 0.63 V on SG13G2, which leaves the reference 0.40 V or more.
+- **Why the cascode.** SG13G2's thin-oxide NMOS copies work in weak inversion here, where the drain pulls the current up through DIBL: a copy at 0.6 V carried 21.7 uA against the diode's 20 uA at 0.29 V (one ngspice operating point, tt, 8 fingers of 8/8 um), and the ladder's current came out 8 to 16 percent high at tt and ff. The upper diode puts the copy's drain at the diode's own voltage, and the copy then carries 20.00 to 20.06 uA on SG13G2. On SKY130 the PMOS diode's gate stands as low as 0.44 V at ss, under the NMOS diode's 0.61 V, so the SKY130 cascode is wide and short and works as a switch, and the copy follows vbp: with fingers of equal width the feed came out 1.6 percent low at every corner, and ref_feed's fingers of 7.80 um against ref_p's 8 include that shortfall.
 - **vcas from a replica.** A PMOS copy (rep_source, 5 uA) feeds vrep, which a replica of the dump device (rep_dump, fingers of cg_dump in the ratio of the 2.5 uA it carries, rep_source's 5 uA less rep_sink's 2.5 uA, to 17.5 uA: two for the sixteen of cg_dump on both kits) with its gate at vmar holds at the level where the dump device carries 17.5 uA; a diode-connected replica of the output device (rep_out, the size of cg_out) carries rep_sink's 2.5 uA from vrep to vcas. At codes -1 and +1 the output device carries 2.5 uA and the dump device 17.5 uA, as the replicas do, so the output bus stands at vrep and damp near vmar there, at every corner.
 - **The margin.** vmar is rin less the gate voltage of a wide NMOS follower (margin_follower, 8 fingers of 4/1 um) at a copy of Iref (margin_sink). The follower sits below its threshold, so vmar is the reference diode's overdrive plus a few thermal voltages, which is what the amplifier's sink, a copy at the reference's density, needs to stay in saturation.
 - **The amplifier.** Its tail (2.5 uA) and sink (5 uA on SKY130, 2 fingers of the unit on SG13G2) are copies of Iref, so the amplifier's speed no longer follows the long PMOS of the earlier bias.
@@ -69,33 +77,33 @@ The SKY130 layout is drawn by `haultrim/layout/` from Magic's device generators,
 - **Sign mirror.** The two units of mirror_in and of mirror_out are placed in ABBA order between the two units of mirror_dummy, in equal slots, with the right half mirrored.
 - **Amplifier input pair.** Its two devices are placed side by side with a dummy at each end, the second one mirrored.
 
-Every port is labelled on metal2 in the top cell. The inner nets are labelled too, so that the dac bench can probe obus and dbus on the extracted netlist. The bounding box is 74.9 by 175.0 um, 13115 um2, over the design budget of 8000 um2 for the divider and sign circuit, and ht_trim's is 22552 um2, over the stretch row area's 15000 um2 (`signoff run signoff/trim_sky130.toml` on the tree of the change that sized the bus amplifier). The sized amplifier's input and second stage are smaller than the default table's, but its Miller capacitor, 15 by 10 um, is drawn beside the PMOS logic row and widens the cell by 10 um; a 12 by 12 um plate there made the row so tall that its PMOS lay more than 15 um from an N-tap (LU.3), so the sizer widens the plate at 10 um of height (doc/sizing.md, Search). With the default table's amplifier the cell was 12144 um2 and ht_trim 22227 um2, and with the hand sizing 13330 and 23198 um2. Both misses stand in `signoff/pending` as `haultrim:area`. The extracted netlist's 527 capacitors add up to 1738 fF. `haultrim guardring build/layout/sky130/ht_dac.gds --cell ht_dac` finds all 169 gates inside the ring. The earlier cell was 7367 um2 with the bias from vdd and 8556 um2 with the filtered rail.
+Every port is labelled on metal2 in the top cell. The inner nets are labelled too, so that the dac bench can probe obus and dbus on the extracted netlist. The bounding box is 97.4 by 167.9 um, 16356 um2, over the design budget of 8000 um2 for the divider and sign circuit, and ht_trim's is 25407 um2, over the stretch row area's 15000 um2 (`signoff run signoff/trim_sky130.toml` on the tree of the change that set the ladder unit for the loop's residual). The ladder unit of four fingers of 9/1 um sets the cell's width. The Miller capacitor, 15 by 10 um, is drawn beside the PMOS logic row; a 12 by 12 um plate there made the row so tall that its PMOS lay more than 15 um from an N-tap (LU.3), so the sizer widens the plate at 10 um of height (doc/sizing.md, Search). Both misses stand in `signoff/pending` as `haultrim:area`. The extracted netlist's 529 capacitors add up to 1939 fF. `haultrim guardring build/layout/sky130/ht_dac.gds --cell ht_dac` finds all 199 gates inside the ring.
 
 ## Results
 
-The SKY130 figures come from `signoff run signoff/trim_sky130.toml` on the extracted netlist (capacitance only), and the SG13G2 figures from `signoff run signoff/trim_sg13g2.toml` on the schematic, both on the tree of the change that sized the bus amplifier (doc/sizing.md, Divider sizing), pinned to four and two cores. drc, lvs and pex passed on the SKY130 layout in the same run, the faults check caught all five planted faults on both kits, trim_sky130 ended SIGNOFF PASS and trim_sg13g2 SIGNOFF OPEN with every failure on the pending list. The mismatch rows give the worst of 40 samples at each corner. CI's sign-off runs of commit 45d71ea (`.ci/run` on a fresh clone) gave the same SKY130 dnl_mc, bus_match and settle figures to the printed digits.
+The SKY130 figures come from `signoff run signoff/trim_sky130.toml` on the extracted netlist (capacitance only), on the tree of the change that set the ladder unit and the feed for the loop's residual (The ladder's division), pinned to four cores; drc, lvs and pex passed, and the faults check caught all five planted faults. The SG13G2 figures come from `signoff run signoff/trim_sg13g2.toml` on the schematic, on the tree of the change that sized the bus amplifier (doc/sizing.md, Divider sizing), whose SG13G2 records and netlists are the present ones; it ended SIGNOFF OPEN with every failure on the pending list. The mismatch rows give the worst of 40 samples at each corner.
 
 | Row | Limit | SKY130 tt | ss | ff | SG13G2 tt | ss | ff |
 |---|---|---|---|---|---|---|---|
-| dnl (LSB) | at most 0.25 | 0.080 | 0.086 | 0.039 | 0.087 | 0.064 | 0.107 |
-| dnl_mc (LSB) | at most 0.25 | 0.205 | 0.196 | 0.173 | 0.118 | 0.095 | 0.139 |
-| monotonic (LSB) | at least 0 | 0.920 | 0.914 | 0.961 | 0.981 | 0.978 | 0.980 |
-| monotonic_mc (LSB) | at least 0 | 0.795 | 0.804 | 0.832 | 0.907 | 0.912 | 0.863 |
-| step (uA) | 2.375 to 2.625 | 2.490 | 2.497 | 2.496 | 2.513 | 2.467 | 2.560 |
-| fullscale_pos (uA) | 16.625 to 18.375 | 17.44 | 17.48 | 17.52 | 17.74 | 17.30 | 18.22 |
-| fullscale_neg (uA) | 16.625 to 18.375 | 17.42 | 17.48 | 17.43 | 17.45 | 17.24 | 17.61 |
-| bus_match (mV) | at most 5 | 0.58 | 0.90 | 0.40 | 0.25 | 0.40 | 0.15 |
-| settle (LSB) | at most 0.1 | 0.0042 | 0.0093 | 0.0016 | 0.0043 | 0.0085 | 0.0034 |
+| dnl (LSB) | at most 0.25 | 0.037 | 0.048 | 0.033 | 0.087 | 0.064 | 0.107 |
+| dnl_mc (LSB) | at most 0.25 | 0.079 | 0.092 | 0.150 | 0.118 | 0.095 | 0.139 |
+| monotonic (LSB) | at least 0 | 0.963 | 0.952 | 0.973 | 0.981 | 0.978 | 0.980 |
+| monotonic_mc (LSB) | at least 0 | 0.927 | 0.908 | 0.930 | 0.907 | 0.912 | 0.863 |
+| step (uA) | 2.375 to 2.625 | 2.397 | 2.394 | 2.407 | 2.513 | 2.467 | 2.560 |
+| fullscale_pos (uA) | 16.625 to 18.375 | 16.80 | 16.76 | 16.89 | 17.74 | 17.30 | 18.22 |
+| fullscale_neg (uA) | 16.625 to 18.375 | 16.76 | 16.75 | 16.81 | 17.45 | 17.24 | 17.61 |
+| bus_match (mV) | at most 5 | 0.57 | 0.89 | 0.40 | 0.25 | 0.40 | 0.15 |
+| settle (LSB) | at most 0.1 | 0.0052 | 0.0107 | 0.0022 | 0.0043 | 0.0085 | 0.0034 |
 
-The worst dnl_mc sample is SKY130 sample 21 at tt, 0.205 LSB, a margin of 0.045 LSB. With the default table's amplifier (1.6 mV of offset against 4.4 mV now) the same rows gave dnl_mc 0.227, 0.207 and 0.200 LSB, bus_match 0.30, 0.46 and 0.21 mV and settle 0.027, 0.032 and 0.029 LSB on SKY130, and dnl_mc 0.115, 0.084 and 0.141 LSB, bus_match 1.04, 1.91 and 0.65 mV and settle 0.007, 0.011 and 0.006 LSB on SG13G2: the offset that the sized amplifier adds does not show in the DNL, whose spread the ladder's units set, and the phase margin of 60 degrees or more (Design choices) settles the bus in a fraction of the time. The stretch row supply_current gave 54.0 to 55.4 uA on SKY130 and 53.7 to 55.9 uA on SG13G2 in the same runs: the reference diode's copy into the PMOS diode and the PMOS copy into the ladder each carry 20 uA, the replica chain 5 uA, the margin 2.5 uA and the amplifier 7.5 uA.
+The worst dnl_mc sample is SKY130 sample 24 at ff, 0.150 LSB, a margin of 0.100 LSB. The stretch row supply_current gave 53.3 to 54.7 uA on SKY130 and 53.7 to 55.9 uA on SG13G2 in the same runs: the reference diode's copy into the PMOS diode and the PMOS copy into the ladder each carry about 20 uA (19.2 uA into the SKY130 ladder), the replica chain 5 uA, the margin 2.5 uA and the amplifier 7.5 uA.
 
-- **Step and full scale.** By hand the step is Iref/8 = 2.5 uA and full scale 7 Iref/8 = 17.5 uA. Every step and full-scale figure above lies within 4.1 percent of that, and `tests/test_dac_bench.py` holds the SG13G2 schematic at tt to it within 3 percent. The ladder's current is a PMOS copy of Iref, and the largest departures are SG13G2's: at ss the copy falls as n0 rises with the code, because the PMOS copy has only 0.2 to 0.3 V across it at 1.08 V, and at ff it carries about 20.1 uA and the sign mirror's gain adds 3.5 percent to the positive full scale, which reaches 18.21 uA against the row's 18.375 uA.
+- **Step and full scale.** By hand the step is Iref/8 = 2.5 uA and full scale 7 Iref/8 = 17.5 uA, and on SKY130, whose ladder is fed 0.96 of Iref (The ladder's division), 2.40 and 16.8 uA. Every step and full-scale figure above lies within 4.1 percent of those, and `tests/test_dac_bench.py` holds the SG13G2 schematic at tt to it within 3 percent. The ladder's current is a PMOS copy of Iref, and the largest departures are SG13G2's: at ss the copy falls as n0 rises with the code, because the PMOS copy has only 0.2 to 0.3 V across it at 1.08 V, and at ff it carries about 20.1 uA and the sign mirror's gain adds 3.5 percent to the positive full scale, which reaches 18.21 uA against the row's 18.375 uA.
 - **Bus terminals (R7).** The bench prints both terminals at codes -7, -1, +1 and +7, and bus_match is the largest difference among them.
-- **DNL with mismatch.** The worst of the 120 SKY130 samples lies at 0.205 LSB, within 0.045 LSB of the limit. The sizer's median worst of 40 lies within 0.64 to 1.02 of the bench's worst of 40 on SKY130 and 0.59 to 0.86 on SG13G2 (doc/sizing.md, Sizes).
-- **A second draw.** The draw of the fourth review, `signoff sim signoff/trim_sky130.toml dac --corner ff --seed 5813 -j 4`, on the extracted cell of the sized record with the sized amplifier gives a worst sample of 0.175 LSB (sample 58130037), and the row is met; with the default table's amplifier it gave 0.159 LSB (sample 58130010). With the hand sizing it gave a worst sample of 0.128 LSB (sample 58130037). On the earlier cell (commit a38410e) it gave one sample over the limit: 0.2587 LSB at sample 58130020, the MSB transition 1.253 LSB from magnitude 3 to 4 on both signs against 1.066 and 1.071 LSB without mismatch, so the MSB leg's units carried it and the amplifier played no part (the same deck with an ideal amplifier gave 0.2590 LSB). CI does not run the draw, because a random draw is a score and not a gate.
-- **Bus gap and full scale with mismatch.** These rows hold the cell without mismatch. Under mismatch the amplifier's offset leaves the buses up to 10.0 mV apart at code -1 on SKY130 and 14.0 mV on SG13G2 over the 120 samples of each (3.95 and 4.25 mV with the default table's amplifier); the plan's DNL budget allows the amplifier about 5 mV a sigma (doc/sizing.md, Limits), and dnl_mc holds the result. Full scale stays between 16.74 and 18.34 uA on SKY130 and between 16.99 and 18.51 uA on SG13G2 in every sample; the one SG13G2 sample over 18.375 uA lies at ff, where the nominal cell gives 18.22 uA.
+- **DNL with mismatch.** The worst of the 120 SKY130 samples lies at 0.150 LSB, within 0.100 LSB of the limit. The sizer's median worst of 40 lies within 0.67 to 1.06 of the bench's worst of 40 on SKY130 and 0.59 to 0.86 on SG13G2 (doc/sizing.md, Sizes).
+- **A second draw.** The draw of the fourth review, `signoff sim signoff/trim_sky130.toml dac --corner ff --seed 5813 -j 4`, on the extracted cell gives a worst sample of 0.139 LSB (sample 58130027), and the row is met. CI does not run the draw, because a random draw is a score and not a gate.
+- **Bus gap and full scale with mismatch.** These rows hold the cell without mismatch. Under mismatch the amplifier's offset leaves the buses up to 9.0 mV apart at code -1 on SKY130 and 14.0 mV on SG13G2 over the 120 samples of each; the plan's DNL budget allows the amplifier about 5 mV a sigma (doc/sizing.md, Limits), and dnl_mc holds the result. Full scale spreads from 16.20 to 17.62 uA on SKY130 over the 120 samples and from 16.99 to 18.51 uA on SG13G2. The SKY130 feed at 0.96 of Iref leaves the nominal full scale 0.8 percent over the row's 16.625 uA, so 6 of the 40 samples at each corner fall under it with mismatch (16.20 uA at worst, ff, and 16.22 uA in the draw of seed 5813); the full-scale rows hold the nominal cell, and the spread is the copy's and the ladder's mismatch. The one SG13G2 sample over 18.375 uA lies at ff, where the nominal cell gives 18.22 uA.
 - **Wire resistance.** With ht_dac added to the resistance configuration, `signoff sim signoff/trim_sky130_rc.toml dac --corner tt,ss,ff` on the same layout gave a DNL of 0.027, 0.032 and 0.075 LSB with wire resistance extracted, against 0.025, 0.030 and 0.071 LSB with capacitance only. The 16 operating points of one corner took 5 to 10 minutes on one core, and in a CI run the configuration's stage grew from 197 to 510 s, so ht_dac is not part of the resistance configuration, and this check is a single run that is not repeated in CI.
-- **Faults.** half_2m_width, sign_mirror_size and small_miller_cap were caught in both runs. The patch of half_2m_width on SKY130 was written again for the sized unit (16 to 8 um a finger), and the others still apply to the sized records.
+- **Faults.** half_2m_width, sign_mirror_size and small_miller_cap were caught in both runs. The patch of half_2m_width on SKY130 halves the sized unit's upper MSB unit (9 to 4.5 um a finger), and the others apply to the sized records.
 
 ## Settling
 
@@ -168,7 +176,7 @@ On the extracted SKY130 cell the sign-off run ends the ripple case at 0011 at tt
 
 ## Slow and cold
 
-The sized record at the SKY130 crossing, `signoff sim signoff/cross_sky130.toml dac --corner ss_cold --samples 40 -j 2` on the extracted cell of the change that sized the bus amplifier: step 2.277 uA, full scale 15.94 uA, 110.2 mV between the buses and a DNL of 0.088 LSB without mismatch, and dnl_mc 0.214 LSB and monotonic_mc 0.856 LSB over the 40 samples, so step, full scale and bus_match miss there as they did with the default table's amplifier (2.276 uA, 15.93 uA, 117.9 mV, 0.089 LSB) and the hand sizing. An earlier amplifier of that change, whose second stage worked at four times its load's current density, sent nearly all of Iref to the output there (DNL 5.97 LSB, doc/sizing.md, Search). The rest of this section, the table included, was measured on the hand sizing, and its SG13G2 figures and the ff_hot_low crossing were not run again on the sized records.
+The sized record at the SKY130 crossing, `signoff sim signoff/cross_sky130.toml dac --corner ss_cold --samples 40 -j 4` on the extracted cell of the change that set the ladder unit for the loop's residual: step 2.260 uA, full scale 15.82 uA, 110.3 mV between the buses and a DNL of 0.028 LSB without mismatch, and dnl_mc 0.139 LSB and monotonic_mc 0.927 LSB over the 40 samples, so step, full scale and bus_match miss there as they did with the default table's amplifier (2.276 uA, 15.93 uA, 117.9 mV, 0.089 LSB) and the hand sizing; the feed at 0.96 of Iref takes the step and full scale lower. An earlier amplifier of that change, whose second stage worked at four times its load's current density, sent nearly all of Iref to the output there (DNL 5.97 LSB, doc/sizing.md, Search). The rest of this section, the table included, was measured on the hand sizing, and its SG13G2 figures and the ff_hot_low crossing were not run again on the sized records.
 
 Design review W2 found that at SKY130 ss, -40 C and 1.62 V the sign gates lifted obus to 1.17 to 1.19 V and left the amplifier's NMOS input pair 25 to 30 mV of VDS, and asked that every device of the sign switches and the amplifier stay in saturation at both crossings of the plan. This is not met. A scratch configuration with the two crossings (ss_cold: ss, 1.62 V, -40 C; ff_hot_low: ff, 1.62 V, 125 C; SG13G2 at 1.08 V) ran the dac bench without mismatch on both schematics, and `signoff sim signoff/cross_sky130.toml dac --corner ss_cold --samples 40 -j 2` ran the extracted SKY130 cell with mismatch, both on the tree of this change:
 

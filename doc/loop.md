@@ -122,50 +122,22 @@ The search stops at the first word whose decision finds Vout past the target, so
 
 At t = plus or minus 0.05 the first decision sees only 1.25 mV, and a decision error beyond that loads the wrong sign. The search then stops at the first word of that sign with r = 1.05 plus that step's error.
 
-The rows loop_edge_error (targets -6.05, -0.05, 0.05 and 6.05 steps, the first kind) and loop_edge_ripple (2.95 steps, the second kind, with 50 mV of square ripple that steps VDD down at each rising clock edge) run the loop bench (`benches/loop.sp`, parameter ripple_mv) at tt, ss and ff of both kits. Figures from `signoff run signoff/trim_sky130.toml` and `signoff run signoff/trim_sg13g2.toml` on the tree of this change, pinned to two cores each, on the extracted SKY130 ht_trim and the SG13G2 schematic, with the divider's filtered rail, the comparator's keepers and the bench's Gear method and shunt (see Runs that stop above). The ripple row's figures before the filtered rail, from the CI run of commit 3e43bc8, are in the last line:
+The rows loop_edge_error (targets just past an edge, the first kind: -6.05, -0.05, 0.05 and 6.05 steps on SG13G2 and -5.8, -0.05, 0.05 and 5.8 on SKY130) and loop_edge_ripple (2.95 steps on SG13G2 and 2.82 on SKY130, short of an edge, with 50 mV of square ripple that steps VDD down at each rising clock edge) run the loop bench (`benches/loop.sp`, parameter ripple_mv) at tt, ss and ff of both kits. The SKY130 figures come from `signoff run signoff/trim_sky130.toml` on the extracted ht_trim of the change that set the ladder unit and the feed for the residual (doc/dac.md, The ladder's division), the SG13G2 figures from CI's sign-off run of commit 45d71ea on the schematic, whose SG13G2 netlists are the present ones:
 
-| Target (steps) | SKY130 word | SKY130 error_lsb tt / ss / ff | SG13G2 word | SG13G2 error_lsb tt / ss / ff |
-|---|---|---|---|---|
-| -6.05 | 1111, 1110 at ff | 0.943 / 0.932 / 0.031 | 1111 at ss, 1110 at tt and ff | 0.001 / 0.897 / 0.096 |
-| -0.05 | 1001 | 0.955 / 0.963 / 0.943 | 1001 | 1.018 / 1.002 / 1.045 |
-| 0.05 | 0001 | 0.958 / 0.968 / 0.943 | 0001 | 0.954 / 0.952 / 0.955 |
-| 6.05 | 0111 | 0.947 / 0.961 / 0.960 | 0111 | 0.953 / 0.949 / 0.954 |
-| 2.95 with ripple | 0100 | 1.058 / 1.058 / 1.091 | 0011 | 0.055 / 0.053 / 0.056 |
-| 2.95 with ripple, commit 3e43bc8 | 0100 | 1.058 / 1.057 / 1.091 | 0100 | 1.052 / 1.048 / 1.053 |
+| Target (steps), SKY130 / SG13G2 | SKY130 word | SKY130 error_lsb tt / ss / ff | SG13G2 error_lsb tt / ss / ff |
+|---|---|---|---|
+| -5.8 / -6.05 | 1111 | 0.911 / 0.895 / 0.947 | 0.051 / 0.866 / 0.222 |
+| -0.05 | 1001 | 0.934 / 0.936 / 0.924 | 1.041 / 1.014 / 1.081 |
+| 0.05 | 0001 | 0.929 / 0.935 / 0.915 | 0.952 / 0.937 / 0.960 |
+| 5.8 / 6.05 | 0111 | 0.902 / 0.900 / 0.920 | 0.931 / 0.848 / 0.996 |
+| 2.82 / 2.95 with ripple | 0011 | 0.064 / 0.072 / 0.047 | 0.049 / 0.014 / 0.074 |
 
-Once the divider took its bias from Iref (doc/dac.md, Bias from Iref), the same rows in `signoff run` of both configurations on the tree of that change, the SKY130 block extracted and SG13G2 on the schematic:
-
-| Target (steps) | SKY130 error_lsb tt / ss / ff | SG13G2 error_lsb tt / ss / ff |
-|---|---|---|
-| -6.05 | 0.914 / 0.852 / 0.933 | 0.966 / 0.774 / 0.144 |
-| -0.05 | 0.961 / 0.966 / 0.949 | 1.011 / 0.982 / 1.050 |
-| 0.05 | 0.963 / 0.970 / 0.947 | 0.943 / 0.930 / 0.952 |
-| 6.05 | 0.923 / 0.933 / 0.935 | 0.925 / 0.846 / 0.991 |
-| 2.95 with ripple | 0.041 / 0.051 / 1.065 | 0.035 / 0.0002 / 0.063 |
-
-The SKY130 ripple case now ends at 0011 at tt and ss. At ff it ends at 0100 with or without the ripple, a static miss: the extracted divider sources 7.429 uA at 0011, which leaves Vout 0.54 mV past the target, under the comparator's trip point of +0.81 mV there (doc/dac.md, Supply steps). SG13G2 at -0.05 steps misses at tt and ff as before, set by the sign mirror's +0 to +1 step of 1.064 and 1.084 steps; at ss the step is 1.045 and the case is met. SG13G2 at 6.05 steps and ff ends 0.991 LSB from the target, within the row by 0.009 LSB, because the ladder's PMOS copy of Iref carries 20.14 to 20.21 uA there.
-
-The comparator's layout was then made symmetric (`doc/comparator.md`, Layout), which moved its trip point behind the loop's sources from +0.70, +0.59 and +0.81 mV to -0.02, -0.05 and +0.01 mV at tt, ss and ff. With the divider unchanged the SKY130 ripple case ends at 0011 at every corner, 0.041, 0.051 and 0.023 LSB, and the other SKY130 edge runs end on the same words with the figures of the table above to three decimals. These are the figures of `signoff run signoff/trim_sky130.toml` on the tree of that change, pinned to four cores, which ended SIGNOFF PASS, and `haultrim loopcheck` found every SKY130 loop, edge and ripple run of it in agreement with the model. A step between, with the trip point at +0.23 mV at ff, gave the same words and figures (`signoff sim signoff/trim_sky130.toml BENCH --corner tt,ss,ff --samples 0` for loop_edge and loop_ripple).
-
-When `haultrim size dac` sized the bus amplifier (doc/dac.md), the same rows in CI's sign-off runs of the tree of that change (`.ci/run` on a fresh clone of commit 45d71ea), the SKY130 block extracted and SG13G2 on the schematic:
-
-| Target (steps) | SKY130 error_lsb tt / ss / ff | SG13G2 error_lsb tt / ss / ff |
-|---|---|---|
-| -6.05 | 0.921 / 0.936 / 0.950 | 0.051 / 0.866 / 0.222 |
-| -0.05 | 0.990 / 0.992 / 0.977 | 1.041 / 1.014 / 1.081 |
-| 0.05 | 0.987 / 0.984 / 0.968 | 0.952 / 0.937 / 0.960 |
-| 6.05 | 0.916 / 0.941 / 0.922 | 0.931 / 0.848 / 0.996 |
-| 2.95 with ripple | 0.073 / 0.071 / 0.049 | 0.049 / 0.014 / 0.074 |
-
-The SKY130 edge runs at plus and minus 0.05 steps now end 0.968 to 0.992 LSB from the target, within the row by 0.008 LSB at worst, against 0.947 to 0.970 LSB before: the extracted cell sinks 2.613 and sources 2.588 uA at +1 and -1 at tt, 1.045 and 1.035 of its average step. Why the sized amplifier lifts the first step of both signs by about 3 percent was not traced. SG13G2 at 6.05 steps and ff ends 0.996 LSB from the target, within the row by 0.004 LSB.
+The SKY130 divider's average step is 0.96 of 25 mV (doc/dac.md, The ladder's division), so its targets are set at its own edges. Magnitude 6 lies at 5.72 to 5.79 steps and full scale at 6.70 to 6.76 at tt, ss and ff, so 5.8 steps lies just past the last edge, and magnitude 3 lies at 2.87 to 2.90 steps, so 2.82 steps lies 0.05 to 0.07 steps short of it, where the ripple has that much to move.
 
 What sets each miss:
 
 - **SG13G2 at -0.05 steps.** The +0 to +1 step, measured by the dac bench at the same corners, is 2.676, 2.626 and 2.743 uA at tt, ss and ff (1.070, 1.050 and 1.097 steps of 2.5 uA), so the residual is that step less 0.05. The step is the sign mirror's current gain at 2.5 uA, about 1.067 at tt, against 1.006 at 17.5 uA. At 2.5 uA the mirror's diode sits at a VDS of 0.315 V while its output is held at VDD/2, 0.6 V, and the long mirror (L = 10 um) does not make up the difference at that current. The -0 to -1 step, which passes no mirror, is 2.506 uA at tt, and the bench leaves 0.05 steps there 0.954 LSB away.
-- **2.95 steps with the ripple.** The comparator alone, without mismatch, moves its trip point by about 0.02 mV for a 50 mV supply step at the clock edge (the offset bench's ripple cases). The divider moved Vout far more: on the SG13G2 schematic at tt, 30 mV 1 ns after the edge and about 10 mV for the next 10 ns, so that inn - inp, -1.38 mV before the edge, stood at +1.71 mV 2 ns after it, against the 1.25 mV to spare, and the search went on to 0100. The step entered through the nwells of the ladder, the bus devices and the PMOS sign switches, through the gates of the off switches, whose high level was vdd, and through the bus amplifier, whose second stage follows vdd at the edge through its Miller capacitor. The divider now puts its nwells and code buffers on a rail filtered from vdd (`doc/dac.md`, Supply steps, with the four attempts that led to it), and the SG13G2 schematic ends at 0011 at every corner. The extracted SKY130 block then still ended at 0100: there the comparator's trip point behind the loop's matched sources (sourced_offset, 0.59 to 0.81 mV) takes half or more of the margin on this side, and the amplifier, which the rail leaves on vdd, still lifts Vout by up to 3.2 mV in the first 2 ns. With the amplifier's load and second stage on a clean supply the extracted run ended at 0011 (0.041 LSB at tt, on the first, smaller rail). The amplifier's load and second stage moved to the filtered rail in the divider sizing step, and the comparator's layout was made symmetric after it; since then the extracted block ends at 0011 at every corner.
-- **SKY130 at -0.05 steps and ss**, which the review saw end at 0001 with b3 loaded with the wrong sign, ends at 1001 with 0.963 LSB. The wrong sign came from the trapezoidal rule at a 2 ns maximum step. On the schematic at ss the deck gave 0001 (1.063 LSB) with the trapezoidal rule, and 1001 (0.958 to 0.963 LSB) with Gear's method at 2 ns and 0.2 ns and with the trapezoidal rule at 0.2 ns.
-
-In the first table the runs that end at 1110 at -6.05 steps, at ff on both kits and at tt on SG13G2, stop one word early with Vout within 0.1 LSB of the target. On SG13G2 at tt the last decision lies 0.04 mV from the trip point and has gone either way from one solver setting to the next (Runs that stop). On SKY130 Vout was still 0.76 mV short of the target there, and the comparator's trip point behind the loop's matched sources (sourced_offset, 0.81 mV at ff) ended the search. Since the bias from Iref the SKY130 runs at ff end at 1111 (second table).
+- **2.95 steps with the ripple.** The supply step reaches Vout through the divider, far more than through the comparator (about 0.02 mV of trip point for a 50 mV step): through the nwells of the ladder, the bus devices and the PMOS sign switches, the gates of the off switches and the bus amplifier. The divider puts its nwells, code buffers and the amplifier's load and second stage on a rail filtered from vdd (`doc/dac.md`, Supply steps), and the SG13G2 schematic ends at 0011 at every corner.
 
 A first attempt on the SG13G2 sign mirror doubled and quadrupled its length (L = 20 and 40 um, W scaled with it) in copies of the netlist, with the dac bench run without mismatch. The +0 to +1 step fell from 1.067 to 1.060 and 1.053 LSB of the divider at tt and from 1.086 to 1.075 and 1.066 at ff, not enough to bring the residual under 1 LSB. A second attempt swept the mirror alone (two diode units and two output units of the kit's sg13_lv_nmos, the diode fed 2.5 and 17.5 uA and the output held at 0.6 V, one ngspice operating point each) over W of 0.5 to 4 um and L of 5 to 20 um at tt, ss and ff:
 
@@ -195,6 +167,26 @@ A third attempt held the trade against the whole divider. `signoff sim signoff/t
 | 3 / 25 | 1.023 / 1.014 / 1.036 | 15.39 | 0.373 |
 
 The residual at -0.05 steps is about the step less 0.05, so it needs a step under 1.05 at ff. Every size that gives one brings the positive full scale at ss to its limit or under it, because the diode's VGS at 17.5 uA leaves its drain too little headroom there (the second attempt's last column): 4 / 25 stands 0.014 uA above the 16.625 uA limit, the four sizes with a smaller step fall under it, and three of them miss dnl as well. The best size that keeps every dac row with margin, 4 / 20, ran through `signoff sim signoff/trim_sg13g2.toml loop_edge --schematic --corner tt,ss,ff --samples 0` in the same copy and ended -0.05 steps at 1001 with 0.985, 0.975 and 1.003 LSB at tt, ss and ff, the other nine edge runs within 1 LSB. That is the best figure of the three attempts, still over 1 LSB at ff. It was not taken into the record, because it leaves the positive full scale 0.41 uA from its limit at ss without mismatch, where the drawn mirror leaves 0.75 uA, and the slow-cold crossing (design review W2) lowers that headroom further. The -0.05 case stays listed with the drawn mirror's figures until the divider sizing step draws a mirror that holds its diode's drain at the output's voltage. No part of this attempt was committed but this table.
+
+### Every target of the range
+
+A target a fraction d past an edge ends one real step less d away, so as d falls the worst residual over every target of the range approaches the longest step that a search meets. The comparator's trip point adds to it where it delays the stop: for a target short of an edge, a decision error e carries the search one word on once e exceeds what the target has to spare. A sample's worst residual is therefore close to its longest step plus |T|, its trip point in steps (within 0.026 LSB, and never above it, over the 120 samples below).
+
+`signoff/cross_sky130.toml`, the crossings configuration, which CI does not run, holds three rows of this. loop_near_edge_error runs the loop bench at 0.01 steps past the zero edge on both sides at tt, ss and ff, and loop_edge_error_hot at -0.05 steps at ff, 125 C and 1.95 V (the corner ff_hot). loop_residual_mc runs `benches/loop_residual.sp`, which prints one sample's divider transfer (the dac bench's 16 operating points) and the comparator's trip point behind the loop's 10 kOhm and 1 pF sources (the kickback bench's search) from one deck, and its post, `python3 -m haultrim.residual`, runs the model's search at every target from -7 to +7 steps, 0.01 steps apart, and prints the worst error, its target and the percentage of targets over 1 LSB, for 40 samples at tt, ss and ff. `tests/test_residual.py` holds the model on a loop_residual run's transfer and trip point against the loop bench at six targets at each corner (`tests/cases/residual_bench.json`): the same final words, and errors within 0.009 LSB.
+
+On the extracted SKY130 ht_trim of the change that set the ladder unit and the feed (`signoff sim signoff/cross_sky130.toml BENCH --corner tt,ss,ff,ff_hot`, with `--samples 0` for loop_edge and 40 for loop_residual):
+
+| Row | tt | ss | ff | ff_hot |
+|---|---|---|---|---|
+| loop_near_edge_error at -0.01 / 0.01 (LSB) | 0.974 / 0.969 | 0.976 / 0.975 | 0.964 / 0.955 | 0.991 / 0.967 |
+| loop_edge_error_hot at -0.05 (LSB) | | | | 0.951 |
+| model's worst over every target, without mismatch (LSB) | 0.990 | 0.991 | 0.989 | 1.006 |
+| loop_residual_mc, worst of 40 samples (LSB) | 1.155 | 1.234 | 1.168 | |
+| targets over 1 LSB, mean of 40 samples (percent) | 1.5 | 2.4 | 1.2 | |
+
+Without mismatch every target at the three corners ends within 1 LSB with about 0.01 LSB, 0.25 mV, to spare, against a trip point of -0.055 to +0.006 mV there. At the crossings the model's worst over every target on the extracted cell's transfer is 0.930 at ss, -40 C and 1.62 V, 0.939 at ff, -40 C and 1.62 V, 0.993 at ff, 125 C and 1.62 V, 0.979 and 0.990 at sf and fs, and 1.006 and 1.005 at ff and ss at 125 C and 1.95 V, where the sign mirror's +0 to +1 step exceeds 25 mV (doc/dac.md, The ladder's division); the loop bench at 0.01 steps past the edge ends within 1 LSB there, and only targets closer than 0.006 steps end over it.
+
+With mismatch loop_residual_mc misses at every corner, and the analysis above says why no divider of this structure meets it beside the full-scale rows. The worst sample at tt and ss, sample 4, has its longest step at 0.994 LSB but a trip point of 6.1 mV, 0.245 LSB, at ss; its comparator offset is within the 3 mV sigma that the row offset_sigma allows (1.45 to 2.46 mV over the 40 samples). The trip points alone reach 0.25 LSB, and the longest step of a sample is its average step times its own DNL spread, 1.085 LSB at worst here, while the full-scale rows hold the average step at 0.95 LSB or more. The row stays listed with its figures in `signoff/pending`.
 
 ### The model at the edges
 

@@ -127,7 +127,7 @@ The limits are:
 
 The amplifier's offset limit is the plan's design budget (the plan, Design budgets): the random part of the DNL budget, (0.25 - 0.05)/3.52 = 0.057 LSB a sigma, at the 0.05 LSB that 5 mV between the buses gives, so about 5 mV. The DNL of the Monte Carlo, with that offset in every draw, still binds the ladder unit, so a smaller offset is not needed where the unit's own spread sets the DNL: on the sized SKY130 cell an offset of 5 mV added to the amplifier's input (a source in series with the dbus gate, in scratch copies of the dac deck of `signoff sim signoff/trim_sky130.toml dac --schematic --corner tt,ss,ff --samples 0` on the earlier amplifier) moved the DNL from 0.080, 0.086 and 0.039 LSB to 0.078 and 0.082, 0.080 and 0.092, and 0.038 and 0.040 LSB for +5 and -5 mV, where the model gives 0.008, 0.032 and 0.002 LSB for 5 mV alone. The gap's limit of 2 mV leaves the bus_match row's 5 mV a margin where the bench's gap exceeds the model's, by up to 2.5 times at ss. The phase margin of 45 degrees is the model's, which lay 10 to 20 degrees under the ac runs of the sized amplifiers (Checks against ngspice, The bus amplifier). The recovery's 225 ns is the half of the loop's 450 ns that the mirror's charge leaves.
 
-The DNL limit is the row's own 0.25 LSB at the 95th percentile, with the systematic error inside the draws (design review W4). The unit sigma of 1 percent was the first plan's budget and is no longer a limit: the hand sizing's unit spread by 3.7 percent and met the row, while a wide unit behind an amplifier with 8 mV of offset missed it. The SKY130 least W/L is the hand sizing's, because BSIM4 divides the SKY130 ladder with an error that depends on the unit's W/L (doc/dac.md), which the pseudo-voltage model does not hold.
+The DNL limit is the row's own 0.25 LSB at the 95th percentile, with the systematic error inside the draws (design review W4). The unit sigma of 1 percent was the first plan's budget and is no longer a limit: the hand sizing's unit spread by 3.7 percent and met the row, while a wide unit behind an amplifier with 8 mV of offset missed it. BSIM4 divides the SKY130 ladder with an error that depends on the unit's length and W/L (doc/dac.md, The ladder's division), which the pseudo-voltage model does not hold, so the SKY130 unit is held to a length of at least 1 um and a W/L of at least 36, where a sweep of units on the dac bench left the longest step nearest to the average.
 
 ## Search
 
@@ -206,7 +206,7 @@ The step that took the divider's bias from Iref (doc/dac.md, Bias from Iref) cha
 
 Not held, and why:
 
-- **DNL without mismatch.** The model divides exactly and takes only the mirror's gain and the amplifier's gap, so it gives 0.006 to 0.009 LSB on SKY130 against 0.039 to 0.086 LSB on the bench of the sized record (0.030 to 0.050 LSB with the hand sizing), whose BSIM4 ladder divides with an error of its own. It is reported because the nominal errors enter the Monte Carlo at their codes, and it is a lower bound.
+- **DNL without mismatch.** The model divides exactly and takes only the mirror's gain and the amplifier's gap, so it gives 0.006 to 0.009 LSB on SKY130 against 0.033 to 0.048 LSB on the bench of the sized record (0.030 to 0.050 LSB with the hand sizing), whose BSIM4 ladder divides with an error of its own. It is reported because the nominal errors enter the Monte Carlo at their codes, and it is a lower bound.
 - **The 95th percentile of the worst of 120.** No bench run has 120 samples at a 95th percentile; the median worst of 40, which the same Monte Carlo gives, is held instead.
 - **n0 and the headroom.** Held only at tt on SKY130 with the earlier bias (within 10 mV, Checks against ngspice above); the PMOS copy that now feeds n0 is not in the model, which takes n0 as the ladder's top with Iref forced in.
 - **Settling.** The error 450 ns after a word change is not modelled; the phase margin and the recovery from the rail are, and the dac_settle bench holds the settle row. The amplifier's headroom margins are reported but held only through the operating point above (aload, and the common source at the bus levels of codes -1 and +1), not as margins over a bench's saturation voltage.
@@ -232,15 +232,15 @@ The committed records `sizing/sky130/ht_dac.toml` and `sizing/sg13g2/ht_dac.toml
 
 | Kit | Device | Hand sizing | Sized record |
 |---|---|---|---|
-| sky130 | ladder unit | 2 fingers of 16/1 | 2 fingers of 16/0.5 |
+| sky130 | ladder unit | 2 fingers of 16/1 | 4 fingers of 9/1 |
 | sky130 | mirror_in, mirror_out | 2 units of 4/10 | 2 units of 8/8 |
 | sky130 | cg_out | 4 fingers of 10/0.15 | 4 fingers of 8/0.15 |
 | sky130 | cg_dump | 8 fingers of 10/0.15 | 16 fingers of 10/0.15 |
 | sky130 | sign_p, sign_n | 4/0.15, 2/0.15 | 3 fingers of each |
 | sky130 | amp_in, amp_load | 8/4, 2 fingers of 8/2 (default table) | 4 fingers of 2/0.5, 2 fingers of 1/1 |
 | sky130 | amp_out, amp_comp | 4 fingers of 8/2, 10 by 10 (default table) | 4 fingers of 2/1, 15 by 10 |
-| sky130 | gate area (um2) | 2241 | 1988 |
-| sky130 | 95th percentile of the worst DNL of 120 samples (LSB) | 0.140 | 0.240 |
+| sky130 | gate area (um2) | 2241 | 2285 |
+| sky130 | 95th percentile of the worst DNL of 120 samples (LSB) | 0.140 | 0.138 |
 | sg13g2 | ladder unit | 4/0.8 | 2/0.5 |
 | sg13g2 | mirror_in, mirror_out | 2 units of 4/10 | 2 units of 6/10 |
 | sg13g2 | cg_out | 4 fingers of 10/0.13 | 8 fingers of 8/0.18 |
@@ -251,24 +251,24 @@ The committed records `sizing/sky130/ht_dac.toml` and `sizing/sg13g2/ht_dac.toml
 | sg13g2 | gate area (um2) | 3601 | 3528 |
 | sg13g2 | 95th percentile of the worst DNL of 120 samples (LSB) | 0.074 | 0.163 |
 
-The replicas follow the bus devices, and the margin follower stays at the default's 8 fingers of 4/1 um on both kits. The sizer takes the least ladder unit whose 95th percentile lies within 0.25 LSB, so the SKY130 unit is half the hand sizing's gate area and its DNL bound is used up; the sized amplifier's larger offset leaves the SKY130 unit where it was and moves the SG13G2 bound from 0.107 to 0.163 LSB with the same unit. Each record was confirmed by the sign-off run of its kit, whose dac bench draws 40 samples at each of tt, ss and ff, the model's worst corner (ff) among them (doc/dac.md, Results).
+The replicas follow the bus devices, and the margin follower stays at the default's 8 fingers of 4/1 um on both kits. The sizer takes the least ladder unit whose 95th percentile lies within 0.25 LSB at the kit's limits on the unit; on SKY130 the least length and W/L bind, so the unit's DNL bound is 0.138 LSB, and on SG13G2 the sized amplifier's offset moves the bound from 0.107 to 0.163 LSB with the same unit. The SKY130 ladder's copy of Iref, ref_feed, is the default table's, whose fingers of 7.80 um against the PMOS diode's 8 feed the ladder 0.96 of Iref (doc/dac.md, The ladder's division); the model feeds the ladder Iref, so its step and full scale lie 4 percent over the SKY130 bench's. Each record was confirmed by the sign-off run of its kit, whose dac bench draws 40 samples at each of tt, ss and ff, the model's worst corner (ff) among them (doc/dac.md, Results).
 
-Predicted against measured, `haultrim size dac --kit KIT` against `signoff run signoff/trim_KIT.toml` on the tree of the change that sized the bus amplifier, the extracted SKY130 cell and the SG13G2 schematic:
+Predicted against measured, `haultrim size dac --kit KIT` against `signoff run signoff/trim_KIT.toml`, the extracted SKY130 cell on the tree of the change that set the ladder unit and the feed, and the SG13G2 schematic on the tree of the change that sized the bus amplifier:
 
 | Kit | Corner | Amplifier offset sigma, model (mV) | dbus - obus at -1, sigma of 40 samples (mV) | DNL, median worst of 40, model (LSB) | DNL, worst of 40, bench (LSB) | DNL without mismatch, model / bench (LSB) |
 |---|---|---|---|---|---|---|
-| sky130 | tt | 4.37 | 3.41 | 0.146 | 0.205 | 0.006 / 0.080 |
-| sky130 | ss | 4.48 | 3.45 | 0.125 | 0.196 | 0.005 / 0.086 |
-| sky130 | ff | 4.42 | 3.51 | 0.177 | 0.173 | 0.009 / 0.039 |
+| sky130 | tt | 4.37 | 4.00 | 0.084 | 0.079 | 0.006 / 0.037 |
+| sky130 | ss | 4.48 | 4.03 | 0.070 | 0.092 | 0.005 / 0.048 |
+| sky130 | ff | 4.42 | 4.09 | 0.101 | 0.150 | 0.009 / 0.033 |
 | sg13g2 | tt | 4.21 | 5.16 | 0.089 | 0.118 | 0.033 / 0.087 |
 | sg13g2 | ss | 4.26 | 5.17 | 0.077 | 0.095 | 0.028 / 0.064 |
 | sg13g2 | ff | 4.16 | 5.12 | 0.125 | 0.139 | 0.040 / 0.107 |
 
-Each offset lies within 0.81 to 1.30 of the bench's bus difference sigma, and each median worst of 40 within 0.64 to 1.02 of the bench's worst of 40, inside the factor of two that `tests/test_size_dac.py` holds (the `mismatch` cases with `"record": "sized"`, taken again on these runs). With the default table's amplifier the offset was 1.6 to 1.7 mV and 1.1 mV, against 1.68 to 1.74 and 0.94 to 0.95 mV on the bench, and the SKY130 worst of 40 was 0.200 to 0.227 LSB. The nominal DNL lies 4.3 to 17 times below the bench on SKY130 and 2.3 to 2.7 times on SG13G2 (`haultrim:reported-figures`): the BSIM4 ladder's own division error, which the model does not hold, grows with the unit's W/L, 64 here against the hand sizing's 32 (doc/dac.md, Design choices).
+Each offset lies within 0.81 to 1.11 of the bench's bus difference sigma, and each median worst of 40 within 0.67 to 1.06 of the bench's worst of 40, inside the factor of two that `tests/test_size_dac.py` holds (the `mismatch` cases with `"record": "sized"`, taken again on these runs). With the default table's amplifier the offset was 1.6 to 1.7 mV and 1.1 mV, against 1.68 to 1.74 and 0.94 to 0.95 mV on the bench, and the SKY130 worst of 40 was 0.200 to 0.227 LSB. The nominal DNL lies 3.7 to 9.6 times below the bench on SKY130 and 2.3 to 2.7 times on SG13G2 (`haultrim:reported-figures`): the BSIM4 ladder's own division error, which the model does not hold (doc/dac.md, The ladder's division).
 
-- **Buses.** The SKY130 output bus at -1 stands at 0.943, 0.838 and 1.025 V at tt, ss and ff, against 0.963, 0.858 and 1.041 V with the hand sizing, and the model's bus lies within 50 mV of it (the `buses` cases). bus_match is 0.58, 0.90 and 0.40 mV, against 0.30, 0.46 and 0.21 mV with the default table's amplifier and 0.36, 2.13 and 0.22 mV with the hand sizing.
-- **The amplifier at -0.** damp at -0 is 0.19 to 0.25 V on SKY130 and 0.14 to 0.24 V on SG13G2 in the model, so the amplifier stays off its rail before the step to -1, and settle is 0.0042, 0.0093 and 0.0016 LSB at tt, ss and ff on the extracted SKY130 cell (0.027, 0.032 and 0.029 LSB with the default table's amplifier).
-- **Slow and cold.** At the SKY130 crossing, `signoff sim signoff/cross_sky130.toml dac --corner ss_cold --samples 0` on the extracted cell gives a step of 2.277 uA, full scale of 15.94 uA and 110.2 mV between the buses with the sized amplifier, against 2.276 uA, 15.93 uA and 117.9 mV with the default table's and 2.300 uA, 16.05 and 16.15 uA and 149.8 mV with the hand sizing (`haultrim:slow-cold-starvation`). The sizer has no tables at the crossings, so it holds the amplifier's headroom at the locked corners only.
+- **Buses.** The SKY130 output bus at -1 stands at 0.941, 0.837 and 1.024 V at tt, ss and ff, against 0.963, 0.858 and 1.041 V with the hand sizing, and the model's bus lies within 50 mV of it (the `buses` cases). bus_match is 0.57, 0.89 and 0.40 mV, against 0.30, 0.46 and 0.21 mV with the default table's amplifier and 0.36, 2.13 and 0.22 mV with the hand sizing.
+- **The amplifier at -0.** damp at -0 is 0.19 to 0.25 V on SKY130 and 0.14 to 0.24 V on SG13G2 in the model, so the amplifier stays off its rail before the step to -1, and settle is 0.0052, 0.0107 and 0.0022 LSB at tt, ss and ff on the extracted SKY130 cell (0.027, 0.032 and 0.029 LSB with the default table's amplifier).
+- **Slow and cold.** At the SKY130 crossing, `signoff sim signoff/cross_sky130.toml dac --corner ss_cold --samples 0` on the extracted cell gives a step of 2.260 uA, full scale of 15.82 uA and 110.3 mV between the buses with the sized amplifier and the feed at 0.96 of Iref, against 2.276 uA, 15.93 uA and 117.9 mV with the default table's and 2.300 uA, 16.05 and 16.15 uA and 149.8 mV with the hand sizing (`haultrim:slow-cold-starvation`). The sizer has no tables at the crossings, so it holds the amplifier's headroom at the locked corners only.
 - **SG13G2 mirror.** The sized mirror, two units of 6/10 um, lifts the +0 to +1 step to 1.093, 1.050 and 1.134 steps at tt, ss and ff with the sized amplifier, and the edge case at -0.05 steps ends at 1.041, 1.014 and 1.081 LSB (1.037, 1.007 and 1.079 LSB with the default table's amplifier), against 1.011, 0.982 and 1.050 LSB with the hand sizing's 4/10 um, because the model puts the mirror's gain at 2.5 uA too low on SG13G2 (Checks against ngspice). The positive full scale reaches 18.21 uA at ff against the row's 18.375 uA.
 
 ## Caveats
@@ -277,5 +277,5 @@ Each offset lies within 0.81 to 1.30 of the bench's bus difference sigma, and ea
 - The sign switch drop is measured on the hand sizing's switches, and the sizer keeps it.
 - The replicas' bulk is vddf, which the amplifier's current puts 0.05 to 0.10 V under vdd; the model puts every PMOS bulk at vdd.
 - The matching coefficients are from tt, and are used at every corner.
-- The ladder's own division error on SKY130 (BSIM4, doc/dac.md) and the mirror's gain at low current on SG13G2 are not held by the model, so the nominal DNL lies 2 to 8 times below the bench's without mismatch (0.030 to 0.084 LSB on the present cells).
+- The ladder's own division error on SKY130 (BSIM4, doc/dac.md) and the mirror's gain at low current on SG13G2 are not held by the model, so the nominal DNL lies 2 to 10 times below the bench's without mismatch (0.033 to 0.107 LSB on the present cells).
 - The amplifier's model leaves out junction capacitances, the narrow-width shift of the threshold (the SKY130 load of 1 um fingers sits 92 mV higher on the bench than in the model), the time that obus takes to rise before the amplifier leaves its rail, and the slow and cold crossing, which has no table. Its phase margin lay 10 to 20 degrees under the ac runs of the sized amplifiers and its recovery 1.4 to 1.6 times under the bench.

@@ -21,11 +21,13 @@ python3 -c "from haultrim import kits, characterise as c; c.write(c.measure('sky
 
 - `charge` is the time the mirror of the SKY130 record's size (two units of 8/8 um as diode, two as output) takes to reach 90 percent of its final gate voltage and of its output current after 2.5 uA steps into the diode, at tt. It comes from `mirror_charge.sp`, run as `ngspice -b` with the model lines that `signoff sim` writes at the top of a SKY130 deck at tt put before it; those lines are left out of the committed deck because they name the kit's files by their path on this machine. `tests/test_size_dac.py` holds the sizer's mirror charge time within a factor of 1.5 of the output figure.
 - `zero` is the SKY130 cell of an earlier sized record, whose cg_dump was 8 fingers of 10/0.25 um, at ff, 50 ns before the step from -0 to -1 of the dac_settle bench (10.95 us): damp, obus and dbus of the extracted cell, from a scratch copy of the deck of `signoff run signoff/trim_sky130.toml` (`build/signoff/trim_sky130/spec/dac_settle/ff/run.sp`) that wrote those nodes, on an earlier tree of the change that made the records the sizer's. damp stands at vss and dbus 0.10 V above obus, the amplifier at its rail. The test puts that cg_dump into the present record, since damp at -0 in the model depends on cg_dump alone.
-- A case with `"record": "sized"` was taken on the record that `haultrim size dac` wrote, from `signoff run signoff/trim_KIT.toml` on the tree of that change: the sized `buses` and `mismatch` cases on the extracted cell on SKY130 and on the schematic on SG13G2, taken again once the sizer sized the bus amplifier (the sigma of dbus - obus at code -1 over the 40 samples' run logs, with n - 1, and the worst dnl_lsb of the 40). A case without that key was taken on the hand record of its kit.
+- A case with `"record": "sized"` was taken on the record that `haultrim size dac` wrote, from `signoff run signoff/trim_KIT.toml` on the tree of that change: the sized `buses` and `mismatch` cases on the extracted cell on SKY130 and on the schematic on SG13G2, taken again once the sizer sized the bus amplifier, and the SKY130 ones once more once it set the ladder unit for the loop's residual (the sigma of dbus - obus at code -1 over the 40 samples' run logs, with n - 1, and the worst dnl_lsb of the 40). A case without that key was taken on the hand record of its kit.
 - `amplifier` is the sized bus amplifier of each kit at tt on the schematic, and the SKY130 one with the second stage that an earlier version of the sizer chose (the case's `amplifier` sizes, put into the record): aload, afirst, atail, vddf, damp and both buses at codes -1 and +1 from the operating point, and the phase margin and crossover of codes -1, -7, +1 and +7, from `amp_loop.sh`; the recovery from the rail and damp and afirst before the step, from `amp_recovery.sh`. Each script's first lines give how it is run on a folder of `signoff sim`; the runs were made on the tree of the change that sized the amplifier.
 - `loop` is the phase margin of the default table's earlier amplifier (the case's `amplifier` sizes, put into the committed record) at tt on the schematic of both kits, from `amp_loop.sh` on the netlists of commit 969706a.
 
 `sky130_hand_dac.toml` and `sg13g2_hand_dac.toml` are the hand sizings of ht_dac, the committed records until `haultrim size dac` wrote the present ones. The measured cases without a `record` key were taken on them, and the tests put them into the divider model when they compare.
+
+`residual_bench.json` holds, for tt, ss and ff without mismatch on the extracted SKY130 ht_trim, the divider's 16 currents and the comparator's trip point from one run of the loop_residual bench, and the final word and error_lsb of the loop_edge bench at -6.05, -0.05, -0.01, 0.01, 0.05 and 6.05 steps, from `signoff sim signoff/cross_sky130.toml loop_residual --corner tt,ss,ff --samples 0` and `signoff sim signoff/cross_sky130.toml loop_edge --corner tt,ss,ff,ff_hot --samples 0` on the tree of the change that set the ladder unit and the feed for the residual, whose edge rows then held 6.05 steps. A short script read the run logs with `haultrim.spice.values` and wrote the file; it was not kept. `tests/test_residual.py` holds the loop model on each corner's transfer and trip point against the bench's words and errors.
 
 `wide_step_transfer.txt` is a divider transfer written for `tests/test_loop.py`, not measured. It holds the current sunk from iout for each word (b3..b0, in uA), at ideal steps of 2.5 uA except that magnitudes 4 to 7 carry 1.25 uA more, so the step from magnitude 3 to 4 is 1.5 LSB on both signs.
 
