@@ -83,7 +83,7 @@ Rows T1 to T5 come from a review of ht_comparator on SKY130 after its first sign
      - A probe's decision is the sign of v(outp) - v(outn) once the two are VDD/8 apart. An undecided probe runs again with a 24 ns window inside a 28 ns clock high phase, and the delay transients get the same reach.
      - ``signoff sim signoff/trim_sky130.toml offset --corner ss --seed 7301 --samples 5``, which gives 5.5603 mV and 46.80 dB on sample 5, the same as with ``--at window_ns=16``. ``tests/test_offset_bench.py`` runs a copy slowed to an 11 ns delay against a long-window run.
    * - T2
-     - Ideal input sources hide kickback. With inn behind 10 kOhm and 1 pF and inp ideal, the trip point moves by -19.3 mV at ss, most of one loop step.
+     - Ideal input sources hide kickback. With inn behind 10 kOhm and 1 pF and inp ideal, the trip point moves beyond -25 mV at every corner, the edge of the bench's search range, so more than one loop step.
      - high
      - Both inputs are driven through 10 kOhm and 1 pF in the kickback bench, and the target must be given the transimpedance stage's impedance in the loop. The project's row ``sourced_offset`` holds the trip point behind that source within plus and minus 1 mV.
      - ``benches/kickback.sp`` at tt, ss and ff in every sign-off run (rows sourced_offset, kickback and kickback_one_sided).
@@ -148,7 +148,7 @@ Rows W1, W5, W9 and W10 come from the third review of the plan, which read ht_da
      - ``haultrim handcheck`` holds each tt table at L = 1 um against the square law at VT + 0.4 V and the weak-inversion slope at VT - 0.1 V, with VT and n from a direct ``.op`` of one device and mu Cox from its current at VT + 0.3 V, within bands stated with their reasons.
      - ``tests/test_handcheck.py``, with planted tables scaled by 2, shifted by 100 mV and read against VG, and the figures of all four devices in ``doc/characterisation.md``.
    * - V2
-     - The stretch row kickback_one_sided misses at every corner of both kits (-25.4 mV on the extracted SKY130 cell), and the miss stood on no list.
+     - The stretch row kickback_one_sided misses at every corner of both kits (beyond -25 mV at every corner on the extracted SKY130 cell, the edge of the bench's search range, so more than one loop step), and the miss stood on no list.
      - low
      - Listed as ``haultrim:kickback-one-sided`` with its figures. The loop gives the target the transimpedance output's impedance, so the matched shift stays inside the own row sourced_offset.
      - ``signoff/pending``, and the kickback bench in every sign-off run.

@@ -59,7 +59,7 @@ Delay. Each side of the preamplifier carries 40 uA into roughly 40 fF on fn or f
 
 ## Driving the inputs
 
-In the loop inn is driven by the transimpedance stage, whose output reaches the pin through 10 kOhm with 1 pF to vss. When the preamplifier discharges fn and fp, the input devices' gate-drain capacitance kicks charge back into both inputs. A source with that impedance on inn alone moves the trip point by -19 to -23 mV (see the kickback rows below), most of one loop step of 25 mV. The kickback on the two inputs is nearly equal, so the target on inp must be driven through the same impedance, 10 kOhm and 1 pF, and the shift then falls to about -0.2 mV. Any circuit that drives the target must keep this match. The kickback bench holds the trip point with both inputs behind that source within the systematic offset's limit of plus and minus 1 mV.
+In the loop inn is driven by the transimpedance stage, whose output reaches the pin through 10 kOhm with 1 pF to vss. When the preamplifier discharges fn and fp, the input devices' gate-drain capacitance kicks charge back into both inputs. A source with that impedance on inn alone moves the trip point beyond -25 mV at every corner, the edge of the bench's search range, so more than one loop step of 25 mV (see the kickback rows below). The kickback on the two inputs is nearly equal, so the target on inp must be driven through the same impedance, 10 kOhm and 1 pF, and the shift then falls to about -0.2 mV. Any circuit that drives the target must keep this match. The kickback bench holds the trip point with both inputs behind that source within the systematic offset's limit of plus and minus 1 mV.
 
 ## Layout
 
@@ -104,7 +104,7 @@ Figures from `signoff run signoff/trim_sky130.toml` and `signoff run signoff/tri
 | ripple_error_late, worst sample (mV) | at most 2 | 0.16 | 0.35 | 0.13 |
 | sourced_offset (mV) | within 1 | 0.690 | 0.580 | 0.800 |
 | kickback, stretch (mV) | within 1 | 0.269 | 0.195 | 0.330 |
-| kickback_one_sided, stretch (mV) | within 1 | -25.4 | -25.4 | -25.5 |
+| kickback_one_sided, stretch (mV) | within 1 | beyond -25, the edge of the search range | beyond -25 | beyond -25 |
 
 With the keepers of sr1 and sr2 (Circuit) the same configuration, run on the tree of that change pinned to two cores, gave offset_sigma 1.29, 1.90 and 1.04 mV at tt, ss and ff, offset_systematic 0.433, 0.397 and 0.482 mV, a worst delay of 3.55, 5.46 and 2.49 ns, a worst psrr of 50.1, 49.2 and 50.5 dB, a worst ripple_error of 0.21, 0.34 and 0.14 mV, and sourced_offset 0.702, 0.592 and 0.812 mV. The rows without mismatch moved by at most 0.012 mV. The rows with mismatch moved more: the offset sigma fell by 21 percent at tt, about the spread between two independent estimates from 40 samples (16 percent rms). That the two added devices changed the set of samples that the extracted SKY130 cell draws, rather than the comparator's matching, is inferred and was not tested; it fits the rows without mismatch and the SG13G2 schematic, which gave the same offset sigmas to the last digit, with its worst delay 0.03 ns longer.
 

@@ -49,7 +49,7 @@ The PMOS copy of Iref into n0 (ref_feed) sets the gain. Its fingers are 7.80 um 
 
 Design review W3 found both bias branches to be long PMOS with their gates at vss, so vcas ran from 0.067 to 0.164 V on SKY130 over corners and crossings, the amplifier's half-tail from 0.41 to 1.21 uA, and damp fell under the sizer's 0.1 V floor at slow and cold. The plan derives the bias from iref.
 
-- **A copy of Iref.** A device that copies the ladder's input current would take its share of Iref, which then leaves the divider. So iref ends in an NMOS diode (ref_in) under a second diode (ref_in_cas), and every bias current is a copy of it. A copy (ref_copy) under a cascode whose gate is the pin (ref_copy_cas) feeds a PMOS diode (ref_p, node vbp), and a PMOS copy of that (ref_feed) sources the ladder's current into its top node n0: Iref on SG13G2, and 0.96 of Iref on SKY130 (The ladder's division, above). The pin stands at 1.22 to 1.33 V on SKY130 (1.62 to 1.95 V supply) and 0.61 to 0.63 V on SG13G2, which leaves the reference 0.40 V or more.
+- **A copy of Iref.** A device that copies the ladder's input current would take its share of Iref, which then leaves the divider. So iref ends in an NMOS diode (ref_in) under a second diode (ref_in_cas), and every bias current is a copy of it. A copy (ref_copy) under a cascode whose gate is the pin (ref_copy_cas) feeds a PMOS diode (ref_p, node vbp), and a PMOS copy of that (ref_feed) sources the ladder's current into its top node n0: Iref on SG13G2, and 0.96 of Iref on SKY130 (The ladder's division, above). At the three corners of the specification the pin stands at 1.22 to 1.33 V on SKY130 (1.62 to 1.95 V supply) and 0.61 to 0.63 V on SG13G2, which leaves the reference 0.40 V or more. Slow and cold the pin stands higher, because both NMOS diodes' thresholds rise: at ss, -40 C and 1.62 V it stands at 1.45 V on the extracted SKY130 cell with an ideal 20 uA, 0.17 V under VDD (an operating point of the cell in a scratch deck under `signoff sim signoff/cross_sky130.toml`), and a reference that feeds the pin must allow for that.
 - **Why the cascode.** SG13G2's thin-oxide NMOS copies work in weak inversion here, where the drain pulls the current up through DIBL: a copy at 0.6 V carried 21.7 uA against the diode's 20 uA at 0.29 V (one ngspice operating point, tt, 8 fingers of 8/8 um), and the ladder's current came out 8 to 16 percent high at tt and ff. The upper diode puts the copy's drain at the diode's own voltage, and the copy then carries 20.00 to 20.06 uA on SG13G2. On SKY130 the PMOS diode's gate stands as low as 0.44 V at ss, under the NMOS diode's 0.61 V, so the SKY130 cascode is wide and short and works as a switch, and the copy follows vbp: with fingers of equal width the feed came out 1.6 percent low at every corner, and ref_feed's fingers of 7.80 um against ref_p's 8 include that shortfall.
 - **vcas from a replica.** A PMOS copy (rep_source, 5 uA) feeds vrep, which a replica of the dump device (rep_dump, fingers of cg_dump in the ratio of the 2.5 uA it carries, rep_source's 5 uA less rep_sink's 2.5 uA, to 17.5 uA: two for the sixteen of cg_dump on both kits) with its gate at vmar holds at the level where the dump device carries 17.5 uA; a diode-connected replica of the output device (rep_out, the size of cg_out) carries rep_sink's 2.5 uA from vrep to vcas. At codes -1 and +1 the output device carries 2.5 uA and the dump device 17.5 uA, as the replicas do, so the output bus stands at vrep and damp near vmar there, at every corner.
 - **The margin.** vmar is rin less the gate voltage of a wide NMOS follower (margin_follower, 8 fingers of 4/1 um) at a copy of Iref (margin_sink). The follower sits below its threshold, so vmar is the reference diode's overdrive plus a few thermal voltages, which is what the amplifier's sink, a copy at the reference's density, needs to stay in saturation.

@@ -77,17 +77,17 @@ The 3-bit magnitude corrects at most 7 steps either way. For an offset beyond th
 
 start_n is released at 1.2 us, after a rising edge at 0.5 us at word 0000, so the first falling edge of the search comes at 2 us. The bench prints the word 0.3 us after each falling edge (word_1 to word_9), clocks, code, error_lsb (|Vout - target| at the end in steps of 25 mV) and idd_ua.
 
-Figures from `signoff run signoff/trim_sky130.toml` (extracted ht_trim) and `signoff run signoff/trim_sg13g2.toml` (schematic), both on the tree of commit 27f7020, pinned to two cores each:
+Figures from `signoff run signoff/trim_sky130.toml` (extracted ht_trim) and `signoff run signoff/trim_sg13g2.toml` (schematic), both on the tree of the change that set the SKY130 ladder unit and feed for the loop's residual, pinned to four cores each:
 
 | offset_lsb | Final word | clocks | error_lsb SKY130 tt / ss / ff | error_lsb SG13G2 tt / ss / ff |
 |---|---|---|---|---|
-| -6.7 | 1111 | 9 | 0.290 / 0.274 / 0.318 | 0.344 / 0.243 / 0.443 |
-| -2.4 | 1011 | 5 | 0.584 / 0.596 / 0.576 | 0.681 / 0.634 / 0.741 |
-| 0.6 | 0001 | 3 | 0.409 / 0.415 / 0.395 | 0.398 / 0.404 / 0.404 |
-| 3.3 | 0100 | 6 | 0.711 / 0.707 / 0.740 | 0.698 / 0.699 / 0.703 |
-| 6.2 | 0111 | 9 | 0.800 / 0.811 / 0.809 | 0.796 / 0.801 / 0.803 |
+| -6.7 | 1111 | 9 | 0.011 / 0.005 / 0.047 | 0.392 / 0.216 / 0.586 |
+| -2.4 | 1011 | 5 | 0.493 / 0.493 / 0.487 | 0.723 / 0.643 / 0.823 |
+| 0.6 | 0001 | 3 | 0.379 / 0.385 / 0.365 | 0.402 / 0.387 / 0.410 |
+| 3.3 | 0100 | 6 | 0.521 / 0.505 / 0.556 | 0.688 / 0.641 / 0.727 |
+| 6.2 | 0111 | 9 | 0.502 / 0.500 / 0.520 | 0.781 / 0.698 / 0.846 |
 
-Every search ends on the same word and takes the same number of clocks at every corner of both kits, and loop_clocks and loop_error are met everywhere. offset_lsb = 3.3 ends at 0100 with 0.71 LSB on SKY130 at tt (R1), and 6.2 takes 9 clocks (R6). The stretch row supply_current gave 6.9 to 18.4 uA on SKY130 and 6.9 to 23.5 uA on SG13G2, against 100 uA. The fault counter_ignores_flip was caught on both kits by loop_error, in the same runs.
+Every search ends on the same word and takes the same number of clocks at every corner of both kits, and loop_clocks and loop_error are met at the five locked targets. offset_lsb = 3.3 ends at 0100 with 0.52 LSB on SKY130 at tt (R1), and 6.2 takes 9 clocks (R6). The stretch row supply_current gave 53.3 to 54.7 uA on SKY130 and 53.7 to 55.9 uA on SG13G2, against 100 uA; the divider draws most of it (doc/dac.md, Results). The fault counter_ignores_flip was caught on both kits by loop_error, in the same runs.
 
 ### Runs that stop
 
