@@ -82,17 +82,19 @@ The 5 minutes more come from the loop bench's 1 ns step, which made one SG13G2 r
 
 The tree of e4723d7 adds the divider's bias from Iref, the replica bias of vcas, the resized bus amplifier and the four times larger SKY130 ladder unit (`doc/dac.md`), the configurations of the capacitor corners, which CI does not run, and loop stop tests that start all their runs at once (`tests/test_loop_stops.py`). 6c80107 adds the symmetric comparator layout (`doc/comparator.md`, Layout), the divider records written by `haultrim size dac` and their layout, the loop bench's bridge at one threshold (`doc/loop.md`, Runs that stop) and their tests; the tree of 1ded309, with the symmetric comparator alone, was timed but its log was lost in a restart. Both columns are runs of `HOME=$(mktemp -d) CI=true taskset -c 6,7 bash .ci/run` on a fresh clone, on 25 December 2026, after the machine had been restarted. e4723d7 ran while builds, tests and sign-off runs of the next change used cores 0 to 4 for most of its length; 6c80107 ran while a `pytest --durations` run of the same tree used cores 0 and 1 during its `make test` and the start of the SKY130 sign-off, and while the sizer and its tests ran on cores 0 to 3 for about ten minutes. 6c80107 passed within the 55 minutes that a step may measure but over the 45 that CI is planned for, and the overrun stands in `signoff/pending` as `haultrim:ci-time`. Its SKY130 spec stage grew from 685 to 1017 s and its `make test` from 260 to 641 s. Of `make test`, the sizer's tests take about 300 s, each search of cg_dump holding every candidate at every corner, and the loop stop tests about 170 s with twelve cases and five planted copies. The next tree holds damp at -0, which depends on cg_dump alone, before the buses, which cuts `haultrim size dac` from 33 to 20 s on SKY130 and from 30 to 15 s on SG13G2 (One core, below); which of the benches made the spec stage grow was not measured bench by bench against e4723d7.
 
-| Stage | 607d64b | e4723d7 | 6c80107 | 969706a | 45d71ea |
-|---|---|---|---|---|---|
-| `make` | 92 s | 47 s | 74 s | 69 s | 72 s |
-| `make test` | 427 s (573 passed, 2 expected failures) | 260 s (600 passed, 3 expected failures) | 641 s (654 passed, 6 expected failures) | 430 s | 474 s (697 passed, 7 expected failures) |
-| SKY130 `signoff run`, whole | 1355 s (spec 986 s, faults 369 s) | 993 s (spec 685 s, faults 307 s) | 1491 s (spec 1017 s, faults 473 s) | 1565 s | 1431 s (spec 1012 s, faults 419 s) |
-| SKY130 resistance configuration | 60 s | 52 s | 85 s | 100 s | 66 s |
-| SG13G2 `signoff run`, whole | 943 s (spec 638 s, faults 304 s) | 785 s (spec 532 s, faults 253 s) | 927 s (spec 608 s, faults 318 s) | 1201 s | 901 s (spec 611 s, faults 289 s) |
-| `make predictions` | 6 s | 5 s | 6 s | 9 s | 6 s |
-| total | 48 min 10 s | 35 min 54 s | 53 min 50 s | 56 min 30 s | 49 min 15 s |
+| Stage | 607d64b | e4723d7 | 6c80107 | 969706a | 45d71ea | 7535e90 |
+|---|---|---|---|---|---|---|
+| `make` | 92 s | 47 s | 74 s | 69 s | 72 s | 90 s |
+| `make test` | 427 s (573 passed, 2 expected failures) | 260 s (600 passed, 3 expected failures) | 641 s (654 passed, 6 expected failures) | 430 s | 474 s (697 passed, 7 expected failures) | 499 s (721 passed, 7 expected failures) |
+| SKY130 `signoff run`, whole | 1355 s (spec 986 s, faults 369 s) | 993 s (spec 685 s, faults 307 s) | 1491 s (spec 1017 s, faults 473 s) | 1565 s | 1431 s (spec 1012 s, faults 419 s) | 1709 s (spec 1152 s, faults 556 s) |
+| SKY130 resistance configuration | 60 s | 52 s | 85 s | 100 s | 66 s | 73 s |
+| SG13G2 `signoff run`, whole | 943 s (spec 638 s, faults 304 s) | 785 s (spec 532 s, faults 253 s) | 927 s (spec 608 s, faults 318 s) | 1201 s | 901 s (spec 611 s, faults 289 s) | 975 s (spec 662 s, faults 312 s) |
+| `make predictions` | 6 s | 5 s | 6 s | 9 s | 6 s | 7 s |
+| total | 48 min 10 s | 35 min 54 s | 53 min 50 s | 56 min 30 s | 49 min 15 s | 56 min 0 s |
 
 969706a, the tree that holds damp at -0 first, ran on 25 December 2026 after a second restart, while the schematic and sign-off runs of the next change (the sized bus amplifier) used cores 0 to 5 for all of its length: 56 min 30 s, over the 55 minutes that a step may measure, and its log gives no stage finer than the table's. A run that shares the machine so fully does not measure the tree. 45d71ea, which sizes the bus amplifier, ran with nothing else on the machine: 49 min 15 s, within the 55 minutes a step may measure and over the 45 planned (`haultrim:ci-time`). Its `make test` gained the amplifier's tests, a thirteenth loop stop case and a sixth planted copy.
+
+7535e90 sets the SKY130 ladder unit at four fingers of 9/1 um and the feed at 0.96 of Iref (`doc/dac.md`, The ladder's division), and ran alone on the machine on 26 December 2026: 56 min 0 s, over the 55 minutes that a step may measure and the 45 planned (`haultrim:ci-time`). Against 45d71ea the SKY130 sign-off grew by 278 s, 140 s in spec and 137 s in faults, where the fault counter_ignores_flip's 15 loop runs took 518 s of the stage's 556 s. The extracted ladder now has twice the fingers, 60 against 30; that this is what slowed the extracted runs is inferred, not measured. The SG13G2 stage, whose netlists did not change, took 74 s more and `make test` 25 s more, so part of the difference is the machine's.
 
 607d64b was timed before the restart, and no tree was timed both before and after it, so how much of the difference comes from the trees and how much from the machine was not measured. Of the trees' part, the loop stop tests went from about 300 s to 175 s on two cores in a worktree (`python3 -m pytest -q tests/test_loop_stops.py`). A step that lands after this one should be timed against the last column.
 
