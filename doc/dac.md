@@ -41,9 +41,9 @@ SG13G2 at ss (1.08 V, 125 C) sets the headroom. iout sits at 0.54 V, the sg13_lv
 
 The search stops at the first word past the target, so a target a little past a step edge is left one real step away (doc/loop.md, Edges of the search), and every step that the search meets must stay under 1 LSB of 25 mV, with room for the comparator's trip point. Two parts of the divider set the longest step: the SKY130 ladder's own division error, and the gain of the whole transfer, which the ladder's copy of Iref sets.
 
-The SKY130 ladder divides with an error that the pseudo-voltage model can't see, and whose sign depends on the unit's length and W/L. At 0.5 um the LSB leg comes out heavy at every corner (the b0 steps 3.5 percent long at tt with two fingers of 16/0.5 um); at 1 um and a W/L of 32 the MSB leg comes out heavy at ff (the step into magnitude 4 is 1.05 of the average step), the more so the narrower or longer the unit. A sweep of 32 units on the dac bench without mismatch (scratch copies of the record, `signoff sim` on the schematic), at tt, ss and ff and at seven crossings of the specification's supply, temperature and process ranges (sf and fs among them), with W/L from 16 to 183 and L from 0.35 to 2 um, left the longest step at 1.035 of the average at best, with W/L of 36 to 43 at 0.75 and 1 um; no unit held every corner under 1.03. The sizer takes the least of those, four fingers of 9/1 um, whose longest step is 1.032, 1.034 and 1.033 of the average at tt, ss and ff on the schematic.
+The SKY130 ladder divides with an error that the pseudo-voltage model can't see, and whose sign depends on the unit's length and W/L. At 0.5 um the LSB leg comes out heavy at every corner (the b0 steps 3.5 percent long at tt with two fingers of 16/0.5 um); at 1 um and a W/L of 32 the MSB leg comes out heavy at ff (the step into magnitude 4 is 1.05 of the average step), the more so the narrower or longer the unit. A sweep of 32 units on the dac bench without mismatch (scratch copies of the record, `signoff sim` on the schematic), at tt, ss and ff and at seven crossings of the specification's supply, temperature and process ranges (sf and fs among them), with W/L from 16 to 183 and L from 0.35 to 2 um, left the longest step at 1.035 of the average at best, with W/L of 36 to 43 at 0.75 and 1 um; no unit held every corner under 1.03. The sizer holds the SKY130 unit to a length of at least 1 um and a W/L of at least 36, the best of the sweep, and takes the least area there, four fingers of 9/1 um, whose longest step is 1.032, 1.034 and 1.033 of the average at tt, ss and ff on the schematic.
 
-The PMOS copy of Iref into n0 (ref_feed) sets the gain. Its fingers are 7.80 um wide against the PMOS diode's 8, which puts the average step at 2.39 to 2.41 uA on the extracted cell, 0.96 of Iref/8, so that the longest step stays under 25 mV at tt, ss and ff: 0.990, 0.991 and 0.989 LSB in the loop model on the extracted cell's transfer. The gain can't fall further, because the full-scale rows end at 0.95 of 17.5 uA and the extracted cell's least full scale, 16.754 uA at ss, is 0.8 percent over that. The sign mirror adds about 1 percent to the +0 to +1 step at 2.5 uA over the other positive steps, its gain at low current with its diode's drain under the output's VDD/2, and at 125 C and 1.95 V the mirror's gain and the copy's both rise, so the +0 to +1 step reaches 1.006 LSB at ff and 1.005 at ss there (the loop's residual, below, and `signoff/pending`).
+The PMOS copy of Iref into n0 (ref_feed) sets the gain. Its fingers are 7.80 um wide against the PMOS diode's 8, which puts the average step at 2.39 to 2.41 uA on the extracted cell, 0.96 of Iref/8, so that the longest step stays under 25 mV at tt, ss and ff: 0.990, 0.991 and 0.989 LSB in the loop model on the extracted cell's transfer. The gain can't fall further, because the full-scale rows end at 0.95 of 17.5 uA and the extracted cell's least full scale, 16.754 uA at ss, is 0.8 percent over that. The sign mirror adds about 1 percent to the +0 to +1 step at 2.5 uA over the other positive steps, its gain at low current with its diode's drain under the output's VDD/2, and at 125 C and 1.95 V the mirror's gain and the copy's both rise, so the +0 to +1 step reaches 1.006 LSB at ff and 1.005 at ss there (doc/loop.md, Every target of the range, and `haultrim:residual-at-edge`).
 
 ## Bias from Iref
 

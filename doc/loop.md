@@ -184,9 +184,9 @@ On the extracted SKY130 ht_trim of the change that set the ladder unit and the f
 | loop_residual_mc, worst of 40 samples (LSB) | 1.155 | 1.234 | 1.168 | |
 | targets over 1 LSB, mean of 40 samples (percent) | 1.5 | 2.4 | 1.2 | |
 
-Without mismatch every target at the three corners ends within 1 LSB with about 0.01 LSB, 0.25 mV, to spare, against a trip point of -0.055 to +0.006 mV there. At the crossings the model's worst over every target on the extracted cell's transfer is 0.930 at ss, -40 C and 1.62 V, 0.939 at ff, -40 C and 1.62 V, 0.993 at ff, 125 C and 1.62 V, 0.979 and 0.990 at sf and fs, and 1.006 and 1.005 at ff and ss at 125 C and 1.95 V, where the sign mirror's +0 to +1 step exceeds 25 mV (doc/dac.md, The ladder's division); the loop bench at 0.01 steps past the edge ends within 1 LSB there, and only targets closer than 0.006 steps end over it.
+Without mismatch every target at the three corners ends within 1 LSB with about 0.01 LSB, 0.25 mV, to spare, against a trip point of -0.055 to +0.006 mV there. At the crossings the model's worst over every target on the extracted cell's transfer is 0.930 at ss, -40 C and 1.62 V, 0.939 at ff, -40 C and 1.62 V, 0.993 at ff, 125 C and 1.62 V, 0.979 and 0.990 at sf and fs, and 1.006 and 1.005 at ff and ss at 125 C and 1.95 V, where the sign mirror's +0 to +1 step exceeds 25 mV (doc/dac.md, The ladder's division). There only targets less than 0.006 steps past zero end over 1 LSB; the loop bench at 0.01 steps past it ends at 0.991 LSB at ff, 125 C and 1.95 V, and was not run at ss there.
 
-With mismatch loop_residual_mc misses at every corner, and the analysis above says why no divider of this structure meets it beside the full-scale rows. The worst sample at tt and ss, sample 4, has its longest step at 0.994 LSB but a trip point of 6.1 mV, 0.245 LSB, at ss; its comparator offset is within the 3 mV sigma that the row offset_sigma allows (1.45 to 2.46 mV over the 40 samples). The trip points alone reach 0.25 LSB, and the longest step of a sample is its average step times its own DNL spread, 1.085 LSB at worst here, while the full-scale rows hold the average step at 0.95 LSB or more. The row stays listed with its figures in `signoff/pending`.
+With mismatch loop_residual_mc misses at every corner, and the analysis above says why no divider of this structure meets it beside the full-scale rows. The worst sample at tt and ss, sample 4, has its longest step at 0.994 LSB but a trip point of 6.1 mV, 0.245 LSB, at ss; such an offset is within the 3 mV sigma that the row offset_sigma allows (the trip points spread by 1.74, 2.46 and 1.45 mV rms at tt, ss and ff). The trip points alone reach 0.25 LSB, and the longest step of a sample grows with its DNL, to 1.085 LSB here, while the full-scale rows hold the average step at 0.95 LSB or more. The row stays listed with its figures in `signoff/pending`.
 
 ### The model at the edges
 
